@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan of tonwell8 was reviewed before any circuit was designed. The table keeps each failing
+case that the review showed, how the plan was changed, and the run that now covers it. A second
+reading of the plan added case R1. Status says what the current runs show, not what the plan
+intends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 16 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - At ss, 1.4 V, -40 C the first passing code can sit just past the trip point, and one guard
+       step capped at a quarter of the fall time gives at most 158 mV, short of the 150 mV margin
+       plus the replica-to-data spread.
+     - breaks bitline margin
+     - One step must lower the slowest data bitline by at least 200 mV at 1.4 V and stay below
+       half the time to trip. Taps grow geometrically so that the guard is a fixed share of the
+       delay at every corner.
+     - margin bench (``guard_mv``, ``step_ps``), bitline_margin row
+     - open
+   * - F2
+     - A replica wordline driven straight from the calibration skips the flop clock-to-Q and
+       predecode that a data wordline waits for, so the calibrated SAE is about 1 ns early for
+       data rows at ss.
+     - breaks function
+     - Request muxes ahead of the input flops, row 16 decoded through a gate loaded like the
+       others, delay line launched from the decode-ready edge.
+     - margin bench (replica and word 15 through one decoder, address changing), function row
+     - built
+   * - F3
+     - WREN rising before WDATA leaves the old word pulls both bitlines of a column, and the
+       precharge turning on before the write wordline falls disturbs the written cell.
+     - breaks function
+     - RDEN and WREN start from a decode-ready edge (dummy toggling flop and XOR gate) and end at
+       the falling clock edge. PCH_N falls only after RDEN, WREN and the decode-ready edge have
+       fallen.
+     - macro bench with D changing on every write
+     - built
+   * - F4
+     - RECAL sent with a write while READY is high: if the controls are handed over after the
+       edge, the write is lost or half done.
+     - breaks function
+     - The request muxes sit ahead of the input flops, so an access captured at an edge always
+       completes and the calibration takes over from the next edge.
+     - recal bench (``write_with_recal_ok``)
+     - built
+   * - F5
+     - With the checkerboard in every word, Q changes on one read only, a stuck latch still scores
+       every bit, and power leaves out data switching.
+     - breaks function, read access, power
+     - Fill checkerboard and inverse alternately, read then write the inverse word by word, read
+       every word. Reads are ordered so that each read returns the inverse of the one before,
+       including the calibration's last read.
+     - macro bench (``bits_ok``, ``t_access_ns``, ``power_uw``)
+     - built
+   * - F6
+     - SAE firing in a write cycle latches a bitline that nobody discharged, so Q is not held.
+     - breaks the port table
+     - The delay line is launched from RDEN only.
+     - macro bench (``q_hold_errors``), project row q_hold
+     - built
+   * - F7
+     - A code calibrated cold fails hot, because a kit inverter chain speeds up with temperature
+       while the two-high read stack slows down.
+     - breaks function
+     - Delay stages pull down through two stacked nMOS sized like the read port.
+     - drift bench (calibrate at -40 C, read at 125 C, and the reverse, at 1.4 V)
+     - not built
+   * - F8
+     - The kit's fs is slow nMOS and fast pMOS, the reverse of the first plan, so its write corner
+       was the easiest one.
+     - breaks coverage
+     - Corners named by the kit's meaning before any run: fs_1v40_m40 for the write and the keeper
+       slowing the fall, sf_1v40_125 for the keeper against leakage.
+     - the locked corners
+     - built
+   * - F9
+     - Clock to read wordline is 3.7 ns at ss, not 2.2 ns, and a kit latch or mux in the path
+       takes the read past 8 ns.
+     - risk to read access
+     - Budget of 3.8 ns to the wordline, latch and tap mux built from transistors, muxes ahead of
+       the flops.
+     - read_access row, macro bench
+     - open
+   * - F10
+     - Whole-macro benches of 30 to 48 CPU-minutes a corner would take CI near an hour.
+     - risk to CI time
+     - Delay line only on reads, the recal bench stops the clock during the supply ramp, each
+       bench prints its CPU time.
+     - ``cpu_s`` of the macro and recal benches
+     - open
+   * - F11
+     - Calibrating and measuring on one column cancels its sense inverter's offset, while an odd
+       column of the macro never takes part in calibration.
+     - risk to bitline margin
+     - The margin slice has two columns with independent mismatch, calibrating on one and
+       measuring on the other.
+     - margin bench
+     - built
+   * - F12
+     - L = 0.15 um devices leak about 19 uA for the array at ff, 1.95 V, 125 C.
+     - risk to standby leakage
+     - Longer gates on every cell device that is off in hold, sized from each device's off
+       current measured first at that corner.
+     - devleak bench, leak bench, standby_leakage row
+     - open
+   * - R1
+     - Calibration ends at edge m and READY rises after it. A mux select that samples READY again
+       in a flop still selects the calibration at m+1, so the core's first access is lost, and
+       after RECAL at edge n the core's request at n+1 is still taken.
+     - breaks function
+     - The mux select is the calibration's READY register itself. The bench core issues a write
+       in the first cycle with READY high and holds CE high in the first cycle after RECAL.
+     - macro bench (first write is read back), recal bench (``ignored_after_recal_ok``)
+     - built

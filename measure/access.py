@@ -1,0 +1,245 @@
+"""Macro read-back, access time and power from a bench's waveforms"""
+
+import os
+import sys
+
+import numpy as np
+
+BITS = 16
+SAMPLE_BEFORE_EDGE = 1e-9
+
+
+class WaveError(Exception):
+    pass
+
+
+def load(path):
+    """Waveforms written by wrdata with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise WaveError(f"{path} is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise WaveError(f"{path}: {error}") from error
+    if not header or data.size == 0 or data.shape[1] != len(header):
+        raise WaveError(f"{path}: {len(header)} names for {data.shape[1] if data.size else 0} columns")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: values that are not numbers")
+    names = [name.lower() for name in header]
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, wave, level, rising=True):
+    """Times where wave crosses level in one direction, linearly interpolated."""
+    above = wave >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    slope = (wave[index + 1] - wave[index])
+    fraction = (level[index] if np.ndim(level) else level) - wave[index]
+    return time[index] + fraction / slope * (time[index + 1] - time[index])
+
+
+def at(time, wave, instant):
+    return np.interp(instant, time, wave)
+
+
+class Bench:
+    """One run: clock edges, requests sampled at the macro pins, and the read data."""
+
+    def __init__(self, waves):
+        needed = ["time", "v(clk)", "v(rst_n)", "v(ready)", "v(ce)", "v(we)", "v(recal)", "v(vdd)"]
+        needed += [f"v(a{i})" for i in range(4)] + [f"v(d{i})" for i in range(BITS)]
+        needed += [f"v(q{i})" for i in range(BITS)]
+        missing = [name for name in needed if name not in waves]
+        if missing:
+            raise WaveError("waveforms missing: " + " ".join(missing))
+        self.waves = waves
+        self.time = waves["time"]
+        self.half = waves["v(vdd)"] / 2
+        self.edges = crossings(self.time, waves["v(clk)"], self.half)
+        if len(self.edges) < 3:
+            raise WaveError("fewer than three clock edges")
+
+    def level(self, name, instant):
+        wave = self.waves[name]
+        return at(self.time, wave, instant) > at(self.time, self.half, instant)
+
+    def word(self, prefix, instant):
+        return sum(int(self.level(f"v({prefix}{bit})", instant)) << bit for bit in range(BITS))
+
+    def address(self, instant):
+        return sum(int(self.level(f"v(a{bit})", instant)) << bit for bit in range(4))
+
+    def requests(self):
+        """Each edge's request as the input flops capture it."""
+        found = []
+        for index, edge in enumerate(self.edges[:-1]):
+            sample = edge - SAMPLE_BEFORE_EDGE
+            found.append({
+                "index": index,
+                "edge": edge,
+                "next": self.edges[index + 1],
+                "ready": self.level("v(ready)", sample),
+                "reset": not self.level("v(rst_n)", sample),
+                "ce": self.level("v(ce)", sample),
+                "we": self.level("v(we)", sample),
+                "recal": self.level("v(recal)", sample),
+                "address": self.address(sample),
+                "data": self.word("d", sample),
+            })
+        return found
+
+    def q_at_end(self, request):
+        return self.word("q", request["next"] - SAMPLE_BEFORE_EDGE / 4)
+
+    def settle_time(self, request, bit, expected):
+        """Last crossing of Q bit toward its expected level within the cycle, from the edge."""
+        window = (self.time >= request["edge"]) & (self.time <= request["next"])
+        time = self.time[window]
+        wave = self.waves[f"v(q{bit})"][window]
+        found = crossings(time, wave, self.half[window], rising=bool(expected))
+        if len(found) == 0:
+            return None
+        return found[-1] - request["edge"]
+
+
+def ready_rises(bench):
+    return crossings(bench.time, bench.waves["v(ready)"], bench.half)
+
+
+def replay(bench):
+    """Replay every accepted request on a memory model; one record a read."""
+    memory = {}
+    reads = []
+    holds = []
+    handover = None
+    ignored = []
+    previous_q = None
+    for request in bench.requests():
+        taken = request["ready"] and request["ce"] and not request["reset"]
+        q_end = bench.q_at_end(request)
+        if taken and request["we"]:
+            memory[request["address"]] = request["data"]
+            if request["recal"]:
+                handover = {"address": request["address"], "data": request["data"], "ok": None}
+        elif request["ce"] and request["we"] and not request["ready"]:
+            ignored.append({"address": request["address"], "data": request["data"], "ok": None})
+        if taken and not request["we"] and request["address"] in memory:
+            expected = memory[request["address"]]
+            record = {"request": request, "q": q_end, "expected": expected,
+                      "wrong": bin((q_end ^ expected) & 0xFFFF).count("1"), "delays": []}
+            for bit in range(BITS):
+                value = (expected >> bit) & 1
+                changed = previous_q is None or ((previous_q >> bit) & 1) != value
+                if changed and ((q_end >> bit) & 1) == value:
+                    delay = bench.settle_time(request, bit, value)
+                    if delay is not None:
+                        record["delays"].append(delay)
+            for case in [handover] + ignored:
+                if case and case["ok"] is None and case["address"] == request["address"]:
+                    case["ok"] = int(q_end == expected and (case is handover or q_end != case["data"]))
+            reads.append(record)
+        elif previous_q is not None and request["ready"]:
+            holds.append(bin((q_end ^ previous_q) & 0xFFFF).count("1"))
+        previous_q = q_end
+    return reads, holds, handover, ignored
+
+
+def power_uw(bench, start, stop):
+    window = (bench.time >= start) & (bench.time <= stop)
+    if stop <= start or np.count_nonzero(window) < 2:
+        raise WaveError("no alternating phase to average power over")
+    time = bench.time[window]
+    current = -bench.waves["i(vmacro)"][window]
+    supply = bench.waves["v(vdd)"][window]
+    energy = np.trapezoid(current * supply, time)
+    return energy / (time[-1] - time[0]) * 1e6
+
+
+def cycles_between(edges, start, stop):
+    """Rising edges after start and before stop."""
+    return int(np.count_nonzero((edges > start) & (edges < stop)))
+
+
+def status(bench, instant):
+    code = sum(int(bench.level(f"v(cal_code{i})", instant)) << i for i in range(4))
+    return code, int(bench.level("v(cal_fail)", instant))
+
+
+def macro_figures(waves):
+    bench = Bench(waves)
+    releases = crossings(bench.time, waves["v(rst_n)"], bench.half)
+    rises = ready_rises(bench)
+    if len(releases) == 0:
+        raise WaveError("reset is never released")
+    if len(rises) == 0:
+        return {"cal_cycles": cycles_between(bench.edges, releases[0], bench.time[-1]) + 1,
+                "bits_ok": 0}
+    reads, holds, _, _ = replay(bench)
+    figures = {"cal_cycles": cycles_between(bench.edges, releases[0], rises[0]),
+               "bits_ok": sum(BITS - read["wrong"] for read in reads),
+               "bit_errors": sum(read["wrong"] for read in reads),
+               "q_hold_errors": sum(holds), "reads": len(reads)}
+    figures["cal_code"], figures["cal_fail"] = status(bench, bench.time[-1])
+    delays = [delay for read in reads for delay in read["delays"]]
+    if delays:
+        figures["t_access_ns"] = max(delays) * 1e9
+    taken = [r for r in bench.requests() if r["ready"] and r["ce"]]
+    alternating = [r for r, following in zip(taken, taken[1:]) if r["we"] != following["we"]]
+    if len(alternating) >= 4:
+        figures["power_uw"] = power_uw(bench, alternating[0]["edge"], alternating[-1]["next"])
+    return figures
+
+
+def recal_figures(waves):
+    bench = Bench(waves)
+    requests = bench.requests()
+    recals = [r for r in requests if r["recal"] and r["ready"]]
+    if not recals:
+        raise WaveError("no recal request was taken")
+    recal_edge = recals[0]["edge"]
+    rises = [t for t in ready_rises(bench) if t > recal_edge]
+    code_before, _ = status(bench, recal_edge - SAMPLE_BEFORE_EDGE)
+    figures = {"code_before": code_before}
+    if not rises:
+        figures["recal_cycles"] = cycles_between(bench.edges, recal_edge, bench.time[-1]) + 1
+        figures["bits_ok"] = 0
+        return figures
+    figures["recal_cycles"] = cycles_between(bench.edges, recal_edge, rises[0])
+    reads, _, handover, ignored = replay(bench)
+    after = [read for read in reads if read["request"]["edge"] > rises[0]]
+    before = [read for read in reads if read["request"]["edge"] < recal_edge
+              and read["request"]["edge"] > recal_edge - 10 * (bench.edges[1] - bench.edges[0])]
+    figures["bits_ok"] = sum(BITS - read["wrong"] for read in after)
+    figures["errors_before_recal"] = sum(read["wrong"] for read in before)
+    figures["write_with_recal_ok"] = int(bool(handover and handover["ok"]))
+    figures["ignored_after_recal_ok"] = int(bool(ignored) and all(case["ok"] for case in ignored))
+    figures["code_after"], figures["cal_fail"] = status(bench, bench.time[-1])
+    return figures
+
+
+FIGURES = {"macro": macro_figures, "recal": recal_figures}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in FIGURES:
+        print("usage: python3 -m measure.access macro|recal", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        waves = load(os.path.join(folder, "waves.txt"))
+        figures = FIGURES[argv[0]](waves)
+    except WaveError as error:
+        print(f"access: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Sense-enable delay line schematic writer"""
+
+import sys
+
+# Tap 0 is IN itself, and each segment ends on the next tap: (stage pairs, MIM load side in um
+# on each falling node). The loads were trimmed at tt so that from tap 2 on every tap is about
+# 25% later than the one before. Taps 1 and 2 step by 44% and 30% because one unloaded pair is
+# the shortest segment there is.
+SEGMENTS = [
+    (1, 0), (1, 0), (1, 1.2), (1, 1.21), (1, 2.21),
+    (1, 2.63), (1, 3.54), (1, 4), (2, 2.93), (2, 3.4),
+    (2, 4.26), (3, 3.65), (4, 3.55), (4, 4.17), (5, 4.34),
+]
+
+# Stack nMOS copy the read port of t8_cell (NRA over NRD).
+STACK_W = 0.84
+STACK_L = 0.15
+PULSE_L = 0.5
+SELECT_W = 1.68
+DONE_WP = 12.0
+DRIVE_WP = 6.0
+DRIVE_WN = 2.0
+
+PORTS = [("ipin", "IN"), ("ipin", "CODE0"), ("ipin", "CODE1"), ("ipin", "CODE2"),
+         ("ipin", "CODE3"), ("opin", "SAE"), ("iopin", "VDD"), ("iopin", "VSS")]
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}",
+                      "S {}", "E {}"]
+        self.labels = 0
+
+    def text(self, words, x, y, size=0.2):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def label(self, net, x, y, flip):
+        self.labels += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} lab={net}}}")
+
+    def port(self, kind, net, x, y):
+        self.labels += 1
+        self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{self.labels} lab={net}}}")
+
+    def mos(self, kind, name, x, y, drain, gate, source, width, length, note=None):
+        """Place one transistor with numeric junction areas and label its pins."""
+        model = "nfet_01v8" if kind == "n" else "pfet_01v8"
+        area = f"{width * 0.29:.4g}"
+        perimeter = f"{2 * (width + 0.29):.4g}"
+        self.lines.append(
+            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={length:g}\nW={width:g}\n"
+            f"nf=1\nmult=1\nad={area}\npd={perimeter}\nas={area}\nps={perimeter}\n"
+            f"nrd=0\nnrs=0\nsa=0 sb=0 sd=0\nmodel={model}\nspiceprefix=X\n}}")
+        body = "VSS" if kind == "n" else "VDD"
+        top, bottom = (drain, source) if kind == "n" else (source, drain)
+        self.label(top, x + 20, y - 30, 1)
+        self.label(gate, x - 20, y, 0)
+        self.label(bottom, x + 20, y + 30, 1)
+        self.label(body, x + 20, y, 1)
+        if note:
+            self.text(note, x + 60, y - 20)
+
+    def cap(self, name, x, y, top, side):
+        self.lines.append(
+            f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
+            f"{{name={name} model=cap_mim_m3_1 W={side:g} L={side:g} MF=1 spiceprefix=X}}")
+        self.label(top, x, y - 30, 1)
+        self.label("VSS", x, y + 30, 1)
+
+    def inverter(self, name, x, y, output, source, wp, wn, note=None):
+        self.mos("p", f"MP{name}", x, y, output, source, "VDD", wp, 0.15, note)
+        self.mos("n", f"MN{name}", x, y + 150, output, source, "VSS", wn, 0.15)
+
+    def gate(self, name, x, y, output, a, b, wp, wn, note=None):
+        """Two-input NAND, input a on the top nMOS."""
+        self.mos("p", f"MPA{name}", x, y, output, a, "VDD", wp, 0.15, note)
+        self.mos("p", f"MPB{name}", x + 100, y, output, b, "VDD", wp, 0.15)
+        self.mos("n", f"MNA{name}", x, y + 150, output, a, f"S{name}", wn, 0.15)
+        self.mos("n", f"MNB{name}", x, y + 250, f"S{name}", b, "VSS", wn, 0.15)
+
+    def nor(self, name, x, y, output, a, b, wp, wn, note=None):
+        self.mos("p", f"MPA{name}", x, y, f"T{name}", a, "VDD", wp, 0.15, note)
+        self.mos("p", f"MPB{name}", x, y + 100, output, b, f"T{name}", wp, 0.15)
+        self.mos("n", f"MNA{name}", x, y + 250, output, a, "VSS", wn, 0.15)
+        self.mos("n", f"MNB{name}", x + 100, y + 250, output, b, "VSS", wn, 0.15)
+
+
+def build():
+    sheet = Sheet()
+    sheet.text("t8_sdelay sense-enable delay line", 0, -700, 0.5)
+    sheet.text("typed out by scripts/gen_sdelay.py: edit the script, not this file", 0, -640)
+    for index, (kind, net) in enumerate(PORTS):
+        sheet.port(kind, net, -400, -500 + 40 * index)
+
+    # buffer the reset
+    sheet.inverter("I0", 0, -400, "INB", "IN", 1.68, 0.84, "reset buffer, off the launch path")
+    sheet.inverter("I1", 200, -400, "GO", "INB", 4.0, 2.0)
+
+    # chain of stage pairs
+    # The lower stack device is held on, as NRD is by a stored 0. A pMOS on every falling node
+    # resets the chain in parallel while GO is low, so the chain is ready long before the next
+    # read. The first three are weak because GO may still be rising when those stages fall.
+    x = 0
+    previous = "IN"
+    stage = 0
+    taps = ["IN"]
+    for pairs, side in SEGMENTS:
+        for _ in range(pairs):
+            stage += 1
+            fall, rise = f"F{stage}", f"R{stage}"
+            first = stage == 1
+            sheet.mos("p", f"MPF{stage}", x, 0, fall, previous, "VDD", 0.84, 0.15,
+                      "stack copies NRA over NRD, so the chain tracks the read bitline" if first else None)
+            weak = stage <= 3
+            sheet.mos("p", f"MQF{stage}", x + 100, 0, fall, "GO", "VDD", 0.42, 0.5 if weak else 0.15,
+                      "reset, weak where GO may still be rising" if first else None)
+            sheet.mos("n", f"MNF{stage}", x, 150, fall, previous, f"SF{stage}", STACK_W, STACK_L)
+            sheet.mos("n", f"MMF{stage}", x, 250, f"SF{stage}", "VDD", "VSS", STACK_W, STACK_L)
+            sheet.mos("p", f"MPR{stage}", x + 250, 0, rise, fall, "VDD", 1.26, 0.15,
+                      "strong pull-up, the stack sets the delay" if first else None)
+            sheet.mos("n", f"MNR{stage}", x + 250, 150, rise, fall, f"SR{stage}", 0.42, STACK_L,
+                      "narrow stack, it only acts on reset" if first else None)
+            sheet.mos("n", f"MMR{stage}", x + 250, 250, f"SR{stage}", fall, "VSS", 0.42, STACK_L)
+            if side:
+                sheet.cap(f"C{stage}", x + 150, 450, fall, side)
+            previous = rise
+            x += 400
+        taps.append(previous)
+
+    # decode the code
+    sheet.inverter("C0", 0, 800, "CODEB0", "CODE0", 0.84, 0.42, "code decoder, static during a read")
+    sheet.inverter("C1", 200, 800, "CODEB1", "CODE1", 0.84, 0.42)
+    sheet.inverter("C2", 400, 800, "CODEB2", "CODE2", 0.84, 0.42)
+    sheet.inverter("C3", 600, 800, "CODEB3", "CODE3", 0.84, 0.42)
+    x = 800
+    for group, (low, high) in (("LO", ("CODE0", "CODE1")), ("HI", ("CODE2", "CODE3"))):
+        for value in range(4):
+            a = low if value & 1 else low.replace("CODE", "CODEB")
+            b = high if value & 2 else high.replace("CODE", "CODEB")
+            sheet.gate(f"{group}{value}", x, 800, f"{group}B{value}", a, b, 0.42, 0.42)
+            x += 250
+    x, y = 0, 1100
+    for tap in range(16):
+        sheet.nor(f"K{tap}", x, y, f"PICK{tap}", f"LOB{tap % 4}", f"HIB{tap // 4}", 0.84, 0.42)
+        x += 200
+
+    # select the tap on four precharged nodes
+    # The pick device sits above the tap device, so an unselected tap that rises shares no
+    # charge with its node. Unselected nodes float high until IN falls.
+    x, y = 0, 1500
+    for group in range(4):
+        node = f"DN{group}"
+        sheet.mos("p", f"MPP{group}", x, y, node, "IN", "VDD", 1.26, 0.15,
+                  "precharge from IN itself" if group == 0 else None)
+        sheet.mos("p", f"MKS{group}", x + 100, y, node, "SEL", "VDD", 0.42, 0.5,
+                  "keeper until a node falls" if group == 0 else None)
+        x += 250
+        for tap in range(4 * group, 4 * group + 4):
+            sheet.mos("n", f"MK{tap}", x, y, node, f"PICK{tap}", f"SK{tap}", SELECT_W, 0.15,
+                      "select stack, wide for speed" if tap == 0 else None)
+            sheet.mos("n", f"MT{tap}", x, y + 100, f"SK{tap}", taps[tap], "VSS", SELECT_W, 0.15)
+            x += 150
+
+    # drive SAE
+    # SAE rises one stage after a node falls, through the DONE device that ends the pulse.
+    x, y = 0, 1900
+    sheet.mos("p", "MPE", x, y, "SU", "DONE", "VDD", DONE_WP, 0.15,
+              "SAE driver: 16 latches and wire" )
+    for group in range(4):
+        sheet.mos("p", f"MPO{group}", x + 100 * group, y + 100, "SAE", f"DN{group}", "SU", DRIVE_WP, 0.15)
+    sheet.mos("n", "MNE", x + 500, y + 150, "SAE", "DONE", "VSS", DRIVE_WN, 0.15)
+    sheet.mos("n", "MNO0", x, y + 250, "SAE", "DN0", "SO1", 0.42, 0.15)
+    sheet.mos("n", "MNO1", x, y + 350, "SO1", "DN1", "SO2", 0.42, 0.15)
+    sheet.mos("n", "MNO2", x, y + 450, "SO2", "DN2", "SO3", 0.42, 0.15)
+    sheet.mos("n", "MNO3", x, y + 550, "SO3", "DN3", "VSS", 0.42, 0.15)
+
+    # flag a fired node
+    x = 800
+    sheet.mos("p", "MPS0", x, y, "SEL", "DN0", "VDD", 0.42, 0.15, "SEL: some node is low")
+    sheet.mos("p", "MPS1", x + 100, y, "SEL", "DN1", "VDD", 0.42, 0.15)
+    sheet.mos("p", "MPS2", x + 200, y, "SEL", "DN2", "VDD", 0.42, 0.15)
+    sheet.mos("p", "MPS3", x + 300, y, "SEL", "DN3", "VDD", 0.42, 0.15)
+    sheet.mos("n", "MNS0", x, y + 150, "SEL", "DN0", "SS1", 0.42, 0.15)
+    sheet.mos("n", "MNS1", x, y + 250, "SS1", "DN1", "SS2", 0.42, 0.15)
+    sheet.mos("n", "MNS2", x, y + 350, "SS2", "DN2", "SS3", 0.42, 0.15)
+    sheet.mos("n", "MNS3", x, y + 450, "SS3", "DN3", "VSS", 0.42, 0.15)
+
+    # end the pulse
+    # DONE rises two long-gate stages after SAE and holds until IN is low and every node has
+    # recharged, so a tap still high while the chain resets cannot fire SAE again.
+    x = 1300
+    sheet.mos("p", "MPD1", x, y, "SAED", "SAE", "VDD", 0.42, PULSE_L, "pulse width")
+    sheet.mos("n", "MND1", x, y + 150, "SAED", "SAE", "VSS", 0.42, PULSE_L)
+    sheet.mos("p", "MPD2", x + 200, y, "SAEDD", "SAED", "VDD", 0.42, PULSE_L)
+    sheet.mos("n", "MND2", x + 200, y + 150, "SAEDD", "SAED", "VSS", 0.42, PULSE_L)
+    sheet.mos("p", "MPN1", x + 400, y, "DR", "IN", "VDD", 1.68, 0.15, "clear: IN low and SEL low")
+    sheet.mos("p", "MPN2", x + 400, y + 100, "DONE_N", "SEL", "DR", 1.68, 0.15)
+    sheet.mos("n", "MNN", x + 400, y + 250, "DONE_N", "SAEDD", "VSS", 0.84, 0.15, "set")
+    sheet.mos("p", "MPK", x + 600, y, "DONE_N", "DONE", "VDD", 0.42, 1.0, "weak hold")
+    sheet.mos("n", "MNK", x + 600, y + 150, "DONE_N", "DONE", "VSS", 0.42, 1.0)
+    sheet.inverter("DN", x + 800, y, "DONE", "DONE_N", 2.0, 1.0)
+    return sheet
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "xschem/t8_sdelay.sch"
+    print(f"writing {out}")
+    with open(out, "w") as handle:
+        handle.write("\n".join(build().lines) + "\n")

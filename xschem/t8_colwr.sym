@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @pinlist t8_colwr"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 140 {}
+B 5 97.5 -2.5 102.5 2.5 {name=WBL dir=inout}
+L 4 80 0 100 0 {}
+T {WBL} 75 -5 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=WBLB dir=inout}
+L 4 80 20 100 20 {}
+T {WBLB} 75 15 0 1 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=WDATA dir=in}
+L 4 -100 40 -80 40 {}
+T {WDATA} -75 35 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=WREN dir=in}
+L 4 -100 60 -80 60 {}
+T {WREN} -75 55 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=PCH_N dir=in}
+L 4 -100 80 -80 80 {}
+T {PCH_N} -75 75 0 0 0.15 0.15 {}
+B 5 97.5 97.5 102.5 102.5 {name=VDD dir=inout}
+L 4 80 100 100 100 {}
+T {VDD} 75 95 0 1 0.15 0.15 {}
+B 5 97.5 117.5 102.5 122.5 {name=VSS dir=inout}
+L 4 80 120 100 120 {}
+T {VSS} 75 115 0 1 0.15 0.15 {}
+T {@name} -80 -40 0 0 0.2 0.2 {}
+T {t8_colwr} -30 145 0 0 0.2 0.2 {}

@@ -1,0 +1,89 @@
+# tonwell8
+
+tonwell8 is a 16-word by 16-bit 8T SRAM macro on SKY130 for the register file of a low-voltage
+processor core whose supply scales with load. It reads or writes one word a cycle at 50 MHz from
+1.4 V to 1.95 V and from -40 C to 125 C. The read port of each cell (NRA over NRD) discharges a
+single-ended read bitline that a skewed inverter senses and a latch captures at sense-enable (SAE).
+SAE comes from a 16-tap delay line whose stages copy the read port's two-high nMOS stack. After
+reset and after every supply change the macro writes a checkerboard into a replica row, placed
+farthest from the sense inverters, and reads it back with the delay code rising from the shortest.
+It holds the first code that reads correctly twice plus one guard step.
+
+## Block diagram
+
+```
+     CLK RST_N RECAL                         CE WE A[3:0] D[15:0]
+        |                                         |
+   +----v---------------+  cal_*   +--------------v------------------------------+
+   | tonwell8_cal (SV)  |--------->| t8_ctrl: muxes (select READY) -> input flops |
+   | FSM, code, flags   |  READY   | -> decode-ready edge, RDEN, WREN, PCH_N      |
+   +--^-----------------+          +---+-----------+-------------+---------------+
+      | Q[15:0]                        | CODE, RDEN | A, SEL_R,   | WDATA, WREN, PCH_N
+      |                                v            v RDEN, WREN  v
+      |                         +------------+ +-----------+ +-------------------------------+
+      |                         | t8_sdelay  | | t8_rowdec | | t8_colwr x16: WBL/WBLB        |
+      |                         | stacked-n  | | 16 rows + | |   precharge, nMOS pull-downs  |
+      |                         | inverter   | | replica   | +-------------------------------+
+      |                         | chain,     | | RWL, WWL  | | t8_array: 4 x 4 t8_tile for   |
+      |                         | 16 taps    | +-----+-----+ |   words 0..15, replica row 16 |
+      |                         +-----+------+       +------>|   farthest from the sense     |
+      |                               | SAE                  +-------------------------------+
+      |                         +-----v------------------------------------------------------+
+      +-------------------------| t8_colrd x16: RBL precharge + keeper, skewed inverter,     |
+                                |   latch at SAE, output driver -> Q[15:0]                  |
+                                +------------------------------------------------------------+
+   READY, CAL_FAIL and CAL_CODE[3:0] come from tonwell8_cal.
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | one supply, 1.4 V to 1.95 V |
+| CLK | input | 50 MHz, 50% duty; the low phase precharges, standby is CLK stopped low |
+| RST_N | input | asynchronous, active low; calibration starts after its synchronised release |
+| RECAL | input | one-cycle pulse, synchronous to CLK, sent once the supply has settled at a new level |
+| CE, WE, A[3:0], D[15:0] | input | request captured at the rising edge of CLK; WE = 1 writes D to word A |
+| Q[15:0] | output | read data, valid at most 8 ns after the rising edge, held until the next read |
+| READY | output | 1 while calibration holds a code; requests are taken only then |
+| CAL_FAIL | output | 1 when no code read the replica row correctly, or only the last one did |
+| CAL_CODE[3:0] | output | the held sense-delay code |
+
+The request muxes select the core while READY is 1, straight from the calibration's READY register.
+The first request after READY rises is therefore taken, and after RECAL is sampled at an edge the
+core's request at that edge is the last one taken.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the `signoff` command, the project's sign-off tool, on the PATH. It judges every row of the
+specification from the benches in this repository. Only its last line SIGNOFF PASS is a sign-off;
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+The PDK is sky130A under `$PDK_ROOT` (default `/opt/pdk`). ngspice 45 with d_cosim, Verilator,
+Icarus Verilog, xschem and Python 3 with numpy and pytest must be installed.
+
+| command | what it does |
+|---|---|
+| `make` | netlists the schematics, builds the logic and the bench cores, runs the macro bench at tt and prints its figures |
+| `make test` | the same build, the pytest tests, then `signoff run signoff/tonwell8.toml` (what CI runs) |
+| `signoff sim signoff/tonwell8.toml BENCH --corner CORNER` | one bench at one corner while designing |
+
+`.ci/run` installs the packages, runs `make test` and prints `signoff/pending`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells as xschem schematics with their symbols |
+| spice/ | the array (typed out by `scripts/gen_array.py`) and the macro |
+| rtl/ | the calibration logic and its d_cosim wrapper |
+| benches/ | ngspice benches and the SystemVerilog bench core |
+| measure/ | measurement code for access time, SNM and bitline margin |
+| scripts/ | generators of the regular schematics, the array and the macro benches |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review table and design notes |
+| tests/ | pytest tests; tests/cases holds inputs written here |
