@@ -6,8 +6,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 # Each macro-level ngspice run holds about 5 GB, because the kit's models are copied for every
-# device, so sign-off runs at most four simulations at a time on a 24 GB machine.
-SIGNOFF_JOBS ?= 4
+# device, so sign-off runs at most five simulations at a time on a 24 GB machine.
+SIGNOFF_JOBS ?= 5
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))

@@ -28,20 +28,25 @@ rmacro SUPPLY VDD 0.5
 vbench VBENCH 0 pwl(0 0 20n {vdd})
 rbench VBENCH VDRIVE 0.5
 
+* clock source, gated by the bench core
+vclock CLOCK 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+rclock CLOCK CLOCK_R 50
+xclock_buffer CLOCK_R 0 0 VDRIVE VDRIVE CLK_SRC sky130_fd_sc_hd__clkbuf_2
+
 * bench core
 xready_tap READY 0 0 VDRIVE VDRIVE READY_TAP sky130_fd_sc_hd__buf_1
-abench_in [READY_TAP] [ready_d] t8_to_logic
+abench_in [CLK_SRC READY_TAP] [clock_d ready_d] t8_to_logic
 * d_cosim puts the first node of a list on the top bit of the vector.
-acore [ready_d] [d_d15 d_d14 d_d13 d_d12 d_d11 d_d10 d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2
-+ d_d1 d_d0 a_d3 a_d2 a_d1 a_d0 we_d ce_d recal_d rst_n_d clk_d] t8_core_model
-abench_out [clk_d rst_n_d recal_d ce_d we_d a_d0 a_d1 a_d2 a_d3 d_d0 d_d1 d_d2 d_d3 d_d4 d_d5
-+ d_d6 d_d7 d_d8 d_d9 d_d10 d_d11 d_d12 d_d13 d_d14 d_d15] [CLK_L RST_N_L RECAL_L CE_L WE_L
-+ A_L0 A_L1 A_L2 A_L3 D_L0 D_L1 D_L2 D_L3 D_L4 D_L5 D_L6 D_L7 D_L8 D_L9 D_L10 D_L11 D_L12 D_L13
-+ D_L14 D_L15] t8_from_logic
+acore [clock_d ready_d] [d_d15 d_d14 d_d13 d_d12 d_d11 d_d10 d_d9 d_d8 d_d7 d_d6 d_d5 d_d4 d_d3
++ d_d2 d_d1 d_d0 a_d3 a_d2 a_d1 a_d0 we_d ce_d recal_d rst_n_d clk_on_d] t8_core_model
+abench_out [clk_on_d rst_n_d recal_d ce_d we_d a_d0 a_d1 a_d2 a_d3 d_d0 d_d1 d_d2 d_d3 d_d4
++ d_d5 d_d6 d_d7 d_d8 d_d9 d_d10 d_d11 d_d12 d_d13 d_d14 d_d15] [CLK_ON_L RST_N_L RECAL_L CE_L
++ WE_L A_L0 A_L1 A_L2 A_L3 D_L0 D_L1 D_L2 D_L3 D_L4 D_L5 D_L6 D_L7 D_L8 D_L9 D_L10 D_L11 D_L12
++ D_L13 D_L14 D_L15] t8_from_logic
 
 * input drivers
 * Kit buffers give every input a real edge and source impedance.
-xdrive_clk CLK_L 0 0 VDRIVE VDRIVE CLK sky130_fd_sc_hd__clkbuf_4
+xdrive_clk CLK_SRC CLK_ON_L 0 0 VDRIVE VDRIVE CLK sky130_fd_sc_hd__and2_4
 xdrive_rst_n RST_N_L 0 0 VDRIVE VDRIVE RST_N sky130_fd_sc_hd__buf_2
 xdrive_recal RECAL_L 0 0 VDRIVE VDRIVE RECAL sky130_fd_sc_hd__buf_2
 xdrive_ce CE_L 0 0 VDRIVE VDRIVE CE sky130_fd_sc_hd__buf_2

@@ -4,7 +4,7 @@
 * supply
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
-vforce force 0 pwl(0 0 30n {vdd})
+vforce force 0 pwl(0 {0.35*vdd} 400n {0.75*vdd})
 
 * inputs, 200 ps edges
 va0 a0_in 0 pwl(
@@ -414,14 +414,33 @@ resume
 wrdata margin_run.txt v(Qa) v(SAE) v(RDEN) v(RBLa) v(RBLb)
 let coded = vector(1)
 let coded[0] = cal
-wrdata margin_code.txt coded
+let supply = vector(1)
+let supply[0] = vs
+wrdata margin_code.txt coded supply
 
 * find each column's sense trip point
-* A slow ramp forced on both bitlines stands in for a dc sweep, which needs gmin
-* stepping at every point with this many latches.
+* A slow ramp forced on both bitlines, with every input held, stands in for a dc
+* sweep, which needs gmin stepping at every point with this many latches. The ramp
+* takes 400 ns, because the output lags a fast ramp and moves the crossing up.
+delete all
+alter @va0[pwl] = [ 0 0 1 0 ]
+alter @va1[pwl] = [ 0 0 1 0 ]
+alter @va2[pwl] = [ 0 0 1 0 ]
+alter @va3[pwl] = [ 0 0 1 0 ]
+alter @vselr[pwl] = [ 0 0 1 0 ]
+alter @vrden[pwl] = [ 0 0 1 0 ]
+alter @vwren[pwl] = [ 0 0 1 0 ]
+alter @vpchn[pwl] = [ 0 $&vs 1 $&vs ]
+alter @vclk[pwl] = [ 0 0 1 0 ]
+alter @vwda[pwl] = [ 0 0 1 0 ]
+alter @vwdb[pwl] = [ 0 0 1 0 ]
+alter @vc0[pwl] = [ 0 0 1 0 ]
+alter @vc1[pwl] = [ 0 0 1 0 ]
+alter @vc2[pwl] = [ 0 0 1 0 ]
+alter @vc3[pwl] = [ 0 0 1 0 ]
 alter rforcea = 1
 alter rforceb = 1
-tran 20p 30n 0 0.2n
+tran 1n 400n 0 5n
 wrdata margin_trip.txt v(force) v(xrda.SN) v(xrdb.SN)
 .endc
 .end

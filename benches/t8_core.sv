@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module t8_core #(parameter int MODE = 0) (
-    input  logic [0:0]  din,
+    input  logic [1:0]  din,
     output logic [24:0] dout
 );
     localparam int MACRO = 0;
@@ -14,7 +14,8 @@ module t8_core #(parameter int MODE = 0) (
     localparam realtime RESTART_NS = 3010.0;
 
     logic ready;
-    logic clk = 1'b0;
+    logic source_clock;
+    logic clk;
     logic rst_n = 1'b0;
     logic recal = 1'b0;
     logic ce = 1'b0;
@@ -31,8 +32,12 @@ module t8_core #(parameter int MODE = 0) (
     int next = 0;
     logic after_recal = 1'b0;
 
+    // The bench's clock source drives the core, and the core only gates it, so that no event of
+    // its own runs ahead of the analog time step.
     assign ready = din[0];
-    assign dout = {data, address, we, ce, recal, rst_n, clk};
+    assign source_clock = din[1];
+    assign clk = source_clock;
+    assign dout = {data, address, we, ce, recal, rst_n, clock_on};
 
     function automatic logic [15:0] fill_value(input int word);
         return (word % 2 == 0) ? 16'hAAAA : 16'h5555;
@@ -73,38 +78,32 @@ module t8_core #(parameter int MODE = 0) (
         $display("t8_core: mode %0d, %0d operations", MODE, count);
     end
 
-    // clock and reset
-    initial begin
-        #65 rst_n = 1'b1;
-    end
-
     // Stop the clock a few cycles after the last request, or once calibration has overrun its
-    // limit, so the run idles cheaply to its fixed end.
+    // limit, so the run idles cheaply to its fixed end. The recal bench also stops it while the
+    // supply moves.
+    localparam int RESET_CYCLES = 3;
     localparam int SPARE_CYCLES = 3;
     localparam int GIVE_UP_CYCLES = 100;
     int cycle = 0;
     int idle = 0;
-
-    always begin
-        #10;
-        if (MODE == RECAL && $realtime >= STOP_NS && $realtime < RESTART_NS)
-            clk = 1'b0;
-        else if (!clock_on)
-            clk = 1'b0;
-        else
-            clk = ~clk;
-    end
+    logic finished = 1'b0;
 
     always @(posedge clk) begin
         cycle <= cycle + 1;
+        if (cycle >= RESET_CYCLES - 1)
+            rst_n <= 1'b1;
         if (next >= count)
             idle <= idle + 1;
-        if (clock_on && (idle >= SPARE_CYCLES || (!ready && next == 0 && cycle >= GIVE_UP_CYCLES)
+        if (!finished && (idle >= SPARE_CYCLES || (!ready && next == 0 && cycle >= GIVE_UP_CYCLES)
                 || (MODE == RECAL && !ready && $realtime > RESTART_NS + GIVE_UP_CYCLES * 20.0))) begin
-            clock_on <= 1'b0;
+            finished <= 1'b1;
             $display("t8_core: clock stopped at %0t after %0d cycles", $realtime, cycle);
         end
     end
+
+    // change the gate only while the source clock is low
+    always @(negedge clk)
+        clock_on <= !finished && !(MODE == RECAL && $realtime >= STOP_NS && $realtime < RESTART_NS);
 
     // present requests at the falling edge
     // The core launches on the falling edge, so a request that follows READY is captured at the

@@ -65,3 +65,64 @@ vlnggen names its library after a .v file
 
 With SystemVerilog sources only, vlnggen writes its library as .so in the working folder. The
 Makefile moves that file to build/cosim/tonwell8_cal.so.
+
+Macro bench took an hour of CPU a corner
+----------------------------------------
+
+The first macro bench ran for 50 CPU-minutes at tt. Two causes added up. ngspice caps the time step
+at the print step when no maximum is given, so 2.7 us at a 50 ps print step forced 54,000 steps
+even through quiet stretches, and XSPICE lowers trtol to 1 whenever a deck holds code models. The
+deck now gives a maximum step of 1 ns and sets xtrtol=7. The supplies ramp up from zero under
+``uic``, because the operating point of about 5,400 devices with gmin stepping took several
+minutes and left the cell latches near their metastable point.
+
+Loading the netlist alone grows with the square of the device count, because the kit's models
+sit inside each device's subcircuit and are copied for every instance: 500 devices load in 3.4 s,
+1,000 in 14.5 s and 2,000 in 58.6 s, at about 1 MB each. A macro-level run therefore holds about
+5 GB and needs about 5 minutes before its first time step. Sign-off runs at most five simulations
+at a time for that reason.
+
+SAE pulse too short
+-------------------
+
+The first SAE pulse came from three minimum inverters and peaked at 0.75 V into its load. A latch
+(DONE) that sets once SAE has risen and clears when IN falls now ends the pulse, so its width
+follows the driver and load.
+
+DONE latch came up set
+----------------------
+
+SAE never fired, because the DONE latch settled set at the operating point, where its weak nMOS
+hold overpowered the two-high clear path. The hold devices were lengthened to L = 1 um and the clear
+path widened to 1.68 um.
+
+Tap mux too slow
+----------------
+
+A 16-to-1 transmission-gate tree added about 70 ps a level, so code 0 sat at 614 ps at tt, beyond
+the bitline's whole trip time, and the first passing code could not reach 3. It was replaced by a
+decoded, precharged select. Launching the chain straight from IN, with the reset gates on a buffer
+of their own, removed another 161 ps. Code 0 is now 179 ps at tt and the first passing code is 4 or
+5 at every corner (margin bench, schematic).
+
+Pulsed latch sampled at the wrong edge
+--------------------------------------
+
+The first column latch was transparent while SAE was high, so it kept following the bitline and
+calibration could pass before the bitline reached the trip point at SAE's rising edge, where the
+margin is measured. t8_colrd now captures in a master-slave latch at the rising edge of SAE.
+
+Trip point read 100 mV high
+---------------------------
+
+The margin bench first read each sample's trip point on a 30 ns ramp, where the lagging inverter
+output moved the crossing up by about 100 mV at fs and ss. A DC sweep needed gmin stepping at every
+point with this many latches. A 400 ns ramp from 0.35 to 0.75 VDD with every other input held
+matches a DC sweep within 9 mV.
+
+Margin bench limited by its print step
+--------------------------------------
+
+A 5 ps print step capped the internal step and the margin bench took over 10 CPU-minutes a
+sample. A 20 ps print step and a 1 ns maximum step brought it to 108 to 157 s a sample, still over
+the 60 s budget, because about 1,200 transistors are evaluated at every step.

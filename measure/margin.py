@@ -13,14 +13,19 @@ class MeasureError(Exception):
     pass
 
 
-def load(path, columns):
-    """Read a wrdata file of (scale, value) pairs into one scale and the value columns."""
+def numbers(path):
+    """All numbers of a wrdata file as rows."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path} is not numeric: {error}") from None
+
+
+def load(path, columns):
+    """Read a wrdata file of (scale, value) pairs into one scale and the value columns."""
+    data = numbers(path)
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise MeasureError(f"{path} holds {data.shape}, expected {2 * columns} columns")
     if not np.all(np.isfinite(data)):
@@ -151,22 +156,28 @@ def run(folder):
     print(f"reading the margin run in {folder}")
     # the trip file holds a slow ramp forced on both bitlines and each inverter's output
     _, (trip_in, out_keep, out_read) = load(os.path.join(folder, "margin_trip.txt"), 3)
-    vdd = float(trip_in[-1])
     trip_keep = trip_point(trip_in, out_keep)
     trip_read = trip_point(trip_in, out_read)
 
+    used, vdd = load_code(os.path.join(folder, "margin_code.txt"))
     time, (q, sae, rden, rbl_keep, rbl_read) = load(os.path.join(folder, "margin_run.txt"), 5)
     reads, delays = sweep(time, q, sae, rden, vdd)
     passed, code = calibrate(reads, vdd / 2)
 
-    _, (used,) = load_code(os.path.join(folder, "margin_code.txt"))
-    used = float(used[0])
     if int(round(used)) != code:
         raise MeasureError(f"the deck read with code {used:g}, the rule gives {code}")
     below = code_delay(delays, code - 1)
 
     # The guard step is the read's own SAE delay less the sweep's delay one code below.
     figures = margin(time, rbl_keep, rbl_read, sae, rden, trip_keep, trip_read, below, vdd)
+
+    # column A turns from 0 (word 0) to 1 (word 15), which times the latch and output driver
+    start = crossings(time, rden, vdd / 2, rising=True)[-1]
+    fire = start + 1e-12 * figures["sae_ps"]
+    rises = crossings(time, q, vdd / 2, rising=True)
+    rises = rises[rises > fire]
+    if len(rises):
+        figures["sae_to_q_ps"] = 1e12 * (rises[0] - fire)
     figures["code"] = code
     figures["pass_code"] = passed
     figures["trip_mv"] = 1e3 * trip_read
@@ -174,16 +185,16 @@ def run(folder):
 
 
 def load_code(path):
-    """The code file holds the code on every row, since wrdata repeats a scalar along the scale."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is not numeric: {error}") from None
-    if data.shape[1] != 2 or not np.all(np.isfinite(data)) or np.ptp(data[:, 1]) != 0:
-        raise MeasureError(f"{path} does not hold one code")
-    return data[:, 0], [data[:, 1]]
+    """The code and the supply that the deck used.
+
+    wrdata repeats each scalar along the plot's scale, so every row must agree."""
+    data = numbers(path)
+    if data.shape[1] != 4 or not np.all(np.isfinite(data)) or np.ptp(data[:, 1]) or np.ptp(data[:, 3]):
+        raise MeasureError(f"{path} does not hold one code and one supply")
+    code, vdd = float(data[0, 1]), float(data[0, 3])
+    if not 0 < vdd < 5:
+        raise MeasureError(f"{path} gives a supply of {vdd:g} V")
+    return code, vdd
 
 
 def main():

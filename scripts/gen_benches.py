@@ -52,21 +52,26 @@ def deck(name, supply, stop, logic_high):
              f"vbench VBENCH 0 {supply}",
              "rbench VBENCH VDRIVE 0.5",
              ""]
-    core_digital = (["clk_d", "rst_n_d", "recal_d", "ce_d", "we_d"] + [f"a_d{i}" for i in range(4)]
+    core_digital = (["clk_on_d", "rst_n_d", "recal_d", "ce_d", "we_d"] + [f"a_d{i}" for i in range(4)]
                     + [f"d_d{i}" for i in range(BITS)])
-    core_analog = ["CLK_L", "RST_N_L", "RECAL_L", "CE_L", "WE_L"] + [f"A_L{i}" for i in range(4)]
+    core_analog = ["CLK_ON_L", "RST_N_L", "RECAL_L", "CE_L", "WE_L"] + [f"A_L{i}" for i in range(4)]
     core_analog += [f"D_L{i}" for i in range(BITS)]
-    lines += ["* bench core",
+    lines += ["* clock source, gated by the bench core",
+              f"vclock CLOCK 0 pulse(0 {{{logic_high}}} 10n 200p 200p 9.8n 20n)",
+              "rclock CLOCK CLOCK_R 50",
+              "xclock_buffer CLOCK_R 0 0 VDRIVE VDRIVE CLK_SRC sky130_fd_sc_hd__clkbuf_2",
+              "",
+              "* bench core",
               "xready_tap READY 0 0 VDRIVE VDRIVE READY_TAP sky130_fd_sc_hd__buf_1",
-              "abench_in [READY_TAP] [ready_d] t8_to_logic",
+              "abench_in [CLK_SRC READY_TAP] [clock_d ready_d] t8_to_logic",
               "* d_cosim puts the first node of a list on the top bit of the vector.",
-              wrap("acore [ready_d] [" + " ".join(reversed(core_digital)) + "] t8_core_model"),
+              wrap("acore [clock_d ready_d] [" + " ".join(reversed(core_digital)) + "] t8_core_model"),
               wrap("abench_out [" + " ".join(core_digital) + "] [" + " ".join(core_analog)
                    + "] t8_from_logic"),
               "",
               "* input drivers",
               "* Kit buffers give every input a real edge and source impedance.",
-              "xdrive_clk CLK_L 0 0 VDRIVE VDRIVE CLK sky130_fd_sc_hd__clkbuf_4"]
+              "xdrive_clk CLK_SRC CLK_ON_L 0 0 VDRIVE VDRIVE CLK sky130_fd_sc_hd__and2_4"]
     pins = ["RST_N", "RECAL", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]
     for analog, pin in zip(core_analog[1:], pins):
         lines.append(f"xdrive_{pin.lower()} {analog} 0 0 VDRIVE VDRIVE {pin} sky130_fd_sc_hd__buf_2")

@@ -31,6 +31,12 @@ SAE_LOAD = "50f"
 BITLINE_C = "0.55f"   # per cell pitch, as in the array
 BITLINE_R = "2.4"
 
+# Trip point ramp and the inputs held during it: precharge off, no access.
+TRIP_RAMP = 400.0     # ns, from 0.35 to 0.75 of the supply
+HOLD = [("a0", 0), ("a1", 0), ("a2", 0), ("a3", 0), ("selr", 0), ("rden", 0), ("wren", 0),
+        ("pchn", "$&vs"), ("clk", 0), ("wda", 0), ("wdb", 0),
+        ("c0", 0), ("c1", 0), ("c2", 0), ("c3", 0)]
+
 
 def edge_time(cycle):
     return START + CLOCK * cycle
@@ -216,14 +222,19 @@ def control():
              "wrdata margin_run.txt v(Qa) v(SAE) v(RDEN) v(RBLa) v(RBLb)",
              "let coded = vector(1)",
              "let coded[0] = cal",
-             "wrdata margin_code.txt coded",
+             "let supply = vector(1)",
+             "let supply[0] = vs",
+             "wrdata margin_code.txt coded supply",
              "",
              "* find each column's sense trip point",
-             "* A slow ramp forced on both bitlines stands in for a dc sweep, which needs gmin",
-             "* stepping at every point with this many latches.",
+             "* A slow ramp forced on both bitlines, with every input held, stands in for a dc",
+             "* sweep, which needs gmin stepping at every point with this many latches. The ramp",
+             f"* takes {TRIP_RAMP:g} ns, because the output lags a fast ramp and moves the crossing up.",
+             "delete all",
+         ] + [f"alter @v{name}[pwl] = [ 0 {level} 1 {level} ]" for name, level in HOLD] + [
              "alter rforcea = 1",
              "alter rforceb = 1",
-             "tran 20p 30n 0 0.2n",
+             f"tran 1n {fmt(TRIP_RAMP)} 0 5n",
              "wrdata margin_trip.txt v(force) v(xrda.SN) v(xrdb.SN)",
              ".endc"]
     return lines
@@ -236,7 +247,7 @@ def deck():
              "* supply",
              "vsup vsup 0 {vdd}",
              "rsup vsup vdd 0.5",
-             "vforce force 0 pwl(0 0 30n {vdd})",
+             f"vforce force 0 pwl(0 {{0.35*vdd}} {fmt(TRIP_RAMP)} {{0.75*vdd}})",
              ""]
     lines += ["* inputs, 200 ps edges"]
     lines += stimulus()

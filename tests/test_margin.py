@@ -78,7 +78,8 @@ def build(folder, pass_code=PASS, dips=None):
     for offset, low in dips or [(2e-9, KEEP_LOW), (5e-9, KEEP_LOW + 0.05)]:
         rbl_keep = np.minimum(rbl_keep, low + np.abs(time - word - offset) * 1e8)
     write_pairs(os.path.join(folder, "margin_run.txt"), time, [q, sae, rden, rbl_keep, rbl_read])
-    np.savetxt(os.path.join(folder, "margin_code.txt"), [[0, code], [1e-9, code]], fmt="%.6e")
+    np.savetxt(os.path.join(folder, "margin_code.txt"), [[0, code, 0, VDD], [1e-9, code, 1e-9, VDD]],
+               fmt="%.6e")
     return code
 
 
@@ -177,7 +178,7 @@ def test_other_codes(tmp_path, pass_code):
 def test_code_disagreement(tmp_path):
     print("a deck that read with another code must fail")
     build(str(tmp_path))
-    np.savetxt(os.path.join(tmp_path, "margin_code.txt"), [[0, PASS + 2], [1e-9, PASS + 2]], fmt="%.6e")
+    np.savetxt(os.path.join(tmp_path, "margin_code.txt"), [[0, PASS + 2, 0, VDD]], fmt="%.6e")
     with pytest.raises(margin.MeasureError):
         margin.run(str(tmp_path))
 

@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -370 0 1 {name=l_MPC_D lab=RBL}
 C {lab_pin.sym} -20 -400 0 0 {name=l_MPC_G lab=PCH_N}
 C {lab_pin.sym} 20 -430 0 1 {name=l_MPC_S lab=VDD}
 C {lab_pin.sym} 20 -400 0 1 {name=l_MPC_B lab=VDD}
-T {precharge, 40 fF in well under the 10 ns low phase} 60 -420 0 0 0.2 0.2 {}
+T {precharge, about 20 fF of bitline in the 10 ns low phase} 60 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MK1
 L=1
 W=0.42
@@ -90,7 +90,7 @@ C {lab_pin.sym} 420 -370 0 1 {name=l_MIP_D lab=SN}
 C {lab_pin.sym} 380 -400 0 0 {name=l_MIP_G lab=RBL}
 C {lab_pin.sym} 420 -430 0 1 {name=l_MIP_S lab=VDD}
 C {lab_pin.sym} 420 -400 0 1 {name=l_MIP_B lab=VDD}
-T {skewed inverter: wide pMOS puts the trip near 0.55 VDD} 460 -420 0 0 0.2 0.2 {}
+T {skewed inverter: wide pMOS puts the trip near 0.55 VDD,} 460 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MIN
 L=0.3
 W=0.42
@@ -110,7 +110,7 @@ C {lab_pin.sym} 420 -280 0 1 {name=l_MIN_D lab=SN}
 C {lab_pin.sym} 380 -250 0 0 {name=l_MIN_G lab=RBL}
 C {lab_pin.sym} 420 -220 0 1 {name=l_MIN_S lab=VSS}
 C {lab_pin.sym} 420 -250 0 1 {name=l_MIN_B lab=VSS}
-T {narrow, long nMOS} 460 -270 0 0 0.2 0.2 {}
+T {with a narrow, long nMOS} 460 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MEP
 L=0.15
 W=0.42
