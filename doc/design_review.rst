@@ -25,7 +25,7 @@ intends.
        half the time to trip. Taps grow geometrically so that the guard is a fixed share of the
        delay at every corner.
      - margin bench (``guard_mv``, ``step_ps``), bitline_margin row
-     - open
+     - met in the margin runs (one sample a corner, worst 679 mV, step 120 to 404 ps)
    * - F2
      - A replica wordline driven straight from the calibration skips the flop clock-to-Q and
        predecode that a data wordline waits for, so the calibrated SAE is about 1 ns early for
@@ -34,7 +34,7 @@ intends.
      - Request muxes ahead of the input flops, row 16 decoded through a gate loaded like the
        others, delay line launched from the decode-ready edge.
      - margin bench (replica and word 15 through one decoder, address changing), function row
-     - built
+     - built; the margin bench passes at every corner run
    * - F3
      - WREN rising before WDATA leaves the old word pulls both bitlines of a column, and the
        precharge turning on before the write wordline falls disturbs the written cell.
@@ -43,7 +43,7 @@ intends.
        the falling clock edge. PCH_N falls only after RDEN, WREN and the decode-ready edge have
        fallen.
      - macro bench with D changing on every write
-     - built
+     - met at tt (512 bits with D changing on every write)
    * - F4
      - RECAL sent with a write while READY is high: if the controls are handed over after the
        edge, the write is lost or half done.
@@ -51,7 +51,7 @@ intends.
      - The request muxes sit ahead of the input flops, so an access captured at an edge always
        completes and the calibration takes over from the next edge.
      - recal bench (``write_with_recal_ok``)
-     - built
+     - met at tt (recal_handover row)
    * - F5
      - With the checkerboard in every word, Q changes on one read only, a stuck latch still scores
        every bit, and power leaves out data switching.
@@ -60,20 +60,20 @@ intends.
        every word. Reads are ordered so that each read returns the inverse of the one before,
        including the calibration's last read.
      - macro bench (``bits_ok``, ``t_access_ns``, ``power_uw``)
-     - built
+     - met at tt (512 bits, every read toggling Q)
    * - F6
      - SAE firing in a write cycle latches a bitline that nobody discharged, so Q is not held.
      - breaks the port table
      - The delay line is launched from RDEN only.
      - macro bench (``q_hold_errors``), project row q_hold
-     - built
+     - met at tt (q_hold row)
    * - F7
      - A code calibrated cold fails hot, because a kit inverter chain speeds up with temperature
        while the two-high read stack slows down.
      - breaks function
      - Delay stages pull down through two stacked nMOS sized like the read port.
      - drift bench (calibrate at -40 C, read at 125 C, and the reverse, at 1.4 V)
-     - not built
+     - not built; listed as drift_bench
    * - F8
      - The kit's fs is slow nMOS and fast pMOS, the reverse of the first plan, so its write corner
        was the easiest one.
@@ -89,14 +89,14 @@ intends.
      - Budget of 3.8 ns to the wordline, latch and tap mux built from transistors, muxes ahead of
        the flops.
      - read_access row, macro bench
-     - open
+     - built; 1.9 ns at tt, other corners in CI
    * - F10
      - Whole-macro benches of 30 to 48 CPU-minutes a corner would take CI near an hour.
      - risk to CI time
      - Delay line only on reads, the recal bench stops the clock during the supply ramp, each
        bench prints its CPU time.
      - ``cpu_s`` of the macro and recal benches
-     - open
+     - open; 27 and 31 CPU-minutes at tt
    * - F11
      - Calibrating and measuring on one column cancels its sense inverter's offset, while an odd
        column of the macro never takes part in calibration.
@@ -111,7 +111,7 @@ intends.
      - Longer gates on every cell device that is off in hold, sized from each device's off
        current measured first at that corner.
      - devleak bench, leak bench, standby_leakage row
-     - open
+     - met; 0.104 uA at ff_1v95_125
    * - R1
      - Calibration ends at edge m and READY rises after it. A mux select that samples READY again
        in a flop still selects the calibration at m+1, so the core's first access is lost, and
@@ -120,4 +120,4 @@ intends.
      - The mux select is the calibration's READY register itself. The bench core issues a write
        in the first cycle with READY high and holds CE high in the first cycle after RECAL.
      - macro bench (first write is read back), recal bench (``ignored_after_recal_ok``)
-     - built
+     - met at tt (recal_ignores_core row and the first write read back)

@@ -56,27 +56,32 @@ core's request at that edge is the last one taken.
 ## Results
 
 Every figure below comes from a schematic simulation (no layout is drawn yet) with `signoff sim`
-of the named bench before this landing. The sign-off run of CI repeats all of them at every corner
-and is the record.
+of the named bench. The ss and ff macro figures come from an earlier bench core that ran its own
+clock, whose runs ngspice flagged with an Icarus time-reversal error, so signoff voided them and
+the figures were read from their waveforms by `measure.access`. The sign-off run of CI repeats
+every row at every corner and is the record.
 
 | row | limit | figure | corner | bench | status |
 |---|---|---|---|---|---|
 | function_typical | 512 bits | 512 bits, no error | tt | macro | met |
-| function | 512 bits at every corner | 512 at tt; other corners in CI | all | macro | see CI |
-| read_access | at most 8 ns | 1.9 ns at tt | all | macro | see CI |
-| calibration_cycles | at most 64 | 22 at tt (code 6, no fail) | all | macro | see CI |
-| power | at most 400 uW | 630 uW | tt | macro | not met |
-| bitline_margin | at least 150 mV | 679 mV worst, codes 5 and 6 | five corners, 1 sample | margin | met on those runs |
+| function | 512 bits | 512 at tt, ss_1v40_m40 and ff_1v95_125 | all five | macro | fs and sf in CI |
+| read_access | at most 8 ns | 2.0 ns tt, 6.2 ns ss_1v40_m40, 1.6 ns ff_1v95_125 | all five | macro | fs and sf in CI |
+| calibration_cycles | at most 64 | 22 tt (code 6), 25 ss (code 7), 22 ff (code 6), no fail | all five | macro | fs and sf in CI |
+| power | at most 400 uW | 622.6 uW | tt | macro | not met |
+| bitline_margin | at least 150 mV | 679 mV worst, codes 5 and 6 | five corners, 1 sample | margin | 10 samples in CI |
 | hold_snm | at least 180 mV | 376 mV worst | five corners, 30 samples | snm | met |
-| recal_cycles | at most 64 | 22 | tt process and temperature | recal | see CI |
-| recal_reads | 256 bits | 256 bits | tt process and temperature | recal | see CI |
+| recal_cycles | at most 64 | 22 | tt process and temperature | recal | other corners in CI |
+| recal_reads | 256 bits | 256 bits | tt process and temperature | recal | other corners in CI |
 | standby_leakage | at most 5 uA | 0.104 uA (0.0037 uA at tt) | ff_1v95_125 | leak | met |
+| q_hold (project) | 0 | 0 | tt | macro | met |
+| recal_handover (project) | 1 | 1 | tt | recal | met |
+| recal_ignores_core (project) | 1 | 1 | tt | recal | met |
 | model_access | at most 15% | not built | | | pending |
 | logic rows | | not built | | | pending |
 
-At tt the macro bench took 27 CPU-minutes and the recal bench 31 (each prints `cpu_s`), above the
-20-minute budget. `signoff/pending` lists every row and part that is not met or not built, with its
-reason.
+The macro bench took 27 to 29 CPU-minutes at tt and the recal bench 31 (each prints `cpu_s`),
+above the 20-minute budget. `signoff/pending` lists every row and part that is not met or not
+built, with its reason.
 
 ## Using it
 
