@@ -5,13 +5,14 @@
 .include $ROOT/spice/tonwell8.spice
 
 * logic, bench core and their bridges
-* Input thresholds are fixed volts because the recal bench moves the supply. Output
-* edges and delays are those of a synthesised kit cell, not the 1 ns default.
+* The input threshold is one fixed voltage, because the recal bench moves the supply and
+* a band between two thresholds gives an unknown state that Verilog counts as an extra
+* clock edge on slow edges. Output edges and delays are those of a synthesised kit cell.
 .model tonwell8_cal_model d_cosim simulation="$ROOT/build/cosim/tonwell8_cal.so" delay=300p
 * Two d_cosim instances must pass cm_irreversible() different values, or ngspice crashes.
 .model t8_core_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/t8_core_recal.vvp"]
 + delay=100p irreversible=2
-.model t8_to_logic adc_bridge in_low=0.6 in_high=0.8 rise_delay=20p fall_delay=20p
+.model t8_to_logic adc_bridge in_low=0.7 in_high=0.7 rise_delay=20p fall_delay=20p
 .model t8_from_logic dac_bridge out_low=0 out_high={1.95+0} out_undef={(1.95+0)/2}
 + input_load=2f t_rise=100p t_fall=100p
 

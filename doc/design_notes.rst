@@ -126,3 +126,12 @@ Margin bench limited by its print step
 A 5 ps print step capped the internal step and the margin bench took over 10 CPU-minutes a
 sample. A 20 ps print step and a 1 ns maximum step brought it to 108 to 157 s a sample, still over
 the 60 s budget, because about 1,200 transistors are evaluated at every step.
+
+Bench core saw two clock edges a cycle at sf_1v40_125
+-----------------------------------------------------
+
+At sf_1v40_125 the macro bench stopped after 11 reads (176 bits, none wrong). The bench core
+presented a request every 10 ns instead of every 20 ns. The input bridge had thresholds of 0.6 V
+and 0.8 V, and on the slower clock edge there the bridge passed through its unknown state, which
+Verilog counts as a second negative edge (1 to x, then x to 0). The bridge now has one threshold at
+0.7 V, and a bench of the core alone with 2 ns edges shows one request every 20 ns.

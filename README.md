@@ -70,7 +70,7 @@ every row at every corner and is the record.
 | power | at most 400 uW | 622.6 uW | tt | macro | not met |
 | bitline_margin | at least 150 mV | 679 mV worst, codes 5 and 6 | five corners, 1 sample | margin | 10 samples in CI |
 | hold_snm | at least 180 mV | 376 mV worst | five corners, 30 samples | snm | met |
-| recal_cycles | at most 64 | 22 | tt process and temperature | recal | other corners in CI |
+| recal_cycles | at most 64 | 22 (code 7 before and after the step) | tt process and temperature | recal | other corners in CI |
 | recal_reads | 256 bits | 256 bits | tt process and temperature | recal | other corners in CI |
 | standby_leakage | at most 5 uA | 0.104 uA (0.0037 uA at tt) | ff_1v95_125 | leak | met |
 | q_hold (project) | 0 | 0 | tt | macro | met |
@@ -79,8 +79,8 @@ every row at every corner and is the record.
 | model_access | at most 15% | not built | | | pending |
 | logic rows | | not built | | | pending |
 
-The macro bench took 27 to 29 CPU-minutes at tt and the recal bench 31 (each prints `cpu_s`),
-above the 20-minute budget. `signoff/pending` lists every row and part that is not met or not
+The macro bench took 27 to 29 CPU-minutes at tt and the recal bench 31 to 35 (each prints
+`cpu_s`), above the 20-minute budget. `signoff/pending` lists every row and part that is not met or not
 built, with its reason.
 
 ## Using it
