@@ -64,8 +64,8 @@ every row at every corner and is the record.
 | row | limit | figure | corner | bench | status |
 |---|---|---|---|---|---|
 | function_typical | 512 bits | 512 bits, no error | tt | macro | met |
-| function | 512 bits | 512 at tt, ss_1v40_m40 and ff_1v95_125 | all five | macro | fs and sf in CI |
-| read_access | at most 8 ns | 2.0 ns tt, 6.2 ns ss_1v40_m40, 1.6 ns ff_1v95_125 | all five | macro | fs and sf in CI |
+| function | 512 bits | 512 at tt, ss_1v40_m40 and ff_1v95_125; at sf_1v40_125 a bench fault (since mended) stopped the run after 176 bits, none wrong | all five | macro | fs and sf in CI |
+| read_access | at most 8 ns | 2.0 ns tt, 6.2 ns ss_1v40_m40, 1.6 ns ff_1v95_125, 3.5 ns sf_1v40_125 | all five | macro | fs and sf in CI |
 | calibration_cycles | at most 64 | 22 tt (code 6), 25 ss (code 7), 22 ff (code 6), no fail | all five | macro | fs and sf in CI |
 | power | at most 400 uW | 622.6 uW | tt | macro | not met |
 | bitline_margin | at least 150 mV | 679 mV worst, codes 5 and 6 | five corners, 1 sample | margin | 10 samples in CI |
