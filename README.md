@@ -56,7 +56,7 @@ core's request at that edge is the last one taken.
 ## Results
 
 Every figure below comes from a schematic simulation (no layout is drawn yet) with `signoff sim`
-of the named bench. The ss and ff macro figures come from an earlier bench core that ran its own
+of the named bench. The fs macro run used the final bench core. The ss, ff and sf macro figures come from an earlier bench core that ran its own
 clock, whose runs ngspice flagged with an Icarus time-reversal error, so signoff voided them and
 the figures were read from their waveforms by `measure.access`. The sign-off run of CI repeats
 every row at every corner and is the record.
@@ -64,9 +64,9 @@ every row at every corner and is the record.
 | row | limit | figure | corner | bench | status |
 |---|---|---|---|---|---|
 | function_typical | 512 bits | 512 bits, no error | tt | macro | met |
-| function | 512 bits | 512 at tt, ss_1v40_m40 and ff_1v95_125; at sf_1v40_125 a bench fault (since mended) stopped the run after 176 bits, none wrong | all five | macro | fs and sf in CI |
-| read_access | at most 8 ns | 2.0 ns tt, 6.2 ns ss_1v40_m40, 1.6 ns ff_1v95_125, 3.5 ns sf_1v40_125 | all five | macro | fs and sf in CI |
-| calibration_cycles | at most 64 | 22 tt (code 6), 25 ss (code 7), 22 ff (code 6), no fail | all five | macro | fs and sf in CI |
+| function | 512 bits | 512 at tt, ss_1v40_m40, ff_1v95_125 and fs_1v40_m40; at sf_1v40_125 a bench fault (since mended) stopped the run after 176 bits, none wrong | all five | macro | sf in CI |
+| read_access | at most 8 ns | 2.0 ns tt, 6.2 ns ss_1v40_m40, 1.6 ns ff_1v95_125, 4.7 ns fs_1v40_m40, 3.5 ns sf_1v40_125 | all five | macro | met on these runs |
+| calibration_cycles | at most 64 | 22 tt (code 6), 25 ss (code 7), 22 ff (code 6), 28 fs (code 8), 25 sf (code 7), no fail | all five | macro | met on these runs |
 | power | at most 400 uW | 622.6 uW | tt | macro | not met |
 | bitline_margin | at least 150 mV | 679 mV worst, codes 5 and 6 | five corners, 1 sample | margin | 10 samples in CI |
 | hold_snm | at least 180 mV | 376 mV worst | five corners, 30 samples | snm | met |
