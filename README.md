@@ -56,9 +56,9 @@ core's request at that edge is the last one taken.
 ## Results
 
 Every figure below comes from a schematic simulation (no layout is drawn yet) with `signoff sim`
-of the named bench. The fs macro run used the final bench core. The ss, ff and sf macro figures come from an earlier bench core that ran its own
+of the named bench. The tt and fs macro runs used the gated-clock bench core with the earlier two-threshold input bridge. The ss and ff macro figures come from an earlier bench core that ran its own
 clock, whose runs ngspice flagged with an Icarus time-reversal error, so signoff voided them and
-the figures were read from their waveforms by `measure.access`. The sign-off run of CI repeats
+the figures were read from their waveforms by `measure.access`. The sf run used the gated-clock core and stopped early, as the table says. The sign-off run of CI repeats
 every row at every corner and is the record.
 
 | row | limit | figure | corner | bench | status |
