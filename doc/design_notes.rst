@@ -135,3 +135,10 @@ presented a request every 10 ns instead of every 20 ns. The input bridge had thr
 and 0.8 V, and on the slower clock edge there the bridge passed through its unknown state, which
 Verilog counts as a second negative edge (1 to x, then x to 0). The bridge now has one threshold at
 0.7 V, and a bench of the core alone with 2 ns edges shows one request every 20 ns.
+
+Open: recal at ff_1v95_125 and ss_1v40_m40
+------------------------------------------
+
+The recal bench at ff_1v95_125 read 240 of 256 bits after the supply step, one word wrong; the
+cause has not been found yet. At ss_1v40_m40 ngspice reported time-reversal errors of the Icarus
+bench core after the clock restart, which void the run. Both runs used the two-threshold bridge.
