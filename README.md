@@ -71,7 +71,7 @@ every row at every corner and is the record.
 | bitline_margin | at least 150 mV | 679 mV worst, codes 5 and 6 | five corners, 1 sample | margin | 10 samples in CI |
 | hold_snm | at least 180 mV | 376 mV worst | five corners, 30 samples | snm | met |
 | recal_cycles | at most 64 | 22 (code 7 before and after the step) | tt process and temperature | recal | other corners in CI |
-| recal_reads | 256 bits | 256 bits | tt process and temperature | recal | other corners in CI |
+| recal_reads | 256 bits | 256 bits at tt, 240 at ff_1v95_125 (one word wrong, cause open) | tt, ff_1v95_125 | recal | not met |
 | standby_leakage | at most 5 uA | 0.104 uA (0.0037 uA at tt) | ff_1v95_125 | leak | met |
 | q_hold (project) | 0 | 0 | tt | macro | met |
 | recal_handover (project) | 1 | 1 | tt | recal | met |
