@@ -14,7 +14,6 @@ module t8_core #(parameter int MODE = 0) (
     localparam realtime RESTART_NS = 3010.0;
 
     logic ready;
-    logic source_clock;
     logic clk;
     logic rst_n = 1'b0;
     logic recal = 1'b0;
@@ -35,8 +34,7 @@ module t8_core #(parameter int MODE = 0) (
     // The bench's clock source drives the core, and the core only gates it, so that no event of
     // its own runs ahead of the analog time step.
     assign ready = din[0];
-    assign source_clock = din[1];
-    assign clk = source_clock;
+    assign clk = din[1];
     assign dout = {data, address, we, ce, recal, rst_n, clock_on};
 
     function automatic logic [15:0] fill_value(input int word);
