@@ -60,6 +60,16 @@ The macro bench holds the calibration logic (Verilator) and the bench core (Icar
 warned of a duplicate value in cm_irreversible() and stopped with a segmentation fault at the
 first time step. Giving the bench core's model irreversible=2 keeps the two apart.
 
+Bench core running its own clock voided the runs
+------------------------------------------------
+
+The first bench core generated the clock inside Icarus with delays. ngspice then rejected time
+steps that Icarus had already passed, reported time-reversal errors, and signoff voided the runs
+(macro at tt, ss_1v40_m40 and ff_1v95_125, whose waveforms still read back 512 bits). A pulse
+source now makes the clock, and the core only gates it through a kit and2_4, changing the gate
+while the source clock is low. The tt and fs macro runs and the tt recal run were then free of the
+error, but the recal run at ss_1v40_m40 still reported it after the clock restart, which is open.
+
 vlnggen names its library after a .v file
 -----------------------------------------
 

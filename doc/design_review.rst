@@ -4,7 +4,7 @@ Design review
 The plan of tonwell8 was reviewed before any circuit was designed. The table keeps each failing
 case that the review showed, how the plan was changed, and the run that now covers it. A second
 reading of the plan added case R1. Status says what the current runs show, not what the plan
-intends.
+intends. Every figure in it comes from a schematic run of the named bench with ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
