@@ -33,27 +33,37 @@ array: spice/t8_array.spice
 spice/t8_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py > $@
 
-# build the calibration logic for d_cosim
-# vlnggen names its library after a .v source, so with SystemVerilog sources it writes .so.
+# d_cosim libraries
+# d_cosim opens every library with RTLD_GLOBAL, and vlnggen's libraries all define the same
+# Verilator classes, so a second one would run the first one's model. Each library is linked
+# again from vlnggen's objects exporting Cosim_setup alone.
+build/cosim/exports.map:
+	@mkdir -p build/cosim
+	printf '{\n  global: Cosim_setup;\n  local: *;\n};\n' > $@
+
+# $(call vlnggen,folder,verilator arguments)
+define vlnggen
+	@rm -rf $(1) && mkdir -p $(1)
+	cd $(1) && ngspice -b -q vlnggen -- $(2) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	g++ --shared $(addprefix $(1)/_obj_dir/,verilator_shim.o verilated.o verilated_threads.o) \
+	  $(1)/_obj_dir/Vlng__ALL.a -pthread -lpthread -Wl,--version-script=build/cosim/exports.map -o $@
+	@test -s $@
+endef
+
+# build the calibration logic
 cosim: build/cosim/tonwell8_cal.so
 
-build/cosim/tonwell8_cal.so: $(RTL)
-	@rm -rf build/cosim/vlng && mkdir -p build/cosim/vlng
-	cd build/cosim/vlng && ngspice -b -q vlnggen -- --top-module tonwell8_cal_cosim \
-	  $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	mv -f build/cosim/vlng/.so $@
-	@test -s $@
+build/cosim/tonwell8_cal.so: $(RTL) build/cosim/exports.map
+	$(call vlnggen,build/cosim/vlng,--top-module tonwell8_cal_cosim $(addprefix $(CURDIR)/,$(RTL)))
 
-# compile the bench cores for Icarus
-cores: build/cosim/t8_core_macro.vvp build/cosim/t8_core_recal.vvp
+# build the bench cores, one library for each mode
+# Verilator with no timing: the core acts only on the bench clock's edges, so a rejected analog
+# step cannot leave it ahead of ngspice (Icarus, which keeps its own time, raised time reversals).
+cores: build/cosim/t8_core_macro.so build/cosim/t8_core_recal.so
 
-build/cosim/t8_core_macro.vvp: benches/t8_core.sv
-	@mkdir -p build/cosim
-	iverilog -g2012 -P t8_core.MODE=0 -o $@ $<
-
-build/cosim/t8_core_recal.vvp: benches/t8_core.sv
-	@mkdir -p build/cosim
-	iverilog -g2012 -P t8_core.MODE=1 -o $@ $<
+build/cosim/t8_core_%.so: benches/t8_core.sv build/cosim/exports.map
+	$(call vlnggen,build/cosim/core_$*,--top-module t8_core \
+	  -GMODE=$(if $(filter recal,$*),1,0) $(CURDIR)/$<)
 
 build: netlists array cosim cores
 

@@ -10,7 +10,8 @@
 * clock edge on slow edges. Output edges and delays are those of a synthesised kit cell.
 .model tonwell8_cal_model d_cosim simulation="$ROOT/build/cosim/tonwell8_cal.so" delay=300p
 * Two d_cosim instances must pass cm_irreversible() different values, or ngspice crashes.
-.model t8_core_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/t8_core_macro.vvp"]
+* The bench core is built by Verilator with no timing and acts only on the clock's edges.
+.model t8_core_model d_cosim simulation="$ROOT/build/cosim/t8_core_macro.so"
 + delay=100p irreversible=2
 .model t8_to_logic adc_bridge in_low=0.7 in_high=0.7 rise_delay=20p fall_delay=20p
 .model t8_from_logic dac_bridge out_low=0 out_high={vdd} out_undef={(vdd)/2}

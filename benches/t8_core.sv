@@ -1,5 +1,7 @@
 // Bench core for the macro and recal benches
-`timescale 1ns / 1ps
+// Built by Verilator (vlnggen) with no timing: it keeps no time of its own and acts only on the
+// edges of the bench's clock source, so an analog step that ngspice rejects and repeats cannot
+// put it ahead of the circuit.
 
 module t8_core #(parameter int MODE = 0) (
     input  logic [1:0]  din,
@@ -9,9 +11,11 @@ module t8_core #(parameter int MODE = 0) (
     localparam int RECAL = 1;
     localparam int NO_OPS = 80;
 
-    // recal bench timeline
-    localparam realtime STOP_NS = 1810.0;
-    localparam realtime RESTART_NS = 3010.0;
+    // recal bench timeline, in falling edges of the clock source (edge n falls at 20 + 20 n ns):
+    // the gate closes at 1820 ns and opens again at 3020 ns, around the supply step of
+    // 1.9 to 2.9 us
+    localparam int STOP_EDGE = 90;
+    localparam int RESTART_EDGE = 150;
 
     logic ready;
     logic clk;
@@ -82,7 +86,9 @@ module t8_core #(parameter int MODE = 0) (
     localparam int RESET_CYCLES = 3;
     localparam int SPARE_CYCLES = 3;
     localparam int GIVE_UP_CYCLES = 100;
+    localparam int GIVE_UP_AFTER_RESTART = RESTART_EDGE + GIVE_UP_CYCLES;
     int cycle = 0;
+    int fall = 0;
     int idle = 0;
     logic finished = 1'b0;
 
@@ -93,15 +99,17 @@ module t8_core #(parameter int MODE = 0) (
         if (next >= count)
             idle <= idle + 1;
         if (!finished && (idle >= SPARE_CYCLES || (!ready && next == 0 && cycle >= GIVE_UP_CYCLES)
-                || (MODE == RECAL && !ready && $realtime > RESTART_NS + GIVE_UP_CYCLES * 20.0))) begin
+                || (MODE == RECAL && !ready && cycle > GIVE_UP_AFTER_RESTART))) begin
             finished <= 1'b1;
-            $display("t8_core: clock stopped at %0t after %0d cycles", $realtime, cycle);
+            $display("t8_core: clock stopped after %0d cycles", cycle);
         end
     end
 
     // change the gate only while the source clock is low
-    always @(negedge clk)
-        clock_on <= !finished && !(MODE == RECAL && $realtime >= STOP_NS && $realtime < RESTART_NS);
+    always @(negedge clk) begin
+        fall <= fall + 1;
+        clock_on <= !finished && !(MODE == RECAL && fall >= STOP_EDGE && fall < RESTART_EDGE);
+    end
 
     // present requests at the falling edge
     // The core launches on the falling edge, so a request that follows READY is captured at the
@@ -112,7 +120,7 @@ module t8_core #(parameter int MODE = 0) (
         recal <= 1'b0;
         after_recal <= 1'b0;
         if (next < count && kind[next] == 4) begin
-            if ($realtime >= RESTART_NS)
+            if (fall >= RESTART_EDGE)
                 next <= next + 1;
         end else if (next < count && (ready || after_recal)) begin
             after_recal <= (kind[next] == 3);
@@ -123,7 +131,7 @@ module t8_core #(parameter int MODE = 0) (
             if (kind[next] != 1)
                 data <= op_data[next];
             if (next % 8 == 0)
-                $display("t8_core: request %0d of %0d at %0t", next, count, $realtime);
+                $display("t8_core: request %0d of %0d at falling edge %0d", next, count, fall);
             next <= next + 1;
         end
     end

@@ -68,7 +68,25 @@ steps that Icarus had already passed, reported time-reversal errors, and signoff
 (macro at tt, ss_1v40_m40 and ff_1v95_125, whose waveforms still read back 512 bits). A pulse
 source now makes the clock, and the core only gates it through a kit and2_4, changing the gate
 while the source clock is low. The tt and fs macro runs and the tt recal run were then free of the
-error, but the recal run at ss_1v40_m40 still reported it after the clock restart, which is open.
+error, but the recal run at ss_1v40_m40 still reported it after the clock restart.
+
+Icarus still kept a time of its own, and its shim reports an error whenever ngspice hands it an
+earlier time than the last one it reached. The bench core is now built by Verilator with no
+timing, like the calibration logic. It counts the source clock's edges for the recal bench's stop
+and restart (falling edges 90 and 150, at 1820 ns and 3020 ns) and has no notion of time, so a
+rejected analog step cannot put it ahead. A deck of the core and the calibration logic alone shows
+the gate closing at 1821.7 ns, opening at 3021.7 ns and RECAL rising at 3081.7 ns, as before.
+
+Two Verilator libraries ran one model
+-------------------------------------
+
+With the bench core built by vlnggen as well, the first macro runs never calibrated at any corner:
+READY stayed low and the bench core gave up after 100 cycles. d_cosim opens each library with
+RTLD_GLOBAL, and every vlnggen library defines the same Verilator class names, so the second
+library's calls bound to the first library's model. The Makefile now links each library again from
+vlnggen's objects with a version script that exports Cosim_setup alone. A deck of the two
+libraries alone then shows the calibration stepping its select, read and code outputs while the
+bench core gates the clock.
 
 vlnggen names its library after a .v file
 -----------------------------------------
@@ -146,9 +164,31 @@ and 0.8 V, and on the slower clock edge there the bridge passed through its unkn
 Verilog counts as a second negative edge (1 to x, then x to 0). The bridge now has one threshold at
 0.7 V, and a bench of the core alone with 2 ns edges shows one request every 20 ns.
 
+Delay line reset fought its own pull-downs
+------------------------------------------
+
+The macro bench at tt drew 622.6 uW against the 400 uW limit. A read cycle took 12.2 pC from the
+supply and a write cycle 2.0 pC, and about 10 pC of a read flowed in the 8 ns after the falling
+clock edge. Each block was then simulated alone on its own supply at tt with read-like and
+write-like inputs. The delay line drew 9.07 pC in the low phase of a read (code 6), the sixteen
+read columns 0.5 pC, the row decoder 0.07 pC and the control 0.28 pC.
+
+When RDEN falls, GO turns on every stage's reset pMOS at once, but a stage's lower stack device
+was tied to VDD and its upper one stays on until the stage before has reset. Each reset pMOS then
+fought a stack at about 0.15 V on its node, for a time that grows along the chain (83 uA in each
+stage, 6.87 ns until the last stage cleared). At ss_1v40_m40 the reset did not finish within the
+low phase, so a read right after a read started from a partly reset chain.
+
+From stage 4 on, the lower stack device is now driven by GO. It is on for the whole read, as
+before, and off during reset, so the stages reset in parallel with no fight. On the delay line
+alone the read charge fell from 9.53 pC to 2.48 pC, the last stage cleared 0.71 ns after RDEN fell,
+and SAE moved by 1 to 3 ps at tt and 1 ps at ss_1v40_m40. Stages 1 to 3 keep their lower device on
+VDD, because GO can still be rising when they fall and their reset pMOS is weak.
+
 Open: recal at ff_1v95_125 and ss_1v40_m40
 ------------------------------------------
 
 The recal bench at ff_1v95_125 read 240 of 256 bits after the supply step, one word wrong; the
 cause has not been found yet. At ss_1v40_m40 ngspice reported time-reversal errors of the Icarus
-bench core after the clock restart, which void the run. Both runs used the two-threshold bridge.
+bench core after the clock restart, which void the run. Both runs used the two-threshold bridge
+and the Icarus bench core.

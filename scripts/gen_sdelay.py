@@ -98,9 +98,12 @@ def build():
     sheet.inverter("I1", 200, -400, "GO", "INB", 4.0, 2.0)
 
     # chain of stage pairs
-    # The lower stack device is held on, as NRD is by a stored 0. A pMOS on every falling node
-    # resets the chain in parallel while GO is low, so the chain is ready long before the next
-    # read. The first three are weak because GO may still be rising when those stages fall.
+    # The lower stack device is on through a read, as NRD is by a stored 0. A pMOS on every
+    # falling node resets the chain in parallel while GO is low, so the chain is ready long before
+    # the next read. From stage 4 on, GO also drives the lower device, so that the reset pull-ups
+    # do not fight pull-downs still held on by stages that have not reset yet (that fight drew
+    # about 9 pC a read). The first three are weak and keep their lower device on VDD because GO
+    # may still be rising when those stages fall.
     x = 0
     previous = "IN"
     stage = 0
@@ -116,7 +119,8 @@ def build():
             sheet.mos("p", f"MQF{stage}", x + 100, 0, fall, "GO", "VDD", 0.42, 0.5 if weak else 0.15,
                       "reset, weak where GO may still be rising" if first else None)
             sheet.mos("n", f"MNF{stage}", x, 150, fall, previous, f"SF{stage}", STACK_W, STACK_L)
-            sheet.mos("n", f"MMF{stage}", x, 250, f"SF{stage}", "VDD", "VSS", STACK_W, STACK_L)
+            sheet.mos("n", f"MMF{stage}", x, 250, f"SF{stage}", "VDD" if weak else "GO", "VSS",
+                      STACK_W, STACK_L)
             sheet.mos("p", f"MPR{stage}", x + 250, 0, rise, fall, "VDD", 1.26, 0.15,
                       "strong pull-up, the stack sets the delay" if first else None)
             sheet.mos("n", f"MNR{stage}", x + 250, 150, rise, fall, f"SR{stage}", 0.42, STACK_L,
