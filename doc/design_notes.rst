@@ -185,10 +185,13 @@ alone the read charge fell from 9.53 pC to 2.48 pC, the last stage cleared 0.71 
 and SAE moved by 1 to 3 ps at tt and 1 ps at ss_1v40_m40. Stages 1 to 3 keep their lower device on
 VDD, because GO can still be rising when they fall and their reset pMOS is weak.
 
-Open: recal at ff_1v95_125 and ss_1v40_m40
-------------------------------------------
+Recal at ff_1v95_125 lost one word
+----------------------------------
 
-The recal bench at ff_1v95_125 read 240 of 256 bits after the supply step, one word wrong; the
-cause has not been found yet. At ss_1v40_m40 ngspice reported time-reversal errors of the Icarus
-bench core after the clock restart, which void the run. Both runs used the two-threshold bridge
-and the Icarus bench core.
+The recal bench at ff_1v95_125 read 240 of 256 bits after the supply step, one word wrong. At
+ss_1v40_m40 ngspice reported time-reversal errors of the Icarus bench core after the clock restart,
+which void the run. Both runs used the two-threshold bridge and the Icarus bench core. With the
+one-threshold bridge, the Verilator bench core and the delay line whose feet follow GO, the whole
+sign-off run read 256 of 256 bits at every corner, ff_1v95_125 and ss_1v40_m40 included. The
+wrong word was not traced to a cause before these changes, so which of them removed it is not
+known.

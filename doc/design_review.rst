@@ -4,7 +4,8 @@ Design review
 The plan of tonwell8 was reviewed before any circuit was designed. The table keeps each failing
 case that the review showed, how the plan was changed, and the run that now covers it. A second
 reading of the plan added case R1. Status says what the current runs show, not what the plan
-intends. Every figure in it comes from a schematic run of the named bench with ``signoff sim``.
+intends. Every figure in it comes from the whole ``signoff run`` of 2026-12-24 on the schematics,
+at all five corners.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,7 @@ intends. Every figure in it comes from a schematic run of the named bench with `
        half the time to trip. Taps grow geometrically so that the guard is a fixed share of the
        delay at every corner.
      - margin bench (``guard_mv``, ``step_ps``), bitline_margin row
-     - met in the margin runs (one sample a corner, worst 679 mV, step 120 to 404 ps)
+     - met (10 samples a corner, worst 630 mV at ss_1v40_m40)
    * - F2
      - A replica wordline driven straight from the calibration skips the flop clock-to-Q and
        predecode that a data wordline waits for, so the calibrated SAE is about 1 ns early for
@@ -34,7 +35,7 @@ intends. Every figure in it comes from a schematic run of the named bench with `
      - Request muxes ahead of the input flops, row 16 decoded through a gate loaded like the
        others, delay line launched from the decode-ready edge.
      - margin bench (replica and word 15 through one decoder, address changing), function row
-     - built; the margin bench passes at every corner run
+     - met; the margin bench passes at every corner
    * - F3
      - WREN rising before WDATA leaves the old word pulls both bitlines of a column, and the
        precharge turning on before the write wordline falls disturbs the written cell.
@@ -43,7 +44,7 @@ intends. Every figure in it comes from a schematic run of the named bench with `
        the falling clock edge. PCH_N falls only after RDEN, WREN and the decode-ready edge have
        fallen.
      - macro bench with D changing on every write
-     - met at tt (512 bits with D changing on every write)
+     - met at every corner (512 bits with D changing on every write)
    * - F4
      - RECAL sent with a write while READY is high: if the controls are handed over after the
        edge, the write is lost or half done.
@@ -51,7 +52,7 @@ intends. Every figure in it comes from a schematic run of the named bench with `
      - The request muxes sit ahead of the input flops, so an access captured at an edge always
        completes and the calibration takes over from the next edge.
      - recal bench (``write_with_recal_ok``)
-     - met at tt (recal_handover row)
+     - met at every corner (recal_handover row)
    * - F5
      - With the checkerboard in every word, Q changes on one read only, a stuck latch still scores
        every bit, and power leaves out data switching.
@@ -60,13 +61,13 @@ intends. Every figure in it comes from a schematic run of the named bench with `
        every word. Reads are ordered so that each read returns the inverse of the one before,
        including the calibration's last read.
      - macro bench (``bits_ok``, ``t_access_ns``, ``power_uw``)
-     - met at tt (512 bits, every read toggling Q)
+     - met at every corner (512 bits, every read toggling Q)
    * - F6
      - SAE firing in a write cycle latches a bitline that nobody discharged, so Q is not held.
      - breaks the port table
      - The delay line is launched from RDEN only.
      - macro bench (``q_hold_errors``), project row q_hold
-     - met at tt (q_hold row)
+     - met at every corner (q_hold row)
    * - F7
      - A code calibrated cold fails hot, because a kit inverter chain speeds up with temperature
        while the two-high read stack slows down.
@@ -89,14 +90,15 @@ intends. Every figure in it comes from a schematic run of the named bench with `
      - Budget of 3.8 ns to the wordline, latch and tap mux built from transistors, muxes ahead of
        the flops.
      - read_access row, macro bench
-     - built; 1.9 ns at tt, other corners in CI
+     - met; 5.68 ns at ss_1v40_m40, 1.96 ns at tt
    * - F10
      - Whole-macro benches of 30 to 48 CPU-minutes a corner would take CI near an hour.
      - risk to CI time
      - Delay line only on reads, the recal bench stops the clock during the supply ramp, each
        bench prints its CPU time.
      - ``cpu_s`` of the macro and recal benches
-     - open; 27 and 31 CPU-minutes at tt
+     - open; 24 to 27 (macro) and 32 to 37 (recal) CPU-minutes a corner, listed as
+       bench_cpu_time
    * - F11
      - Calibrating and measuring on one column cancels its sense inverter's offset, while an odd
        column of the macro never takes part in calibration.
@@ -120,4 +122,4 @@ intends. Every figure in it comes from a schematic run of the named bench with `
      - The mux select is the calibration's READY register itself. The bench core issues a write
        in the first cycle with READY high and holds CE high in the first cycle after RECAL.
      - macro bench (first write is read back), recal bench (``ignored_after_recal_ok``)
-     - met at tt (recal_ignores_core row and the first write read back)
+     - met at every corner (recal_ignores_core row and the first write read back)

@@ -55,33 +55,32 @@ core's request at that edge is the last one taken.
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout is drawn yet) with `signoff sim`
-of the named bench. The tt and fs macro runs used the gated-clock bench core with the earlier two-threshold input bridge. The ss and ff macro figures come from an earlier bench core that ran its own
-clock, whose runs ngspice flagged with an Icarus time-reversal error, so signoff voided them and
-the figures were read from their waveforms by `measure.access`. The sf run used the gated-clock core and stopped early, as the table says. The sign-off run of CI repeats
-every row at every corner and is the record.
+Every figure below comes from one whole `signoff run signoff/tonwell8.toml` on the schematics (no
+layout is drawn yet), run on 2026-12-24 with the bench core built by Verilator and the delay line
+whose lower stack devices follow GO. Each row was judged at all five corners; mismatch rows ran
+their samples with fixed seeds.
 
-| row | limit | figure | corner | bench | status |
+| row | limit | worst | at | range over corners | status |
 |---|---|---|---|---|---|
-| function_typical | 512 bits | 512 bits, no error | tt | macro | met |
-| function | 512 bits | 512 at tt, ss_1v40_m40, ff_1v95_125 and fs_1v40_m40; at sf_1v40_125 a bench fault (since mended) stopped the run after 176 bits, none wrong | all five | macro | sf in CI |
-| read_access | at most 8 ns | 2.0 ns tt, 6.2 ns ss_1v40_m40, 1.6 ns ff_1v95_125, 4.7 ns fs_1v40_m40, 3.5 ns sf_1v40_125 | all five | macro | met on these runs |
-| calibration_cycles | at most 64 | 22 tt (code 6), 25 ss (code 7), 22 ff (code 6), 28 fs (code 8), 25 sf (code 7), no fail | all five | macro | met on these runs |
-| power | at most 400 uW | 622.6 uW | tt | macro | not met |
-| bitline_margin | at least 150 mV | 679 mV worst, codes 5 and 6 | five corners, 1 sample | margin | 10 samples in CI |
-| hold_snm | at least 180 mV | 376 mV worst | five corners, 30 samples | snm | met |
-| recal_cycles | at most 64 | 22 (code 7 before and after the step) | tt process and temperature | recal | other corners in CI |
-| recal_reads | 256 bits | 256 bits at tt, 240 at ff_1v95_125 (one word wrong, cause open) | tt, ff_1v95_125 | recal | not met |
-| standby_leakage | at most 5 uA | 0.104 uA (0.0037 uA at tt) | ff_1v95_125 | leak | met |
-| q_hold (project) | 0 | 0 | tt | macro | met |
-| recal_handover (project) | 1 | 1 | tt | recal | met |
-| recal_ignores_core (project) | 1 | 1 | tt | recal | met |
+| function_typical | at least 512 bits | 512 | tt | | met |
+| function | at least 512 bits | 512 | every corner | 512 | met |
+| read_access | at most 8 ns | 5.68 ns | ss_1v40_m40 | 1.69 to 5.68 ns | met |
+| bitline_margin | at least 150 mV | 630 mV | ss_1v40_m40, sample 4 | 630 to 1125 mV, 10 samples a corner | met |
+| hold_snm | at least 180 mV | 376 mV | sf_1v40_125 at 1.4 V, sample 18 | 376 to 644 mV, 30 samples a corner | met |
+| calibration_cycles | at most 64 | 25 | ff_1v95_125 | 21 to 25 (codes 6 and 7), no fail | met |
+| recal_cycles | at most 64 | 22 | fs_1v40_m40 | 19 to 22 | met |
+| recal_reads | at least 256 bits | 256 | every corner | 256 | met |
+| standby_leakage | at most 5 uA | 0.104 uA | ff_1v95_125 | 0.0019 to 0.104 uA | met |
+| power | at most 400 uW | 304.2 uW | tt | | met |
+| q_hold (project) | 0 | 0 | every corner | 0 | met |
+| recal_handover (project) | 1 | 1 | every corner | 1 | met |
+| recal_ignores_core (project) | 1 | 1 | every corner | 1 | met |
 | model_access | at most 15% | not built | | | pending |
 | logic rows | | not built | | | pending |
 
-The macro bench took 27 to 29 CPU-minutes at tt and the recal bench 31 to 35 (each prints
-`cpu_s`), above the 20-minute budget. `signoff/pending` lists every row and part that is not met or not
-built, with its reason.
+The macro bench took 24 to 27 CPU-minutes a corner and the recal bench 32 to 37 (each prints
+`cpu_s`), above the 20-minute budget of the plan. `signoff/pending` lists every row and part that is
+not met or not built, with its reason.
 
 ## Using it
 
@@ -89,8 +88,9 @@ You need the `signoff` command, the project's sign-off tool, on the PATH. It jud
 specification from the benches in this repository. Only its last line SIGNOFF PASS is a sign-off;
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-The PDK is sky130A under `$PDK_ROOT` (default `/opt/pdk`). ngspice 45 with d_cosim, Verilator,
-Icarus Verilog, xschem and Python 3 with numpy and pytest must be installed.
+The PDK is sky130A under `$PDK_ROOT` (default `/opt/pdk`). ngspice 45 with d_cosim and vlnggen,
+Verilator, g++, Icarus Verilog (for the logic's pytest bench), xschem and Python 3 with numpy and
+pytest must be installed.
 
 | command | what it does |
 |---|---|
