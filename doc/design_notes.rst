@@ -170,20 +170,46 @@ Delay line reset fought its own pull-downs
 The macro bench at tt drew 622.6 uW against the 400 uW limit. A read cycle took 12.2 pC from the
 supply and a write cycle 2.0 pC, and about 10 pC of a read flowed in the 8 ns after the falling
 clock edge. Each block was then simulated alone on its own supply at tt with read-like and
-write-like inputs. The delay line drew 9.07 pC in the low phase of a read (code 6), the sixteen
-read columns 0.5 pC, the row decoder 0.07 pC and the control 0.28 pC.
+write-like inputs (decks outside the repository). The delay line drew 9.07 pC in the low phase of
+a read at code 6, the sixteen read columns 0.5 pC, the row decoder 0.07 pC and the control 0.28 pC.
 
 When RDEN falls, GO turns on every stage's reset pMOS at once, but a stage's lower stack device
 was tied to VDD and its upper one stays on until the stage before has reset. Each reset pMOS then
-fought a stack at about 0.15 V on its node, for a time that grows along the chain (83 uA in each
-stage, 6.87 ns until the last stage cleared). At ss_1v40_m40 the reset did not finish within the
-low phase, so a read right after a read started from a partly reset chain.
+fought a stack, holding its node near 0.15 V for a time that grows along the chain.
 
 From stage 4 on, the lower stack device is now driven by GO. It is on for the whole read, as
-before, and off during reset, so the stages reset in parallel with no fight. On the delay line
-alone the read charge fell from 9.53 pC to 2.48 pC, the last stage cleared 0.71 ns after RDEN fell,
-and SAE moved by 1 to 3 ps at tt and 1 ps at ss_1v40_m40. Stages 1 to 3 keep their lower device on
-VDD, because GO can still be rising when they fall and their reset pMOS is weak.
+before, and off during reset, so the stages reset in parallel with no fight. Stages 1 to 3 keep
+their lower device on VDD, because GO can still be rising when they fall and their reset pMOS is
+weak. The sdelay_power bench (``signoff sim``, schematic, code 6) gives these figures before and
+after the change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, tt
+     - After, tt
+     - Before, ss_1v40_m40
+     - After, ss_1v40_m40
+   * - Read charge, low phase (pC)
+     - 9.07
+     - 1.97
+     - not measured
+     - 1.15
+   * - RDEN to SAE (ps)
+     - 742
+     - 744
+     - not measured
+     - 1761
+   * - RDEN falling to stage 20 reset (ps)
+     - 4136
+     - 559
+     - not within the low phase
+     - 1625
+
+At ss_1v40_m40 the old chain had not reset stage 20 by the end of the low phase, so a read right
+after a read started from a partly reset chain. The whole sign-off run after the change measured
+304.2 uW at tt.
 
 Recal at ff_1v95_125 lost one word
 ----------------------------------
