@@ -76,6 +76,10 @@ timing, like the calibration logic. It counts the source clock's edges for the r
 and restart (falling edges 90 and 150, at 1820 ns and 3020 ns) and has no notion of time, so a
 rejected analog step cannot put it ahead. A deck of the core and the calibration logic alone shows
 the gate closing at 1821.7 ns, opening at 3021.7 ns and RECAL rising at 3081.7 ns, as before.
+At ss_1v40_m40 d_cosim still prints "XSPICE time is behind vtime" for the bench core 15 to 18
+times a run, when an accepted step ends before the time of an event already handed over. The core
+has no time of its own and acts only on edges, so the message is a notice there, and signoff did
+not void those runs.
 
 Two Verilator libraries ran one model
 -------------------------------------
