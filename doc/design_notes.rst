@@ -96,7 +96,8 @@ vlnggen names its library after a .v file
 -----------------------------------------
 
 With SystemVerilog sources only, vlnggen writes its library as .so in the working folder. The
-Makefile moves that file to build/cosim/tonwell8_cal.so.
+Makefile takes no file from it by name, and links build/cosim/tonwell8_cal.so and the bench cores
+itself from vlnggen's objects (see the note on two Verilator libraries below).
 
 Macro bench took an hour of CPU a corner
 ----------------------------------------
