@@ -226,3 +226,11 @@ one-threshold bridge, the Verilator bench core and the delay line whose feet fol
 sign-off run read 256 of 256 bits at every corner, ff_1v95_125 and ss_1v40_m40 included. The
 wrong word was not traced to a cause before these changes, so which of them removed it is not
 known.
+
+Recal rows at every corner raised an error
+------------------------------------------
+
+Judged at every corner, the project rows recal_handover and recal_ignores_core raised an error in
+sign-off, because the recal bench never reads the corner's supply: it steps its own supply from
+1.95 V to 1.4 V at each corner's process and temperature. Both rows now give that reason, as the
+recal rows of the specification do.
