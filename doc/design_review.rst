@@ -52,7 +52,8 @@ at all five corners.
      - The request muxes sit ahead of the input flops, so an access captured at an edge always
        completes and the calibration takes over from the next edge.
      - recal bench (``write_with_recal_ok``)
-     - met at every corner (recal_handover row)
+     - met; the recal bench prints 1 at every corner (recal_handover row, judged at tt in
+       that run)
    * - F5
      - With the checkerboard in every word, Q changes on one read only, a stuck latch still scores
        every bit, and power leaves out data switching.
@@ -122,4 +123,5 @@ at all five corners.
      - The mux select is the calibration's READY register itself. The bench core issues a write
        in the first cycle with READY high and holds CE high in the first cycle after RECAL.
      - macro bench (first write is read back), recal bench (``ignored_after_recal_ok``)
-     - met at every corner (recal_ignores_core row and the first write read back)
+     - met; the recal bench prints 1 at every corner (recal_ignores_core row, judged at tt
+       in that run) and the macro bench reads the first write back

@@ -57,8 +57,10 @@ core's request at that edge is the last one taken.
 
 Every figure below comes from one whole `signoff run signoff/tonwell8.toml` on the schematics (no
 layout is drawn yet), run on 2026-12-24 with the bench core built by Verilator and the delay line
-whose lower stack devices follow GO. Each row was judged at all five corners; mismatch rows ran
-their samples with fixed seeds.
+whose lower stack devices follow GO. Each row was judged at its corners (power at tt alone), and
+mismatch rows ran their samples with fixed seeds. In that run the two recal project rows were still
+judged at tt alone; the recal bench printed 1 for both at every corner, and the rows now cover
+every corner but have not been through a whole run in that form.
 
 | row | limit | worst | at | range over corners | status |
 |---|---|---|---|---|---|
