@@ -65,7 +65,17 @@ build/cosim/t8_core_%.so: benches/t8_core.sv build/cosim/exports.map
 	$(call vlnggen,build/cosim/core_$*,--top-module t8_core \
 	  -GMODE=$(if $(filter recal,$*),1,0) $(CURDIR)/$<)
 
-build: netlists array cosim cores
+# draw the tile
+# klayout.db comes with the EDA tools' own Python.
+PYTHON_EXE ?= /opt/eda/bin/python3
+.PHONY: layout
+
+layout: build/layout/t8_tile.gds
+
+build/layout/t8_tile.gds: layout/t8_tile.py
+	$(PYTHON_EXE) layout/t8_tile.py $@
+
+build: netlists array cosim cores layout
 
 # run the macro bench at typical
 macro: build
@@ -73,6 +83,7 @@ macro: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
+	signoff run -j $(SIGNOFF_JOBS) signoff/tonwell8_tile.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/tonwell8.toml
 
 clean:

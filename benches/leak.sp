@@ -1,6 +1,7 @@
 * leak: array standby current with the precharge on
 
 .include $ROOT/spice/t8_array.spice
+.include $ROOT/spice/t8_tile_load.spice
 
 * supplies: array, columns, bench drivers
 vsup vdd 0 {vdd}

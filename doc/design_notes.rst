@@ -234,3 +234,83 @@ Judged at every corner, the project rows recal_handover and recal_ignores_core r
 sign-off, because the recal bench never reads the corner's supply: it steps its own supply from
 1.95 V to 1.4 V at each corner's process and temperature. Both rows now give that reason, as the
 recal rows of the specification do.
+
+Drawn tile
+----------
+
+t8_cell and the 4 x 4 t8_tile are drawn by ``layout/t8_tile.py``, which writes
+``build/layout/t8_tile.gds`` with klayout.db (``make layout``). The cell keeps the signed-off sizes
+and uses logic design rules only. Diffusion runs in vertical columns: the read port, then the left
+nMOS (NA0 over ND0), both pMOS inside a central n-well, and the right nMOS (ND1 over NA1). The two
+inverter halves are drawn point-symmetric about the cell centre, so PL0, ND0 and NA0 have exactly the
+shapes and surroundings of PL1, ND1 and NA1. The gate of ND0 and PL0 continues to the read port as
+the gate of NRD. The storage nodes are cross-coupled in local interconnect. Wordlines run in
+metal 1, and bitlines and supplies in metal 2.
+
+The cells are mirrored in both directions, so each boundary contact, poly contact and ground strap
+is shared by two cells. A tap row at the bottom of the tile holds the substrate and well taps and
+the metal-1 VSS and VDD rails that join the tile's metal-2 supply lines. Tiles abut on every side.
+The picture in ``doc/t8_tile.png`` is drawn by ``doc/t8_tile_png.py``.
+
+The tile run of 2026-12-24 (``signoff run signoff/tonwell8_tile.toml``, extracted, capacitance only)
+gave these results.
+
+==========================  =========================================================
+item                        result
+==========================  =========================================================
+DRC, KLayout and Magic      no violation
+LVS                         128 devices and 22 ports match
+tile area                   199.04 um2 (23.80 um x 8.36 um with the tap row)
+bit area                    12.44 um2
+wiring capacitance          84.53 fF
+tile_hold_snm               495.71 mV worst of 30 samples, tt at 1.4 V (range 495.71 to 606.42 mV)
+==========================  =========================================================
+
+Implant corners in the tap row
+------------------------------
+
+The first tap row placed its p-type and n-type implants directly below the opposite implants of
+the cell rows, so four implant pieces met at single points. KLayout reported nsdm.1, nsdm.2,
+psdm.1 and psdm.2 at every such corner (``signoff run --only drc``). The well tap's implant now
+stops 0.38 um short of the cells' n-type implant on either side, and the well tap is narrowed to
+match. In the same run Magic reported met2.5 and KLayout m2.4_a at the top of the tile, because
+the metal-2 lines ended at the tile edge while the vias of the top boundary contacts extend past
+it. The lines now run past every boundary via.
+
+Tile wire estimates beside the tile
+-----------------------------------
+
+The estimated wire capacitors of the tile schematic would have failed LVS of the drawn tile,
+because the kit's netgen setup ignores no capacitor. They now form t8_tile_load
+(``spice/t8_tile_load.spice``), which ``scripts/gen_array.py`` places beside each tile on the
+tile's own port nets, so the array's netlist is electrically the same as before. The leak bench
+at ff_1v95_125 (``signoff sim``, schematic, 2026-12-24) gives array_ua = 0.10392 uA, as in the
+whole sign-off run before the change. The macro-level benches still simulate the tile's schematic.
+
+Leak bench probes of the extracted tile
+---------------------------------------
+
+With the drawn tile's layout key in the configuration, the leak bench at ff_1v95_125 simulated
+the extracted netlist but gave no figure (2026-12-24). The bench checks the written state by
+hierarchical names such as ``xarray.xtile_r0c0.xr0c0.q``, and the extracted tile is flat, so the
+node is ``xarray.xtile_r0c0.xr0c0_q`` inside the array. The layout key stays out of
+signoff/tonwell8.toml until the benches that probe cell nodes use names that both views share.
+
+Stopped run padded by linearize
+-------------------------------
+
+A macro bench that ends its transient with ``stop when`` at the end of a standby window was tried
+in a scratch deck of the bench core alone. ``linearize`` then filled the waveforms with zeros from
+the stop up to the nominal end of the transient, so the last 100 ns read back as a supply current
+of zero. Such a bench must write the raw time points. In the first whole run at tt the condition
+named v(DONE_L), which the deck's ``save`` list left out, so ngspice reported "no such node" at
+every time step (11,515 errors, 2,685 CPU-seconds) and never stopped. That bench is not in the
+project yet.
+
+Larger maximum time step was slower
+-----------------------------------
+
+The macro bench at tt was run with a maximum step of 2.5 ns beside one of 1 ns (scratch copies
+of the same deck, 2026-12-24). After 27 CPU-minutes the 2.5 ns run had reached falling edge 57 and
+the 1 ns run falling edge 78, because longer steps are rejected at the many bridge and clock
+breakpoints. The 1 ns maximum stays.

@@ -125,3 +125,79 @@ at all five corners.
      - macro bench (first write is read back), recal bench (``ignored_after_recal_ok``)
      - met; the recal bench prints 1 at every corner (recal_ignores_core row, judged at tt
        in that run) and the macro bench reads the first write back
+
+Review of the first cut
+-----------------------
+
+A second review read the landed netlists and benches and ran the blocks' short benches off the
+locked corners. Its cases are kept below with their present status. Figures name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 16 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - t8_sdelay alone at sf, 1.4 V, -40 C, code 5: SAE fires once and never again, because the
+       DONE hold nMOS outfights the two series pMOS of the clear path.
+     - serious
+     - No ratioed fight may decide a state of the delay line.
+     - a short delay-line row at the skewed corners at -40 C and 125 C
+     - open; not mended, listed as review_c1
+   * - C2
+     - At ff_1v95_125 in standby the periphery draws 48.7 uA against 0.104 uA for the array,
+       because its pMOS are pfet_01v8 at L = 0.15 um.
+     - serious
+     - Devices that are off in standby take a longer gate or a stack.
+     - a project row on the whole macro's standby current, at most 5 uA
+     - open; not mended, listed as review_c2
+   * - C3
+     - The margin bench drives RDEN from a PWL without t8_ctrl, reads one cell a sample and
+       calibrates to code 5 where the macro bench calibrates to 6.
+     - serious
+     - The margin bench runs the macro's own control path and reads every word of the
+       critical column.
+     - margin bench, bitline_margin row
+     - open; listed as review_c3
+   * - C4
+     - The tile schematic held 20 estimated wire capacitors, which LVS of the drawn tile would
+       refuse.
+     - serious
+     - t8_tile holds devices only. The estimates are a t8_tile_load beside each tile in the
+       array, which goes away once the extracted tile is simulated.
+     - tile sign-off (LVS), leak bench
+     - mended; the tile run of 2026-12-24 matches in LVS, and the leak bench gives 0.10392 uA
+       at ff_1v95_125 as before (schematic)
+   * - C5
+     - At ff and 1.95 V the pass code is 4 at -40 C and 5 at 125 C in half the samples, so a
+       macro calibrated cold reads hot with no guard step left.
+     - moderate
+     - The drift bench as project rows, and a design change if it fails.
+     - drift rows at the skewed and fast corners
+     - open; not built, listed as review_c5
+   * - C6
+     - Hold SNM at sf, 1.4 V, -40 C is 341 mV worst of 30 samples, below the worst locked corner.
+     - moderate
+     - A project row at the crossing temperatures.
+     - hold_snm_crossings row
+     - met; 341.45 mV at sf_1v40_125 and -40 C, 531.97 mV worst at fs_1v40_m40 (30 samples at
+       each point, ``signoff sim`` of 2026-12-24, schematic)
+   * - C7
+     - The macro and recal benches change every input at the falling edge of CLK, so setup and
+       hold are never exercised.
+     - moderate
+     - Requests leave kit flip-flops a clock-to-Q after the rising edge.
+     - macro and recal benches
+     - open; listed as review_c7
+   * - C8
+     - The pending list said that about 5 minutes of each macro run was model loading, where the
+       run's own log shows about 25 CPU-seconds.
+     - minor
+     - The pending text says what was measured.
+     - the bench_cpu_time row of the pending list
+     - mended

@@ -26,6 +26,7 @@ def deck(name, supply, stop, logic_high):
              f"* written by scripts/gen_benches.py, do not edit",
              "",
              ".include $ROOT/spice/t8_array.spice",
+             ".include $ROOT/spice/t8_tile_load.spice",
              ".include $ROOT/spice/tonwell8.spice",
              "",
              "* logic, bench core and their bridges",

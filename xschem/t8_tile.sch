@@ -133,69 +133,6 @@ C {devices/lab_pin.sym} 1040 -280 0 1 {name=l109 sig_type=std_logic lab=WBLB3}
 C {devices/lab_pin.sym} 1040 -260 0 1 {name=l110 sig_type=std_logic lab=RBL3}
 C {devices/lab_pin.sym} 920 -240 0 0 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 -220 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {Estimated wire loads, lumped over the 4 cells of the tile. The cell pitch is taken as
-3.7 um along the wordlines (metal-1) and 2.7 um along the bitlines (metal-2), with
-minimum-width lines at 0.2 fF/um counting coupling to neighbours as to ground.} 200 -100 0 0 0.3 0.3 {}
-C {devices/capa.sym} 200 100 0 0 {name=C1 m=1 value=3f}
-C {devices/lab_pin.sym} 200 70 0 0 {name=l113 sig_type=std_logic lab=WWL0}
-C {devices/lab_pin.sym} 200 130 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 260 100 0 0 {name=C2 m=1 value=3f}
-C {devices/lab_pin.sym} 260 70 0 0 {name=l115 sig_type=std_logic lab=WWL1}
-C {devices/lab_pin.sym} 260 130 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 320 100 0 0 {name=C3 m=1 value=3f}
-C {devices/lab_pin.sym} 320 70 0 0 {name=l117 sig_type=std_logic lab=WWL2}
-C {devices/lab_pin.sym} 320 130 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 380 100 0 0 {name=C4 m=1 value=3f}
-C {devices/lab_pin.sym} 380 70 0 0 {name=l119 sig_type=std_logic lab=WWL3}
-C {devices/lab_pin.sym} 380 130 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 440 100 0 0 {name=C5 m=1 value=3f}
-C {devices/lab_pin.sym} 440 70 0 0 {name=l121 sig_type=std_logic lab=RWL0}
-C {devices/lab_pin.sym} 440 130 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 500 100 0 0 {name=C6 m=1 value=3f}
-C {devices/lab_pin.sym} 500 70 0 0 {name=l123 sig_type=std_logic lab=RWL1}
-C {devices/lab_pin.sym} 500 130 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 560 100 0 0 {name=C7 m=1 value=3f}
-C {devices/lab_pin.sym} 560 70 0 0 {name=l125 sig_type=std_logic lab=RWL2}
-C {devices/lab_pin.sym} 560 130 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 620 100 0 0 {name=C8 m=1 value=3f}
-C {devices/lab_pin.sym} 620 70 0 0 {name=l127 sig_type=std_logic lab=RWL3}
-C {devices/lab_pin.sym} 620 130 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 680 100 0 0 {name=C9 m=1 value=2.2f}
-C {devices/lab_pin.sym} 680 70 0 0 {name=l129 sig_type=std_logic lab=WBL0}
-C {devices/lab_pin.sym} 680 130 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 740 100 0 0 {name=C10 m=1 value=2.2f}
-C {devices/lab_pin.sym} 740 70 0 0 {name=l131 sig_type=std_logic lab=WBL1}
-C {devices/lab_pin.sym} 740 130 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 800 100 0 0 {name=C11 m=1 value=2.2f}
-C {devices/lab_pin.sym} 800 70 0 0 {name=l133 sig_type=std_logic lab=WBL2}
-C {devices/lab_pin.sym} 800 130 0 0 {name=l134 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 860 100 0 0 {name=C12 m=1 value=2.2f}
-C {devices/lab_pin.sym} 860 70 0 0 {name=l135 sig_type=std_logic lab=WBL3}
-C {devices/lab_pin.sym} 860 130 0 0 {name=l136 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 920 100 0 0 {name=C13 m=1 value=2.2f}
-C {devices/lab_pin.sym} 920 70 0 0 {name=l137 sig_type=std_logic lab=WBLB0}
-C {devices/lab_pin.sym} 920 130 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 980 100 0 0 {name=C14 m=1 value=2.2f}
-C {devices/lab_pin.sym} 980 70 0 0 {name=l139 sig_type=std_logic lab=WBLB1}
-C {devices/lab_pin.sym} 980 130 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1040 100 0 0 {name=C15 m=1 value=2.2f}
-C {devices/lab_pin.sym} 1040 70 0 0 {name=l141 sig_type=std_logic lab=WBLB2}
-C {devices/lab_pin.sym} 1040 130 0 0 {name=l142 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1100 100 0 0 {name=C16 m=1 value=2.2f}
-C {devices/lab_pin.sym} 1100 70 0 0 {name=l143 sig_type=std_logic lab=WBLB3}
-C {devices/lab_pin.sym} 1100 130 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1160 100 0 0 {name=C17 m=1 value=2.2f}
-C {devices/lab_pin.sym} 1160 70 0 0 {name=l145 sig_type=std_logic lab=RBL0}
-C {devices/lab_pin.sym} 1160 130 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1220 100 0 0 {name=C18 m=1 value=2.2f}
-C {devices/lab_pin.sym} 1220 70 0 0 {name=l147 sig_type=std_logic lab=RBL1}
-C {devices/lab_pin.sym} 1220 130 0 0 {name=l148 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1280 100 0 0 {name=C19 m=1 value=2.2f}
-C {devices/lab_pin.sym} 1280 70 0 0 {name=l149 sig_type=std_logic lab=RBL2}
-C {devices/lab_pin.sym} 1280 130 0 0 {name=l150 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1340 100 0 0 {name=C20 m=1 value=2.2f}
-C {devices/lab_pin.sym} 1340 70 0 0 {name=l151 sig_type=std_logic lab=RBL3}
-C {devices/lab_pin.sym} 1340 130 0 0 {name=l152 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} -200 -900 0 0 {name=p1 sim_pinnumber=1 lab=WWL0}
 C {devices/ipin.sym} -200 -870 0 0 {name=p2 sim_pinnumber=2 lab=WWL1}
 C {devices/ipin.sym} -200 -840 0 0 {name=p3 sim_pinnumber=3 lab=WWL2}

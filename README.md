@@ -74,15 +74,38 @@ every corner but have not been through a whole run in that form.
 | recal_reads | at least 256 bits | 256 | every corner | 256 | met |
 | standby_leakage | at most 5 uA | 0.104 uA | ff_1v95_125 | 0.0019 to 0.104 uA | met |
 | power | at most 400 uW | 304.2 uW | tt | | met |
+| hold_snm_crossings (project) | at least 180 mV | 341.45 mV | sf_1v40_125 at -40 C and 1.4 V, sample 18 | 341.45 to 643.6 mV, 30 samples at each point | met (`signoff sim`, see below) |
 | q_hold (project) | 0 | 0 | every corner | 0 | met |
 | recal_handover (project) | 1 | 1 | every corner | 1 | met |
 | recal_ignores_core (project) | 1 | 1 | every corner | 1 | met |
 | model_access | at most 15% | not built | | | pending |
 | logic rows | | not built | | | pending |
 
+The hold_snm_crossings row was judged with `signoff sim` on 2026-12-24 (schematic, fs_1v40_m40 and
+sf_1v40_125 at 1.4 V, each at -40 C and 125 C), not yet in a whole sign-off run. Every other row
+of the table still simulates the tile's schematic, with the estimated wire loads of its inside
+placed beside each tile.
+
 The macro bench took 24 to 27 CPU-minutes a corner and the recal bench 32 to 37 (each prints
 `cpu_s`), above the 20-minute budget of the plan. `signoff/pending` lists every row and part that is
 not met or not built, with its reason.
+
+## Tile
+
+The bitcell is drawn by `layout/t8_tile.py` (klayout.db) as a 4 x 4 tile, with the cells mirrored
+so that neighbours share contacts, wells and rails, and a tap row of its own. Its two inverter halves
+are point-symmetric. `signoff run signoff/tonwell8_tile.toml` of 2026-12-24 passed DRC (KLayout and
+Magic), LVS, the capacitance-only extraction, the planted layout fault and the locked row on the
+extracted tile.
+
+| figure | value |
+|---|---|
+| tile area (t8_tile.area_um2) | 199.04 um2, 23.80 um x 8.36 um with the tap row |
+| bit area | 12.44 um2 |
+| wiring capacitance (t8_tile.wiring_fF) | 84.53 fF |
+| tile_hold_snm, extracted, tt at 1.4 V | 495.71 mV worst of 30 samples (limit 180 mV) |
+
+![t8_tile](doc/t8_tile.png)
 
 ## Using it
 
@@ -91,13 +114,15 @@ specification from the benches in this repository. Only its last line SIGNOFF PA
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The PDK is sky130A under `$PDK_ROOT` (default `/opt/pdk`). ngspice 45 with d_cosim and vlnggen,
-Verilator, g++, Icarus Verilog (for the logic's pytest bench), xschem and Python 3 with numpy and
+Verilator, g++, Icarus Verilog (for the logic's pytest bench), xschem, Magic, netgen, KLayout
+(its Python module in `$PYTHON_EXE`, default /opt/eda/bin/python3) and Python 3 with numpy and
 pytest must be installed.
 
 | command | what it does |
 |---|---|
 | `make` | netlists the schematics, builds the logic and the bench cores, runs the macro bench at tt and prints its figures |
-| `make test` | the same build, the pytest tests, then `signoff run signoff/tonwell8.toml` (what CI runs) |
+| `make test` | the same build, the pytest tests, then `signoff run` on signoff/tonwell8_tile.toml and signoff/tonwell8.toml (what CI runs) |
+| `make layout` | draws the tile into build/layout/t8_tile.gds |
 | `signoff sim signoff/tonwell8.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
 `.ci/run` installs the packages, runs `make test` and prints `signoff/pending`.
@@ -107,6 +132,7 @@ pytest must be installed.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics with their symbols |
+| layout/ | the script that draws t8_cell and t8_tile |
 | spice/ | the array (typed out by `scripts/gen_array.py`) and the macro |
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | benches/ | ngspice benches and the SystemVerilog bench core |
