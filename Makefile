@@ -13,7 +13,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/tonwell8_cal.sv rtl/tonwell8_cal_cosim.sv
 
-.PHONY: all netlists cosim cores array build test macro clean
+.PHONY: all netlists cosim cores array layout build test macro clean
 
 all: macro
 
@@ -68,7 +68,6 @@ build/cosim/t8_core_%.so: benches/t8_core.sv build/cosim/exports.map
 # draw the tile
 # klayout.db comes with the EDA tools' own Python.
 PYTHON_EXE ?= /opt/eda/bin/python3
-.PHONY: layout
 
 layout: build/layout/t8_tile.gds
 
