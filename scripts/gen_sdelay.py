@@ -16,9 +16,12 @@ SEGMENTS = [
 # Stack nMOS copy the read port of t8_cell (NRA over NRD).
 STACK_W = 0.84
 STACK_L = 0.15
+# Every pMOS that is off in standby takes L = 0.25, because at ff, 1.95 V, 125 C a pfet_01v8
+# leaks 195 nA/um at L = 0.15 and 0.05 nA/um at L = 0.25.
+OFF_L = 0.25
 PULSE_L = 0.5
 SELECT_W = 1.68
-DONE_WP = 12.0
+DONE_WP = 20.0
 DRIVE_WP = 6.0
 DRIVE_WN = 2.0
 
@@ -68,20 +71,20 @@ class Sheet:
         self.label(top, x, y - 30, 1)
         self.label("VSS", x, y + 30, 1)
 
-    def inverter(self, name, x, y, output, source, wp, wn, note=None):
-        self.mos("p", f"MP{name}", x, y, output, source, "VDD", wp, 0.15, note)
+    def inverter(self, name, x, y, output, source, wp, wn, note=None, lp=0.15):
+        self.mos("p", f"MP{name}", x, y, output, source, "VDD", wp, lp, note)
         self.mos("n", f"MN{name}", x, y + 150, output, source, "VSS", wn, 0.15)
 
     def gate(self, name, x, y, output, a, b, wp, wn, note=None):
         """Two-input NAND, input a on the top nMOS."""
-        self.mos("p", f"MPA{name}", x, y, output, a, "VDD", wp, 0.15, note)
-        self.mos("p", f"MPB{name}", x + 100, y, output, b, "VDD", wp, 0.15)
+        self.mos("p", f"MPA{name}", x, y, output, a, "VDD", wp, OFF_L, note)
+        self.mos("p", f"MPB{name}", x + 100, y, output, b, "VDD", wp, OFF_L)
         self.mos("n", f"MNA{name}", x, y + 150, output, a, f"S{name}", wn, 0.15)
         self.mos("n", f"MNB{name}", x, y + 250, f"S{name}", b, "VSS", wn, 0.15)
 
     def nor(self, name, x, y, output, a, b, wp, wn, note=None):
-        self.mos("p", f"MPA{name}", x, y, f"T{name}", a, "VDD", wp, 0.15, note)
-        self.mos("p", f"MPB{name}", x, y + 100, output, b, f"T{name}", wp, 0.15)
+        self.mos("p", f"MPA{name}", x, y, f"T{name}", a, "VDD", wp, OFF_L, note)
+        self.mos("p", f"MPB{name}", x, y + 100, output, b, f"T{name}", wp, OFF_L)
         self.mos("n", f"MNA{name}", x, y + 250, output, a, "VSS", wn, 0.15)
         self.mos("n", f"MNB{name}", x + 100, y + 250, output, b, "VSS", wn, 0.15)
 
@@ -94,8 +97,15 @@ def build():
         sheet.port(kind, net, -400, -500 + 40 * index)
 
     # buffer the reset
-    sheet.inverter("I0", 0, -400, "INB", "IN", 1.68, 0.84, "reset buffer, off the launch path")
-    sheet.inverter("I1", 200, -400, "GO", "INB", 4.0, 2.0)
+    sheet.inverter("I0", 0, -400, "INB", "IN", 1.68, 2.0, "reset buffer, wide nMOS for the header")
+    sheet.inverter("I1", 200, -400, "GO", "INB", 9.0, 2.0,
+                   "off in standby: long and wider to keep GO ahead of stage 4", OFF_L)
+
+    # gate the pull-ups
+    # The rising stages and the SAE driver draw from VR, which a header opens only while IN is
+    # high, so their minimum-length pMOS are stacked under an off long device in standby.
+    sheet.mos("p", "MPH", 400, -400, "VR", "INB", "VDD", 12.0, OFF_L, "header: one rising stage at a time")
+    sheet.gate("EN", 600, -400, "ENB", "IN", "DONE_N", 0.42, 0.84, "SAE enable: IN high and not DONE")
 
     # chain of stage pairs
     # The lower stack device is on through a read, as NRD is by a stored 0. A pMOS on every
@@ -121,8 +131,8 @@ def build():
             sheet.mos("n", f"MNF{stage}", x, 150, fall, previous, f"SF{stage}", STACK_W, STACK_L)
             sheet.mos("n", f"MMF{stage}", x, 250, f"SF{stage}", "VDD" if weak else "GO", "VSS",
                       STACK_W, STACK_L)
-            sheet.mos("p", f"MPR{stage}", x + 250, 0, rise, fall, "VDD", 1.26, 0.15,
-                      "strong pull-up, the stack sets the delay" if first else None)
+            sheet.mos("p", f"MPR{stage}", x + 250, 0, rise, fall, "VR", 1.26, 0.15,
+                      "strong pull-up from the gated rail" if first else None)
             sheet.mos("n", f"MNR{stage}", x + 250, 150, rise, fall, f"SR{stage}", 0.42, STACK_L,
                       "narrow stack, it only acts on reset" if first else None)
             sheet.mos("n", f"MMR{stage}", x + 250, 250, f"SR{stage}", fall, "VSS", 0.42, STACK_L)
@@ -133,10 +143,10 @@ def build():
         taps.append(previous)
 
     # decode the code
-    sheet.inverter("C0", 0, 800, "CODEB0", "CODE0", 0.84, 0.42, "code decoder, static during a read")
-    sheet.inverter("C1", 200, 800, "CODEB1", "CODE1", 0.84, 0.42)
-    sheet.inverter("C2", 400, 800, "CODEB2", "CODE2", 0.84, 0.42)
-    sheet.inverter("C3", 600, 800, "CODEB3", "CODE3", 0.84, 0.42)
+    sheet.inverter("C0", 0, 800, "CODEB0", "CODE0", 0.84, 0.42, "code decoder, static during a read", OFF_L)
+    sheet.inverter("C1", 200, 800, "CODEB1", "CODE1", 0.84, 0.42, lp=OFF_L)
+    sheet.inverter("C2", 400, 800, "CODEB2", "CODE2", 0.84, 0.42, lp=OFF_L)
+    sheet.inverter("C3", 600, 800, "CODEB3", "CODE3", 0.84, 0.42, lp=OFF_L)
     x = 800
     for group, (low, high) in (("LO", ("CODE0", "CODE1")), ("HI", ("CODE2", "CODE3"))):
         for value in range(4):
@@ -146,19 +156,23 @@ def build():
             x += 250
     x, y = 0, 1100
     for tap in range(16):
+        if tap < 4:
+            sheet.inverter(f"G{tap}", 3400 + 200 * tap, 800, f"HIS{tap}", f"HIB{tap}", 0.42, 0.42,
+                           "group select: turns the keeper off" if tap == 0 else None, OFF_L)
         sheet.nor(f"K{tap}", x, y, f"PICK{tap}", f"LOB{tap % 4}", f"HIB{tap // 4}", 0.84, 0.42)
         x += 200
 
     # select the tap on four precharged nodes
     # The pick device sits above the tap device, so an unselected tap that rises shares no
-    # charge with its node. Unselected nodes float high until IN falls.
+    # charge with its node. The keeper holds the three unselected nodes and is off on the
+    # selected one, so the tap never fights it.
     x, y = 0, 1500
     for group in range(4):
         node = f"DN{group}"
         sheet.mos("p", f"MPP{group}", x, y, node, "IN", "VDD", 1.26, 0.15,
                   "precharge from IN itself" if group == 0 else None)
-        sheet.mos("p", f"MKS{group}", x + 100, y, node, "SEL", "VDD", 0.42, 0.5,
-                  "keeper until a node falls" if group == 0 else None)
+        sheet.mos("p", f"MKS{group}", x + 100, y, node, f"HIS{group}", "VDD", 0.42, 0.5,
+                  "keeper of an unselected node" if group == 0 else None)
         x += 250
         for tap in range(4 * group, 4 * group + 4):
             sheet.mos("n", f"MK{tap}", x, y, node, f"PICK{tap}", f"SK{tap}", SELECT_W, 0.15,
@@ -169,8 +183,8 @@ def build():
     # drive SAE
     # SAE rises one stage after a node falls, through the DONE device that ends the pulse.
     x, y = 0, 1900
-    sheet.mos("p", "MPE", x, y, "SU", "DONE", "VDD", DONE_WP, 0.15,
-              "SAE driver: 16 latches and wire" )
+    sheet.mos("p", "MPE", x, y, "SU", "ENB", "VDD", DONE_WP, OFF_L,
+              "SAE driver: 16 latches and wire, off in standby")
     for group in range(4):
         sheet.mos("p", f"MPO{group}", x + 100 * group, y + 100, "SAE", f"DN{group}", "SU", DRIVE_WP, 0.15)
     sheet.mos("n", "MNE", x + 500, y + 150, "SAE", "DONE", "VSS", DRIVE_WN, 0.15)
@@ -181,10 +195,10 @@ def build():
 
     # flag a fired node
     x = 800
-    sheet.mos("p", "MPS0", x, y, "SEL", "DN0", "VDD", 0.42, 0.15, "SEL: some node is low")
-    sheet.mos("p", "MPS1", x + 100, y, "SEL", "DN1", "VDD", 0.42, 0.15)
-    sheet.mos("p", "MPS2", x + 200, y, "SEL", "DN2", "VDD", 0.42, 0.15)
-    sheet.mos("p", "MPS3", x + 300, y, "SEL", "DN3", "VDD", 0.42, 0.15)
+    sheet.mos("p", "MPS0", x, y, "SEL", "DN0", "VDD", 0.42, OFF_L, "SEL: some node is low")
+    sheet.mos("p", "MPS1", x + 100, y, "SEL", "DN1", "VDD", 0.42, OFF_L)
+    sheet.mos("p", "MPS2", x + 200, y, "SEL", "DN2", "VDD", 0.42, OFF_L)
+    sheet.mos("p", "MPS3", x + 300, y, "SEL", "DN3", "VDD", 0.42, OFF_L)
     sheet.mos("n", "MNS0", x, y + 150, "SEL", "DN0", "SS1", 0.42, 0.15)
     sheet.mos("n", "MNS1", x, y + 250, "SS1", "DN1", "SS2", 0.42, 0.15)
     sheet.mos("n", "MNS2", x, y + 350, "SS2", "DN2", "SS3", 0.42, 0.15)
@@ -192,7 +206,9 @@ def build():
 
     # end the pulse
     # DONE rises two long-gate stages after SAE and holds until IN is low and every node has
-    # recharged, so a tap still high while the chain resets cannot fire SAE again.
+    # recharged, so a tap still high while the chain resets cannot fire SAE again. Each hold
+    # device of DONE_N is in series with one that is off while the set or clear path acts, so
+    # neither path fights the hold at any corner.
     x = 1300
     sheet.mos("p", "MPD1", x, y, "SAED", "SAE", "VDD", 0.42, PULSE_L, "pulse width")
     sheet.mos("n", "MND1", x, y + 150, "SAED", "SAE", "VSS", 0.42, PULSE_L)
@@ -201,9 +217,13 @@ def build():
     sheet.mos("p", "MPN1", x + 400, y, "DR", "IN", "VDD", 1.68, 0.15, "clear: IN low and SEL low")
     sheet.mos("p", "MPN2", x + 400, y + 100, "DONE_N", "SEL", "DR", 1.68, 0.15)
     sheet.mos("n", "MNN", x + 400, y + 250, "DONE_N", "SAEDD", "VSS", 0.84, 0.15, "set")
-    sheet.mos("p", "MPK", x + 600, y, "DONE_N", "DONE", "VDD", 0.42, 1.0, "weak hold")
-    sheet.mos("n", "MNK", x + 600, y + 150, "DONE_N", "DONE", "VSS", 0.42, 1.0)
-    sheet.inverter("DN", x + 800, y, "DONE", "DONE_N", 2.0, 1.0)
+    sheet.mos("p", "MPKS", x + 600, y, "KU", "SAEDD", "VDD", 0.42, OFF_L, "hold high, off while set")
+    sheet.mos("p", "MPK", x + 600, y + 100, "DONE_N", "DONE", "KU", 0.42, OFF_L)
+    sheet.mos("n", "MNK", x + 600, y + 250, "DONE_N", "DONE", "KD", 0.42, 0.15,
+              "hold low, off while IN and SEL are low")
+    sheet.mos("n", "MNKI", x + 600, y + 350, "KD", "IN", "VSS", 0.42, 0.15)
+    sheet.mos("n", "MNKS", x + 700, y + 350, "KD", "SEL", "VSS", 0.42, 0.15)
+    sheet.inverter("DN", x + 800, y, "DONE", "DONE_N", 2.0, 1.0, "off in standby: long", OFF_L)
     return sheet
 
 
