@@ -12,6 +12,8 @@ vpch pch_in 0 pwl(0 0 0.9n 0 1.0n {vdd} 10.6n {vdd} 10.7n 0 20.9n 0 21.0n {vdd} 
 vport port_in 0 pwl(0 0 41.9n 0 42.0n {vdd} 50.2n {vdd} 50.3n 0)
 vsae sae_in 0 pwl(0 0 4.9n 0 5.0n {vdd} 6.4n {vdd} 6.5n 0 44.9n 0 45.0n {vdd} 46.4n {vdd} 46.5n 0
 + 64.9n 0 65.0n {vdd} 66.4n {vdd} 66.5n 0)
+* A1 rises between the write and the second read, which moves the access from word 5 to 7
+va1 a1_in 0 pwl(0 0 34.9n 0 35.0n {vdd})
 vhigh high_in 0 {vdd}
 vlow low_in 0 0
 
@@ -21,11 +23,12 @@ xbwren wren_in 0 0 vdd vdd WREN sky130_fd_sc_hd__buf_4
 xbpch pch_in 0 0 vdd vdd PCH_N sky130_fd_sc_hd__buf_8
 xbport port_in 0 0 vdd vdd PORT sky130_fd_sc_hd__buf_2
 xbsae sae_in 0 0 vdd vdd SAE sky130_fd_sc_hd__buf_8
+xba1 a1_in 0 0 vdd vdd A1 sky130_fd_sc_hd__buf_2
 xbhigh high_in 0 0 vdd vdd HIGH sky130_fd_sc_hd__buf_2
 xblow low_in 0 0 vdd vdd LOW sky130_fd_sc_hd__buf_2
 
 * row decoder at address 5
-xrowdec HIGH LOW HIGH LOW LOW RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWL16 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWL16 vdd 0 t8_rowdec
+xrowdec HIGH A1 HIGH LOW LOW RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWL16 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWL16 vdd 0 t8_rowdec
 
 * row 5 loaded by 16 cells and 8 fF of wire (estimate), the other rows by capacitors
 xrow0 WWL5 RWL5 vdd vdd vdd vdd 0 t8_cell
@@ -113,10 +116,14 @@ cwblb WBLB 0 9.4f
 
 .control
 set num_threads=1
-save v(RDEN) v(WREN) v(RWL5) v(WWL5) v(SAE) v(Q) v(WBL) v(vdd)
+save v(A1) v(xrowdec.PA1) v(xrowdec.PA3) v(RDEN) v(WREN) v(RWL5) v(WWL5) v(SAE) v(Q) v(WBL) v(vdd)
 tran 5p 75n 0 20p
 let half = 0.5*v(vdd)[0]
 let tenth = 0.1*v(vdd)[0]
+
+* A1 to the predecoder outputs, selecting and deselecting
+meas tran t_sel trig v(A1) val=$&half rise=1 targ v(xrowdec.PA3) val=$&half rise=1
+meas tran t_desel trig v(A1) val=$&half rise=1 targ v(xrowdec.PA1) val=$&half fall=1
 
 * RDEN to read wordline, WREN to write wordline
 meas tran t_rwl trig v(RDEN) val=$&half rise=1 targ v(RWL5) val=$&half rise=1
@@ -130,13 +137,15 @@ meas tran t_qrise trig v(SAE) val=$&half rise=3 targ v(Q) val=$&half rise=1 td=6
 meas tran t_wbl trig v(WREN) val=$&half rise=1 targ v(WBL) val=$&half fall=1
 meas tran t_wbl_low trig v(WREN) val=$&half rise=1 targ v(WBL) val=$&tenth fall=1
 
+let a_to_select_ps = t_sel*1e12
+let a_to_deselect_ps = t_desel*1e12
 let rden_to_rwl_ps = t_rwl*1e12
 let wren_to_wwl_ps = t_wwl*1e12
 let sae_to_q_fall_ps = t_qfall*1e12
 let sae_to_q_rise_ps = t_qrise*1e12
 let wren_to_wbl_ps = t_wbl*1e12
 let wren_to_wbl_low_ps = t_wbl_low*1e12
-print rden_to_rwl_ps wren_to_wwl_ps sae_to_q_fall_ps sae_to_q_rise_ps wren_to_wbl_ps wren_to_wbl_low_ps
+print a_to_select_ps a_to_deselect_ps rden_to_rwl_ps wren_to_wwl_ps sae_to_q_fall_ps sae_to_q_rise_ps wren_to_wbl_ps wren_to_wbl_low_ps
 .endc
 
 .end

@@ -73,13 +73,13 @@ C {lab_pin.sym} 20 -50 0 1 {name=l_MK2_B lab=VDD}
 T {weak enough to slow the fall by under 15% at fs} 60 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MIP
 L=0.15
-W=2
+W=2.4
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.696
+pd=5.38
+as=0.696
+ps=5.38
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -88,9 +88,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 -370 0 1 {name=l_MIP_D lab=SN}
 C {lab_pin.sym} 380 -400 0 0 {name=l_MIP_G lab=RBL}
-C {lab_pin.sym} 420 -430 0 1 {name=l_MIP_S lab=VDD}
+C {lab_pin.sym} 420 -430 0 1 {name=l_MIP_S lab=SH}
 C {lab_pin.sym} 420 -400 0 1 {name=l_MIP_B lab=VDD}
-T {skewed inverter: wide pMOS puts the trip near 0.55 VDD,} 460 -420 0 0 0.2 0.2 {}
+T {skewed inverter: wide pMOS under the header puts the trip near 0.55 VDD,} 460 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MIN
 L=0.3
 W=0.42
@@ -228,7 +228,7 @@ C {lab_pin.sym} 1180 -100 0 0 {name=l_MAN1_G lab=SN}
 C {lab_pin.sym} 1220 -70 0 1 {name=l_MAN1_S lab=VSS}
 C {lab_pin.sym} 1220 -100 0 1 {name=l_MAN1_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MBP
-L=0.15
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -267,7 +267,7 @@ C {lab_pin.sym} 1580 -250 0 0 {name=l_MBN_G lab=MA}
 C {lab_pin.sym} 1620 -220 0 1 {name=l_MBN_S lab=VSS}
 C {lab_pin.sym} 1620 -250 0 1 {name=l_MBN_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -450 0 0 {name=MCP1
-L=0.15
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -285,9 +285,9 @@ C {lab_pin.sym} 2020 -420 0 1 {name=l_MCP1_D lab=CPU}
 C {lab_pin.sym} 1980 -450 0 0 {name=l_MCP1_G lab=MAB}
 C {lab_pin.sym} 2020 -480 0 1 {name=l_MCP1_S lab=VDD}
 C {lab_pin.sym} 2020 -450 0 1 {name=l_MCP1_B lab=VDD}
-T {master feedback, closed while SAE is high} 2060 -470 0 0 0.2 0.2 {}
+T {master feedback, closed while SAE is high; latch pMOS are L = 0.25, off in standby} 2060 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -350 0 0 {name=MCP2
-L=0.15
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -344,14 +344,14 @@ C {lab_pin.sym} 1980 -100 0 0 {name=l_MCN1_G lab=MAB}
 C {lab_pin.sym} 2020 -70 0 1 {name=l_MCN1_S lab=VSS}
 C {lab_pin.sym} 2020 -100 0 1 {name=l_MCN1_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -450 0 0 {name=MSP1
-L=0.15
-W=0.84
+L=0.2
+W=2
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -362,16 +362,16 @@ C {lab_pin.sym} 2420 -420 0 1 {name=l_MSP1_D lab=SPU}
 C {lab_pin.sym} 2380 -450 0 0 {name=l_MSP1_G lab=MA}
 C {lab_pin.sym} 2420 -480 0 1 {name=l_MSP1_S lab=VDD}
 C {lab_pin.sym} 2420 -450 0 1 {name=l_MSP1_B lab=VDD}
-T {slave input, open while SAE is high: Q takes the} 2460 -470 0 0 0.2 0.2 {}
+T {slave input, open while SAE is high, L = 0.2 for speed: Q takes the} 2460 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -350 0 0 {name=MSP2
-L=0.15
-W=0.84
+L=0.2
+W=2
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -422,7 +422,7 @@ C {lab_pin.sym} 2380 -100 0 0 {name=l_MSN1_G lab=MA}
 C {lab_pin.sym} 2420 -70 0 1 {name=l_MSN1_S lab=VSS}
 C {lab_pin.sym} 2420 -100 0 1 {name=l_MSN1_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=MTP
-L=0.15
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -461,7 +461,7 @@ C {lab_pin.sym} 2780 -250 0 0 {name=l_MTN_G lab=SL}
 C {lab_pin.sym} 2820 -220 0 1 {name=l_MTN_S lab=VSS}
 C {lab_pin.sym} 2820 -250 0 1 {name=l_MTN_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -450 0 0 {name=MFP1
-L=0.15
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -481,7 +481,7 @@ C {lab_pin.sym} 3220 -480 0 1 {name=l_MFP1_S lab=VDD}
 C {lab_pin.sym} 3220 -450 0 1 {name=l_MFP1_B lab=VDD}
 T {slave feedback, closed while SAE is low} 3260 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -350 0 0 {name=MFP2
-L=0.15
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -538,14 +538,14 @@ C {lab_pin.sym} 3180 -100 0 0 {name=l_MFN1_G lab=SLB}
 C {lab_pin.sym} 3220 -70 0 1 {name=l_MFN1_S lab=VSS}
 C {lab_pin.sym} 3220 -100 0 1 {name=l_MFN1_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -400 0 0 {name=MOP
-L=0.15
-W=1.68
+L=0.2
+W=3.6
 nf=1
 mult=1
-ad=0.4872
-pd=3.94
-as=0.4872
-ps=3.94
+ad=1.044
+pd=7.78
+as=1.044
+ps=7.78
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -556,7 +556,7 @@ C {lab_pin.sym} 3620 -370 0 1 {name=l_MOP_D lab=Q}
 C {lab_pin.sym} 3580 -400 0 0 {name=l_MOP_G lab=SL}
 C {lab_pin.sym} 3620 -430 0 1 {name=l_MOP_S lab=VDD}
 C {lab_pin.sym} 3620 -400 0 1 {name=l_MOP_B lab=VDD}
-T {output driver: kit flop D, kit buffer and 10 fF} 3660 -420 0 0 0.2 0.2 {}
+T {output driver: kit flop D, kit buffer and 10 fF; L = 0.2 pMOS, off in standby, keeps the drive} 3660 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -250 0 0 {name=MON
 L=0.15
 W=0.84
@@ -576,3 +576,62 @@ C {lab_pin.sym} 3620 -280 0 1 {name=l_MON_D lab=Q}
 C {lab_pin.sym} 3580 -250 0 0 {name=l_MON_G lab=SL}
 C {lab_pin.sym} 3620 -220 0 1 {name=l_MON_S lab=VSS}
 C {lab_pin.sym} 3620 -250 0 1 {name=l_MON_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=MPS
+L=0.25
+W=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -830 0 1 {name=l_MPS_T lab=VDD}
+C {lab_pin.sym} 380 -800 0 0 {name=l_MPS_G lab=PCH}
+C {lab_pin.sym} 420 -770 0 1 {name=l_MPS_U lab=SH}
+C {lab_pin.sym} 420 -800 0 1 {name=l_MPS_B lab=VDD}
+T {sense header, off while precharging: the sense pMOS is off in standby} 460 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -800 0 0 {name=MPQ
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -830 0 1 {name=l_MPQ_T lab=VDD}
+C {lab_pin.sym} 780 -800 0 0 {name=l_MPQ_G lab=PCH_N}
+C {lab_pin.sym} 820 -770 0 1 {name=l_MPQ_U lab=PCH}
+C {lab_pin.sym} 820 -800 0 1 {name=l_MPQ_B lab=VDD}
+T {precharge complement} 860 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -650 0 0 {name=MNQ
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -680 0 1 {name=l_MNQ_T lab=PCH}
+C {lab_pin.sym} 780 -650 0 0 {name=l_MNQ_G lab=PCH_N}
+C {lab_pin.sym} 820 -620 0 1 {name=l_MNQ_U lab=VSS}
+C {lab_pin.sym} 820 -650 0 1 {name=l_MNQ_B lab=VSS}

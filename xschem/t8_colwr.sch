@@ -52,7 +52,7 @@ C {lab_pin.sym} 380 -400 0 0 {name=l_MPR_G lab=PCH_N}
 C {lab_pin.sym} 420 -430 0 1 {name=l_MPR_S lab=VDD}
 C {lab_pin.sym} 420 -400 0 1 {name=l_MPR_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MIP
-L=0.15
+L=0.25
 W=0.84
 nf=1
 mult=1
@@ -70,7 +70,7 @@ C {lab_pin.sym} 820 -370 0 1 {name=l_MIP_D lab=WDATAB}
 C {lab_pin.sym} 780 -400 0 0 {name=l_MIP_G lab=WDATA}
 C {lab_pin.sym} 820 -430 0 1 {name=l_MIP_S lab=VDD}
 C {lab_pin.sym} 820 -400 0 1 {name=l_MIP_B lab=VDD}
-T {data inverter} 860 -420 0 0 0.2 0.2 {}
+T {data inverter, long pMOS: off in standby when WDATA is 1} 860 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=MIN
 L=0.15
 W=0.42
