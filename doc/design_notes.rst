@@ -234,3 +234,69 @@ Judged at every corner, the project rows recal_handover and recal_ignores_core r
 sign-off, because the recal bench never reads the corner's supply: it steps its own supply from
 1.95 V to 1.4 V at each corner's process and temperature. Both rows now give that reason, as the
 recal rows of the specification do.
+
+Delay line fired only once at sf, 1.4 V, -40 C
+-----------------------------------------------
+
+At sf, 1.4 V, -40 C the delay line alone at code 5 raised SAE in the first of three reads and
+never again (sdelay_read bench, schematic, 2026-12-24: sae_pulses = 1). DONE_N was cleared by two
+series pMOS against a weak hold nMOS, and with slow pMOS at -40 C the hold won, leaving DONE_N at
+about 0.5 V. Each hold device of DONE_N is now in series with a device that is off while the set
+or clear path acts (SAEDD for the hold high, IN or SEL for the hold low), so no ratio decides the
+latch. The keeper of the tap-select nodes is likewise switched off on the selected node, so a tap
+never fights it. The sdelay_reads row judges three reads at both skewed corners at -40 C and
+125 C. All four points print sae_pulses = 3 (schematic, 2026-12-24), and the planted fault that
+restores the ratioed hold prints 1 at sf, 1.4 V, -40 C.
+
+Periphery standby current
+-------------------------
+
+In standby (CLK low, precharge on) the periphery drew 43.9 uA at ff_1v95_125 in the standby bench
+(schematic, 2026-12-24), almost all of it through minimum-length pMOS that are off. Every such
+device now has a longer gate or sits under an off header:
+
+* The delay line's rising stages and its SAE driver draw from a rail that a long header opens only
+  while IN is high, and its decoder and latch pMOS take L = 0.25 um.
+* Each wordline driver's pMOS draws from its enable line, which is low in standby, so it has no
+  drain-source voltage there. The enable inverters carry that current at L = 0.2 um.
+* The read column's sense pMOS sits under a header that is off while precharging, and its latch
+  and output pMOS take L = 0.25 um or 0.2 um.
+* The write column's data inverter takes L = 0.25 um.
+
+L = 0.2 um is used where speed needs it. At ff_1v95_125 a pfet_01v8 leaks 1.1 nA/um there
+against 195 nA/um at 0.15 um, and at ss_1v40_m40 it drives 32 uA/um against 57 uA/um (a scratch
+deck of single devices, 2026-12-24). t8_ctrl has no own devices, so its current is all kit cells.
+
+Standby bench at ff_1v95_125, schematic, 2026-12-24 (uA):
+
+==========================  =======  =======
+block                       before   after
+==========================  =======  =======
+t8_rowdec                   23.91    0.028
+t8_sdelay                   12.65    0.029
+16 t8_colrd                 6.19     0.050
+16 t8_colwr                 1.11     0.012
+own devices together        43.87    0.119
+t8_ctrl (kit cells only)    0.133    0.133
+==========================  =======  =======
+
+Stage delays, schematic, 2026-12-24 (ps; periph_timing and sdelay_codes benches):
+
+============================  ========  ========  ========  ========
+stage                         ss before ss after  tt before tt after
+============================  ========  ========  ========  ========
+A1 to predecode, select       299       352       122       134
+A1 to predecode, deselect     414       556       184       236
+RDEN to read wordline         502       524       210       203
+WREN to write wordline        519       556       215       211
+SAE to Q falling              594       665       213       237
+SAE to Q rising               343       422       128       160
+WREN to WBL at half supply    101       125       41        45
+RDEN to SAE, code 3           918       963
+RDEN to SAE, code 6           1835      1942
+RDEN to SAE, code 9           3814      3994
+============================  ========  ========  ========  ========
+
+The wordline and delay-line stages stay within 10% at ss_1v40_m40. The read column's SAE to Q
+(up to 23% slower) and the address path's deselect (34% slower) are over that, and the
+whole-macro read access has not been rerun with these sizes.
