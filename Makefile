@@ -5,15 +5,18 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-# Each macro-level ngspice run holds about 5 GB, because the kit's models are copied for every
-# device, so sign-off runs at most five simulations at a time on a 24 GB machine.
-SIGNOFF_JOBS ?= 5
+# Each macro-level ngspice run holds about 3.9 GB, because the kit's models are copied for every
+# device. Sign-off queues its runs in the specification's row order: the five macro runs start
+# first, the margin and SNM samples take the other slots, and the recal runs wait until every
+# sample has started. Seven slots therefore never hold more than five macro-level runs, and the
+# tile's sign-off takes the eighth core beside them.
+SIGNOFF_JOBS ?= 7
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/tonwell8_cal.sv rtl/tonwell8_cal_cosim.sv
 
-.PHONY: all netlists cosim cores array layout build test macro clean
+.PHONY: all netlists cosim cores array layout build test macro crossings clean
 
 all: macro
 
@@ -80,10 +83,20 @@ build: netlists array cosim cores layout
 macro: build
 	signoff sim signoff/tonwell8.toml macro --corner tt
 
+# run the block benches where the specification's process, supply and temperature ranges cross
+crossings: netlists
+	scripts/crossings.sh
+
+# run both sign-offs at once
+# The tile's run writes to a log that is printed after the macro's run, and either failing fails the target.
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run -j $(SIGNOFF_JOBS) signoff/tonwell8_tile.toml
-	signoff run -j $(SIGNOFF_JOBS) signoff/tonwell8.toml
+	@mkdir -p build
+	signoff run -j 1 signoff/tonwell8_tile.toml > build/signoff_tile.log 2>&1 & tile=$$!; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/tonwell8.toml; macro=$$?; \
+	wait $$tile; tile_status=$$?; \
+	echo "signoff run signoff/tonwell8_tile.toml"; cat build/signoff_tile.log; \
+	test $$macro -eq 0 && test $$tile_status -eq 0
 
 clean:
 	rm -rf build

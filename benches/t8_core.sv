@@ -5,41 +5,48 @@
 
 module t8_core #(parameter int MODE = 0) (
     input  logic [1:0]  din,
-    output logic [24:0] dout
+    output logic [11:0] dout
 );
     localparam int MACRO = 0;
     localparam int RECAL = 1;
     localparam int NO_OPS = 80;
 
     // recal bench timeline, in falling edges of the clock source (edge n falls at 20 + 20 n ns):
-    // the gate closes at 1820 ns and opens again at 3020 ns, around the supply step of
-    // 1.9 to 2.9 us
-    localparam int STOP_EDGE = 90;
-    localparam int RESTART_EDGE = 150;
+    // the fill must end before the supply starts to fall at 1.0 us, and the clock restarts at
+    // 1.56 us, after the step to 1.4 V that ends at 1.5 us
+    localparam int LAST_STOP_EDGE = 48;
+    localparam int RESTART_EDGE = 77;
+
+    // standby after the last request: the macro bench averages the supply current over the
+    // second half of this window, and the run ends when done rises
+    localparam int STANDBY_CYCLES = MODE == MACRO ? 10 : 1;
 
     logic ready;
     logic clk;
     logic rst_n = 1'b0;
+    logic clock_on = 1'b1;
+    logic done = 1'b0;
+
+    // request at the D inputs of the bench flip-flops
     logic recal = 1'b0;
     logic ce = 1'b0;
     logic we = 1'b0;
     logic [3:0] address = 4'd0;
     logic [15:0] data = 16'h5555;
-    logic clock_on = 1'b1;
 
-    // operation list: kind 0 idle, 1 read, 2 write, 3 write with recal, 4 clock stop
+    // operation list: kind 1 read, 2 write, 3 write with recal, 4 clock stop, 5 request that is
+    // presented in one cycle only
     int kind [NO_OPS];
     logic [3:0] op_address [NO_OPS];
     logic [15:0] op_data [NO_OPS];
     int count = 0;
-    int next = 0;
-    logic after_recal = 1'b0;
 
     // The bench's clock source drives the core, and the core only gates it, so that no event of
-    // its own runs ahead of the analog time step.
+    // its own runs ahead of the analog time step. The data pattern is always a checkerboard or
+    // its inverse, so one flip-flop serves the even bits and one the odd bits.
     assign ready = din[0];
     assign clk = din[1];
-    assign dout = {data, address, we, ce, recal, rst_n, clock_on};
+    assign dout = {done, data[1], data[0], address, we, ce, recal, rst_n, clock_on};
 
     function automatic logic [15:0] fill_value(input int word);
         return (word % 2 == 0) ? 16'hAAAA : 16'h5555;
@@ -72,67 +79,113 @@ module t8_core #(parameter int MODE = 0) (
             add(1, 0, 16'h0);
             add(1, 1, 16'h0);
             add(3, 5, ~fill_value(5));
-            // held in the first cycle after recal, which must be ignored
-            add(2, 6, ~fill_value(6));
+            // in the first cycle after recal, which must be ignored
+            add(5, 6, ~fill_value(6));
             for (int word = 0; word < 16; word++)
                 add(1, word, 16'h0);
         end
         $display("t8_core: mode %0d, %0d operations", MODE, count);
     end
 
-    // Stop the clock a few cycles after the last request, or once calibration has overrun its
-    // limit, so the run idles cheaply to its fixed end. The recal bench also stops it while the
-    // supply moves.
+    // Requests leave the core at a falling edge into kit flip-flops, which launch them at the
+    // next rising edge of CLK, so the macro captures each request one cycle after it left the
+    // core, a clock-to-Q after the edge before, as from a core's own registers. The core keeps
+    // a request on its flip-flops until the macro takes it: CE is ignored while READY is low.
     localparam int RESET_CYCLES = 3;
     localparam int SPARE_CYCLES = 3;
     localparam int GIVE_UP_CYCLES = 100;
     localparam int GIVE_UP_AFTER_RESTART = RESTART_EDGE + GIVE_UP_CYCLES;
     int cycle = 0;
     int fall = 0;
+    int next = 0;
+    int launched = -1;
+    int loaded = -1;
     int idle = 0;
+    int standby = 0;
+    logic stop_after_edge = 1'b0;
+    logic stopped = 1'b0;
     logic finished = 1'b0;
 
+    // follow what the flip-flops launch at each rising edge of CLK
     always @(posedge clk) begin
         cycle <= cycle + 1;
         if (cycle >= RESET_CYCLES - 1)
             rst_n <= 1'b1;
-        if (next >= count)
-            idle <= idle + 1;
-        if (!finished && (idle >= SPARE_CYCLES || (!ready && next == 0 && cycle >= GIVE_UP_CYCLES)
-                || (MODE == RECAL && !ready && cycle > GIVE_UP_AFTER_RESTART))) begin
-            finished <= 1'b1;
-            $display("t8_core: clock stopped after %0d cycles", cycle);
+        if (clock_on)
+            launched <= loaded;
+        if (finished && standby < STANDBY_CYCLES)
+            standby <= standby + 1;
+        if (standby == STANDBY_CYCLES && !done) begin
+            done <= 1'b1;
+            $display("t8_core: standby window ended at cycle %0d", cycle);
         end
     end
 
-    // change the gate only while the source clock is low
+    // choose the next request while the source clock is low
     always @(negedge clk) begin
+        automatic logic edge_follows = !finished && !stopped;
+        automatic logic taken;
+        automatic int pick;
         fall <= fall + 1;
-        clock_on <= !finished && !(MODE == RECAL && fall >= STOP_EDGE && fall < RESTART_EDGE);
-    end
 
-    // present requests at the falling edge
-    // The core launches on the falling edge, so a request that follows READY is captured at the
-    // very next rising edge.
-    always @(negedge clk) begin
-        ce <= 1'b0;
-        we <= 1'b0;
-        recal <= 1'b0;
-        after_recal <= 1'b0;
-        if (next < count && kind[next] == 4) begin
-            if (fall >= RESTART_EDGE)
-                next <= next + 1;
-        end else if (next < count && (ready || after_recal)) begin
-            after_recal <= (kind[next] == 3);
-            address <= op_address[next];
-            ce <= 1'b1;
-            we <= (kind[next] != 1);
-            recal <= (kind[next] == 3);
-            if (kind[next] != 1)
-                data <= op_data[next];
-            if (next % 8 == 0)
-                $display("t8_core: request %0d of %0d at falling edge %0d", next, count, fall);
-            next <= next + 1;
+        // gate the clock
+        if (stopped && fall >= RESTART_EDGE) begin
+            stopped <= 1'b0;
+            edge_follows = 1'b1;
+            $display("t8_core: clock restarted at falling edge %0d", fall);
+        end else if (stop_after_edge) begin
+            stop_after_edge <= 1'b0;
+            stopped <= 1'b1;
+            edge_follows = 1'b0;
+            $display("t8_core: clock stopped for the supply step at falling edge %0d", fall);
+        end
+        if (MODE == RECAL && !stopped && !finished && next < count && kind[next] == 4
+                && fall >= LAST_STOP_EDGE) begin
+            finished <= 1'b1;
+            edge_follows = 1'b0;
+            $display("t8_core: the fill had not ended before the supply step");
+        end
+        clock_on <= edge_follows;
+
+        // load the flip-flops
+        // The request on the flip-flops' outputs is taken at the coming edge when READY is
+        // high now, because READY only changes after a rising edge.
+        taken = edge_follows && launched >= 0 && ready;
+        if (edge_follows) begin
+            if (launched >= 0 && !taken && kind[launched] != 5) begin
+                pick = launched;
+            end else begin
+                pick = -1;
+                if (next < count && kind[next] == 4) begin
+                    stop_after_edge <= 1'b1;
+                    pick = next + 1 < count ? next + 1 : -1;
+                    next <= next + 2;
+                end else if (next < count) begin
+                    pick = next;
+                    next <= next + 1;
+                end
+            end
+            loaded <= pick;
+            ce <= pick >= 0;
+            we <= pick >= 0 && kind[pick] != 1;
+            recal <= pick >= 0 && kind[pick] == 3;
+            if (pick >= 0) begin
+                address <= op_address[pick];
+                if (kind[pick] != 1)
+                    data <= op_data[pick];
+                if (pick != launched && pick % 8 == 0)
+                    $display("t8_core: request %0d of %0d loaded at falling edge %0d", pick, count, fall);
+            end
+        end
+
+        // stop the clock a few cycles after the last request, or once calibration has
+        // overrun its limit, so the run ends with a short standby
+        if (next >= count && launched < 0 && loaded < 0)
+            idle <= idle + 1;
+        if (!finished && (idle >= SPARE_CYCLES || (!ready && next <= 1 && cycle >= GIVE_UP_CYCLES)
+                || (MODE == RECAL && !ready && cycle > GIVE_UP_AFTER_RESTART))) begin
+            finished <= 1'b1;
+            $display("t8_core: clock stopped after %0d cycles", cycle);
         end
     end
 endmodule

@@ -293,8 +293,10 @@ Leak bench probes of the extracted tile
 With the drawn tile's layout key in the configuration, the leak bench at ff_1v95_125 simulated
 the extracted netlist but gave no figure (2026-12-24). The bench checks the written state by
 hierarchical names such as ``xarray.xtile_r0c0.xr0c0.q``, and the extracted tile is flat, so the
-node is ``xarray.xtile_r0c0.xr0c0_q`` inside the array. The layout key stays out of
-signoff/tonwell8.toml until the benches that probe cell nodes use names that both views share.
+node is ``xarray.xtile_r0c0.xr0c0_q`` inside the array. The leak bench now probes the flat names,
+and t8_tile has its layout key in signoff/tonwell8.toml. The leak bench at ff_1v95_125 on the
+extracted tile then gave 0.10236 uA (``signoff sim``, 2026-12-24), against 0.10392 uA with the
+schematic tile and its estimates. A ``--schematic`` run of the leak bench finds no such nodes.
 
 Stopped run padded by linearize
 -------------------------------
@@ -304,8 +306,8 @@ in a scratch deck of the bench core alone. ``linearize`` then filled the wavefor
 the stop up to the nominal end of the transient, so the last 100 ns read back as a supply current
 of zero. Such a bench must write the raw time points. In the first whole run at tt the condition
 named v(DONE_L), which the deck's ``save`` list left out, so ngspice reported "no such node" at
-every time step (11,515 errors, 2,685 CPU-seconds) and never stopped. That bench is not in the
-project yet.
+every time step (11,515 errors, 2,685 CPU-seconds) and never stopped. The macro and recal decks
+now save v(DONE_L) beside the waveforms and write the raw time points.
 
 Larger maximum time step was slower
 -----------------------------------
@@ -362,21 +364,213 @@ t8_ctrl (kit cells only)    0.133    0.133
 
 Stage delays, schematic, 2026-12-24 (ps; periph_timing and sdelay_codes benches):
 
-============================  ========  ========  ========  ========
-stage                         ss before ss after  tt before tt after
-============================  ========  ========  ========  ========
-A1 to predecode, select       299       352       122       134
-A1 to predecode, deselect     414       556       184       236
-RDEN to read wordline         502       524       210       203
-WREN to write wordline        519       556       215       211
-SAE to Q falling              594       665       213       237
-SAE to Q rising               343       422       128       160
-WREN to WBL at half supply    101       125       41        45
-RDEN to SAE, code 3           918       963
-RDEN to SAE, code 6           1835      1942
-RDEN to SAE, code 9           3814      3994
-============================  ========  ========  ========  ========
+============================  =========  =========  =========  =========
+stage                         ss before  ss after   tt before  tt after
+============================  =========  =========  =========  =========
+A1 to predecode, select       299        352        122        134
+A1 to predecode, deselect     414        556        184        236
+RDEN to read wordline         502        524        210        203
+WREN to write wordline        519        556        215        211
+SAE to Q falling              594        665        213        237
+SAE to Q rising               343        422        128        160
+WREN to WBL at half supply    101        125        41         45
+RDEN to SAE, code 3           918        963
+RDEN to SAE, code 6           1835       1942
+RDEN to SAE, code 9           3814       3994
+============================  =========  =========  =========  =========
 
 The wordline and delay-line stages stay within 10% at ss_1v40_m40. The read column's SAE to Q
-(up to 23% slower) and the address path's deselect (34% slower) are over that, and the
-whole-macro read access has not been rerun with these sizes.
+(up to 23% slower) and the address path's deselect (34% slower) are over that. In the macro
+bench the read access at ss_1v40_m40 came out at 5.232 ns against 5.68 ns before, because the
+delay line's taps also moved and the calibration now holds code 5 where it held 6. The macro
+bench's own standby figure, the whole macro with CLK stopped low, is 0.3574 uA at ff_1v95_125,
+0.1608 uA at sf_1v40_125 and 0.0401 uA at ss_1v40_m40 (``signoff sim``, schematic tile,
+2026-12-24).
+
+Sign-off run past CI's two hours
+--------------------------------
+
+The whole ``.ci/run`` of the drawn-tile state did not finish within CI's 120 minutes. A scratch
+copy of the macro deck at tt, run for 400 ns three at a time with ``rusage all`` (2026-12-24),
+spent 604 s in subcircuit and parameter expansion and 151 s in parsing against 301 s of
+transient, and grew to 5.4 GB. Expansion grows with the square of the device count: a deck of
+nothing but kit nMOS took 6.6 s for 500 devices, 21.2 s for 1,000 and 79.5 s for 2,000. A
+macro-level run therefore spends about a third of its CPU time before the first time step, and
+every device taken out of a macro-level deck saves more than its own share.
+
+The following were changed:
+
+* The output loads are 11.68 fF each, the D input of sky130_fd_sc_hd__dfxtp_1 from the kit's
+  Liberty plus 10 fF of wire, in place of 16 kit flip-flops (384 devices).
+* ``.options bypass=1`` keeps a device's evaluation while its terminal voltages stand still. The
+  transient of the same 400 ns fell from 301 s to 259 s with 2,115 time points against 2,102. A
+  looser reltol (2e-3) saved about as much, but it changes the accuracy of every figure the
+  bench reads, so the default stays.
+* The macro and recal benches end when the bench core raises DONE, instead of idling to a fixed
+  end.
+* The recal bench stops its clock as soon as the fill is done and steps the supply from 1.0 us
+  to 1.5 us, instead of clocking idle cycles until 1.9 us and stepping to 2.9 us.
+* Sign-off runs seven simulations at once, and the tile's sign-off runs beside it. The rows are
+  queued in the order of the specification, so the five macro runs start first and the margin
+  samples fill the two other slots, and the recal runs cannot start before every margin and SNM
+  sample has. At most five macro-level runs of about 3.9 GB therefore run at once.
+
+With the delay-line and standby repairs and the bench core that launches from flip-flops, the
+macro bench took 2,208 CPU-s at ss_1v40_m40, 2,283 at ff_1v95_125 and 2,034 at sf_1v40_125
+(schematic tile), and 2,437 at tt and 2,304 at ss_1v40_m40 on the extracted tile. The recal bench
+took 2,479 CPU-s at ss_1v40_m40 with the old supply step, and 2,139 at ff_1v95_125 and 2,332 at
+fs_1v40_m40 with the new one on the extracted tile (``signoff sim``, four runs at once,
+2026-12-24). That is still above the 20 CPU-minutes of the simulation budget.
+
+On the extracted tile the macro bench at tt drew 373.1 uW, against 304.2 uW in the last whole
+sign-off run on the schematic tile with the old periphery and bench core. That run has not been
+split into its causes, and the row holds at most 400 uW.
+
+Crossings of process, supply and temperature
+--------------------------------------------
+
+The locked corners place each skewed process at one end of the temperature range only, and ff at
+the high supply only. The block benches were therefore also run at the five points where the
+specification's process, supply and temperature ranges cross. Every figure below comes from the
+schematics, simulated with ``signoff sim`` on 2026-12-24, with one run for each bench and point
+and no mismatch.
+
+You can repeat the set with ``make crossings``, which runs ``scripts/crossings.sh``. The target is
+not part of ``make test`` or ``make all``, and CI does not run it. The script runs at most two
+simulations at a time and waits for 4 GB of free memory before each start. It writes each run's
+figures to ``build/crossings/summary.txt`` and exits non-zero when any run fails. The whole set
+took about 25 minutes. In the run of 2026-12-24 the summary step was changed while the runs were
+going, so ``summary.txt`` was written afterwards by that step alone from the finished runs.
+
+Each point is reached from a locked corner of ``signoff/tonwell8.toml`` by setting its supply and
+temperature with ``--at``, for example::
+
+   signoff sim signoff/tonwell8.toml snm --corner ss_1v40_m40 --at vdd=1.4 --at temp=125 \
+     --samples 0 --out build/crossings/snm_ss_1v40_125 -j 1
+
+Both settings are given at every point, because the sdelay_reads row sweeps the temperature
+itself and would otherwise add a second run. ``--samples 0`` leaves out the mismatch rows, so the
+snm bench gives the hold SNM of the nominal cell. No bench needed a sample to print its figures.
+The deck and log of every run (``build/crossings/BENCH_POINT/spec``) show the process, supply and
+temperature that were simulated.
+
+===========  =======  ======  ===========  ===========  ===================
+point        process  supply  temperature  from corner  resistors and caps
+===========  =======  ======  ===========  ===========  ===================
+ss_1v40_125  ss       1.4 V   125 C        ss_1v40_m40  high
+ff_1v95_m40  ff       1.95 V  -40 C        ff_1v95_125  low
+fs_1v40_125  fs       1.4 V   125 C        fs_1v40_m40  nominal
+sf_1v40_m40  sf       1.4 V   -40 C        sf_1v40_125  nominal
+ff_1v40_125  ff       1.4 V   125 C        ff_1v95_125  low
+===========  =======  ======  ===========  ===========  ===================
+
+Results
+~~~~~~~
+
+All 30 runs completed, and no block stopped working at any point. The delay line fired SAE
+exactly once in each of three reads everywhere, and the sdelay_reads row was met at all five
+points. The lowest hold SNM is 457 mV at sf_1v40_m40, against a limit of 180 mV. Note that this
+is the nominal cell. The sampled hold SNM at the skewed corners is judged by the
+hold_snm_crossings row in sign-off.
+
+Cell and delay line (snm and sdelay_read benches, code 5):
+
+============================  ===========  ===========  ===========  ===========  ===========
+figure                        ss_1v40_125  ff_1v95_m40  fs_1v40_125  sf_1v40_m40  ff_1v40_125
+============================  ===========  ===========  ===========  ===========  ===========
+hold SNM (mV)                 601          719          598          457          547
+SAE pulses in three reads     3            3            3            3            3
+RDEN to SAE, first read (ps)  1421         466          1174         1416         924
+RDEN to SAE, third read (ps)  1384         453          1149         1322         897
+============================  ===========  ===========  ===========  ===========  ===========
+
+Delay line codes and taps (sdelay_codes bench):
+
+========================  ============  ============  ============  ============  ============
+figure                    ss_1v40_125   ff_1v95_m40   fs_1v40_125   sf_1v40_m40   ff_1v40_125
+========================  ============  ============  ============  ============  ============
+RDEN to SAE, code 3 (ps)  856           299           734           859           598
+RDEN to SAE, code 6 (ps)  1762          554           1444          1614          1101
+RDEN to SAE, code 9 (ps)  3717          1052          2944          3042          2116
+RDEN to tap 1 (ps)        180           64.1          169           141           143
+RDEN to tap 2 (ps)        342           125           308           290           257
+RDEN to tap 3 (ps)        553           189           477           486           384
+RDEN to tap 4 (ps)        764           255           646           692           510
+RDEN to tap 5 (ps)        1078          343           891           949           684
+RDEN to tap 6 (ps)        1452          444           1181          1241          886
+RDEN to tap 7 (ps)        1975          578           1580          1632          1158
+RDEN to tap 8 (ps)        2585          732           2043          2075          1471
+RDEN to tap 9 (ps)        3408          941           2683          2672          1903
+RDEN to tap 10 (ps)       4360          1181          3410          3361          2394
+RDEN to tap 11 (ps)       5622          1493          4358          4261          3029
+RDEN to tap 12 (ps)       7174          1878          5541          5363          3821
+RDEN to tap 13 (ps)       9143          2366          7039          6761          4825
+tap over the one before   1.27 to 1.90  1.25 to 1.94  1.27 to 1.83  1.26 to 2.06  1.26 to 1.80
+========================  ============  ============  ============  ============  ============
+
+The delay line is slowest at ss_1v40_125. There tap 13 is reached 9.14 ns after RDEN rises,
+while RDEN stays high for about 9.3 ns in this bench, so no later tap can be measured at that
+point.
+
+Periphery stage delays (periph_timing bench):
+
+============================  ===========  ===========  ===========  ===========  ===========
+stage (ps)                    ss_1v40_125  ff_1v95_m40  fs_1v40_125  sf_1v40_m40  ff_1v40_125
+============================  ===========  ===========  ===========  ===========  ===========
+A1 to predecode, select       275          98.2         234          339          196
+A1 to predecode, deselect     461          169          397          522          320
+RDEN to read wordline         415          143          348          502          298
+WREN to write wordline        439          148          368          532          311
+SAE to Q falling              485          168          407          615          325
+SAE to Q rising               366          109          310          330          216
+WREN to WBL, half supply      104          31.6         92.9         101          70.4
+WREN to WBL, tenth of supply  175          56.5         161          149          121
+============================  ===========  ===========  ===========  ===========  ===========
+
+The row decoder and the read column's SAE to Q falling are slowest at sf_1v40_m40, not at
+ss_1v40_125.
+
+Periphery standby current (standby bench, CLK low, precharge on):
+
+========================  ===========  ===========  ===========  ===========  ===========
+block (uA)                ss_1v40_125  ff_1v95_m40  fs_1v40_125  sf_1v40_m40  ff_1v40_125
+========================  ===========  ===========  ===========  ===========  ===========
+t8_rowdec                 0.00635      0.000553     0.0192       0.000224     0.0201
+t8_sdelay                 0.0176       0.0082       0.0253       0.00597      0.026
+16 t8_colrd               0.0288       0.0202       0.0516       0.00692      0.0433
+16 t8_colwr               0.00195      9.58e-05     0.00292      8.19e-05     0.0085
+own devices together      0.0547       0.0291       0.099        0.0132       0.098
+t8_ctrl (kit cells only)  0.00318      0.00238      0.0608       0.00169      0.0711
+========================  ===========  ===========  ===========  ===========  ===========
+
+The read in the standby bench left Q at 0 on the even columns and at 1 on the odd ones at every
+point. At fs_1v40_125 ngspice reported "Dynamic gmin stepping failed" while finding the operating
+point, then found it by true gmin stepping, and the transient ran to its end.
+
+Off current per micrometre of width (devleak bench, Vds = VDD, Vgs = 0):
+
+======================  ===========  ===========  ===========  ===========  ===========
+device (nA/um)          ss_1v40_125  ff_1v95_m40  fs_1v40_125  sf_1v40_m40  ff_1v40_125
+======================  ===========  ===========  ===========  ===========  ===========
+nfet_01v8, L = 0.15 um  0.0201       0.00196      0.0228       0.0014       0.143
+nfet_01v8, L = 0.25 um  0.019        0.00195      0.0172       0.0014       0.028
+nfet_01v8, L = 0.35 um  0.024        0.00195      0.021        0.0014       0.0407
+nfet_01v8, L = 0.5 um   0.0244       0.00195      0.022        0.0014       0.0415
+pfet_01v8, L = 0.15 um  4.08         0.0602       52.9         0.00145      72.3
+pfet_01v8, L = 0.25 um  0.017        0.00204      0.073        0.0014       0.04
+pfet_01v8, L = 0.35 um  0.0135       0.00236      0.0173       0.0014       0.0146
+pfet_01v8, L = 0.5 um   0.0131       0.00335      0.0138       0.00142      0.0133
+======================  ===========  ===========  ===========  ===========  ===========
+
+At -40 C most of these currents equal the supply times 1e-12 S, the default gmin of ngspice
+(0.0014 nA/um at 1.4 V, 0.00195 nA/um at 1.95 V). They show the simulator's floor, so read them as
+an upper bound of the device's off current.
+
+Benches not run
+~~~~~~~~~~~~~~~
+
+The macro, recal, margin and leak benches simulate the whole macro or its array. Each of their
+ngspice runs holds about 5 GB, so they are not part of ``make crossings`` and were not run at
+these points. The cosim and sdelay_power benches and the tile configuration's snm_tile bench are
+not part of the set either. Read access, bitline margin, array standby leakage and function at
+the five points are therefore still unknown.

@@ -147,15 +147,19 @@ locked corners. Its cases are kept below with their present status. Figures name
        DONE hold nMOS outfights the two series pMOS of the clear path.
      - serious
      - No ratioed fight may decide a state of the delay line.
-     - a short delay-line row at the skewed corners at -40 C and 125 C
-     - open; not mended, listed as review_c1
+     - sdelay_reads row (three reads at code 5, fs_1v40_m40 and sf_1v40_125 at -40 C and 125 C)
+       and the planted fault sdelay_ratioed_hold
+     - mended; each DONE_N hold device is in series with one that is off while DONE_N is set or
+       cleared. sae_pulses = 3 at all four points, and 1 with the fault (``signoff sim``,
+       2026-12-24, schematic)
    * - C2
      - At ff_1v95_125 in standby the periphery draws 48.7 uA against 0.104 uA for the array,
        because its pMOS are pfet_01v8 at L = 0.15 um.
      - serious
      - Devices that are off in standby take a longer gate or a stack.
-     - a project row on the whole macro's standby current, at most 5 uA
-     - open; not mended, listed as review_c2
+     - macro_standby row (macro bench, last 100 ns with CLK stopped low), standby bench
+     - mended; the periphery's own devices draw 0.119 uA at ff_1v95_125 (standby bench), and the
+       whole macro 0.3574 uA there (macro bench, ``signoff sim``, 2026-12-24, schematic tile)
    * - C3
      - The margin bench drives RDEN from a PWL without t8_ctrl, reads one cell a sample and
        calibrates to code 5 where the macro bench calibrates to 6.
@@ -171,8 +175,9 @@ locked corners. Its cases are kept below with their present status. Figures name
      - t8_tile holds devices only. The estimates are a t8_tile_load beside each tile in the
        array, which goes away once the extracted tile is simulated.
      - tile sign-off (LVS), leak bench
-     - mended; the tile run of 2026-12-24 matches in LVS, and the leak bench gives 0.10392 uA
-       at ff_1v95_125 as before (schematic)
+     - mended; the tile run of 2026-12-24 matches in LVS. t8_tile now has its layout key, so the
+       macro-level benches simulate its extraction with no estimate beside it, and the leak bench
+       gives 0.10236 uA at ff_1v95_125 on it (``signoff sim``, 2026-12-24)
    * - C5
      - At ff and 1.95 V the pass code is 4 at -40 C and 5 at 125 C in half the samples, so a
        macro calibrated cold reads hot with no guard step left.
@@ -193,11 +198,16 @@ locked corners. Its cases are kept below with their present status. Figures name
      - moderate
      - Requests leave kit flip-flops a clock-to-Q after the rising edge.
      - macro and recal benches
-     - open; listed as review_c7
+     - mended; the bench core loads kit flip-flops (dfrtp_1 for CE, WE and RECAL, dfxtp_1 for A
+       and the even and odd data bits) at the falling edge, and they launch at the rising edge
+       of CLK. The macro bench reads 512 bits at ss_1v40_m40, ff_1v95_125 and sf_1v40_125 and the
+       recal bench passes at ss_1v40_m40 (``signoff sim``, 2026-12-24)
    * - C8
      - The pending list said that about 5 minutes of each macro run was model loading, where the
-       run's own log shows about 25 CPU-seconds.
+       run's own log showed about 25 CPU-seconds.
      - minor
      - The pending text says what was measured.
      - the bench_cpu_time row of the pending list
-     - mended
+     - mended; ngspice's ``rusage all`` on a 400 ns copy of the macro deck at tt shows 604 s of
+       subcircuit and parameter expansion and 151 s of parsing against 301 s of transient
+       (2026-12-24), which the pending list and the design notes now give

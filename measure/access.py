@@ -7,6 +7,8 @@ import numpy as np
 
 BITS = 16
 SAMPLE_BEFORE_EDGE = 1e-9
+STANDBY_WINDOW = 100e-9
+STANDBY_SETTLE = 80e-9
 
 
 class WaveError(Exception):
@@ -119,6 +121,7 @@ def replay(bench):
     handover = None
     ignored = []
     previous_q = None
+    after_recal = False
     for request in bench.requests():
         taken = request["ready"] and request["ce"] and not request["reset"]
         q_end = bench.q_at_end(request)
@@ -126,8 +129,9 @@ def replay(bench):
             memory[request["address"]] = request["data"]
             if request["recal"]:
                 handover = {"address": request["address"], "data": request["data"], "ok": None}
-        elif request["ce"] and request["we"] and not request["ready"]:
+        elif after_recal and request["ce"] and request["we"] and not request["ready"]:
             ignored.append({"address": request["address"], "data": request["data"], "ok": None})
+        after_recal = taken and request["recal"]
         if taken and not request["we"] and request["address"] in memory:
             expected = memory[request["address"]]
             record = {"request": request, "q": q_end, "expected": expected,
@@ -158,6 +162,20 @@ def power_uw(bench, start, stop):
     supply = bench.waves["v(vdd)"][window]
     energy = np.trapezoid(current * supply, time)
     return energy / (time[-1] - time[0]) * 1e6
+
+
+def standby_ua(bench):
+    """Mean macro supply current over the last STANDBY_WINDOW, with CLK stopped low before it."""
+    end = bench.time[-1]
+    start = end - STANDBY_WINDOW
+    if bench.edges[-1] > start - STANDBY_SETTLE:
+        raise WaveError("the clock did not stop early enough for a standby window")
+    if bench.level("v(clk)", end):
+        raise WaveError("the clock stopped high, which is not standby")
+    window = bench.time >= start
+    time = bench.time[window]
+    current = -bench.waves["i(vmacro)"][window]
+    return np.trapezoid(current, time) / (time[-1] - time[0]) * 1e6
 
 
 def cycles_between(edges, start, stop):
@@ -192,6 +210,7 @@ def macro_figures(waves):
     alternating = [r for r, following in zip(taken, taken[1:]) if r["we"] != following["we"]]
     if len(alternating) >= 4:
         figures["power_uw"] = power_uw(bench, alternating[0]["edge"], alternating[-1]["next"])
+    figures["standby_ua"] = standby_ua(bench)
     return figures
 
 

@@ -17,11 +17,12 @@ EDGE = 100e-12
 class Stimulus:
     """Synthetic macro pins: a clock, READY, requests and Q with chosen delays."""
 
-    def __init__(self, cycles):
-        self.time = np.arange(0, cycles * PERIOD, STEP)
+    def __init__(self, cycles, standby=200e-9):
+        self.time = np.arange(0, cycles * PERIOD + standby, STEP)
         self.waves = {"time": self.time, "v(vdd)": np.full_like(self.time, VDD),
                       "i(vmacro)": np.full_like(self.time, -100e-6)}
         clock = ((self.time % PERIOD) >= PERIOD / 2).astype(float)
+        clock[self.time >= cycles * PERIOD] = 0.0
         self.waves["v(clk)"] = self.smooth(clock)
         for name in ["rst_n", "ready", "ce", "we", "recal", "cal_fail"] + [f"cal_code{i}" for i in range(4)]:
             self.waves[f"v({name})"] = np.zeros_like(self.time)
@@ -141,6 +142,22 @@ def test_power_from_supply_current():
     assert access.power_uw(bench, 10e-9, 100e-9) == pytest.approx(180.0, rel=1e-3)
 
 
+def test_standby_current_from_the_last_window():
+    print("100 uA while clocked, 3 uA in the last 100 ns")
+    stimulus = basic()
+    stimulus.waves["i(vmacro)"][stimulus.time >= stimulus.time[-1] - 100e-9] = -3e-6
+    figures = access.macro_figures(stimulus.waves)
+    assert figures["standby_ua"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_standby_needs_a_stopped_clock():
+    print("a clock that runs to the end")
+    stimulus = Stimulus(12, standby=0)
+    stimulus.set_level("rst_n", 5e-9, 1)
+    with pytest.raises(access.WaveError):
+        access.standby_ua(access.Bench(stimulus.waves))
+
+
 def test_missing_wave_fails():
     print("no Q15")
     waves = basic().waves
@@ -210,6 +227,14 @@ def test_recal_without_a_recal_request_fails():
     print("no recal in the run")
     with pytest.raises(access.WaveError):
         access.recal_figures(basic().waves)
+
+
+def test_writes_before_the_first_ready_are_not_recal_cases():
+    print("a write held while the first calibration runs")
+    stimulus = recal_run()
+    stimulus.request(1, True, 5, 0xAAAA)
+    figures = access.recal_figures(stimulus.waves)
+    assert figures["ignored_after_recal_ok"] == 1
 
 
 def test_recal_request_taken_while_not_ready_is_caught():
