@@ -6,11 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 # Each macro-level ngspice run holds about 3.9 GB, because the kit's models are copied for every
-# device. Sign-off queues its runs in the specification's row order: the five macro runs start
-# first, the margin and SNM samples take the other slots, and the recal runs wait until every
-# sample has started. Seven slots therefore never hold more than five macro-level runs, and the
-# tile's sign-off takes the eighth core beside them.
-SIGNOFF_JOBS ?= 7
+# device, a margin sample 1.0 GB and a leak run 2.4 GB. Sign-off queues its runs in the
+# specification's row order, so the five macro runs start first and the recal runs only once
+# every margin and SNM sample has started. Six slots then hold at most five macro-level runs and
+# one smaller run (about 22 GB of 24), and the tile's sign-off takes a core beside them.
+SIGNOFF_JOBS ?= 6
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))

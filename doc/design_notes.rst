@@ -410,10 +410,13 @@ The following were changed:
   end.
 * The recal bench stops its clock as soon as the fill is done and steps the supply from 1.0 us
   to 1.5 us, instead of clocking idle cycles until 1.9 us and stepping to 2.9 us.
-* Sign-off runs seven simulations at once, and the tile's sign-off runs beside it. The rows are
+* Sign-off runs six simulations at once, and the tile's sign-off runs beside it. The rows are
   queued in the order of the specification, so the five macro runs start first and the margin
-  samples fill the two other slots, and the recal runs cannot start before every margin and SNM
-  sample has. At most five macro-level runs of about 3.9 GB therefore run at once.
+  samples take the sixth slot, and the recal runs cannot start before every margin and SNM
+  sample has. A macro-level run holds about 3.9 GB, a margin sample 1.0 GB and a leak run 2.4 GB.
+  A first clean-clone run with seven slots held 21.4 GB in its macro round, and its recal round
+  would have held five recal runs and two leak runs, about 24 GB, so it was stopped and six
+  slots kept.
 
 With the delay-line and standby repairs and the bench core that launches from flip-flops, the
 macro bench took 2,208 CPU-s at ss_1v40_m40, 2,283 at ff_1v95_125 and 2,034 at sf_1v40_125
