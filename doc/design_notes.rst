@@ -429,6 +429,10 @@ On the extracted tile the macro bench at tt drew 373.1 uW, against 304.2 uW in t
 sign-off run on the schematic tile with the old periphery and bench core. That run has not been
 split into its causes, and the row holds at most 400 uW.
 
+The clean-clone ``.ci/run`` of 2026-12-24 with all of the above took 6,416 s on 8 cores. Its
+macro runs took 2,077 to 2,569 CPU-s and its recal runs 2,171 to 2,343, and the margin samples
+between the two rounds took about 4.5 minutes each while five macro runs shared the machine.
+
 Crossings of process, supply and temperature
 --------------------------------------------
 

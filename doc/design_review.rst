@@ -98,8 +98,8 @@ at all five corners.
      - Delay line only on reads, the recal bench stops the clock during the supply ramp, each
        bench prints its CPU time.
      - ``cpu_s`` of the macro and recal benches
-     - open; 24 to 27 (macro) and 32 to 37 (recal) CPU-minutes a corner, listed as
-       bench_cpu_time
+     - open; 34 to 41 (macro) and 36 to 41 (recal) CPU-minutes a corner in ``signoff sim`` runs
+       of 2026-12-24, about a third of it loading the deck, listed as bench_cpu_time
    * - F11
      - Calibrating and measuring on one column cancels its sense inverter's offset, while an odd
        column of the macro never takes part in calibration.

@@ -55,40 +55,38 @@ core's request at that edge is the last one taken.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/tonwell8.toml` on the schematics (no
-layout is drawn yet), run on 2026-12-24 with the bench core built by Verilator and the delay line
-whose lower stack devices follow GO. Each row was judged at its corners (power at tt alone), and
-mismatch rows ran their samples with fixed seeds. In that run the two recal project rows were still
-judged at tt alone; the recal bench printed 1 for both at every corner, and the rows now cover
-every corner but have not been through a whole run in that form.
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-24 (commit 6eb0b2a), whose
+`signoff run signoff/tonwell8.toml` judged each row at its corners (power at tt alone) and ran the
+mismatch rows with fixed seeds. The macro, recal and leak benches simulate the extracted tile with
+the other blocks' schematics. The margin and SNM benches simulate the cell's schematic.
 
-| row | limit | worst | at | range over corners | status |
-|---|---|---|---|---|---|
-| function_typical | at least 512 bits | 512 | tt | | met |
-| function | at least 512 bits | 512 | every corner | 512 | met |
-| read_access | at most 8 ns | 5.68 ns | ss_1v40_m40 | 1.69 to 5.68 ns | met |
-| bitline_margin | at least 150 mV | 630 mV | ss_1v40_m40, sample 4 | 630 to 1125 mV, 10 samples a corner | met |
-| hold_snm | at least 180 mV | 376 mV | sf_1v40_125 at 1.4 V, sample 18 | 376 to 644 mV, 30 samples a corner | met |
-| calibration_cycles | at most 64 | 25 | ff_1v95_125 | 21 to 25 (codes 6 and 7), no fail | met |
-| recal_cycles | at most 64 | 22 | fs_1v40_m40 | 19 to 22 | met |
-| recal_reads | at least 256 bits | 256 | every corner | 256 | met |
-| standby_leakage | at most 5 uA | 0.104 uA | ff_1v95_125 | 0.0019 to 0.104 uA | met |
-| power | at most 400 uW | 304.2 uW | tt | | met |
-| hold_snm_crossings (project) | at least 180 mV | 341.45 mV | sf_1v40_125 at -40 C and 1.4 V, sample 18 | 341.45 to 643.6 mV, 30 samples at each point | met (`signoff sim`, see below) |
-| q_hold (project) | 0 | 0 | every corner | 0 | met |
-| recal_handover (project) | 1 | 1 | every corner | 1 | met |
-| recal_ignores_core (project) | 1 | 1 | every corner | 1 | met |
-| model_access | at most 15% | not built | | | pending |
-| logic rows | | not built | | | pending |
+| row | bench | view | limit | worst | at | range over corners | status |
+|---|---|---|---|---|---|---|---|
+| function_typical | macro | extracted tile | at least 512 bits | 512 | tt | | met |
+| function | macro | extracted tile | at least 512 bits | 512 | every corner | 512 | met |
+| read_access | macro | extracted tile | at most 8 ns | 5.226 ns | ss_1v40_m40 | 1.495 to 5.226 ns | met |
+| bitline_margin | margin | schematic | at least 150 mV | 659.1 mV | ss_1v40_m40, sample 4 | 659.1 to 1116.8 mV, 10 samples a corner | met |
+| hold_snm | snm | schematic | at least 180 mV | 376.1 mV | sf_1v40_125 at 1.4 V, sample 18 | 376.1 to 643.6 mV, 30 samples a corner | met |
+| calibration_cycles | macro | extracted tile | at most 64 | 19 | tt, ff_1v95_125, sf_1v40_125 | 18 to 19 (code 5 at every corner), no fail | met |
+| recal_cycles | recal | extracted tile | at most 64 | 19 | fs_1v40_m40 | 16 to 19 | met |
+| recal_reads | recal | extracted tile | at least 256 bits | 256 | every corner | 256 | met |
+| standby_leakage | leak | extracted tile | at most 5 uA | 0.1024 uA | ff_1v95_125 | 0.0013 to 0.1024 uA | met |
+| power | macro | extracted tile | at most 400 uW | 373.1 uW | tt | | met |
+| macro_standby (project) | macro | extracted tile | at most 5 uA | 0.3567 uA | ff_1v95_125 | 0.0254 to 0.3567 uA | met |
+| q_hold (project) | macro | extracted tile | 0 | 0 | every corner | 0 | met |
+| recal_handover (project) | recal | extracted tile | 1 | 1 | every corner | 1 | met |
+| recal_ignores_core (project) | recal | extracted tile | 1 | 1 | every corner | 1 | met |
+| hold_snm_crossings (project) | snm | schematic | at least 180 mV | 341.45 mV | sf_1v40_125 at -40 C and 1.4 V, sample 18 | 341.45 to 643.6 mV, 30 samples at each point | met |
+| sdelay_reads (project) | sdelay_read | schematic | exactly 3 pulses | 3 | fs_1v40_m40 and sf_1v40_125 at -40 C and 125 C | 3 | met |
+| model_access | model | | at most 15% | not built | | | pending |
+| logic rows | cal_tb, cal_reset, cal_flow | | | not built | | | pending |
 
-The hold_snm_crossings row was judged with `signoff sim` on 2026-12-24 (schematic, fs_1v40_m40 and
-sf_1v40_125 at 1.4 V, each at -40 C and 125 C), not yet in a whole sign-off run. Every other row
-of the table still simulates the tile's schematic, with the estimated wire loads of its inside
-placed beside each tile.
+The whole `.ci/run` took 6,416 s on 8 cores. A macro run took 2,077 to 2,569 CPU-seconds and a recal run
+2,171 to 2,343, above the 20 CPU-minutes a corner of the simulation budget. `signoff/pending` lists every row and
+part that is not met or not built, with its reason.
 
-The macro bench took 24 to 27 CPU-minutes a corner and the recal bench 32 to 37 (each prints
-`cpu_s`), above the 20-minute budget of the plan. `signoff/pending` lists every row and part that is
-not met or not built, with its reason.
+The sign-off tool prints "met on the schematic" for these rows, because the periphery blocks
+have no layout. The tile's own sign-off passed in the same run.
 
 ## Tile
 
@@ -105,6 +103,11 @@ extracted tile.
 | wiring capacitance (t8_tile.wiring_fF) | 84.53 fF |
 | tile_hold_snm, extracted, tt at 1.4 V | 495.71 mV worst of 30 samples (limit 180 mV) |
 
+t8_tile has its layout in `signoff/tonwell8.toml` as well, so the macro, recal and leak benches
+simulate the extracted tile, with no wire estimate beside it. The replica row is still made of
+16 t8_cell schematics with estimated wire loads, and the margin and SNM benches simulate the cell's
+schematic.
+
 ![t8_tile](doc/t8_tile.png)
 
 ## Using it
@@ -120,9 +123,10 @@ pytest must be installed.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics, builds the logic and the bench cores, runs the macro bench at tt and prints its figures |
-| `make test` | the same build, the pytest tests, then `signoff run` on signoff/tonwell8_tile.toml and signoff/tonwell8.toml (what CI runs) |
+| `make` | netlists the schematics, builds the logic and the bench cores, runs the macro bench at tt (about 40 CPU-minutes) and prints its figures |
+| `make test` | the same build, the pytest tests, then `signoff run` on signoff/tonwell8_tile.toml and signoff/tonwell8.toml at once (what CI runs, about 110 minutes on 8 cores) |
 | `make layout` | draws the tile into build/layout/t8_tile.gds |
+| `make crossings` | runs the block benches where the process, supply and temperature ranges cross (about 25 minutes, outside CI) |
 | `signoff sim signoff/tonwell8.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
 `.ci/run` installs the packages, runs `make test` and prints `signoff/pending`.
