@@ -68,13 +68,14 @@ build/cosim/t8_core_%.so: benches/t8_core.sv build/cosim/exports.map
 	$(call vlnggen,build/cosim/core_$*,--top-module t8_core \
 	  -GMODE=$(if $(filter recal,$*),1,0) $(CURDIR)/$<)
 
-# draw the tile
+# draw the tiles
 # klayout.db comes with the EDA tools' own Python.
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-layout: build/layout/t8_tile.gds
+layout: build/layout/t8_tile.gds build/layout/t8_rtile.gds
 
-build/layout/t8_tile.gds: layout/t8_tile.py
+# The script draws the tile that the file is named after.
+build/layout/t8_tile.gds build/layout/t8_rtile.gds: layout/t8_tile.py
 	$(PYTHON_EXE) layout/t8_tile.py $@
 
 build: netlists array cosim cores layout

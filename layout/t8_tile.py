@@ -1,5 +1,5 @@
 #!/opt/eda/bin/python3
-# t8_cell and t8_tile layout
+# t8_cell, t8_tile and t8_rtile layout
 
 import os
 import sys
@@ -221,14 +221,12 @@ def draw_tap(drawing):
         d.box("met2", x - LINE // 2, -TAP_ROW, x + LINE // 2, 0)
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("t8_cell")
-    draw_cell(Drawing(layout, cell))
-    tap = layout.create_cell("t8_tap")
-    draw_tap(Drawing(layout, tap))
-    tile = layout.create_cell("t8_tile")
+# rows of each tile, by cell name
+TILES = {"t8_tile": 4, "t8_rtile": 1}
+
+
+def draw_tile(layout, name, rows, cell, tap):
+    tile = layout.create_cell(name)
 
     # place the cells, mirrored so neighbours share contacts, rails and wells
     for column in range(4):
@@ -236,7 +234,7 @@ def main(path):
         x = (column + 1) * WIDTH if flip_x else column * WIDTH
         mirror = db.Trans.M90 if flip_x else db.Trans.R0
         tile.insert(db.CellInstArray(tap.cell_index(), db.Trans(mirror, db.Vector(x, 0))))
-        for row in range(4):
+        for row in range(rows):
             flip_y = row % 2 == 1
             y = (row + 1) * HEIGHT if flip_y else row * HEIGHT
             if flip_x and flip_y:
@@ -251,7 +249,7 @@ def main(path):
 
     # label the ports on metal
     d = Drawing(layout, tile)
-    for row in range(4):
+    for row in range(rows):
         flip_y = row % 2 == 1
         base = row * HEIGHT
         wwl = base + (HEIGHT - WWL_TRACK if flip_y else WWL_TRACK)
@@ -271,6 +269,21 @@ def main(path):
         d.label("met2_label", f"RBL{column}", place(RBL_X), y)
     d.label("met1_label", "VSS", WIDTH // 2, -480)
     d.label("met1_label", "VDD", WIDTH // 2, -1020)
+
+
+def main(path):
+    # The tile is chosen by the file's name, so each GDS holds one top cell.
+    name = os.path.splitext(os.path.basename(path))[0]
+    if name not in TILES:
+        sys.exit(f"{path}: no tile named {name} (tiles: {', '.join(TILES)})")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("t8_cell")
+    draw_cell(Drawing(layout, cell))
+    tap = layout.create_cell("t8_tap")
+    draw_tap(Drawing(layout, tap))
+    draw_tile(layout, name, TILES[name], cell, tap)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
