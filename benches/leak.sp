@@ -228,13 +228,13 @@ save i(vwbl12) i(vwblb12) i(vrbl12)
 save i(vwbl13) i(vwblb13) i(vrbl13)
 save i(vwbl14) i(vwblb14) i(vrbl14)
 save i(vwbl15) i(vwblb15) i(vrbl15)
-* Cells inside a tile go by the extraction's flat names (xr0c0_q), because the tile is drawn,
-* so a --schematic run of this bench has no such nodes.
+* Cells inside a tile go by the extraction's flat names (xr0c0_q), because the data tiles and
+* the replica row's tiles are drawn, so a --schematic run of this bench has no such nodes.
 save xarray.xtile_r0c0.xr0c0_q xarray.xtile_r0c0.xr1c1_q xarray.xtile_r0c0.xr2c2_q xarray.xtile_r0c0.xr3c3_q
 save xarray.xtile_r1c1.xr0c0_q xarray.xtile_r1c1.xr1c1_q xarray.xtile_r1c1.xr2c2_q xarray.xtile_r1c1.xr3c3_q
 save xarray.xtile_r2c2.xr0c0_q xarray.xtile_r2c2.xr1c1_q xarray.xtile_r2c2.xr2c2_q xarray.xtile_r2c2.xr3c3_q
 save xarray.xtile_r3c3.xr0c0_q xarray.xtile_r3c3.xr1c1_q xarray.xtile_r3c3.xr2c2_q xarray.xtile_r3c3.xr3c3_q
-save xarray.xreplica15.q
+save xarray.xreplica_c3.xr0c3_q
 tran 100p 250n 0 2n
 
 * sum the array supply and every bitline
@@ -279,7 +279,7 @@ let q_sum = q_sum + v(xarray.xtile_r3c3.xr0c0_q)[last]
 let q_sum = q_sum + v(xarray.xtile_r3c3.xr1c1_q)[last]
 let q_sum = q_sum + v(xarray.xtile_r3c3.xr2c2_q)[last]
 let q_sum = q_sum + v(xarray.xtile_r3c3.xr3c3_q)[last]
-let q_sum = q_sum + v(xarray.xreplica15.q)[last]
+let q_sum = q_sum + v(xarray.xreplica_c3.xr0c3_q)[last]
 let vs = v(vdd)[0]
 if q_sum < 0.1*vs
   let array_ua = array_avg*1e6

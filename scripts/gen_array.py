@@ -16,10 +16,11 @@ BITLINE_F_PER_CELL = 0.55e-15
 WORDLINE_OHM_PER_CELL = 3.3
 BITLINE_OHM_PER_CELL = 2.4
 
-# The tile is drawn, and its extraction carries the capacitance of every wire inside it, so no
-# t8_tile_load goes beside it. The extraction holds no resistance, so the series resistance
-# between tiles stays an estimate. Set False to simulate the tile's schematic with the
-# estimates of t8_tile_load (spice/t8_tile_load.spice) beside each tile.
+# The tiles are drawn, and their extraction carries the capacitance of every wire inside them, so
+# no t8_tile_load or replica row capacitor goes beside them. The extraction holds no resistance,
+# so the series resistance between tiles stays an estimate. Set False to simulate the tiles'
+# schematics with the estimates of t8_tile_load (spice/t8_tile_load.spice) beside each data tile
+# and wire capacitors on the replica row.
 TILE_DRAWN = True
 
 
@@ -61,11 +62,12 @@ def netlist():
            "* Wire estimates: cell pitch 3.7 um along the wordlines (metal-1) and 2.7 um along",
            "* the bitlines (metal-2), 0.2 fF/um and 0.125 ohm/sq."]
     if TILE_DRAWN:
-        out += ["* The tiles are drawn: their extraction carries the capacitance inside each tile, and",
-                "* only the replica row's capacitance and the resistance between tiles are added here."]
+        out += ["* The tiles are drawn: the extraction of t8_tile and of the replica row's t8_rtile carries",
+                "* the capacitance inside each tile, and only the resistance between tiles is added here."]
     else:
-        out += ["* The wiring inside each tile is a t8_tile_load beside it (spice/t8_tile_load.spice),",
-                "* because the tile's schematic holds devices only."]
+        out += ["* The wiring inside each data tile is a t8_tile_load beside it (spice/t8_tile_load.spice),",
+                "* because the tile's schematic holds devices only. The replica row's t8_rtile gets",
+                "* estimated wire capacitors."]
     out.append("")
     out += wrap([".subckt", "t8_array"] + ports())
 
@@ -84,24 +86,27 @@ def netlist():
             if not TILE_DRAWN:
                 out += wrap([f"xwires_r{tile_row}c{tile_column}"] + nets + ["VDD", "VSS", "t8_tile_load"])
 
-    # place the replica row
+    # place the replica row, one 1 x 4 tile a group of four columns
     out += ["", "* replica row 16"]
-    for bit in range(BITS):
-        group = bit // TILE
-        nets = [wordline("WWL", REPLICA, group), wordline("RWL", REPLICA, group),
-                f"WBL{bit}", f"WBLB{bit}", read_bitline(bit, groups), "VDD", "VSS"]
-        out.append(" ".join([f"xreplica{bit}"] + nets + ["t8_cell"]))
-
-    # add the replica row's wire capacitance
-    out += ["", "* replica row wire capacitance (estimate)"]
     for group in range(BITS // TILE):
-        for kind in ("WWL", "RWL"):
-            node = wordline(kind, REPLICA, group)
-            out.append(f"c{kind.lower()}{REPLICA}_{group} {node} VSS {TILE * WORDLINE_F_PER_CELL:.3g}")
-    for bit in range(BITS):
-        for node in (f"WBL{bit}", f"WBLB{bit}", read_bitline(bit, groups)):
-            name = node.lower().split("_")[0]
-            out.append(f"c{name}_{REPLICA} {node} VSS {BITLINE_F_PER_CELL:.3g}")
+        bits = range(group * TILE, group * TILE + TILE)
+        nets = [wordline("WWL", REPLICA, group), wordline("RWL", REPLICA, group)]
+        nets += [f"WBL{bit}" for bit in bits]
+        nets += [f"WBLB{bit}" for bit in bits]
+        nets += [read_bitline(bit, groups) for bit in bits]
+        out += wrap([f"xreplica_c{group}"] + nets + ["VDD", "VSS", "t8_rtile"])
+
+    # add the replica row's wire capacitance, which the drawn tile's extraction holds
+    if not TILE_DRAWN:
+        out += ["", "* replica row wire capacitance (estimate)"]
+        for group in range(BITS // TILE):
+            for kind in ("WWL", "RWL"):
+                node = wordline(kind, REPLICA, group)
+                out.append(f"c{kind.lower()}{REPLICA}_{group} {node} VSS {TILE * WORDLINE_F_PER_CELL:.3g}")
+        for bit in range(BITS):
+            for node in (f"WBL{bit}", f"WBLB{bit}", read_bitline(bit, groups)):
+                name = node.lower().split("_")[0]
+                out.append(f"c{name}_{REPLICA} {node} VSS {BITLINE_F_PER_CELL:.3g}")
 
     # add the wordline resistance between groups of four columns
     out += ["", "* wordline resistance, four cell pitches a step (estimate)"]
