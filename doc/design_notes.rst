@@ -298,6 +298,41 @@ and t8_tile has its layout key in signoff/tonwell8.toml. The leak bench at ff_1v
 extracted tile then gave 0.10236 uA (``signoff sim``, 2026-12-24), against 0.10392 uA with the
 schematic tile and its estimates. A ``--schematic`` run of the leak bench finds no such nodes.
 
+Replica row tile
+----------------
+
+The replica row is drawn as well. ``layout/t8_tile.py`` also draws t8_rtile, one row of four
+t8_cell over the same tap row as t8_tile, and writes it to ``build/layout/t8_rtile.gds``
+(``make layout``). Its schematic (``xschem/t8_rtile.sch``) holds the four cells and no wire
+capacitors. ``scripts/gen_array.py`` places four t8_rtile in row 16, one for each group of four
+columns, on the nets that the 16 single replica cells had.
+
+A row of 4 x 4 tiles in place of the replica row would have added 384 devices to every
+macro-level deck. The four 1-row tiles hold the same 128 devices as the 16 single cells, and
+their extraction replaces the estimated replica wire capacitors, which are no longer written
+when the tiles are drawn. The read bitline resistance to the replica row is still an estimate.
+You probe a replica cell by its flat name in the extraction, for example
+``xarray.xreplica_c3.xr0c3_q`` for bit 15.
+
+The tile run of 2026-12-25 (``signoff run signoff/tonwell8_tile.toml``, extracted, capacitance
+only) and the leak bench at ff_1v95_125 (``signoff sim``, extracted data and replica tiles)
+gave these results.
+
+==========================  ==============================================================
+item                        result
+==========================  ==============================================================
+DRC, KLayout and Magic      no violation on t8_tile and t8_rtile
+LVS of t8_rtile             32 devices and 16 ports match
+LVS of t8_tile              128 devices and 22 ports match, as before
+t8_rtile area               82.89 um2 (bounding box, with the tap row)
+t8_rtile wiring             30.57 fF, 122.3 fF for the row against 50.4 fF estimated
+tile_hold_snm               495.71 mV worst of 30 samples, tt at 1.4 V, as before
+planted layout fault        caught by LVS
+leak array_ua               0.10239 uA, against 0.10236 uA with the estimated replica row
+==========================  ==============================================================
+
+The macro and recal benches have not been run with the drawn replica row.
+
 Stopped run padded by linearize
 -------------------------------
 
