@@ -114,6 +114,8 @@ sit inside each device's subcircuit and are copied for every instance: 500 devic
 1,000 in 14.5 s and 2,000 in 58.6 s, at about 1 MB each. A macro-level run therefore holds about
 5 GB and needs about 5 minutes before its first time step. Sign-off runs at most five simulations
 at a time for that reason.
+The section "Loading measured again" below gives later figures, which do not confirm this growth
+for the present deck.
 
 SAE pulse too short
 -------------------
@@ -467,6 +469,35 @@ split into its causes, and the row holds at most 400 uW.
 The clean-clone ``.ci/run`` of 2026-12-24 with all of the above took 6,416 s on 8 cores. Its
 macro runs took 2,077 to 2,569 CPU-s and its recal runs 2,171 to 2,343, and the margin samples
 between the two rounds took about 4.5 minutes each while five macro runs shared the machine.
+
+Loading measured again
+----------------------
+
+The loading figures above do not hold for the present deck. The macro deck of that clean-clone run
+at tt, copied to a scratch folder and run alone for 200 ns with ``rusage all`` (2026-12-25), spent
+43.1 s in subcircuit and parameter expansion, 19.1 s in parsing and 1.1 s in loading, against
+161 s of transient, at 3.8 GB. The same deck stopped after 0.2 ns took 45 CPU-s in all. Loading is
+therefore about 2% of a 2,500 CPU-s macro run, not a third. The 604 s was measured on the older
+deck of 5.4 GB with three copies at once, and the cause of the difference was not found. A deck of
+2,000 identical kit nMOS loaded faster than one of 1,000 in the same session, so the growth with
+the square of the device count is not confirmed either.
+
+The transient is the cost. In those 200 ns the solver made 5,405 iterations for 762 accepted and
+141 rejected time points, and 110 s of the 161 s went to evaluating the devices (about 20 ms an
+iteration for 5,229 devices). Three solver settings were tried on the same 200 ns, each alone:
+
+==========================  ==============  ==========  ==========
+setting                     analysis (s)    iterations  rejected
+==========================  ==============  ==========  ==========
+as signed off               161.3           5,405       141
+method=gear                 202.1           6,482       238
+reltol=2e-3                 133.1           4,169       62
+maximum step 2 ns           151.3           5,198       129
+==========================  ==============  ==========  ==========
+
+Gear integration is slower. The looser reltol and the longer maximum step were not adopted, because
+they trade the accuracy of every figure for 6 to 17% of the time. ``set skywaterpdk`` in the
+ngspice start-up file cut the 0.2 ns run from 45 to 34 CPU-s, which is too little to matter.
 
 Crossings of process, supply and temperature
 --------------------------------------------

@@ -99,7 +99,8 @@ at all five corners.
        bench prints its CPU time.
      - ``cpu_s`` of the macro and recal benches
      - open; 34 to 41 (macro) and 36 to 41 (recal) CPU-minutes a corner in ``signoff sim`` runs
-       of 2026-12-24, about a third of it loading the deck, listed as bench_cpu_time
+       of 2026-12-24, almost all of it transient (loading about 2%, measured 2026-12-25),
+       listed as bench_cpu_time
    * - F11
      - Calibrating and measuring on one column cancels its sense inverter's offset, while an odd
        column of the macro never takes part in calibration.
@@ -208,6 +209,8 @@ locked corners. Its cases are kept below with their present status. Figures name
      - minor
      - The pending text says what was measured.
      - the bench_cpu_time row of the pending list
-     - mended; ngspice's ``rusage all`` on a 400 ns copy of the macro deck at tt shows 604 s of
-       subcircuit and parameter expansion and 151 s of parsing against 301 s of transient
-       (2026-12-24), which the pending list and the design notes now give
+     - mended; ngspice's ``rusage all`` on a 200 ns copy of the present macro deck at tt, run
+       alone, shows 43 s of subcircuit and parameter expansion and 19 s of parsing against 161 s
+       of transient (2026-12-25), so loading is about 2% of a macro run. The 604 s measured
+       before on an older deck is not confirmed. The pending list and the design notes give the
+       new figures
