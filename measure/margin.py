@@ -197,13 +197,43 @@ def load_code(path):
     return code, vdd
 
 
+def drift(folder):
+    """Word 15 read at the other end of the temperature range with the code held from the first."""
+    print(f"reading the drift run in {folder}")
+    used, vdd = load_code(os.path.join(folder, "drift_code.txt"))
+    time, (qa, qb, sae, rden, rbl_read) = load(os.path.join(folder, "drift_run.txt"), 5)
+    _, (trip_in, _, out_read) = load(os.path.join(folder, "drift_trip.txt"), 3)
+    trip_read = trip_point(trip_in, out_read)
+
+    # the last RDEN pulse reads word 15, which holds 1 in column A and 0 in column B
+    half = vdd / 2
+    starts = crossings(time, rden, half, rising=True)
+    ends = crossings(time, rden, half, rising=False)
+    if len(starts) < 1 or len(ends) < len(starts):
+        raise MeasureError("the drift run has no complete read of word 15")
+    start, stop = starts[-1], ends[-1]
+    fires = crossings(time, sae, half, rising=True)
+    fires = fires[(fires > start) & (fires < stop)]
+    if len(fires) != 1:
+        raise MeasureError(f"SAE fires {len(fires)} times in the read of word 15")
+    fire = fires[0]
+    settled = time[-1]
+    errors = int(value_at(time, qa, settled) < half) + int(value_at(time, qb, settled) > half)
+    return {
+        "drift_errors": errors,
+        "drift_margin_mv": 1e3 * (trip_read - value_at(time, rbl_read, fire)),
+        "drift_code": int(round(used)),
+        "drift_sae_ps": 1e12 * (fire - start),
+    }
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures = run(folder)
+        figures = drift(folder) if sys.argv[1:] == ["drift"] else run(folder)
     except MeasureError as error:
         print(f"margin: {error}", file=sys.stderr)
         return 1

@@ -104,9 +104,10 @@ extracted tile.
 | tile_hold_snm, extracted, tt at 1.4 V | 495.71 mV worst of 30 samples (limit 180 mV) |
 
 t8_tile has its layout in `signoff/tonwell8.toml` as well, so the macro, recal and leak benches
-simulate the extracted tile, with no wire estimate beside it. The replica row is still made of
-16 t8_cell schematics with estimated wire loads, and the margin and SNM benches simulate the cell's
-schematic.
+simulate the extracted tile, with no wire estimate beside it. The replica row is four copies of
+t8_rtile, a one-row tile of the same drawn cell with its own tap row (82.89 um2, 32 devices), which
+passes DRC and LVS in the tile's sign-off and is simulated from its extraction as well. The SNM
+bench simulates the cell's schematic.
 
 ![t8_tile](doc/t8_tile.png)
 
