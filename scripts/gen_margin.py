@@ -6,12 +6,12 @@ import sys
 ROWS = 17
 REPLICA = 16
 WORD = 15
+TILE = 4              # rows and bit columns of t8_tile
 START = 5.0           # ns of precharge before the first clock edge
 CLOCK = 20.0          # ns
 EDGE = 0.2            # ns
-SETTLE = 0.3          # ns from the clock edge to a new address, code or data
-DECODE = 2.0          # ns from the clock edge to RDEN or WREN
-WRITES = ROWS
+SETTLE = 0.3          # ns from the clock edge to a new address or code
+DECODE = 2.0          # ns from the clock edge to RDEN
 SWEEP = 32            # replica reads, two for each code
 MEASURE = 2           # word 0, then word 15, after the last code of the sweep
 
@@ -22,14 +22,28 @@ MEASURE = 2           # word 0, then word 15, after the last code of the sweep
 DATA_A = [1 if row == WORD else 0 for row in range(ROWS)]
 DATA_B = [0 if row == WORD else 1 for row in range(ROWS)]
 
-# Estimated loads of the 14 columns that the bench leaves out: per column an NRA gate
-# (1.5 fF) and 3.7 um of metal-1 (0.75 fF) on a read wordline, two access gates (2 fF) and
-# wire on a write wordline, and about 3.5 fF of latch clock gates on SAE.
-RWL_LOAD = "31f"
-WWL_LOAD = "38f"
+# Place A and B on the tile's inner bit columns, whose read bitlines face each other in the
+# drawn tile, so B discharges beside a bitline that stays high. The outer two are idle and hold
+# 0, which turns on every read stack beside the column and loads the read wordline most.
+BIT = {"a": 1, "b": 2}
+DATA = {"a": DATA_A, "b": DATA_B}
+IDLE_DATA = 0
+
+# Estimated loads of the 12 columns of the other three tiles: per column an NRA gate (1.5 fF)
+# and 3.7 um of metal-1 (0.75 fF) on a read wordline, and two access gates (2 fF) and the same
+# wire on a write wordline. The replica row has two cells in the bench, so it carries the other
+# 14 columns and the wire of its own two. SAE still carries about 3.5 fF of latch clock gates
+# for each of the 14 columns that have no t8_colrd here.
+COLUMNS = 16
+RWL_GATE_F = 1.5e-15
+WWL_GATES_F = 2.0e-15
+WORDLINE_F_PER_CELL = 0.75e-15
 SAE_LOAD = "50f"
-BITLINE_C = "0.55f"   # per cell pitch, as in the array
-BITLINE_R = "2.4"
+
+# Read bitline resistance between tiles and one pitch on to the replica row, as in
+# scripts/gen_array.py. The extraction holds capacitance only.
+BITLINE_F_PER_CELL = 0.55e-15
+BITLINE_OHM_PER_CELL = 2.4
 
 # Trip point ramp and the inputs held during it: precharge off, no access.
 TRIP_RAMP = 400.0     # ns, from 0.35 to 0.75 of the supply
@@ -76,33 +90,25 @@ class Wave:
 
 def stimulus():
     address = [Wave("0") for _ in range(4)]
-    select = Wave("0")
     code = [Wave("0") for _ in range(4)]
-    data_a, data_b = Wave("0"), Wave("0")
-    rden, wren = Wave("0"), Wave("0")
+    rden = Wave("0")
     precharge = Wave("0")
     clock = Wave("0")
 
-    cycles = WRITES + SWEEP + MEASURE
-    for cycle in range(cycles):
+    # The stored data come from initial conditions, so the write path idles with WREN low and
+    # the replica row is selected from the start.
+    select = Wave("1")
+    wren = Wave("0")
+    data_a, data_b = Wave("0"), Wave("0")
+
+    for cycle in range(SWEEP + MEASURE):
         edge = edge_time(cycle)
         clock.pulse(edge, edge + CLOCK / 2)
         precharge.set(edge, "1")
         precharge.set(edge + CLOCK / 2 + 0.4, "0")
-        change = edge + SETTLE
-        if cycle < WRITES:
-            row = cycle
-            for bit in range(4):
-                address[bit].set(change, str((row >> bit) & 1) if row < REPLICA else "0")
-            select.set(change, "1" if row == REPLICA else "0")
-            data_a.set(change, str(DATA_A[row]))
-            data_b.set(change, str(DATA_B[row]))
-            wren.pulse(edge + DECODE, edge + CLOCK / 2)
-            continue
-        sweep_code = min((cycle - WRITES) // 2, 15)
+        sweep_code = min(cycle // 2, 15)
         for bit in range(4):
-            code[bit].set(change, str((sweep_code >> bit) & 1))
-        select.set(change, "1")
+            code[bit].set(edge + SETTLE, str((sweep_code >> bit) & 1))
         rden.pulse(edge + DECODE, edge + CLOCK / 2)
 
     waves = [("a0", "a0_in", address[0]), ("a1", "a1_in", address[1]),
@@ -122,17 +128,85 @@ def stimulus():
     return lines
 
 
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def bitlines(bit):
+    """Write bitline, its complement and the read bitline node of each tile row, sense end first."""
+    for tag, column in BIT.items():
+        if column == bit:
+            reads = [f"RBL{tag}"] + [f"rbl{tag}_{group}" for group in range(1, ROWS // TILE)]
+            return f"WBL{tag}", f"WBLB{tag}", reads
+    return "vdd", "vdd", ["vdd"] * (ROWS // TILE)
+
+
+def stored(bit, row):
+    for tag, column in BIT.items():
+        if column == bit:
+            return DATA[tag][row]
+    return IDLE_DATA
+
+
+def tiles():
+    lines = ["* words 0 to 15, four extracted tiles",
+             "* Bit columns " + " and ".join(f"{BIT[tag]} ({tag.upper()})" for tag in BIT)
+             + " are read, the other two stand precharged."]
+    for group in range(ROWS // TILE):
+        rows = range(group * TILE, group * TILE + TILE)
+        nets = [f"WWL{row}" for row in rows] + [f"RWL{row}" for row in rows]
+        columns = [bitlines(bit) for bit in range(TILE)]
+        nets += [write for write, _, _ in columns]
+        nets += [write_bar for _, write_bar, _ in columns]
+        nets += [reads[group] for _, _, reads in columns]
+        lines.append(" ".join([f"xtile_r{group}"] + nets + ["vdd", "0", "t8_tile"]))
+
+    lines.append("")
+    lines.append("* read bitline resistance between tiles (estimate)")
+    for tag in BIT:
+        _, _, reads = bitlines(BIT[tag])
+        for group in range(1, len(reads)):
+            lines.append(f"rrbl{tag}_{group} {reads[group - 1]} {reads[group]} "
+                         f"{TILE * BITLINE_OHM_PER_CELL:.3g}")
+    lines.append("")
+    return lines
+
+
+def tile_data():
+    """Initial conditions of every stored bit in the tiles, by the extraction's flat names."""
+    # The schematic tile names a storage node xr0c1.q, not xr0c1_q. ngspice stops at an .ic on a
+    # missing node that is set to {vdd}, so this deck cannot run with --schematic.
+    lines = ["* stored data, words 0 to 15"]
+    for group in range(ROWS // TILE):
+        words = []
+        for row in range(TILE):
+            for bit in range(TILE):
+                value = stored(bit, group * TILE + row)
+                cell = f"xtile_r{group}.xr{row}c{bit}_"
+                words += [f"v({cell}q)={level(value)}", f"v({cell}qb)={level(1 - value)}"]
+        lines += [".ic " + " ".join(words[index:index + 4]) for index in range(0, len(words), 4)]
+    lines.append("")
+    return lines
+
+
+def replica_row():
+    """Row 16, one t8_cell schematic for each read column, past tile row 3 on the read bitline."""
+    lines = ["* replica row 16"]
+    for tag in BIT:
+        write, write_bar, reads = bitlines(BIT[tag])
+        far = f"rbl{tag}_{ROWS // TILE}"
+        lines.append(f"x{tag}{REPLICA} WWL{REPLICA} RWL{REPLICA} {write} {write_bar} {far} vdd 0 t8_cell")
+        lines.append(f"rrbl{tag}_{ROWS // TILE} {reads[-1]} {far} {BITLINE_OHM_PER_CELL:.3g}")
+        for node in (write, write_bar, far):
+            lines.append(f"c{node.lower().split('_')[0]}_{REPLICA} {node} 0 {BITLINE_F_PER_CELL * 1e15:.3g}f")
+        value = DATA[tag][REPLICA]
+        lines.append(f".ic v(x{tag}{REPLICA}.q)={level(value)} v(x{tag}{REPLICA}.qb)={level(1 - value)}")
+    lines.append("")
+    return lines
+
+
 def column(tag):
-    lines = [f"* column {tag}"]
-    for row in range(ROWS):
-        lines.append(f"x{tag}{row} WWL{row} RWL{row} WBL{tag} WBLB{tag} rbl{tag}_{row} vdd 0 t8_cell")
-    lines.append(f"rrbl{tag}_s RBL{tag} rbl{tag}_0 {BITLINE_R}")
-    for row in range(ROWS):
-        lines.append(f"crbl{tag}_{row} rbl{tag}_{row} 0 {BITLINE_C}")
-        if row:
-            lines.append(f"rrbl{tag}_{row} rbl{tag}_{row - 1} rbl{tag}_{row} {BITLINE_R}")
-    lines.append(f"cwbl{tag} WBL{tag} 0 {{{ROWS}*{BITLINE_C[:-1]}e-15}}")
-    lines.append(f"cwblb{tag} WBLB{tag} 0 {{{ROWS}*{BITLINE_C[:-1]}e-15}}")
+    lines = [f"* column {tag} periphery"]
     lines.append(f"xrd{tag} RBL{tag} PCHN SAE Q{tag} vdd 0 t8_colrd")
     lines.append(f"xwr{tag} WBL{tag} WBLB{tag} WD{tag.upper()} WREN PCHN vdd 0 t8_colwr")
     lines.append(f"xff{tag} CLK Q{tag} 0 0 vdd vdd qf{tag} sky130_fd_sc_hd__dfxtp_1")
@@ -145,8 +219,7 @@ def column(tag):
 
 
 def control():
-    first_read = WRITES
-    end = edge_time(WRITES + SWEEP + MEASURE)
+    end = edge_time(SWEEP + MEASURE)
     lines = [".control", "set num_threads=1",
              "save RBLa RBLb SAE RDEN Qa vdd xrda.SN xrdb.SN force",
              "",
@@ -154,7 +227,7 @@ def control():
              "* The run halts after each code's second read. At the first code read as 0 twice it",
              "* turns the address and code sources to word 0 and then word 15 with one code more,",
              "* so the longer codes are never simulated.",
-             f"stop when time > {(edge_time(first_read + 2) - 0.5) * 1e-9:.6g}",
+             f"stop when time > {(edge_time(2) - 0.5) * 1e-9:.6g}",
              f"tran 20p {fmt(end)} 0 1n",
              "let vs = v(vdd)[0]",
              "let half = vs/2",
@@ -162,7 +235,7 @@ def control():
              "let code = 0",
              "let next = 0",
              "while code < 16",
-             f"  let tfirst = {START}e-9 + {CLOCK}e-9*({first_read} + 2*code) + {CLOCK - 1}e-9",
+             f"  let tfirst = {START}e-9 + {CLOCK}e-9*2*code + {CLOCK - 1}e-9",
              f"  let tsecond = tfirst + {CLOCK}e-9",
              "  meas tran qfirst find v(Qa) at=$&tfirst",
              "  meas tran qsecond find v(Qa) at=$&tsecond",
@@ -193,7 +266,7 @@ def control():
              "echo \"pass_code = $&pass\"",
              "",
              "* read word 0, then word 15, with the calibrated code",
-             f"let tword0 = {START}e-9 + {CLOCK}e-9*({first_read} + 2*next) + {SETTLE}e-9",
+             f"let tword0 = {START}e-9 + {CLOCK}e-9*2*next + {SETTLE}e-9",
              f"let tword15 = tword0 + {CLOCK}e-9",
              f"let tedge = {EDGE}e-9",
              "let tend = tword15 + 19e-9",
@@ -244,6 +317,10 @@ def deck():
     lines = ["* margin: read bitline margin at the calibrated sense delay",
              "* Typed out by scripts/gen_margin.py: edit the script, not this file.",
              "",
+             "* Most cells stand still in every read, so a device whose terminal voltages have not",
+             "* moved since the last iteration keeps its evaluation (bypass).",
+             ".options klu bypass=1",
+             "",
              "* supply",
              "vsup vsup 0 {vdd}",
              "rsup vsup vdd 0.5",
@@ -257,11 +334,25 @@ def deck():
     lines.append("xsd RDEN C0 C1 C2 C3 SAE vdd 0 t8_sdelay")
     lines.append(f"csae SAE 0 {SAE_LOAD}")
     lines.append("")
-    lines.append("* wordline loads of the other 14 columns (estimate)")
+
+    # add the wordline loads of the columns left out
+    lines.append(f"* wordline loads of the other {COLUMNS - TILE} columns (estimate)")
     for row in range(ROWS):
-        lines.append(f"crwl{row} RWL{row} 0 {RWL_LOAD}")
-        lines.append(f"cwwl{row} WWL{row} 0 {WWL_LOAD}")
+        if row == REPLICA:
+            lines.append(f"* replica row: the other {COLUMNS - len(BIT)} columns and its own wire")
+            left_out, wire = COLUMNS - len(BIT), len(BIT) * WORDLINE_F_PER_CELL
+        else:
+            left_out, wire = COLUMNS - TILE, 0.0
+        read = left_out * (RWL_GATE_F + WORDLINE_F_PER_CELL) + wire
+        write = left_out * (WWL_GATES_F + WORDLINE_F_PER_CELL) + wire
+        lines.append(f"crwl{row} RWL{row} 0 {read * 1e15:.3g}f")
+        lines.append(f"cwwl{row} WWL{row} 0 {write * 1e15:.3g}f")
     lines.append("")
+
+    # place the array, then the periphery of both columns
+    lines += tiles()
+    lines += tile_data()
+    lines += replica_row()
     lines += column("a")
     lines += column("b")
     lines += control()
