@@ -160,6 +160,51 @@ A 5 ps print step capped the internal step and the margin bench took over 10 CPU
 sample. A 20 ps print step and a 1 ns maximum step brought it to 108 to 157 s a sample, still over
 the 60 s budget, because about 1,200 transistors are evaluated at every step.
 
+Margin column from the extracted tile
+-------------------------------------
+
+Words 0 to 15 of the margin bench's critical column are four t8_tile instances stacked as in the
+array, so the bench simulates the tile's capacitance-only extraction. Columns A and B are the
+tile's bit columns 1 and 2, whose read bitlines face each other in the drawn tile. Bit columns 0
+and 3 hold 0 in every cell, with their write and read bitlines tied to the supply as if
+precharged, so they load the wordlines as real neighbours do. The read bitline resistance between
+tiles (9.6 ohm, and 2.4 ohm on to the replica row) and the wordline loads of the 12 columns left
+out (27 fF on a read wordline, 33 fF on a write wordline) are still estimates. The replica row is
+still two t8_cell schematics, so sign-off reports the bitline_margin row as met on the schematic.
+
+The 17 write cycles that set up the data took about half of the main transient. Each cell now
+starts from initial conditions on its q and qb, the write drivers stay in the deck with WREN low,
+and the code sweep starts at the first clock. The data pattern and the calibration rule are
+unchanged. The extracted tiles add about 250 transistors and 2,200 capacitors to every time step,
+and a sample at ss_1v40_m40 still took 210 CPU-s without the writes. The deck therefore also uses
+KLU and bypass, which moved the margin of that sample by 0.02 mV and its step by 6 ps.
+
+The initial conditions name the tile's storage nodes as the extraction does
+(``xtile_r0.xr0c1_q``), and the replica cells' as the schematic does (``xa16.q``). The schematic
+tile calls the same node ``xtile_r0.xr0c1.q``, and ngspice stops at an ``.ic`` on a node it cannot
+find, so the bench cannot run with ``--schematic``. If you rename the tile's storage nets, change
+``scripts/gen_margin.py`` to match.
+
+The old and new decks were run on 2026-12-25 with ``signoff sim signoff/tonwell8.toml margin
+--corner CORNER --samples 2 -j 1``, while other runs shared the machine. The new figures come from
+the extracted tile, with the replica row from the cell's schematic. CPU time is half of each
+two-sample run, signoff's own share included, and an earlier run of the new deck took 114 CPU-s
+a sample at ss_1v40_m40 and 116 at ff_1v95_125. Both decks calibrated to code 5 (pass code 4) in
+every sample.
+
+===========  ======  ===========  ===========  ===========  ===========
+corner       sample  margin old   margin new   CPU-s old    CPU-s new
+===========  ======  ===========  ===========  ===========  ===========
+ss_1v40_m40  1       683.2 mV     673.5 mV     188          129
+ss_1v40_m40  2       678.9 mV     669.7 mV     188          129
+ff_1v95_125  1       1065.7 mV    1095.1 mV    193          119
+ff_1v95_125  2       1079.1 mV    1095.0 mV    193          119
+===========  ======  ===========  ===========  ===========  ===========
+
+At ff_1v95_125 the keeper figure of column A fell from 789 mV to 721 mV in sample 1. Column A's
+read bitline now carries about 7.4 fF against 9.4 fF before, and 1.3 fF of it couples to column
+B's read bitline, which falls in the same read.
+
 Bench core saw two clock edges a cycle at sf_1v40_125
 -----------------------------------------------------
 
