@@ -68,14 +68,26 @@ build/cosim/t8_core_%.so: benches/t8_core.sv build/cosim/exports.map
 	$(call vlnggen,build/cosim/core_$*,--top-module t8_core \
 	  -GMODE=$(if $(filter recal,$*),1,0) $(CURDIR)/$<)
 
-# draw the tile
+# write the bit cell from its Magic layout
+# Magic goes on after a failed load with an empty cell, so the GDS is checked for a cut layer.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/t8_cell.gds: layout/t8_cell.mag
+	@mkdir -p build/layout
+	printf 'load %s\ngds write %s\nquit -noprompt\n' $< $@ | \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/t8_cell.log 2>&1 || \
+	  { cat build/layout/t8_cell.log; exit 1; }
+	@$(PYTHON_EXE) -c 'import klayout.db as db, sys; l = db.Layout(); l.read(sys.argv[1]); \
+	  sys.exit(0 if l.cell("t8_cell") and l.find_layer(66, 44) is not None else "no t8_cell in " + sys.argv[1])' $@
+
+# array the cell into the tile
 # klayout.db comes with the EDA tools' own Python.
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout: build/layout/t8_tile.gds
 
-build/layout/t8_tile.gds: layout/t8_tile.py
-	$(PYTHON_EXE) layout/t8_tile.py $@
+build/layout/t8_tile.gds: layout/t8_tile.py build/layout/t8_cell.gds
+	$(PYTHON_EXE) layout/t8_tile.py $@ build/layout/t8_cell.gds
 
 build: netlists array cosim cores layout
 

@@ -238,9 +238,17 @@ recal rows of the specification do.
 Drawn tile
 ----------
 
-t8_cell and the 4 x 4 t8_tile are drawn by ``layout/t8_tile.py``, which writes
-``build/layout/t8_tile.gds`` with klayout.db (``make layout``). The cell keeps the signed-off sizes
-and uses logic design rules only. Diffusion runs in vertical columns: the read port, then the left
+t8_cell is drawn in Magic, and its source is ``layout/t8_cell.mag``. Magic writes it to
+``build/layout/t8_cell.gds``, generating the cuts from its own contact types, and
+``layout/t8_tile.py`` reads that cell with klayout.db, draws the tap row and arrays both into the
+4 x 4 t8_tile in ``build/layout/t8_tile.gds`` (``make layout``). The .mag is written by
+``layout/t8_cell.tcl`` from box and paint commands. To change the cell, edit the script and run it
+from the project's root with the command at its top, then commit both files. Magic grows the
+implants only 0.125 um round the diffusion, which would leave gaps under the 0.38 um nsdm spacing
+between mirrored cells, so the cell carries both implants to its edges as mask hints
+(``MASKHINTS_NSDM`` and ``MASKHINTS_PSDM``).
+
+The cell keeps the signed-off sizes and uses logic design rules only. Diffusion runs in vertical columns: the read port, then the left
 nMOS (NA0 over ND0), both pMOS inside a central n-well, and the right nMOS (ND1 over NA1). The two
 inverter halves are drawn point-symmetric about the cell centre, so PL0, ND0 and NA0 have exactly the
 shapes and surroundings of PL1, ND1 and NA1. The gate of ND0 and PL0 continues to the read port as

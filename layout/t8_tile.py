@@ -1,5 +1,5 @@
 #!/opt/eda/bin/python3
-# t8_cell and t8_tile layout
+# t8_tile layout
 
 import os
 import sys
@@ -18,27 +18,9 @@ WIDTH = 5950
 HEIGHT = 1600
 TAP_ROW = 1500
 
-# rows of the cell: boundary contacts at 0 and HEIGHT, storage nodes between two gate rows
-MIDDLE = 800
-LOWER_GATE = 400
-UPPER_GATE = 1200
+# wordline tracks of the cell
 WWL_TRACK = 700
 RWL_TRACK = 1100
-
-# diffusion columns (left edge, width)
-READ = (300, 840)
-LEFT_N = (1930, 420)
-LEFT_P = (2870, 420)
-RIGHT_P = (4310, 420)
-RIGHT_N = (5250, 420)
-CENTRE = 3800
-
-# poly contacts
-RWL_CONTACT = (0, UPPER_GATE)
-WWL_LEFT = (1650, UPPER_GATE)
-WWL_RIGHT = (WIDTH, LOWER_GATE)
-Q_CONTACT = (3600, UPPER_GATE)
-QB_CONTACT = (4000, LOWER_GATE)
 
 # vertical metal-2 lines
 RBL_X = 720
@@ -54,13 +36,6 @@ CUT = 170
 VIA = 150
 PAD = 320
 LINE = 260
-SHORT_L = 150
-LONG_L = 350
-ENDCAP = 130
-
-
-def centre(column):
-    return column[0] + column[1] // 2
 
 
 class Drawing:
@@ -76,16 +51,6 @@ class Drawing:
         size_y = size_x if size_y is None else size_y
         self.box(layer, x - size_x // 2, y - size_y // 2, x + size_x // 2, y + size_y // 2)
 
-    def diff_contact(self, x, y):
-        self.square("licon", x, y, CUT)
-        self.square("li", x, y, CUT, CUT + 160)
-
-    def poly_contact(self, x, y):
-        self.square("licon", x, y, CUT)
-        self.square("poly", x, y, CUT + 160, CUT + 100)
-        self.square("npc", x, y, CUT + 200)
-        self.square("li", x, y, CUT, CUT + 160)
-
     def up_to_met1(self, x, y, pad=True):
         self.square("mcon", x, y, CUT)
         if pad:
@@ -98,86 +63,6 @@ class Drawing:
     def label(self, layer, text, x, y):
         index = self.layout.layer(*LAYERS[layer])
         self.cell.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
-
-
-def draw_cell(drawing):
-    d = drawing
-
-    # wells and implants
-    d.box("nwell", NWELL[0], -325, NWELL[1], HEIGHT + 325)
-    d.box("nsdm", 0, -300, NWELL[0], HEIGHT + 300)
-    d.box("psdm", NWELL[0], -300, NWELL[1], HEIGHT + 300)
-    d.box("nsdm", NWELL[1], -300, WIDTH, HEIGHT + 300)
-
-    # diffusion columns, p columns only as far as the storage node
-    extend = CUT // 2 + 60
-    for column in (READ, LEFT_N, RIGHT_N):
-        d.box("diff", column[0], -extend, column[0] + column[1], HEIGHT + extend)
-    d.box("diff", LEFT_P[0], -extend, LEFT_P[0] + LEFT_P[1], MIDDLE + extend)
-    d.box("diff", RIGHT_P[0], MIDDLE - extend, RIGHT_P[0] + RIGHT_P[1], HEIGHT + extend)
-
-    # left inverter gate (QB): NRD, ND0, PL0
-    wide_start = LEFT_P[0] - ENDCAP
-    d.box("poly", READ[0] - ENDCAP, LOWER_GATE - SHORT_L // 2, wide_start, LOWER_GATE + SHORT_L // 2)
-    d.box("poly", wide_start, LOWER_GATE - LONG_L // 2, QB_CONTACT[0] + 165, LOWER_GATE + LONG_L // 2)
-
-    # right inverter gate (Q): PL1, ND1
-    wide_end = RIGHT_P[0] + RIGHT_P[1] + ENDCAP
-    d.box("poly", Q_CONTACT[0] - 165, UPPER_GATE - LONG_L // 2, wide_end, UPPER_GATE + LONG_L // 2)
-    d.box("poly", wide_end, UPPER_GATE - SHORT_L // 2, RIGHT_N[0] + RIGHT_N[1] + ENDCAP,
-          UPPER_GATE + SHORT_L // 2)
-
-    # access gates (WWL) and read access gate (RWL)
-    d.box("poly", WWL_LEFT[0], UPPER_GATE - SHORT_L // 2, LEFT_N[0] + LEFT_N[1] + ENDCAP,
-          UPPER_GATE + SHORT_L // 2)
-    d.box("poly", RIGHT_N[0] - ENDCAP, LOWER_GATE - SHORT_L // 2, WWL_RIGHT[0],
-          LOWER_GATE + SHORT_L // 2)
-    d.box("poly", RWL_CONTACT[0], UPPER_GATE - SHORT_L // 2, READ[0] + READ[1] + ENDCAP,
-          UPPER_GATE + SHORT_L // 2)
-    for x, y in (RWL_CONTACT, WWL_LEFT, WWL_RIGHT, Q_CONTACT, QB_CONTACT):
-        d.poly_contact(x, y)
-
-    # boundary contacts, each shared with the mirrored row
-    for x in (centre(READ), centre(LEFT_N), centre(LEFT_P), centre(RIGHT_N)):
-        d.diff_contact(x, 0)
-    for x in (centre(READ), centre(LEFT_N), centre(RIGHT_P), centre(RIGHT_N)):
-        d.diff_contact(x, HEIGHT)
-
-    # storage node contacts
-    for x in (centre(LEFT_N), centre(LEFT_P), centre(RIGHT_P), centre(RIGHT_N)):
-        d.diff_contact(x, MIDDLE)
-
-    # cross-coupling in local interconnect
-    half = CUT // 2
-    d.box("li", centre(LEFT_N) - half - 80, MIDDLE - half, Q_CONTACT[0] + half, MIDDLE + half)
-    d.box("li", Q_CONTACT[0] - half, MIDDLE - half, Q_CONTACT[0] + half, Q_CONTACT[1] + half + 80)
-    d.box("li", QB_CONTACT[0] - half, MIDDLE - half, centre(RIGHT_N) + half + 80, MIDDLE + half)
-    d.box("li", QB_CONTACT[0] - half, QB_CONTACT[1] - half - 80, QB_CONTACT[0] + half, MIDDLE + half)
-
-    # ground straps in local interconnect
-    d.box("li", centre(READ) - half - 80, -half, centre(LEFT_N) + half + 80, half)
-    d.box("li", centre(RIGHT_N) - half - 80, HEIGHT - half, WIDTH, HEIGHT + half)
-
-    # wordline stubs down or up to the metal-1 tracks
-    d.box("li", WWL_LEFT[0] - half, WWL_TRACK - half, WWL_LEFT[0] + half, WWL_LEFT[1] + half + 80)
-    d.box("li", WWL_RIGHT[0] - half, WWL_RIGHT[1] - half - 80, WWL_RIGHT[0] + half, WWL_TRACK + half)
-    d.box("li", RWL_CONTACT[0] - half, RWL_TRACK - half, RWL_CONTACT[0] + half,
-          RWL_CONTACT[1] + half + 80)
-
-    # wordline tracks in metal 1
-    track = CUT + 60
-    d.box("met1", -200, WWL_TRACK - track // 2, WIDTH + 200, WWL_TRACK + track // 2)
-    d.box("met1", -200, RWL_TRACK - track // 2, WIDTH + 200, RWL_TRACK + track // 2)
-    d.up_to_met1(WWL_LEFT[0], WWL_TRACK, pad=False)
-    d.up_to_met1(WWL_RIGHT[0], WWL_TRACK, pad=False)
-    d.up_to_met1(RWL_CONTACT[0], RWL_TRACK, pad=False)
-
-    # bitlines and supplies in metal 2
-    for x, y in ((RBL_X, HEIGHT), (WBL_X, HEIGHT), (VDD_RIGHT_X, HEIGHT), (VSS_RIGHT_X, HEIGHT),
-                 (VSS_LEFT_X, 0), (VDD_LEFT_X, 0), (WBLB_X, 0)):
-        d.up_to_met2(x, y)
-    for x in (RBL_X, VSS_LEFT_X, WBL_X, VDD_LEFT_X, VDD_RIGHT_X, WBLB_X, VSS_RIGHT_X):
-        d.box("met2", x - LINE // 2, -PAD // 2, x + LINE // 2, HEIGHT + PAD // 2)
 
 
 def draw_tap(drawing):
@@ -221,11 +106,15 @@ def draw_tap(drawing):
         d.box("met2", x - LINE // 2, -TAP_ROW, x + LINE // 2, 0)
 
 
-def main(path):
+def main(path, cell_path):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("t8_cell")
-    draw_cell(Drawing(layout, cell))
+
+    # read the bit cell that Magic wrote from layout/t8_cell.mag
+    layout.read(cell_path)
+    cell = layout.cell("t8_cell")
+    if cell is None:
+        sys.exit(f"{cell_path} holds no t8_cell")
     tap = layout.create_cell("t8_tap")
     draw_tap(Drawing(layout, tap))
     tile = layout.create_cell("t8_tile")
@@ -278,4 +167,5 @@ def main(path):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/t8_tile.gds")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/t8_tile.gds",
+         sys.argv[2] if len(sys.argv) > 2 else "build/layout/t8_cell.gds")

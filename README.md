@@ -90,8 +90,9 @@ have no layout. The tile's own sign-off passed in the same run.
 
 ## Tile
 
-The bitcell is drawn by `layout/t8_tile.py` (klayout.db) as a 4 x 4 tile, with the cells mirrored
-so that neighbours share contacts, wells and rails, and a tap row of its own. Its two inverter halves
+The bitcell is drawn in Magic (`layout/t8_cell.mag`, written by `layout/t8_cell.tcl`), and
+`layout/t8_tile.py` (klayout.db) arrays the GDS that Magic writes into a 4 x 4 tile, with the cells
+mirrored so that neighbours share contacts, wells and rails, and a tap row of its own. Its two inverter halves
 are point-symmetric. `signoff run signoff/tonwell8_tile.toml` of 2026-12-24 passed DRC (KLayout and
 Magic), LVS, the capacitance-only extraction, the planted layout fault and the locked row on the
 extracted tile.
