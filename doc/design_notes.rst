@@ -268,7 +268,7 @@ item                        result
 ==========================  =========================================================
 DRC, KLayout and Magic      no violation
 LVS                         128 devices and 22 ports match
-tile area                   199.04 um2 (23.80 um x 8.36 um with the tap row)
+tile area                   199.04 um2 (24.20 um x 8.225 um with the tap row)
 bit area                    12.44 um2
 wiring capacitance          84.53 fF
 tile_hold_snm               495.71 mV worst of 30 samples, tt at 1.4 V (range 495.71 to 606.42 mV)

@@ -99,7 +99,7 @@ extracted tile.
 
 | figure | value |
 |---|---|
-| tile area (t8_tile.area_um2) | 199.04 um2, 23.80 um x 8.36 um with the tap row |
+| tile area (t8_tile.area_um2) | 199.04 um2, 24.20 um x 8.225 um with the tap row |
 | bit area | 12.44 um2 |
 | wiring capacitance (t8_tile.wiring_fF) | 84.53 fF |
 | tile_hold_snm, extracted, tt at 1.4 V | 495.71 mV worst of 30 samples (limit 180 mV) |
