@@ -90,15 +90,16 @@ have no layout. The tile's own sign-off passed in the same run.
 
 ## Tile
 
-The bitcell is drawn by `layout/t8_tile.py` (klayout.db) as a 4 x 4 tile, with the cells mirrored
-so that neighbours share contacts, wells and rails, and a tap row of its own. Its two inverter halves
+The bitcell is drawn in Magic (`layout/t8_cell.mag`, written by `layout/t8_cell.tcl`), and
+`layout/t8_tile.py` (klayout.db) arrays the GDS that Magic writes into a 4 x 4 tile, with the cells
+mirrored so that neighbours share contacts, wells and rails, and a tap row of its own. Its two inverter halves
 are point-symmetric. `signoff run signoff/tonwell8_tile.toml` of 2026-12-24 passed DRC (KLayout and
 Magic), LVS, the capacitance-only extraction, the planted layout fault and the locked row on the
 extracted tile.
 
 | figure | value |
 |---|---|
-| tile area (t8_tile.area_um2) | 199.04 um2, 23.80 um x 8.36 um with the tap row |
+| tile area (t8_tile.area_um2) | 199.04 um2, 24.20 um x 8.225 um with the tap row |
 | bit area | 12.44 um2 |
 | wiring capacitance (t8_tile.wiring_fF) | 84.53 fF |
 | tile_hold_snm, extracted, tt at 1.4 V | 495.71 mV worst of 30 samples (limit 180 mV) |
