@@ -171,9 +171,8 @@ crwl14 RWL14 0 27f
 cwwl14 WWL14 0 33f
 crwl15 RWL15 0 27f
 cwwl15 WWL15 0 33f
-* replica row: the other 14 columns and its own wire
-crwl16 RWL16 0 33f
-cwwl16 WWL16 0 40f
+crwl16 RWL16 0 27f
+cwwl16 WWL16 0 33f
 
 * words 0 to 15, four extracted tiles
 * Bit columns 1 (A) and 2 (B) are read, the other two stand precharged.
@@ -224,19 +223,12 @@ rrblb_3 rblb_2 rblb_3 9.6
 .ic v(xtile_r3.xr3c0_q)=0 v(xtile_r3.xr3c0_qb)={vdd} v(xtile_r3.xr3c1_q)={vdd} v(xtile_r3.xr3c1_qb)=0
 .ic v(xtile_r3.xr3c2_q)=0 v(xtile_r3.xr3c2_qb)={vdd} v(xtile_r3.xr3c3_q)=0 v(xtile_r3.xr3c3_qb)={vdd}
 
-* replica row 16
-xa16 WWL16 RWL16 WBLa WBLBa rbla_4 vdd 0 t8_cell
+* replica row 16, one extracted replica tile
 rrbla_4 rbla_3 rbla_4 2.4
-cwbla_16 WBLa 0 0.55f
-cwblba_16 WBLBa 0 0.55f
-crbla_16 rbla_4 0 0.55f
-.ic v(xa16.q)=0 v(xa16.qb)={vdd}
-xb16 WWL16 RWL16 WBLb WBLBb rblb_4 vdd 0 t8_cell
 rrblb_4 rblb_3 rblb_4 2.4
-cwblb_16 WBLb 0 0.55f
-cwblbb_16 WBLBb 0 0.55f
-crblb_16 rblb_4 0 0.55f
-.ic v(xb16.q)={vdd} v(xb16.qb)=0
+xreplica WWL16 RWL16 vdd WBLa WBLb vdd vdd WBLBa WBLBb vdd vdd rbla_4 rblb_4 vdd vdd 0 t8_rtile
+.ic v(xreplica.xr0c0_q)=0 v(xreplica.xr0c0_qb)={vdd} v(xreplica.xr0c1_q)=0 v(xreplica.xr0c1_qb)={vdd}
+.ic v(xreplica.xr0c2_q)={vdd} v(xreplica.xr0c2_qb)=0 v(xreplica.xr0c3_q)=0 v(xreplica.xr0c3_qb)={vdd}
 
 * column a periphery
 xrda RBLa PCHN SAE Qa vdd 0 t8_colrd

@@ -171,8 +171,10 @@ tile's bit columns 1 and 2, whose read bitlines face each other in the drawn til
 and 3 hold 0 in every cell, with their write and read bitlines tied to the supply as if
 precharged, so they load the wordlines as real neighbours do. The read bitline resistance between
 tiles (9.6 ohm, and 2.4 ohm on to the replica row) and the wordline loads of the 12 columns left
-out (27 fF on a read wordline, 33 fF on a write wordline) are still estimates. The replica row is
-still two t8_cell schematics, so sign-off reports the bitline_margin row as met on the schematic.
+out (27 fF on a read wordline, 33 fF on a write wordline) are still estimates. The replica row
+was first two t8_cell schematics. It is now one extracted t8_rtile, with columns A and B on the
+same bit columns as in the data tiles and the other two holding 0. Sign-off still reports the row
+as met on the schematic, because the periphery blocks have no layout.
 
 The 17 write cycles that set up the data took about half of the main transient. Each cell now
 starts from initial conditions on its q and qb, the write drivers stay in the deck with WREN low,
@@ -181,8 +183,8 @@ unchanged. The extracted tiles add about 250 transistors and 2,200 capacitors to
 and a sample at ss_1v40_m40 still took 210 CPU-s without the writes. The deck therefore also uses
 KLU and bypass, which moved the margin of that sample by 0.02 mV and its step by 6 ps.
 
-The initial conditions name the tile's storage nodes as the extraction does
-(``xtile_r0.xr0c1_q``), and the replica cells' as the schematic does (``xa16.q``). The schematic
+The initial conditions name the tiles' storage nodes as the extraction does
+(``xtile_r0.xr0c1_q``, ``xreplica.xr0c1_q``). The schematic
 tile calls the same node ``xtile_r0.xr0c1.q``, and ngspice stops at an ``.ic`` on a node it cannot
 find, so the bench cannot run with ``--schematic``. If you rename the tile's storage nets, change
 ``scripts/gen_margin.py`` to match.
@@ -206,6 +208,42 @@ ff_1v95_125  2       1079.1 mV    1095.0 mV    193          119
 At ff_1v95_125 the keeper figure of column A fell from 789 mV to 721 mV in sample 1. Column A's
 read bitline now carries about 7.4 fF against 9.4 fF before, and 1.3 fF of it couples to column
 B's read bitline, which falls in the same read.
+
+With the replica tile in place of the two replica cells, the same two samples at ss_1v40_m40 gave
+652.3 mV and 666.9 mV at code 5 (pass code 4), with a guard of 25.1 mV to 32.1 mV (``signoff sim
+... --samples 2 -j 1``, extracted tiles, 2026-12-25).
+
+The bench also prints trip_to_sae_ps, the time from the read bitline's crossing of the sense
+inverter's trip point to the rising edge of SAE.
+
+Drift across the temperature range
+----------------------------------
+
+A macro is calibrated at one temperature and may then run at the other end of the range until the
+next RECAL. The drift bench (``benches/drift.sp``, typed out by ``scripts/gen_margin.py`` with the
+margin bench) is the margin deck with nominal devices. It sweeps the code on the replica row at the
+run's temperature, applies the calibration rule, then changes the temperature with ``option temp``
+and reads word 0 and word 15 with that code held, and finds the sense trip point at the new
+temperature. ngspice applies a temperature only at a new analysis, so the cells take their data
+from the initial conditions again at the second temperature. The rows drift_errors (word 15 read
+correctly in both columns) and drift_margin (at least 150 mV, as the bitline margin) are judged at
+1.4 V at the ff, fs and sf corners' process, starting at -40 C and at 125 C.
+
+Runs of 2026-12-25 (``signoff sim signoff/tonwell8.toml drift``, extracted tiles, nominal):
+
+===========  =============  =========  ====  ======  ===========  ========
+process      calibrated at  read at    pass  code    margin (mV)  errors
+===========  =============  =========  ====  ======  ===========  ========
+ff, 1.4 V    -40 C          125 C      4     5       796.3        0
+ff, 1.4 V    125 C          -40 C      4     5       662.3        0
+fs, 1.4 V    -40 C          125 C      4     5       843.1        0
+fs, 1.4 V    125 C          -40 C      4     5       727.5        0
+sf, 1.4 V    -40 C          125 C      4     5       712.5        0
+sf, 1.4 V    125 C          -40 C      4     5       585.9        0
+===========  =============  =========  ====  ======  ===========  ========
+
+At 1.4 V the pass code is 4 at both ends of the range at all three corners, so the held code keeps
+its guard step. Each run took about 3.5 minutes of wall time with eight runs sharing the machine.
 
 Bench core saw two clock edges a cycle at sf_1v40_125
 -----------------------------------------------------
@@ -386,7 +424,14 @@ planted layout fault        caught by LVS
 leak array_ua               0.10239 uA, against 0.10236 uA with the estimated replica row
 ==========================  ==============================================================
 
-The macro and recal benches have not been run with the drawn replica row.
+The macro bench at ss_1v40_m40 with the drawn replica row (``signoff sim``, extracted tiles,
+2026-12-25) read 512 bits with no error, and the calibration now holds code 6 where it held 5
+with the estimated replica wiring. Calibration took 21 cycles, read access is 5.669 ns against
+5.226 ns, and the run took 2,005 CPU-s. The extraction puts 122.3 fF on the replica row's wires
+against the 50.4 fF estimated, and the replica row sits on every column's read bitline, so the
+replica read and the data reads both slowed. The margin bench, whose RDEN comes from a source
+rather than t8_ctrl, still calibrates to code 5 at ss_1v40_m40, so its margin is read one
+step earlier than the macro reads.
 
 Stopped run padded by linearize
 -------------------------------

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan of tonwell8 was reviewed before any circuit was designed. The table keeps each failing
-case that the review showed, how the plan was changed, and the run that now covers it. A second
-reading of the plan added case R1. Status says what the current runs show, not what the plan
-intends. Every figure in it comes from the whole ``signoff run`` of 2026-12-24 on the schematics,
-at all five corners.
+The architecture of tonwell8 was reviewed before any circuit was designed, and its first cut again
+after it was built. The table keeps each failing case that a review showed, how the design was
+changed, and the run that now covers it. A second reading of the architecture added case R1.
+Status says what the current runs show, not what the architecture intends. A status without a
+run of its own gives figures from the whole ``signoff run`` of 2026-12-24 on the schematics, at
+all five corners.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +78,7 @@ at all five corners.
      - drift bench (calibrate at -40 C, read at 125 C, and the reverse, at 1.4 V)
      - not built; listed as drift_bench
    * - F8
-     - The kit's fs is slow nMOS and fast pMOS, the reverse of the first plan, so its write corner
+     - The kit's fs is slow nMOS and fast pMOS, the reverse of the first architecture, so its write corner
        was the easiest one.
      - breaks coverage
      - Corners named by the kit's meaning before any run: fs_1v40_m40 for the write and the keeper
@@ -168,7 +169,10 @@ locked corners. Its cases are kept below with their present status. Figures name
      - The margin bench runs the macro's own control path and reads every word of the
        critical column.
      - margin bench, bitline_margin row
-     - open; listed as review_c3
+     - open; listed as review_c3. The margin bench now reads its column from four extracted
+       tiles and a replica tile and prints trip_to_sae_ps. A deck on the macro's own control path
+       took 8 to 10 CPU-minutes a sample, too much for 50 samples in CI. At ss_1v40_m40 the margin
+       bench calibrates to 5 and the macro bench to 6 (2026-12-25)
    * - C4
      - The tile schematic held 20 estimated wire capacitors, which LVS of the drawn tile would
        refuse.
@@ -184,8 +188,11 @@ locked corners. Its cases are kept below with their present status. Figures name
        macro calibrated cold reads hot with no guard step left.
      - moderate
      - The drift bench as project rows, and a design change if it fails.
-     - drift rows at the skewed and fast corners
-     - open; not built, listed as review_c5
+     - drift bench, rows drift_errors and drift_margin at ff, fs and sf process, 1.4 V, each
+       end of the temperature range
+     - met; pass code 4 at both ends at all three corners, no read error, margin 585.9 mV worst
+       (sf, calibrated at 125 C and read at -40 C, ``signoff sim``, extracted tiles,
+       2026-12-25); no design change was needed
    * - C6
      - Hold SNM at sf, 1.4 V, -40 C is 341 mV worst of 30 samples, below the worst locked corner.
      - moderate

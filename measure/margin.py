@@ -148,6 +148,7 @@ def margin(read_time, rbl_keep, rbl_read, sae, rden, trip_keep, trip_read, below
     if len(falls):
         # the drop that one step gives where the bitline crosses the trip point
         figures["trip_ps"] = 1e12 * (falls[0] - start)
+        figures["trip_to_sae_ps"] = 1e12 * (fire - falls[0])
         figures["step_mv"] = 1e3 * (value_at(read_time, rbl_read, falls[0] - step) - trip_read)
     return figures
 

@@ -31,9 +31,8 @@ IDLE_DATA = 0
 
 # Estimated loads of the 12 columns of the other three tiles: per column an NRA gate (1.5 fF)
 # and 3.7 um of metal-1 (0.75 fF) on a read wordline, and two access gates (2 fF) and the same
-# wire on a write wordline. The replica row has two cells in the bench, so it carries the other
-# 14 columns and the wire of its own two. SAE still carries about 3.5 fF of latch clock gates
-# for each of the 14 columns that have no t8_colrd here.
+# wire on a write wordline, the replica row's as the others'. SAE still carries about 3.5 fF of
+# latch clock gates for each of the 14 columns that have no t8_colrd here.
 COLUMNS = 16
 RWL_GATE_F = 1.5e-15
 WWL_GATES_F = 2.0e-15
@@ -190,17 +189,28 @@ def tile_data():
 
 
 def replica_row():
-    """Row 16, one t8_cell schematic for each read column, past tile row 3 on the read bitline."""
-    lines = ["* replica row 16"]
+    """Row 16, an extracted t8_rtile one pitch past tile row 3 on the read bitlines."""
+    lines = ["* replica row 16, one extracted replica tile"]
+    columns = [bitlines(bit) for bit in range(TILE)]
+    far = {}
     for tag in BIT:
-        write, write_bar, reads = bitlines(BIT[tag])
-        far = f"rbl{tag}_{ROWS // TILE}"
-        lines.append(f"x{tag}{REPLICA} WWL{REPLICA} RWL{REPLICA} {write} {write_bar} {far} vdd 0 t8_cell")
-        lines.append(f"rrbl{tag}_{ROWS // TILE} {reads[-1]} {far} {BITLINE_OHM_PER_CELL:.3g}")
-        for node in (write, write_bar, far):
-            lines.append(f"c{node.lower().split('_')[0]}_{REPLICA} {node} 0 {BITLINE_F_PER_CELL * 1e15:.3g}f")
-        value = DATA[tag][REPLICA]
-        lines.append(f".ic v(x{tag}{REPLICA}.q)={level(value)} v(x{tag}{REPLICA}.qb)={level(1 - value)}")
+        _, _, reads = columns[BIT[tag]]
+        far[tag] = f"rbl{tag}_{ROWS // TILE}"
+        lines.append(f"rrbl{tag}_{ROWS // TILE} {reads[-1]} {far[tag]} {BITLINE_OHM_PER_CELL:.3g}")
+    nets = [f"WWL{REPLICA}", f"RWL{REPLICA}"]
+    nets += [write for write, _, _ in columns]
+    nets += [write_bar for _, write_bar, _ in columns]
+    for bit in range(TILE):
+        tags = [tag for tag in BIT if BIT[tag] == bit]
+        nets.append(far[tags[0]] if tags else "vdd")
+    lines.append(" ".join(["xreplica"] + nets + ["vdd", "0", "t8_rtile"]))
+
+    # set the stored data
+    words = []
+    for bit in range(TILE):
+        value = stored(bit, REPLICA)
+        words += [f"v(xreplica.xr0c{bit}_q)={level(value)}", f"v(xreplica.xr0c{bit}_qb)={level(1 - value)}"]
+    lines += [".ic " + " ".join(words[index:index + 4]) for index in range(0, len(words), 4)]
     lines.append("")
     return lines
 
@@ -218,10 +228,10 @@ def column(tag):
     return lines
 
 
-def control():
+def sweep(saved):
     end = edge_time(SWEEP + MEASURE)
-    lines = [".control", "set num_threads=1",
-             "save RBLa RBLb SAE RDEN Qa vdd xrda.SN xrdb.SN force",
+    return [".control", "set num_threads=1",
+             "save " + saved,
              "",
              "* sweep the code on the replica row",
              "* The run halts after each code's second read. At the first code read as 0 twice it",
@@ -264,7 +274,11 @@ def control():
              "  let cal = 15",
              "end",
              "echo \"pass_code = $&pass\"",
-             "",
+             ""]
+
+
+def measure():
+    return [
              "* read word 0, then word 15, with the calibrated code",
              f"let tword0 = {START}e-9 + {CLOCK}e-9*2*next + {SETTLE}e-9",
              f"let tword15 = tword0 + {CLOCK}e-9",
@@ -298,7 +312,11 @@ def control():
              "let supply = vector(1)",
              "let supply[0] = vs",
              "wrdata margin_code.txt coded supply",
-             "",
+             ""]
+
+
+def trip(path):
+    return [
              "* find each column's sense trip point",
              "* A slow ramp forced on both bitlines, with every input held, stands in for a dc",
              "* sweep, which needs gmin stepping at every point with this many latches. The ramp",
@@ -308,13 +326,63 @@ def control():
              "alter rforcea = 1",
              "alter rforceb = 1",
              f"tran 1n {fmt(TRIP_RAMP)} 0 5n",
-             "wrdata margin_trip.txt v(force) v(xrda.SN) v(xrdb.SN)",
+             f"wrdata {path} v(force) v(xrda.SN) v(xrdb.SN)",
              ".endc"]
-    return lines
 
 
-def deck():
-    lines = ["* margin: read bitline margin at the calibrated sense delay",
+def control():
+    return sweep("RBLa RBLb SAE RDEN Qa vdd xrda.SN xrdb.SN force") + measure() + trip("margin_trip.txt")
+
+
+def drift_control():
+    """Calibrate at the run's temperature, then read word 15 at the other end of the range."""
+    return sweep("RBLa RBLb SAE RDEN Qa Qb vdd xrda.SN xrdb.SN force tsense") + [
+        "* move to the other end of the temperature range and hold the code",
+        "* The cells take their data from the initial conditions again at the new temperature.",
+        "let first = v(tsense)[0]",
+        "let other = -40",
+        "if first < 0",
+        "  let other = 125",
+        "end",
+        "echo \"first_temp = $&first\"",
+        "set sweep_plot = $curplot",
+        "option temp = $&other",
+        "let bit0 = vs*(cal - 2*floor(cal/2))",
+        "let bit1 = vs*(floor(cal/2) - 2*floor(cal/4))",
+        "let bit2 = vs*(floor(cal/4) - 2*floor(cal/8))",
+        "let bit3 = vs*floor(cal/8)",
+        "alter @vc0[pwl] = [ 0 $&bit0 1 $&bit0 ]",
+        "alter @vc1[pwl] = [ 0 $&bit1 1 $&bit1 ]",
+        "alter @vc2[pwl] = [ 0 $&bit2 1 $&bit2 ]",
+        "alter @vc3[pwl] = [ 0 $&bit3 1 $&bit3 ]",
+        "alter @vselr[pwl] = [ 0 0 1 0 ]",
+        "",
+        "* read word 0, then word 15",
+        f"let tword15 = {edge_time(1) + SETTLE}e-9",
+        f"let tword15ramp = tword15 + {EDGE}e-9",
+        "alter @va0[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
+        "alter @va1[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
+        "alter @va2[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
+        "alter @va3[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
+        "delete all",
+        f"tran 20p {fmt(edge_time(1) + CLOCK - 1)} 0 1n",
+        "wrdata drift_run.txt v(Qa) v(Qb) v(SAE) v(RDEN) v(RBLb)",
+        "",
+        "* return to the sweep's plot, which holds the code and the supply",
+        "setplot $sweep_plot",
+        "let coded = vector(1)",
+        "let coded[0] = cal",
+        "let supply = vector(1)",
+        "let supply[0] = vs",
+        "wrdata drift_code.txt coded supply",
+        "",
+    ] + trip("drift_trip.txt")
+
+
+def deck(kind="margin"):
+    title = {"margin": "* margin: read bitline margin at the calibrated sense delay",
+             "drift": "* drift: word 15 read at one end of the temperature range with the code from the other"}
+    lines = [title[kind],
              "* Typed out by scripts/gen_margin.py: edit the script, not this file.",
              "",
              "* Most cells stand still in every read, so a device whose terminal voltages have not",
@@ -338,13 +406,9 @@ def deck():
     # add the wordline loads of the columns left out
     lines.append(f"* wordline loads of the other {COLUMNS - TILE} columns (estimate)")
     for row in range(ROWS):
-        if row == REPLICA:
-            lines.append(f"* replica row: the other {COLUMNS - len(BIT)} columns and its own wire")
-            left_out, wire = COLUMNS - len(BIT), len(BIT) * WORDLINE_F_PER_CELL
-        else:
-            left_out, wire = COLUMNS - TILE, 0.0
-        read = left_out * (RWL_GATE_F + WORDLINE_F_PER_CELL) + wire
-        write = left_out * (WWL_GATES_F + WORDLINE_F_PER_CELL) + wire
+        left_out = COLUMNS - TILE
+        read = left_out * (RWL_GATE_F + WORDLINE_F_PER_CELL)
+        write = left_out * (WWL_GATES_F + WORDLINE_F_PER_CELL)
         lines.append(f"crwl{row} RWL{row} 0 {read * 1e15:.3g}f")
         lines.append(f"cwwl{row} WWL{row} 0 {write * 1e15:.3g}f")
     lines.append("")
@@ -355,13 +419,18 @@ def deck():
     lines += replica_row()
     lines += column("a")
     lines += column("b")
-    lines += control()
+    if kind == "drift":
+        lines += ["* temperature of the present analysis", "btemp tsense 0 v=temper", "rtemp tsense 0 1meg", ""]
+        lines += drift_control()
+    else:
+        lines += control()
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "benches/margin.sp"
-    print(f"writing {out}")
-    with open(out, "w") as handle:
-        handle.write(deck())
+    for kind in ("margin", "drift"):
+        out = f"benches/{kind}.sp"
+        print(f"writing {out}")
+        with open(out, "w") as handle:
+            handle.write(deck(kind))

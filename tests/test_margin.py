@@ -240,3 +240,41 @@ if __name__ == "__main__":
     shutil.copytree(os.path.join(CASES, "margin_good"), garbled, dirs_exist_ok=True)
     with open(os.path.join(garbled, "margin_run.txt"), "w") as handle:
         handle.write("0.0 1.8 0.0 1.8 0.0 nan 0.0 1.8 0.0\n1e-9 x 1e-9 1.8\n")
+
+
+def test_trip_to_sae():
+    print("time from the bitline's trip crossing to SAE")
+    figures = margin.run(os.path.join(CASES, "margin_good"))
+    assert figures["trip_to_sae_ps"] == pytest.approx(figures["sae_ps"] - figures["trip_ps"], abs=0.01)
+    assert figures["trip_to_sae_ps"] > 0
+
+
+def build_drift(folder, qa_end, qb_end, bitline_at_sae):
+    """Write the three files of a drift run: word 0, then word 15 read at SAE."""
+    os.makedirs(folder, exist_ok=True)
+    vin = np.linspace(0, VDD, 721)
+    write_pairs(os.path.join(folder, "drift_trip.txt"), vin / VDD * 30e-9,
+                [vin, inverter(vin, TRIP_KEEP), inverter(vin, TRIP_READ)])
+    time = np.linspace(0, 44e-9, 4401)
+    rden = pulses(time, [7e-9, 27e-9], 8e-9)
+    sae = pulses(time, [9e-9, 29e-9], 2e-9)
+    rbl = np.where(time > 27e-9, bitline_at_sae, VDD)
+    qa = np.where(time > 30e-9, qa_end, 0.0)
+    qb = np.where(time > 30e-9, qb_end, VDD)
+    write_pairs(os.path.join(folder, "drift_run.txt"), time, [qa, qb, sae, rden, rbl])
+    np.savetxt(os.path.join(folder, "drift_code.txt"), [[0, 6, 0, VDD], [1e-9, 6, 1e-9, VDD]],
+               fmt="%.7e")
+
+
+def test_drift_reads(tmp_path):
+    print("drift run: word 15 holds 1 in column A and 0 in column B")
+    build_drift(str(tmp_path / "good"), VDD, 0.0, 0.2)
+    figures = margin.drift(str(tmp_path / "good"))
+    assert figures["drift_errors"] == 0
+    assert figures["drift_code"] == 6
+    assert figures["drift_margin_mv"] == pytest.approx(1e3 * (TRIP_READ - 0.2), abs=1.0)
+    assert figures["drift_sae_ps"] == pytest.approx(2000, abs=25)
+    build_drift(str(tmp_path / "wrong"), 0.0, VDD, 1.2)
+    figures = margin.drift(str(tmp_path / "wrong"))
+    assert figures["drift_errors"] == 2
+    assert figures["drift_margin_mv"] < 0
