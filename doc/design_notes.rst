@@ -243,7 +243,11 @@ sf, 1.4 V    125 C          -40 C      4     5       585.9        0
 ===========  =============  =========  ====  ======  ===========  ========
 
 At 1.4 V the pass code is 4 at both ends of the range at all three corners, so the held code keeps
-its guard step. Each run took about 3.5 minutes of wall time with eight runs sharing the machine.
+its guard step. The review's case was ff at 1.95 V, which the rows do not judge. The same bench at
+ff process and 1.95 V (``--at vdd=1.95``, nominal, 2026-12-25) also found pass code 4 at both ends,
+with no error and 1102.4 mV (calibrated cold, read hot) and 959.6 mV (calibrated hot, read cold).
+The review saw pass code 4 cold and 5 hot in half of its mismatch samples, on the schematic cell
+with the old delay line. The drift bench runs nominal devices only. Each run took about 3.5 minutes of wall time with eight runs sharing the machine.
 
 Bench core saw two clock edges a cycle at sf_1v40_125
 -----------------------------------------------------

@@ -92,23 +92,26 @@ have no layout. The tile's own sign-off passed in the same run.
 
 The bitcell is drawn in Magic (`layout/t8_cell.mag`, written by `layout/t8_cell.tcl`), and
 `layout/t8_tile.py` (klayout.db) arrays the GDS that Magic writes into a 4 x 4 tile, with the cells
-mirrored so that neighbours share contacts, wells and rails, and a tap row of its own. Its two inverter halves
-are point-symmetric. `signoff run signoff/tonwell8_tile.toml` of 2026-12-24 passed DRC (KLayout and
-Magic), LVS, the capacitance-only extraction, the planted layout fault and the locked row on the
-extracted tile.
+mirrored so that neighbours share contacts, wells and rails, and a tap row of its own. The same
+script arrays four cells over the same tap row into t8_rtile, the one-row tile of the replica row.
+The cell's two inverter halves are point-symmetric. `signoff run signoff/tonwell8_tile.toml` of
+2026-12-25 passed DRC (KLayout and Magic) and LVS of both tiles, the capacitance-only extraction,
+the planted layout fault and the locked row on the extracted tile.
 
 | figure | value |
 |---|---|
 | tile area (t8_tile.area_um2) | 199.04 um2, 24.20 um x 8.225 um with the tap row |
-| bit area | 12.44 um2 |
+| bit area | 12.44 um2 (cell pitch 5.95 um x 1.60 um, 9.52 um2, without the tap row) |
+| replica tile area (t8_rtile.area_um2) | 82.89 um2 |
 | wiring capacitance (t8_tile.wiring_fF) | 84.53 fF |
 | tile_hold_snm, extracted, tt at 1.4 V | 495.71 mV worst of 30 samples (limit 180 mV) |
 
 t8_tile has its layout in `signoff/tonwell8.toml` as well, so the macro, recal and leak benches
 simulate the extracted tile, with no wire estimate beside it. The replica row is four copies of
 t8_rtile, a one-row tile of the same drawn cell with its own tap row (82.89 um2, 32 devices), which
-passes DRC and LVS in the tile's sign-off and is simulated from its extraction as well. The SNM
-bench simulates the cell's schematic.
+passes DRC and LVS in the tile's sign-off and is simulated from its extraction as well. The margin
+and drift benches read a column of four extracted tiles and one replica tile. The SNM bench
+simulates the cell's schematic.
 
 ![t8_tile](doc/t8_tile.png)
 
@@ -127,7 +130,7 @@ pytest must be installed.
 |---|---|
 | `make` | netlists the schematics, builds the logic and the bench cores, runs the macro bench at tt (about 40 CPU-minutes) and prints its figures |
 | `make test` | the same build, the pytest tests, then `signoff run` on signoff/tonwell8_tile.toml and signoff/tonwell8.toml at once (what CI runs, about 110 minutes on 8 cores) |
-| `make layout` | draws the tile into build/layout/t8_tile.gds |
+| `make layout` | writes the cell from its Magic layout and arrays it into build/layout/t8_tile.gds and t8_rtile.gds |
 | `make crossings` | runs the block benches where the process, supply and temperature ranges cross (about 25 minutes, outside CI) |
 | `signoff sim signoff/tonwell8.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
@@ -138,7 +141,7 @@ pytest must be installed.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics with their symbols |
-| layout/ | the script that draws t8_cell and t8_tile |
+| layout/ | the bit cell in Magic and the script that arrays it into t8_tile and t8_rtile |
 | spice/ | the array (typed out by `scripts/gen_array.py`) and the macro |
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | benches/ | ngspice benches and the SystemVerilog bench core |
