@@ -115,21 +115,26 @@ def code_delay(delays, code):
     return float(np.mean(values))
 
 
+def last_read(time, rden, sae, vdd):
+    """Start and end of the last RDEN pulse and the one rise of SAE inside it."""
+    half = vdd / 2
+    starts = crossings(time, rden, half, rising=True)
+    ends = crossings(time, rden, half, rising=False)
+    if len(starts) < 1 or len(ends) < len(starts):
+        raise MeasureError("the measured read has no complete RDEN pulse")
+    start, stop = starts[-1], ends[-1]
+    fires = crossings(time, sae, half, rising=True)
+    fires = fires[(fires > start) & (fires < stop)]
+    if len(fires) != 1:
+        raise MeasureError(f"SAE fires {len(fires)} times in the measured read")
+    return start, stop, fires[0]
+
+
 def margin(read_time, rbl_keep, rbl_read, sae, rden, trip_keep, trip_read, below, vdd):
     """Figures of the word read: the last RDEN pulse in the waveform is the measured read.
 
     below is the RDEN to SAE delay of the code under the calibrated one."""
-    half = vdd / 2
-    starts = crossings(read_time, rden, half, rising=True)
-    ends = crossings(read_time, rden, half, rising=False)
-    if len(starts) < 1 or len(ends) < len(starts):
-        raise MeasureError("the measured read has no complete RDEN pulse")
-    start, stop = starts[-1], ends[-1]
-    fires = crossings(read_time, sae, half, rising=True)
-    fires = fires[(fires > start) & (fires < stop)]
-    if len(fires) != 1:
-        raise MeasureError(f"SAE fires {len(fires)} times in the measured read")
-    fire = fires[0]
+    start, stop, fire = last_read(read_time, rden, sae, vdd)
     step = fire - start - below
     if step <= 0:
         raise MeasureError(f"the calibrated code fires {1e12 * step:.0f} ps after the code below it")
@@ -208,16 +213,7 @@ def drift(folder):
 
     # the last RDEN pulse reads word 15, which holds 1 in column A and 0 in column B
     half = vdd / 2
-    starts = crossings(time, rden, half, rising=True)
-    ends = crossings(time, rden, half, rising=False)
-    if len(starts) < 1 or len(ends) < len(starts):
-        raise MeasureError("the drift run has no complete read of word 15")
-    start, stop = starts[-1], ends[-1]
-    fires = crossings(time, sae, half, rising=True)
-    fires = fires[(fires > start) & (fires < stop)]
-    if len(fires) != 1:
-        raise MeasureError(f"SAE fires {len(fires)} times in the read of word 15")
-    fire = fires[0]
+    start, _, fire = last_read(time, rden, sae, vdd)
     settled = time[-1]
     errors = int(value_at(time, qa, settled) < half) + int(value_at(time, qb, settled) > half)
     return {
