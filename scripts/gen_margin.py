@@ -140,7 +140,9 @@ def bitlines(bit):
     return "vdd", "vdd", ["vdd"] * (ROWS // TILE)
 
 
-def stored(bit, row):
+def stored(bit, row, data=None):
+    if data is not None:
+        return data[bit][row]
     for tag, column in BIT.items():
         if column == bit:
             return DATA[tag][row]
@@ -171,7 +173,7 @@ def tiles():
     return lines
 
 
-def tile_data():
+def tile_data(data=None):
     """Initial conditions of every stored bit in the tiles, by the extraction's flat names."""
     # The schematic tile names a storage node xr0c1.q, not xr0c1_q. ngspice stops at an .ic on a
     # missing node that is set to {vdd}, so this deck cannot run with --schematic.
@@ -180,7 +182,7 @@ def tile_data():
         words = []
         for row in range(TILE):
             for bit in range(TILE):
-                value = stored(bit, group * TILE + row)
+                value = stored(bit, group * TILE + row, data)
                 cell = f"xtile_r{group}.xr{row}c{bit}_"
                 words += [f"v({cell}q)={level(value)}", f"v({cell}qb)={level(1 - value)}"]
         lines += [".ic " + " ".join(words[index:index + 4]) for index in range(0, len(words), 4)]
@@ -188,7 +190,7 @@ def tile_data():
     return lines
 
 
-def replica_row():
+def replica_row(data=None):
     """Row 16, an extracted t8_rtile one pitch past tile row 3 on the read bitlines."""
     lines = ["* replica row 16, one extracted replica tile"]
     columns = [bitlines(bit) for bit in range(TILE)]
@@ -208,7 +210,7 @@ def replica_row():
     # set the stored data
     words = []
     for bit in range(TILE):
-        value = stored(bit, REPLICA)
+        value = stored(bit, REPLICA, data)
         words += [f"v(xreplica.xr0c{bit}_q)={level(value)}", f"v(xreplica.xr0c{bit}_qb)={level(1 - value)}"]
     lines += [".ic " + " ".join(words[index:index + 4]) for index in range(0, len(words), 4)]
     lines.append("")
@@ -379,6 +381,227 @@ def drift_control():
     ] + trip("drift_trip.txt")
 
 
+# Path deck: the macro's control, decoder and delay line around the same tile column. Column A
+# is data bit 1 and column B data bit 2, so the checkerboard gives the replica row 1 in A and
+# 0 in B, and B discharges in the calibration as in every word read. Every data word holds 1
+# in A and 0 in B. The idle bit columns hold 0 in the data rows and the checkerboard in the
+# replica row.
+PATH_DATA = {0: [0] * REPLICA + [0], 1: [1] * ROWS, 2: [0] * ROWS, 3: [0] * REPLICA + [1]}
+PATH_SETTLE = 0.4     # ns from a rising edge to a new request, about a flop's clock-to-Q
+WRITE_CYCLE = 2       # replica write, after two idle cycles
+FIRST_READ = 3        # code c reads in cycles 3 + 2c and 4 + 2c
+READ_ORDER = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
+PCHN_LOAD = "77f"
+WREN_LOAD = "110f"
+CONTROL_INPUTS = ["ready", "ce", "we", "a0", "a1", "a2", "a3", "cal_sel", "cal_we", "cal_re",
+                  "cal_pat", "code_in0", "code_in1", "code_in2", "code_in3"]
+
+
+def judge_edge(code):
+    """Rising edge after the second replica read of a code."""
+    return FIRST_READ + 2 * code + 2
+
+
+def path_stimulus():
+    waves = {name: Wave("0") for name in CONTROL_INPUTS}
+
+    def change(name, cycle, value):
+        waves[name].set(edge_time(cycle) + PATH_SETTLE, value)
+
+    # write the checkerboard, then read the replica row at every code
+    change("cal_sel", WRITE_CYCLE - 1, "1")
+    change("cal_we", WRITE_CYCLE - 1, "1")
+    change("cal_pat", WRITE_CYCLE - 1, "1")
+    change("cal_we", WRITE_CYCLE, "0")
+    change("cal_pat", WRITE_CYCLE, "0")
+    change("cal_re", FIRST_READ - 1, "1")
+    for code in range(16):
+        for bit in range(4):
+            change(f"code_in{bit}", FIRST_READ - 1 + 2 * code, str((code >> bit) & 1))
+
+    lines = [f"vclock clock_in 0 pulse(0 {{vdd}} {fmt(START - 0.1)} 200p 200p "
+             f"{fmt(CLOCK / 2 - 0.2)} {fmt(CLOCK)})",
+             "xbclock clock_in 0 0 vdd vdd CLK sky130_fd_sc_hd__clkbuf_4"]
+    for name in CONTROL_INPUTS:
+        lines += waves[name].spice(name, f"{name}_in")
+    lines += ["", "* buffer every input"]
+    for name in CONTROL_INPUTS:
+        lines.append(f"xb{name} {name}_in 0 0 vdd vdd {name.upper()} sky130_fd_sc_hd__buf_2")
+    lines.append("xbdlow 0 0 0 vdd vdd DLOW sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def path_periphery():
+    data = " ".join(["DLOW"] * 16)
+    wdata = " ".join(["wdata0", "WDA", "WDB"] + [f"wdata{bit}" for bit in range(3, 16)])
+    rows = " ".join(f"RWL{row}" for row in range(ROWS))
+    wwls = " ".join(f"WWL{row}" for row in range(ROWS))
+    lines = ["* control, row decoder, delay line, as in the macro",
+             f"xctrl CLK READY CE WE A0 A1 A2 A3 {data}",
+             "+ CAL_SEL CAL_WE CAL_RE CAL_PAT CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 AQ0 AQ1 AQ2 AQ3",
+             f"+ SELR RDEN WREN PCHN {wdata}",
+             "+ CODE0 CODE1 CODE2 CODE3 vdd 0 t8_ctrl",
+             f"xdec AQ0 AQ1 AQ2 AQ3 SELR RDEN WREN {rows}",
+             f"+ {wwls} vdd 0 t8_rowdec",
+             "xsd RDEN CODE0 CODE1 CODE2 CODE3 SAE vdd 0 t8_sdelay",
+             "",
+             "* loads of the columns left out (estimate)",
+             f"csae SAE 0 {SAE_LOAD}",
+             f"cpchn PCHN 0 {PCHN_LOAD}",
+             f"cwren WREN 0 {WREN_LOAD}"]
+    for row in range(ROWS):
+        left_out = COLUMNS - TILE
+        read = left_out * (RWL_GATE_F + WORDLINE_F_PER_CELL)
+        write = left_out * (WWL_GATES_F + WORDLINE_F_PER_CELL)
+        lines.append(f"crwl{row} RWL{row} 0 {read * 1e15:.3g}f")
+        lines.append(f"cwwl{row} WWL{row} 0 {write * 1e15:.3g}f")
+    lines.append("")
+    return lines
+
+
+def path_sweep():
+    last = judge_edge(15) + len(READ_ORDER) + 2
+    return [".control", "set num_threads=1",
+            "save RBLa RBLb SAE RDEN Qa Qb vdd xrda.SN xrdb.SN force",
+            "",
+            "* sweep the code on the replica row",
+            "* The run halts at each code's judging edge. At the first code that reads the",
+            "* checkerboard twice it holds the code one step up and hands over to the core, so",
+            "* the longer codes are never simulated.",
+            f"stop when time > {(edge_time(judge_edge(0)) + 0.1) * 1e-9:.7g}",
+            f"tran 20p {fmt(edge_time(last))} 0 1n",
+            "let vs = v(vdd)[0]",
+            "let half = vs/2",
+            "let pass = -1",
+            "let code = 0",
+            "while code < 16",
+            f"  let judge = {START}e-9 + {CLOCK}e-9*({judge_edge(0)} + 2*code)",
+            f"  let tfirst = judge - {CLOCK + 0.2}e-9",
+            "  let tsecond = judge - 0.2e-9",
+            "  let ka = -1",
+            "  let kb = -1",
+            "  let ra = -1",
+            "  let rb = -1",
+            "  meas tran ka find v(Qa) at=$&tfirst",
+            "  meas tran kb find v(Qa) at=$&tsecond",
+            "  meas tran ra find v(Qb) at=$&tfirst",
+            "  meas tran rb find v(Qb) at=$&tsecond",
+            "  echo \"code $&code read $&ka $&kb $&ra $&rb\"",
+            "  if ka > half & kb > half & ra > -0.5 & ra < half & rb > -0.5 & rb < half",
+            "    let pass = code",
+            "    break",
+            "  end",
+            "  if code = 15",
+            "    break",
+            "  end",
+            "  let code = code + 1",
+            "  delete all",
+            f"  let tnext = judge + {2 * CLOCK + 0.1}e-9",
+            "  stop when time > $&tnext",
+            "  resume",
+            "end",
+            "",
+            "* apply the calibration rule: first code read correctly twice, plus one",
+            "let cal = pass + 1",
+            "if pass < 0",
+            "  let cal = 15",
+            "end",
+            "if cal > 15",
+            "  let cal = 15",
+            "end",
+            "echo \"pass code $&pass, held code $&cal\"",
+            ""]
+
+
+def path_reads():
+    """Hand over to the core at the judging edge and read every word in READ_ORDER."""
+    lines = ["* hand over to the core at the judging edge",
+             "* The cycle that starts at this edge still reads the replica row with the next code.",
+             f"let tnew = judge + {PATH_SETTLE}e-9",
+             f"let tramp = tnew + {EDGE}e-9",
+             "alter @vcal_sel[pwl] = [ 0 $&vs $&tnew $&vs $&tramp 0 ]",
+             "alter @vcal_re[pwl] = [ 0 $&vs $&tnew $&vs $&tramp 0 ]",
+             "alter @vready[pwl] = [ 0 0 $&tnew 0 $&tramp $&vs ]"]
+    for bit in range(4):
+        lines.append(f"let old = vs*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))")
+        lines.append(f"let new = vs*(floor(cal/{2 ** bit}) - 2*floor(cal/{2 ** (bit + 1)}))")
+        lines.append(f"alter @vcode_in{bit}[pwl] = [ 0 $&old $&tnew $&old $&tramp $&new ]")
+
+    # one request a cycle, each address unlike the one before
+    lines += ["", "* read every word with the held code"]
+    count = len(READ_ORDER)
+    for index in range(1, count + 1):
+        lines.append(f"let t{index} = tnew + {CLOCK * index:g}e-9")
+        lines.append(f"let r{index} = t{index} + {EDGE}e-9")
+    lines.append(f"alter @vce[pwl] = [ 0 0 $&tnew 0 $&tramp $&vs $&t{count} $&vs $&r{count} 0 ]")
+    for bit in range(4):
+        points = ["0", "0"]
+        last = 0
+        for index, word in enumerate(READ_ORDER):
+            value = (word >> bit) & 1
+            if value != last:
+                start, ramp = ("tnew", "tramp") if index == 0 else (f"t{index}", f"r{index}")
+                before, after = ("$&vs", "0") if last else ("0", "$&vs")
+                points += [f"$&{start}", before, f"$&{ramp}", after]
+                last = value
+        lines.append(f"alter @va{bit}[pwl] = [ " + " ".join(points) + " ]")
+    lines += ["delete all",
+              f"let tend = judge + {CLOCK * (count + 1) + 0.5}e-9",
+              "stop when time > $&tend",
+              "resume",
+              "wrdata margin_path_run.txt v(Qa) v(Qb) v(SAE) v(RDEN) v(RBLa) v(RBLb)",
+              "let held = vector(1)",
+              "let held[0] = cal",
+              "let supply = vector(1)",
+              "let supply[0] = vs",
+              "wrdata margin_path_code.txt held supply",
+              ""]
+    return lines
+
+
+def path_trip():
+    return [
+        "* find each column's sense trip point",
+        "* A slow ramp forced on both bitlines, with every input low, stands in for a dc sweep,",
+        "* as in the margin deck. The clock stops high, because PCH_N is low while it is low and",
+        "* that turns off the sense inverter's header.",
+        "delete all",
+        "alter @vclock[pulse] = [ $&vs $&vs 1 1n 1n 1 2 ]",
+    ] + [f"alter @v{name}[pwl] = [ 0 0 1 0 ]" for name in CONTROL_INPUTS] + [
+        "alter rforcea = 1",
+        "alter rforceb = 1",
+        f"tran 1n {fmt(TRIP_RAMP)} 0 5n",
+        "wrdata margin_path_trip.txt v(force) v(xrda.SN) v(xrdb.SN)",
+        "shell python3 $ROOT/measure/cpu.py",
+        ".endc"]
+
+
+def path_deck():
+    lines = ["* margin_path: read bitline margin of every word on the macro's own control path",
+             "* Typed out by scripts/gen_margin.py: edit the script, not this file.",
+             "",
+             "* skip devices whose terminals have not moved (bypass)",
+             ".options klu bypass=1",
+             "",
+             "* supply",
+             "vsup vsup 0 {vdd}",
+             "rsup vsup vdd 0.5",
+             f"vforce force 0 pwl(0 {{0.35*vdd}} {fmt(TRIP_RAMP)} {{0.75*vdd}})",
+             "",
+             "* clock and requests, a flop's clock-to-Q after the rising edge"]
+    lines += path_stimulus()
+    lines.append("")
+    lines += path_periphery()
+    lines += tiles()
+    lines += tile_data(PATH_DATA)
+    lines += replica_row(PATH_DATA)
+    lines += column("a")
+    lines += column("b")
+    lines += path_sweep() + path_reads() + path_trip()
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
 def deck(kind="margin"):
     title = {"margin": "* margin: read bitline margin at the calibrated sense delay",
              "drift": "* drift: word 15 read at one end of the temperature range with the code from the other"}
@@ -434,3 +657,6 @@ if __name__ == "__main__":
         print(f"writing {out}")
         with open(out, "w") as handle:
             handle.write(deck(kind))
+    print("writing benches/margin_path.sp")
+    with open("benches/margin_path.sp", "w") as handle:
+        handle.write(path_deck())
