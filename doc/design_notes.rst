@@ -245,6 +245,78 @@ sf, 1.4 V    125 C          -40 C      4     5       585.9        0
 At 1.4 V the pass code is 4 at both ends of the range at all three corners, so the held code keeps
 its guard step. Each run took about 3.5 minutes of wall time with eight runs sharing the machine.
 
+Margin bench on the macro's control path
+----------------------------------------
+
+The margin_path bench (``benches/margin_path.sp``, typed out by ``scripts/gen_margin.py`` with the
+margin and drift decks) runs the margin measurement through the macro's own timing. It contains
+t8_ctrl, t8_rowdec and t8_sdelay wired as in ``spice/tonwell8.spice``, the four extracted t8_tile
+instances of the critical tile column and the extracted t8_rtile, with the same bitline resistance
+and wordline load estimates as the margin bench. PCH_N and WREN carry 77 fF and 110 fF for the
+columns left out. Columns A and B are data bits 1 and 2 (bit columns 1 and 2 of the tile). Every
+data word holds 1 in A and 0 in B and is set by ``.ic``, so no data word is written. Because B
+reads 0 in every word, the 15 unselected cells of B leak towards the fall, which helps the read
+at hot corners. Like the margin bench, the deck names the extraction's storage nodes and cannot
+run with ``--schematic``.
+
+The calibration follows its rule in the deck's control loop. CAL_SEL, CAL_WE and CAL_PAT write the
+checkerboard into the replica row in cycle 2, which gives 1 in A and 0 in B. The replica cells
+also start from that pattern by ``.ic``, so the write only has to hold it. CAL_RE then reads the
+replica row twice at each code from 0 up. The calibration logic spends a third cycle on each code
+to judge it, and the deck judges in its control loop instead, so the bench reads two cycles a
+code. At the first code that reads the checkerboard twice, the deck holds the code one step up,
+raises READY and reads the 16 words in the order 0, 15, 1, 14 and so on, so each address differs
+from the one before. The cycle at the handover still reads the replica row once. Finally the trip
+point of each sense inverter is taken from a 400 ns ramp, as in the margin bench, with the clock
+stopped high. PCH_N is low while CLK is low, and the sense inverter's header is then off, so a
+ramp with the clock stopped low gives no transfer curve. The first run failed that way.
+
+``python3 -m measure.margin_path`` prints these figures. The bench has no specification row.
+
+====================  ==================================================================
+figure                meaning
+====================  ==================================================================
+rbl_margin_mv         trip point less column B's read bitline at SAE, worst of the 16 words
+worst_word            the word that gave rbl_margin_mv
+trip_to_sae_ps        time from B's trip crossing to SAE in the worst word
+min_trip_to_sae_ps    the shortest such time over the 16 words
+code, pass_code       held code and first passing code
+read_errors           wrong bits in the 16 word reads (A and B)
+keeper_mv             lowest read bitline of A less its trip point, over the word reads
+step_ps, guard_mv     SAE delay of the held code less that of the code below, and the bitline drop in that time
+====================  ==================================================================
+
+Runs of 2026-12-25 (``signoff sim signoff/tonwell8.toml margin_path --corner ss_1v40_m40
+--samples 2 -j 1``, extracted tiles, mismatch samples, other runs sharing the machine):
+
+======  ====  =========  =============  ==============  ==========  ======  ======  ======
+sample  pass  held code  rbl_margin_mv  trip_to_sae_ps  worst word  errors  guard   CPU-s
+======  ====  =========  =============  ==============  ==========  ======  ======  ======
+1       4     5          685.7          662.1           8           0       12.4    595
+2       4     5          680.9          604.1           4           0       28.9    527
+======  ====  =========  =============  ==============  ==========  ======  ======  ======
+
+The guard column is guard_mv. CPU-s is ngspice's own time for the sample, and the two-sample
+command took 1,133 CPU-s in all (``/usr/bin/time``), 566 s a sample. An earlier run of sample 1,
+whose trip ramp failed as described above, took 750 CPU-s for the same netlist, so the figure
+moves by about a quarter with the load on the machine.
+
+Every word read correctly in both samples, and in every read column B's bitline was within 3 mV
+of ground at SAE. rbl_margin_mv is therefore close to the trip point in every word (685.7 mV to
+686.5 mV over the 16 words of sample 1), and trip_to_sae_ps is the figure that shows how much of
+the read is left. Over the 16 words it ran from 662 ps to 778 ps in sample 1 and from 604 ps to
+785 ps in sample 2. Both samples calibrated to code 5 (pass code 4), as the margin bench does,
+while the macro bench calibrates to code 6 at ss_1v40_m40 with nominal devices. The difference
+was not traced. Note that the macro judges all 16 columns of the replica row and this bench
+judges two.
+
+At 566 CPU-s the bench costs about 4.5 times a margin sample (115 to 130 CPU-s). The 50 samples
+of the bitline_margin row would take about 7.9 CPU-hours, close to an hour of the CI's 120
+minutes on 8 cores, so the bench cannot replace the margin deck in that row as it stands. Of the
+750 CPU-s run of sample 1, about 205 s went to loading the deck and finding the operating point
+(dynamic gmin stepping with t8_ctrl's flip-flops in place, measured on a copy of the deck stopped
+there), about 54 s to the trip ramp, and the rest to the 605 ns of transient.
+
 Bench core saw two clock edges a cycle at sf_1v40_125
 -----------------------------------------------------
 
