@@ -1,7 +1,8 @@
 * margin_path: read bitline margin of every word on the macro's own control path
 * Typed out by scripts/gen_margin.py: edit the script, not this file.
 
-* skip devices whose terminals have not moved (bypass)
+* Most cells stand still in every read, so a device whose terminal voltages have not
+* moved since the last iteration keeps its evaluation (bypass).
 .options klu bypass=1
 
 * supply

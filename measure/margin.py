@@ -65,6 +65,12 @@ def trip_point(vin, vout):
     return float(vin[i] + fraction * (vin[i + 1] - vin[i]))
 
 
+def trip_points(path):
+    """Trip points of both sense inverters from a slow ramp forced on both bitlines."""
+    _, (trip_in, out_keep, out_read) = load(path, 3)
+    return trip_point(trip_in, out_keep), trip_point(trip_in, out_read)
+
+
 def calibrate(reads, threshold):
     """Apply the calibration rule to the replica reads, two for each code in order.
 
@@ -160,10 +166,7 @@ def margin(read_time, rbl_keep, rbl_read, sae, rden, trip_keep, trip_read, below
 
 def run(folder):
     print(f"reading the margin run in {folder}")
-    # the trip file holds a slow ramp forced on both bitlines and each inverter's output
-    _, (trip_in, out_keep, out_read) = load(os.path.join(folder, "margin_trip.txt"), 3)
-    trip_keep = trip_point(trip_in, out_keep)
-    trip_read = trip_point(trip_in, out_read)
+    trip_keep, trip_read = trip_points(os.path.join(folder, "margin_trip.txt"))
 
     used, vdd = load_code(os.path.join(folder, "margin_code.txt"))
     time, (q, sae, rden, rbl_keep, rbl_read) = load(os.path.join(folder, "margin_run.txt"), 5)
@@ -208,8 +211,7 @@ def drift(folder):
     print(f"reading the drift run in {folder}")
     used, vdd = load_code(os.path.join(folder, "drift_code.txt"))
     time, (qa, qb, sae, rden, rbl_read) = load(os.path.join(folder, "drift_run.txt"), 5)
-    _, (trip_in, _, out_read) = load(os.path.join(folder, "drift_trip.txt"), 3)
-    trip_read = trip_point(trip_in, out_read)
+    _, trip_read = trip_points(os.path.join(folder, "drift_trip.txt"))
 
     # the last RDEN pulse reads word 15, which holds 1 in column A and 0 in column B
     half = vdd / 2
@@ -224,19 +226,26 @@ def drift(folder):
     }
 
 
-def main():
+def report(name, measure):
+    """Print the figures of the run in $SIGNOFF_DIR, one "name = value" a line."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures = drift(folder) if sys.argv[1:] == ["drift"] else run(folder)
+        figures = measure(folder)
     except MeasureError as error:
-        print(f"margin: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main():
+    if sys.argv[1:] == ["drift"]:
+        return report("drift", drift)
+    return report("margin", run)
 
 
 if __name__ == "__main__":

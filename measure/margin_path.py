@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from measure.margin import (CODES, MeasureError, calibrate, crossings, load, load_code, trip_point,
-                            value_at)
+from measure.margin import (CODES, MeasureError, calibrate, crossings, load, load_code, report,
+                            trip_point, trip_points, value_at)
 
 READ_ORDER = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
 READS_PER_CODE = 2
@@ -49,9 +49,7 @@ def word_read(time, rbl, trip, read):
 
 def run(folder):
     print(f"reading the margin_path run in {folder}")
-    _, (force, out_keep, out_read) = load(os.path.join(folder, "margin_path_trip.txt"), 3)
-    trip_keep = trip_point(force, out_keep)
-    trip_read = trip_point(force, out_read)
+    trip_keep, trip_read = trip_points(os.path.join(folder, "margin_path_trip.txt"))
     used, vdd = load_code(os.path.join(folder, "margin_path_code.txt"))
     time, (qa, qb, sae, rden, rbl_keep, rbl_read) = load(
         os.path.join(folder, "margin_path_run.txt"), 6)
@@ -111,18 +109,7 @@ def run(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = run(folder)
-    except MeasureError as error:
-        print(f"margin_path: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("margin_path", run)
 
 
 if __name__ == "__main__":

@@ -190,6 +190,17 @@ def tile_data(data=None):
     return lines
 
 
+def wordline_loads():
+    left_out = COLUMNS - TILE
+    read = left_out * (RWL_GATE_F + WORDLINE_F_PER_CELL)
+    write = left_out * (WWL_GATES_F + WORDLINE_F_PER_CELL)
+    lines = []
+    for row in range(ROWS):
+        lines.append(f"crwl{row} RWL{row} 0 {read * 1e15:.3g}f")
+        lines.append(f"cwwl{row} WWL{row} 0 {write * 1e15:.3g}f")
+    return lines
+
+
 def replica_row(data=None):
     """Row 16, an extracted t8_rtile one pitch past tile row 3 on the read bitlines."""
     lines = ["* replica row 16, one extracted replica tile"]
@@ -230,6 +241,17 @@ def column(tag):
     return lines
 
 
+def calibration_rule():
+    """Held code from the pass code: one step more, 15 when no code passes."""
+    return ["let cal = pass + 1",
+            "if pass < 0",
+            "  let cal = 15",
+            "end",
+            "if cal > 15",
+            "  let cal = 15",
+            "end"]
+
+
 def sweep(saved):
     end = edge_time(SWEEP + MEASURE)
     return [".control", "set num_threads=1",
@@ -268,15 +290,7 @@ def sweep(saved):
              "end",
              "",
              "* apply the calibration rule: first code read as 0 twice, plus one",
-             "let cal = pass + 1",
-             "if pass < 0",
-             "  let cal = 15",
-             "end",
-             "if cal > 15",
-             "  let cal = 15",
-             "end",
-             "echo \"pass_code = $&pass\"",
-             ""]
+         ] + calibration_rule() + ["echo \"pass_code = $&pass\"", ""]
 
 
 def measure():
@@ -449,12 +463,7 @@ def path_periphery():
              f"csae SAE 0 {SAE_LOAD}",
              f"cpchn PCHN 0 {PCHN_LOAD}",
              f"cwren WREN 0 {WREN_LOAD}"]
-    for row in range(ROWS):
-        left_out = COLUMNS - TILE
-        read = left_out * (RWL_GATE_F + WORDLINE_F_PER_CELL)
-        write = left_out * (WWL_GATES_F + WORDLINE_F_PER_CELL)
-        lines.append(f"crwl{row} RWL{row} 0 {read * 1e15:.3g}f")
-        lines.append(f"cwwl{row} WWL{row} 0 {write * 1e15:.3g}f")
+    lines += wordline_loads()
     lines.append("")
     return lines
 
@@ -502,15 +511,7 @@ def path_sweep():
             "end",
             "",
             "* apply the calibration rule: first code read correctly twice, plus one",
-            "let cal = pass + 1",
-            "if pass < 0",
-            "  let cal = 15",
-            "end",
-            "if cal > 15",
-            "  let cal = 15",
-            "end",
-            "echo \"pass code $&pass, held code $&cal\"",
-            ""]
+        ] + calibration_rule() + ["echo \"pass code $&pass, held code $&cal\"", ""]
 
 
 def path_reads():
@@ -576,19 +577,24 @@ def path_trip():
         ".endc"]
 
 
+def header(title):
+    return [title,
+            "* Typed out by scripts/gen_margin.py: edit the script, not this file.",
+            "",
+            "* Most cells stand still in every read, so a device whose terminal voltages have not",
+            "* moved since the last iteration keeps its evaluation (bypass).",
+            ".options klu bypass=1",
+            "",
+            "* supply",
+            "vsup vsup 0 {vdd}",
+            "rsup vsup vdd 0.5",
+            f"vforce force 0 pwl(0 {{0.35*vdd}} {fmt(TRIP_RAMP)} {{0.75*vdd}})",
+            ""]
+
+
 def path_deck():
-    lines = ["* margin_path: read bitline margin of every word on the macro's own control path",
-             "* Typed out by scripts/gen_margin.py: edit the script, not this file.",
-             "",
-             "* skip devices whose terminals have not moved (bypass)",
-             ".options klu bypass=1",
-             "",
-             "* supply",
-             "vsup vsup 0 {vdd}",
-             "rsup vsup vdd 0.5",
-             f"vforce force 0 pwl(0 {{0.35*vdd}} {fmt(TRIP_RAMP)} {{0.75*vdd}})",
-             "",
-             "* clock and requests, a flop's clock-to-Q after the rising edge"]
+    lines = header("* margin_path: read bitline margin of every word on the macro's own control path")
+    lines += ["* clock and requests, a flop's clock-to-Q after the rising edge"]
     lines += path_stimulus()
     lines.append("")
     lines += path_periphery()
@@ -605,18 +611,7 @@ def path_deck():
 def deck(kind="margin"):
     title = {"margin": "* margin: read bitline margin at the calibrated sense delay",
              "drift": "* drift: word 15 read at one end of the temperature range with the code from the other"}
-    lines = [title[kind],
-             "* Typed out by scripts/gen_margin.py: edit the script, not this file.",
-             "",
-             "* Most cells stand still in every read, so a device whose terminal voltages have not",
-             "* moved since the last iteration keeps its evaluation (bypass).",
-             ".options klu bypass=1",
-             "",
-             "* supply",
-             "vsup vsup 0 {vdd}",
-             "rsup vsup vdd 0.5",
-             f"vforce force 0 pwl(0 {{0.35*vdd}} {fmt(TRIP_RAMP)} {{0.75*vdd}})",
-             ""]
+    lines = header(title[kind])
     lines += ["* inputs, 200 ps edges"]
     lines += stimulus()
     lines += ["", "* row decoder, delay line"]
@@ -628,12 +623,7 @@ def deck(kind="margin"):
 
     # add the wordline loads of the columns left out
     lines.append(f"* wordline loads of the other {COLUMNS - TILE} columns (estimate)")
-    for row in range(ROWS):
-        left_out = COLUMNS - TILE
-        read = left_out * (RWL_GATE_F + WORDLINE_F_PER_CELL)
-        write = left_out * (WWL_GATES_F + WORDLINE_F_PER_CELL)
-        lines.append(f"crwl{row} RWL{row} 0 {read * 1e15:.3g}f")
-        lines.append(f"cwwl{row} WWL{row} 0 {write * 1e15:.3g}f")
+    lines += wordline_loads()
     lines.append("")
 
     # place the array, then the periphery of both columns

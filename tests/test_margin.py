@@ -8,6 +8,8 @@ import sys
 import numpy as np
 import pytest
 
+from waves import inverter, pulses, write_pairs
+
 from measure import margin
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -27,22 +29,10 @@ def delay(code):
     return 100e-12 * 1.25 ** code
 
 
-def pulses(time, starts, width, rise=20e-12):
-    """Logic pulses with linear edges."""
-    wave = np.zeros_like(time)
-    for start in starts:
-        wave = np.maximum(wave, np.clip((time - start) / rise, 0, 1)
-                          * np.clip((start + width + rise - time) / rise, 0, 1))
-    return VDD * wave
 
 
-def inverter(vin, trip, gain=20.0):
-    return np.clip(trip - gain * (vin - trip), 0, VDD)
 
 
-def write_pairs(path, scale, columns):
-    data = np.column_stack([value for column in columns for value in (scale, column)])
-    np.savetxt(path, data, fmt="%.7e")
 
 
 def build(folder, pass_code=PASS, dips=None):
@@ -53,7 +43,7 @@ def build(folder, pass_code=PASS, dips=None):
     vin = np.linspace(0, VDD, 721)
     ramp = vin / VDD * 30e-9
     write_pairs(os.path.join(folder, "margin_trip.txt"), ramp,
-                [vin, inverter(vin, TRIP_KEEP), inverter(vin, TRIP_READ)])
+                [vin, inverter(vin, TRIP_KEEP, VDD), inverter(vin, TRIP_READ, VDD)])
 
     # replica sweep, two reads a code up to the pass code, then word 0 and word 15
     code = min(pass_code + 1, 15) if pass_code >= 0 else 15
@@ -66,8 +56,8 @@ def build(folder, pass_code=PASS, dips=None):
     time = np.union1d(np.arange(0, word + 19e-9, 250e-12),
                       np.concatenate([edges, edges + 2 * HALF_RISE,
                                       np.arange(word - 0.1e-9, word + 3.5e-9, 5e-12)]))
-    rden = pulses(time, starts, 8e-9)
-    sae = pulses(time, fires, 200e-12)
+    rden = pulses(time, starts, 8e-9, VDD)
+    sae = pulses(time, fires, 200e-12, VDD)
     q = np.full_like(time, VDD)
     for index, fire in enumerate(fires[:reads]):
         level = 0.0 if 0 <= pass_code <= index // 2 else VDD
@@ -128,8 +118,8 @@ def test_sign_and_scale():
 def test_trip_uses_own_column():
     print("each column has its own trip point")
     vin = np.linspace(0, VDD, 1801)
-    assert margin.trip_point(vin, inverter(vin, 0.8)) == pytest.approx(0.8, abs=1e-3)
-    assert margin.trip_point(vin, inverter(vin, 1.1)) == pytest.approx(1.1, abs=1e-3)
+    assert margin.trip_point(vin, inverter(vin, 0.8, VDD)) == pytest.approx(0.8, abs=1e-3)
+    assert margin.trip_point(vin, inverter(vin, 1.1, VDD)) == pytest.approx(1.1, abs=1e-3)
 
 
 @pytest.mark.parametrize("order", ["deep first", "deep last"])
@@ -254,10 +244,10 @@ def build_drift(folder, qa_end, qb_end, bitline_at_sae):
     os.makedirs(folder, exist_ok=True)
     vin = np.linspace(0, VDD, 721)
     write_pairs(os.path.join(folder, "drift_trip.txt"), vin / VDD * 30e-9,
-                [vin, inverter(vin, TRIP_KEEP), inverter(vin, TRIP_READ)])
+                [vin, inverter(vin, TRIP_KEEP, VDD), inverter(vin, TRIP_READ, VDD)])
     time = np.linspace(0, 44e-9, 4401)
-    rden = pulses(time, [7e-9, 27e-9], 8e-9)
-    sae = pulses(time, [9e-9, 29e-9], 2e-9)
+    rden = pulses(time, [7e-9, 27e-9], 8e-9, VDD)
+    sae = pulses(time, [9e-9, 29e-9], 2e-9, VDD)
     rbl = np.where(time > 27e-9, bitline_at_sae, VDD)
     qa = np.where(time > 30e-9, qa_end, 0.0)
     qb = np.where(time > 30e-9, qb_end, VDD)

@@ -6,6 +6,8 @@ import os
 import numpy as np
 import pytest
 
+from waves import inverter, pulses, write_pairs
+
 from measure import margin_path
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -27,21 +29,10 @@ def slope(word):
     return 0.8e9 if word == SLOW_WORD else 1.0e9
 
 
-def pulses(time, starts, width, rise=20e-12):
-    wave = np.zeros_like(time)
-    for start in starts:
-        wave = np.maximum(wave, np.clip((time - start) / rise, 0, 1)
-                          * np.clip((start + width + rise - time) / rise, 0, 1))
-    return VDD * wave
 
 
-def inverter(vin, trip, gain=20.0):
-    return np.clip(trip - gain * (vin - trip), 0, VDD)
 
 
-def write_pairs(path, scale, columns):
-    data = np.column_stack([value for column in columns for value in (scale, column)])
-    np.savetxt(path, data, fmt="%.7e")
 
 
 def build(folder, pass_code=PASS):
@@ -49,7 +40,7 @@ def build(folder, pass_code=PASS):
     os.makedirs(folder, exist_ok=True)
     vin = np.linspace(0, VDD, 701)
     write_pairs(os.path.join(folder, "margin_path_trip.txt"), vin / VDD * 400e-9,
-                [vin, inverter(vin, TRIP_KEEP), inverter(vin, TRIP_READ)])
+                [vin, inverter(vin, TRIP_KEEP, VDD), inverter(vin, TRIP_READ, VDD)])
 
     # sweep, handover read, words
     code = min(pass_code + 1, 15)
@@ -60,8 +51,8 @@ def build(folder, pass_code=PASS):
     fires = starts + np.array([delay(value) for value in codes])
     time = np.union1d(np.arange(0, starts[-1] + 19e-9, 100e-12),
                       np.concatenate([fires, fires + 2 * HALF_RISE]))
-    rden = pulses(time, starts, 8e-9)
-    sae = pulses(time, fires, 200e-12)
+    rden = pulses(time, starts, 8e-9, VDD)
+    sae = pulses(time, fires, 200e-12, VDD)
 
     # A holds 1 throughout; B reads 0 from the pass code on and in every word
     qa = np.full_like(time, VDD)
