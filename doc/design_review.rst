@@ -171,8 +171,11 @@ locked corners. Its cases are kept below with their present status. Figures name
      - margin bench, bitline_margin row
      - open; listed as review_c3. The margin bench now reads its column from four extracted
        tiles and a replica tile and prints trip_to_sae_ps. A deck on the macro's own control path
-       took 8 to 10 CPU-minutes a sample, too much for 50 samples in CI. At ss_1v40_m40 the margin
-       bench calibrates to 5 and the macro bench to 6 (2026-12-25)
+       took 8 to 10 CPU-minutes a sample, too much for 50 samples in CI. The same deck with the
+       extracted tiles, data set by initial conditions and every word read (bench margin_path,
+       no row) calibrated to 5 and read 16 words with 680.9 mV worst at ss_1v40_m40, at 527 to 595
+       CPU-s a sample (2026-12-25). At ss_1v40_m40 the margin bench calibrates to 5 and the
+       macro bench to 6
    * - C4
      - The tile schematic held 20 estimated wire capacitors, which LVS of the drawn tile would
        refuse.
