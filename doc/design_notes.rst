@@ -673,6 +673,17 @@ Gear integration is slower. The looser reltol and the longer maximum step were n
 they trade the accuracy of every figure for 6 to 17% of the time. ``set skywaterpdk`` in the
 ngspice start-up file cut the 0.2 ns run from 45 to 34 CPU-s, which is too little to matter.
 
+Clean-clone run with the drawn replica row and the cheaper margin samples
+-------------------------------------------------------------------------
+
+The clean-clone ``.ci/run`` of 2026-12-25 (commit fb6ffd6, empty HOME) ended with exit 0 in
+5,430 s, against 6,416 s the day before. The tile's sign-off passed, and the macro's ended SIGNOFF
+OPEN with only the model and logic rows open. The macro round took 2,617 s, the 50 margin samples
+finished 546 s after it, and the recal round started about 3,200 s into the sign-off, about 700 s
+earlier than before. The drift runs started only when the recal runs ended. The macro runs took
+2,165 to 2,600 CPU-s and the recal runs 1,657 to 2,122. The calibrated code is 6 at ss_1v40_m40 and
+5 at the other corners, and read access at ss_1v40_m40 is 5.669 ns.
+
 Crossings of process, supply and temperature
 --------------------------------------------
 

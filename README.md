@@ -55,35 +55,53 @@ core's request at that edge is the last one taken.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-24 (commit 6eb0b2a), whose
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-25 (commit fb6ffd6), whose
 `signoff run signoff/tonwell8.toml` judged each row at its corners (power at tt alone) and ran the
-mismatch rows with fixed seeds. The macro, recal and leak benches simulate the extracted tile with
-the other blocks' schematics. The margin and SNM benches simulate the cell's schematic.
+mismatch rows with fixed seeds. The macro, recal, leak, margin and drift benches simulate the
+extracted data and replica tiles with the other blocks' schematics. The SNM bench simulates the
+cell's schematic.
 
 | row | bench | view | limit | worst | at | range over corners | status |
 |---|---|---|---|---|---|---|---|
-| function_typical | macro | extracted tile | at least 512 bits | 512 | tt | | met |
-| function | macro | extracted tile | at least 512 bits | 512 | every corner | 512 | met |
-| read_access | macro | extracted tile | at most 8 ns | 5.226 ns | ss_1v40_m40 | 1.495 to 5.226 ns | met |
-| bitline_margin | margin | schematic | at least 150 mV | 659.1 mV | ss_1v40_m40, sample 4 | 659.1 to 1116.8 mV, 10 samples a corner | met |
+| function_typical | macro | extracted tiles | at least 512 bits | 512 | tt | | met |
+| function | macro | extracted tiles | at least 512 bits | 512 | every corner | 512 | met |
+| read_access | macro | extracted tiles | at most 8 ns | 5.669 ns | ss_1v40_m40 | 1.495 to 5.669 ns | met |
+| bitline_margin | margin | extracted tiles | at least 150 mV | 644.8 mV | ss_1v40_m40, sample 9 | 644.8 to 1122.7 mV, 10 samples a corner | met |
 | hold_snm | snm | schematic | at least 180 mV | 376.1 mV | sf_1v40_125 at 1.4 V, sample 18 | 376.1 to 643.6 mV, 30 samples a corner | met |
-| calibration_cycles | macro | extracted tile | at most 64 | 19 | tt, ff_1v95_125, sf_1v40_125 | 18 to 19 (code 5 at every corner), no fail | met |
-| recal_cycles | recal | extracted tile | at most 64 | 19 | fs_1v40_m40 | 16 to 19 | met |
-| recal_reads | recal | extracted tile | at least 256 bits | 256 | every corner | 256 | met |
-| standby_leakage | leak | extracted tile | at most 5 uA | 0.1024 uA | ff_1v95_125 | 0.0013 to 0.1024 uA | met |
-| power | macro | extracted tile | at most 400 uW | 373.1 uW | tt | | met |
-| macro_standby (project) | macro | extracted tile | at most 5 uA | 0.3567 uA | ff_1v95_125 | 0.0254 to 0.3567 uA | met |
-| q_hold (project) | macro | extracted tile | 0 | 0 | every corner | 0 | met |
-| recal_handover (project) | recal | extracted tile | 1 | 1 | every corner | 1 | met |
-| recal_ignores_core (project) | recal | extracted tile | 1 | 1 | every corner | 1 | met |
+| calibration_cycles | macro | extracted tiles | at most 64 | 21 | ss_1v40_m40 | 18 to 21 (code 6 at ss_1v40_m40, 5 elsewhere), no fail | met |
+| recal_cycles | recal | extracted tiles | at most 64 | 19 | tt | 16 to 19 | met |
+| recal_reads | recal | extracted tiles | at least 256 bits | 256 | every corner | 256 | met |
+| standby_leakage | leak | extracted tiles | at most 5 uA | 0.1024 uA | ff_1v95_125 | 0.0021 to 0.1024 uA | met |
+| power | macro | extracted tiles | at most 400 uW | 374.1 uW | tt | | met |
+| macro_standby (project) | macro | extracted tiles | at most 5 uA | 0.3571 uA | ff_1v95_125 | 0.0398 to 0.3571 uA | met |
+| q_hold (project) | macro | extracted tiles | 0 | 0 | every corner | 0 | met |
+| recal_handover (project) | recal | extracted tiles | 1 | 1 | every corner | 1 | met |
+| recal_ignores_core (project) | recal | extracted tiles | 1 | 1 | every corner | 1 | met |
 | hold_snm_crossings (project) | snm | schematic | at least 180 mV | 341.45 mV | sf_1v40_125 at -40 C and 1.4 V, sample 18 | 341.45 to 643.6 mV, 30 samples at each point | met |
 | sdelay_reads (project) | sdelay_read | schematic | exactly 3 pulses | 3 | fs_1v40_m40 and sf_1v40_125 at -40 C and 125 C | 3 | met |
+| drift_errors (project) | drift | extracted tiles | 0 bits | 0 | ff, fs and sf process at 1.4 V, from each end of the temperature range | 0 | met |
+| drift_margin (project) | drift | extracted tiles | at least 150 mV | 585.9 mV | sf process, 1.4 V, calibrated at 125 C, read at -40 C | 585.9 to 843.1 mV | met |
 | model_access | model | | at most 15% | not built | | | pending |
 | logic rows | cal_tb, cal_reset, cal_flow | | | not built | | | pending |
 
-The whole `.ci/run` took 6,416 s on 8 cores. A macro run took 2,077 to 2,569 CPU-seconds and a recal run
-2,171 to 2,343, above the 20 CPU-minutes a corner of the simulation budget. `signoff/pending` lists every row and
-part that is not met or not built, with its reason.
+The calibrated code of the macro bench and of the margin bench (nominal devices in the macro
+bench, mismatch samples in the margin bench) in the same run:
+
+| corner | macro bench | margin bench, 10 samples |
+|---|---|---|
+| tt | 5 | 5 in all |
+| ss_1v40_m40 | 6 | 5 in 9, 6 in 1 |
+| ff_1v95_125 | 5 | 5 in all |
+| fs_1v40_m40 | 5 | 5 in 8, 6 in 2 |
+| sf_1v40_125 | 5 | 5 in all |
+
+The margin bench drives RDEN from a source rather than from t8_ctrl, so at ss_1v40_m40 it mostly
+reads one step earlier than the macro does. A deck on the macro's own control path exists
+(`benches/margin_path.sp`) but costs about 9 CPU-minutes a sample, and no row uses it.
+
+The whole `.ci/run` took 5,430 s on 8 cores. A macro run took 2,165 to 2,600 CPU-seconds and a recal
+run 1,657 to 2,122, above the 20 CPU-minutes a corner of the simulation budget. `signoff/pending`
+lists every row and part that is not met or not built, with its reason.
 
 The sign-off tool prints "met on the schematic" for these rows, because the periphery blocks
 have no layout. The tile's own sign-off passed in the same run.
@@ -129,7 +147,7 @@ pytest must be installed.
 | command | what it does |
 |---|---|
 | `make` | netlists the schematics, builds the logic and the bench cores, runs the macro bench at tt (about 40 CPU-minutes) and prints its figures |
-| `make test` | the same build, the pytest tests, then `signoff run` on signoff/tonwell8_tile.toml and signoff/tonwell8.toml at once (what CI runs, about 110 minutes on 8 cores) |
+| `make test` | the same build, the pytest tests, then `signoff run` on signoff/tonwell8_tile.toml and signoff/tonwell8.toml at once (what CI runs, about 90 minutes on 8 cores) |
 | `make layout` | writes the cell from its Magic layout and arrays it into build/layout/t8_tile.gds and t8_rtile.gds |
 | `make crossings` | runs the block benches where the process, supply and temperature ranges cross (about 25 minutes, outside CI) |
 | `signoff sim signoff/tonwell8.toml BENCH --corner CORNER` | one bench at one corner while designing |
