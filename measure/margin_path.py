@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure.margin import (CODES, MeasureError, calibrate, crossings, load, load_code, report,
-                            trip_point, trip_points, value_at)
+                            trip_points, value_at)
 
 READ_ORDER = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
 READS_PER_CODE = 2

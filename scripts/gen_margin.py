@@ -241,6 +241,11 @@ def column(tag):
     return lines
 
 
+def word15_address():
+    """Address sources stepping from word 0 to word 15 at tword15."""
+    return [f"alter @va{bit}[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]" for bit in range(4)]
+
+
 def calibration_rule():
     """Held code from the pass code: one step more, 15 when no code passes."""
     return ["let cal = pass + 1",
@@ -315,10 +320,7 @@ def measure():
              "let new = vs*floor(cal/8)",
              "alter @vc3[pwl] = [ 0 $&old $&tword0 $&old $&tword0ramp $&new ]",
              "alter @vselr[pwl] = [ 0 $&vs $&tword0 $&vs $&tword0ramp 0 ]",
-             "alter @va0[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
-             "alter @va1[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
-             "alter @va2[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
-             "alter @va3[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
+             ] + word15_address() + [
              "delete all",
              "stop when time > $&tend",
              "resume",
@@ -376,10 +378,7 @@ def drift_control():
         "* read word 0, then word 15",
         f"let tword15 = {edge_time(1) + SETTLE}e-9",
         f"let tword15ramp = tword15 + {EDGE}e-9",
-        "alter @va0[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
-        "alter @va1[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
-        "alter @va2[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
-        "alter @va3[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]",
+        ] + word15_address() + [
         "delete all",
         f"tran 20p {fmt(edge_time(1) + CLOCK - 1)} 0 1n",
         "wrdata drift_run.txt v(Qa) v(Qb) v(SAE) v(RDEN) v(RBLb)",
