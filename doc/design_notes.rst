@@ -242,6 +242,11 @@ sf, 1.4 V    -40 C          125 C      4     5       712.5        0
 sf, 1.4 V    125 C          -40 C      4     5       585.9        0
 ===========  =============  =========  ====  ======  ===========  ========
 
+The first drift run at ff, 1.4 V, -40 C failed with ``RHS "cal" invalid``. A new ``tran`` makes a
+new plot current, and the code and supply vectors of the sweep stayed in the old one. The deck now
+saves the sweep's plot name (``$curplot``) and returns to it with ``setplot`` before it writes the
+code file and alters the sources for the trip ramp.
+
 At 1.4 V the pass code is 4 at both ends of the range at all three corners, so the held code keeps
 its guard step. The review's case was ff at 1.95 V, which the rows do not judge. The same bench at
 ff process and 1.95 V (``--at vdd=1.95``, nominal, 2026-12-25) also found pass code 4 at both ends,
