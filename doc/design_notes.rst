@@ -678,6 +678,33 @@ Gear integration is slower. The looser reltol and the longer maximum step were n
 they trade the accuracy of every figure for 6 to 17% of the time. ``set skywaterpdk`` in the
 ngspice start-up file cut the 0.2 ns run from 45 to 34 CPU-s, which is too little to matter.
 
+Input register bound on the macro deck's cost
+---------------------------------------------
+
+The input register of t8_ctrl holds 28 kit flip-flops (672 of the deck's 5,229 devices), which
+toggle their clock nodes every cycle. To bound what any smaller register could save, the tt macro
+deck of main (commit b3e38d0) was run alone for 200 ns twice on 2026-12-25 with ``rusage all``:
+once as signed off, and once with every sky130_fd_sc_hd__dfxtp_1 replaced by an event-driven
+flip-flop behind bridges, which costs almost nothing to simulate. The second deck is a bound, not
+a design, and was never a candidate for the product.
+
+=======================  ============  =============  ===========  ==========
+deck                     expansion (s) analysis (s)   CPU-s total  memory
+=======================  ============  =============  ===========  ==========
+as signed off            40.3          172.6          209.3        3.86 GB
+flip-flops as events     33.7          143.3          172.8        3.43 GB
+=======================  ============  =============  ===========  ==========
+
+Removing the register's transistors altogether takes 17% off the transient and 16% off the run.
+Applied to the clean-clone macro runs (2,005 to 2,600 CPU-s), that leaves about 1,700 to 2,200
+CPU-s, still above the 20 CPU-minutes of the simulation budget. A register of own transistors
+would save less than the bound, so it was not drawn.
+
+The same deck run first without the sign-off's ngspice start-up file (``ngbehavior=hsa``,
+``ng_nomodcheck``) spent 541.6 s in expansion and 138.0 s in parsing, against 40.3 s and 20.0 s
+with it. That may explain the 604 s of loading measured earlier on the older deck, if that run was made
+without the start-up file, which was not checked.
+
 Clean-clone run with the drawn replica row and the cheaper margin samples
 -------------------------------------------------------------------------
 
