@@ -29,6 +29,8 @@ module tonwell8_cal (
   logic [1:0] reset_sync;
   logic       first_ok;
   logic       match;
+  logic       recal_seen;
+  logic       recal_rise;
 
   // synchronise reset release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -37,6 +39,15 @@ module tonwell8_cal (
   end
 
   assign match = (q == CHECKERBOARD);
+
+  // detect the rise of recal
+  // A recal held high restarts the calibration once, at its first edge.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) recal_seen <= 1'b0;
+    else        recal_seen <= recal;
+  end
+
+  assign recal_rise = recal && !recal_seen;
 
   // Each code takes three cycles. A read driven after edge k is sampled two
   // edges later, so the first read's data arrive on leaving READ_SECOND and
@@ -52,7 +63,7 @@ module tonwell8_cal (
       ready    <= 1'b0;
       fail     <= 1'b0;
       first_ok <= 1'b0;
-    end else if ((state == IDLE && reset_sync[1]) || (recal && state != IDLE)) begin
+    end else if ((state == IDLE && reset_sync[1]) || (recal_rise && state != IDLE)) begin
       // start or restart with the replica write
       state    <= WRITE;
       cal_sel  <= 1'b1;

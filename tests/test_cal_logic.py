@@ -133,6 +133,16 @@ def test_recal_during_calibration_restarts(bench):
     assert result["reads"][:3] == [4, 4, 4]
 
 
+@pytest.mark.parametrize("recal_at", [12, 60])
+def test_held_recal_restarts_once(bench, recal_at):
+    # RECAL high for 20 edges restarts at its rise alone, during a calibration or after it
+    result = run(bench, pass_from=NEVER, recal_at=recal_at, recal_hold=20)
+    check_clean(result)
+    assert result["replica_writes"] == 2
+    assert (result["code"], result["fail"]) == (15, 1)
+    assert result["cycles"] == 49
+
+
 def test_failed_calibration_clears_on_recal(bench):
     result = run(bench, pass_from=NEVER, recal_at=60, pass_after_recal=3)
     check_clean(result)

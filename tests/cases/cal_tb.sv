@@ -14,6 +14,7 @@ module cal_tb;
   int pass_from = 16;
   int flaky_code = -1;
   int recal_at = -1;
+  int recal_hold = 1;
   int pass_after_recal = -1;
   int reset_at = -1;
   int limit = 200;
@@ -53,6 +54,7 @@ module cal_tb;
     void'($value$plusargs("pass_from=%d", pass_from));
     void'($value$plusargs("flaky_code=%d", flaky_code));
     void'($value$plusargs("recal_at=%d", recal_at));
+    void'($value$plusargs("recal_hold=%d", recal_hold));
     void'($value$plusargs("pass_after_recal=%d", pass_after_recal));
     void'($value$plusargs("reset_at=%d", reset_at));
 
@@ -71,16 +73,16 @@ module cal_tb;
       cycle++;
       #1;
 
-      // pulse recal for one edge
+      // raise recal for recal_hold edges
       if (cycle == recal_at - 1) begin
         recal = 1'b1;
         if (pass_after_recal >= 0) pass_from = pass_after_recal;
       end
       if (cycle == recal_at) begin
-        recal = 1'b0;
         if (ready === 1'b0) ready_fell = cycle;
         start = cycle;
       end
+      if (cycle == recal_at + recal_hold - 1) recal = 1'b0;
 
       // pulse reset between edges
       if (cycle == reset_at) begin
