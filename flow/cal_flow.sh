@@ -1,0 +1,55 @@
+#!/bin/bash
+# tonwell8_cal through the stock flow
+
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+results=$work/results/sky130hd/tonwell8_cal/base
+reports=$work/reports/sky130hd/tonwell8_cal/base
+export TMPDIR=/tmp
+
+# hold the lock while the flow runs
+# The reset test and the flow bench both need the routed block, so the first one to start runs the
+# flow and the other waits for it here.
+mkdir -p "$work"
+exec 9> "$work/lock"
+flock 9
+
+# run the flow unless its sources are unchanged since the last clean run
+sources=$(cat "$root/rtl/tonwell8_cal.sv" "$root"/flow/config.mk "$root"/flow/constraint.sdc \
+  "$root"/flow/post_cts.tcl | sha256sum | cut -d' ' -f1)
+if [ "$(cat "$work/done" 2>/dev/null)" != "$sources" ]; then
+  echo "running the flow in $work"
+  rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects" "$work/done"
+  if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+      TONWELL8_ROOT="$root" finish > "$work/flow.log" 2>&1; then
+    tail -40 "$work/flow.log"
+    echo "the flow failed; its log is $work/flow.log"
+    exit 1
+  fi
+  echo "$sources" > "$work/done"
+fi
+test -s "$results/6_final.v" && test -s "$results/6_final.odb"
+echo "routed netlist $results/6_final.v"
+[ "${1:-}" = "netlist" ] && exit 0
+
+# count the detailed router's violations
+test -f "$reports/5_route_drc.rpt"
+violations=$(grep -c '^violation type' "$reports/5_route_drc.rpt" || true)
+
+# time both corners
+RESULTS=$results TONWELL8_SDC=$root/flow/constraint.sdc \
+  SLOW_LIB_FILES=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v40.lib \
+  FAST_LIB_FILES=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib \
+  RCX_RULES=$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules \
+  openroad -exit -no_init -threads 2 "$root/flow/timing.tcl" > "$work/timing.log" 2>&1 || {
+    tail -40 "$work/timing.log"; echo "timing failed; its log is $work/timing.log"; exit 1; }
+grep -E '^corner |^logic_cells = |^antenna_violations = ' "$work/timing.log"
+setup=$(sed -n 's/^setup_slack_ns = //p' "$work/timing.log")
+hold=$(sed -n 's/^hold_slack_ns = //p' "$work/timing.log")
+antenna=$(sed -n 's/^antenna_violations = //p' "$work/timing.log")
+test -n "$setup" && test -n "$hold" && test -n "$antenna"
+
+echo "route_violations = $((violations + antenna))"
+echo "setup_slack_ns = $setup"
+echo "hold_slack_ns = $hold"
