@@ -393,6 +393,7 @@ def main():
     results = build / "results.txt"
     build.mkdir(parents=True, exist_ok=True)
     results.unlink(missing_ok=True)
+    (build / "results.xml").unlink(missing_ok=True)
     if not MODEL.is_file():
         print(f"no model at {MODEL}")
         return 1
@@ -403,6 +404,7 @@ def main():
                  build_dir=build, timescale=("1ns", "1ps"), always=True)
     xml = runner.test(hdl_toplevel="tonwell8_model", test_module="cal_tb",
                       test_dir=ROOT / "benches", build_dir=build,
+                      results_xml=str(build / "results.xml"),
                       seed=1, extra_env={"CAL_TB_RESULTS": str(results)})
 
     # every test must have run and written its results
