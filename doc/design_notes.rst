@@ -837,3 +837,94 @@ ngspice runs holds about 5 GB, so they are not part of ``make crossings`` and we
 these points. The cosim and sdelay_power benches and the tile configuration's snm_tile bench are
 not part of the set either. Read access, bitline margin, array standby leakage and function at
 the five points are therefore still unknown.
+
+RECAL held high restarted the calibration every cycle
+-----------------------------------------------------
+
+The first cut of the calibration logic restarted whenever it saw RECAL high at an edge outside
+IDLE. A RECAL held high for 20 cycles with no code passing therefore wrote the replica row 21
+times, and READY rose 68 cycles after RECAL's rise, over the specification's 64 (cal_tb, test
+held_recal_restarts_once, run of 2026-12-25 against the model with the first-cut RTL). The logic
+now registers RECAL in recal_seen, which RST_N clears, and restarts only on a rise. The same test
+gives 49 cycles with no code passing and 19 with the first pass at code 5, with one restart, and
+every one-cycle pulse ends on the same edge as before (cal_tb and the pytest bench, 2026-12-25).
+
+Two RECAL pulses on consecutive edges are one held RECAL for the new logic, so they restart the
+calibration once. RECAL must be low for at least one edge between two restarts.
+
+Reset held from time zero reached the RTL only at the first clock edge
+----------------------------------------------------------------------
+
+The first run of the reset test held RST_N low from time zero and started checking at 15 ns,
+with the first rising edge of CLK at 20 ns. Every output of the RTL was unknown at 15 ns in every
+case, while the routed netlist was already cleared (cal_reset, RTL and netlist, 2026-12-25). An
+``always_ff @(posedge clk or negedge rst_n)`` block is woken only by an edge, and a reset that
+is low from time zero has none, so the RTL took the reset at its first clock edge. The kit's
+flip-flop models are level-sensitive primitives and clear at once. The test now starts CLK so
+that it rises at 10 ns, before the check begins, which is how the macro runs (its clock runs
+from time zero). No change to the logic was needed.
+
+Calibration logic sign-off
+--------------------------
+
+The calibration logic (tonwell8_cal) is judged by three command benches with no corners. Each
+was run alone on 2026-12-25 with ``signoff sim signoff/tonwell8.toml BENCH`` and on its own
+command line.
+
+=========  ==============================  =================================  ====================
+bench      view                            figures                            time
+=========  ==============================  =================================  ====================
+cal_tb     the real-number model with the  failures = 0, in 8 tests and 325   2 s wall, 2 CPU-s
+           logic's RTL, cocotb 2.1 and     checks
+           Icarus
+cal_reset  the RTL and the routed          failures = 0, in 9 cases on each   3.5 CPU-s once the
+           netlist, Icarus                 view                               flow has run
+cal_flow   the routed layout, extracted    route_violations = 0,              134 s wall,
+           with the platform's RCX rules,  setup_slack_ns = 4.137 (slow),     166 CPU-s
+           OpenSTA at the slow and fast    hold_slack_ns = 0.153 (fast)
+           Liberty corners
+=========  ==============================  =================================  ====================
+
+cal_tb drives the model with the replica read forced by cocotb (the model's ``replica_pass``). It
+checks the held code, READY and CAL_FAIL, the number of reads at each code and the cycle count for
+a first pass at every code from 0 to 14, for only code 15 passing and for no code passing, and for
+a code whose first read passes and whose second fails (codes 0, 5 and 14). It sends RECAL at every
+edge of a calibration after reset release, and at every edge of one that RECAL started from its
+second edge on, asserts RST_N at every other edge of a calibration, holds RECAL high for 20 cycles
+in and after a calibration, and writes and reads back every word through the model at 1.4 V and
+-40 C, 1.8 V and 27 C, and 1.95 V and 125 C. The worst calibration takes 52 cycles from reset
+release and 49 from RECAL. The run of 2026-12-25 used the model's placeholder parameters, because
+its parameter file from the block runs did not exist yet. Its command stops with an error when
+rtl/tonwell8_model.sv is missing.
+
+cal_reset holds RST_N low from time zero and fails on any unknown or floating output from 15 ns on,
+through the reset, its release and a whole calibration. It also checks that the reset gives 0 on
+every output and that each case ends with READY, and that the netlist ends every case with the
+same code, flags and read count as the RTL. The cases leave RECAL unknown while RST_N is low and q
+unknown in every cycle except from the falling edge before each read's sampling edge to 8 ns
+after it, with RST_N and RECAL also asserted in a calibration. Two further cases drive an input
+unknown where the logic does read it (RECAL after READY, and the first read at the passing code).
+The RTL's ``if`` takes its else branch on an unknown condition, so the RTL shows no unknown output
+there, while the netlist shows six in each. The test requires these unknowns on the netlist, so
+it fails if the gate-level simulation stops propagating them.
+
+The flow runs once for both cal_reset and cal_flow. The first one to start takes a lock in
+build/flow, runs the flow if the RTL, config.mk, constraint.sdc or post_cts.tcl changed since its
+last clean run, and the other one waits and reuses the result. A missing netlist or a failed flow
+fails both benches. The flow repairs at both corners (CORNERS = slow fast) and then repairs timing
+again after the clock tree, with the SDC read again so that port budgets count from the tree's
+mean arrival. The sign-off timing reads the routed block, extracts it with the platform's RCX
+rules and times both corners with a derate of 5%, early and late, on cells and nets.
+
+Port budgets are 8 ns for q (the specification's read access), 4 ns for RECAL, and 6 ns for the
+outputs, which pass the request muxes before the macro's input flops. The worst setup path is the
+release of RST_N into the flip-flops' recovery check, bound by a 5 ns set_max_delay with no hold
+check. The worst q path has 4.165 ns of slack at the slow corner. The worst hold path is the
+reset synchroniser at the fast corner. The routed block has 110 logic cells, among them 27
+clkdlybuf4s18_1 delay cells that the flow's port buffering placed on the ports, no antenna
+violation and no detailed-routing violation.
+
+The planted fault cal_code_not_reset removes the delay code from the reset. Its patched copy gave
+failures = 28 in cal_reset, with CAL_CODE unknown after reset on both views (run on a copy in
+/tmp, 2026-12-25, 139 s wall with the flow). cal_tb catches it as well, because CAL_CODE keeps the
+last code with RST_N low.

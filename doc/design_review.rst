@@ -224,3 +224,24 @@ locked corners. Its cases are kept below with their present status. Figures name
        of transient (2026-12-25), so loading is about 2% of a macro run. The 604 s measured
        before on an older deck is not confirmed. The pending list and the design notes give the
        new figures
+   * - C9
+     - RECAL held high for 20 cycles with no code passing: the logic restarts the calibration at
+       every edge that it sees RECAL high, and READY rises 68 cycles after RECAL's rise, over the
+       specification's 64.
+     - serious
+     - The logic acts on RECAL's rising edge, so a held RECAL restarts the calibration once. A
+       one-cycle pulse behaves exactly as before.
+     - cal_tb (held_recal_restarts_once), logic_bench row; pytest test_held_recal_restarts_once
+     - mended; READY 49 cycles after the rise with no code passing and 19 with the first pass
+       at code 5, during a calibration and after READY (cal_tb against the model, 2026-12-25)
+
+C9 RECAL held high
+~~~~~~~~~~~~~~~~~~
+
+The port table defines RECAL as a one-cycle pulse, but a core that holds it high for longer,
+for example while its supply settles, must still see the calibration end within 64 cycles. The
+first cut tested RECAL at every edge, so a RECAL held for 20 cycles restarted the calibration 20
+times and, with no code passing, ended 68 cycles after the rise. The logic now registers RECAL and
+restarts only where it was low at the edge before. Note that two pulses on consecutive edges are
+therefore one held RECAL and restart the calibration once. RECAL must be low for at least one
+edge between two restarts.
