@@ -914,7 +914,9 @@ last clean run, and the other one waits and reuses the result. A missing netlist
 fails both benches. The flow repairs at both corners (CORNERS = slow fast) and then repairs timing
 again after the clock tree, with the SDC read again so that port budgets count from the tree's
 mean arrival. The sign-off timing reads the routed block, extracts it with the platform's RCX
-rules and times both corners with a derate of 5%, early and late, on cells and nets.
+rules and times both corners with a derate of 5%, early and late, on cells and nets. The figure
+route_violations adds the antenna violations of check_antennas to the larger of the detailed
+router's count after its last iteration and the number of entries in its report.
 
 Port budgets are 8 ns for q (the specification's read access), 4 ns for RECAL, and 6 ns for the
 outputs, which pass the request muxes before the macro's input flops. The worst setup path is the

@@ -7,6 +7,8 @@ work=$root/build/flow
 results=$work/results/sky130hd/tonwell8_cal/base
 reports=$work/reports/sky130hd/tonwell8_cal/base
 export TMPDIR=/tmp
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
 # hold the lock while the flow runs
 # The reset test and the flow bench both need the routed block, so the first one to start runs the
@@ -29,13 +31,22 @@ if [ "$(cat "$work/done" 2>/dev/null)" != "$sources" ]; then
   fi
   echo "$sources" > "$work/done"
 fi
-test -s "$results/6_final.v" && test -s "$results/6_final.odb"
+if ! test -s "$results/6_final.v" || ! test -s "$results/6_final.odb"; then
+  echo "the flow left no routed netlist in $results"
+  exit 1
+fi
 echo "routed netlist $results/6_final.v"
 [ "${1:-}" = "netlist" ] && exit 0
 
-# count the detailed router's violations
-test -f "$reports/5_route_drc.rpt"
-violations=$(grep -c '^violation type' "$reports/5_route_drc.rpt" || true)
+# count the detailed router's violations, from its last iteration and from its report
+route_log=$work/logs/sky130hd/tonwell8_cal/base/5_2_route.log
+routed=$(sed -n 's/.*DRT-0199\]  *Number of violations = \([0-9]*\)\..*/\1/p' "$route_log" | tail -1)
+if [ -z "$routed" ] || ! test -f "$reports/5_route_drc.rpt"; then
+  echo "the detailed router left no violation count in $route_log or no report in $reports"
+  exit 1
+fi
+reported=$(grep -c 'violation type' "$reports/5_route_drc.rpt" || true)
+violations=$((routed > reported ? routed : reported))
 
 # time both corners
 RESULTS=$results TONWELL8_SDC=$root/flow/constraint.sdc \
