@@ -28,10 +28,11 @@ module cal_reset;
   int reads = 0;
   bit monitor = 1'b0;
 
-  logic       taken_cal, taken_sel, taken_we, taken_re, taken_pat;
+  logic       taken_cal, taken_we, taken_re, taken_pat;
   logic [3:0] taken_code;
   logic [15:0] latched = 16'hxxxx;
   logic       written = 1'b0;
+  bit         unknown_given = 1'b0;
 
   tonwell8_cal dut (.*);
 
@@ -54,16 +55,14 @@ module cal_reset;
   // leaves q unknown except from the fall of CLK before each read's sampling edge to HOLD_WINDOW
   // after it. Mode 2 is mode 0 with the first read at the passing code unknown, which the logic
   // is not required to survive.
-  bit unknown_done = 1'b0;
-
   always @(negedge clk) begin
     if (taken_cal === 1'b1 && taken_we === 1'b1 && taken_pat === 1'b1) written = 1'b1;
     if (taken_cal === 1'b1 && taken_re === 1'b1) begin
       reads++;
       if (!written) latched = 16'hxxxx;
-      else if (q_mode == 2 && taken_code == pass_from && !unknown_done) begin
+      else if (q_mode == 2 && taken_code == pass_from && !unknown_given) begin
         latched = 16'hxxxx;
-        unknown_done = 1'b1;
+        unknown_given = 1'b1;
       end
       else if (taken_code >= pass_from) latched = 16'hAAAA;
       else latched = 16'hFFFF;

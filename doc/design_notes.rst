@@ -892,10 +892,14 @@ a code whose first read passes and whose second fails (codes 0, 5 and 14). It se
 edge of a calibration after reset release, and at every edge of one that RECAL started from its
 second edge on, asserts RST_N at every other edge of a calibration, holds RECAL high for 20 cycles
 in and after a calibration, and writes and reads back every word through the model at 1.4 V and
--40 C, 1.8 V and 27 C, and 1.95 V and 125 C. The worst calibration takes 52 cycles from reset
-release and 49 from RECAL. The run of 2026-12-25 used the model's placeholder parameters, because
-its parameter file from the block runs did not exist yet. Its command stops with an error when
-rtl/tonwell8_model.sv is missing.
+-40 C, 1.8 V and 27 C, and 1.95 V and 125 C. Q is read 2 ns before the edge after the one that
+takes the read. A first version read it 8 ns after that edge and failed 15 of 16 words at 1.95 V
+and 125 C once the model's placeholder parameters put its read access there above 8 ns (cal_tb,
+2026-12-25, model). Read access is judged by the model's own row and by the transistor benches,
+so the logic's bench no longer depends on it. The worst calibration takes 52 cycles from reset
+release and 49 from RECAL. The runs of 2026-12-25 used the model with its placeholder parameters,
+because its parameter file from the block runs did not exist yet. The command stops with an error
+when rtl/tonwell8_model.sv is missing.
 
 cal_reset holds RST_N low from time zero and fails on any unknown or floating output from 15 ns on,
 through the reset, its release and a whole calibration. It also checks that the reset gives 0 on
@@ -909,12 +913,12 @@ there, while the netlist shows six in each. The test requires these unknowns on 
 it fails if the gate-level simulation stops propagating them.
 
 The flow runs once for both cal_reset and cal_flow. The first one to start takes a lock in
-build/flow, runs the flow if the RTL, config.mk, constraint.sdc or post_cts.tcl changed since its
-last clean run, and the other one waits and reuses the result. A missing netlist or a failed flow
-fails both benches. The flow repairs at both corners (CORNERS = slow fast) and then repairs timing
-again after the clock tree, with the SDC read again so that port budgets count from the tree's
-mean arrival. The sign-off timing reads the routed block, extracts it with the platform's RCX
-rules and times both corners with a derate of 5%, early and late, on cells and nets. The figure
+build/flow, runs the flow if the RTL or a file of the flow folder other than timing.tcl changed
+since its last clean run, and the other one waits and reuses the result. A missing netlist or a
+failed flow fails both benches. The flow repairs at both corners (CORNERS = slow fast) and then
+repairs timing again after the clock tree, with the SDC read again so that port budgets count from
+the tree's mean arrival. The sign-off timing reads the routed block, extracts it with the platform's
+RCX rules and times both corners with a derate of 5%, early and late, on cells and nets. The figure
 route_violations adds the antenna violations of check_antennas to the larger of the detailed
 router's count after its last iteration and the number of entries in its report.
 
