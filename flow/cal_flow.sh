@@ -19,7 +19,7 @@ flock 9
 
 # run the flow unless its sources are unchanged since the last clean run
 sources=$(cat "$root/rtl/tonwell8_cal.sv" "$root"/flow/config.mk "$root"/flow/constraint.sdc \
-  "$root"/flow/post_cts.tcl | sha256sum | cut -d' ' -f1)
+  "$root"/flow/post_cts.tcl "$root"/flow/cal_flow.sh | sha256sum | cut -d' ' -f1)
 if [ "$(cat "$work/done" 2>/dev/null)" != "$sources" ]; then
   echo "running the flow in $work"
   rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects" "$work/done"
