@@ -879,8 +879,8 @@ cal_tb     the real-number model with the  failures = 0, in 8 tests and 325   2 
            Icarus
 cal_reset  the RTL and the routed          failures = 0, in 9 cases on each   3.5 CPU-s once the
            netlist, Icarus                 view                               flow has run
-cal_flow   the routed layout, extracted    route_violations = 0,              134 s wall,
-           with the platform's RCX rules,  setup_slack_ns = 4.137 (slow),     166 CPU-s
+cal_flow   the routed layout, extracted    route_violations = 0,              125 to 134 s wall,
+           with the platform's RCX rules,  setup_slack_ns = 4.137 (slow),     166 CPU-s, 2 cores
            OpenSTA at the slow and fast    hold_slack_ns = 0.153 (fast)
            Liberty corners
 =========  ==============================  =================================  ====================
