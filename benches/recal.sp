@@ -1,5 +1,5 @@
 * tonwell8 recal bench
-* written by scripts/gen_benches.py, do not edit
+* Typed out by scripts/gen_benches.py: edit the script, not this file.
 
 .include $ROOT/spice/t8_array.spice
 .include $ROOT/spice/t8_tile_load.spice

@@ -1,8 +1,8 @@
 magic
-# Written by layout/t8_cell.tcl. Change the script and run it again, not this file.
+# Typed out by layout/t8_cell.tcl: edit the script, not this file.
 tech sky130A
 magscale 1 2
-timestamp 1798157695
+timestamp 0
 << checkpaint >>
 rect -722 1613 2242 1645
 rect -1133 1612 2369 1613

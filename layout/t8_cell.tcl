@@ -219,7 +219,8 @@ lassign $NWELL well_left well_right
 property MASKHINTS_NSDM {*}[internal [list 0 $low $well_left $high $well_right $low $WIDTH $high]]
 property MASKHINTS_PSDM {*}[internal [list $well_left $low $well_right $high]]
 
-# save, marking the file as written here
+# save, marking the file as typed out here
+# The timestamp is fixed, so that the file changes only when the drawing does.
 select top cell
 save layout/t8_cell.mag
 set file [open layout/t8_cell.mag r]
@@ -227,8 +228,13 @@ set lines [split [read -nonewline $file] "\n"]
 close $file
 set file [open layout/t8_cell.mag w]
 puts $file [lindex $lines 0]
-puts $file "# Written by layout/t8_cell.tcl. Change the script and run it again, not this file."
-puts $file [join [lrange $lines 1 end] "\n"]
+puts $file "# Typed out by layout/t8_cell.tcl: edit the script, not this file."
+foreach line [lrange $lines 1 end] {
+    if {[string match "timestamp *" $line]} {
+        set line "timestamp 0"
+    }
+    puts $file $line
+}
 close $file
 puts "wrote layout/t8_cell.mag"
 quit -noprompt

@@ -23,7 +23,7 @@ def wrap(words):
 
 def deck(name, supply, stop, logic_high):
     lines = [f"* tonwell8 {name} bench",
-             f"* written by scripts/gen_benches.py, do not edit",
+             "* Typed out by scripts/gen_benches.py: edit the script, not this file.",
              "",
              ".include $ROOT/spice/t8_array.spice",
              ".include $ROOT/spice/t8_tile_load.spice",

@@ -57,6 +57,7 @@ class Sheet:
 
 def build():
     sheet = Sheet()
+    sheet.text("Typed out by scripts/gen_ctrl.py: edit the script, not this file.", -600, -700)
 
     # ports
     for index, net in enumerate(INPUTS):
@@ -121,7 +122,6 @@ def build():
                "buf_8: 48 precharge gates across the macro")
 
     header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    sheet.text("t8_ctrl: written by scripts/gen_ctrl.py, do not edit", -600, -700)
     return "\n".join(header + sheet.lines) + "\n"
 
 
@@ -129,7 +129,8 @@ def symbol():
     """A box symbol with every port, as a primitive naming the subcircuit."""
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
              'K {type=primitive\nformat="@name @pinlist t8_ctrl"\ntemplate="name=x1"\n}',
-             "V {}", "S {}", "E {}"]
+             "V {}", "S {}", "E {}",
+             "T {Typed out by scripts/gen_ctrl.py: edit the script, not this file.} -100 -80 0 0 0.1 0.1 {}"]
     height = max(len(INPUTS), len(OUTPUTS) + len(SUPPLIES)) * 20 + 20
     lines.append(f"B 4 -100 -20 100 {height} {{}}")
     for index, net in enumerate(INPUTS):

@@ -189,7 +189,8 @@ def schematic():
         if k == 16:
             sheet.text(500, y + 70, "replica row, its other stack inputs held on", 0.25)
 
-    body = "\n".join(sheet.lines)
+    notice = "T {Typed out by scripts/gen_rowdec.py: edit the script, not this file.} -900 -900 0 0 0.25 0.25 {}"
+    body = "\n".join([notice] + sheet.lines)
     return HEADER + "G {}\nK {}\nV {}\nS {}\nE {}\n" + body + "\n"
 
 
@@ -198,6 +199,7 @@ def symbol():
     lines = [HEADER.strip(), "G {}",
              'K {type=primitive\nformat="@name @pinlist t8_rowdec"\ntemplate="name=x1"\n}',
              "V {}", "S {}", "E {}",
+             "T {Typed out by scripts/gen_rowdec.py: edit the script, not this file.} -100 -110 0 0 0.1 0.1 {}",
              "L 4 -100 -20 100 -20 {}", f"L 4 -100 {height} 100 {height} {{}}",
              f"L 4 -100 -20 -100 {height} {{}}", f"L 4 100 -20 100 {height} {{}}"]
     places = {net: ("left", 20 * i) for i, net in enumerate(INPUTS + ["VDD", "VSS"])}

@@ -91,8 +91,8 @@ class Sheet:
 
 def build():
     sheet = Sheet()
+    sheet.text("Typed out by scripts/gen_sdelay.py: edit the script, not this file.", 0, -640)
     sheet.text("t8_sdelay sense-enable delay line", 0, -700, 0.5)
-    sheet.text("typed out by scripts/gen_sdelay.py: edit the script, not this file", 0, -640)
     for index, (kind, net) in enumerate(PORTS):
         sheet.port(kind, net, -400, -500 + 40 * index)
 

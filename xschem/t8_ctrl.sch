@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by scripts/gen_ctrl.py: edit the script, not this file.} -600 -700 0 0 0.25 0.25 {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -600 40 0 0 {name=p2 lab=READY}
 C {ipin.sym} -600 80 0 0 {name=p3 lab=CE}
@@ -346,4 +347,3 @@ C {sky130_stdcells/buf_8.sym} 2600 800 0 0 {name=xpch_drive VGND=VSS VNB=VSS VPB
 C {lab_pin.sym} 2560 800 0 0 {name=l271 lab=PCH_PRE}
 C {lab_pin.sym} 2640 800 0 0 {name=l272 lab=PCH_N}
 T {buf_8: 48 precharge gates across the macro} 2540 870 0 0 0.25 0.25 {}
-T {t8_ctrl: written by scripts/gen_ctrl.py, do not edit} -600 -700 0 0 0.25 0.25 {}

@@ -7,6 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {Typed out by scripts/gen_ctrl.py: edit the script, not this file.} -100 -80 0 0 0.1 0.1 {}
 B 4 -100 -20 100 660 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=CLK dir=in}
 L 4 -120 0 -100 0 {}

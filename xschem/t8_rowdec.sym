@@ -7,6 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {Typed out by scripts/gen_rowdec.py: edit the script, not this file.} -100 -110 0 0 0.1 0.1 {}
 L 4 -100 -20 100 -20 {}
 L 4 -100 680 100 680 {}
 L 4 -100 -20 -100 680 {}
