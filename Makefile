@@ -16,7 +16,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/tonwell8_cal.sv rtl/tonwell8_cal_cosim.sv
 
-.PHONY: all netlists cosim cores array layout build test macro crossings clean
+.PHONY: all netlists cosim cores array layout build test macro snm generated crossings clean
 
 all: macro
 
@@ -95,6 +95,26 @@ build: netlists array cosim cores layout
 # run the macro bench at typical
 macro: build
 	signoff sim signoff/tonwell8.toml macro --corner tt
+
+# run the SNM bench at typical, a bench of seconds
+snm: netlists
+	signoff sim signoff/tonwell8.toml snm --corner tt --at vdd=1.4 --samples 0
+
+# type out every generated file again from its script
+# CI runs this and fails when a committed file changes. The plots in doc/ are left out, because
+# they are drawn from simulation runs.
+generated:
+	@mkdir -p build
+	$(PYTHON) scripts/gen_array.py > spice/t8_array.spice
+	$(PYTHON) scripts/gen_benches.py
+	$(PYTHON) scripts/gen_margin.py
+	$(PYTHON) scripts/gen_setup_hold.py
+	$(PYTHON) scripts/gen_ctrl.py xschem
+	$(PYTHON) scripts/gen_rowdec.py xschem
+	$(PYTHON) scripts/gen_sdelay.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/t8_cell.tcl < /dev/null > build/t8_cell_tcl.log 2>&1 || \
+	  { cat build/t8_cell_tcl.log; exit 1; }
+	@grep -q "wrote layout/t8_cell.mag" build/t8_cell_tcl.log || { cat build/t8_cell_tcl.log; exit 1; }
 
 # run the block benches where the specification's process, supply and temperature ranges cross
 crossings: netlists
