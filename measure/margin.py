@@ -226,6 +226,32 @@ def drift(folder):
     }
 
 
+def fixed(folder):
+    """Word 15 read at a code forced by the deck, with no calibration sweep."""
+    print(f"reading the forced-code run in {folder}")
+    used, vdd = load_code(os.path.join(folder, "margin_fixed_code.txt"))
+    time, (qa, qb, sae, rden, rbl_keep, rbl_read) = load(os.path.join(folder, "margin_fixed_run.txt"), 6)
+    trip_keep, trip_read = trip_points(os.path.join(folder, "margin_fixed_trip.txt"))
+
+    # the last RDEN pulse reads word 15, which holds 1 in column A and 0 in column B
+    half = vdd / 2
+    start, stop, fire = last_read(time, rden, sae, vdd)
+    settled = time[-1]
+    window = (time >= start) & (time <= stop)
+    figures = {
+        "rbl_margin_mv": 1e3 * (trip_read - value_at(time, rbl_read, fire)),
+        "keeper_mv": 1e3 * (float(np.min(rbl_keep[window])) - trip_keep),
+        "read_errors": int(value_at(time, qa, settled) < half) + int(value_at(time, qb, settled) > half),
+        "sae_ps": 1e12 * (fire - start),
+        "code": int(round(used)),
+    }
+    falls = crossings(time, rbl_read, trip_read, rising=False)
+    falls = falls[(falls > start) & (falls < stop)]
+    if len(falls):
+        figures["trip_ps"] = 1e12 * (falls[0] - start)
+    return figures
+
+
 def report(name, measure):
     """Print the figures of the run in $SIGNOFF_DIR, one "name = value" a line."""
     folder = os.environ.get("SIGNOFF_DIR")
@@ -245,6 +271,8 @@ def report(name, measure):
 def main():
     if sys.argv[1:] == ["drift"]:
         return report("drift", drift)
+    if sys.argv[1:] == ["fixed"]:
+        return report("fixed", fixed)
     return report("margin", run)
 
 

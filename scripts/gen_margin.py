@@ -333,14 +333,14 @@ def measure():
              ""]
 
 
-def trip(path):
+def trip(path, held=HOLD):
     return [
              "* find each column's sense trip point",
              "* A slow ramp forced on both bitlines, with every input held, stands in for a dc",
              "* sweep, which needs gmin stepping at every point with this many latches. The ramp",
              f"* takes {TRIP_RAMP:g} ns, because the output lags a fast ramp and moves the crossing up.",
              "delete all",
-         ] + [f"alter @v{name}[pwl] = [ 0 {level} 1 {level} ]" for name, level in HOLD] + [
+         ] + [f"alter @v{name}[pwl] = [ 0 {level} 1 {level} ]" for name, level in held] + [
              "alter rforcea = 1",
              "alter rforceb = 1",
              f"tran 1n {fmt(TRIP_RAMP)} 0 5n",
@@ -640,6 +640,88 @@ def deck(kind="margin"):
     return "\n".join(lines) + "\n"
 
 
+# Fixed deck: no sweep. The code comes from the deck parameter {code} through DC sources, and
+# the two measured reads (word 0, then word 15) are the first two cycles.
+FIXED_CYCLES = MEASURE
+
+
+def fixed_stimulus():
+    address = [Wave("0") for _ in range(4)]
+    rden = Wave("0")
+    precharge = Wave("0")
+    clock = Wave("0")
+    for cycle in range(FIXED_CYCLES):
+        edge = edge_time(cycle)
+        clock.pulse(edge, edge + CLOCK / 2)
+        precharge.set(edge, "1")
+        precharge.set(edge + CLOCK / 2 + 0.4, "0")
+        rden.pulse(edge + DECODE, edge + CLOCK / 2)
+        if cycle == FIXED_CYCLES - 1:
+            for bit in range(4):
+                address[bit].set(edge + SETTLE, str((WORD >> bit) & 1))
+
+    waves = [("a0", "a0_in", address[0]), ("a1", "a1_in", address[1]),
+             ("a2", "a2_in", address[2]), ("a3", "a3_in", address[3]),
+             ("selr", "selr_in", Wave("0")), ("rden", "rden_in", rden), ("wren", "wren_in", Wave("0")),
+             ("pchn", "pchn_in", precharge), ("clk", "clk_in", clock),
+             ("wda", "wda_in", Wave("0")), ("wdb", "wdb_in", Wave("0"))]
+    lines = []
+    for name, node, wave in waves:
+        lines += wave.spice(name, node)
+    lines += ["", "* forced code, bit by bit from {code}"]
+    for bit in range(4):
+        lines.append(f"vc{bit} c{bit}_in 0 {{vdd*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))}}")
+    lines.append("vcode coded 0 {code}")
+    lines.append("rcode coded 0 1meg")
+    lines.append("")
+    lines.append("* buffer every input")
+    names = [(name, node) for name, node, _ in waves] + [(f"c{bit}", f"c{bit}_in") for bit in range(4)]
+    for name, node in names:
+        lines.append(f"xb{name} {node} 0 0 vdd vdd {name.upper()} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def fixed_control():
+    end = edge_time(FIXED_CYCLES) - 1
+    held = [(name, level) for name, level in HOLD if name not in ("c0", "c1", "c2", "c3")]
+    return [".control", "set num_threads=1",
+            "save RBLa RBLb SAE RDEN Qa Qb vdd coded xrda.SN xrdb.SN force",
+            "",
+            "* read word 0, then word 15, with the forced code",
+            f"tran 20p {fmt(end)} 0 1n",
+            "let vs = v(vdd)[0]",
+            "wrdata margin_fixed_run.txt v(Qa) v(Qb) v(SAE) v(RDEN) v(RBLa) v(RBLb)",
+            "let forced = vector(1)",
+            "let forced[0] = v(coded)[0]",
+            "let supply = vector(1)",
+            "let supply[0] = vs",
+            "wrdata margin_fixed_code.txt forced supply",
+            ""] + trip("margin_fixed_trip.txt", held)
+
+
+def fixed_deck():
+    lines = header("* margin_fixed: read bitline margin of word 15 at a forced sense-delay code")
+    lines += ["* inputs, 200 ps edges"]
+    lines += fixed_stimulus()
+    lines += ["", "* row decoder, delay line"]
+    rows = " ".join(f"RWL{row}" for row in range(ROWS)) + " " + " ".join(f"WWL{row}" for row in range(ROWS))
+    lines.append(f"xdec A0 A1 A2 A3 SELR RDEN WREN {rows} vdd 0 t8_rowdec")
+    lines.append("xsd RDEN C0 C1 C2 C3 SAE vdd 0 t8_sdelay")
+    lines.append(f"csae SAE 0 {SAE_LOAD}")
+    lines.append("")
+    lines.append(f"* wordline loads of the other {COLUMNS - TILE} columns (estimate)")
+    lines += wordline_loads()
+    lines.append("")
+    lines += tiles()
+    lines += tile_data()
+    lines += replica_row()
+    lines += column("a")
+    lines += column("b")
+    lines += fixed_control()
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     for kind in ("margin", "drift"):
         out = f"benches/{kind}.sp"
@@ -649,3 +731,6 @@ if __name__ == "__main__":
     print("writing benches/margin_path.sp")
     with open("benches/margin_path.sp", "w") as handle:
         handle.write(path_deck())
+    print("writing benches/margin_fixed.sp")
+    with open("benches/margin_fixed.sp", "w") as handle:
+        handle.write(fixed_deck())

@@ -268,3 +268,48 @@ def test_drift_reads(tmp_path):
     figures = margin.drift(str(tmp_path / "wrong"))
     assert figures["drift_errors"] == 2
     assert figures["drift_margin_mv"] < 0
+
+
+def build_fixed(folder, qa, qb, code=5):
+    """Forced-code run: word 0, then word 15, whose bitline falls at SLOPE from FALL_START."""
+    os.makedirs(folder, exist_ok=True)
+    vin = np.linspace(0, VDD, 721)
+    write_pairs(os.path.join(folder, "margin_fixed_trip.txt"), vin / VDD * 30e-9,
+                [vin, inverter(vin, TRIP_KEEP, VDD), inverter(vin, TRIP_READ, VDD)])
+    starts = np.array([7e-9, 27e-9])
+    fires = starts + delay(code)
+    time = np.union1d(np.arange(0, 44e-9, 100e-12),
+                      np.concatenate([starts, fires, fires + 2 * HALF_RISE,
+                                      np.arange(26.9e-9, 31e-9, 5e-12)]))
+    rden = pulses(time, starts, 8e-9, VDD)
+    sae = pulses(time, fires, 200e-12, VDD)
+    rbl_read = np.clip(VDD - SLOPE * (time - starts[-1] - FALL_START), 0, VDD)
+    rbl_read[time < starts[-1]] = VDD
+    rbl_keep = np.minimum(VDD, KEEP_LOW + np.abs(time - starts[-1] - 2e-9) * 1e8)
+    write_pairs(os.path.join(folder, "margin_fixed_run.txt"), time,
+                [np.full_like(time, qa), np.full_like(time, qb), sae, rden, rbl_keep, rbl_read])
+    np.savetxt(os.path.join(folder, "margin_fixed_code.txt"),
+               [[0, code, 0, VDD], [1e-9, code, 1e-9, VDD]], fmt="%.6e")
+
+
+@pytest.mark.parametrize("code", [3, 7])
+def test_fixed_code(tmp_path, code):
+    print(f"forced code {code}: margin at its own SAE, keeper, read errors")
+    build_fixed(str(tmp_path / "good"), VDD, 0.0, code)
+    figures = margin.fixed(str(tmp_path / "good"))
+    assert figures["code"] == code
+    assert figures["read_errors"] == 0
+    assert figures["rbl_margin_mv"] == pytest.approx(1e3 * (TRIP_READ - bitline(delay(code) + HALF_RISE)), abs=1.0)
+    assert figures["keeper_mv"] == pytest.approx(1e3 * (KEEP_LOW - TRIP_KEEP), abs=1.0)
+    assert figures["sae_ps"] == pytest.approx(1e12 * delay(code), abs=15)
+    build_fixed(str(tmp_path / "wrong"), 0.0, VDD, code)
+    assert margin.fixed(str(tmp_path / "wrong"))["read_errors"] == 2
+
+
+@pytest.mark.parametrize("name", ["margin_fixed_trip.txt", "margin_fixed_run.txt", "margin_fixed_code.txt"])
+def test_fixed_missing_file(tmp_path, name):
+    print(f"forced-code run without {name}")
+    build_fixed(str(tmp_path), VDD, 0.0)
+    os.remove(os.path.join(tmp_path, name))
+    with pytest.raises(margin.MeasureError):
+        margin.fixed(str(tmp_path))
