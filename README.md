@@ -144,15 +144,22 @@ Verilator, g++, Icarus Verilog (for the logic's pytest bench), xschem, Magic, ne
 (its Python module in `$PYTHON_EXE`, default /opt/eda/bin/python3) and Python 3 with numpy and
 pytest must be installed.
 
+Note that plain `make` runs the whole macro bench at tt, which takes 25 to 40 CPU-minutes and about
+4 GB of memory. To check a fresh checkout with one cheap bench, run `make snm` instead, which
+netlists the schematics and prints the hold SNM of the nominal cell at tt and 1.4 V within seconds.
+
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics, builds the logic and the bench cores, runs the macro bench at tt (about 40 CPU-minutes) and prints its figures |
+| `make` | netlists the schematics, builds the logic and the bench cores, runs the macro bench at tt (25 to 40 CPU-minutes) and prints its figures |
+| `make snm` | runs the SNM bench at tt and 1.4 V with nominal devices (a few CPU-seconds) |
+| `make generated` | types out every generated schematic, netlist, deck and the cell's Magic file again from its script (CI fails when this changes a committed file) |
 | `make test` | the same build, the pytest tests, then `signoff run` on signoff/tonwell8_tile.toml and signoff/tonwell8.toml at once (what CI runs, about 90 minutes on 8 cores) |
 | `make layout` | writes the cell from its Magic layout and arrays it into build/layout/t8_tile.gds and t8_rtile.gds |
 | `make crossings` | runs the block benches where the process, supply and temperature ranges cross (about 25 minutes, outside CI) |
 | `signoff sim signoff/tonwell8.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
-`.ci/run` installs the packages, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs the packages, runs `make generated` and checks that no committed file changed, runs
+`make test` and prints `signoff/pending`.
 
 ## Repository
 
@@ -164,7 +171,7 @@ pytest must be installed.
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | benches/ | ngspice benches and the SystemVerilog bench core |
 | measure/ | measurement code for access time, SNM and bitline margin |
-| scripts/ | generators of the regular schematics, the array and the macro benches |
+| scripts/ | generators of the regular schematics, the array and the benches, and the model sweep |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes, and the plots with the scripts that draw them |
 | tests/ | pytest tests; tests/cases holds inputs written here |
