@@ -837,3 +837,28 @@ ngspice runs holds about 5 GB, so they are not part of ``make crossings`` and we
 these points. The cosim and sdelay_power benches and the tile configuration's snm_tile bench are
 not part of the set either. Read access, bitline margin, array standby leakage and function at
 the five points are therefore still unknown.
+
+Comparisons in a let redirected the setup and hold deck
+-------------------------------------------------------
+
+The first setup_hold runs at ss_1v40_m40 and ff_1v95_125 (``signoff sim``, schematic of t8_ctrl,
+2026-12-25) reported that every search passed at the low end of its bracket, where each input
+changes 3 ns on the wrong side of the clock edge, and the run folder held an empty file named
+``half``. In the control language a ``let`` is a command, so in ``let setup_pass = q1 > half & q2 <
+half`` ngspice took ``> half`` and ``< half`` as redirections to and from that file. The vector
+became ``q1 & q2``, which is true for any two voltages that are not exactly zero. The deck now
+compares with ``gt`` and ``lt`` in every ``let``. Both runs were stopped and run again.
+
+The first run at tt failed before that, on its own check of the measures. A flop output read
+-0.97 mV, below the -1 that marked a measure as failed. Every voltage measure now starts from
+-100 V and is counted as failed below -10 V, and every time measure from -1 s.
+
+Magic wrote a new timestamp on every save
+-----------------------------------------
+
+``make generated`` types out every generated file again from its script. After it,
+``layout/t8_cell.mag`` differed from the committed file in its ``timestamp`` line only, because
+Magic stamps the time of the save. The check in CI would therefore fail on every run.
+``layout/t8_cell.tcl`` now writes ``timestamp 0`` when it marks the file as typed out, so the file
+changes only when the drawing does. The netlists, the cell's GDS and both planted fault patches
+were checked against the new file and are unchanged.
