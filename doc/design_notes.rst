@@ -862,3 +862,21 @@ Magic stamps the time of the save. The check in CI would therefore fail on every
 ``layout/t8_cell.tcl`` now writes ``timestamp 0`` when it marks the file as typed out, so the file
 changes only when the drawing does. The netlists, the cell's GDS and both planted fault patches
 were checked against the new file and are unchanged.
+
+Bitline margin at the crossings, and a misread with 570 mV of margin
+--------------------------------------------------------------------
+
+The margin bench was run at the five crossings on 2026-12-25 (``signoff sim``, extracted tiles,
+nominal devices), with the margin_fixed bench beside it at codes 3, 4 and 6. The calibration held
+code 5 (pass code 4) at every crossing, with margins from 585.8 mV (sf, 1.4 V, -40 C) to 959.6 mV
+(ff, 1.95 V, -40 C).
+
+At sf, 1.4 V, -40 C the forced code 4 misreads word 15 of column B, although the bitline is
+569.7 mV below the sense trip point when SAE rises. SAE comes 228 ps after the bitline's crossing
+of the trip point, and the skewed inverter, whose output rises through its pMOS, has not switched
+by then. Code 3 misreads in the same way at every point, with margins of 94 to 662 mV. The
+bitline_margin figure is a voltage at SAE, so it does not show the time that the inverter and the
+latch still need after the crossing. The held code 5 reads correctly at every point, and at sf,
+1.4 V, -40 C it fires SAE 496 ps after the crossing, so the guard step is what covers the inverter
+there. No change was made. A figure for the time from the crossing to a settled inverter output
+would show how much of the guard step is left, and no bench prints it yet.

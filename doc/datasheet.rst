@@ -1,0 +1,467 @@
+tonwell8 datasheet
+==================
+
+tonwell8 is a 16-word by 16-bit SRAM macro on SKY130 (sky130A) for the register file of a
+low-voltage processor core. It reads or writes one word in each cycle of a 50 MHz clock, from
+1.4 V to 1.95 V and from -40 C to 125 C, on one supply. Every cell is an 8T cell whose read port
+discharges a single-ended read bitline, so a read never disturbs the stored data.
+
+The macro times its own reads. A 16-tap delay line sets the sense-enable (SAE), and its stages pull
+down through the same two-high nMOS stack as the cell's read port, so SAE follows the read bitline
+over process, supply and temperature. After reset, and after every RECAL pulse, the calibration
+logic writes a checkerboard into a replica row placed farthest from the sense inverters and reads it
+back with the delay code rising from the shortest. It holds the first code that reads the replica
+row correctly twice, plus one guard step.
+
+Every figure below names its bench, its run and the view that was simulated. "Extracted tiles"
+means the drawn and extracted 4 x 4 tile (t8_tile) and replica tile (t8_rtile) with the other
+blocks as schematics. The clean-clone run is the ``.ci/run`` of 2026-12-25 at commit fb6ffd6,
+whose ``signoff run`` judged every row of the specification. The datasheet runs are single
+``signoff sim`` runs of 2026-12-25 with nominal devices (``--samples 0``).
+
+Block diagram
+-------------
+
+::
+
+        CLK RST_N RECAL                       CE WE A[3:0] D[15:0]
+           |                                       |
+      +----v-------------+   requests   +----------v-----------------------------+
+      | tonwell8_cal     |------------->| t8_ctrl: request muxes, input flops,   |
+      | calibration FSM  |   READY      | decode-ready edge, RDEN, WREN, PCH_N   |
+      +----^-------------+              +---+-----------+------------+-----------+
+           | Q[15:0]                        | CODE      | A, RDEN,   | WDATA, WREN
+           |                                v           v WREN       v
+           |                        +------------+ +-----------+ +--------------------------+
+           |                        | t8_sdelay  | | t8_rowdec | | t8_colwr x16             |
+           |                        | 16 taps    | | 16 rows + | +--------------------------+
+           |                        |            | | replica   | | t8_array: 16 x t8_tile,  |
+           |                        +-----+------+ +-----+-----+ | 4 x t8_rtile (replica)   |
+           |                              | SAE          +------>+--------------------------+
+           |                        +-----v--------------------------------------------+
+           +------------------------| t8_colrd x16: precharge, keeper, skewed inverter,|
+                                    | latch at SAE, output driver -> Q[15:0]           |
+                                    +--------------------------------------------------+
+
+Ports
+-----
+
+=================  =========  ==========================================================================
+Port               Direction  Function
+=================  =========  ==========================================================================
+VDD, VSS           supply     one supply, 1.4 V to 1.95 V
+CLK                input      50 MHz, 50% duty. The low phase precharges the bitlines. Stop CLK low
+                              for standby.
+RST_N              input      asynchronous reset, active low. Calibration starts after its release,
+                              which is synchronised inside the macro.
+RECAL              input      one-cycle pulse, synchronous to CLK. Send it once the supply has settled
+                              at a new level.
+CE                 input      request enable, captured at the rising edge of CLK
+WE                 input      1 writes D to word A, 0 reads word A
+A[3:0]             input      word address
+D[15:0]            input      write data
+Q[15:0]            output     read data. Q changes only on a read and holds through writes, idle
+                              cycles and standby.
+READY              output     1 while a calibrated code is held. Requests are taken only then.
+CAL_FAIL           output     1 when no code read the replica row correctly, or only the last one did
+CAL_CODE[3:0]      output     the held sense-delay code
+=================  =========  ==========================================================================
+
+Every input passes a request mux and a kit flip-flop in t8_ctrl, clocked by the rising edge of
+CLK. Drive the inputs from flip-flops of the core that are clocked by the same edge, as the
+testbenches do.
+
+Operation
+---------
+
+Read and write cycle
+~~~~~~~~~~~~~~~~~~~~
+
+A request (CE = 1) is captured at the rising edge of CLK. The wordline of the addressed word rises
+after the flop clock-to-Q and the decoder, and stays high until the falling edge of CLK. In a read,
+the delay line fires SAE at the held code, the latch of each column captures its sense inverter and
+Q changes within the access time. In a write, the write drivers pull one bitline of each column low
+and the cell flips before the falling edge. The low phase precharges every bitline with every
+wordline off. A word written in one cycle can be read in the next, which the calibration does on
+the replica row.
+
+::
+
+                          setup  hold
+                          |<-->|<----->|
+    CLK        ________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~\_______________________/~~~
+    CE WE A D  XXXXXXXXXXX=============XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX
+    Q, read    == old data ===================X== new data, held to next read =
+                               |<-- access -->|
+    Q, write   == last read data, unchanged ===========================================
+
+The setup and hold of the inputs and the access time are given in the tables below. The macro was
+verified at 50 MHz with a 50% duty cycle only.
+
+Read access time
+~~~~~~~~~~~~~~~~
+
+Read access is the time from the rising edge of CLK to Q valid, worst over every bit and edge of
+the macro bench, each Q loaded with 11.68 fF (a kit flip-flop's D input and 10 fF of wire). Figures
+from the macro bench in the clean-clone run, extracted tiles, with the calibrated code.
+
+================  ============  ==============
+Corner            Access (ns)   Held code
+================  ============  ==============
+tt                1.902         5
+ss_1v40_m40       5.669         6
+ff_1v95_125       1.495         5
+fs_1v40_m40       3.748         5
+sf_1v40_125       3.242         5
+================  ============  ==============
+
+The specification's limit is 8 ns at every corner.
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+Setup is the time from an input's edge at the macro's pin to the rising edge of CLK at its pin
+that the input flop in t8_ctrl still needs to capture the new value, and hold is the time after the
+edge that the old value must stay. Both are taken at the 50% points. The setup_hold bench drives
+CLK through a kit clkbuf_2 and and2_4 and each input through a kit buf_2, as the macro bench does,
+and bisects the arrival of each input against CLK until its flop captures the right value. Each
+figure is the larger of the rising and the falling edge, to 12 ps. Figures from the setup_hold
+bench, datasheet runs, schematic of t8_ctrl with estimated loads on its outputs.
+
+================  ==================  ===========  ==================  ===========
+Corner            Setup CE, WE (ns)   Setup A      Setup D (ns)        Hold, every
+                                      (ns)                             input (ns)
+================  ==================  ===========  ==================  ===========
+tt                0.154               0.154        0.182               0.066
+ss_1v40_m40       0.618               0.618        0.834               0.172
+ff_1v95_125       0.086               0.086        0.086               0.045
+fs_1v40_m40       0.205               0.205        0.228               0.054
+sf_1v40_125       0.386               0.363        0.429               0.115
+================  ==================  ===========  ==================  ===========
+
+A and D were measured on A[0] and D[0], whose flops and muxes are the same kit cells as those of
+the other bits. D needs up to 0.22 ns more setup than A at the 1.4 V corners. The two paths
+differ only in what the mux's unselected input holds (the calibration's pattern for D, VSS for A),
+and the cause was not traced further. The figures leave no margin for skew between the core's
+clock and the macro's CLK. A core flip-flop clocked by the same edge meets the hold through its
+own clock-to-Q, as in the macro bench, as long as the skew stays below it.
+
+Standby
+~~~~~~~
+
+For standby, stop CLK low. The precharge then stays on, every wordline is off, and Q holds. The
+array figure is the current into the array through its supply and its precharged bitlines (leak
+bench). The macro figure is the supply current of the whole macro with CLK stopped low (macro
+bench). Both are from the clean-clone run with extracted tiles. The calibration logic runs as a
+d_cosim model in these benches and is not in either figure.
+
+================  ================  ================
+Corner            Array (uA)        Macro (uA)
+================  ================  ================
+tt                0.0039            0.0455
+ss_1v40_m40       0.0021            0.0398
+ff_1v95_125       0.1024            0.3571
+fs_1v40_m40       0.0028            0.0406
+sf_1v40_125       0.0797            0.1615
+================  ================  ================
+
+The specification limits the array to 5 uA at ff, 1.95 V, 125 C, and a project row holds the whole
+macro to the same 5 uA.
+
+Power
+~~~~~
+
+Power is the macro's own supply current times its supply over the phase of the macro bench that
+alternates reads and writes at 50 MHz with data changing on every write and every read. Figures
+from the macro bench in the clean-clone run, extracted tiles.
+
+================  ===========  ============  =======================================
+Corner            Supply (V)   Power (uW)    Note
+================  ===========  ============  =======================================
+tt                1.8          374.1         the specification's limit: 400 uW at tt
+ss_1v40_m40       1.4          182.8
+ff_1v95_125       1.95         489.8         not limited by the specification
+fs_1v40_m40       1.4          195.6
+sf_1v40_125       1.4          217.0
+================  ===========  ============  =======================================
+
+At 50 MHz 374.1 uW is 7.5 pJ a cycle.
+
+Calibration
+-----------
+
+Sequence
+~~~~~~~~
+
+The calibration logic (tonwell8_cal) runs from CLK. While READY is low the request muxes in t8_ctrl
+take its requests in place of the core's, through the same input flops, decoder and delay line.
+
+1. RST_N is released and synchronised (two cycles), or a RECAL pulse is sampled at a rising edge.
+2. The checkerboard (bit i = i mod 2) is written to the replica row (one cycle).
+3. Starting at code 0, the replica row is read twice at each code. The second read's data are
+   judged one cycle later, so each code takes three cycles.
+4. The first code that reads the checkerboard twice, plus one guard step, is held and READY rises.
+   If no code passes, code 15 is held and CAL_FAIL rises with READY. If only code 15 passes, code
+   15 is held with no guard step and CAL_FAIL rises too.
+
+The calibration never writes a data word. A request that was captured while READY was high
+completes, and the muxes hand over to the calibration from the next edge. Send requests only while
+READY is high. After READY rises the first request is taken at the next rising edge. Reset during
+calibration clears it, and a RECAL during calibration restarts it.
+
+Cycle counts
+~~~~~~~~~~~~
+
+The cycle counts below come from the clean-clone run, extracted tiles with the logic in d_cosim.
+Calibration is counted from reset release (macro bench) and recalibration from the RECAL pulse
+after the supply has stepped from 1.95 V to 1.4 V (recal bench).
+
+================  ======================  ==========================================
+Corner            After reset (cycles)    After RECAL, 1.95 V to 1.4 V (cycles)
+================  ======================  ==========================================
+tt                19                      19 (code 5 at 1.95 V, 6 at 1.4 V)
+ss_1v40_m40       21                      19 (code 5, then 6)
+ff_1v95_125       19                      16 (code 5, then 5)
+fs_1v40_m40       18                      19 (code 6, then 6)
+sf_1v40_125       19                      16 (code 5, then 5)
+================  ======================  ==========================================
+
+The specification's limit is 64 cycles. With every code failing the sequence takes 54 cycles
+(synchroniser 2, handover 1, replica write 2, 16 codes of 3 cycles, hold 1). Every run held
+CAL_FAIL at 0.
+
+When to send RECAL
+~~~~~~~~~~~~~~~~~~
+
+Send RECAL once the supply has settled at each new level. The code held at one end of the
+temperature range still reads at the other end at 1.4 V without a RECAL: the drift rows of the
+clean-clone run calibrate at -40 C or 125 C and read word 15 at the other end, at the ff, fs and sf
+process, with no error and at least 585.9 mV of bitline margin (extracted tiles). The tt and ss
+process were not run in the drift bench. In the recal bench of the same run, the two reads after
+the supply step from 1.95 V to 1.4 V, still with the code held at 1.95 V, had no error at any
+corner.
+
+What the calibration buys
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the held code with fixed codes at the five corners and the five crossings of
+the specification's ranges. The held code comes from the margin bench, which applies the
+calibration rule to the replica reads and then reads word 0 and word 15 of the critical column.
+The fixed codes come from the margin_fixed bench, the same circuit with the code forced and no
+calibration. Both are datasheet runs with extracted tiles and nominal devices. Margin is the
+specification's figure (sense trip point minus the discharging bitline at SAE), and every time is
+counted from RDEN. "Misreads" means that the latch captured 1 where word 15 holds 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Held code (pass code)
+     - Bitline crosses trip (ps after RDEN)
+     - SAE, held code (ps)
+     - Margin, held code (mV)
+     - Margin, code 6 (mV)
+     - SAE, code 6 (ps)
+     - Code 4
+     - Code 3
+   * - tt, 1.8 V, 27 C
+     - 5 (4)
+     - 427
+     - 719
+     - 912.2
+     - 924.1
+     - 890
+     - reads, 787 mV
+     - misreads word 15 (342 mV)
+   * - ss, 1.4 V, -40 C
+     - 5 (4)
+     - 1159
+     - 1802
+     - 680.5
+     - 681.3
+     - 2227
+     - reads, 644 mV
+     - misreads word 15 (192 mV)
+   * - ff, 1.95 V, 125 C
+     - 5 (4)
+     - 325
+     - 584
+     - 1102.4
+     - 1124.8
+     - 708
+     - reads, 975 mV
+     - misreads word 15 (662 mV)
+   * - fs, 1.4 V, -40 C
+     - 5 (4)
+     - 856
+     - 1312
+     - 727.5
+     - 733.6
+     - 1622
+     - reads, 634 mV
+     - misreads word 15 (100 mV)
+   * - sf, 1.4 V, 125 C
+     - 5 (4)
+     - 717
+     - 1221
+     - 712.4
+     - 716.4
+     - 1474
+     - reads, 654 mV
+     - misreads word 15 (360 mV)
+   * - ss, 1.4 V, 125 C
+     - 5 (4)
+     - 911
+     - 1561
+     - 769.5
+     - 778.8
+     - 1978
+     - reads, 666 mV
+     - misreads word 15 (309 mV)
+   * - ff, 1.95 V, -40 C
+     - 5 (4)
+     - 292
+     - 483
+     - 959.6
+     - 968.7
+     - 586
+     - reads, 860 mV
+     - misreads word 15 (429 mV)
+   * - fs, 1.4 V, 125 C
+     - 5 (4)
+     - 734
+     - 1326
+     - 844.6
+     - 861.1
+     - 1638
+     - reads, 722 mV
+     - misreads word 15 (371 mV)
+   * - sf, 1.4 V, -40 C
+     - 5 (4)
+     - 1064
+     - 1560
+     - 585.8
+     - 587.2
+     - 1881
+     - misreads word 15 (570 mV)
+     - misreads word 15 (94 mV)
+   * - ff, 1.4 V, 125 C
+     - 5 (4)
+     - 605
+     - 1040
+     - 796.3
+     - 804.2
+     - 1260
+     - reads, 723 mV
+     - misreads word 15 (408 mV)
+
+Code 6 is the fixed code of the comparison, because it is the largest code that the calibration
+held in any run of 2026-12-25: the macro bench at ss_1v40_m40, one of 10 margin samples at
+ss_1v40_m40 and two of 10 at fs_1v40_m40 in the clean-clone run, and the recal bench at the tt and
+ss process after the step to 1.4 V and at the fs process at both supplies. It is therefore the smallest fixed code that never falls below a
+held code. It reads at every point, but it leaves only 1 to 22 mV more margin, because the bitline
+is already close to 0 V at SAE with code 5, and it fires SAE 103 to 425 ps later, which adds to the
+read access time at every point.
+
+With nominal devices the margin bench holds code 5 at all ten points, so a fixed code 5 would leave
+exactly the calibrated margin everywhere. Code 4, the pass code, misreads at sf, 1.4 V, -40 C
+although its bitline is 570 mV below the trip point at SAE: SAE comes 228 ps after the crossing
+there, before the skewed inverter's slow pull-up has switched. Code 3 misreads at every point. The
+held code is therefore one step above a failing code at that crossing and two steps above at the
+others.
+
+Most of the tracking comes from the delay line. At the same code 5, SAE moves from 483 ps (ff,
+1.95 V, -40 C) to 1,802 ps (ss_1v40_m40), a factor of 3.7, while the bitline's crossing of the trip
+point moves from 292 ps to 1,159 ps, a factor of 4.0. The stages' copy of the read port's two-high
+stack covers this range without any change of code. The calibration moves the code by at most one
+step, about 25% of the SAE delay: from 5 to 6 at the tt and ss process after the supply step in the
+recal bench (unchanged at ff, fs and sf), from the margin bench's 5 to the macro bench's 6 at
+ss_1v40_m40, where the macro's own control path drives RDEN, and to 6 in three of the 20 margin
+samples at ss_1v40_m40 and fs_1v40_m40. What the calibration buys is that step where mismatch, the
+control path or a new supply needs it, and the access time of one step everywhere else compared
+with a fixed code 6.
+
+Area
+----
+
+The bitcell and both tiles are drawn. Their areas come from the tile's sign-off of 2026-12-25
+(bounding boxes, with each tile's tap row).
+
+===========================  ==============================================================
+Item                         Area
+===========================  ==============================================================
+t8_tile, 4 x 4 cells         199.04 um2 (24.20 um x 8.225 um)
+bit, inside t8_tile          12.44 um2 (9.52 um2 at the cell pitch of 5.95 um x 1.60 um)
+t8_rtile, one replica row    82.89 um2
+===========================  ==============================================================
+
+The periphery has no layout yet, so the macro's area is an estimate with this basis:
+
+=====================================  ===============  ================================================
+Part                                   Area (um2)       Basis
+=====================================  ===============  ================================================
+array, 16 t8_tile                      3,185            drawn tile area
+replica row, 4 t8_rtile                332              drawn tile area
+kit cells (t8_ctrl, taps, drivers)     1,077            62 cells in t8_ctrl and 34 buffers in the macro,
+                                                        at the areas of the kit's Liberty
+custom periphery                       3,382            1,691 um of device width in t8_rowdec,
+                                                        t8_sdelay, 16 t8_colrd and 16 t8_colwr, at
+                                                        2.0 um2 a micrometre of width (kit cells:
+                                                        dfxtp_1 1.6, mux2_1 1.9, inv_1 2.3)
+routing allowance                      1,338            30% of the periphery
+total, without the calibration logic   about 9,300      about 36 um2 a data bit
+=====================================  ===============  ================================================
+
+The calibration logic is synthesised from tonwell8_cal and is not in the total.
+
+.. image:: t8_tile.png
+   :alt: t8_tile layout, 4 x 4 cells with the tap row
+
+The drawn t8_tile (``build/layout/t8_tile.gds`` from ``make layout``, drawn by
+``doc/t8_tile_png.py``): four rows of four mirrored cells and the tile's own tap row.
+
+Curves
+------
+
+Read bitline and SAE
+~~~~~~~~~~~~~~~~~~~~
+
+.. image:: read_ss.png
+   :alt: word 15 read at ss_1v40_m40
+
+Margin bench at ss_1v40_m40, datasheet run, extracted tiles, nominal devices, drawn by
+``doc/plot_read.py``. Word 15 is read with the calibrated code 5 after a read of word 0. The
+discharging bitline crosses the sense trip point (681 mV) 1.16 ns after RDEN and SAE rises 0.64 ns
+later, with the bitline 680.5 mV below the trip point. The column reading 1 stays 639 mV above its
+trip point on the keeper. The figure's row, bitline_margin, is judged on 10 mismatch samples a
+corner in the clean-clone run (worst 644.8 mV at ss_1v40_m40, limit 150 mV).
+
+Hold butterfly
+~~~~~~~~~~~~~~
+
+.. image:: snm_butterfly.png
+   :alt: hold butterfly of t8_cell at 1.4 V
+
+SNM bench at 1.4 V, datasheet runs at ss_1v40_m40 (hold SNM 593.8 mV) and sf_1v40_125 (493.6 mV),
+schematic of t8_cell, nominal devices, drawn by ``doc/plot_snm.py``. With mismatch, the worst of 30
+samples a corner in the clean-clone run is 376.1 mV (sf_1v40_125), and 341.45 mV at sf, 1.4 V,
+-40 C (limit 180 mV).
+
+Access time and code over supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: access_code.png
+   :alt: read access time and calibrated code against supply
+
+Drawn by ``doc/plot_corners.py``. The filled points are the read access time of the macro bench
+at the five corners and the circles its held code (clean-clone run, extracted tiles). The crosses
+are the held code of the margin bench at the corners and the crossings (datasheet runs, extracted
+tiles, nominal devices). The held code stays at 5 or 6 over the whole range of supply and
+temperature, while the access time changes by a factor of 3.8.
+
+The real-number model's curve is not in this figure. ``scripts/model_sweep.py`` runs the model in
+Icarus over 1.4 V to 1.95 V at -40 C, 27 C and 125 C and writes the points to
+``build/datasheet/model_sweep.csv``, which ``doc/plot_corners.py`` draws when it is given that
+file. On 2026-12-25 the model still held the placeholder parameters that stand until its
+parameter file is read from the block runs, and with them it held code 11 and gave 5.3 ns to
+9.6 ns of access time, so its curve would not describe the macro.
