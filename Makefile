@@ -112,6 +112,7 @@ generated:
 	$(PYTHON) scripts/gen_ctrl.py xschem
 	$(PYTHON) scripts/gen_rowdec.py xschem
 	$(PYTHON) scripts/gen_sdelay.py
+	PYTHONPATH=. $(PYTHON) tests/test_margin.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/t8_cell.tcl < /dev/null > build/t8_cell_tcl.log 2>&1 || \
 	  { cat build/t8_cell_tcl.log; exit 1; }
 	@grep -q "wrote layout/t8_cell.mag" build/t8_cell_tcl.log || { cat build/t8_cell_tcl.log; exit 1; }

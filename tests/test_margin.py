@@ -231,6 +231,15 @@ if __name__ == "__main__":
     with open(os.path.join(garbled, "margin_run.txt"), "w") as handle:
         handle.write("0.0 1.8 0.0 1.8 0.0 nan 0.0 1.8 0.0\n1e-9 x 1e-9 1.8\n")
 
+    # mark every case file as typed out here
+    for folder in ("margin_good", "margin_garbled"):
+        for name in ("margin_code.txt", "margin_run.txt", "margin_trip.txt"):
+            path = os.path.join(CASES, folder, name)
+            with open(path) as handle:
+                text = handle.read()
+            with open(path, "w") as handle:
+                handle.write("# Typed out by tests/test_margin.py: edit the script, not this file.\n" + text)
+
 
 def test_trip_to_sae():
     print("time from the bitline's trip crossing to SAE")
