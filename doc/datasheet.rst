@@ -187,6 +187,147 @@ sf_1v40_125       1.4          217.0
 
 At 50 MHz 374.1 uW is 7.5 pJ a cycle.
 
+Results
+-------
+
+The table gives every row of the specification and the project's own rows as the clean-clone run
+judged them, at its five corners (power at tt alone) and with fixed-seed mismatch samples where a
+row asks for them. The tile's own row, tile_hold_snm, was met in the tile's sign-off of the same
+run with 495.71 mV, the worst of 30 samples at tt and 1.4 V on the extracted tile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 14 32 10
+
+   * - Row
+     - Bench
+     - View
+     - Limit
+     - Worst
+     - Status
+   * - function_typical
+     - macro
+     - extracted tiles
+     - at least 512 bits
+     - 512 at tt
+     - met
+   * - function
+     - macro
+     - extracted tiles
+     - at least 512 bits
+     - 512 at every corner
+     - met
+   * - read_access
+     - macro
+     - extracted tiles
+     - at most 8 ns
+     - 5.669 ns at ss_1v40_m40 (1.495 to 5.669 ns)
+     - met
+   * - bitline_margin
+     - margin
+     - extracted tiles
+     - at least 150 mV
+     - 644.8 mV at ss_1v40_m40, sample 9 (10 samples a corner)
+     - met
+   * - hold_snm
+     - snm
+     - schematic
+     - at least 180 mV
+     - 376.1 mV at sf_1v40_125, 1.4 V, sample 18 (30 samples a corner)
+     - met
+   * - calibration_cycles
+     - macro
+     - extracted tiles
+     - at most 64
+     - 21 at ss_1v40_m40 (18 to 21), no fail
+     - met
+   * - recal_cycles
+     - recal
+     - extracted tiles
+     - at most 64
+     - 19 (16 to 19)
+     - met
+   * - recal_reads
+     - recal
+     - extracted tiles
+     - at least 256 bits
+     - 256 at every corner
+     - met
+   * - standby_leakage
+     - leak
+     - extracted tiles
+     - at most 5 uA
+     - 0.1024 uA at ff_1v95_125
+     - met
+   * - power
+     - macro
+     - extracted tiles
+     - at most 400 uW
+     - 374.1 uW at tt
+     - met
+   * - macro_standby (project)
+     - macro
+     - extracted tiles
+     - at most 5 uA
+     - 0.3571 uA at ff_1v95_125
+     - met
+   * - q_hold (project)
+     - macro
+     - extracted tiles
+     - 0
+     - 0 at every corner
+     - met
+   * - recal_handover (project)
+     - recal
+     - extracted tiles
+     - 1
+     - 1 at every corner
+     - met
+   * - recal_ignores_core (project)
+     - recal
+     - extracted tiles
+     - 1
+     - 1 at every corner
+     - met
+   * - hold_snm_crossings (project)
+     - snm
+     - schematic
+     - at least 180 mV
+     - 341.45 mV at sf, 1.4 V, -40 C, sample 18
+     - met
+   * - sdelay_reads (project)
+     - sdelay_read
+     - schematic
+     - exactly 3 pulses
+     - 3 at fs and sf, -40 C and 125 C
+     - met
+   * - drift_errors (project)
+     - drift
+     - extracted tiles
+     - 0 bits
+     - 0 at ff, fs and sf process, 1.4 V
+     - met
+   * - drift_margin (project)
+     - drift
+     - extracted tiles
+     - at least 150 mV
+     - 585.9 mV, sf process, 1.4 V, calibrated at 125 C, read at -40 C
+     - met
+   * - model_access
+     - model
+     -
+     - at most 15%
+     - not built
+     - pending
+   * - logic_bench, logic_reset, logic_routing, logic slack
+     - cal_tb, cal_reset, cal_flow
+     -
+     -
+     - not built
+     - pending
+
+The model and logic rows are open, and stand in the project's pending list.
+
 Calibration
 -----------
 
