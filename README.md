@@ -103,6 +103,9 @@ The whole `.ci/run` took 5,430 s on 8 cores. A macro run took 2,165 to 2,600 CPU
 run 1,657 to 2,122, above the 20 CPU-minutes a corner of the simulation budget. `signoff/pending`
 lists every row and part that is not met or not built, with its reason.
 
+The datasheet gives these figures per corner for a user of the macro, with the setup and hold of the
+inputs, the calibration's effect, the area estimate and the main curves.
+
 The sign-off tool prints "met on the schematic" for these rows, because the periphery blocks
 have no layout. The tile's own sign-off passed in the same run.
 
