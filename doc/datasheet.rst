@@ -374,10 +374,10 @@ CAL_FAIL at 0.
 When to send RECAL
 ~~~~~~~~~~~~~~~~~~
 
-Send RECAL once the supply has settled at each new level. The code held at one end of the
-temperature range still reads at the other end at 1.4 V without a RECAL: the drift rows of the
-clean-clone run calibrate at -40 C or 125 C and read word 15 at the other end, at the ff, fs and sf
-process, with no error and at least 585.9 mV of bitline margin (extracted tiles). The tt and ss
+Send RECAL once the supply has settled at each new level. A change of temperature needs no RECAL
+at 1.4 V. The drift rows of the clean-clone run calibrate at -40 C or 125 C and read word 15 at the
+other end of the range, at the ff, fs and sf process, with no error and at least 585.9 mV of
+bitline margin (extracted tiles). The tt and ss
 process were not run in the drift bench. In the recal bench of the same run, the two reads after
 the supply step from 1.95 V to 1.4 V, still with the code held at 1.95 V, had no error at any
 corner.
@@ -499,15 +499,15 @@ counted from RDEN. "Misreads" means that the latch captured 1 where word 15 hold
 Code 6 is the fixed code of the comparison, because it is the largest code that the calibration
 held in any run of 2026-12-25: the macro bench at ss_1v40_m40, one of 10 margin samples at
 ss_1v40_m40 and two of 10 at fs_1v40_m40 in the clean-clone run, and the recal bench at the tt and
-ss process after the step to 1.4 V and at the fs process at both supplies. It is therefore the smallest fixed code that never falls below a
-held code. It reads at every point, but it leaves only 1 to 22 mV more margin, because the bitline
+ss process after the step to 1.4 V and at the fs process at both supplies. It is therefore the
+smallest fixed code that never falls below a held code. It reads at every point, but it leaves only 1 to 22 mV more margin, because the bitline
 is already close to 0 V at SAE with code 5, and it fires SAE 103 to 425 ps later, which adds to the
 read access time at every point.
 
 With nominal devices the margin bench holds code 5 at all ten points, so a fixed code 5 would leave
 exactly the calibrated margin everywhere. Code 4, the pass code, misreads at sf, 1.4 V, -40 C
-although its bitline is 570 mV below the trip point at SAE: SAE comes 228 ps after the crossing
-there, before the skewed inverter's slow pull-up has switched. Code 3 misreads at every point. The
+although its bitline is 570 mV below the trip point at SAE. There SAE comes 228 ps after the
+crossing, before the skewed inverter's slow pull-up has switched. Code 3 misreads at every point. The
 held code is therefore one step above a failing code at that crossing and two steps above at the
 others.
 
