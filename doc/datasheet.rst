@@ -600,9 +600,26 @@ are the held code of the margin bench at the corners and the crossings (datashee
 tiles, nominal devices). The held code stays at 5 or 6 over the whole range of supply and
 temperature, while the access time changes by a factor of 3.8.
 
-The real-number model's curve is not in this figure. ``scripts/model_sweep.py`` runs the model in
-Icarus over 1.4 V to 1.95 V at -40 C, 27 C and 125 C and writes the points to
-``build/datasheet/model_sweep.csv``, which ``doc/plot_corners.py`` draws when it is given that
-file. On 2026-12-25 the model still held the placeholder parameters that stand until its
-parameter file is read from the block runs, and with them it held code 11 and gave 5.3 ns to
-9.6 ns of access time, so its curve would not describe the macro.
+The curves come from the real-number model (``rtl/tonwell8_model.sv`` of 2026-12-25), run in Icarus
+with the calibration logic inside it by ``scripts/model_sweep.py``. Each curve takes the parameter
+file that the model bench wrote from its block runs at one corner on 2026-12-25 and sweeps the
+supply from 1.4 V to 1.95 V at that corner's temperature. At each corner's own supply the model
+reads word 3 in the times below, against the macro bench's access time.
+
+================  ================  ================  ===========  ==============
+Corner            Model (ns)        Macro bench (ns)  Difference   Model's code
+================  ================  ================  ===========  ==============
+tt                1.746             1.902             -8.2%        5
+ss_1v40_m40       4.646             5.669             -18.0%       5
+ff_1v95_125       1.377             1.495             -7.9%        5
+fs_1v40_m40       3.495             3.748             -6.7%        6
+sf_1v40_125       2.879             3.242             -11.2%       5
+================  ================  ================  ===========  ==============
+
+The model bench, whose figure the model_access row judges, compares the model with a transistor
+run of its own at each corner (4.926 ns at ss_1v40_m40 on 2026-12-25), not with the macro bench.
+At ss_1v40_m40 the model holds code 5 where the macro bench holds 6. One step there moves SAE by
+425 ps in the margin bench, about 0.4 ns of the 1.02 ns between the model and the macro bench. The curves are drawn over supply alone. Swept
+over temperature with the tt parameters, the model gives 1.79 ns at 1.4 V and -40 C and 3.01 ns at
+125 C, while the margin bench's SAE delay at 1.4 V is longer at -40 C than at 125 C for the ss and
+sf process, so the model's temperature law is not used in this figure.

@@ -3,8 +3,8 @@
 
 # Transistor points: the macro bench's t_access_ns and cal_code in the clean-clone sign-off run
 # of 2026-12-25 (commit fb6ffd6, extracted tiles), and the margin bench's code at the corners and
-# crossings (signoff sim, 2026-12-25, extracted tiles, nominal devices). Model points: the CSV
-# that scripts/model_sweep.py writes, when it is given. Writes doc/access_code.png.
+# crossings (signoff sim, 2026-12-25, extracted tiles, nominal devices). Model curves: the CSV
+# that scripts/model_sweep.py writes, when its path is given. Writes doc/access_code.png.
 
 import csv
 import os
@@ -26,29 +26,32 @@ MARGIN = [("tt", 1.8, 27, 5), ("ss", 1.4, -40, 5), ("ff", 1.95, 125, 5), ("fs", 
           ("sf", 1.4, -40, 5), ("ff", 1.4, 125, 5)]
 
 COLOURS = {-40: "tab:blue", 27: "tab:green", 125: "tab:red"}
+LINES = {"tt": "-", "ss_1v40_m40": "-", "ff_1v95_125": "-", "fs_1v40_m40": "--", "sf_1v40_125": "--"}
 
 
 def model_points(path):
     with open(path) as handle:
         rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))]
     header, rows = rows[0], rows[1:]
-    if header != ["vdd_v", "temp_c", "code", "cal_fail", "access_ns"] or not rows:
+    if header != ["corner", "vdd_v", "temp_c", "code", "cal_fail", "access_ns"] or not rows:
         sys.exit(f"{path} is not a model sweep")
-    return [(float(vdd), float(temp), int(code), float(access)) for vdd, temp, code, _, access in rows]
+    return [(corner, float(vdd), float(temp), int(code), float(access))
+            for corner, vdd, temp, code, _, access in rows]
 
 
 def main():
     model = model_points(sys.argv[1]) if len(sys.argv) > 1 else []
-    figure, (access_axes, code_axes) = plt.subplots(1, 2, figsize=(7.2, 3.2), dpi=110)
+    figure, (access_axes, code_axes) = plt.subplots(1, 2, figsize=(7.2, 3.4), dpi=110)
 
-    # model curves, one a temperature
-    for temp, colour in COLOURS.items():
-        points = sorted((vdd, access, code) for vdd, t, code, access in model if t == temp)
-        if points:
-            access_axes.plot([p[0] for p in points], [p[1] for p in points], color=colour, lw=1,
-                             label=f"model, {temp} C")
-            code_axes.plot([p[0] for p in points], [p[2] for p in points], color=colour, lw=1,
-                           drawstyle="steps-mid", label=f"model, {temp} C")
+    # model curves, one a corner's parameter file
+    for corner in dict.fromkeys(point[0] for point in model):
+        points = sorted((vdd, temp, access, code) for name, vdd, temp, code, access in model if name == corner)
+        colour = COLOURS[int(points[0][1])]
+        style = LINES.get(corner, ":")
+        access_axes.plot([p[0] for p in points], [p[2] for p in points], color=colour, lw=1, ls=style,
+                         label=f"model, {corner} parameters")
+        code_axes.plot([p[0] for p in points], [p[3] + 0.08 * (style == "--") for p in points],
+                       color=colour, lw=1, ls=style, drawstyle="steps-mid")
 
     # transistor points
     for corner, vdd, temp, access, code in MACRO:
@@ -60,12 +63,14 @@ def main():
     access_axes.plot([], [], "o", color="0.4", label="macro bench, extracted tiles")
     code_axes.plot([], [], "o", color="0.4", mfc="none", label="macro bench")
     code_axes.plot([], [], "x", color="0.4", label="margin bench, corners and crossings")
+    if model:
+        code_axes.plot([], [], color="0.4", lw=1, label="model")
 
     access_axes.axhline(8, color="k", lw=0.8, ls="--")
-    access_axes.text(1.42, 8.1, "limit 8 ns", fontsize=7)
+    access_axes.text(1.42, 7.5, "limit 8 ns", fontsize=7)
     access_axes.set_xlabel("supply (V)")
     access_axes.set_ylabel("read access, CLK to Q (ns)")
-    access_axes.set_ylim(0, 10)
+    access_axes.set_ylim(0, 12)
     code_axes.set_xlabel("supply (V)")
     code_axes.set_ylabel("calibrated code")
     code_axes.set_ylim(0, 15)
@@ -74,7 +79,7 @@ def main():
         axes.set_xlim(1.35, 2.0)
         axes.grid(alpha=0.3)
         axes.legend(fontsize=6, loc="upper right")
-    figure.suptitle("marker colour: -40 C blue, 27 C green, 125 C red", fontsize=7)
+    figure.suptitle("colour: -40 C blue, 27 C green, 125 C red. Each model curve is at its corner's own temperature.", fontsize=7)
     figure.tight_layout()
 
     # write the picture

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Model sweep over supply and temperature"""
+"""Model sweep over supply"""
 
-# Runs the real-number model in Icarus at every point of the sweep, with the calibration logic
-# inside it: reset, calibration, then a write and a read of word 3. Writes one line a point
-# to build/datasheet/model_sweep.csv (supply, temperature, held code, fail flag, access time).
-# The model's parameters come from +model_params when MODEL_PARAMS names a file.
+# Runs the real-number model in Icarus with the calibration logic inside it: reset, calibration,
+# then a write and a read of word 3. Each argument is CORNER=FILE, a parameter file that the model
+# bench wrote at that corner. The model is swept over the supply range at the temperature of the
+# file's own point and writes one line a point to build/datasheet/model_sweep.csv (corner,
+# supply, temperature, held code, fail flag, access time).
 
 import csv
 import os
@@ -17,7 +18,6 @@ MODEL = os.environ.get("MODEL_SV", os.path.join(ROOT, "rtl", "tonwell8_model.sv"
 LOGIC = os.path.join(ROOT, "rtl", "tonwell8_cal.sv")
 OUT = os.path.join(ROOT, "build", "datasheet", "model_sweep.csv")
 SUPPLIES = [round(1.40 + 0.05 * step, 2) for step in range(12)]
-TEMPERATURES = [-40.0, 27.0, 125.0]
 
 BENCH = r"""
 `timescale 1ns/1ps
@@ -67,7 +67,20 @@ endmodule
 """
 
 
+def reference_temperature(path):
+    """temp_ref of a model parameter file."""
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0] == "temp_ref":
+                return float(words[1])
+    sys.exit(f"model_sweep: {path} has no temp_ref")
+
+
 def main():
+    corners = [argument.split("=", 1) for argument in sys.argv[1:]]
+    if not corners or any(len(pair) != 2 or not os.path.isfile(pair[1]) for pair in corners):
+        sys.exit("usage: model_sweep.py CORNER=PARAMETER_FILE ...")
     for path in (MODEL, LOGIC):
         if not os.path.isfile(path):
             sys.exit(f"model_sweep: {path} is missing")
@@ -83,26 +96,28 @@ def main():
                    check=True)
 
     # run every point
-    extra = [f"+model_params={os.environ['MODEL_PARAMS']}"] if os.environ.get("MODEL_PARAMS") else []
     rows = []
-    for temp in TEMPERATURES:
+    for corner, path in corners:
+        temp = reference_temperature(path)
+        print(f"{corner}: {path}, {temp:g} C")
         for vdd in SUPPLIES:
-            result = subprocess.run(["vvp", "-n", binary, f"+vdd={vdd}", f"+temp={temp}"] + extra,
-                                    capture_output=True, text=True)
+            result = subprocess.run(["vvp", "-n", binary, f"+vdd={vdd}", f"+temp={temp}",
+                                     f"+model_params={path}"], capture_output=True, text=True)
             points = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("point ")]
             if result.returncode or len(points) != 1:
-                sys.exit(f"model_sweep: the run at {vdd} V, {temp} C failed:\n{result.stdout}{result.stderr}")
-            rows.append(points[0])
-            print(f"  {vdd:.2f} V {temp:6.1f} C: code {points[0][2]}, access {points[0][4]} ns")
+                sys.exit(f"model_sweep: the run at {corner}, {vdd} V failed:\n{result.stdout}{result.stderr}")
+            rows.append([corner] + points[0])
+            print(f"  {vdd:.2f} V: code {points[0][2]}, access {points[0][4]} ns")
 
     # write the table
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     with open(OUT, "w", newline="") as handle:
         handle.write(f"# Typed out by scripts/model_sweep.py from {os.path.relpath(MODEL, ROOT)}: "
                      "edit the script, not this file.\n")
-        handle.write(f"# parameters: {os.environ.get('MODEL_PARAMS') or 'the model defaults'}\n")
+        for corner, path in corners:
+            handle.write(f"# {corner}: {path}\n")
         writer = csv.writer(handle)
-        writer.writerow(["vdd_v", "temp_c", "code", "cal_fail", "access_ns"])
+        writer.writerow(["corner", "vdd_v", "temp_c", "code", "cal_fail", "access_ns"])
         writer.writerows(rows)
     print(f"wrote {OUT}, {len(rows)} points")
 
