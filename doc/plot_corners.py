@@ -4,7 +4,13 @@
 # Transistor points: the macro bench's t_access_ns and cal_code in the clean-clone sign-off run
 # of 2026-12-25 (commit fb6ffd6, extracted tiles), and the margin bench's code at the corners and
 # crossings (signoff sim, 2026-12-25, extracted tiles, nominal devices). Model curves: the CSV
-# that scripts/model_sweep.py writes, when its path is given. Writes doc/access_code.png.
+# that scripts/model_sweep.py writes, when its path is given. The plot of 2026-12-25 read the
+# model bench's parameter files of that day at the five corners, each made by
+#   signoff sim signoff/tonwell8.toml model --corner CORNER --out build/datasheet/model_CORNER
+# and then
+#   python3 scripts/model_sweep.py tt=build/datasheet/model_tt/spec/model/tt/model_params.txt ...
+#   python3 doc/plot_corners.py build/datasheet/model_sweep.csv
+# Writes doc/access_code.png.
 
 import csv
 import os
