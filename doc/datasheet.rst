@@ -60,8 +60,8 @@ CE                 input      request enable, captured at the rising edge of CLK
 WE                 input      1 writes D to word A, 0 reads word A
 A[3:0]             input      word address
 D[15:0]            input      write data
-Q[15:0]            output     read data. Q changes only on a read and holds through writes, idle
-                              cycles and standby.
+Q[15:0]            output     read data. Q changes only on a read and holds through writes and idle
+                              cycles.
 READY              output     1 while a calibrated code is held. Requests are taken only then.
 CAL_FAIL           output     1 when no code read the replica row correctly, or only the last one did
 CAL_CODE[3:0]      output     the held sense-delay code
@@ -149,7 +149,7 @@ own clock-to-Q, as in the macro bench, as long as the skew stays below it.
 Standby
 ~~~~~~~
 
-For standby, stop CLK low. The precharge then stays on, every wordline is off, and Q holds. The
+For standby, stop CLK low. The precharge then stays on and every wordline is off. The
 array figure is the current into the array through its supply and its precharged bitlines (leak
 bench). The macro figure is the supply current of the whole macro with CLK stopped low (macro
 bench). Both are from the clean-clone run with extracted tiles. The calibration logic runs as a
