@@ -961,3 +961,45 @@ The planted fault cal_code_not_reset removes the delay code from the reset. Its 
 failures = 28 in cal_reset, with CAL_CODE unknown after reset on both views (run on a copy in
 /tmp, 2026-12-25, 139 s wall with the flow). cal_tb catches it as well, because CAL_CODE keeps the
 last code with RST_N low.
+Comparisons in a let redirected the setup and hold deck
+-------------------------------------------------------
+
+The first setup_hold runs at ss_1v40_m40 and ff_1v95_125 (``signoff sim``, schematic of t8_ctrl,
+2026-12-25) reported that every search passed at the low end of its bracket, where each input
+changes 3 ns on the wrong side of the clock edge, and the run folder held an empty file named
+``half``. In the control language a ``let`` is a command, so in ``let setup_pass = q1 > half & q2 <
+half`` ngspice took ``> half`` and ``< half`` as redirections to and from that file. The vector
+became ``q1 & q2``, which is true for any two voltages that are not exactly zero. The deck now
+compares with ``gt`` and ``lt`` in every ``let``. Both runs were stopped and run again.
+
+The first run at tt failed before that, on its own check of the measures. A flop output read
+-0.97 mV, below the -1 that marked a measure as failed. Every voltage measure now starts from
+-100 V and is counted as failed below -10 V, and every time measure from -1 s.
+
+Magic wrote a new timestamp on every save
+-----------------------------------------
+
+``make generated`` types out every generated file again from its script. After it,
+``layout/t8_cell.mag`` differed from the committed file in its ``timestamp`` line only, because
+Magic stamps the time of the save. The check in CI would therefore fail on every run.
+``layout/t8_cell.tcl`` now writes ``timestamp 0`` when it marks the file as typed out, so the file
+changes only when the drawing does. The netlists, the cell's GDS and both planted fault patches
+were checked against the new file and are unchanged.
+
+Bitline margin at the crossings, and a misread with 570 mV of margin
+--------------------------------------------------------------------
+
+The margin bench was run at the five crossings on 2026-12-25 (``signoff sim``, extracted tiles,
+nominal devices), with the margin_fixed bench beside it at codes 3, 4 and 6. The calibration held
+code 5 (pass code 4) at every crossing, with margins from 585.8 mV (sf, 1.4 V, -40 C) to 959.6 mV
+(ff, 1.95 V, -40 C).
+
+At sf, 1.4 V, -40 C the forced code 4 misreads word 15 of column B, although the bitline is
+569.7 mV below the sense trip point when SAE rises. SAE comes 228 ps after the bitline's crossing
+of the trip point, and the skewed inverter, whose output rises through its pMOS, has not switched
+by then. Code 3 misreads in the same way at every point, with margins of 94 to 662 mV. The
+bitline_margin figure is a voltage at SAE, so it does not show the time that the inverter and the
+latch still need after the crossing. The held code 5 reads correctly at every point, and at sf,
+1.4 V, -40 C it fires SAE 496 ps after the crossing, so the guard step is what covers the inverter
+there. No change was made. A figure for the time from the crossing to a settled inverter output
+would show how much of the guard step is left, and no bench prints it yet.
