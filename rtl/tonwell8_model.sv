@@ -30,9 +30,12 @@ module tonwell8_model (
   real clk_to_rden_ns = 2.3;
   real rden_fall_ns = 0.6;
   real rden_to_rwl_ns = 0.56;
+  real replica_wordline_ns = 0.56;
   real data_bitline_ns = 1.2;
   real replica_bitline_ns = 1.25;
   real sae_to_q_ns = 0.6;
+  real latch_setup_ns = 0.2;
+  real clk_to_wren_ns = 2.3;
   real wren_to_wwl_ns = 0.6;
   real cell_write_ns = 0.8;
   real tap_ns [0:15];
@@ -119,36 +122,37 @@ module tonwell8_model (
       tap_ns[tap] = value;
       return;
     end
-    case (name)
-      "vdd_ref":            vdd_ref = value;
-      "temp_ref":           temp_ref = value;
-      "clk_to_rden_ns":     clk_to_rden_ns = value;
-      "rden_fall_ns":       rden_fall_ns = value;
-      "rden_to_rwl_ns":     rden_to_rwl_ns = value;
-      "data_bitline_ns":    data_bitline_ns = value;
-      "replica_bitline_ns": replica_bitline_ns = value;
-      "sae_to_q_ns":        sae_to_q_ns = value;
-      "wren_to_wwl_ns":     wren_to_wwl_ns = value;
-      "cell_write_ns":      cell_write_ns = value;
-      "standby_ref_ua":     standby_ref_ua = value;
-      "logic_vt0":          logic_vt0 = value;
-      "logic_vt_tc":        logic_vt_tc = value;
-      "logic_alpha":        logic_alpha = value;
-      "logic_mobility_exp": logic_mobility_exp = value;
-      "stack_vt0":          stack_vt0 = value;
-      "stack_vt_tc":        stack_vt_tc = value;
-      "stack_alpha":        stack_alpha = value;
-      "stack_mobility_exp": stack_mobility_exp = value;
-      "leak_temp_c":        leak_temp_c = value;
-      "leak_vdd_v":         leak_vdd_v = value;
-      default: $fatal(1, "tonwell8_model: unknown parameter %s", name);
-    endcase
+    if (name == "vdd_ref") vdd_ref = value;
+    else if (name == "temp_ref") temp_ref = value;
+    else if (name == "clk_to_rden_ns") clk_to_rden_ns = value;
+    else if (name == "rden_fall_ns") rden_fall_ns = value;
+    else if (name == "rden_to_rwl_ns") rden_to_rwl_ns = value;
+    else if (name == "replica_wordline_ns") replica_wordline_ns = value;
+    else if (name == "data_bitline_ns") data_bitline_ns = value;
+    else if (name == "replica_bitline_ns") replica_bitline_ns = value;
+    else if (name == "sae_to_q_ns") sae_to_q_ns = value;
+    else if (name == "latch_setup_ns") latch_setup_ns = value;
+    else if (name == "clk_to_wren_ns") clk_to_wren_ns = value;
+    else if (name == "wren_to_wwl_ns") wren_to_wwl_ns = value;
+    else if (name == "cell_write_ns") cell_write_ns = value;
+    else if (name == "standby_ref_ua") standby_ref_ua = value;
+    else if (name == "logic_vt0") logic_vt0 = value;
+    else if (name == "logic_vt_tc") logic_vt_tc = value;
+    else if (name == "logic_alpha") logic_alpha = value;
+    else if (name == "logic_mobility_exp") logic_mobility_exp = value;
+    else if (name == "stack_vt0") stack_vt0 = value;
+    else if (name == "stack_vt_tc") stack_vt_tc = value;
+    else if (name == "stack_alpha") stack_alpha = value;
+    else if (name == "stack_mobility_exp") stack_mobility_exp = value;
+    else if (name == "leak_temp_c") leak_temp_c = value;
+    else if (name == "leak_vdd_v") leak_vdd_v = value;
+    else $fatal(1, "tonwell8_model: unknown parameter %s", name);
   endfunction
 
-  localparam int NAMES = 37;
+  localparam int NAMES = 40;
 
   initial begin
-    string path, line, name;
+    string path, line, name, rest;
     int handle, count;
     real value;
 
@@ -161,7 +165,7 @@ module tonwell8_model (
       count = 0;
       while ($fgets(line, handle)) begin
         if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
-        if ($sscanf(line, "%s %f", name, value) != 2)
+        if ($sscanf(line, "%s %f %s", name, value, rest) != 2)
           $fatal(1, "tonwell8_model: unreadable line in %s: %s", path, line);
         set_parameter(name, value);
         count++;
@@ -181,9 +185,10 @@ module tonwell8_model (
     logic_scale = logic_delay(vdd, temp) / logic_delay(vdd_ref, temp_ref);
     stack_scale = stack_delay(vdd, temp) / stack_delay(vdd_ref, temp_ref);
     wordline_ns = rden_to_rwl_ns * logic_scale;
-    data_trip_ns = wordline_ns + data_bitline_ns * stack_scale;
-    replica_trip_ns = wordline_ns + replica_bitline_ns * stack_scale;
-    write_ns = (clk_to_rden_ns + wren_to_wwl_ns + cell_write_ns) * logic_scale;
+    data_trip_ns = wordline_ns + data_bitline_ns * stack_scale + latch_setup_ns * logic_scale;
+    replica_trip_ns = replica_wordline_ns * logic_scale + replica_bitline_ns * stack_scale
+                      + latch_setup_ns * logic_scale;
+    write_ns = (clk_to_wren_ns + wren_to_wwl_ns) * logic_scale + cell_write_ns * stack_scale;
     standby_ua = standby_ref_ua * $exp((temp - temp_ref) / leak_temp_c)
                  * $exp((vdd - vdd_ref) / leak_vdd_v);
     for (int k = 0; k < 16; k++) begin
@@ -201,7 +206,8 @@ module tonwell8_model (
     scale_stack = stack_delay(vdd, temp) / stack_delay(vdd_ref, temp_ref);
     for (int k = 0; k < 16; k++)
       replica_pass[k] = tap_ns[k] * scale_stack
-                        > rden_to_rwl_ns * scale_logic + replica_bitline_ns * scale_stack;
+                        > (replica_wordline_ns + latch_setup_ns) * scale_logic
+                          + replica_bitline_ns * scale_stack;
   end
 
   // code the calibration will hold: first pass plus one guard step
