@@ -113,3 +113,22 @@ test: build
 
 clean:
 	rm -rf build
+
+# real-number model
+# The model bench builds the model again in each run's folder, so this only types out its
+# decks and checks that Icarus takes the model.
+MODEL_DECKS := benches/model_taps.sp benches/model_wordline.sp benches/model_bitline.sp \
+  benches/model_access.sp
+
+.PHONY: model
+
+model: $(MODEL_DECKS) build/model/tonwell8_model.vvp
+
+$(MODEL_DECKS) &: scripts/gen_model.py scripts/gen_margin.py
+	$(PYTHON) scripts/gen_model.py
+
+build/model/tonwell8_model.vvp: rtl/tonwell8_model.sv rtl/tonwell8_cal.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+build: model
