@@ -176,7 +176,7 @@ cqb Qb 0 10f
 
 .control
 set num_threads=1
-save CLK Qa Qb vdd
+save CLK RDEN SAE Qa Qb vdd
 tran 20p 64n 0 1n
 let half = 0.5*v(vdd)[0]
 * both outputs as word 14 left them
@@ -194,9 +194,21 @@ let clk_qa = -1
 let clk_qb = -1
 meas tran clk_qa trig v(CLK) val=$&half rise=1 td=44.5n targ v(Qa) val=$&half rise=1 td=44.5n
 meas tran clk_qb trig v(CLK) val=$&half rise=1 td=44.5n targ v(Qb) val=$&half fall=1 td=44.5n
+
+* the read's stages, beside the model's
+let clk_rden = -1
+let rden_sae = -1
+let sae_qb = -1
+meas tran clk_rden trig v(CLK) val=$&half rise=1 td=44.5n targ v(RDEN) val=$&half rise=1 td=44.5n
+meas tran rden_sae trig v(RDEN) val=$&half rise=1 td=44.5n targ v(SAE) val=$&half rise=1 td=44.5n
+meas tran sae_qb trig v(SAE) val=$&half rise=1 td=44.5n targ v(Qb) val=$&half fall=1 td=44.5n
 let clk_to_q_rise_ns = clk_qa*1e9
 let clk_to_q_fall_ns = clk_qb*1e9
+let path_clk_to_rden_ns = clk_rden*1e9
+let path_rden_to_sae_ns = rden_sae*1e9
+let path_sae_to_q_ns = sae_qb*1e9
 print word14_ok clk_to_q_rise_ns clk_to_q_fall_ns
+print path_clk_to_rden_ns path_rden_to_sae_ns path_sae_to_q_ns
 .endc
 
 .end

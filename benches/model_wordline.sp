@@ -13,13 +13,14 @@ rsup vsup vdd 0.5
 vclock clock_in 0 pulse(0 {vdd} 4.9n 200p 200p 9.8n 20n)
 xbclock clock_in 0 0 vdd vdd CLK sky130_fd_sc_hd__clkbuf_4
 vready ready_in 0 pwl(
-+ 0n {vdd} 45.4n {vdd} 45.6n 0)
++ 0n {vdd} 65.4n {vdd} 65.6n 0)
 vce ce_in 0 pwl(
 + 0n {vdd})
 vwe we_in 0 pwl(
-+ 0n 0 25.4n 0 25.6n {vdd} 45.4n {vdd} 45.6n 0)
++ 0n 0 45.4n 0 45.6n {vdd} 65.4n {vdd} 65.6n 0)
 va0 a0_in 0 pwl(
-+ 0n 0 5.4n 0 5.6n {vdd})
++ 0n 0 5.4n 0 5.6n {vdd} 25.4n {vdd} 25.6n 0 45.4n 0
++ 45.6n {vdd})
 va1 a1_in 0 pwl(
 + 0n {vdd})
 va2 a2_in 0 pwl(
@@ -27,11 +28,11 @@ va2 a2_in 0 pwl(
 va3 a3_in 0 pwl(
 + 0n {vdd})
 vcal_sel cal_sel_in 0 pwl(
-+ 0n 0 45.4n 0 45.6n {vdd})
++ 0n 0 65.4n 0 65.6n {vdd})
 vcal_we cal_we_in 0 pwl(
 + 0n 0)
 vcal_re cal_re_in 0 pwl(
-+ 0n 0 45.4n 0 45.6n {vdd})
++ 0n 0 65.4n 0 65.6n {vdd})
 vcal_pat cal_pat_in 0 pwl(
 + 0n 0)
 vcode_in0 code_in0_in 0 {vdd*(floor(held_code/1) - 2*floor(held_code/2))}
@@ -107,28 +108,38 @@ cwwl16 WWL16 0 33f
 
 .control
 set num_threads=1
-save CLK RDEN WREN RWL15 RWL16 WWL15 vdd
-tran 20p 77n 0 1n
+save CLK RDEN WREN RWL14 RWL15 RWL16 WWL15 vdd
+tran 20p 97n 0 1n
 let half = 0.5*v(vdd)[0]
 let clk_rden = -1
 meas tran clk_rden trig v(CLK) val=$&half rise=1 td=24n targ v(RDEN) val=$&half rise=1 td=24n
+let clk_rden_next = -1
+meas tran clk_rden_next trig v(CLK) val=$&half rise=1 td=44n targ v(RDEN) val=$&half rise=1 td=44n
 let clk_fall_rden = -1
 meas tran clk_fall_rden trig v(CLK) val=$&half fall=1 td=24n targ v(RDEN) val=$&half fall=1 td=24n
+let clk_fall_rden_next = -1
+meas tran clk_fall_rden_next trig v(CLK) val=$&half fall=1 td=44n targ v(RDEN) val=$&half fall=1 td=44n
 let rden_rwl = -1
 meas tran rden_rwl trig v(RDEN) val=$&half rise=1 td=24n targ v(RWL15) val=$&half rise=1 td=24n
+let rden_rwl_next = -1
+meas tran rden_rwl_next trig v(RDEN) val=$&half rise=1 td=44n targ v(RWL14) val=$&half rise=1 td=44n
 let clk_wren = -1
-meas tran clk_wren trig v(CLK) val=$&half rise=1 td=44n targ v(WREN) val=$&half rise=1 td=44n
+meas tran clk_wren trig v(CLK) val=$&half rise=1 td=64n targ v(WREN) val=$&half rise=1 td=64n
 let wren_wwl = -1
-meas tran wren_wwl trig v(WREN) val=$&half rise=1 td=44n targ v(WWL15) val=$&half rise=1 td=44n
+meas tran wren_wwl trig v(WREN) val=$&half rise=1 td=64n targ v(WWL15) val=$&half rise=1 td=64n
 let rden_rwl16 = -1
-meas tran rden_rwl16 trig v(RDEN) val=$&half rise=1 td=64n targ v(RWL16) val=$&half rise=1 td=64n
+meas tran rden_rwl16 trig v(RDEN) val=$&half rise=1 td=84n targ v(RWL16) val=$&half rise=1 td=84n
 let clk_to_rden_ns = clk_rden*1e9
+let clk_to_rden_next_ns = clk_rden_next*1e9
 let rden_fall_ns = clk_fall_rden*1e9
+let rden_fall_next_ns = clk_fall_rden_next*1e9
 let rden_to_rwl_ns = rden_rwl*1e9
+let rden_to_rwl_next_ns = rden_rwl_next*1e9
 let clk_to_wren_ns = clk_wren*1e9
 let wren_to_wwl_ns = wren_wwl*1e9
 let rden_to_rwl16_ns = rden_rwl16*1e9
-print clk_to_rden_ns rden_fall_ns rden_to_rwl_ns clk_to_wren_ns wren_to_wwl_ns rden_to_rwl16_ns
+print clk_to_rden_ns clk_to_rden_next_ns rden_fall_ns rden_fall_next_ns
+print rden_to_rwl_ns rden_to_rwl_next_ns clk_to_wren_ns wren_to_wwl_ns rden_to_rwl16_ns
 .endc
 
 .end

@@ -97,6 +97,14 @@ def tap_steps(taps):
     return float(steps.min()), float(steps.max())
 
 
+def later_edge(values, names):
+    """Keep the later of the two toggle phases for each name, dropping the _next figure."""
+    kept = {name: value for name, value in values.items() if not name.endswith("_next_ns")}
+    for name in names:
+        kept[name] = max(values[name], values[name.replace("_ns", "_next_ns")])
+    return kept
+
+
 def access_error(model_ns, transistor_ns):
     if transistor_ns <= 0 or model_ns <= 0:
         raise BenchError("access times must be positive")
@@ -188,9 +196,11 @@ class Runner:
         return [values[f"tap_{code}_ns"] for code in range(CODES)]
 
     def wordline(self):
-        names = ["clk_to_rden_ns", "rden_fall_ns", "rden_to_rwl_ns", "clk_to_wren_ns",
-                 "wren_to_wwl_ns", "rden_to_rwl16_ns"]
-        return positive(figures(self.deck("wordline"), names), "control and decoder")
+        names = ["clk_to_rden_ns", "clk_to_rden_next_ns", "rden_fall_ns", "rden_fall_next_ns",
+                 "rden_to_rwl_ns", "rden_to_rwl_next_ns", "clk_to_wren_ns", "wren_to_wwl_ns",
+                 "rden_to_rwl16_ns"]
+        values = positive(figures(self.deck("wordline"), names), "control and decoder")
+        return later_edge(values, ["clk_to_rden_ns", "rden_fall_ns", "rden_to_rwl_ns"])
 
     def bitline(self):
         names = ["data_bitline_ns", "replica_bitline_ns", "sae_to_q_rise_ns", "sae_to_q_fall_ns",
@@ -211,6 +221,9 @@ class Runner:
             raise BenchError("the transistor path read word 14 wrongly, so word 15 moves no output")
         positive({name: values[name] for name in ("clk_to_q_rise_ns", "clk_to_q_fall_ns")},
                  "transistor read path")
+        stages = positive(figures(output, ["path_clk_to_rden_ns", "path_rden_to_sae_ns",
+                                           "path_sae_to_q_ns"]), "transistor read path")
+        values.update(stages)
         return values
 
     def model(self, path, count):
@@ -271,6 +284,9 @@ def main():
               "model_standby_ua": model["standby_ua"],
               "transistor_q_rise_ns": transistor["clk_to_q_rise_ns"],
               "transistor_q_fall_ns": transistor["clk_to_q_fall_ns"],
+              "path_clk_to_rden_ns": transistor["path_clk_to_rden_ns"],
+              "path_rden_to_sae_ns": transistor["path_rden_to_sae_ns"],
+              "path_sae_to_q_ns": transistor["path_sae_to_q_ns"],
               "tap_step_min_pct": step_min,
               "tap_step_max_pct": step_max}
     report.update({name: value for name, value in values.items()

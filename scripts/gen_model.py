@@ -113,19 +113,22 @@ def address(waves, cycle, word):
 
 
 def wordline_deck():
-    # word 14, word 15, a write of word 15, then the replica row with READY low
+    # word 15 and word 14 at edges of both toggle phases, a write of word 15, then the replica
+    # row with READY low
     waves = {name: margin.Wave("0") for name in margin.CONTROL_INPUTS}
     waves["ready"] = margin.Wave("1")
     waves["ce"] = margin.Wave("1")
     for bit in range(4):
         waves[f"a{bit}"] = margin.Wave(str((WARM_WORD >> bit) & 1))
     address(waves, 0, WORD)
-    request(waves, "we", 1, "1")
-    request(waves, "we", 2, "0")
-    request(waves, "ready", 2, "0")
-    request(waves, "cal_sel", 2, "1")
-    request(waves, "cal_re", 2, "1")
-    end = edge_time(3) + CLOCK / 2 + 2
+    address(waves, 1, WARM_WORD)
+    address(waves, 2, WORD)
+    request(waves, "we", 2, "1")
+    request(waves, "we", 3, "0")
+    request(waves, "ready", 3, "0")
+    request(waves, "cal_sel", 3, "1")
+    request(waves, "cal_re", 3, "1")
+    end = edge_time(4) + CLOCK / 2 + 2
 
     lines = ["* model_wordline: clock to RDEN and WREN, and to the read and write wordlines", NOTICE,
              "", ".options klu bypass=1", ""] + supply()
@@ -135,16 +138,21 @@ def wordline_deck():
     lines += control_inputs(waves)
     lines += [""] + margin.path_periphery()
     lines += [".control", "set num_threads=1",
-              "save CLK RDEN WREN RWL15 RWL16 WWL15 vdd",
+              "save CLK RDEN WREN RWL14 RWL15 RWL16 WWL15 vdd",
               f"tran 20p {fmt(end)} 0 1n", "let half = 0.5*v(vdd)[0]"]
     # each from one clock edge: (name, trigger, its edge, cycle, target, its edge)
+    # The dummy toggle flop moves the other way at every edge, so RDEN is timed at two edges
+    # and the later one is kept.
     measures = [
         ("clk_rden", "CLK", "rise", 1, "RDEN", "rise"),
+        ("clk_rden_next", "CLK", "rise", 2, "RDEN", "rise"),
         ("clk_fall_rden", "CLK", "fall", 1, "RDEN", "fall"),
+        ("clk_fall_rden_next", "CLK", "fall", 2, "RDEN", "fall"),
         ("rden_rwl", "RDEN", "rise", 1, "RWL15", "rise"),
-        ("clk_wren", "CLK", "rise", 2, "WREN", "rise"),
-        ("wren_wwl", "WREN", "rise", 2, "WWL15", "rise"),
-        ("rden_rwl16", "RDEN", "rise", 3, "RWL16", "rise"),
+        ("rden_rwl_next", "RDEN", "rise", 2, "RWL14", "rise"),
+        ("clk_wren", "CLK", "rise", 3, "WREN", "rise"),
+        ("wren_wwl", "WREN", "rise", 3, "WWL15", "rise"),
+        ("rden_rwl16", "RDEN", "rise", 4, "RWL16", "rise"),
     ]
     for name, trig, trig_edge, cycle, targ, targ_edge in measures:
         delay = fmt(edge_time(cycle) - 1)
@@ -152,13 +160,16 @@ def wordline_deck():
         lines.append(f"meas tran {name} trig v({trig}) val=$&half {trig_edge}=1 td={delay} "
                      f"targ v({targ}) val=$&half {targ_edge}=1 td={delay}")
     lines += ["let clk_to_rden_ns = clk_rden*1e9",
+              "let clk_to_rden_next_ns = clk_rden_next*1e9",
               "let rden_fall_ns = clk_fall_rden*1e9",
+              "let rden_fall_next_ns = clk_fall_rden_next*1e9",
               "let rden_to_rwl_ns = rden_rwl*1e9",
+              "let rden_to_rwl_next_ns = rden_rwl_next*1e9",
               "let clk_to_wren_ns = clk_wren*1e9",
               "let wren_to_wwl_ns = wren_wwl*1e9",
               "let rden_to_rwl16_ns = rden_rwl16*1e9",
-              "print clk_to_rden_ns rden_fall_ns rden_to_rwl_ns clk_to_wren_ns wren_to_wwl_ns "
-              "rden_to_rwl16_ns",
+              "print clk_to_rden_ns clk_to_rden_next_ns rden_fall_ns rden_fall_next_ns",
+              "print rden_to_rwl_ns rden_to_rwl_next_ns clk_to_wren_ns wren_to_wwl_ns rden_to_rwl16_ns",
               ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -272,7 +283,7 @@ def access_deck():
     lines += control_inputs(waves)
     lines += [""] + margin.path_periphery() + array("WDA", "WDB")
     lines += [".control", "set num_threads=1",
-              "save CLK Qa Qb vdd",
+              "save CLK RDEN SAE Qa Qb vdd",
               f"tran 20p {fmt(end)} 0 1n", "let half = 0.5*v(vdd)[0]"]
     before = fmt(edge_time(2) - 0.5)
     lines += ["* both outputs as word 14 left them",
@@ -291,9 +302,23 @@ def access_deck():
               f"targ v(Qa) val=$&half rise=1 td={before}",
               f"meas tran clk_qb trig v(CLK) val=$&half rise=1 td={before} "
               f"targ v(Qb) val=$&half fall=1 td={before}",
+              "", "* the read's stages, beside the model's",
+              "let clk_rden = -1",
+              "let rden_sae = -1",
+              "let sae_qb = -1",
+              f"meas tran clk_rden trig v(CLK) val=$&half rise=1 td={before} "
+              f"targ v(RDEN) val=$&half rise=1 td={before}",
+              f"meas tran rden_sae trig v(RDEN) val=$&half rise=1 td={before} "
+              f"targ v(SAE) val=$&half rise=1 td={before}",
+              f"meas tran sae_qb trig v(SAE) val=$&half rise=1 td={before} "
+              f"targ v(Qb) val=$&half fall=1 td={before}",
               "let clk_to_q_rise_ns = clk_qa*1e9",
               "let clk_to_q_fall_ns = clk_qb*1e9",
+              "let path_clk_to_rden_ns = clk_rden*1e9",
+              "let path_rden_to_sae_ns = rden_sae*1e9",
+              "let path_sae_to_q_ns = sae_qb*1e9",
               "print word14_ok clk_to_q_rise_ns clk_to_q_fall_ns",
+              "print path_clk_to_rden_ns path_rden_to_sae_ns path_sae_to_q_ns",
               ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -89,6 +89,13 @@ def test_access_error_needs_both_times():
         model.access_error(-1.0, 5.0)
 
 
+def test_later_toggle_phase_is_kept():
+    for first, second in ((0.80, 0.85), (0.85, 0.80)):
+        values = {"clk_to_rden_ns": first, "clk_to_rden_next_ns": second, "wren_to_wwl_ns": 0.3}
+        kept = model.later_edge(values, ["clk_to_rden_ns"])
+        assert kept == {"clk_to_rden_ns": 0.85, "wren_to_wwl_ns": 0.3}
+
+
 # SAE pulses
 def test_pulses_cross_half_the_supply():
     time = np.arange(0, 100e-9, 10e-12)
