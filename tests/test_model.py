@@ -208,3 +208,34 @@ def test_bad_parameter_file_stops_the_model(image, parameters):
     print(done.stdout, done.stderr)
     assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
     assert "done errors" not in done.stdout
+
+
+# shape fit of the delay laws
+def shape_fit():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "fit_model_shape", os.path.join(ROOT, "scripts", "fit_model_shape.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def alpha_power(supply, celsius, vt0=0.5, drift=-0.0009, alpha=1.4, exponent=1.6):
+    mobility = ((celsius + 273.15) / 300.15) ** (-exponent)
+    return supply / (mobility * (supply - vt0 - drift * (celsius - 27)) ** alpha)
+
+
+def test_shape_fit_recovers_a_known_law():
+    fit = shape_fit()
+    vt, alpha = fit.fit_supply({v: alpha_power(v, 27) for v in (1.8, 1.4, 1.95)})
+    drift, exponent = fit.fit_temperature({t: alpha_power(1.8, t) for t in (27, -40, 125)}, vt, alpha)
+    print(f"vt {vt:.4f} alpha {alpha:.4f} drift {drift:.6f} exponent {exponent:.4f}")
+    assert (vt, alpha, drift, exponent) == pytest.approx((0.5, 1.4, -0.0009, 1.6), rel=1e-6)
+
+
+def test_shape_fit_tells_supply_from_temperature():
+    fit = shape_fit()
+    delays = {v: alpha_power(v, 27) for v in (1.8, 1.4, 1.95)}
+    delays[1.4], delays[1.95] = delays[1.95], delays[1.4]
+    with pytest.raises(ValueError):
+        fit.fit_supply(delays)
