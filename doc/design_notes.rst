@@ -689,6 +689,172 @@ earlier than before. The drift runs started only when the recal runs ended. The 
 2,165 to 2,600 CPU-s and the recal runs 1,657 to 2,122. The calibrated code is 6 at ss_1v40_m40 and
 5 at the other corners, and read access at ss_1v40_m40 is 5.669 ns.
 
+Real-number model
+-----------------
+
+``rtl/tonwell8_model.sv`` is a real-number SystemVerilog model of the macro for Icarus
+(``-g2012``). It has the macro's ports plus ``input real vdd`` and ``input real temp`` (C), which
+Icarus 13 takes as real ports, so no fallback was needed. It holds the 16 words and the replica
+row, and it contains the calibration logic itself as instance ``cal``. Requests pass the muxes as
+in t8_ctrl: the core's while READY stood high before the edge, the calibration's otherwise, with
+the calibration's write data the checkerboard (0xAAAA) and its reads on row 16. The code is taken
+from the calibration at every edge, as the code flops do.
+
+A read changes Q at its access time after the rising edge and Q holds until the next read. A read
+misses when SAE comes before its bitline has reached the sense trip point and the latch has
+followed. The keeper then holds every bitline high, so a missed read returns 0xFFFF, as t8_colrd
+does (a high bitline reads 1). A read whose SAE would come after RDEN has fallen never fires, and
+Q holds. A write takes effect at its write time. The replica read at each code is the vector
+``replica_pass`` (bit k is 1 when code k reads the checkerboard), computed in an always block of
+its own so that a cocotb testbench can force it.
+
+Each delay scales with supply and temperature by an alpha-power law, one for kit logic (L) and one
+for the two-high nMOS stacks of the bitline and delay line (S):
+
+.. math::
+
+   V_t(T) = V_{t0} + k_T (T - 27),\quad
+   \mu(T) = \left(\frac{T + 273.15}{300.15}\right)^{-m},\quad
+   g(V, T) = \frac{V}{\mu(T)\,(V - V_t(T))^{\alpha}},\quad
+   s(V, T) = \frac{g(V, T)}{g(V_\mathrm{ref}, T_\mathrm{ref})}
+
+.. math::
+
+   t_\mathrm{SAE}(k) &= t_{\mathrm{tap},k}\, s_S \\
+   t_\mathrm{trip} &= (t_\mathrm{RWL} + t_\mathrm{setup})\, s_L + t_\mathrm{BL}\, s_S \\
+   \mathrm{pass}(k) &= t_\mathrm{SAE}(k) > t_\mathrm{trip} \\
+   t_\mathrm{access}(k) &= (t_\mathrm{CLK \to RDEN} + t_\mathrm{SAE \to Q})\, s_L + t_\mathrm{SAE}(k) \\
+   t_\mathrm{write} &= (t_\mathrm{CLK \to WREN} + t_\mathrm{WREN \to WWL})\, s_L + t_\mathrm{flip}\, s_S \\
+   I_\mathrm{standby} &= I_\mathrm{ref}\, e^{(T - T_\mathrm{ref})/T_\mathrm{leak}}\, e^{(V - V_\mathrm{ref})/V_\mathrm{leak}}
+
+The trip time of a data read uses the farthest data row, and that of a replica read the replica
+row with its own wordline delay. The calibrated code is the first passing code plus one, as the
+logic holds it, and the model also keeps it as ``calibrated_code`` for plots.
+
+The model reads its parameters from the file named by ``+model_params=FILE``, one name and value
+a line. An unknown name, a line with anything after the value, or a file that does not set every
+one of the 40 parameters stops the simulation with ``$fatal``. Without the plusarg the model runs
+on placeholder values and says so.
+
+Model bench
+~~~~~~~~~~~
+
+The model bench (``python3 -m measure.model``, a command bench) runs five short decks at the
+corner, writes the model's parameter file from their figures, runs the model in Icarus under
+cocotb (``measure/model_tb.py``), and then runs a transistor deck of the same read path with the
+code that the model calibrated. ``scripts/gen_model.py`` types out four of the decks from the same
+column, periphery and load estimates as the margin_path deck. ``benches/model_leak.sp`` is written
+by hand. The tiles are the extracted t8_tile and t8_rtile in every deck.
+
+=====================  ==============================================  =============================================
+deck                   circuit                                         model parameters
+=====================  ==============================================  =============================================
+model_taps             t8_sdelay into two t8_colrd and 50 fF, one      tap_0_ns to tap_15_ns (RDEN to SAE), and 16
+                       read a code, RDEN 20 ns high                    SAE pulses in 16 reads
+model_wordline         t8_ctrl, t8_rowdec and t8_sdelay as in the      clk_to_rden_ns and rden_fall_ns (later of two
+                       macro, wordline loads of 16 columns             edges), rden_to_rwl_ns, replica_wordline_ns,
+                                                                       clk_to_wren_ns, wren_to_wwl_ns
+model_bitline          t8_rowdec, four extracted tiles and the         data_bitline_ns (RWL15 to the sense inverter
+                       replica tile, two columns with t8_colrd and     output at half supply), replica_bitline_ns,
+                       t8_colwr, SAE from a kit buffer 6 ns after      latch_setup_ns, sae_to_q_ns (slower edge),
+                       RDEN, Q into a flip-flop and 10 fF              cell_write_ns (WWL15 to the cell's node)
+model_leak             one extracted t8_tile and one t8_rtile, word-   standby_ref_ua = 16 tiles and 4 replica tiles
+                       lines low, bitlines held at VDD, checkerboard
+model_access           model_wordline's periphery with model_bitline's transistor_access_ns, the later of Q rising
+                       column, word 14 then word 15 read at the        (column A) and Q falling (column B), CLK to
+                       model's code                                    half supply
+=====================  ==============================================  =============================================
+
+The cocotb testbench resets the model, waits for READY, writes 0x0F0F to word 14 and 0xF0F0 to
+word 15, reads word 14 and then word 15, and times CLK to the change of Q in the second read
+(model_access_ns). access_err_pct is the difference from transistor_access_ns relative to the
+transistors. The shape of the laws (V\ :sub:`t0`, k\ :sub:`T`, alpha and m for each law,
+T\ :sub:`leak` and V\ :sub:`leak`) is typed into ``measure/model.py`` as an estimate and is not
+fitted. Every block is run at the corner's own supply and temperature, where the shape cancels,
+so it does not enter access_err_pct, but curves away from the corner point rest on it.
+
+The bench fails when ngspice stops or prints an error, when any measure that a parameter uses
+fails, when the delay line does not fire exactly 16 SAE pulses, when the leakage deck's cells lose
+their data, when the model does not report reading all its parameters or Icarus prints an error,
+and when a model read or the transistor deck's first read returns the wrong word.
+
+The project row model_tap_step holds tap_step_min_pct, the smallest rise of one code's SAE delay
+over the code below from code 3 to 15, to at least 15%. Taps 1 and 2 are single unloaded stage
+pairs and the mux adds its own delay to every code, so the architecture's 25% step is not
+expected below code 3. The planted fault sdelay_short_segment types segment 10 of the delay line
+with one stage pair in place of two.
+
+Results
+~~~~~~~
+
+Runs of 2026-12-25, ``signoff sim signoff/tonwell8.toml model --corner C``, one at a time or two
+together, extracted tiles with the other blocks' schematics. CPU-s is the bench's own figure
+cpu_s (ngspice and Icarus together).
+
+===========  ============  =================  ==============  ==========  ==========  ================  ==============  =====
+corner       model access  transistor access  access_err_pct  model code  macro code  tap_step_min_pct  array standby   CPU-s
+===========  ============  =================  ==============  ==========  ==========  ================  ==============  =====
+tt           1.778 ns      1.820 ns           2.33            5           5           22.7              0.0034 uA       194
+ss_1v40_m40  4.800 ns      4.926 ns           2.55            5           6           22.3              0.0023 uA       220
+ff_1v95_125  1.435 ns      1.429 ns           0.45            5           5           20.8              0.0849 uA       180
+fs_1v40_m40  3.565 ns      3.811 ns           6.45            6           5           24.4              0.0023 uA       223
+sf_1v40_125  2.974 ns      2.996 ns           0.74            5           5           23.0              0.0701 uA       179
+===========  ============  =================  ==============  ==========  ==========  ================  ==============  =====
+
+Model access is model_access_ns (the model, from the block runs), transistor access is
+transistor_access_ns (extracted tiles in the read path deck), and the macro code is the macro
+bench's in the clean-clone run of 2026-12-25, which was not run again here. Array standby is
+standby_ref_ua, 16 data tiles and 4 replica tiles each measured alone. At ff_1v95_125 it is 17%
+below the leak bench's 0.1024 uA for the whole array with its precharge in the same clean-clone
+run. At -40 C the figure is the simulator's gmin floor. model_access was met at all five corners
+and model_tap_step at all five. The bench took 180 to 223 CPU-s a corner, 3.0 to 3.8 minutes of
+wall time with one other run on the machine.
+
+The change of the planted fault sdelay_short_segment was made in a copy of the project, which
+was then built with ``python3 scripts/gen_sdelay.py`` and ``make netlists layout`` and run with
+``signoff sim`` at tt on 2026-12-25, before the wordline deck was timed at two edges. Code 10 then came 11.1% after
+code 9, so tap_step_min_pct was 11.11 and model_tap_step failed, while access_err_pct stayed at
+1.24. The fault entry itself was not run through ``signoff run``.
+
+The model calibrates to code 5 at ss_1v40_m40, as the margin_path deck does on the macro's own
+control path, where the macro bench of 2026-12-25 holds code 6. At fs_1v40_m40 the model holds 6
+where the macro holds 5. The model decides a code on one column, and the macro on the 8
+discharging columns of the replica row, so a spread between columns that the model does not see
+can move the macro's code by one step. This was not traced further, and the macro bench was not
+run here.
+
+The model reads early at most corners. The stages that the access deck prints beside the model's
+show where. CLK to RDEN is longer in the read path than in the wordline deck (75 ps at
+ss_1v40_m40), where the same periphery also carries the columns and CLK also clocks the two
+output flip-flops; which of these accounts for it was not traced. SAE to Q is longer in the read
+path (0.763 ns against 0.725 ns at ss_1v40_m40), where SAE comes a guard step after the trip
+point, than in the bitline deck, where the bitline has settled when SAE rises.
+
+Model parameters not set
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first run of the bench (ss_1v40_m40, 2026-12-25) the model took its parameters by a
+``case`` statement on a string. Icarus 13 printed "VVP ERROR: %cmp/u operand width mismatch" for
+every line of the file and went on, so the parameters did not reach their variables. The model's
+CLK to Q came out 0.57 ns against 6.01 ns on the transistors (access_err_pct 90.5). The names are
+now compared with ``==`` in an if chain, an unknown name stops the model, the model prints how
+many parameters it read, and the bench fails on any VVP error or a missing count.
+
+Leakage deck judged its data without the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second run at ss_1v40_m40 failed at the leakage deck, which compares the stored nodes with
+the cell supply but had not saved that node, so the check could not pass. The deck now saves it.
+
+First delay-line and wordline figures taken at one edge only
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first full runs timed CLK to RDEN at one clock edge, and the model read 3.6% to 8.3% early
+(ss_1v40_m40 5.7%, fs_1v40_m40 8.3%). The dummy toggle flop that gives the decode-ready edge moves
+the other way at every edge, and the access deck reads at the second edge. The wordline deck now
+times RDEN, its fall and the read wordline at two successive edges and keeps the later, and
+access_err_pct at ss_1v40_m40 fell to 2.6%.
+
 Crossings of process, supply and temperature
 --------------------------------------------
 
