@@ -23,8 +23,8 @@ module tonwell8_model (
   localparam logic [15:0] UNDISCHARGED = 16'hFFFF;
   localparam real KELVIN = 273.15;
 
-  // Block figures at the point of the block runs (vdd_ref, temp_ref). The defaults are the
-  // ss_1v40_m40 figures of the README and only stand until a parameter file is read.
+  // Block figures at the point of the block runs (vdd_ref, temp_ref). The defaults are rough
+  // ss_1v40_m40 figures and only stand until a parameter file is read.
   real vdd_ref = 1.4;
   real temp_ref = -40.0;
   real clk_to_rden_ns = 2.3;
@@ -258,9 +258,9 @@ module tonwell8_model (
     join_none
   endtask
 
-  // A read whose sense delay ends before its bitline reaches the trip point returns 1 on every
-  // bit, as the keeper holds the bitline; a read whose SAE would come after RDEN falls never
-  // fires, and Q holds.
+  // A read whose SAE comes before its bitline reaches the trip point returns 1 on every bit,
+  // because the keeper holds the bitline high. A read whose SAE would come after RDEN falls
+  // never fires, and Q holds.
   task automatic read_word(input int row, input logic [3:0] held);
     int id;
     logic passed;
