@@ -20,6 +20,10 @@ CODES = 16
 FIRST_STEP = 3
 DECK_MINUTES = 10
 
+# The master latch's output can cross half the supply a little before its input does, so its
+# setup time may be negative, but never by this much.
+SETTLED_LIMIT_NS = 0.1
+
 # Shape of the delay and leakage laws. These are estimates typed in here, not fitted: the
 # bench runs its blocks at the corner's own supply and temperature, where they cancel.
 LOGIC_SHAPE = {"logic_vt0": 0.55, "logic_vt_tc": -0.0008, "logic_alpha": 1.3,
@@ -63,6 +67,14 @@ def figures(text, names):
 def positive(values, what):
     for name, value in values.items():
         if value <= 0:
+            raise BenchError(f"{what}: {name} = {value:g}, its measure failed")
+    return values
+
+
+def settled(values, what):
+    """Figures that may be slightly negative: a failed measure leaves its -1 s start value."""
+    for name, value in values.items():
+        if value < -SETTLED_LIMIT_NS:
             raise BenchError(f"{what}: {name} = {value:g}, its measure failed")
     return values
 
@@ -204,8 +216,11 @@ class Runner:
 
     def bitline(self):
         names = ["data_bitline_ns", "replica_bitline_ns", "sae_to_q_rise_ns", "sae_to_q_fall_ns",
-                 "cell_write_ns", "latch_setup_ns"]
-        return positive(figures(self.deck("bitline"), names), "bitline and column")
+                 "cell_write_ns"]
+        output = self.deck("bitline")
+        values = positive(figures(output, names), "bitline and column")
+        values.update(settled(figures(output, ["latch_setup_ns"]), "bitline and column"))
+        return values
 
     def leak(self):
         output = self.deck("leak")

@@ -45,6 +45,12 @@ def test_failed_measure_fails():
         model.positive({"clk_qa": -1.0}, "read path")
 
 
+def test_latch_setup_may_be_slightly_negative():
+    assert model.settled({"latch_setup_ns": -0.0016}, "column") == {"latch_setup_ns": -0.0016}
+    with pytest.raises(model.BenchError, match="latch_setup_ns"):
+        model.settled({"latch_setup_ns": -1e9}, "column")
+
+
 # delay line steps
 def test_geometric_taps_step_by_their_ratio():
     taps = [0.2 * 1.25 ** code for code in range(16)]
