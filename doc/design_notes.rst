@@ -846,6 +846,14 @@ Leakage deck judged its data without the supply
 The second run at ss_1v40_m40 failed at the leakage deck, which compares the stored nodes with
 the cell supply but had not saved that node, so the check could not pass. The deck now saves it.
 
+Negative latch setup at tt, -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A run at tt and -40 C (``--at temp=-40``, 2026-12-25) stopped at the bitline deck, because the
+master latch's output crossed half the supply 1.6 ps before the sense inverter's output did and
+the bench took every figure at or below zero for a failed measure. The latch setup figure may now
+be negative by up to 0.1 ns, while a failed measure leaves -1 s and still stops the bench.
+
 First delay-line and wordline figures taken at one edge only
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
