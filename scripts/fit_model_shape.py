@@ -14,6 +14,8 @@ TEMPERATURES = (-40.0, 125.0)
 # kit logic from CLK to RDEN, two-high stacks from a mid-chain tap of the delay line
 FIGURES = {"logic": "clk_to_rden_ns", "stack": "tap_8_ns"}
 LEAK = "standby_ref_ua"
+DRIFT_LOW, DRIFT_HIGH, DRIFT_STEP = -6e-3, 1e-3, 1e-4
+TEXTBOOK_EXPONENT = 1.5
 
 
 def read_run(folder):
@@ -68,8 +70,20 @@ def fit_temperature(delay, vt, alpha):
         overdrive = math.log((v0 - vt) / (v0 - vt - drift * (celsius - t0)))
         return (math.log(ratio) - alpha * overdrive) / math.log((celsius + 273.15) / (t0 + 273.15))
 
+    # Two drifts can fit the two temperatures, so every root on the grid is found and the one
+    # whose mobility exponent is nearest the textbook 1.5 is kept.
     cold, hot = TEMPERATURES
-    drift = bisect(lambda k: exponent(k, cold) - exponent(k, hot), -3e-3, 1e-4)
+
+    def mismatch(drift):
+        return exponent(drift, cold) - exponent(drift, hot)
+
+    count = int(round((DRIFT_HIGH - DRIFT_LOW) / DRIFT_STEP))
+    grid = [DRIFT_LOW + index * DRIFT_STEP for index in range(count + 1)]
+    roots = [bisect(mismatch, low, high) for low, high in zip(grid, grid[1:])
+             if mismatch(low) * mismatch(high) <= 0]
+    if not roots:
+        raise ValueError("no threshold drift fits both temperatures")
+    drift = min(roots, key=lambda root: abs(exponent(root, hot) - TEXTBOOK_EXPONENT))
     return drift, exponent(drift, hot)
 
 
