@@ -768,10 +768,9 @@ model_access           model_wordline's periphery with model_bitline's transisto
 The cocotb testbench resets the model, waits for READY, writes 0x0F0F to word 14 and 0xF0F0 to
 word 15, reads word 14 and then word 15, and times CLK to the change of Q in the second read
 (model_access_ns). access_err_pct is the difference from transistor_access_ns relative to the
-transistors. The shape of the laws (V\ :sub:`t0`, k\ :sub:`T`, alpha and m for each law,
-T\ :sub:`leak` and V\ :sub:`leak`) is typed into ``measure/model.py`` as an estimate and is not
-fitted. Every block is run at the corner's own supply and temperature, where the shape cancels,
-so it does not enter access_err_pct, but curves away from the corner point rest on it.
+transistors. Every block is run at the corner's own supply and temperature, where the shape of
+the laws cancels, so the shape does not enter access_err_pct. Curves away from the corner point
+rest on it, and it is fitted once at tt (see below).
 
 The bench fails when ngspice stops or prints an error, when any measure that a parameter uses
 fails, when the delay line does not fire exactly 16 SAE pulses, when the leakage deck's cells lose
@@ -829,6 +828,54 @@ ss_1v40_m40), where the same periphery also carries the columns and CLK also clo
 output flip-flops; which of these accounts for it was not traced. SAE to Q is longer in the read
 path (0.763 ns against 0.725 ns at ss_1v40_m40), where SAE comes a guard step after the trip
 point, than in the bitline deck, where the bitline has settled when SAE rises.
+
+Shape of the laws
+~~~~~~~~~~~~~~~~~
+
+The shape (V\ :sub:`t0`, k\ :sub:`T`, alpha and m of each law, T\ :sub:`leak` and
+V\ :sub:`leak`) is typed into ``measure/model.py`` from ``scripts/fit_model_shape.py``, a grid
+least-squares fit on the logarithm of each delay. The fit used the model bench's block figures at
+tt from seven runs of 2026-12-25: 1.8 V at 27 C, 1.4 V and 1.95 V at 27 C, and -40 C and 125 C at
+1.8 V and at 1.4 V (``--at vdd=... --at temp=...``). The logic law is fitted on CLK to RDEN and the
+stack law on the SAE delay of code 8.
+
+==============  =====  =====  ===========  ====  ==========================================
+law             Vt0    alpha  kT (mV/C)    m     worst error on the seven runs
+==============  =====  =====  ===========  ====  ==========================================
+logic           0.868  1.52   -1.36        0.72  2.7% on CLK to RDEN, 7.1% on SAE to Q
+stack           0.876  1.47   -0.84        0.64  2.3% on the code 8 delay, 11.3% on the data
+                                                 bitline
+==============  =====  =====  ===========  ====  ==========================================
+
+Threshold and alpha trade off over 1.4 V to 1.95 V, so the fitted values are those of a law that
+fits, not device thresholds. The data bitline follows the stack law to within 11.3%, so the
+delay line tracks the bitline less closely than its single-point figures suggest. The leakage fit
+(T\ :sub:`leak` 68.9 C, V\ :sub:`leak` 2.7 V) comes from tile currents that sit near the gmin floor
+at tt, and it gives half the measured standby at 1.4 V and 125 C. It should be fitted again from
+runs at ff before the datasheet uses it.
+
+The model with the tt parameters and this shape was then run in Icarus at each of the seven
+points and compared with the transistor read path at the same point. The code comes from the
+model's own equations there, and the bench's code is the one the model held with that point's own
+block figures, with which the transistor deck read.
+
+===============  ==========  ==========  =============  =================  =============
+point            tt model    bench code  tt model at    transistor access  difference
+                 code                    bench code
+===============  ==========  ==========  =============  =================  =============
+1.8 V, 27 C      5           5           1.778 ns       1.820 ns           -2.3%
+1.4 V, 27 C      5           6           3.528 ns       3.554 ns           -0.7%
+1.95 V, 27 C     5           5           1.538 ns       1.578 ns           -2.5%
+1.8 V, -40 C     5           5           1.704 ns       1.751 ns           -2.7%
+1.8 V, 125 C     5           5           1.817 ns       1.909 ns           -4.8%
+1.4 V, -40 C     6           5           3.443 ns       3.788 ns           -9.1%
+1.4 V, 125 C     5           5           2.925 ns       3.131 ns           -6.6%
+===============  ==========  ==========  =============  =================  =============
+
+The code is one step off at two of the seven points. At tt the replica row passes code 4 by only
+21 ps (0.535 ns against a trip of 0.514 ns), so a few percent of error in either law moves the
+code, and the latch setup term, which runs from 28 ps at 27 C to -2 ps at -40 C, follows neither
+law. These runs took 168 to 277 CPU-s each.
 
 Model parameters not set
 ~~~~~~~~~~~~~~~~~~~~~~~~

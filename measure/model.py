@@ -25,14 +25,14 @@ DECK_MINUTES = 10
 SETTLED_LIMIT_NS = 0.1
 
 # Shape of the delay and leakage laws, typed in from scripts/fit_model_shape.py on this bench's
-# runs at tt (1.8 V and 27 C, 1.4 V, 1.95 V, -40 C, 125 C) of 2026-12-25. The bench runs its
-# blocks at the corner's own supply and temperature, where the shape cancels, so it only shapes
-# the model away from that point.
-LOGIC_SHAPE = {"logic_vt0": 0.8823, "logic_vt_tc": -0.003881, "logic_alpha": 1.468,
-               "logic_mobility_exp": 1.9}
-STACK_SHAPE = {"stack_vt0": 0.7415, "stack_vt_tc": -0.002965, "stack_alpha": 1.707,
-               "stack_mobility_exp": 1.668}
-LEAK_SHAPE = {"leak_temp_c": 45.76, "leak_vdd_v": 0.6618}
+# runs at tt of 2026-12-25 (1.8 V and 27 C, 1.4 V and 1.95 V at 27 C, -40 C and 125 C at 1.8 V
+# and at 1.4 V). The bench runs its blocks at the corner's own supply and temperature, where the
+# shape cancels, so it only shapes the model away from that point.
+LOGIC_SHAPE = {"logic_vt0": 0.868, "logic_vt_tc": -0.00136, "logic_alpha": 1.52,
+               "logic_mobility_exp": 0.72}
+STACK_SHAPE = {"stack_vt0": 0.876, "stack_vt_tc": -0.00084, "stack_alpha": 1.47,
+               "stack_mobility_exp": 0.64}
+LEAK_SHAPE = {"leak_temp_c": 68.88, "leak_vdd_v": 2.735}
 
 # array of 16 data tiles and four replica tiles
 DATA_TILES = 16

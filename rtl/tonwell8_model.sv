@@ -42,18 +42,18 @@ module tonwell8_model (
   real standby_ref_ua = 0.36;
 
   // Shape of the alpha-power delay law, one set for kit logic and one for two-high nMOS stacks
-  real logic_vt0 = 0.8823;
-  real logic_vt_tc = -0.003881;
-  real logic_alpha = 1.468;
-  real logic_mobility_exp = 1.9;
-  real stack_vt0 = 0.7415;
-  real stack_vt_tc = -0.002965;
-  real stack_alpha = 1.707;
-  real stack_mobility_exp = 1.668;
+  real logic_vt0 = 0.868;
+  real logic_vt_tc = -0.00136;
+  real logic_alpha = 1.52;
+  real logic_mobility_exp = 0.72;
+  real stack_vt0 = 0.876;
+  real stack_vt_tc = -0.00084;
+  real stack_alpha = 1.47;
+  real stack_mobility_exp = 0.64;
 
   // Leakage grows by e for every leak_temp_c and every leak_vdd_v
-  real leak_temp_c = 45.76;
-  real leak_vdd_v = 0.6618;
+  real leak_temp_c = 68.88;
+  real leak_vdd_v = 2.735;
 
   // figures at the present vdd and temp
   real logic_scale, stack_scale;

@@ -1,21 +1,28 @@
 #!/usr/bin/env python3
 """Shape of the model's delay and leakage laws from model bench runs at tt"""
 
-# Give it the run folders of `signoff sim signoff/tonwell8.toml model --corner tt` at 1.8 V and
-# 27 C, at 1.4 V and 1.95 V (27 C), and at -40 C and 125 C (1.8 V). Each holds model_params.txt.
+# Give it the run folders of `signoff sim signoff/tonwell8.toml model --corner tt` at several
+# supplies and temperatures (at least five points, both ends of both ranges). Each holds
+# model_params.txt. The laws are fitted by least squares on the logarithm of each delay.
 
-import math
 import sys
 from pathlib import Path
 
-NOMINAL = (1.8, 27.0)
-SUPPLIES = (1.4, 1.95)
-TEMPERATURES = (-40.0, 125.0)
+import numpy as np
+
 # kit logic from CLK to RDEN, two-high stacks from a mid-chain tap of the delay line
 FIGURES = {"logic": "clk_to_rden_ns", "stack": "tap_8_ns"}
+# the bitline is judged against the stack law, which the delay line copies
+CHECKED = {"data_bitline_ns": "stack", "sae_to_q_ns": "logic"}
 LEAK = "standby_ref_ua"
-DRIFT_LOW, DRIFT_HIGH, DRIFT_STEP = -6e-3, 1e-3, 1e-4
-TEXTBOOK_EXPONENT = 1.5
+LEAST_POINTS = 5
+LEAST_OVERDRIVE = 0.05
+
+# search range and coarse step: threshold at 27 C, alpha, threshold drift per C, mobility exponent
+# The coarse search is refined at a fifth of its step around its best point.
+RANGE = {"vt0": (0.10, 1.20, 0.02), "alpha": (0.80, 2.50, 0.05),
+         "vt_tc": (-4.0e-3, 5.0e-4, 2.0e-4), "mobility_exp": (-0.5, 2.5, 0.1)}
+REFINE = 5
 
 
 def read_run(folder):
@@ -26,89 +33,76 @@ def read_run(folder):
             continue
         name, value = line.split()
         values[name] = float(value)
-    return (round(values["vdd_ref"], 3), round(values["temp_ref"], 1)), values
+    return values
 
 
-def bisect(function, low, high, steps=200):
-    """A root of function between low and high, where its sign changes."""
-    f_low = function(low)
-    if f_low * function(high) > 0:
-        raise ValueError("no sign change in the search range")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        f_middle = function(middle)
-        if f_low * f_middle <= 0:
-            high = middle
-        else:
-            low, f_low = middle, f_middle
-    return (low + high) / 2
+def log_shape(supply, celsius, vt0, alpha, vt_tc, mobility_exp):
+    """Logarithm of V / (mu(T) (V - Vt(T))^alpha), NaN where the overdrive is too small."""
+    overdrive = supply - vt0 - vt_tc * (celsius - 27.0)
+    overdrive = np.where(overdrive > LEAST_OVERDRIVE, overdrive, np.nan)
+    return (np.log(supply) + mobility_exp * np.log((celsius + 273.15) / 300.15)
+            - alpha * np.log(overdrive))
 
 
-def fit_supply(delay):
-    """Threshold and alpha from three supplies at 27 C: d = c V / (V - Vt)^alpha."""
-    v0 = NOMINAL[0]
-    low, high = SUPPLIES
-    ratio_low = delay[low] / delay[v0]
-    ratio_high = delay[high] / delay[v0]
-
-    def alpha(vt):
-        return math.log(ratio_low * v0 / low) / math.log((v0 - vt) / (low - vt))
-
-    def mismatch(vt):
-        return (high / v0) * ((v0 - vt) / (high - vt)) ** alpha(vt) - ratio_high
-
-    vt = bisect(mismatch, 0.05, low - 0.05)
-    return vt, alpha(vt)
+def search(supplies, temperatures, target, grid):
+    mesh = np.meshgrid(*grid.values(), indexing="ij")
+    shapes = np.stack([log_shape(v, t, *mesh) for v, t in zip(supplies, temperatures)], axis=-1)
+    residual = target - shapes - np.mean(target - shapes, axis=-1, keepdims=True)
+    error = np.sum(residual ** 2, axis=-1)
+    if np.all(np.isnan(error)):
+        raise ValueError("no law on the grid fits these points")
+    best = np.unravel_index(np.nanargmin(error), error.shape)
+    law = {name: float(mesh[index][best]) for index, name in enumerate(grid)}
+    return law, float(np.max(np.abs(np.expm1(residual[best])))) * 100
 
 
-def fit_temperature(delay, vt, alpha):
-    """Threshold drift and mobility exponent from -40 C and 125 C at 1.8 V."""
-    v0, t0 = NOMINAL
+def fit_law(supplies, temperatures, delays):
+    """Grid least squares of log delay; the law and its worst error in percent."""
+    if len(delays) < LEAST_POINTS:
+        raise ValueError(f"a law needs at least {LEAST_POINTS} points, not {len(delays)}")
+    target = np.log(np.asarray(delays, dtype=float))
+    coarse = {name: np.arange(low, high + step / 2, step) for name, (low, high, step) in RANGE.items()}
+    law, _ = search(supplies, temperatures, target, coarse)
+    fine = {name: law[name] + np.arange(-2 * REFINE, 2 * REFINE + 1) * step / REFINE
+            for name, (_, _, step) in RANGE.items()}
+    return search(supplies, temperatures, target, fine)
 
-    def exponent(drift, celsius):
-        ratio = delay[celsius] / delay[t0]
-        overdrive = math.log((v0 - vt) / (v0 - vt - drift * (celsius - t0)))
-        return (math.log(ratio) - alpha * overdrive) / math.log((celsius + 273.15) / (t0 + 273.15))
 
-    # Two drifts can fit the two temperatures, so every root on the grid is found and the one
-    # whose mobility exponent is nearest the textbook 1.5 is kept.
-    cold, hot = TEMPERATURES
+def law_error(supplies, temperatures, delays, law):
+    """Worst error in percent of a given law on other points, with its own best scale."""
+    target = np.log(np.asarray(delays, dtype=float))
+    shapes = np.array([log_shape(v, t, **law) for v, t in zip(supplies, temperatures)])
+    residual = target - shapes - np.mean(target - shapes)
+    return float(np.max(np.abs(np.expm1(residual)))) * 100
 
-    def mismatch(drift):
-        return exponent(drift, cold) - exponent(drift, hot)
 
-    count = int(round((DRIFT_HIGH - DRIFT_LOW) / DRIFT_STEP))
-    grid = [DRIFT_LOW + index * DRIFT_STEP for index in range(count + 1)]
-    roots = [bisect(mismatch, low, high) for low, high in zip(grid, grid[1:])
-             if mismatch(low) * mismatch(high) <= 0]
-    if not roots:
-        raise ValueError("no threshold drift fits both temperatures")
-    drift = min(roots, key=lambda root: abs(exponent(root, hot) - TEXTBOOK_EXPONENT))
-    return drift, exponent(drift, hot)
+def fit_leak(supplies, temperatures, currents):
+    """I = I0 exp(T / leak_temp_c) exp(V / leak_vdd_v), least squares on log I."""
+    rows = np.column_stack([np.ones(len(currents)), temperatures, supplies])
+    slopes, *_ = np.linalg.lstsq(rows, np.log(currents), rcond=None)
+    return 1 / slopes[1], 1 / slopes[2]
 
 
 def main(folders):
-    runs = dict(read_run(folder) for folder in folders)
-    needed = [NOMINAL] + [(v, NOMINAL[1]) for v in SUPPLIES] + [(NOMINAL[0], t) for t in TEMPERATURES]
-    missing = [point for point in needed if point not in runs]
-    if missing:
-        sys.exit(f"fit_model_shape: no run at {missing}")
+    runs = [read_run(folder) for folder in folders]
+    supplies = np.array([run["vdd_ref"] for run in runs])
+    temperatures = np.array([run["temp_ref"] for run in runs])
+    print(f"fit_model_shape: {len(runs)} runs", file=sys.stderr)
 
-    for law, figure in FIGURES.items():
-        by_supply = {v: runs[(v, NOMINAL[1])][figure] for v in (NOMINAL[0], *SUPPLIES)}
-        vt, alpha = fit_supply(by_supply)
-        by_temperature = {t: runs[(NOMINAL[0], t)][figure] for t in (NOMINAL[1], *TEMPERATURES)}
-        drift, exponent = fit_temperature(by_temperature, vt, alpha)
-        print(f"{law}_vt0 {vt:.4g}")
-        print(f"{law}_vt_tc {drift:.4g}")
-        print(f"{law}_alpha {alpha:.4g}")
-        print(f"{law}_mobility_exp {exponent:.4g}")
+    laws = {}
+    for name, figure in FIGURES.items():
+        law, worst = fit_law(supplies, temperatures, [run[figure] for run in runs])
+        laws[name] = law
+        for key, value in law.items():
+            print(f"{name}_{key} {value:.4g}")
+        print(f"# {name} law fits {figure} within {worst:.2f}%")
+    for figure, name in CHECKED.items():
+        worst = law_error(supplies, temperatures, [run[figure] for run in runs], laws[name])
+        print(f"# {name} law fits {figure} within {worst:.2f}%")
 
-    leak = {point: runs[point][LEAK] for point in needed}
-    hot = TEMPERATURES[1]
-    print(f"leak_temp_c {(hot - NOMINAL[1]) / math.log(leak[(NOMINAL[0], hot)] / leak[NOMINAL]):.4g}")
-    high = SUPPLIES[1]
-    print(f"leak_vdd_v {(high - NOMINAL[0]) / math.log(leak[(high, NOMINAL[1])] / leak[NOMINAL]):.4g}")
+    leak_temp, leak_vdd = fit_leak(supplies, temperatures, [run[LEAK] for run in runs])
+    print(f"leak_temp_c {leak_temp:.4g}")
+    print(f"leak_vdd_v {leak_vdd:.4g}")
 
 
 if __name__ == "__main__":

@@ -231,17 +231,42 @@ def alpha_power(supply, celsius, vt0=0.5, drift=-0.0009, alpha=1.4, exponent=1.6
     return supply / (mobility * (supply - vt0 - drift * (celsius - 27)) ** alpha)
 
 
+SHAPE_POINTS = [(1.8, 27), (1.4, 27), (1.95, 27), (1.8, -40), (1.8, 125), (1.4, -40), (1.4, 125)]
+
+
 def test_shape_fit_recovers_a_known_law():
     fit = shape_fit()
-    vt, alpha = fit.fit_supply({v: alpha_power(v, 27) for v in (1.8, 1.4, 1.95)})
-    drift, exponent = fit.fit_temperature({t: alpha_power(1.8, t) for t in (27, -40, 125)}, vt, alpha)
-    print(f"vt {vt:.4f} alpha {alpha:.4f} drift {drift:.6f} exponent {exponent:.4f}")
-    assert (vt, alpha, drift, exponent) == pytest.approx((0.5, 1.4, -0.0009, 1.6), rel=1e-6)
+    supplies, temperatures = zip(*SHAPE_POINTS)
+    delays = [0.8 * alpha_power(v, t) for v, t in SHAPE_POINTS]
+    law, worst = fit.fit_law(supplies, temperatures, delays)
+    print(law, f"worst {worst:.3f}%")
+    assert worst < 0.5
+
+    # threshold and alpha trade off over this range, so the law is judged on a point of its own
+    scale = np.mean([np.log(d) - fit.log_shape(v, t, **law) for (v, t), d in zip(SHAPE_POINTS, delays)])
+    predicted = np.exp(scale + fit.log_shape(1.6, 80.0, **law))
+    assert predicted == pytest.approx(0.8 * alpha_power(1.6, 80.0), rel=0.01)
 
 
-def test_shape_fit_tells_supply_from_temperature():
+def test_shape_fit_shows_a_point_off_the_law():
     fit = shape_fit()
-    delays = {v: alpha_power(v, 27) for v in (1.8, 1.4, 1.95)}
-    delays[1.4], delays[1.95] = delays[1.95], delays[1.4]
+    supplies, temperatures = zip(*SHAPE_POINTS)
+    delays = [alpha_power(v, t) for v, t in SHAPE_POINTS]
+    delays[5] *= 2
+    _, worst = fit.fit_law(supplies, temperatures, delays)
+    print(f"worst {worst:.1f}% with one delay doubled")
+    assert worst > 5
+
+
+def test_shape_fit_needs_enough_points():
+    fit = shape_fit()
     with pytest.raises(ValueError):
-        fit.fit_supply(delays)
+        fit.fit_law([1.8, 1.4], [27, 27], [1.0, 1.5])
+
+
+def test_leak_fit_reads_its_growth():
+    fit = shape_fit()
+    supplies, temperatures = zip(*SHAPE_POINTS)
+    currents = [0.01 * np.exp((t - 27) / 30.0) * np.exp((v - 1.8) / 0.5) for v, t in SHAPE_POINTS]
+    leak_temp, leak_vdd = fit.fit_leak(np.array(supplies), np.array(temperatures), currents)
+    assert (leak_temp, leak_vdd) == pytest.approx((30.0, 0.5))
