@@ -813,7 +813,9 @@ The change of the planted fault sdelay_short_segment was made in a copy of the p
 was then built with ``python3 scripts/gen_sdelay.py`` and ``make netlists layout`` and run with
 ``signoff sim`` at tt on 2026-12-25, before the wordline deck was timed at two edges. Code 10 then came 11.1% after
 code 9, so tap_step_min_pct was 11.11 and model_tap_step failed, while access_err_pct stayed at
-1.24. The fault entry itself was not run through ``signoff run``.
+1.24. The same was done again from the final sources at ss_1v40_m40, where tap_step_min_pct was
+12.68 (model_tap_step missed, model_access met at 2.65%). The fault entry itself was not run
+through ``signoff run``.
 
 The model calibrates to code 5 at ss_1v40_m40, as the margin_path deck does on the macro's own
 control path, where the macro bench of 2026-12-25 holds code 6. At fs_1v40_m40 the model holds 6
