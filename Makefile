@@ -109,6 +109,7 @@ generated:
 	$(PYTHON) scripts/gen_benches.py
 	$(PYTHON) scripts/gen_margin.py
 	$(PYTHON) scripts/gen_setup_hold.py
+	$(PYTHON) scripts/gen_model.py
 	$(PYTHON) scripts/gen_ctrl.py xschem
 	$(PYTHON) scripts/gen_rowdec.py xschem
 	$(PYTHON) scripts/gen_sdelay.py
@@ -134,3 +135,22 @@ test: build
 
 clean:
 	rm -rf build
+
+# real-number model
+# The model bench builds the model again in each run's folder, so this only types out its
+# decks and checks that Icarus takes the model.
+MODEL_DECKS := benches/model_taps.sp benches/model_wordline.sp benches/model_bitline.sp \
+  benches/model_access.sp
+
+.PHONY: model
+
+model: $(MODEL_DECKS) build/model/tonwell8_model.vvp
+
+$(MODEL_DECKS) &: scripts/gen_model.py scripts/gen_margin.py
+	$(PYTHON) scripts/gen_model.py
+
+build/model/tonwell8_model.vvp: rtl/tonwell8_model.sv rtl/tonwell8_cal.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+build: model
