@@ -81,8 +81,31 @@ cell's schematic.
 | sdelay_reads (project) | sdelay_read | schematic | exactly 3 pulses | 3 | fs_1v40_m40 and sf_1v40_125 at -40 C and 125 C | 3 | met |
 | drift_errors (project) | drift | extracted tiles | 0 bits | 0 | ff, fs and sf process at 1.4 V, from each end of the temperature range | 0 | met |
 | drift_margin (project) | drift | extracted tiles | at least 150 mV | 585.9 mV | sf process, 1.4 V, calibrated at 125 C, read at -40 C | 585.9 to 843.1 mV | met |
-| model_access | model | | at most 15% | not built | | | pending |
-| logic rows | cal_tb, cal_reset, cal_flow | | | not built | | | pending |
+| model_access | model | extracted tiles and the model | at most 15% | 6.45% | fs_1v40_m40 | 0.45 to 6.45% | met (signoff sim, see below) |
+| model_tap_step (project) | model | schematic delay line | at least 15% | 20.8% | ff_1v95_125 | 20.8 to 24.4% | met (signoff sim, see below) |
+| logic_bench | cal_tb | model with the RTL | 0 failures | 0 | | 325 checks in 8 tests | met (signoff sim, see below) |
+| logic_reset | cal_reset | RTL and routed netlist | 0 failures | 0 | | 9 cases on each view | met (signoff sim, see below) |
+| logic_routing | cal_flow | routed logic | 0 violations | 0 | | | met (signoff sim, see below) |
+| logic_setup_slack | cal_flow | routed logic, 5% derate | at least 0 ns | 4.137 ns | ss_n40C_1v40 Liberty | | met (signoff sim, see below) |
+| logic_hold_slack | cal_flow | routed logic, 5% derate | at least 0 ns | 0.153 ns | ff_n40C_1v95 Liberty | | met (signoff sim, see below) |
+
+The model and logic rows come from `signoff sim` runs of 2026-12-25 on the merged sources, not
+from the clean-clone run above: the model bench at each corner (at ss_1v40_m40 again on main) and
+the three logic benches once. The model bench's transistor figure is a short read-path deck of the
+same circuit with the extracted tiles, reading word 15 at the code that the model calibrates:
+
+| corner | model access | transistor access | error | model's code | macro bench's code |
+|---|---|---|---|---|---|
+| tt | 1.778 ns | 1.820 ns | 2.33% | 5 | 5 |
+| ss_1v40_m40 | 4.800 ns | 4.926 ns | 2.55% | 5 | 6 |
+| ff_1v95_125 | 1.435 ns | 1.429 ns | 0.45% | 5 | 5 |
+| fs_1v40_m40 | 3.565 ns | 3.811 ns | 6.45% | 6 | 5 |
+| sf_1v40_125 | 2.974 ns | 2.996 ns | 0.74% | 5 | 5 |
+
+The model's code differs from the macro bench's by one step at ss_1v40_m40 and fs_1v40_m40, so
+the read-path deck reads 0.74 ns earlier than the macro bench at ss_1v40_m40 (4.926 against
+5.669 ns). The model's parameters come from block runs at one point, and its equations were shaped
+from seven tt runs; away from that point it is a guide, not a sign-off figure.
 
 The calibrated code of the macro bench and of the margin bench (nominal devices in the macro
 bench, mismatch samples in the margin bench) in the same run:
@@ -143,9 +166,10 @@ specification from the benches in this repository. Only its last line SIGNOFF PA
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The PDK is sky130A under `$PDK_ROOT` (default `/opt/pdk`). ngspice 45 with d_cosim and vlnggen,
-Verilator, g++, Icarus Verilog (for the logic's pytest bench), xschem, Magic, netgen, KLayout
-(its Python module in `$PYTHON_EXE`, default /opt/eda/bin/python3) and Python 3 with numpy and
-pytest must be installed.
+Verilator, g++, Icarus Verilog (for the model and the logic's benches), OpenROAD-flow-scripts
+under `$FLOW_HOME` (for the logic's flow), xschem, Magic, netgen, KLayout
+(its Python module in `$PYTHON_EXE`, default /opt/eda/bin/python3) and Python 3 with numpy,
+pytest and cocotb must be installed.
 
 Note that plain `make` runs the whole macro bench at tt, which takes 25 to 40 CPU-minutes and about
 4 GB of memory. To check a fresh checkout with one cheap bench, run `make snm` instead, which
@@ -171,9 +195,10 @@ netlists the schematics and prints the hold SNM of the nominal cell at tt and 1.
 | xschem/ | leaf cells as xschem schematics with their symbols |
 | layout/ | the bit cell in Magic and the script that arrays it into t8_tile and t8_rtile |
 | spice/ | the array (typed out by `scripts/gen_array.py`) and the macro |
-| rtl/ | the calibration logic and its d_cosim wrapper |
-| benches/ | ngspice benches and the SystemVerilog bench core |
-| measure/ | measurement code for access time, SNM and bitline margin |
+| rtl/ | the calibration logic, its d_cosim wrapper and the real-number model |
+| benches/ | ngspice benches, the SystemVerilog bench core, and the logic's testbench and reset test |
+| measure/ | measurement code for access time, SNM and bitline margin, and the model bench with its cocotb testbench |
+| flow/ | the logic's OpenROAD flow script, its configuration and constraints |
 | scripts/ | generators of the regular schematics, the array and the benches, and the model sweep |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes, and the plots with the scripts that draw them |
