@@ -75,8 +75,10 @@ all five corners.
        while the two-high read stack slows down.
      - breaks function
      - Delay stages pull down through two stacked nMOS sized like the read port.
-     - drift bench (calibrate at -40 C, read at 125 C, and the reverse, at 1.4 V)
-     - not built; listed as drift_bench
+     - drift bench (calibrate at -40 C, read at 125 C, and the reverse, at 1.4 V), project rows
+       drift_errors and drift_margin
+     - met; no error and 585.9 mV worst at the ff, fs and sf process from both ends of the
+       temperature range (clean-clone run of 2026-12-25, commit fb6ffd6, extracted tiles)
    * - F8
      - The kit's fs is slow nMOS and fast pMOS, the reverse of the first architecture, so its write corner
        was the easiest one.
