@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import access
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 RTL = [ROOT / "rtl" / "tonwell8_model.sv", ROOT / "rtl" / "tonwell8_cal.sv"]
@@ -83,17 +85,10 @@ def settled(values, what):
 
 def load_columns(path):
     """A wrdata file with a header line, as a dict of columns."""
-    if not os.path.exists(path):
-        raise BenchError(f"{path} is missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise BenchError(f"{path}: {error}") from error
-    if not header or data.size == 0 or data.shape[1] != len(header):
-        raise BenchError(f"{path}: header and columns disagree")
-    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+    try:
+        return access.load(path)
+    except access.WaveError as error:
+        raise BenchError(str(error)) from error
 
 
 def pulses(wave, supply):

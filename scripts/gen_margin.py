@@ -607,13 +607,9 @@ def path_deck():
     return "\n".join(lines) + "\n"
 
 
-def deck(kind="margin"):
-    title = {"margin": "* margin: read bitline margin at the calibrated sense delay",
-             "drift": "* drift: word 15 read at one end of the temperature range with the code from the other"}
-    lines = header(title[kind])
-    lines += ["* inputs, 200 ps edges"]
-    lines += stimulus()
-    lines += ["", "* row decoder, delay line"]
+def column_circuit():
+    """Decoder, delay line, the array's column and both columns' periphery."""
+    lines = ["", "* row decoder, delay line"]
     rows = " ".join(f"RWL{row}" for row in range(ROWS)) + " " + " ".join(f"WWL{row}" for row in range(ROWS))
     lines.append(f"xdec A0 A1 A2 A3 SELR RDEN WREN {rows} vdd 0 t8_rowdec")
     lines.append("xsd RDEN C0 C1 C2 C3 SAE vdd 0 t8_sdelay")
@@ -631,6 +627,16 @@ def deck(kind="margin"):
     lines += replica_row()
     lines += column("a")
     lines += column("b")
+    return lines
+
+
+def deck(kind="margin"):
+    title = {"margin": "* margin: read bitline margin at the calibrated sense delay",
+             "drift": "* drift: word 15 read at one end of the temperature range with the code from the other"}
+    lines = header(title[kind])
+    lines += ["* inputs, 200 ps edges"]
+    lines += stimulus()
+    lines += column_circuit()
     if kind == "drift":
         lines += ["* temperature of the present analysis", "btemp tsense 0 v=temper", "rtemp tsense 0 1meg", ""]
         lines += drift_control()
@@ -703,20 +709,7 @@ def fixed_deck():
     lines = header("* margin_fixed: read bitline margin of word 15 at a forced sense-delay code")
     lines += ["* inputs, 200 ps edges"]
     lines += fixed_stimulus()
-    lines += ["", "* row decoder, delay line"]
-    rows = " ".join(f"RWL{row}" for row in range(ROWS)) + " " + " ".join(f"WWL{row}" for row in range(ROWS))
-    lines.append(f"xdec A0 A1 A2 A3 SELR RDEN WREN {rows} vdd 0 t8_rowdec")
-    lines.append("xsd RDEN C0 C1 C2 C3 SAE vdd 0 t8_sdelay")
-    lines.append(f"csae SAE 0 {SAE_LOAD}")
-    lines.append("")
-    lines.append(f"* wordline loads of the other {COLUMNS - TILE} columns (estimate)")
-    lines += wordline_loads()
-    lines.append("")
-    lines += tiles()
-    lines += tile_data()
-    lines += replica_row()
-    lines += column("a")
-    lines += column("b")
+    lines += column_circuit()
     lines += fixed_control()
     lines.append(".end")
     return "\n".join(lines) + "\n"
