@@ -315,18 +315,37 @@ run with 495.71 mV, the worst of 30 samples at tt and 1.4 V on the extracted til
      - met
    * - model_access
      - model
-     -
+     - model against extracted tiles
      - at most 15%
-     - not built
-     - pending
-   * - logic_bench, logic_reset, logic_routing, logic slack
-     - cal_tb, cal_reset, cal_flow
-     -
-     -
-     - not built
-     - pending
+     - 6.45% at fs_1v40_m40, 0.45% to 6.45% over the corners
+     - met (signoff sim)
+   * - model_tap_step (project)
+     - model
+     - schematic delay line
+     - at least 15%
+     - 20.8% at ff_1v95_125
+     - met (signoff sim)
+   * - logic_bench
+     - cal_tb
+     - model with the RTL
+     - 0 failures
+     - 0 of 325 checks
+     - met (signoff sim)
+   * - logic_reset
+     - cal_reset
+     - RTL and routed netlist
+     - 0 failures
+     - 0
+     - met (signoff sim)
+   * - logic_routing, logic_setup_slack, logic_hold_slack
+     - cal_flow
+     - routed logic, 5% derate
+     - 0 violations, slack at least 0 ns
+     - 0 violations, setup 4.137 ns (ss_n40C_1v40), hold 0.153 ns (ff_n40C_1v95)
+     - met (signoff sim)
 
-The model and logic rows are open, and stand in the project's pending list.
+The model and logic rows come from ``signoff sim`` runs of 2026-12-25 on the merged sources, the
+model bench at every corner and the three logic benches once, not from the clean-clone run.
 
 Calibration
 -----------
@@ -600,26 +619,27 @@ are the held code of the margin bench at the corners and the crossings (datashee
 tiles, nominal devices). The held code stays at 5 or 6 over the whole range of supply and
 temperature, while the access time changes by a factor of 3.8.
 
-The curves come from the real-number model (``rtl/tonwell8_model.sv`` of 2026-12-25), run in Icarus
-with the calibration logic inside it by ``scripts/model_sweep.py``. Each curve takes the parameter
-file that the model bench wrote from its block runs at one corner on 2026-12-25 and sweeps the
-supply from 1.4 V to 1.95 V at that corner's temperature. At each corner's own supply the model
-reads word 3 in the times below, against the macro bench's access time.
+The curves come from the real-number model (``rtl/tonwell8_model.sv`` as merged on 2026-12-25), run
+in Icarus with the calibration logic inside it by ``scripts/model_sweep.py``. Each curve takes the
+parameter file that the model bench wrote from its block runs at one corner (``signoff sim`` of
+2026-12-25 on the merged sources, extracted tiles with the other blocks' schematics) and sweeps
+the supply from 1.4 V to 1.95 V at that corner's temperature. At each corner's own supply the
+model reads in the times below, against the macro bench's access time.
 
 ================  ================  ================  ===========  ==============
 Corner            Model (ns)        Macro bench (ns)  Difference   Model's code
 ================  ================  ================  ===========  ==============
-tt                1.746             1.902             -8.2%        5
-ss_1v40_m40       4.646             5.669             -18.0%       5
-ff_1v95_125       1.377             1.495             -7.9%        5
-fs_1v40_m40       3.495             3.748             -6.7%        6
-sf_1v40_125       2.879             3.242             -11.2%       5
+tt                1.778             1.902             -6.5%        5
+ss_1v40_m40       4.800             5.669             -15.3%       5
+ff_1v95_125       1.435             1.495             -4.0%        5
+fs_1v40_m40       3.565             3.748             -4.9%        6
+sf_1v40_125       2.974             3.242             -8.3%        5
 ================  ================  ================  ===========  ==============
 
 The model bench, whose figure the model_access row judges, compares the model with a transistor
-run of its own at each corner (4.926 ns at ss_1v40_m40 on 2026-12-25), not with the macro bench.
-At ss_1v40_m40 the model holds code 5 where the macro bench holds 6. One step there moves SAE by
-425 ps in the margin bench, about 0.4 ns of the 1.02 ns between the model and the macro bench. The curves are drawn over supply alone. Swept
-over temperature with the tt parameters, the model gives 1.79 ns at 1.4 V and -40 C and 3.01 ns at
-125 C, while the margin bench's SAE delay at 1.4 V is longer at -40 C than at 125 C for the ss and
-sf process, so the model's temperature law is not used in this figure.
+read-path deck of its own at each corner (4.926 ns at ss_1v40_m40, 2.55% from the model), not
+with the macro bench. At ss_1v40_m40 the model holds code 5 where the macro bench holds 6. One
+step there moves SAE by 425 ps in the margin bench, which is about half of the 0.87 ns between the
+model and the macro bench. At fs_1v40_m40 the model holds 6 where the macro bench holds 5. The
+curves are drawn over supply alone, at each corner's own temperature, because the model's shape
+was fitted from seven runs at the tt process only, and it is a guide away from the corners.
