@@ -688,12 +688,12 @@ once as signed off, and once with every sky130_fd_sc_hd__dfxtp_1 replaced by an 
 flip-flop behind bridges, which costs almost nothing to simulate. The second deck is a bound, not
 a design, and was never a candidate for the product.
 
-=======================  ============  =============  ===========  ==========
-deck                     expansion (s) analysis (s)   CPU-s total  memory
-=======================  ============  =============  ===========  ==========
-as signed off            40.3          172.6          209.3        3.86 GB
-flip-flops as events     33.7          143.3          172.8        3.43 GB
-=======================  ============  =============  ===========  ==========
+=======================  =============  =============  ===========  ==========
+deck                     expansion (s)  analysis (s)   CPU-s total  memory
+=======================  =============  =============  ===========  ==========
+as signed off            40.3           172.6          209.3        3.86 GB
+flip-flops as events     33.7           143.3          172.8        3.43 GB
+=======================  =============  =============  ===========  ==========
 
 Removing the register's transistors altogether takes 17% off the transient and 16% off the run.
 Applied to the clean-clone macro runs (2,005 to 2,600 CPU-s), that leaves about 1,700 to 2,200
@@ -787,9 +787,9 @@ model_bitline          t8_rowdec, four extracted tiles and the         data_bitl
                        RDEN, Q into a flip-flop and 10 fF              cell_write_ns (WWL15 to the cell's node)
 model_leak             one extracted t8_tile and one t8_rtile, word-   standby_ref_ua = 16 tiles and 4 replica tiles
                        lines low, bitlines held at VDD, checkerboard
-model_access           model_wordline's periphery with model_bitline's transistor_access_ns, the later of Q rising
-                       column, word 14 then word 15 read at the        (column A) and Q falling (column B), CLK to
-                       model's code                                    half supply
+model_access           the periphery of model_wordline with the        transistor_access_ns, the later of Q rising
+                       column of model_bitline, word 14 then word 15   (column A) and Q falling (column B), CLK to
+                       read at the model's code                        half supply
 =====================  ==============================================  =============================================
 
 The cocotb testbench resets the model, waits for READY, writes 0x0F0F to word 14 and 0xF0F0 to

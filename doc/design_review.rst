@@ -247,3 +247,28 @@ times and, with no code passing, ended 68 cycles after the rise. The logic now r
 restarts only where it was low at the edge before. Note that two pulses on consecutive edges are
 therefore one held RECAL and restart the calibration once. RECAL must be low for at least one
 edge between two restarts.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each planted fault is a patch in ``tests/faults`` that the sign-off applies to a copy of the
+project, and each must fail the check named beside it.
+
+=====================  ========  ================================================  ======================
+Fault                  Kind      Slip                                              Caught by
+=====================  ========  ================================================  ======================
+sdelay_ratioed_hold    circuit   the delay line's DONE_N hold nMOS goes straight   sdelay_reads row
+                                 to VSS again, so the clear path fights it (C1)
+sdelay_short_segment   circuit   segment 10 of the delay line has one stage pair   model_tap_step row on
+                                 in place of two                                   the model bench
+wwl_contact_missing    layout    the mcon from the right access gates to the WWL   LVS of t8_tile
+                                 track is left out of t8_cell
+cal_code_not_reset     logic     the delay code is left out of the calibration's   logic_reset row
+                                 reset                                             (cal_reset)
+=====================  ========  ================================================  ======================
+
+The second circuit fault moves a figure of the model bench, the delay-line step from which the
+model's taps are taken, and leaves model_access met, because the model takes its taps from the
+same delay line. A run of the patched copy at tt and ss_1v40_m40 (``signoff sim``, 2026-12-25)
+gave a step of 11.11% and 12.68% against the row's 15%. The logic fault gave 28 failures in
+cal_reset on a patched copy (2026-12-25), and cal_tb failed on it as well.

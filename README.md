@@ -107,6 +107,12 @@ the read-path deck reads 0.74 ns earlier than the macro bench at ss_1v40_m40 (4.
 5.669 ns). The model's parameters come from block runs at one point, and its equations were shaped
 from seven tt runs; away from that point it is a guide, not a sign-off figure.
 
+Four planted faults run in every sign-off, each a patch applied to a copy: two in circuits
+(sdelay_ratioed_hold, caught by sdelay_reads, and sdelay_short_segment, caught by the model
+bench's model_tap_step row), one in the layout (wwl_contact_missing, caught by the tile's LVS) and
+one in the logic (cal_code_not_reset, caught by cal_reset). The design review lists them under
+Planted faults.
+
 The calibrated code of the macro bench and of the margin bench (nominal devices in the macro
 bench, mismatch samples in the margin bench) in the same run:
 
