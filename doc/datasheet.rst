@@ -16,7 +16,9 @@ row correctly twice, plus one guard step.
 Every figure below names its bench, its run and the view that was simulated. "Extracted tiles"
 means the drawn and extracted 4 x 4 tile (t8_tile) and replica tile (t8_rtile) with the other
 blocks as schematics. The clean-clone run is the ``.ci/run`` of 2026-12-25 at commit fb6ffd6,
-whose ``signoff run`` judged every row of the specification. The datasheet runs are single
+whose ``signoff run`` judged every row of the specification. A second clean-clone run of the same
+day (commit 31ade46, with the model and the logic's benches) gave the same figures for those rows
+and met the model and logic rows with the figures below; both sign-offs ended SIGNOFF PASS. The datasheet runs are single
 ``signoff sim`` runs of 2026-12-25 with nominal devices (``--samples 0``).
 
 Block diagram
@@ -318,34 +320,34 @@ run with 495.71 mV, the worst of 30 samples at tt and 1.4 V on the extracted til
      - model against extracted tiles
      - at most 15%
      - 6.45% at fs_1v40_m40, 0.45% to 6.45% over the corners
-     - met (signoff sim)
+     - met
    * - model_tap_step (project)
      - model
      - schematic delay line
      - at least 15%
      - 20.8% at ff_1v95_125
-     - met (signoff sim)
+     - met
    * - logic_bench
      - cal_tb
      - model with the RTL
      - 0 failures
      - 0 of 325 checks
-     - met (signoff sim)
+     - met
    * - logic_reset
      - cal_reset
      - RTL and routed netlist
      - 0 failures
      - 0
-     - met (signoff sim)
+     - met
    * - logic_routing, logic_setup_slack, logic_hold_slack
      - cal_flow
      - routed logic, 5% derate
      - 0 violations, slack at least 0 ns
      - 0 violations, setup 4.137 ns (ss_n40C_1v40), hold 0.153 ns (ff_n40C_1v95)
-     - met (signoff sim)
+     - met
 
-The model and logic rows come from ``signoff sim`` runs of 2026-12-25 on the merged sources, the
-model bench at every corner and the three logic benches once, not from the clean-clone run.
+The model and logic rows come from the clean-clone run of commit 31ade46, and ``signoff sim`` runs
+of the merged sources on 2026-12-25 gave the same figures.
 
 Calibration
 -----------

@@ -939,6 +939,17 @@ the other way at every edge, and the access deck reads at the second edge. The w
 times RDEN, its fall and the read wordline at two successive edges and keeps the later, and
 access_err_pct at ss_1v40_m40 fell to 2.6%.
 
+Clean-clone run with the model and the logic's sign-off
+-------------------------------------------------------
+
+The clean-clone ``.ci/run`` of 2026-12-25 at commit 31ade46 (empty HOME) ended with exit 0 in
+5,600 s, 170 s more than at fb6ffd6. ``make generated`` changed no committed file. Both sign-offs
+ended SIGNOFF PASS: 25 of 25 rows of tonwell8 in 4,960 s and its three planted faults in 576 s, and
+the tile's five checks. Every row that the fb6ffd6 run judged gave the same figure. The model
+bench took 217 to 284 CPU-s a corner, and its worst access_err_pct is 6.45% at fs_1v40_m40. The
+macro runs took 1,810 to 2,063 CPU-s and the recal runs 1,764 to 2,142. The model bench's runs
+started beside the recal round, and the fault checks ran after the rows.
+
 Crossings of process, supply and temperature
 --------------------------------------------
 

@@ -55,9 +55,10 @@ core's request at that edge is the last one taken.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-25 (commit fb6ffd6), whose
-`signoff run signoff/tonwell8.toml` judged each row at its corners (power at tt alone) and ran the
-mismatch rows with fixed seeds. The macro, recal, leak, margin and drift benches simulate the
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-25 (commit 31ade46, empty
+HOME), whose `signoff run signoff/tonwell8.toml` judged each row at its corners (power at tt alone)
+and ran the mismatch rows with fixed seeds. Both sign-offs ended SIGNOFF PASS. The rows that the
+earlier clean-clone run of the same day (commit fb6ffd6) also judged gave the same figures. The macro, recal, leak, margin and drift benches simulate the
 extracted data and replica tiles with the other blocks' schematics. The SNM bench simulates the
 cell's schematic.
 
@@ -81,17 +82,16 @@ cell's schematic.
 | sdelay_reads (project) | sdelay_read | schematic | exactly 3 pulses | 3 | fs_1v40_m40 and sf_1v40_125 at -40 C and 125 C | 3 | met |
 | drift_errors (project) | drift | extracted tiles | 0 bits | 0 | ff, fs and sf process at 1.4 V, from each end of the temperature range | 0 | met |
 | drift_margin (project) | drift | extracted tiles | at least 150 mV | 585.9 mV | sf process, 1.4 V, calibrated at 125 C, read at -40 C | 585.9 to 843.1 mV | met |
-| model_access | model | extracted tiles and the model | at most 15% | 6.45% | fs_1v40_m40 | 0.45 to 6.45% | met (signoff sim, see below) |
-| model_tap_step (project) | model | schematic delay line | at least 15% | 20.8% | ff_1v95_125 | 20.8 to 24.4% | met (signoff sim, see below) |
-| logic_bench | cal_tb | model with the RTL | 0 failures | 0 | | 325 checks in 8 tests | met (signoff sim, see below) |
-| logic_reset | cal_reset | RTL and routed netlist | 0 failures | 0 | | 9 cases on each view | met (signoff sim, see below) |
-| logic_routing | cal_flow | routed logic | 0 violations | 0 | | | met (signoff sim, see below) |
-| logic_setup_slack | cal_flow | routed logic, 5% derate | at least 0 ns | 4.137 ns | ss_n40C_1v40 Liberty | | met (signoff sim, see below) |
-| logic_hold_slack | cal_flow | routed logic, 5% derate | at least 0 ns | 0.153 ns | ff_n40C_1v95 Liberty | | met (signoff sim, see below) |
+| model_access | model | extracted tiles and the model | at most 15% | 6.45% | fs_1v40_m40 | 0.45 to 6.45% | met |
+| model_tap_step (project) | model | schematic delay line | at least 15% | 20.8% | ff_1v95_125 | 20.8 to 24.4% | met |
+| logic_bench | cal_tb | model with the RTL | 0 failures | 0 | | 325 checks in 8 tests | met |
+| logic_reset | cal_reset | RTL and routed netlist | 0 failures | 0 | | 9 cases on each view | met |
+| logic_routing | cal_flow | routed logic | 0 violations | 0 | | | met |
+| logic_setup_slack | cal_flow | routed logic, 5% derate | at least 0 ns | 4.137 ns | ss_n40C_1v40 Liberty | | met |
+| logic_hold_slack | cal_flow | routed logic, 5% derate | at least 0 ns | 0.153 ns | ff_n40C_1v95 Liberty | | met |
 
-The model and logic rows come from `signoff sim` runs of 2026-12-25 on the merged sources, not
-from the clean-clone run above: the model bench at each corner (at ss_1v40_m40 again on main) and
-the three logic benches once. The model bench's transistor figure is a short read-path deck of the
+The model bench's figures below are those of the same run, and `signoff sim` runs of the
+merged sources at each corner gave the same numbers. The model bench's transistor figure is a short read-path deck of the
 same circuit with the extracted tiles, reading word 15 at the code that the model calibrates:
 
 | corner | model access | transistor access | error | model's code | macro bench's code |
@@ -128,8 +128,9 @@ The margin bench drives RDEN from a source rather than from t8_ctrl, so at ss_1v
 reads one step earlier than the macro does. A deck on the macro's own control path exists
 (`benches/margin_path.sp`) but costs about 9 CPU-minutes a sample, and no row uses it.
 
-The whole `.ci/run` took 5,430 s on 8 cores. A macro run took 2,165 to 2,600 CPU-seconds and a recal
-run 1,657 to 2,122, above the 20 CPU-minutes a corner of the simulation budget. `signoff/pending`
+The whole `.ci/run` took 5,600 s on 8 cores, against the 60-minute aim and within CI's 120
+minutes. A macro run took 1,810 to 2,063 CPU-seconds, a recal run 1,764 to 2,142 and a model
+bench run 217 to 284, and the macro and recal runs are above the 20 CPU-minutes a corner of the simulation budget. `signoff/pending`
 lists every row and part that is not met or not built, with its reason.
 
 The datasheet gives these figures per corner for a user of the macro, with the setup and hold of the
