@@ -1237,3 +1237,15 @@ latch still need after the crossing. The held code 5 reads correctly at every po
 1.4 V, -40 C it fires SAE 496 ps after the crossing, so the guard step is what covers the inverter
 there. No change was made. A figure for the time from the crossing to a settled inverter output
 would show how much of the guard step is left, and no bench prints it yet.
+
+The model bench's decks loaded the kit without the start-up file
+-----------------------------------------------------------------
+
+The model bench runs its four decks itself, in the sign-off's folder of the corner, and ngspice
+there found no ``.spiceinit``. Without ``ngbehavior=hsa`` and ``ng_nomodcheck`` ngspice loaded the
+kit's models in its default mode, about three times slower: ``model_access.sp`` at tt took 197
+CPU-s and 2.45 GB, and 62 CPU-s and 1.87 GB with the file (2026-12-25, one deck run by hand, clock
+to Q 1.2 ps apart, 0.07%). The bench now writes the same start-up file as the sign-off's own deck
+runs before each deck. ``signoff sim`` of the model bench at tt, schematic periphery and extracted
+tile, then took 85 CPU-s in all, against 217 to 284 CPU-s a corner in the clean-clone run of
+31ade46, and printed access_err_pct 2.33% and tap_step_min_pct 22.7%.

@@ -22,6 +22,11 @@ CODES = 16
 FIRST_STEP = 3
 DECK_MINUTES = 10
 
+# ngspice start-up file of the decks, as the sign-off writes for its own deck runs. Without the
+# HSPICE-compatible mode the kit's models load about three times slower.
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa"]
+
 # The master latch's output can cross half the supply a little before its input does, so its
 # setup time may be negative, but never by this much.
 SETTLED_LIMIT_NS = 0.1
@@ -180,6 +185,7 @@ class Runner:
                           *lines, body])
         deck = self.directory / f"model_{name}.sp"
         deck.write_text(text)
+        (self.directory / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
         log = self.directory / f"model_{name}.log"
         print(f"model: running {deck.name}", flush=True)
         with open(log, "w") as handle:
