@@ -61,6 +61,9 @@ crbl15 rbl15 0 9.4f
 * SAE wire across 16 columns (estimate)
 csae SAE 0 8f
 
+* KLU gives the same SAE times to the picosecond as the default solver, in less time.
+.options klu
+
 .control
 set num_threads=1
 save v(RDEN) v(SAE) v(vdd)

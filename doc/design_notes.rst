@@ -1249,3 +1249,23 @@ to Q 1.2 ps apart, 0.07%). The bench now writes the same start-up file as the si
 runs before each deck. ``signoff sim`` of the model bench at tt, schematic periphery and extracted
 tile, then took 85 CPU-s in all, against 217 to 284 CPU-s a corner in the clean-clone run of
 31ade46, and printed access_err_pct 2.33% and tap_step_min_pct 22.7%.
+
+The leak and delay-line read benches on the default solver
+----------------------------------------------------------
+
+The clean-clone run of f1c09a7 (2026-12-25) took 3,648 s, 48 s over the 60-minute aim. The five
+recal runs could start only when the margin samples had all started, and the sixth simulation slot
+then carried the leak bench (170 CPU-s a corner), the model bench, the logic benches, the delay
+line's reads and the drift runs. The leak and sdelay_read decks were the only macro-level decks
+still on ngspice's default sparse solver. With KLU, the leak deck at tt took 95 CPU-s in place of
+223 and gave the same currents to six digits, and at ff_1v95_125 (``signoff sim``) the same
+array_ua (0.102389 uA) and column_ua (0.138519 uA) as the clean-clone run. The sdelay_read deck at
+fs_1v40_m40, -40 C took 29 CPU-s in place of 35 with the same SAE times (1,223.02 ps), and at
+sf_1v40_125, -40 C (``signoff sim``) the same 1,415.58 ps. Both decks now use KLU.
+
+A copy of the leak deck at tt with an operating point in place of the transient (every cell held
+at 0 by a nodeset) gave 0.003415 uA for the array and 0.0021 uA for the columns, against 0.003927
+and 0.0290 uA averaged from 150 to 250 ns of the transient. The transient's window still holds
+some settling of the bitlines and the read stacks' inner nodes, so its figures lie above the
+steady state, on the side that a maximum limit can take. The bench keeps the transient, because it
+writes the 0 that it then checks.
