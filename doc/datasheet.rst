@@ -347,7 +347,8 @@ run with 495.71 mV, the worst of 30 samples at tt and 1.4 V on the extracted til
      - met
 
 The model and logic rows come from the clean-clone run of commit 31ade46, and ``signoff sim`` runs
-of the merged sources on 2026-12-25 gave the same figures.
+of the merged sources on 2026-12-25 gave the same figures. The later clean-clone runs of commits
+f1c09a7 and ba27145 gave the same figures for every row.
 
 Calibration
 -----------

@@ -1269,3 +1269,10 @@ and 0.0290 uA averaged from 150 to 250 ns of the transient. The transient's wind
 some settling of the bitlines and the read stacks' inner nodes, so its figures lie above the
 steady state, on the side that a maximum limit can take. The bench keeps the transient, because it
 writes the 0 that it then checks.
+
+The clean-clone run of ba27145 (2026-12-25, same machine) then took 4,016 s, not less. Its leak
+runs took 79 to 104 s each, and the sixth slot's queue ended before the last recal run, as
+intended, but every macro and recal run of the same decks took 9 to 16% more CPU time than in the
+run of f1c09a7 (macro 1,326 to 1,568 CPU-s against 1,152 to 1,385), and the faults took 400 s
+against 322. The results table was the same in both runs. The saving is real but smaller than
+the machine's own spread, so the 60-minute aim stays open.

@@ -58,7 +58,7 @@ core's request at that edge is the last one taken.
 Every figure below comes from the clean-clone `.ci/run` of 2026-12-25 (commit 31ade46, empty
 HOME), whose `signoff run signoff/tonwell8.toml` judged each row at its corners (power at tt alone)
 and ran the mismatch rows with fixed seeds. Both sign-offs ended SIGNOFF PASS. The rows that the
-earlier clean-clone run of the same day (commit fb6ffd6) also judged gave the same figures. The macro, recal, leak, margin and drift benches simulate the
+earlier clean-clone run of the same day (commit fb6ffd6) also judged gave the same figures, and the two later clean-clone runs of the day (commits f1c09a7 and ba27145, with the model bench's start-up file and the leak and delay-line read benches on KLU) gave the same results table. The macro, recal, leak, margin and drift benches simulate the
 extracted data and replica tiles with the other blocks' schematics. The SNM bench simulates the
 cell's schematic.
 
@@ -128,10 +128,15 @@ The margin bench drives RDEN from a source rather than from t8_ctrl, so at ss_1v
 reads one step earlier than the macro does. A deck on the macro's own control path exists
 (`benches/margin_path.sp`) but costs about 9 CPU-minutes a sample, and no row uses it.
 
-The whole `.ci/run` took 5,600 s on 8 cores, against the 60-minute aim and within CI's 120
-minutes. A macro run took 1,810 to 2,063 CPU-seconds, a recal run 1,764 to 2,142 and a model
-bench run 217 to 284, and the macro and recal runs are above the 20 CPU-minutes a corner of the simulation budget. `signoff/pending`
-lists every row and part that is not met or not built, with its reason.
+The whole `.ci/run` of 31ade46 took 5,600 s on 8 cores, against the 60-minute aim and within CI's
+120 minutes. A macro run took 1,810 to 2,063 CPU-seconds there, a recal run 1,764 to 2,142 and a
+model bench run 217 to 284. On another machine the clean-clone runs of f1c09a7 and ba27145 took
+3,648 s and 4,016 s, with macro runs of 1,152 to 1,385 and 1,326 to 1,568 CPU-seconds and recal
+runs of 1,207 to 1,448 and 1,350 to 1,618 for the same decks, so the figures move with the machine
+by more than the last changes saved. The model bench took 105 to 147 CPU-seconds a corner in those
+two runs. The macro and recal runs are above the 20 CPU-minutes a corner of the simulation budget
+at most corners, and the wall time above the 60-minute aim. `signoff/pending` lists every row and
+part that is not met or not built, with its reason.
 
 The datasheet gives these figures per corner for a user of the macro, with the setup and hold of the
 inputs, the calibration's effect, the area estimate and the main curves.
