@@ -1255,7 +1255,7 @@ The leak and delay-line read benches on the default solver
 
 The clean-clone run of f1c09a7 (2026-12-25) took 3,648 s, 48 s over the 60-minute aim. The five
 recal runs could start only when the margin samples had all started, and the sixth simulation slot
-then carried the leak bench (170 CPU-s a corner), the model bench, the logic benches, the delay
+then carried the leak bench (154 to 182 s a corner), the model bench, the logic benches, the delay
 line's reads and the drift runs. The leak and sdelay_read decks were the only macro-level decks
 still on ngspice's default sparse solver. With KLU, the leak deck at tt took 95 CPU-s in place of
 223 and gave the same currents to six digits, and at ff_1v95_125 (``signoff sim``) the same
