@@ -231,7 +231,7 @@ xreplica WWL16 RWL16 vdd WBLa WBLb vdd vdd WBLBa WBLBb vdd vdd rbla_4 rblb_4 vdd
 .ic v(xreplica.xr0c2_q)={vdd} v(xreplica.xr0c2_qb)=0 v(xreplica.xr0c3_q)=0 v(xreplica.xr0c3_qb)={vdd}
 
 * column a periphery
-xrda RBLa PCHN SAE Qa vdd 0 t8_colrd
+xrda RBLa PCHN SAE PCHN Qa vdd 0 t8_colrd
 xwra WBLa WBLBa WDA WREN PCHN vdd 0 t8_colwr
 xffa CLK Qa 0 0 vdd vdd qfa sky130_fd_sc_hd__dfxtp_1
 xqba Qa 0 0 vdd vdd qba sky130_fd_sc_hd__buf_2
@@ -240,7 +240,7 @@ cqa Qa 0 10f
 rforcea force RBLa 1e12
 
 * column b periphery
-xrdb RBLb PCHN SAE Qb vdd 0 t8_colrd
+xrdb RBLb PCHN SAE PCHN Qb vdd 0 t8_colrd
 xwrb WBLb WBLBb WDB WREN PCHN vdd 0 t8_colwr
 xffb CLK Qb 0 0 vdd vdd qfb sky130_fd_sc_hd__dfxtp_1
 xqbb Qb 0 0 vdd vdd qbb sky130_fd_sc_hd__buf_2

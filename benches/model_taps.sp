@@ -60,10 +60,10 @@ xbc3 c3_in 0 0 vdd vdd C3 sky130_fd_sc_hd__buf_2
 * delay line into two columns and the SAE load of the other 14 (estimate)
 xsd RDEN C0 C1 C2 C3 SAE vdd 0 t8_sdelay
 csae SAE 0 50f
-xrda rbla PCHN SAE qa vdd 0 t8_colrd
+xrda rbla PCHN SAE PCHN qa vdd 0 t8_colrd
 crbla rbla 0 9.4f
 cqa qa 0 10f
-xrdb rblb PCHN SAE qb vdd 0 t8_colrd
+xrdb rblb PCHN SAE PCHN qb vdd 0 t8_colrd
 crblb rblb 0 9.4f
 cqb qb 0 10f
 

@@ -83,7 +83,7 @@ crwl16 RWL16 0 35f
 cwwl16 WWL16 0 43f
 
 * read column with a read port stand-in, Q into a kit flip-flop and 10 fF
-xcolrd RBL PCH_N SAE Q vdd 0 t8_colrd
+xcolrd RBL PCH_N SAE PCH_N Q vdd 0 t8_colrd
 crbl RBL 0 9.4f
 xport RBL PORT rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdata rs HIGH 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

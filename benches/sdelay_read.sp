@@ -25,22 +25,22 @@ xdelay RDEN C0 C1 C2 C3 SAE vdd 0 t8_sdelay
 
 * SAE load of 16 columns
 * Every bitline stays precharged, so the columns only load SAE and hold Q at 0.
-xcol0 rbl0 PCH_N SAE q0 vdd 0 t8_colrd
-xcol1 rbl1 PCH_N SAE q1 vdd 0 t8_colrd
-xcol2 rbl2 PCH_N SAE q2 vdd 0 t8_colrd
-xcol3 rbl3 PCH_N SAE q3 vdd 0 t8_colrd
-xcol4 rbl4 PCH_N SAE q4 vdd 0 t8_colrd
-xcol5 rbl5 PCH_N SAE q5 vdd 0 t8_colrd
-xcol6 rbl6 PCH_N SAE q6 vdd 0 t8_colrd
-xcol7 rbl7 PCH_N SAE q7 vdd 0 t8_colrd
-xcol8 rbl8 PCH_N SAE q8 vdd 0 t8_colrd
-xcol9 rbl9 PCH_N SAE q9 vdd 0 t8_colrd
-xcol10 rbl10 PCH_N SAE q10 vdd 0 t8_colrd
-xcol11 rbl11 PCH_N SAE q11 vdd 0 t8_colrd
-xcol12 rbl12 PCH_N SAE q12 vdd 0 t8_colrd
-xcol13 rbl13 PCH_N SAE q13 vdd 0 t8_colrd
-xcol14 rbl14 PCH_N SAE q14 vdd 0 t8_colrd
-xcol15 rbl15 PCH_N SAE q15 vdd 0 t8_colrd
+xcol0 rbl0 PCH_N SAE PCH_N q0 vdd 0 t8_colrd
+xcol1 rbl1 PCH_N SAE PCH_N q1 vdd 0 t8_colrd
+xcol2 rbl2 PCH_N SAE PCH_N q2 vdd 0 t8_colrd
+xcol3 rbl3 PCH_N SAE PCH_N q3 vdd 0 t8_colrd
+xcol4 rbl4 PCH_N SAE PCH_N q4 vdd 0 t8_colrd
+xcol5 rbl5 PCH_N SAE PCH_N q5 vdd 0 t8_colrd
+xcol6 rbl6 PCH_N SAE PCH_N q6 vdd 0 t8_colrd
+xcol7 rbl7 PCH_N SAE PCH_N q7 vdd 0 t8_colrd
+xcol8 rbl8 PCH_N SAE PCH_N q8 vdd 0 t8_colrd
+xcol9 rbl9 PCH_N SAE PCH_N q9 vdd 0 t8_colrd
+xcol10 rbl10 PCH_N SAE PCH_N q10 vdd 0 t8_colrd
+xcol11 rbl11 PCH_N SAE PCH_N q11 vdd 0 t8_colrd
+xcol12 rbl12 PCH_N SAE PCH_N q12 vdd 0 t8_colrd
+xcol13 rbl13 PCH_N SAE PCH_N q13 vdd 0 t8_colrd
+xcol14 rbl14 PCH_N SAE PCH_N q14 vdd 0 t8_colrd
+xcol15 rbl15 PCH_N SAE PCH_N q15 vdd 0 t8_colrd
 crbl0 rbl0 0 9.4f
 crbl1 rbl1 0 9.4f
 crbl2 rbl2 0 9.4f

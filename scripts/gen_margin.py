@@ -230,7 +230,7 @@ def replica_row(data=None):
 
 def column(tag):
     lines = [f"* column {tag} periphery"]
-    lines.append(f"xrd{tag} RBL{tag} PCHN SAE Q{tag} vdd 0 t8_colrd")
+    lines.append(f"xrd{tag} RBL{tag} PCHN SAE PCHN Q{tag} vdd 0 t8_colrd")
     lines.append(f"xwr{tag} WBL{tag} WBLB{tag} WD{tag.upper()} WREN PCHN vdd 0 t8_colwr")
     lines.append(f"xff{tag} CLK Q{tag} 0 0 vdd vdd qf{tag} sky130_fd_sc_hd__dfxtp_1")
     lines.append(f"xqb{tag} Q{tag} 0 0 vdd vdd qb{tag} sky130_fd_sc_hd__buf_2")

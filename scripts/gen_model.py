@@ -66,7 +66,7 @@ def taps_deck():
               "xsd RDEN C0 C1 C2 C3 SAE vdd 0 t8_sdelay",
               f"csae SAE 0 {margin.SAE_LOAD}"]
     for tag in ("a", "b"):
-        lines.append(f"xrd{tag} rbl{tag} PCHN SAE q{tag} vdd 0 t8_colrd")
+        lines.append(f"xrd{tag} rbl{tag} PCHN SAE PCHN q{tag} vdd 0 t8_colrd")
         lines.append(f"crbl{tag} rbl{tag} 0 9.4f")
         lines.append(f"cq{tag} q{tag} 0 10f")
     lines += ["", ".control", "set num_threads=1", "save RDEN SAE vdd",
@@ -176,7 +176,7 @@ def wordline_deck():
 
 def column(tag, data):
     return [f"* column {tag} periphery, Q into a kit flip-flop and 10 fF",
-            f"xrd{tag} RBL{tag} PCHN SAE Q{tag} vdd 0 t8_colrd",
+            f"xrd{tag} RBL{tag} PCHN SAE PCHN Q{tag} vdd 0 t8_colrd",
             f"xwr{tag} WBL{tag} WBLB{tag} {data} WREN PCHN vdd 0 t8_colwr",
             f"xff{tag} CLK Q{tag} 0 0 vdd vdd qf{tag} sky130_fd_sc_hd__dfxtp_1",
             f"xqb{tag} Q{tag} 0 0 vdd vdd qb{tag} sky130_fd_sc_hd__buf_2",

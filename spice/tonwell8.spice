@@ -27,22 +27,22 @@ xarray WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13
 xdelay RDEN CODE0 CODE1 CODE2 CODE3 SAE VDD VSS t8_sdelay
 
 * read columns
-xcolrd0 RBL0 PCH_N SAE Q0 VDD VSS t8_colrd
-xcolrd1 RBL1 PCH_N SAE Q1 VDD VSS t8_colrd
-xcolrd2 RBL2 PCH_N SAE Q2 VDD VSS t8_colrd
-xcolrd3 RBL3 PCH_N SAE Q3 VDD VSS t8_colrd
-xcolrd4 RBL4 PCH_N SAE Q4 VDD VSS t8_colrd
-xcolrd5 RBL5 PCH_N SAE Q5 VDD VSS t8_colrd
-xcolrd6 RBL6 PCH_N SAE Q6 VDD VSS t8_colrd
-xcolrd7 RBL7 PCH_N SAE Q7 VDD VSS t8_colrd
-xcolrd8 RBL8 PCH_N SAE Q8 VDD VSS t8_colrd
-xcolrd9 RBL9 PCH_N SAE Q9 VDD VSS t8_colrd
-xcolrd10 RBL10 PCH_N SAE Q10 VDD VSS t8_colrd
-xcolrd11 RBL11 PCH_N SAE Q11 VDD VSS t8_colrd
-xcolrd12 RBL12 PCH_N SAE Q12 VDD VSS t8_colrd
-xcolrd13 RBL13 PCH_N SAE Q13 VDD VSS t8_colrd
-xcolrd14 RBL14 PCH_N SAE Q14 VDD VSS t8_colrd
-xcolrd15 RBL15 PCH_N SAE Q15 VDD VSS t8_colrd
+xcolrd0 RBL0 PCH_N SAE PCH_N Q0 VDD VSS t8_colrd
+xcolrd1 RBL1 PCH_N SAE PCH_N Q1 VDD VSS t8_colrd
+xcolrd2 RBL2 PCH_N SAE PCH_N Q2 VDD VSS t8_colrd
+xcolrd3 RBL3 PCH_N SAE PCH_N Q3 VDD VSS t8_colrd
+xcolrd4 RBL4 PCH_N SAE PCH_N Q4 VDD VSS t8_colrd
+xcolrd5 RBL5 PCH_N SAE PCH_N Q5 VDD VSS t8_colrd
+xcolrd6 RBL6 PCH_N SAE PCH_N Q6 VDD VSS t8_colrd
+xcolrd7 RBL7 PCH_N SAE PCH_N Q7 VDD VSS t8_colrd
+xcolrd8 RBL8 PCH_N SAE PCH_N Q8 VDD VSS t8_colrd
+xcolrd9 RBL9 PCH_N SAE PCH_N Q9 VDD VSS t8_colrd
+xcolrd10 RBL10 PCH_N SAE PCH_N Q10 VDD VSS t8_colrd
+xcolrd11 RBL11 PCH_N SAE PCH_N Q11 VDD VSS t8_colrd
+xcolrd12 RBL12 PCH_N SAE PCH_N Q12 VDD VSS t8_colrd
+xcolrd13 RBL13 PCH_N SAE PCH_N Q13 VDD VSS t8_colrd
+xcolrd14 RBL14 PCH_N SAE PCH_N Q14 VDD VSS t8_colrd
+xcolrd15 RBL15 PCH_N SAE PCH_N Q15 VDD VSS t8_colrd
 
 * write columns
 xcolwr0 WBL0 WBLB0 WDATA0 WREN PCH_N VDD VSS t8_colwr

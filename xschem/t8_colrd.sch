@@ -8,6 +8,7 @@ T {t8_colrd column read path} 0 -620 0 0 0.5 0.5 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=RBL}
 C {ipin.sym} -300 -360 0 0 {name=p2 lab=PCH_N}
 C {ipin.sym} -300 -320 0 0 {name=p3 lab=SAE}
+C {ipin.sym} -300 -440 0 0 {name=p7 lab=SEN}
 C {opin.sym} -300 -280 0 0 {name=p4 lab=Q}
 C {iopin.sym} -300 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -200 0 0 {name=p6 lab=VSS}
@@ -612,7 +613,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -830 0 1 {name=l_MPQ_T lab=VDD}
-C {lab_pin.sym} 780 -800 0 0 {name=l_MPQ_G lab=PCH_N}
+C {lab_pin.sym} 780 -800 0 0 {name=l_MPQ_G lab=SEN}
 C {lab_pin.sym} 820 -770 0 1 {name=l_MPQ_U lab=PCH}
 C {lab_pin.sym} 820 -800 0 1 {name=l_MPQ_B lab=VDD}
 T {precharge complement} 860 -820 0 0 0.2 0.2 {}
@@ -632,6 +633,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -680 0 1 {name=l_MNQ_T lab=PCH}
-C {lab_pin.sym} 780 -650 0 0 {name=l_MNQ_G lab=PCH_N}
+C {lab_pin.sym} 780 -650 0 0 {name=l_MNQ_G lab=SEN}
 C {lab_pin.sym} 820 -620 0 1 {name=l_MNQ_U lab=VSS}
 C {lab_pin.sym} 820 -650 0 1 {name=l_MNQ_B lab=VSS}

@@ -17,6 +17,9 @@ T {PCH_N} -75 15 0 0 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=SAE dir=in}
 L 4 -100 40 -80 40 {}
 T {SAE} -75 35 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=SEN dir=in}
+L 4 -100 60 -80 60 {}
+T {SEN} -75 55 0 0 0.15 0.15 {}
 B 5 97.5 57.5 102.5 62.5 {name=Q dir=out}
 L 4 80 60 100 60 {}
 T {Q} 75 55 0 1 0.15 0.15 {}
