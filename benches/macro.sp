@@ -92,10 +92,21 @@ xdrive_d13 D_ODD_Q 0 0 VDRIVE VDRIVE D13 sky130_fd_sc_hd__buf_2
 xdrive_d14 D_EVEN_Q 0 0 VDRIVE VDRIVE D14 sky130_fd_sc_hd__buf_2
 xdrive_d15 D_ODD_Q 0 0 VDRIVE VDRIVE D15 sky130_fd_sc_hd__buf_2
 
-* macro
-xdut VDD 0 CLK RST_N RECAL CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
-+ D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY CAL_FAIL CAL_CODE0 CAL_CODE1
-+ CAL_CODE2 CAL_CODE3 tonwell8
+* macro, each block's rail through a probe of its own
+* The probes are zero-volt sources of the bench on the pins of tonwell8_core, which
+* tonwell8 ties to its one VDD, so the circuit is the macro's and power by block
+* needs no second run.
+vrail_ctrl VDD VDD_CTRL 0
+vrail_dec VDD VDD_DEC 0
+vrail_array VDD VDD_ARRAY 0
+vrail_delay VDD VDD_DELAY 0
+vrail_read VDD VDD_READ 0
+vrail_write VDD VDD_WRITE 0
+vrail_logic VDD VDD_LOGIC 0
+xdut VDD_CTRL VDD_DEC VDD_ARRAY VDD_DELAY VDD_READ VDD_WRITE VDD_LOGIC 0 CLK RST_N RECAL CE WE
++ A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8
++ Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY CAL_FAIL CAL_CODE0 CAL_CODE1 CAL_CODE2 CAL_CODE3
++ tonwell8_core
 
 * output loads: a kit flip-flop's D input (1.68 fF in the kit's Liberty for
 * sky130_fd_sc_hd__dfxtp_1 at tt, 1.8 V, 25 C) and 10 fF of wire. The flip-flop itself
@@ -124,7 +135,8 @@ save v(CLK) v(RST_N) v(READY) v(CAL_FAIL) v(CAL_CODE0) v(CAL_CODE1) v(CAL_CODE2)
 + v(CE) v(WE) v(RECAL) v(A0) v(A1) v(A2) v(A3) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6) v(D7)
 + v(D8) v(D9) v(D10) v(D11) v(D12) v(D13) v(D14) v(D15) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5)
 + v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(VDD) v(xdut.SAE)
-+ v(xdut.RDEN) i(vmacro)
++ v(xdut.RDEN) i(vmacro) i(vrail_ctrl) i(vrail_dec) i(vrail_array) i(vrail_delay) i(vrail_read)
++ i(vrail_write) i(vrail_logic)
 * DONE_L is saved as well, because the stop condition can only read a saved vector.
 save v(DONE_L)
 * A maximum step well above the print step lets quiet stretches pass quickly. The
@@ -140,7 +152,8 @@ wrdata waves.txt v(CLK) v(RST_N) v(READY) v(CAL_FAIL) v(CAL_CODE0) v(CAL_CODE1) 
 + v(CAL_CODE3) v(CE) v(WE) v(RECAL) v(A0) v(A1) v(A2) v(A3) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5)
 + v(D6) v(D7) v(D8) v(D9) v(D10) v(D11) v(D12) v(D13) v(D14) v(D15) v(Q0) v(Q1) v(Q2) v(Q3)
 + v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(VDD)
-+ v(xdut.SAE) v(xdut.RDEN) i(vmacro)
++ v(xdut.SAE) v(xdut.RDEN) i(vmacro) i(vrail_ctrl) i(vrail_dec) i(vrail_array) i(vrail_delay)
++ i(vrail_read) i(vrail_write) i(vrail_logic)
 .endc
 
 .end

@@ -164,6 +164,20 @@ def power_uw(bench, start, stop):
     return energy / (time[-1] - time[0]) * 1e6
 
 
+def block_energy_pj(bench, start, stop, cycles):
+    """Energy a cycle drawn through each block rail probe (i(vrail_NAME)) between start and stop."""
+    rails = sorted(name[len("i(vrail_"):-1] for name in bench.waves if name.startswith("i(vrail_"))
+    window = (bench.time >= start) & (bench.time <= stop)
+    if not rails:
+        return {}
+    if stop <= start or np.count_nonzero(window) < 2 or cycles < 1:
+        raise WaveError("no alternating phase to take the energy by block over")
+    time = bench.time[window]
+    supply = bench.waves["v(vdd)"][window]
+    return {f"e_{rail}_pj": np.trapezoid(bench.waves[f"i(vrail_{rail})"][window] * supply, time)
+            / cycles * 1e12 for rail in rails}
+
+
 def standby_ua(bench):
     """Mean macro supply current over the last STANDBY_WINDOW, with CLK stopped low before it."""
     end = bench.time[-1]
@@ -209,7 +223,9 @@ def macro_figures(waves):
     taken = [r for r in bench.requests() if r["ready"] and r["ce"]]
     alternating = [r for r, following in zip(taken, taken[1:]) if r["we"] != following["we"]]
     if len(alternating) >= 4:
-        figures["power_uw"] = power_uw(bench, alternating[0]["edge"], alternating[-1]["next"])
+        start, stop = alternating[0]["edge"], alternating[-1]["next"]
+        figures["power_uw"] = power_uw(bench, start, stop)
+        figures.update(block_energy_pj(bench, start, stop, cycles_between(bench.edges, start - 1e-12, stop)))
     figures["standby_ua"] = standby_ua(bench)
     return figures
 

@@ -4,6 +4,8 @@
 import sys
 
 BITS = 16
+# block rails of tonwell8_core, in its port order
+RAILS = ["ctrl", "dec", "array", "delay", "read", "write", "logic"]
 
 
 def seq(prefix, count, suffix=""):
@@ -21,7 +23,8 @@ def wrap(words):
     return "\n".join(lines)
 
 
-def deck(name, supply, stop, logic_high):
+def deck(bench, supply, stop, logic_high):
+    name = bench
     lines = [f"* tonwell8 {name} bench",
              "* Typed out by scripts/gen_benches.py: edit the script, not this file.",
              "",
@@ -96,10 +99,22 @@ def deck(name, supply, stop, logic_high):
     for bit in range(BITS):
         source = "D_ODD_Q" if bit % 2 else "D_EVEN_Q"
         lines.append(f"xdrive_d{bit} {source} 0 0 VDRIVE VDRIVE D{bit} sky130_fd_sc_hd__buf_2")
-    lines += ["",
-              "* macro",
-              wrap("xdut VDD 0 CLK RST_N RECAL CE WE " + seq("A", 4) + " " + seq("D", BITS) + " "
-                   + seq("Q", BITS) + " READY CAL_FAIL " + seq("CAL_CODE", 4) + " tonwell8"),
+    signals = ("CLK RST_N RECAL CE WE " + seq("A", 4) + " " + seq("D", BITS) + " "
+               + seq("Q", BITS) + " READY CAL_FAIL " + seq("CAL_CODE", 4))
+    if bench == "macro":
+        lines += ["",
+                  "* macro, each block's rail through a probe of its own",
+                  "* The probes are zero-volt sources of the bench on the pins of tonwell8_core, which",
+                  "* tonwell8 ties to its one VDD, so the circuit is the macro's and power by block",
+                  "* needs no second run."]
+        lines += [f"vrail_{rail} VDD VDD_{rail.upper()} 0" for rail in RAILS]
+        lines.append(wrap("xdut " + " ".join(f"VDD_{rail.upper()}" for rail in RAILS) + " 0 "
+                          + signals + " tonwell8_core"))
+        core = "xdut"
+    else:
+        lines += ["", "* macro", wrap("xdut VDD 0 " + signals + " tonwell8")]
+        core = "xdut.xcore"
+    lines += [
               "",
               "* output loads: a kit flip-flop's D input (1.68 fF in the kit's Liberty for",
               "* sky130_fd_sc_hd__dfxtp_1 at tt, 1.8 V, 25 C) and 10 fF of wire. The flip-flop itself",
@@ -109,7 +124,9 @@ def deck(name, supply, stop, logic_high):
         lines.append(f"cload{bit} Q{bit} 0 11.68f")
     waves = ("v(CLK) v(RST_N) v(READY) v(CAL_FAIL) " + seq("v(CAL_CODE", 4, ")") + " v(CE) v(WE) v(RECAL) "
              + seq("v(A", 4, ")") + " " + seq("v(D", BITS, ")") + " " + seq("v(Q", BITS, ")")
-             + " v(VDD) v(xdut.SAE) v(xdut.RDEN) i(vmacro)")
+             + f" v(VDD) v({core}.SAE) v({core}.RDEN) i(vmacro)")
+    if bench == "macro":
+        waves += " " + " ".join(f"i(vrail_{rail})" for rail in RAILS)
     lines += ["",
               ".control",
               "set num_threads=1",

@@ -243,3 +243,39 @@ def test_recal_request_taken_while_not_ready_is_caught():
     assert figures["ignored_after_recal_ok"] == 0
     clean = access.recal_figures(recal_run().waves)
     assert clean["ignored_after_recal_ok"] == 1
+
+
+def alternating(stimulus, first=4, count=6):
+    """Reads and writes alternating from cycle first on, after calibration."""
+    stimulus.set_level("rst_n", 5e-9, 1)
+    stimulus.set_level("ready", stimulus.edge(first - 1) + 0.5e-9, 1)
+    for cycle in range(first, first + count):
+        stimulus.request(cycle, cycle % 2 == 0, 0, 0xAAAA)
+    return stimulus
+
+
+def test_energy_by_block_known_currents():
+    print("two rails of 50 uA and 20 uA at 1.8 V: 1.8 pJ and 0.72 pJ a 20 ns cycle")
+    stimulus = alternating(Stimulus(12))
+    stimulus.waves["i(vrail_delay)"] = np.full_like(stimulus.time, 50e-6)
+    stimulus.waves["i(vrail_read)"] = np.full_like(stimulus.time, 20e-6)
+    figures = access.macro_figures(stimulus.waves)
+    assert figures["e_delay_pj"] == pytest.approx(1.8, rel=0.02)
+    assert figures["e_read_pj"] == pytest.approx(0.72, rel=0.02)
+    assert figures["power_uw"] == pytest.approx(180, rel=0.02)
+
+
+def test_energy_by_block_counts_only_the_window():
+    print("a rail that draws only outside the alternating phase has no energy in it")
+    stimulus = alternating(Stimulus(14))
+    current = np.zeros_like(stimulus.time)
+    current[stimulus.time > stimulus.edge(11)] = 1e-3
+    stimulus.waves["i(vrail_ctrl)"] = current
+    figures = access.macro_figures(stimulus.waves)
+    assert abs(figures["e_ctrl_pj"]) < 1e-3
+
+
+def test_energy_by_block_absent_without_probes():
+    print("a bench with no rail probes prints no block energy")
+    figures = access.macro_figures(alternating(Stimulus(12)).waves)
+    assert not [name for name in figures if name.startswith("e_")]
