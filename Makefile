@@ -8,9 +8,13 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 # Each macro-level ngspice run holds about 3.9 GB, because the kit's models are copied for every
 # device, a margin sample 1.0 GB and a leak run 2.4 GB. Sign-off queues its runs in the
 # specification's row order, so the five macro runs start first and the recal runs only once
-# every margin and SNM sample has started. Six slots then hold at most five macro-level runs and
-# one smaller run (about 22 GB of 24), and the tile's sign-off takes a core beside them.
-SIGNOFF_JOBS ?= 6
+# every margin and SNM sample has started. The job count is one a core, less one for the tile's
+# sign-off beside it, and at most one a 3.9 GB of memory, so a smaller machine queues its runs
+# rather than running out of memory (six on 8 cores and 24 GB, one on 2 cores).
+CORES := $(shell nproc)
+MEMORY_MB := $(shell awk '/^MemTotal:/ { print int($$2 / 1024) }' /proc/meminfo)
+SIGNOFF_JOBS ?= $(shell echo $(CORES) $(MEMORY_MB) | \
+  awk '{ jobs = $$1 - 1; memory = int($$2 / 3900); if (memory < jobs) jobs = memory; if (jobs < 1) jobs = 1; print jobs }')
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
@@ -131,7 +135,8 @@ test: build
 	signoff run -j $(SIGNOFF_JOBS) signoff/tonwell8.toml; macro=$$?; \
 	wait $$tile; tile_status=$$?; \
 	echo "signoff run signoff/tonwell8_tile.toml"; cat build/signoff_tile.log; \
-	test $$macro -eq 0 && test $$tile_status -eq 0
+	$(PYTHON) scripts/cpu_sum.py; cpu=$$?; \
+	test $$macro -eq 0 && test $$tile_status -eq 0 && test $$cpu -eq 0
 
 clean:
 	rm -rf build

@@ -2,7 +2,6 @@
 * Typed out by scripts/gen_benches.py: edit the script, not this file.
 
 .include $ROOT/spice/t8_array.spice
-.include $ROOT/spice/t8_tile_load.spice
 .include $ROOT/spice/tonwell8.spice
 
 * logic, bench core and their bridges

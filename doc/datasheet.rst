@@ -393,16 +393,31 @@ The specification's limit is 64 cycles. With every code failing the sequence tak
 (synchroniser 2, handover 1, replica write 2, 16 codes of 3 cycles, hold 1). Every run held
 CAL_FAIL at 0.
 
-When to send RECAL
-~~~~~~~~~~~~~~~~~~
+Through a supply change
+~~~~~~~~~~~~~~~~~~~~~~~
 
-Send RECAL once the supply has settled at each new level. A change of temperature needs no RECAL
-at 1.4 V. The drift rows of the clean-clone run calibrate at -40 C or 125 C and read word 15 at the
-other end of the range, at the ff, fs and sf process, with no error and at least 585.9 mV of
-bitline margin (extracted tiles). The tt and ss
-process were not run in the drift bench. In the recal bench of the same run, the two reads after
-the supply step from 1.95 V to 1.4 V, still with the code held at 1.95 V, had no error at any
-corner.
+The held code is right only for the supply at which it was found, so every change of supply takes
+these steps:
+
+1. Finish the last access and stop CLK low. The macro is then in standby with every bitline
+   precharged and every wordline off.
+2. Change the supply and wait until it has settled at its new level.
+3. Restart CLK and send RECAL (a pulse of one or more cycles; a RECAL held high restarts the
+   calibration once, at its rising edge).
+4. Wait for READY, which falls at the edge after RECAL is sampled and rises again within 64
+   cycles. Requests sent while READY is low are not taken.
+
+The recal bench simulates exactly this sequence at every corner's process and temperature. It
+stops CLK, lowers the supply from 1.95 V to 1.4 V in 0.5 us through the bench's source
+resistance, restarts CLK, reads two words with the code held at 1.95 V, sends RECAL together with
+a write and then reads every word. Running CLK through the change, a rising supply and steps of
+other sizes were not simulated, and the two reads with the old code are printed but not judged,
+so do not rely on them.
+
+A change of temperature alone was simulated in the drift bench, which calibrates at one end of
+the temperature range and reads word 15 at the other. The Results section of the README gives
+the corners and supplies that it ran and the sense slack that it found. Send RECAL after a large
+temperature change wherever those runs do not cover your case.
 
 What the calibration buys
 ~~~~~~~~~~~~~~~~~~~~~~~~~
