@@ -40,10 +40,9 @@ foreach cell [get_cells *] {
 puts "logic_cells = $logic_cells"
 
 # report power at typical with the macro bench's alternating reads and writes
-# The logic is idle once it holds a code, so its registers keep their values, and each read
-# returns the inverse of the word read before it, so every q input toggles once in two cycles.
-set_power_activity -input_ports [get_ports {q[*]}] -activity 0.5
-set_power_activity -input_ports [get_ports {rst_n recal}] -activity 0.0
+# The logic is idle once it holds a code, so its registers keep their values, and the macro's
+# taps hold every q input low while READY is high, so no input moves.
+set_power_activity -input_ports [get_ports {q[*] rst_n recal}] -activity 0.0
 set_power_activity -pins [all_registers -output_pins] -activity 0.0
 puts "power at typical"
 report_power -corner typical

@@ -64,26 +64,28 @@ xcolwr14 WBL14 WBLB14 WDATA14 WREN PCH_N VDD_WRITE VSS t8_colwr
 xcolwr15 WBL15 WBLB15 WDATA15 WREN PCH_N VDD_WRITE VSS t8_colwr
 
 * taps into the logic
-* Kit buffers keep the bridges off the analog nets, so no bridge loads Q or CLK.
+* Kit cells keep the bridges off the analog nets, so no bridge loads Q or CLK. The calibration
+* reads Q only while READY is low, so the taps hold Q's copy low while READY is high and the
+* logic's inputs stand still through the core's reads.
 xtap_clk CLK VSS VSS VDD_LOGIC VDD_LOGIC CLK_TAP sky130_fd_sc_hd__buf_2
 xtap_rst RST_N VSS VSS VDD_LOGIC VDD_LOGIC RST_TAP sky130_fd_sc_hd__buf_1
 xtap_recal RECAL VSS VSS VDD_LOGIC VDD_LOGIC RECAL_TAP sky130_fd_sc_hd__buf_1
-xtap_q0 Q0 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP0 sky130_fd_sc_hd__buf_1
-xtap_q1 Q1 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP1 sky130_fd_sc_hd__buf_1
-xtap_q2 Q2 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP2 sky130_fd_sc_hd__buf_1
-xtap_q3 Q3 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP3 sky130_fd_sc_hd__buf_1
-xtap_q4 Q4 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP4 sky130_fd_sc_hd__buf_1
-xtap_q5 Q5 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP5 sky130_fd_sc_hd__buf_1
-xtap_q6 Q6 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP6 sky130_fd_sc_hd__buf_1
-xtap_q7 Q7 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP7 sky130_fd_sc_hd__buf_1
-xtap_q8 Q8 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP8 sky130_fd_sc_hd__buf_1
-xtap_q9 Q9 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP9 sky130_fd_sc_hd__buf_1
-xtap_q10 Q10 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP10 sky130_fd_sc_hd__buf_1
-xtap_q11 Q11 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP11 sky130_fd_sc_hd__buf_1
-xtap_q12 Q12 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP12 sky130_fd_sc_hd__buf_1
-xtap_q13 Q13 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP13 sky130_fd_sc_hd__buf_1
-xtap_q14 Q14 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP14 sky130_fd_sc_hd__buf_1
-xtap_q15 Q15 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP15 sky130_fd_sc_hd__buf_1
+xtap_q0 READY_I Q0 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP0 sky130_fd_sc_hd__nor2b_1
+xtap_q1 READY_I Q1 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP1 sky130_fd_sc_hd__nor2b_1
+xtap_q2 READY_I Q2 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP2 sky130_fd_sc_hd__nor2b_1
+xtap_q3 READY_I Q3 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP3 sky130_fd_sc_hd__nor2b_1
+xtap_q4 READY_I Q4 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP4 sky130_fd_sc_hd__nor2b_1
+xtap_q5 READY_I Q5 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP5 sky130_fd_sc_hd__nor2b_1
+xtap_q6 READY_I Q6 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP6 sky130_fd_sc_hd__nor2b_1
+xtap_q7 READY_I Q7 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP7 sky130_fd_sc_hd__nor2b_1
+xtap_q8 READY_I Q8 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP8 sky130_fd_sc_hd__nor2b_1
+xtap_q9 READY_I Q9 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP9 sky130_fd_sc_hd__nor2b_1
+xtap_q10 READY_I Q10 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP10 sky130_fd_sc_hd__nor2b_1
+xtap_q11 READY_I Q11 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP11 sky130_fd_sc_hd__nor2b_1
+xtap_q12 READY_I Q12 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP12 sky130_fd_sc_hd__nor2b_1
+xtap_q13 READY_I Q13 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP13 sky130_fd_sc_hd__nor2b_1
+xtap_q14 READY_I Q14 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP14 sky130_fd_sc_hd__nor2b_1
+xtap_q15 READY_I Q15 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP15 sky130_fd_sc_hd__nor2b_1
 
 * calibration logic
 * d_cosim puts the first node of a list on the top bit of the vector.
