@@ -73,6 +73,8 @@ xbwwl13 wwl13_in 0 0 vdd_bench vdd_bench WWL13 sky130_fd_sc_hd__buf_2
 xbwwl14 wwl14_in 0 0 vdd_bench vdd_bench WWL14 sky130_fd_sc_hd__buf_2
 xbwwl15 wwl15_in 0 0 vdd_bench vdd_bench WWL15 sky130_fd_sc_hd__buf_2
 xbwwl16 wwl16_in 0 0 vdd_bench vdd_bench WWL16 sky130_fd_sc_hd__buf_2
+* sense headers off: no read in this bench
+xbsen low_in 0 0 vdd_bench vdd_bench sen sky130_fd_sc_hd__buf_2
 xbrwl0 low_in 0 0 vdd_bench vdd_bench RWL0 sky130_fd_sc_hd__buf_2
 xbrwl1 low_in 0 0 vdd_bench vdd_bench RWL1 sky130_fd_sc_hd__buf_2
 xbrwl2 low_in 0 0 vdd_bench vdd_bench RWL2 sky130_fd_sc_hd__buf_2
@@ -105,97 +107,97 @@ xarray WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13
 
 * columns, each bitline through an ammeter
 xcolwr0 cwbl0 cwblb0 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd0 crbl0 pch_n sae pch_n q0 vdd_column 0 t8_colrd
+xcolrd0 crbl0 pch_n sae sen q0 vdd_column 0 t8_colrd
 vwbl0 cwbl0 WBL0 0
 vwblb0 cwblb0 WBLB0 0
 vrbl0 crbl0 RBL0 0
 cq0 q0 0 10f
 xcolwr1 cwbl1 cwblb1 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd1 crbl1 pch_n sae pch_n q1 vdd_column 0 t8_colrd
+xcolrd1 crbl1 pch_n sae sen q1 vdd_column 0 t8_colrd
 vwbl1 cwbl1 WBL1 0
 vwblb1 cwblb1 WBLB1 0
 vrbl1 crbl1 RBL1 0
 cq1 q1 0 10f
 xcolwr2 cwbl2 cwblb2 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd2 crbl2 pch_n sae pch_n q2 vdd_column 0 t8_colrd
+xcolrd2 crbl2 pch_n sae sen q2 vdd_column 0 t8_colrd
 vwbl2 cwbl2 WBL2 0
 vwblb2 cwblb2 WBLB2 0
 vrbl2 crbl2 RBL2 0
 cq2 q2 0 10f
 xcolwr3 cwbl3 cwblb3 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd3 crbl3 pch_n sae pch_n q3 vdd_column 0 t8_colrd
+xcolrd3 crbl3 pch_n sae sen q3 vdd_column 0 t8_colrd
 vwbl3 cwbl3 WBL3 0
 vwblb3 cwblb3 WBLB3 0
 vrbl3 crbl3 RBL3 0
 cq3 q3 0 10f
 xcolwr4 cwbl4 cwblb4 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd4 crbl4 pch_n sae pch_n q4 vdd_column 0 t8_colrd
+xcolrd4 crbl4 pch_n sae sen q4 vdd_column 0 t8_colrd
 vwbl4 cwbl4 WBL4 0
 vwblb4 cwblb4 WBLB4 0
 vrbl4 crbl4 RBL4 0
 cq4 q4 0 10f
 xcolwr5 cwbl5 cwblb5 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd5 crbl5 pch_n sae pch_n q5 vdd_column 0 t8_colrd
+xcolrd5 crbl5 pch_n sae sen q5 vdd_column 0 t8_colrd
 vwbl5 cwbl5 WBL5 0
 vwblb5 cwblb5 WBLB5 0
 vrbl5 crbl5 RBL5 0
 cq5 q5 0 10f
 xcolwr6 cwbl6 cwblb6 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd6 crbl6 pch_n sae pch_n q6 vdd_column 0 t8_colrd
+xcolrd6 crbl6 pch_n sae sen q6 vdd_column 0 t8_colrd
 vwbl6 cwbl6 WBL6 0
 vwblb6 cwblb6 WBLB6 0
 vrbl6 crbl6 RBL6 0
 cq6 q6 0 10f
 xcolwr7 cwbl7 cwblb7 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd7 crbl7 pch_n sae pch_n q7 vdd_column 0 t8_colrd
+xcolrd7 crbl7 pch_n sae sen q7 vdd_column 0 t8_colrd
 vwbl7 cwbl7 WBL7 0
 vwblb7 cwblb7 WBLB7 0
 vrbl7 crbl7 RBL7 0
 cq7 q7 0 10f
 xcolwr8 cwbl8 cwblb8 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd8 crbl8 pch_n sae pch_n q8 vdd_column 0 t8_colrd
+xcolrd8 crbl8 pch_n sae sen q8 vdd_column 0 t8_colrd
 vwbl8 cwbl8 WBL8 0
 vwblb8 cwblb8 WBLB8 0
 vrbl8 crbl8 RBL8 0
 cq8 q8 0 10f
 xcolwr9 cwbl9 cwblb9 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd9 crbl9 pch_n sae pch_n q9 vdd_column 0 t8_colrd
+xcolrd9 crbl9 pch_n sae sen q9 vdd_column 0 t8_colrd
 vwbl9 cwbl9 WBL9 0
 vwblb9 cwblb9 WBLB9 0
 vrbl9 crbl9 RBL9 0
 cq9 q9 0 10f
 xcolwr10 cwbl10 cwblb10 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd10 crbl10 pch_n sae pch_n q10 vdd_column 0 t8_colrd
+xcolrd10 crbl10 pch_n sae sen q10 vdd_column 0 t8_colrd
 vwbl10 cwbl10 WBL10 0
 vwblb10 cwblb10 WBLB10 0
 vrbl10 crbl10 RBL10 0
 cq10 q10 0 10f
 xcolwr11 cwbl11 cwblb11 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd11 crbl11 pch_n sae pch_n q11 vdd_column 0 t8_colrd
+xcolrd11 crbl11 pch_n sae sen q11 vdd_column 0 t8_colrd
 vwbl11 cwbl11 WBL11 0
 vwblb11 cwblb11 WBLB11 0
 vrbl11 crbl11 RBL11 0
 cq11 q11 0 10f
 xcolwr12 cwbl12 cwblb12 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd12 crbl12 pch_n sae pch_n q12 vdd_column 0 t8_colrd
+xcolrd12 crbl12 pch_n sae sen q12 vdd_column 0 t8_colrd
 vwbl12 cwbl12 WBL12 0
 vwblb12 cwblb12 WBLB12 0
 vrbl12 crbl12 RBL12 0
 cq12 q12 0 10f
 xcolwr13 cwbl13 cwblb13 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd13 crbl13 pch_n sae pch_n q13 vdd_column 0 t8_colrd
+xcolrd13 crbl13 pch_n sae sen q13 vdd_column 0 t8_colrd
 vwbl13 cwbl13 WBL13 0
 vwblb13 cwblb13 WBLB13 0
 vrbl13 crbl13 RBL13 0
 cq13 q13 0 10f
 xcolwr14 cwbl14 cwblb14 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd14 crbl14 pch_n sae pch_n q14 vdd_column 0 t8_colrd
+xcolrd14 crbl14 pch_n sae sen q14 vdd_column 0 t8_colrd
 vwbl14 cwbl14 WBL14 0
 vwblb14 cwblb14 WBLB14 0
 vrbl14 crbl14 RBL14 0
 cq14 q14 0 10f
 xcolwr15 cwbl15 cwblb15 wdata wren pch_n vdd_column 0 t8_colwr
-xcolrd15 crbl15 pch_n sae pch_n q15 vdd_column 0 t8_colrd
+xcolrd15 crbl15 pch_n sae sen q15 vdd_column 0 t8_colrd
 vwbl15 cwbl15 WBL15 0
 vwblb15 cwblb15 WBLB15 0
 vrbl15 crbl15 RBL15 0

@@ -29,6 +29,10 @@ vpchn pchn_in 0 pwl(
 + 0n 0 5n 0 5.2n {vdd} 15.4n {vdd} 15.6n 0 25n 0
 + 25.2n {vdd} 35.4n {vdd} 35.6n 0 45n 0 45.2n {vdd} 55.4n {vdd}
 + 55.6n 0 65n 0 65.2n {vdd} 75.4n {vdd} 75.6n 0)
+vsen sen_in 0 pwl(
++ 0n 0 7n 0 7.2n {vdd} 20n {vdd} 20.2n 0 27n 0
++ 27.2n {vdd} 40n {vdd} 40.2n 0 47n 0 47.2n {vdd} 60n {vdd}
++ 60.2n 0)
 vsae sae_in 0 pwl(
 + 0n 0 13n 0 13.2n {vdd} 14.5n {vdd} 14.7n 0 33n 0
 + 33.2n {vdd} 34.5n {vdd} 34.7n 0 53n 0 53.2n {vdd} 54.5n {vdd}
@@ -49,6 +53,7 @@ xbselr selr_in 0 0 vdd vdd SELR sky130_fd_sc_hd__buf_2
 xbrden rden_in 0 0 vdd vdd RDEN sky130_fd_sc_hd__buf_2
 xbwren wren_in 0 0 vdd vdd WREN sky130_fd_sc_hd__buf_2
 xbpchn pchn_in 0 0 vdd vdd PCHN sky130_fd_sc_hd__buf_8
+xbsen sen_in 0 0 vdd vdd SEN sky130_fd_sc_hd__buf_4
 xbsae sae_in 0 0 vdd vdd SAE sky130_fd_sc_hd__buf_8
 xbclk clk_in 0 0 vdd vdd CLK sky130_fd_sc_hd__buf_2
 xbwdb wdb_in 0 0 vdd vdd WDB sky130_fd_sc_hd__buf_2
@@ -150,14 +155,14 @@ xreplica WWL16 RWL16 vdd WBLa WBLb vdd vdd WBLBa WBLBb vdd vdd rbla_4 rblb_4 vdd
 .ic v(xreplica.xr0c2_q)=0 v(xreplica.xr0c2_qb)={vdd} v(xreplica.xr0c3_q)={vdd} v(xreplica.xr0c3_qb)=0
 
 * column a periphery, Q into a kit flip-flop and 10 fF
-xrda RBLa PCHN SAE PCHN Qa vdd 0 t8_colrd
+xrda RBLa PCHN SAE SEN Qa vdd 0 t8_colrd
 xwra WBLa WBLBa DLOW WREN PCHN vdd 0 t8_colwr
 xffa CLK Qa 0 0 vdd vdd qfa sky130_fd_sc_hd__dfxtp_1
 xqba Qa 0 0 vdd vdd qba sky130_fd_sc_hd__buf_2
 cqa Qa 0 10f
 
 * column b periphery, Q into a kit flip-flop and 10 fF
-xrdb RBLb PCHN SAE PCHN Qb vdd 0 t8_colrd
+xrdb RBLb PCHN SAE SEN Qb vdd 0 t8_colrd
 xwrb WBLb WBLBb WDB WREN PCHN vdd 0 t8_colwr
 xffb CLK Qb 0 0 vdd vdd qfb sky130_fd_sc_hd__dfxtp_1
 xqbb Qb 0 0 vdd vdd qbb sky130_fd_sc_hd__buf_2
@@ -165,15 +170,16 @@ cqb Qb 0 10f
 
 .control
 set num_threads=1
-save RWL15 RWL16 WWL15 SAE xrdb.SN xrdb.MA Qa Qb vdd xtile_r3.xr3c2_q
+save RWL15 RWL16 WWL15 SAE xrdb.SN xrdb.MAB Qa Qb vdd xtile_r3.xr3c2_q
 tran 20p 76n 0 1n
 let half = 0.5*v(vdd)[0]
 let rwl_trip = -1
 meas tran rwl_trip trig v(RWL15) val=$&half rise=1 td=25n targ v(xrdb.SN) val=$&half rise=1 td=25n
 let rwl_trip16 = -1
 meas tran rwl_trip16 trig v(RWL16) val=$&half rise=1 td=45n targ v(xrdb.SN) val=$&half rise=1 td=45n
+* the master's storage inverter has switched
 let setup = -1
-meas tran setup trig v(xrdb.SN) val=$&half rise=1 td=25n targ v(xrdb.MA) val=$&half fall=1 td=25n
+meas tran setup trig v(xrdb.SN) val=$&half rise=1 td=25n targ v(xrdb.MAB) val=$&half fall=1 td=25n
 let sae_qa = -1
 meas tran sae_qa trig v(SAE) val=$&half rise=1 td=25n targ v(Qa) val=$&half rise=1 td=25n
 let sae_qb = -1

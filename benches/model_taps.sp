@@ -32,6 +32,8 @@ vpchn pchn_in 0 pwl(
 + 297.6n 0 301.9n 0 302.1n {vdd} 322.4n {vdd} 322.6n 0 326.9n 0
 + 327.1n {vdd} 347.4n {vdd} 347.6n 0 351.9n 0 352.1n {vdd} 372.4n {vdd}
 + 372.6n 0 376.9n 0 377.1n {vdd} 397.4n {vdd} 397.6n 0)
+vsen sen_in 0 pwl(
++ 0n 0 2n 0 2.2n {vdd} 402n {vdd} 402.2n 0)
 vc0 c0_in 0 pwl(
 + 0n 0 24.5n 0 24.7n {vdd} 49.5n {vdd} 49.7n 0 74.5n 0
 + 74.7n {vdd} 99.5n {vdd} 99.7n 0 124.5n 0 124.7n {vdd} 149.5n {vdd}
@@ -52,6 +54,7 @@ vc3 c3_in 0 pwl(
 * buffer every input
 xbrden rden_in 0 0 vdd vdd RDEN sky130_fd_sc_hd__buf_4
 xbpchn pchn_in 0 0 vdd vdd PCHN sky130_fd_sc_hd__buf_8
+xbsen sen_in 0 0 vdd vdd SEN sky130_fd_sc_hd__buf_4
 xbc0 c0_in 0 0 vdd vdd C0 sky130_fd_sc_hd__buf_2
 xbc1 c1_in 0 0 vdd vdd C1 sky130_fd_sc_hd__buf_2
 xbc2 c2_in 0 0 vdd vdd C2 sky130_fd_sc_hd__buf_2
@@ -60,10 +63,10 @@ xbc3 c3_in 0 0 vdd vdd C3 sky130_fd_sc_hd__buf_2
 * delay line into two columns and the SAE load of the other 14 (estimate)
 xsd RDEN C0 C1 C2 C3 SAE vdd 0 t8_sdelay
 csae SAE 0 50f
-xrda rbla PCHN SAE PCHN qa vdd 0 t8_colrd
+xrda rbla PCHN SAE SEN qa vdd 0 t8_colrd
 crbla rbla 0 9.4f
 cqa qa 0 10f
-xrdb rblb PCHN SAE PCHN qb vdd 0 t8_colrd
+xrdb rblb PCHN SAE SEN qb vdd 0 t8_colrd
 crblb rblb 0 9.4f
 cqb qb 0 10f
 

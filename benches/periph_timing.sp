@@ -6,6 +6,9 @@ vsupply vdd 0 {vdd}
 vrden rden_in 0 pwl(0 0 0.9n 0 1.0n {vdd} 10.2n {vdd} 10.3n 0 40.9n 0 41.0n {vdd} 50.2n {vdd} 50.3n 0
 + 60.9n 0 61.0n {vdd} 70.2n {vdd} 70.3n 0)
 vwren wren_in 0 pwl(0 0 20.9n 0 21.0n {vdd} 30.2n {vdd} 30.3n 0)
+* sense header enable: from RDEN's rise to 5.0 ns after its fall, as t8_ctrl makes it
+vsen sen_in 0 pwl(0 0 0.9n 0 1.0n {vdd} 15.2n {vdd} 15.3n 0 40.9n 0 41.0n {vdd} 55.2n {vdd} 55.3n 0
++ 60.9n 0 61.0n {vdd} 75.2n {vdd} 75.3n 0)
 vpch pch_in 0 pwl(0 0 0.9n 0 1.0n {vdd} 10.6n {vdd} 10.7n 0 20.9n 0 21.0n {vdd} 30.6n {vdd} 30.7n 0
 + 40.9n 0 41.0n {vdd} 50.6n {vdd} 50.7n 0 60.9n 0 61.0n {vdd} 70.6n {vdd} 70.7n 0)
 * only the second read discharges the bitline
@@ -21,6 +24,7 @@ vlow low_in 0 0
 xbrden rden_in 0 0 vdd vdd RDEN sky130_fd_sc_hd__buf_4
 xbwren wren_in 0 0 vdd vdd WREN sky130_fd_sc_hd__buf_4
 xbpch pch_in 0 0 vdd vdd PCH_N sky130_fd_sc_hd__buf_8
+xbsen sen_in 0 0 vdd vdd SEN sky130_fd_sc_hd__buf_4
 xbport port_in 0 0 vdd vdd PORT sky130_fd_sc_hd__buf_2
 xbsae sae_in 0 0 vdd vdd SAE sky130_fd_sc_hd__buf_8
 xba1 a1_in 0 0 vdd vdd A1 sky130_fd_sc_hd__buf_2
@@ -83,7 +87,7 @@ crwl16 RWL16 0 35f
 cwwl16 WWL16 0 43f
 
 * read column with a read port stand-in, Q into a kit flip-flop and 10 fF
-xcolrd RBL PCH_N SAE PCH_N Q vdd 0 t8_colrd
+xcolrd RBL PCH_N SAE SEN Q vdd 0 t8_colrd
 crbl RBL 0 9.4f
 xport RBL PORT rs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdata rs HIGH 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

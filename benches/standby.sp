@@ -13,6 +13,7 @@ vctrl vdd_ctrl 0 {vdd}
 vclk clk_in 0 pwl(0 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0)
 vrden rden_in 0 pwl(0 0 20.9n 0 21.0n {vdd} 30.2n {vdd} 30.3n 0)
 vpch pch_in 0 pwl(0 0 19.9n 0 20.0n {vdd} 30.6n {vdd} 30.7n 0)
+vsen sen_in 0 pwl(0 0 20.9n 0 21.0n {vdd} 35.2n {vdd} 35.3n 0)
 vrwl rwl_in 0 pwl(0 0 20.1n 0 20.2n {vdd} 30.2n {vdd} 30.3n 0)
 vhigh high_in 0 {vdd}
 vlow low_in 0 0
@@ -21,6 +22,7 @@ vlow low_in 0 0
 xbclk clk_in 0 0 vdd_bench vdd_bench CLK sky130_fd_sc_hd__buf_4
 xbrden rden_in 0 0 vdd_bench vdd_bench RDEN sky130_fd_sc_hd__buf_4
 xbpch pch_in 0 0 vdd_bench vdd_bench PCH_N sky130_fd_sc_hd__buf_8
+xbsen sen_in 0 0 vdd_bench vdd_bench SEN sky130_fd_sc_hd__buf_4
 xbrwl rwl_in 0 0 vdd_bench vdd_bench RWL sky130_fd_sc_hd__buf_4
 xbhigh high_in 0 0 vdd_bench vdd_bench HIGH sky130_fd_sc_hd__buf_4
 xblow low_in 0 0 vdd_bench vdd_bench LOW sky130_fd_sc_hd__buf_4
@@ -67,68 +69,68 @@ xsdelay RDEN LOW HIGH HIGH LOW SAE vdd_sdelay 0 t8_sdelay
 csae SAE 0 8f
 
 * 16 read columns, a read port stand-in on even columns
-xcolrd0 rbl0 PCH_N SAE PCH_N q0 vdd_colrd 0 t8_colrd
+xcolrd0 rbl0 PCH_N SAE SEN q0 vdd_colrd 0 t8_colrd
 crbl0 rbl0 0 9.4f
 cq0 q0 0 12f
 xport0 rbl0 RWL rs0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdata0 rs0 HIGH 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcolrd1 rbl1 PCH_N SAE PCH_N q1 vdd_colrd 0 t8_colrd
+xcolrd1 rbl1 PCH_N SAE SEN q1 vdd_colrd 0 t8_colrd
 crbl1 rbl1 0 9.4f
 cq1 q1 0 12f
-xcolrd2 rbl2 PCH_N SAE PCH_N q2 vdd_colrd 0 t8_colrd
+xcolrd2 rbl2 PCH_N SAE SEN q2 vdd_colrd 0 t8_colrd
 crbl2 rbl2 0 9.4f
 cq2 q2 0 12f
 xport2 rbl2 RWL rs2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdata2 rs2 HIGH 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcolrd3 rbl3 PCH_N SAE PCH_N q3 vdd_colrd 0 t8_colrd
+xcolrd3 rbl3 PCH_N SAE SEN q3 vdd_colrd 0 t8_colrd
 crbl3 rbl3 0 9.4f
 cq3 q3 0 12f
-xcolrd4 rbl4 PCH_N SAE PCH_N q4 vdd_colrd 0 t8_colrd
+xcolrd4 rbl4 PCH_N SAE SEN q4 vdd_colrd 0 t8_colrd
 crbl4 rbl4 0 9.4f
 cq4 q4 0 12f
 xport4 rbl4 RWL rs4 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdata4 rs4 HIGH 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcolrd5 rbl5 PCH_N SAE PCH_N q5 vdd_colrd 0 t8_colrd
+xcolrd5 rbl5 PCH_N SAE SEN q5 vdd_colrd 0 t8_colrd
 crbl5 rbl5 0 9.4f
 cq5 q5 0 12f
-xcolrd6 rbl6 PCH_N SAE PCH_N q6 vdd_colrd 0 t8_colrd
+xcolrd6 rbl6 PCH_N SAE SEN q6 vdd_colrd 0 t8_colrd
 crbl6 rbl6 0 9.4f
 cq6 q6 0 12f
 xport6 rbl6 RWL rs6 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdata6 rs6 HIGH 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcolrd7 rbl7 PCH_N SAE PCH_N q7 vdd_colrd 0 t8_colrd
+xcolrd7 rbl7 PCH_N SAE SEN q7 vdd_colrd 0 t8_colrd
 crbl7 rbl7 0 9.4f
 cq7 q7 0 12f
-xcolrd8 rbl8 PCH_N SAE PCH_N q8 vdd_colrd 0 t8_colrd
+xcolrd8 rbl8 PCH_N SAE SEN q8 vdd_colrd 0 t8_colrd
 crbl8 rbl8 0 9.4f
 cq8 q8 0 12f
 xport8 rbl8 RWL rs8 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdata8 rs8 HIGH 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcolrd9 rbl9 PCH_N SAE PCH_N q9 vdd_colrd 0 t8_colrd
+xcolrd9 rbl9 PCH_N SAE SEN q9 vdd_colrd 0 t8_colrd
 crbl9 rbl9 0 9.4f
 cq9 q9 0 12f
-xcolrd10 rbl10 PCH_N SAE PCH_N q10 vdd_colrd 0 t8_colrd
+xcolrd10 rbl10 PCH_N SAE SEN q10 vdd_colrd 0 t8_colrd
 crbl10 rbl10 0 9.4f
 cq10 q10 0 12f
 xport10 rbl10 RWL rs10 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdata10 rs10 HIGH 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcolrd11 rbl11 PCH_N SAE PCH_N q11 vdd_colrd 0 t8_colrd
+xcolrd11 rbl11 PCH_N SAE SEN q11 vdd_colrd 0 t8_colrd
 crbl11 rbl11 0 9.4f
 cq11 q11 0 12f
-xcolrd12 rbl12 PCH_N SAE PCH_N q12 vdd_colrd 0 t8_colrd
+xcolrd12 rbl12 PCH_N SAE SEN q12 vdd_colrd 0 t8_colrd
 crbl12 rbl12 0 9.4f
 cq12 q12 0 12f
 xport12 rbl12 RWL rs12 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdata12 rs12 HIGH 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcolrd13 rbl13 PCH_N SAE PCH_N q13 vdd_colrd 0 t8_colrd
+xcolrd13 rbl13 PCH_N SAE SEN q13 vdd_colrd 0 t8_colrd
 crbl13 rbl13 0 9.4f
 cq13 q13 0 12f
-xcolrd14 rbl14 PCH_N SAE PCH_N q14 vdd_colrd 0 t8_colrd
+xcolrd14 rbl14 PCH_N SAE SEN q14 vdd_colrd 0 t8_colrd
 crbl14 rbl14 0 9.4f
 cq14 q14 0 12f
 xport14 rbl14 RWL rs14 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdata14 rs14 HIGH 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcolrd15 rbl15 PCH_N SAE PCH_N q15 vdd_colrd 0 t8_colrd
+xcolrd15 rbl15 PCH_N SAE SEN q15 vdd_colrd 0 t8_colrd
 crbl15 rbl15 0 9.4f
 cq15 q15 0 12f
 
@@ -184,7 +186,7 @@ cwblb15 wblb15 0 9.4f
 
 * control, idle with code 6, kit cells only
 xctrl CLK HIGH LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW HIGH HIGH LOW
-+ caq0 caq1 caq2 caq3 csel crden cwren cpch
++ caq0 caq1 caq2 caq3 csel crden cwren cpch csen
 + cwd0 cwd1 cwd2 cwd3 cwd4 cwd5 cwd6 cwd7 cwd8 cwd9 cwd10 cwd11 cwd12 cwd13 cwd14 cwd15
 + ccode0 ccode1 ccode2 ccode3 vdd_ctrl 0 t8_ctrl
 

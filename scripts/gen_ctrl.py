@@ -13,7 +13,7 @@ INPUTS = (["CLK", "READY", "CE", "WE"] + [f"A{i}" for i in range(4)]
           + [f"D{i}" for i in range(16)]
           + ["CAL_SEL", "CAL_WE", "CAL_RE", "CAL_PAT"]
           + [f"CODE_IN{i}" for i in range(4)])
-OUTPUTS = ([f"AQ{i}" for i in range(4)] + ["SEL_R", "RDEN", "WREN", "PCH_N"]
+OUTPUTS = ([f"AQ{i}" for i in range(4)] + ["SEL_R", "RDEN", "WREN", "PCH_N", "SEN"]
            + [f"WDATA{i}" for i in range(16)] + [f"CODE{i}" for i in range(4)])
 SUPPLIES = ["VDD", "VSS"]
 
@@ -120,6 +120,18 @@ def build():
                {"A": "CLKB", "B": "RDEN", "C": "WREN", "D": "DECODED", "X": "PCH_PRE"})
     sheet.cell("buf_8", "xpch_drive", 2600, 800, {"A": "PCH_PRE", "X": "PCH_N"},
                "buf_8: 48 precharge gates across the macro")
+
+    # sense header enable, reads only
+    # SEN rises with RDEN and falls seven delay cells after it. PCH_N falls only once DECODED has
+    # fallen, up to 2.5 ns after RDEN at ss, 1.4 V, -40 C, and the bitline then takes about
+    # 1 ns to precharge, so the headers stay on until RBL is back at VDD.
+    chain = ["RDEN"] + [f"RDEN_D{stage}" for stage in range(7)]
+    for stage in range(7):
+        sheet.cell("dlygate4sd3_1", f"xsen_delay{stage}", 2600 + 400 * stage, 1200,
+                   {"A": chain[stage], "X": chain[stage + 1]},
+                   "dlygate4sd3_1: about 0.6 ns each at ss" if stage == 0 else None)
+    sheet.cell("or2_4", "xsen", 2600, 1600, {"A": "RDEN", "B": chain[-1], "X": "SEN"},
+               "or2_4: 16 sense header gates")
 
     header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     return "\n".join(header + sheet.lines) + "\n"

@@ -33,6 +33,10 @@ CODE_LEAD = 2.5       # ns from a new code to the next RDEN
 SAE_AFTER_RDEN = 6.0  # ns
 SAE_WIDTH = 1.5       # ns
 
+# sense header enable: t8_ctrl holds SEN high for seven delay cells after RDEN falls
+SEN_AFTER_RDEN = 5.0  # ns, its seven delay cells at ss, 1.4 V, -40 C
+SEN_LOAD = "20f"      # sense header gates of the columns left out, and wire
+
 
 def supply():
     return ["* supply", "vsup vsup 0 {vdd}", "rsup vsup vdd 0.5", ""]
@@ -42,6 +46,7 @@ def taps_deck():
     code = [margin.Wave("0") for _ in range(4)]
     rden = margin.Wave("0")
     precharge = margin.Wave("0")
+    sense = margin.Wave("0")
     for tap in range(16):
         start = TAP_FIRST + TAP_PERIOD * tap
         if tap:
@@ -50,23 +55,27 @@ def taps_deck():
         rden.pulse(start, start + TAP_HIGH)
         precharge.pulse(start - 0.1, start + TAP_HIGH + 0.4)
     end = TAP_FIRST + TAP_PERIOD * 16
+    # the reads come closer together than SEN's hold after RDEN, so SEN stays high
+    sense.pulse(TAP_FIRST, end)
 
     lines = ["* model_taps: RDEN to SAE at each of the 16 codes", NOTICE, "",
              ".options klu bypass=1", ""] + supply()
     lines += ["* one read a code, the code changed while RDEN is low"]
-    waves = [("rden", rden), ("pchn", precharge)] + [(f"c{bit}", code[bit]) for bit in range(4)]
+    waves = [("rden", rden), ("pchn", precharge), ("sen", sense)]
+    waves += [(f"c{bit}", code[bit]) for bit in range(4)]
     for name, wave in waves:
         lines += wave.spice(name, f"{name}_in")
     lines += ["", "* buffer every input"]
     lines.append("xbrden rden_in 0 0 vdd vdd RDEN sky130_fd_sc_hd__buf_4")
     lines.append("xbpchn pchn_in 0 0 vdd vdd PCHN sky130_fd_sc_hd__buf_8")
+    lines.append("xbsen sen_in 0 0 vdd vdd SEN sky130_fd_sc_hd__buf_4")
     for bit in range(4):
         lines.append(f"xbc{bit} c{bit}_in 0 0 vdd vdd C{bit} sky130_fd_sc_hd__buf_2")
     lines += ["", "* delay line into two columns and the SAE load of the other 14 (estimate)",
               "xsd RDEN C0 C1 C2 C3 SAE vdd 0 t8_sdelay",
               f"csae SAE 0 {margin.SAE_LOAD}"]
     for tag in ("a", "b"):
-        lines.append(f"xrd{tag} rbl{tag} PCHN SAE PCHN q{tag} vdd 0 t8_colrd")
+        lines.append(f"xrd{tag} rbl{tag} PCHN SAE SEN q{tag} vdd 0 t8_colrd")
         lines.append(f"crbl{tag} rbl{tag} 0 9.4f")
         lines.append(f"cq{tag} q{tag} 0 10f")
     lines += ["", ".control", "set num_threads=1", "save RDEN SAE vdd",
@@ -103,6 +112,20 @@ def control_inputs(waves):
     return lines
 
 
+def periphery():
+    # add t8_ctrl's SEN output to the margin decks' control path
+    lines = []
+    for line in margin.path_periphery():
+        if line.startswith("+ SELR RDEN WREN PCHN "):
+            line = line.replace("WREN PCHN ", "WREN PCHN SEN ")
+        lines.append(line)
+        if line.startswith("cpchn "):
+            lines.append(f"csen SEN 0 {SEN_LOAD}")
+    if not any(line.startswith("csen ") for line in lines):
+        raise SystemExit("gen_model: no t8_ctrl instance with PCHN found in the control path")
+    return lines
+
+
 def request(waves, name, cycle, value):
     waves[name].set(edge_time(cycle) + margin.PATH_SETTLE, value)
 
@@ -136,7 +159,7 @@ def wordline_deck():
               "* Any code serves: here the delay line is only RDEN's load.",
               ".param held_code=8"]
     lines += control_inputs(waves)
-    lines += [""] + margin.path_periphery()
+    lines += [""] + periphery()
     lines += [".control", "set num_threads=1",
               "save CLK RDEN WREN RWL14 RWL15 RWL16 WWL15 vdd",
               f"tran 20p {fmt(end)} 0 1n", "let half = 0.5*v(vdd)[0]"]
@@ -176,7 +199,7 @@ def wordline_deck():
 
 def column(tag, data):
     return [f"* column {tag} periphery, Q into a kit flip-flop and 10 fF",
-            f"xrd{tag} RBL{tag} PCHN SAE PCHN Q{tag} vdd 0 t8_colrd",
+            f"xrd{tag} RBL{tag} PCHN SAE SEN Q{tag} vdd 0 t8_colrd",
             f"xwr{tag} WBL{tag} WBLB{tag} {data} WREN PCHN vdd 0 t8_colwr",
             f"xff{tag} CLK Q{tag} 0 0 vdd vdd qf{tag} sky130_fd_sc_hd__dfxtp_1",
             f"xqb{tag} Q{tag} 0 0 vdd vdd qb{tag} sky130_fd_sc_hd__buf_2",
@@ -190,7 +213,7 @@ def array(data_a, data_b):
 
 def bitline_deck():
     # word 14, word 15, the replica row, then a write of 1 into word 15 of column B
-    names = ["a0", "a1", "a2", "a3", "selr", "rden", "wren", "pchn", "sae", "clk", "wdb"]
+    names = ["a0", "a1", "a2", "a3", "selr", "rden", "wren", "pchn", "sen", "sae", "clk", "wdb"]
     waves = {name: margin.Wave("0") for name in names}
     for bit in range(4):
         waves[f"a{bit}"] = margin.Wave(str((WARM_WORD >> bit) & 1))
@@ -202,6 +225,7 @@ def bitline_deck():
         enable = "wren" if cycle == 3 else "rden"
         waves[enable].pulse(edge + margin.DECODE, edge + CLOCK / 2)
         if cycle < 3:
+            waves["sen"].pulse(edge + margin.DECODE, edge + CLOCK / 2 + SEN_AFTER_RDEN)
             sae = edge + margin.DECODE + SAE_AFTER_RDEN
             waves["sae"].pulse(sae, sae + SAE_WIDTH)
     for bit in range(4):
@@ -220,7 +244,8 @@ def bitline_deck():
         lines += waves[name].spice(name, f"{name}_in")
     lines += ["", "* buffer every input"]
     for name in names:
-        cell = "sky130_fd_sc_hd__buf_8" if name in ("sae", "pchn") else "sky130_fd_sc_hd__buf_2"
+        cell = {"sae": "sky130_fd_sc_hd__buf_8", "pchn": "sky130_fd_sc_hd__buf_8",
+                "sen": "sky130_fd_sc_hd__buf_4"}.get(name, "sky130_fd_sc_hd__buf_2")
         lines.append(f"xb{name} {name}_in 0 0 vdd vdd {name.upper()} {cell}")
     lines.append("xbdlow 0 0 0 vdd vdd DLOW sky130_fd_sc_hd__buf_2")
     rows = " ".join(f"RWL{row}" for row in range(ROWS)) + " " + " ".join(f"WWL{row}" for row in range(ROWS))
@@ -231,7 +256,7 @@ def bitline_deck():
     lines += margin.wordline_loads() + [""]
     lines += array("DLOW", "WDB")
     lines += [".control", "set num_threads=1",
-              "save RWL15 RWL16 WWL15 SAE xrdb.SN xrdb.MA Qa Qb vdd xtile_r3.xr3c2_q",
+              "save RWL15 RWL16 WWL15 SAE xrdb.SN xrdb.MAB Qa Qb vdd xtile_r3.xr3c2_q",
               f"tran 20p {fmt(end)} 0 1n", "let half = 0.5*v(vdd)[0]"]
     word15 = fmt(edge_time(1))
     replica = fmt(edge_time(2))
@@ -242,9 +267,10 @@ def bitline_deck():
               "let rwl_trip16 = -1",
               f"meas tran rwl_trip16 trig v(RWL16) val=$&half rise=1 td={replica} "
               f"targ v(xrdb.SN) val=$&half rise=1 td={replica}",
+              "* the master's storage inverter has switched",
               "let setup = -1",
               f"meas tran setup trig v(xrdb.SN) val=$&half rise=1 td={word15} "
-              f"targ v(xrdb.MA) val=$&half fall=1 td={word15}",
+              f"targ v(xrdb.MAB) val=$&half fall=1 td={word15}",
               "let sae_qa = -1",
               f"meas tran sae_qa trig v(SAE) val=$&half rise=1 td={word15} "
               f"targ v(Qa) val=$&half rise=1 td={word15}",
@@ -281,7 +307,7 @@ def access_deck():
     lines += ["* clock and requests, a flop's clock-to-Q after the rising edge",
               "* The held code comes from the model, as .param held_code ahead of this deck."]
     lines += control_inputs(waves)
-    lines += [""] + margin.path_periphery() + array("WDA", "WDB")
+    lines += [""] + periphery() + array("WDA", "WDB")
     lines += [".control", "set num_threads=1",
               "save CLK RDEN SAE Qa Qb vdd",
               f"tran 20p {fmt(end)} 0 1n", "let half = 0.5*v(vdd)[0]"]

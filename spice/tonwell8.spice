@@ -7,7 +7,7 @@
 * control: request muxes, input flops, decode-ready edge, phase gates
 xctrl CLK READY_I CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + CAL_SEL CAL_WE CAL_RE CAL_PAT CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 AQ0 AQ1 AQ2 AQ3 SEL_R RDEN
-+ WREN PCH_N WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10
++ WREN PCH_N SEN WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10
 + WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 CODE0 CODE1 CODE2 CODE3 VDD VSS t8_ctrl
 
 * row decoder and wordline drivers
@@ -26,23 +26,23 @@ xarray WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13
 * sense-enable delay line, launched by reads only
 xdelay RDEN CODE0 CODE1 CODE2 CODE3 SAE VDD VSS t8_sdelay
 
-* read columns
-xcolrd0 RBL0 PCH_N SAE PCH_N Q0 VDD VSS t8_colrd
-xcolrd1 RBL1 PCH_N SAE PCH_N Q1 VDD VSS t8_colrd
-xcolrd2 RBL2 PCH_N SAE PCH_N Q2 VDD VSS t8_colrd
-xcolrd3 RBL3 PCH_N SAE PCH_N Q3 VDD VSS t8_colrd
-xcolrd4 RBL4 PCH_N SAE PCH_N Q4 VDD VSS t8_colrd
-xcolrd5 RBL5 PCH_N SAE PCH_N Q5 VDD VSS t8_colrd
-xcolrd6 RBL6 PCH_N SAE PCH_N Q6 VDD VSS t8_colrd
-xcolrd7 RBL7 PCH_N SAE PCH_N Q7 VDD VSS t8_colrd
-xcolrd8 RBL8 PCH_N SAE PCH_N Q8 VDD VSS t8_colrd
-xcolrd9 RBL9 PCH_N SAE PCH_N Q9 VDD VSS t8_colrd
-xcolrd10 RBL10 PCH_N SAE PCH_N Q10 VDD VSS t8_colrd
-xcolrd11 RBL11 PCH_N SAE PCH_N Q11 VDD VSS t8_colrd
-xcolrd12 RBL12 PCH_N SAE PCH_N Q12 VDD VSS t8_colrd
-xcolrd13 RBL13 PCH_N SAE PCH_N Q13 VDD VSS t8_colrd
-xcolrd14 RBL14 PCH_N SAE PCH_N Q14 VDD VSS t8_colrd
-xcolrd15 RBL15 PCH_N SAE PCH_N Q15 VDD VSS t8_colrd
+* read columns, sense headers on from RDEN until the bitlines are precharged again
+xcolrd0 RBL0 PCH_N SAE SEN Q0 VDD VSS t8_colrd
+xcolrd1 RBL1 PCH_N SAE SEN Q1 VDD VSS t8_colrd
+xcolrd2 RBL2 PCH_N SAE SEN Q2 VDD VSS t8_colrd
+xcolrd3 RBL3 PCH_N SAE SEN Q3 VDD VSS t8_colrd
+xcolrd4 RBL4 PCH_N SAE SEN Q4 VDD VSS t8_colrd
+xcolrd5 RBL5 PCH_N SAE SEN Q5 VDD VSS t8_colrd
+xcolrd6 RBL6 PCH_N SAE SEN Q6 VDD VSS t8_colrd
+xcolrd7 RBL7 PCH_N SAE SEN Q7 VDD VSS t8_colrd
+xcolrd8 RBL8 PCH_N SAE SEN Q8 VDD VSS t8_colrd
+xcolrd9 RBL9 PCH_N SAE SEN Q9 VDD VSS t8_colrd
+xcolrd10 RBL10 PCH_N SAE SEN Q10 VDD VSS t8_colrd
+xcolrd11 RBL11 PCH_N SAE SEN Q11 VDD VSS t8_colrd
+xcolrd12 RBL12 PCH_N SAE SEN Q12 VDD VSS t8_colrd
+xcolrd13 RBL13 PCH_N SAE SEN Q13 VDD VSS t8_colrd
+xcolrd14 RBL14 PCH_N SAE SEN Q14 VDD VSS t8_colrd
+xcolrd15 RBL15 PCH_N SAE SEN Q15 VDD VSS t8_colrd
 
 * write columns
 xcolwr0 WBL0 WBLB0 WDATA0 WREN PCH_N VDD VSS t8_colwr

@@ -45,305 +45,333 @@ C {opin.sym} 3000 160 0 0 {name=p37 lab=SEL_R}
 C {opin.sym} 3000 200 0 0 {name=p38 lab=RDEN}
 C {opin.sym} 3000 240 0 0 {name=p39 lab=WREN}
 C {opin.sym} 3000 280 0 0 {name=p40 lab=PCH_N}
-C {opin.sym} 3000 320 0 0 {name=p41 lab=WDATA0}
-C {opin.sym} 3000 360 0 0 {name=p42 lab=WDATA1}
-C {opin.sym} 3000 400 0 0 {name=p43 lab=WDATA2}
-C {opin.sym} 3000 440 0 0 {name=p44 lab=WDATA3}
-C {opin.sym} 3000 480 0 0 {name=p45 lab=WDATA4}
-C {opin.sym} 3000 520 0 0 {name=p46 lab=WDATA5}
-C {opin.sym} 3000 560 0 0 {name=p47 lab=WDATA6}
-C {opin.sym} 3000 600 0 0 {name=p48 lab=WDATA7}
-C {opin.sym} 3000 640 0 0 {name=p49 lab=WDATA8}
-C {opin.sym} 3000 680 0 0 {name=p50 lab=WDATA9}
-C {opin.sym} 3000 720 0 0 {name=p51 lab=WDATA10}
-C {opin.sym} 3000 760 0 0 {name=p52 lab=WDATA11}
-C {opin.sym} 3000 800 0 0 {name=p53 lab=WDATA12}
-C {opin.sym} 3000 840 0 0 {name=p54 lab=WDATA13}
-C {opin.sym} 3000 880 0 0 {name=p55 lab=WDATA14}
-C {opin.sym} 3000 920 0 0 {name=p56 lab=WDATA15}
-C {opin.sym} 3000 960 0 0 {name=p57 lab=CODE0}
-C {opin.sym} 3000 1000 0 0 {name=p58 lab=CODE1}
-C {opin.sym} 3000 1040 0 0 {name=p59 lab=CODE2}
-C {opin.sym} 3000 1080 0 0 {name=p60 lab=CODE3}
-C {iopin.sym} -600 -200 0 0 {name=p61 lab=VDD}
-C {iopin.sym} -600 -240 0 0 {name=p62 lab=VSS}
+C {opin.sym} 3000 320 0 0 {name=p41 lab=SEN}
+C {opin.sym} 3000 360 0 0 {name=p42 lab=WDATA0}
+C {opin.sym} 3000 400 0 0 {name=p43 lab=WDATA1}
+C {opin.sym} 3000 440 0 0 {name=p44 lab=WDATA2}
+C {opin.sym} 3000 480 0 0 {name=p45 lab=WDATA3}
+C {opin.sym} 3000 520 0 0 {name=p46 lab=WDATA4}
+C {opin.sym} 3000 560 0 0 {name=p47 lab=WDATA5}
+C {opin.sym} 3000 600 0 0 {name=p48 lab=WDATA6}
+C {opin.sym} 3000 640 0 0 {name=p49 lab=WDATA7}
+C {opin.sym} 3000 680 0 0 {name=p50 lab=WDATA8}
+C {opin.sym} 3000 720 0 0 {name=p51 lab=WDATA9}
+C {opin.sym} 3000 760 0 0 {name=p52 lab=WDATA10}
+C {opin.sym} 3000 800 0 0 {name=p53 lab=WDATA11}
+C {opin.sym} 3000 840 0 0 {name=p54 lab=WDATA12}
+C {opin.sym} 3000 880 0 0 {name=p55 lab=WDATA13}
+C {opin.sym} 3000 920 0 0 {name=p56 lab=WDATA14}
+C {opin.sym} 3000 960 0 0 {name=p57 lab=WDATA15}
+C {opin.sym} 3000 1000 0 0 {name=p58 lab=CODE0}
+C {opin.sym} 3000 1040 0 0 {name=p59 lab=CODE1}
+C {opin.sym} 3000 1080 0 0 {name=p60 lab=CODE2}
+C {opin.sym} 3000 1120 0 0 {name=p61 lab=CODE3}
+C {iopin.sym} -600 -200 0 0 {name=p62 lab=VDD}
+C {iopin.sym} -600 -240 0 0 {name=p63 lab=VSS}
 C {sky130_stdcells/clkbuf_8.sym} 0 -400 0 0 {name=xclk VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 -400 0 0 {name=l63 lab=CLK}
-C {lab_pin.sym} 40 -400 0 0 {name=l64 lab=CLKB}
+C {lab_pin.sym} -40 -400 0 0 {name=l64 lab=CLK}
+C {lab_pin.sym} 40 -400 0 0 {name=l65 lab=CLKB}
 T {clkbuf_8: 29 flop clock pins, latch and phase gates} -60 -330 0 0 0.25 0.25 {}
 C {sky130_stdcells/buf_4.sym} 0 -200 0 0 {name=xready VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 -200 0 0 {name=l65 lab=READY}
-C {lab_pin.sym} 40 -200 0 0 {name=l66 lab=SEL_CORE}
+C {lab_pin.sym} -40 -200 0 0 {name=l66 lab=READY}
+C {lab_pin.sym} 40 -200 0 0 {name=l67 lab=SEL_CORE}
 T {buf_4: 23 mux selects} -60 -130 0 0 0.25 0.25 {}
 C {sky130_stdcells/or2_1.sym} 300 -200 0 0 {name=xcalce VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 240 -220 0 0 {name=l67 lab=CAL_WE}
-C {lab_pin.sym} 240 -180 0 0 {name=l68 lab=CAL_RE}
-C {lab_pin.sym} 360 -200 0 0 {name=l69 lab=CAL_CE}
+C {lab_pin.sym} 240 -220 0 0 {name=l68 lab=CAL_WE}
+C {lab_pin.sym} 240 -180 0 0 {name=l69 lab=CAL_RE}
+C {lab_pin.sym} 360 -200 0 0 {name=l70 lab=CAL_CE}
 C {sky130_stdcells/inv_1.sym} 300 -400 0 0 {name=xpatn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 260 -400 0 0 {name=l70 lab=CAL_PAT}
-C {lab_pin.sym} 340 -400 0 0 {name=l71 lab=CAL_PAT_N}
+C {lab_pin.sym} 260 -400 0 0 {name=l71 lab=CAL_PAT}
+C {lab_pin.sym} 340 -400 0 0 {name=l72 lab=CAL_PAT_N}
 C {sky130_stdcells/mux2_1.sym} 600 0 0 0 {name=xmux_ce_m VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 -20 0 0 {name=l72 lab=CAL_CE}
-C {lab_pin.sym} 560 20 0 0 {name=l73 lab=CE}
-C {lab_pin.sym} 560 60 0 0 {name=l74 lab=SEL_CORE}
-C {lab_pin.sym} 640 0 0 0 {name=l75 lab=CE_M}
+C {lab_pin.sym} 560 -20 0 0 {name=l73 lab=CAL_CE}
+C {lab_pin.sym} 560 20 0 0 {name=l74 lab=CE}
+C {lab_pin.sym} 560 60 0 0 {name=l75 lab=SEL_CORE}
+C {lab_pin.sym} 640 0 0 0 {name=l76 lab=CE_M}
 C {sky130_stdcells/dfxtp_1.sym} 1000 0 0 0 {name=xff_ce_q VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 -10 0 0 {name=l76 lab=CLKB}
-C {lab_pin.sym} 910 10 0 0 {name=l77 lab=CE_M}
-C {lab_pin.sym} 1090 -10 0 0 {name=l78 lab=CE_Q}
+C {lab_pin.sym} 910 -10 0 0 {name=l77 lab=CLKB}
+C {lab_pin.sym} 910 10 0 0 {name=l78 lab=CE_M}
+C {lab_pin.sym} 1090 -10 0 0 {name=l79 lab=CE_Q}
 C {sky130_stdcells/mux2_1.sym} 600 200 0 0 {name=xmux_we_m VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 180 0 0 {name=l79 lab=CAL_WE}
-C {lab_pin.sym} 560 220 0 0 {name=l80 lab=WE}
-C {lab_pin.sym} 560 260 0 0 {name=l81 lab=SEL_CORE}
-C {lab_pin.sym} 640 200 0 0 {name=l82 lab=WE_M}
+C {lab_pin.sym} 560 180 0 0 {name=l80 lab=CAL_WE}
+C {lab_pin.sym} 560 220 0 0 {name=l81 lab=WE}
+C {lab_pin.sym} 560 260 0 0 {name=l82 lab=SEL_CORE}
+C {lab_pin.sym} 640 200 0 0 {name=l83 lab=WE_M}
 C {sky130_stdcells/dfxtp_1.sym} 1000 200 0 0 {name=xff_we_q VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 190 0 0 {name=l83 lab=CLKB}
-C {lab_pin.sym} 910 210 0 0 {name=l84 lab=WE_M}
-C {lab_pin.sym} 1090 190 0 0 {name=l85 lab=WE_Q}
+C {lab_pin.sym} 910 190 0 0 {name=l84 lab=CLKB}
+C {lab_pin.sym} 910 210 0 0 {name=l85 lab=WE_M}
+C {lab_pin.sym} 1090 190 0 0 {name=l86 lab=WE_Q}
 C {sky130_stdcells/mux2_1.sym} 600 400 0 0 {name=xmux_sel_m VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 380 0 0 {name=l86 lab=CAL_SEL}
-C {lab_pin.sym} 560 420 0 0 {name=l87 lab=VSS}
-C {lab_pin.sym} 560 460 0 0 {name=l88 lab=SEL_CORE}
-C {lab_pin.sym} 640 400 0 0 {name=l89 lab=SEL_M}
+C {lab_pin.sym} 560 380 0 0 {name=l87 lab=CAL_SEL}
+C {lab_pin.sym} 560 420 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 560 460 0 0 {name=l89 lab=SEL_CORE}
+C {lab_pin.sym} 640 400 0 0 {name=l90 lab=SEL_M}
 C {sky130_stdcells/dfxtp_1.sym} 1000 400 0 0 {name=xff_sel_r VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 390 0 0 {name=l90 lab=CLKB}
-C {lab_pin.sym} 910 410 0 0 {name=l91 lab=SEL_M}
-C {lab_pin.sym} 1090 390 0 0 {name=l92 lab=SEL_R}
+C {lab_pin.sym} 910 390 0 0 {name=l91 lab=CLKB}
+C {lab_pin.sym} 910 410 0 0 {name=l92 lab=SEL_M}
+C {lab_pin.sym} 1090 390 0 0 {name=l93 lab=SEL_R}
 C {sky130_stdcells/mux2_1.sym} 600 600 0 0 {name=xmux_a_m0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 580 0 0 {name=l93 lab=VSS}
-C {lab_pin.sym} 560 620 0 0 {name=l94 lab=A0}
-C {lab_pin.sym} 560 660 0 0 {name=l95 lab=SEL_CORE}
-C {lab_pin.sym} 640 600 0 0 {name=l96 lab=A_M0}
+C {lab_pin.sym} 560 580 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 560 620 0 0 {name=l95 lab=A0}
+C {lab_pin.sym} 560 660 0 0 {name=l96 lab=SEL_CORE}
+C {lab_pin.sym} 640 600 0 0 {name=l97 lab=A_M0}
 C {sky130_stdcells/dfxtp_1.sym} 1000 600 0 0 {name=xff_aq0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 590 0 0 {name=l97 lab=CLKB}
-C {lab_pin.sym} 910 610 0 0 {name=l98 lab=A_M0}
-C {lab_pin.sym} 1090 590 0 0 {name=l99 lab=AQ0}
+C {lab_pin.sym} 910 590 0 0 {name=l98 lab=CLKB}
+C {lab_pin.sym} 910 610 0 0 {name=l99 lab=A_M0}
+C {lab_pin.sym} 1090 590 0 0 {name=l100 lab=AQ0}
 C {sky130_stdcells/mux2_1.sym} 600 800 0 0 {name=xmux_a_m1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 780 0 0 {name=l100 lab=VSS}
-C {lab_pin.sym} 560 820 0 0 {name=l101 lab=A1}
-C {lab_pin.sym} 560 860 0 0 {name=l102 lab=SEL_CORE}
-C {lab_pin.sym} 640 800 0 0 {name=l103 lab=A_M1}
+C {lab_pin.sym} 560 780 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 560 820 0 0 {name=l102 lab=A1}
+C {lab_pin.sym} 560 860 0 0 {name=l103 lab=SEL_CORE}
+C {lab_pin.sym} 640 800 0 0 {name=l104 lab=A_M1}
 C {sky130_stdcells/dfxtp_1.sym} 1000 800 0 0 {name=xff_aq1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 790 0 0 {name=l104 lab=CLKB}
-C {lab_pin.sym} 910 810 0 0 {name=l105 lab=A_M1}
-C {lab_pin.sym} 1090 790 0 0 {name=l106 lab=AQ1}
+C {lab_pin.sym} 910 790 0 0 {name=l105 lab=CLKB}
+C {lab_pin.sym} 910 810 0 0 {name=l106 lab=A_M1}
+C {lab_pin.sym} 1090 790 0 0 {name=l107 lab=AQ1}
 C {sky130_stdcells/mux2_1.sym} 600 1000 0 0 {name=xmux_a_m2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 980 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 560 1020 0 0 {name=l108 lab=A2}
-C {lab_pin.sym} 560 1060 0 0 {name=l109 lab=SEL_CORE}
-C {lab_pin.sym} 640 1000 0 0 {name=l110 lab=A_M2}
+C {lab_pin.sym} 560 980 0 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 560 1020 0 0 {name=l109 lab=A2}
+C {lab_pin.sym} 560 1060 0 0 {name=l110 lab=SEL_CORE}
+C {lab_pin.sym} 640 1000 0 0 {name=l111 lab=A_M2}
 C {sky130_stdcells/dfxtp_1.sym} 1000 1000 0 0 {name=xff_aq2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 990 0 0 {name=l111 lab=CLKB}
-C {lab_pin.sym} 910 1010 0 0 {name=l112 lab=A_M2}
-C {lab_pin.sym} 1090 990 0 0 {name=l113 lab=AQ2}
+C {lab_pin.sym} 910 990 0 0 {name=l112 lab=CLKB}
+C {lab_pin.sym} 910 1010 0 0 {name=l113 lab=A_M2}
+C {lab_pin.sym} 1090 990 0 0 {name=l114 lab=AQ2}
 C {sky130_stdcells/mux2_1.sym} 600 1200 0 0 {name=xmux_a_m3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 1180 0 0 {name=l114 lab=VSS}
-C {lab_pin.sym} 560 1220 0 0 {name=l115 lab=A3}
-C {lab_pin.sym} 560 1260 0 0 {name=l116 lab=SEL_CORE}
-C {lab_pin.sym} 640 1200 0 0 {name=l117 lab=A_M3}
+C {lab_pin.sym} 560 1180 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 560 1220 0 0 {name=l116 lab=A3}
+C {lab_pin.sym} 560 1260 0 0 {name=l117 lab=SEL_CORE}
+C {lab_pin.sym} 640 1200 0 0 {name=l118 lab=A_M3}
 C {sky130_stdcells/dfxtp_1.sym} 1000 1200 0 0 {name=xff_aq3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 1190 0 0 {name=l118 lab=CLKB}
-C {lab_pin.sym} 910 1210 0 0 {name=l119 lab=A_M3}
-C {lab_pin.sym} 1090 1190 0 0 {name=l120 lab=AQ3}
+C {lab_pin.sym} 910 1190 0 0 {name=l119 lab=CLKB}
+C {lab_pin.sym} 910 1210 0 0 {name=l120 lab=A_M3}
+C {lab_pin.sym} 1090 1190 0 0 {name=l121 lab=AQ3}
 C {sky130_stdcells/mux2_1.sym} 600 1400 0 0 {name=xmux_d_m0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 1380 0 0 {name=l121 lab=CAL_PAT_N}
-C {lab_pin.sym} 560 1420 0 0 {name=l122 lab=D0}
-C {lab_pin.sym} 560 1460 0 0 {name=l123 lab=SEL_CORE}
-C {lab_pin.sym} 640 1400 0 0 {name=l124 lab=D_M0}
+C {lab_pin.sym} 560 1380 0 0 {name=l122 lab=CAL_PAT_N}
+C {lab_pin.sym} 560 1420 0 0 {name=l123 lab=D0}
+C {lab_pin.sym} 560 1460 0 0 {name=l124 lab=SEL_CORE}
+C {lab_pin.sym} 640 1400 0 0 {name=l125 lab=D_M0}
 C {sky130_stdcells/dfxtp_1.sym} 1000 1400 0 0 {name=xff_wdata0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 1390 0 0 {name=l125 lab=CLKB}
-C {lab_pin.sym} 910 1410 0 0 {name=l126 lab=D_M0}
-C {lab_pin.sym} 1090 1390 0 0 {name=l127 lab=WDATA0}
+C {lab_pin.sym} 910 1390 0 0 {name=l126 lab=CLKB}
+C {lab_pin.sym} 910 1410 0 0 {name=l127 lab=D_M0}
+C {lab_pin.sym} 1090 1390 0 0 {name=l128 lab=WDATA0}
 C {sky130_stdcells/mux2_1.sym} 600 1600 0 0 {name=xmux_d_m1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 1580 0 0 {name=l128 lab=CAL_PAT}
-C {lab_pin.sym} 560 1620 0 0 {name=l129 lab=D1}
-C {lab_pin.sym} 560 1660 0 0 {name=l130 lab=SEL_CORE}
-C {lab_pin.sym} 640 1600 0 0 {name=l131 lab=D_M1}
+C {lab_pin.sym} 560 1580 0 0 {name=l129 lab=CAL_PAT}
+C {lab_pin.sym} 560 1620 0 0 {name=l130 lab=D1}
+C {lab_pin.sym} 560 1660 0 0 {name=l131 lab=SEL_CORE}
+C {lab_pin.sym} 640 1600 0 0 {name=l132 lab=D_M1}
 C {sky130_stdcells/dfxtp_1.sym} 1000 1600 0 0 {name=xff_wdata1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 1590 0 0 {name=l132 lab=CLKB}
-C {lab_pin.sym} 910 1610 0 0 {name=l133 lab=D_M1}
-C {lab_pin.sym} 1090 1590 0 0 {name=l134 lab=WDATA1}
+C {lab_pin.sym} 910 1590 0 0 {name=l133 lab=CLKB}
+C {lab_pin.sym} 910 1610 0 0 {name=l134 lab=D_M1}
+C {lab_pin.sym} 1090 1590 0 0 {name=l135 lab=WDATA1}
 C {sky130_stdcells/mux2_1.sym} 600 1800 0 0 {name=xmux_d_m2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 1780 0 0 {name=l135 lab=CAL_PAT_N}
-C {lab_pin.sym} 560 1820 0 0 {name=l136 lab=D2}
-C {lab_pin.sym} 560 1860 0 0 {name=l137 lab=SEL_CORE}
-C {lab_pin.sym} 640 1800 0 0 {name=l138 lab=D_M2}
+C {lab_pin.sym} 560 1780 0 0 {name=l136 lab=CAL_PAT_N}
+C {lab_pin.sym} 560 1820 0 0 {name=l137 lab=D2}
+C {lab_pin.sym} 560 1860 0 0 {name=l138 lab=SEL_CORE}
+C {lab_pin.sym} 640 1800 0 0 {name=l139 lab=D_M2}
 C {sky130_stdcells/dfxtp_1.sym} 1000 1800 0 0 {name=xff_wdata2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 1790 0 0 {name=l139 lab=CLKB}
-C {lab_pin.sym} 910 1810 0 0 {name=l140 lab=D_M2}
-C {lab_pin.sym} 1090 1790 0 0 {name=l141 lab=WDATA2}
+C {lab_pin.sym} 910 1790 0 0 {name=l140 lab=CLKB}
+C {lab_pin.sym} 910 1810 0 0 {name=l141 lab=D_M2}
+C {lab_pin.sym} 1090 1790 0 0 {name=l142 lab=WDATA2}
 C {sky130_stdcells/mux2_1.sym} 600 2000 0 0 {name=xmux_d_m3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 1980 0 0 {name=l142 lab=CAL_PAT}
-C {lab_pin.sym} 560 2020 0 0 {name=l143 lab=D3}
-C {lab_pin.sym} 560 2060 0 0 {name=l144 lab=SEL_CORE}
-C {lab_pin.sym} 640 2000 0 0 {name=l145 lab=D_M3}
+C {lab_pin.sym} 560 1980 0 0 {name=l143 lab=CAL_PAT}
+C {lab_pin.sym} 560 2020 0 0 {name=l144 lab=D3}
+C {lab_pin.sym} 560 2060 0 0 {name=l145 lab=SEL_CORE}
+C {lab_pin.sym} 640 2000 0 0 {name=l146 lab=D_M3}
 C {sky130_stdcells/dfxtp_1.sym} 1000 2000 0 0 {name=xff_wdata3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 1990 0 0 {name=l146 lab=CLKB}
-C {lab_pin.sym} 910 2010 0 0 {name=l147 lab=D_M3}
-C {lab_pin.sym} 1090 1990 0 0 {name=l148 lab=WDATA3}
+C {lab_pin.sym} 910 1990 0 0 {name=l147 lab=CLKB}
+C {lab_pin.sym} 910 2010 0 0 {name=l148 lab=D_M3}
+C {lab_pin.sym} 1090 1990 0 0 {name=l149 lab=WDATA3}
 C {sky130_stdcells/mux2_1.sym} 600 2200 0 0 {name=xmux_d_m4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 2180 0 0 {name=l149 lab=CAL_PAT_N}
-C {lab_pin.sym} 560 2220 0 0 {name=l150 lab=D4}
-C {lab_pin.sym} 560 2260 0 0 {name=l151 lab=SEL_CORE}
-C {lab_pin.sym} 640 2200 0 0 {name=l152 lab=D_M4}
+C {lab_pin.sym} 560 2180 0 0 {name=l150 lab=CAL_PAT_N}
+C {lab_pin.sym} 560 2220 0 0 {name=l151 lab=D4}
+C {lab_pin.sym} 560 2260 0 0 {name=l152 lab=SEL_CORE}
+C {lab_pin.sym} 640 2200 0 0 {name=l153 lab=D_M4}
 C {sky130_stdcells/dfxtp_1.sym} 1000 2200 0 0 {name=xff_wdata4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 2190 0 0 {name=l153 lab=CLKB}
-C {lab_pin.sym} 910 2210 0 0 {name=l154 lab=D_M4}
-C {lab_pin.sym} 1090 2190 0 0 {name=l155 lab=WDATA4}
+C {lab_pin.sym} 910 2190 0 0 {name=l154 lab=CLKB}
+C {lab_pin.sym} 910 2210 0 0 {name=l155 lab=D_M4}
+C {lab_pin.sym} 1090 2190 0 0 {name=l156 lab=WDATA4}
 C {sky130_stdcells/mux2_1.sym} 600 2400 0 0 {name=xmux_d_m5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 2380 0 0 {name=l156 lab=CAL_PAT}
-C {lab_pin.sym} 560 2420 0 0 {name=l157 lab=D5}
-C {lab_pin.sym} 560 2460 0 0 {name=l158 lab=SEL_CORE}
-C {lab_pin.sym} 640 2400 0 0 {name=l159 lab=D_M5}
+C {lab_pin.sym} 560 2380 0 0 {name=l157 lab=CAL_PAT}
+C {lab_pin.sym} 560 2420 0 0 {name=l158 lab=D5}
+C {lab_pin.sym} 560 2460 0 0 {name=l159 lab=SEL_CORE}
+C {lab_pin.sym} 640 2400 0 0 {name=l160 lab=D_M5}
 C {sky130_stdcells/dfxtp_1.sym} 1000 2400 0 0 {name=xff_wdata5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 2390 0 0 {name=l160 lab=CLKB}
-C {lab_pin.sym} 910 2410 0 0 {name=l161 lab=D_M5}
-C {lab_pin.sym} 1090 2390 0 0 {name=l162 lab=WDATA5}
+C {lab_pin.sym} 910 2390 0 0 {name=l161 lab=CLKB}
+C {lab_pin.sym} 910 2410 0 0 {name=l162 lab=D_M5}
+C {lab_pin.sym} 1090 2390 0 0 {name=l163 lab=WDATA5}
 C {sky130_stdcells/mux2_1.sym} 600 2600 0 0 {name=xmux_d_m6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 2580 0 0 {name=l163 lab=CAL_PAT_N}
-C {lab_pin.sym} 560 2620 0 0 {name=l164 lab=D6}
-C {lab_pin.sym} 560 2660 0 0 {name=l165 lab=SEL_CORE}
-C {lab_pin.sym} 640 2600 0 0 {name=l166 lab=D_M6}
+C {lab_pin.sym} 560 2580 0 0 {name=l164 lab=CAL_PAT_N}
+C {lab_pin.sym} 560 2620 0 0 {name=l165 lab=D6}
+C {lab_pin.sym} 560 2660 0 0 {name=l166 lab=SEL_CORE}
+C {lab_pin.sym} 640 2600 0 0 {name=l167 lab=D_M6}
 C {sky130_stdcells/dfxtp_1.sym} 1000 2600 0 0 {name=xff_wdata6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 2590 0 0 {name=l167 lab=CLKB}
-C {lab_pin.sym} 910 2610 0 0 {name=l168 lab=D_M6}
-C {lab_pin.sym} 1090 2590 0 0 {name=l169 lab=WDATA6}
+C {lab_pin.sym} 910 2590 0 0 {name=l168 lab=CLKB}
+C {lab_pin.sym} 910 2610 0 0 {name=l169 lab=D_M6}
+C {lab_pin.sym} 1090 2590 0 0 {name=l170 lab=WDATA6}
 C {sky130_stdcells/mux2_1.sym} 600 2800 0 0 {name=xmux_d_m7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 2780 0 0 {name=l170 lab=CAL_PAT}
-C {lab_pin.sym} 560 2820 0 0 {name=l171 lab=D7}
-C {lab_pin.sym} 560 2860 0 0 {name=l172 lab=SEL_CORE}
-C {lab_pin.sym} 640 2800 0 0 {name=l173 lab=D_M7}
+C {lab_pin.sym} 560 2780 0 0 {name=l171 lab=CAL_PAT}
+C {lab_pin.sym} 560 2820 0 0 {name=l172 lab=D7}
+C {lab_pin.sym} 560 2860 0 0 {name=l173 lab=SEL_CORE}
+C {lab_pin.sym} 640 2800 0 0 {name=l174 lab=D_M7}
 C {sky130_stdcells/dfxtp_1.sym} 1000 2800 0 0 {name=xff_wdata7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 2790 0 0 {name=l174 lab=CLKB}
-C {lab_pin.sym} 910 2810 0 0 {name=l175 lab=D_M7}
-C {lab_pin.sym} 1090 2790 0 0 {name=l176 lab=WDATA7}
+C {lab_pin.sym} 910 2790 0 0 {name=l175 lab=CLKB}
+C {lab_pin.sym} 910 2810 0 0 {name=l176 lab=D_M7}
+C {lab_pin.sym} 1090 2790 0 0 {name=l177 lab=WDATA7}
 C {sky130_stdcells/mux2_1.sym} 600 3000 0 0 {name=xmux_d_m8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 2980 0 0 {name=l177 lab=CAL_PAT_N}
-C {lab_pin.sym} 560 3020 0 0 {name=l178 lab=D8}
-C {lab_pin.sym} 560 3060 0 0 {name=l179 lab=SEL_CORE}
-C {lab_pin.sym} 640 3000 0 0 {name=l180 lab=D_M8}
+C {lab_pin.sym} 560 2980 0 0 {name=l178 lab=CAL_PAT_N}
+C {lab_pin.sym} 560 3020 0 0 {name=l179 lab=D8}
+C {lab_pin.sym} 560 3060 0 0 {name=l180 lab=SEL_CORE}
+C {lab_pin.sym} 640 3000 0 0 {name=l181 lab=D_M8}
 C {sky130_stdcells/dfxtp_1.sym} 1000 3000 0 0 {name=xff_wdata8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 2990 0 0 {name=l181 lab=CLKB}
-C {lab_pin.sym} 910 3010 0 0 {name=l182 lab=D_M8}
-C {lab_pin.sym} 1090 2990 0 0 {name=l183 lab=WDATA8}
+C {lab_pin.sym} 910 2990 0 0 {name=l182 lab=CLKB}
+C {lab_pin.sym} 910 3010 0 0 {name=l183 lab=D_M8}
+C {lab_pin.sym} 1090 2990 0 0 {name=l184 lab=WDATA8}
 C {sky130_stdcells/mux2_1.sym} 600 3200 0 0 {name=xmux_d_m9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 3180 0 0 {name=l184 lab=CAL_PAT}
-C {lab_pin.sym} 560 3220 0 0 {name=l185 lab=D9}
-C {lab_pin.sym} 560 3260 0 0 {name=l186 lab=SEL_CORE}
-C {lab_pin.sym} 640 3200 0 0 {name=l187 lab=D_M9}
+C {lab_pin.sym} 560 3180 0 0 {name=l185 lab=CAL_PAT}
+C {lab_pin.sym} 560 3220 0 0 {name=l186 lab=D9}
+C {lab_pin.sym} 560 3260 0 0 {name=l187 lab=SEL_CORE}
+C {lab_pin.sym} 640 3200 0 0 {name=l188 lab=D_M9}
 C {sky130_stdcells/dfxtp_1.sym} 1000 3200 0 0 {name=xff_wdata9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 3190 0 0 {name=l188 lab=CLKB}
-C {lab_pin.sym} 910 3210 0 0 {name=l189 lab=D_M9}
-C {lab_pin.sym} 1090 3190 0 0 {name=l190 lab=WDATA9}
+C {lab_pin.sym} 910 3190 0 0 {name=l189 lab=CLKB}
+C {lab_pin.sym} 910 3210 0 0 {name=l190 lab=D_M9}
+C {lab_pin.sym} 1090 3190 0 0 {name=l191 lab=WDATA9}
 C {sky130_stdcells/mux2_1.sym} 600 3400 0 0 {name=xmux_d_m10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 3380 0 0 {name=l191 lab=CAL_PAT_N}
-C {lab_pin.sym} 560 3420 0 0 {name=l192 lab=D10}
-C {lab_pin.sym} 560 3460 0 0 {name=l193 lab=SEL_CORE}
-C {lab_pin.sym} 640 3400 0 0 {name=l194 lab=D_M10}
+C {lab_pin.sym} 560 3380 0 0 {name=l192 lab=CAL_PAT_N}
+C {lab_pin.sym} 560 3420 0 0 {name=l193 lab=D10}
+C {lab_pin.sym} 560 3460 0 0 {name=l194 lab=SEL_CORE}
+C {lab_pin.sym} 640 3400 0 0 {name=l195 lab=D_M10}
 C {sky130_stdcells/dfxtp_1.sym} 1000 3400 0 0 {name=xff_wdata10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 3390 0 0 {name=l195 lab=CLKB}
-C {lab_pin.sym} 910 3410 0 0 {name=l196 lab=D_M10}
-C {lab_pin.sym} 1090 3390 0 0 {name=l197 lab=WDATA10}
+C {lab_pin.sym} 910 3390 0 0 {name=l196 lab=CLKB}
+C {lab_pin.sym} 910 3410 0 0 {name=l197 lab=D_M10}
+C {lab_pin.sym} 1090 3390 0 0 {name=l198 lab=WDATA10}
 C {sky130_stdcells/mux2_1.sym} 600 3600 0 0 {name=xmux_d_m11 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 3580 0 0 {name=l198 lab=CAL_PAT}
-C {lab_pin.sym} 560 3620 0 0 {name=l199 lab=D11}
-C {lab_pin.sym} 560 3660 0 0 {name=l200 lab=SEL_CORE}
-C {lab_pin.sym} 640 3600 0 0 {name=l201 lab=D_M11}
+C {lab_pin.sym} 560 3580 0 0 {name=l199 lab=CAL_PAT}
+C {lab_pin.sym} 560 3620 0 0 {name=l200 lab=D11}
+C {lab_pin.sym} 560 3660 0 0 {name=l201 lab=SEL_CORE}
+C {lab_pin.sym} 640 3600 0 0 {name=l202 lab=D_M11}
 C {sky130_stdcells/dfxtp_1.sym} 1000 3600 0 0 {name=xff_wdata11 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 3590 0 0 {name=l202 lab=CLKB}
-C {lab_pin.sym} 910 3610 0 0 {name=l203 lab=D_M11}
-C {lab_pin.sym} 1090 3590 0 0 {name=l204 lab=WDATA11}
+C {lab_pin.sym} 910 3590 0 0 {name=l203 lab=CLKB}
+C {lab_pin.sym} 910 3610 0 0 {name=l204 lab=D_M11}
+C {lab_pin.sym} 1090 3590 0 0 {name=l205 lab=WDATA11}
 C {sky130_stdcells/mux2_1.sym} 600 3800 0 0 {name=xmux_d_m12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 3780 0 0 {name=l205 lab=CAL_PAT_N}
-C {lab_pin.sym} 560 3820 0 0 {name=l206 lab=D12}
-C {lab_pin.sym} 560 3860 0 0 {name=l207 lab=SEL_CORE}
-C {lab_pin.sym} 640 3800 0 0 {name=l208 lab=D_M12}
+C {lab_pin.sym} 560 3780 0 0 {name=l206 lab=CAL_PAT_N}
+C {lab_pin.sym} 560 3820 0 0 {name=l207 lab=D12}
+C {lab_pin.sym} 560 3860 0 0 {name=l208 lab=SEL_CORE}
+C {lab_pin.sym} 640 3800 0 0 {name=l209 lab=D_M12}
 C {sky130_stdcells/dfxtp_1.sym} 1000 3800 0 0 {name=xff_wdata12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 3790 0 0 {name=l209 lab=CLKB}
-C {lab_pin.sym} 910 3810 0 0 {name=l210 lab=D_M12}
-C {lab_pin.sym} 1090 3790 0 0 {name=l211 lab=WDATA12}
+C {lab_pin.sym} 910 3790 0 0 {name=l210 lab=CLKB}
+C {lab_pin.sym} 910 3810 0 0 {name=l211 lab=D_M12}
+C {lab_pin.sym} 1090 3790 0 0 {name=l212 lab=WDATA12}
 C {sky130_stdcells/mux2_1.sym} 600 4000 0 0 {name=xmux_d_m13 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 3980 0 0 {name=l212 lab=CAL_PAT}
-C {lab_pin.sym} 560 4020 0 0 {name=l213 lab=D13}
-C {lab_pin.sym} 560 4060 0 0 {name=l214 lab=SEL_CORE}
-C {lab_pin.sym} 640 4000 0 0 {name=l215 lab=D_M13}
+C {lab_pin.sym} 560 3980 0 0 {name=l213 lab=CAL_PAT}
+C {lab_pin.sym} 560 4020 0 0 {name=l214 lab=D13}
+C {lab_pin.sym} 560 4060 0 0 {name=l215 lab=SEL_CORE}
+C {lab_pin.sym} 640 4000 0 0 {name=l216 lab=D_M13}
 C {sky130_stdcells/dfxtp_1.sym} 1000 4000 0 0 {name=xff_wdata13 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 3990 0 0 {name=l216 lab=CLKB}
-C {lab_pin.sym} 910 4010 0 0 {name=l217 lab=D_M13}
-C {lab_pin.sym} 1090 3990 0 0 {name=l218 lab=WDATA13}
+C {lab_pin.sym} 910 3990 0 0 {name=l217 lab=CLKB}
+C {lab_pin.sym} 910 4010 0 0 {name=l218 lab=D_M13}
+C {lab_pin.sym} 1090 3990 0 0 {name=l219 lab=WDATA13}
 C {sky130_stdcells/mux2_1.sym} 600 4200 0 0 {name=xmux_d_m14 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 4180 0 0 {name=l219 lab=CAL_PAT_N}
-C {lab_pin.sym} 560 4220 0 0 {name=l220 lab=D14}
-C {lab_pin.sym} 560 4260 0 0 {name=l221 lab=SEL_CORE}
-C {lab_pin.sym} 640 4200 0 0 {name=l222 lab=D_M14}
+C {lab_pin.sym} 560 4180 0 0 {name=l220 lab=CAL_PAT_N}
+C {lab_pin.sym} 560 4220 0 0 {name=l221 lab=D14}
+C {lab_pin.sym} 560 4260 0 0 {name=l222 lab=SEL_CORE}
+C {lab_pin.sym} 640 4200 0 0 {name=l223 lab=D_M14}
 C {sky130_stdcells/dfxtp_1.sym} 1000 4200 0 0 {name=xff_wdata14 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 4190 0 0 {name=l223 lab=CLKB}
-C {lab_pin.sym} 910 4210 0 0 {name=l224 lab=D_M14}
-C {lab_pin.sym} 1090 4190 0 0 {name=l225 lab=WDATA14}
+C {lab_pin.sym} 910 4190 0 0 {name=l224 lab=CLKB}
+C {lab_pin.sym} 910 4210 0 0 {name=l225 lab=D_M14}
+C {lab_pin.sym} 1090 4190 0 0 {name=l226 lab=WDATA14}
 C {sky130_stdcells/mux2_1.sym} 600 4400 0 0 {name=xmux_d_m15 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 4380 0 0 {name=l226 lab=CAL_PAT}
-C {lab_pin.sym} 560 4420 0 0 {name=l227 lab=D15}
-C {lab_pin.sym} 560 4460 0 0 {name=l228 lab=SEL_CORE}
-C {lab_pin.sym} 640 4400 0 0 {name=l229 lab=D_M15}
+C {lab_pin.sym} 560 4380 0 0 {name=l227 lab=CAL_PAT}
+C {lab_pin.sym} 560 4420 0 0 {name=l228 lab=D15}
+C {lab_pin.sym} 560 4460 0 0 {name=l229 lab=SEL_CORE}
+C {lab_pin.sym} 640 4400 0 0 {name=l230 lab=D_M15}
 C {sky130_stdcells/dfxtp_1.sym} 1000 4400 0 0 {name=xff_wdata15 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 4390 0 0 {name=l230 lab=CLKB}
-C {lab_pin.sym} 910 4410 0 0 {name=l231 lab=D_M15}
-C {lab_pin.sym} 1090 4390 0 0 {name=l232 lab=WDATA15}
+C {lab_pin.sym} 910 4390 0 0 {name=l231 lab=CLKB}
+C {lab_pin.sym} 910 4410 0 0 {name=l232 lab=D_M15}
+C {lab_pin.sym} 1090 4390 0 0 {name=l233 lab=WDATA15}
 C {sky130_stdcells/dfxtp_1.sym} 1000 4600 0 0 {name=xff_code0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 4590 0 0 {name=l233 lab=CLKB}
-C {lab_pin.sym} 910 4610 0 0 {name=l234 lab=CODE_IN0}
-C {lab_pin.sym} 1090 4590 0 0 {name=l235 lab=CODE0}
+C {lab_pin.sym} 910 4590 0 0 {name=l234 lab=CLKB}
+C {lab_pin.sym} 910 4610 0 0 {name=l235 lab=CODE_IN0}
+C {lab_pin.sym} 1090 4590 0 0 {name=l236 lab=CODE0}
 C {sky130_stdcells/dfxtp_1.sym} 1000 4800 0 0 {name=xff_code1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 4790 0 0 {name=l236 lab=CLKB}
-C {lab_pin.sym} 910 4810 0 0 {name=l237 lab=CODE_IN1}
-C {lab_pin.sym} 1090 4790 0 0 {name=l238 lab=CODE1}
+C {lab_pin.sym} 910 4790 0 0 {name=l237 lab=CLKB}
+C {lab_pin.sym} 910 4810 0 0 {name=l238 lab=CODE_IN1}
+C {lab_pin.sym} 1090 4790 0 0 {name=l239 lab=CODE1}
 C {sky130_stdcells/dfxtp_1.sym} 1000 5000 0 0 {name=xff_code2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 4990 0 0 {name=l239 lab=CLKB}
-C {lab_pin.sym} 910 5010 0 0 {name=l240 lab=CODE_IN2}
-C {lab_pin.sym} 1090 4990 0 0 {name=l241 lab=CODE2}
+C {lab_pin.sym} 910 4990 0 0 {name=l240 lab=CLKB}
+C {lab_pin.sym} 910 5010 0 0 {name=l241 lab=CODE_IN2}
+C {lab_pin.sym} 1090 4990 0 0 {name=l242 lab=CODE2}
 C {sky130_stdcells/dfxtp_1.sym} 1000 5200 0 0 {name=xff_code3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 5190 0 0 {name=l242 lab=CLKB}
-C {lab_pin.sym} 910 5210 0 0 {name=l243 lab=CODE_IN3}
-C {lab_pin.sym} 1090 5190 0 0 {name=l244 lab=CODE3}
+C {lab_pin.sym} 910 5190 0 0 {name=l243 lab=CLKB}
+C {lab_pin.sym} 910 5210 0 0 {name=l244 lab=CODE_IN3}
+C {lab_pin.sym} 1090 5190 0 0 {name=l245 lab=CODE3}
 C {sky130_stdcells/dfxtp_1.sym} 1800 0 0 0 {name=xff_toggle VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1710 -10 0 0 {name=l245 lab=CLKB}
-C {lab_pin.sym} 1710 10 0 0 {name=l246 lab=TOGGLE_N}
-C {lab_pin.sym} 1890 -10 0 0 {name=l247 lab=TOGGLE}
+C {lab_pin.sym} 1710 -10 0 0 {name=l246 lab=CLKB}
+C {lab_pin.sym} 1710 10 0 0 {name=l247 lab=TOGGLE_N}
+C {lab_pin.sym} 1890 -10 0 0 {name=l248 lab=TOGGLE}
 T {toggle flop: clock-to-Q of an address flop} 1740 70 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 1800 200 0 0 {name=xtoggle_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1760 200 0 0 {name=l248 lab=TOGGLE}
-C {lab_pin.sym} 1840 200 0 0 {name=l249 lab=TOGGLE_N}
+C {lab_pin.sym} 1760 200 0 0 {name=l249 lab=TOGGLE}
+C {lab_pin.sym} 1840 200 0 0 {name=l250 lab=TOGGLE_N}
 C {sky130_stdcells/dlxtn_1.sym} 1800 400 0 0 {name=xlatch_old VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1710 390 0 0 {name=l250 lab=TOGGLE}
-C {lab_pin.sym} 1710 410 0 0 {name=l251 lab=CLKB}
-C {lab_pin.sym} 1890 390 0 0 {name=l252 lab=TOGGLE_OLD}
+C {lab_pin.sym} 1710 390 0 0 {name=l251 lab=TOGGLE}
+C {lab_pin.sym} 1710 410 0 0 {name=l252 lab=CLKB}
+C {lab_pin.sym} 1890 390 0 0 {name=l253 lab=TOGGLE_OLD}
 T {holds the old toggle value while CLK is high} 1740 470 0 0 0.25 0.25 {}
 C {sky130_stdcells/xor2_1.sym} 2200 0 0 0 {name=xready_edge VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2140 -20 0 0 {name=l253 lab=TOGGLE}
-C {lab_pin.sym} 2140 20 0 0 {name=l254 lab=TOGGLE_OLD}
-C {lab_pin.sym} 2260 0 0 0 {name=l255 lab=DECODED}
+C {lab_pin.sym} 2140 -20 0 0 {name=l254 lab=TOGGLE}
+C {lab_pin.sym} 2140 20 0 0 {name=l255 lab=TOGGLE_OLD}
+C {lab_pin.sym} 2260 0 0 0 {name=l256 lab=DECODED}
 T {xor2_1: one gate, like a predecoder stage} 2140 70 0 0 0.25 0.25 {}
 C {sky130_stdcells/and4b_4.sym} 2200 400 0 0 {name=xrden VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2140 340 0 0 {name=l256 lab=WE_Q}
-C {lab_pin.sym} 2140 380 0 0 {name=l257 lab=CE_Q}
-C {lab_pin.sym} 2140 420 0 0 {name=l258 lab=DECODED}
-C {lab_pin.sym} 2140 460 0 0 {name=l259 lab=CLKB}
-C {lab_pin.sym} 2260 400 0 0 {name=l260 lab=RDEN}
+C {lab_pin.sym} 2140 340 0 0 {name=l257 lab=WE_Q}
+C {lab_pin.sym} 2140 380 0 0 {name=l258 lab=CE_Q}
+C {lab_pin.sym} 2140 420 0 0 {name=l259 lab=DECODED}
+C {lab_pin.sym} 2140 460 0 0 {name=l260 lab=CLKB}
+C {lab_pin.sym} 2260 400 0 0 {name=l261 lab=RDEN}
 T {and4b_4: 17 row gates and the delay line} 2140 470 0 0 0.25 0.25 {}
 C {sky130_stdcells/and4_4.sym} 2200 800 0 0 {name=xwren VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2140 740 0 0 {name=l261 lab=WE_Q}
-C {lab_pin.sym} 2140 780 0 0 {name=l262 lab=CE_Q}
-C {lab_pin.sym} 2140 820 0 0 {name=l263 lab=DECODED}
-C {lab_pin.sym} 2140 860 0 0 {name=l264 lab=CLKB}
-C {lab_pin.sym} 2260 800 0 0 {name=l265 lab=WREN}
+C {lab_pin.sym} 2140 740 0 0 {name=l262 lab=WE_Q}
+C {lab_pin.sym} 2140 780 0 0 {name=l263 lab=CE_Q}
+C {lab_pin.sym} 2140 820 0 0 {name=l264 lab=DECODED}
+C {lab_pin.sym} 2140 860 0 0 {name=l265 lab=CLKB}
+C {lab_pin.sym} 2260 800 0 0 {name=l266 lab=WREN}
 T {and4_4: 17 row gates} 2140 870 0 0 0.25 0.25 {}
 C {sky130_stdcells/or4_4.sym} 2600 400 0 0 {name=xpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2540 340 0 0 {name=l266 lab=CLKB}
-C {lab_pin.sym} 2540 380 0 0 {name=l267 lab=RDEN}
-C {lab_pin.sym} 2540 420 0 0 {name=l268 lab=WREN}
-C {lab_pin.sym} 2540 460 0 0 {name=l269 lab=DECODED}
-C {lab_pin.sym} 2660 400 0 0 {name=l270 lab=PCH_PRE}
+C {lab_pin.sym} 2540 340 0 0 {name=l267 lab=CLKB}
+C {lab_pin.sym} 2540 380 0 0 {name=l268 lab=RDEN}
+C {lab_pin.sym} 2540 420 0 0 {name=l269 lab=WREN}
+C {lab_pin.sym} 2540 460 0 0 {name=l270 lab=DECODED}
+C {lab_pin.sym} 2660 400 0 0 {name=l271 lab=PCH_PRE}
 C {sky130_stdcells/buf_8.sym} 2600 800 0 0 {name=xpch_drive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2560 800 0 0 {name=l271 lab=PCH_PRE}
-C {lab_pin.sym} 2640 800 0 0 {name=l272 lab=PCH_N}
+C {lab_pin.sym} 2560 800 0 0 {name=l272 lab=PCH_PRE}
+C {lab_pin.sym} 2640 800 0 0 {name=l273 lab=PCH_N}
 T {buf_8: 48 precharge gates across the macro} 2540 870 0 0 0.25 0.25 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 2600 1200 0 0 {name=xsen_delay0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2560 1200 0 0 {name=l274 lab=RDEN}
+C {lab_pin.sym} 2640 1200 0 0 {name=l275 lab=RDEN_D0}
+T {dlygate4sd3_1: about 0.6 ns each at ss} 2540 1270 0 0 0.25 0.25 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 3000 1200 0 0 {name=xsen_delay1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2960 1200 0 0 {name=l276 lab=RDEN_D0}
+C {lab_pin.sym} 3040 1200 0 0 {name=l277 lab=RDEN_D1}
+C {sky130_stdcells/dlygate4sd3_1.sym} 3400 1200 0 0 {name=xsen_delay2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3360 1200 0 0 {name=l278 lab=RDEN_D1}
+C {lab_pin.sym} 3440 1200 0 0 {name=l279 lab=RDEN_D2}
+C {sky130_stdcells/dlygate4sd3_1.sym} 3800 1200 0 0 {name=xsen_delay3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 3760 1200 0 0 {name=l280 lab=RDEN_D2}
+C {lab_pin.sym} 3840 1200 0 0 {name=l281 lab=RDEN_D3}
+C {sky130_stdcells/dlygate4sd3_1.sym} 4200 1200 0 0 {name=xsen_delay4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 4160 1200 0 0 {name=l282 lab=RDEN_D3}
+C {lab_pin.sym} 4240 1200 0 0 {name=l283 lab=RDEN_D4}
+C {sky130_stdcells/dlygate4sd3_1.sym} 4600 1200 0 0 {name=xsen_delay5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 4560 1200 0 0 {name=l284 lab=RDEN_D4}
+C {lab_pin.sym} 4640 1200 0 0 {name=l285 lab=RDEN_D5}
+C {sky130_stdcells/dlygate4sd3_1.sym} 5000 1200 0 0 {name=xsen_delay6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 4960 1200 0 0 {name=l286 lab=RDEN_D5}
+C {lab_pin.sym} 5040 1200 0 0 {name=l287 lab=RDEN_D6}
+C {sky130_stdcells/or2_4.sym} 2600 1600 0 0 {name=xsen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2540 1580 0 0 {name=l288 lab=RDEN}
+C {lab_pin.sym} 2540 1620 0 0 {name=l289 lab=RDEN_D6}
+C {lab_pin.sym} 2660 1600 0 0 {name=l290 lab=SEN}
+T {or2_4: 16 sense header gates} 2540 1670 0 0 0.25 0.25 {}
