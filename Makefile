@@ -109,6 +109,7 @@ generated:
 	$(PYTHON) scripts/gen_benches.py
 	$(PYTHON) scripts/gen_margin.py
 	$(PYTHON) scripts/gen_setup_hold.py
+	$(PYTHON) scripts/gen_rails.py
 	$(PYTHON) scripts/gen_model.py
 	$(PYTHON) scripts/gen_ctrl.py xschem
 	$(PYTHON) scripts/gen_rowdec.py xschem
