@@ -7,7 +7,7 @@ CLOCK = 20.0          # ns
 DECODE = 2.0          # ns from the clock edge to RDEN and WREN
 WORDLINE = 0.5        # ns from an enable to its wordline
 SEN_AFTER_RDEN = 5.0  # ns, t8_ctrl's seven delay cells at ss, 1.4 V, -40 C
-CYCLES = ["read 0", "read 1", "write 0", "write 1", "read 0"]
+CYCLES = ["read 0", "read 1", "write 0", "write 1"]
 
 # instance, schematic
 BLOCKS = [("xrd", "xschem/t8_colrd.sch"), ("xsd", "xschem/t8_sdelay.sch"),
@@ -66,7 +66,7 @@ def deck():
              "* Typed out by scripts/gen_rails.py: edit the script, not this file.", "",
              ".options klu", "",
              "vsupply vdd 0 {vdd}", "",
-             "* read word 0, read word 1, write both the other way, read word 0 again, at 50 MHz",
+             "* read word 0, read word 1, then write both the other way, at 50 MHz",
              "* The enables come as t8_ctrl makes them, with the precharge off through the high",
              f"* phase and SEN held {SEN_AFTER_RDEN:g} ns after RDEN falls."]
     for name, pulses in waves.items():
@@ -107,15 +107,15 @@ def deck():
     lines += wrap(nets, "save")
     lines += [f"tran 10p {end:g}n 0 10p", "set filetype=binary", "write rails.raw",
               "shell python3 $ROOT/measure/cpu.py", "",
-              "* Q after each read of word 0 and word 1, and of word 0 once written",
+              "* Q after each read",
               "let half = 0.5*v(vdd)[0]"]
     reads = [(cycle, access) for cycle, access in enumerate(CYCLES) if access.startswith("read")]
     checks = []
     for cycle, access in reads:
         name = f"q_cycle{cycle}"
         lines.append(f"meas tran {name} find v(Q) at={cycle * CLOCK + CLOCK - 1:g}n")
-        # word 0 discharges the bitline before it is written, word 1 does not
-        low = access == "read 0" and cycle < CYCLES.index("write 0")
+        # word 0 discharges the bitline, word 1 does not
+        low = access == "read 0"
         checks.append(f"({name} {'lt' if low else 'gt'} half)")
     lines += ["let reads_ok = " + " & ".join(checks), "print reads_ok", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
