@@ -210,7 +210,7 @@ C {lab_pin.sym} 3220 -430 0 1 {name=l_MIN_D lab=SN}
 C {lab_pin.sym} 3180 -400 0 0 {name=l_MIN_G lab=RBL}
 C {lab_pin.sym} 3220 -370 0 1 {name=l_MIN_S lab=VSS}
 C {lab_pin.sym} 3220 -400 0 1 {name=l_MIN_B lab=VSS}
-T {with a narrow, long nMOS; SN carries only this and the master gate} 3260 -420 0 0 0.2 0.2 {}
+T {with a narrow, long nMOS} 3260 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -400 0 0 {name=MEP
 L=0.15
 W=0.42
@@ -250,47 +250,8 @@ C {lab_pin.sym} 3620 -280 0 1 {name=l_MEN_D lab=SAEB}
 C {lab_pin.sym} 3580 -250 0 0 {name=l_MEN_G lab=SAE}
 C {lab_pin.sym} 3620 -220 0 1 {name=l_MEN_S lab=VSS}
 C {lab_pin.sym} 3620 -250 0 1 {name=l_MEN_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -400 0 0 {name=MGN
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -400 0 0 {name=MXP
 L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 4020 -430 0 1 {name=l_MGN_D lab=MA}
-C {lab_pin.sym} 3980 -400 0 0 {name=l_MGN_G lab=SAEB}
-C {lab_pin.sym} 4020 -370 0 1 {name=l_MGN_S lab=SN}
-C {lab_pin.sym} 4020 -400 0 1 {name=l_MGN_B lab=VSS}
-T {master transmission gate, open while SAE is low; minimum, it loads SN} 4060 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -250 0 0 {name=MGP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 4020 -220 0 1 {name=l_MGP_D lab=MA}
-C {lab_pin.sym} 3980 -250 0 0 {name=l_MGP_G lab=SAE}
-C {lab_pin.sym} 4020 -280 0 1 {name=l_MGP_S lab=SN}
-C {lab_pin.sym} 4020 -250 0 1 {name=l_MGP_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 -400 0 0 {name=MBP
-L=0.25
 W=0.84
 nf=1
 mult=1
@@ -304,109 +265,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4420 -370 0 1 {name=l_MBP_D lab=MAB}
-C {lab_pin.sym} 4380 -400 0 0 {name=l_MBP_G lab=MA}
-C {lab_pin.sym} 4420 -430 0 1 {name=l_MBP_S lab=VDD}
-C {lab_pin.sym} 4420 -400 0 1 {name=l_MBP_B lab=VDD}
-T {master storage inverter, drives SL through the slave gate; small, it loads SN} 4460 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 -250 0 0 {name=MBN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 4420 -280 0 1 {name=l_MBN_D lab=MAB}
-C {lab_pin.sym} 4380 -250 0 0 {name=l_MBN_G lab=MA}
-C {lab_pin.sym} 4420 -220 0 1 {name=l_MBN_S lab=VSS}
-C {lab_pin.sym} 4420 -250 0 1 {name=l_MBN_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -400 0 0 {name=MCP
-L=0.25
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 4820 -370 0 1 {name=l_MCP_D lab=MF}
-C {lab_pin.sym} 4780 -400 0 0 {name=l_MCP_G lab=MAB}
-C {lab_pin.sym} 4820 -430 0 1 {name=l_MCP_S lab=VDD}
-C {lab_pin.sym} 4820 -400 0 1 {name=l_MCP_B lab=VDD}
-T {master feedback inverter, every node driven; latch pMOS L = 0.25, off in standby} 4860 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 -250 0 0 {name=MCN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 4820 -280 0 1 {name=l_MCN_D lab=MF}
-C {lab_pin.sym} 4780 -250 0 0 {name=l_MCN_G lab=MAB}
-C {lab_pin.sym} 4820 -220 0 1 {name=l_MCN_S lab=VSS}
-C {lab_pin.sym} 4820 -250 0 1 {name=l_MCN_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 -400 0 0 {name=MHN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 5220 -430 0 1 {name=l_MHN_D lab=MA}
-C {lab_pin.sym} 5180 -400 0 0 {name=l_MHN_G lab=SAE}
-C {lab_pin.sym} 5220 -370 0 1 {name=l_MHN_S lab=MF}
-C {lab_pin.sym} 5220 -400 0 1 {name=l_MHN_B lab=VSS}
-T {master feedback gate, closed while SAE is high} 5260 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -250 0 0 {name=MHP
-L=0.25
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 5220 -220 0 1 {name=l_MHP_D lab=MA}
-C {lab_pin.sym} 5180 -250 0 0 {name=l_MHP_G lab=SAEB}
-C {lab_pin.sym} 5220 -280 0 1 {name=l_MHP_S lab=MF}
-C {lab_pin.sym} 5220 -250 0 1 {name=l_MHP_B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 5600 -400 0 0 {name=MSN
+C {lab_pin.sym} 4020 -370 0 1 {name=l_MXP_D lab=MI}
+C {lab_pin.sym} 3980 -400 0 0 {name=l_MXP_G lab=SN}
+C {lab_pin.sym} 4020 -430 0 1 {name=l_MXP_S lab=VDD}
+C {lab_pin.sym} 4020 -400 0 1 {name=l_MXP_B lab=VDD}
+T {master input inverter: SN's only load beside the skewed inverter, its low trip point switches MA early} 4060 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -250 0 0 {name=MXN
 L=0.15
 W=0.84
 nf=1
@@ -421,13 +285,32 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 5620 -430 0 1 {name=l_MSN_D lab=SL}
-C {lab_pin.sym} 5580 -400 0 0 {name=l_MSN_G lab=SAE}
-C {lab_pin.sym} 5620 -370 0 1 {name=l_MSN_S lab=MAB}
-C {lab_pin.sym} 5620 -400 0 1 {name=l_MSN_B lab=VSS}
-T {slave transmission gate, open while SAE is high, 0.84 um for SAE to Q} 5660 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 -250 0 0 {name=MSP
-L=0.25
+C {lab_pin.sym} 4020 -280 0 1 {name=l_MXN_D lab=MI}
+C {lab_pin.sym} 3980 -250 0 0 {name=l_MXN_G lab=SN}
+C {lab_pin.sym} 4020 -220 0 1 {name=l_MXN_S lab=VSS}
+C {lab_pin.sym} 4020 -250 0 1 {name=l_MXN_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -400 0 0 {name=MGN
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 -430 0 1 {name=l_MGN_D lab=MA}
+C {lab_pin.sym} 4380 -400 0 0 {name=l_MGN_G lab=SAEB}
+C {lab_pin.sym} 4420 -370 0 1 {name=l_MGN_S lab=MI}
+C {lab_pin.sym} 4420 -400 0 1 {name=l_MGN_B lab=VSS}
+T {master transmission gate, open while SAE is low} 4460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -250 0 0 {name=MGP
+L=0.15
 W=0.84
 nf=1
 mult=1
@@ -441,11 +324,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 5620 -220 0 1 {name=l_MSP_D lab=SL}
-C {lab_pin.sym} 5580 -250 0 0 {name=l_MSP_G lab=SAEB}
-C {lab_pin.sym} 5620 -280 0 1 {name=l_MSP_S lab=MAB}
-C {lab_pin.sym} 5620 -250 0 1 {name=l_MSP_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 6000 -400 0 0 {name=MTP
+C {lab_pin.sym} 4420 -220 0 1 {name=l_MGP_D lab=MA}
+C {lab_pin.sym} 4380 -250 0 0 {name=l_MGP_G lab=SAE}
+C {lab_pin.sym} 4420 -280 0 1 {name=l_MGP_S lab=MI}
+C {lab_pin.sym} 4420 -250 0 1 {name=l_MGP_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -400 0 0 {name=MBP
 L=0.25
 W=1.26
 nf=1
@@ -460,12 +343,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 6020 -370 0 1 {name=l_MTP_D lab=SLB}
-C {lab_pin.sym} 5980 -400 0 0 {name=l_MTP_G lab=SL}
-C {lab_pin.sym} 6020 -430 0 1 {name=l_MTP_S lab=VDD}
-C {lab_pin.sym} 6020 -400 0 1 {name=l_MTP_B lab=VDD}
-T {slave storage inverter, sized to drive the output stage} 6060 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 -250 0 0 {name=MTN
+C {lab_pin.sym} 4820 -370 0 1 {name=l_MBP_D lab=MAB}
+C {lab_pin.sym} 4780 -400 0 0 {name=l_MBP_G lab=MA}
+C {lab_pin.sym} 4820 -430 0 1 {name=l_MBP_S lab=VDD}
+C {lab_pin.sym} 4820 -400 0 1 {name=l_MBP_B lab=VDD}
+T {master storage inverter, sized to drive the output stage through the slave gate} 4860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -250 0 0 {name=MBN
 L=0.15
 W=0.84
 nf=1
@@ -480,11 +363,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 6020 -280 0 1 {name=l_MTN_D lab=SLB}
-C {lab_pin.sym} 5980 -250 0 0 {name=l_MTN_G lab=SL}
-C {lab_pin.sym} 6020 -220 0 1 {name=l_MTN_S lab=VSS}
-C {lab_pin.sym} 6020 -250 0 1 {name=l_MTN_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 6400 -400 0 0 {name=MFP
+C {lab_pin.sym} 4820 -280 0 1 {name=l_MBN_D lab=MAB}
+C {lab_pin.sym} 4780 -250 0 0 {name=l_MBN_G lab=MA}
+C {lab_pin.sym} 4820 -220 0 1 {name=l_MBN_S lab=VSS}
+C {lab_pin.sym} 4820 -250 0 1 {name=l_MBN_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -400 0 0 {name=MCP
 L=0.25
 W=0.42
 nf=1
@@ -499,12 +382,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 6420 -370 0 1 {name=l_MFP_D lab=SF}
-C {lab_pin.sym} 6380 -400 0 0 {name=l_MFP_G lab=SLB}
-C {lab_pin.sym} 6420 -430 0 1 {name=l_MFP_S lab=VDD}
-C {lab_pin.sym} 6420 -400 0 1 {name=l_MFP_B lab=VDD}
-T {slave feedback inverter} 6460 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6400 -250 0 0 {name=MFN
+C {lab_pin.sym} 5220 -370 0 1 {name=l_MCP_D lab=MF}
+C {lab_pin.sym} 5180 -400 0 0 {name=l_MCP_G lab=MAB}
+C {lab_pin.sym} 5220 -430 0 1 {name=l_MCP_S lab=VDD}
+C {lab_pin.sym} 5220 -400 0 1 {name=l_MCP_B lab=VDD}
+T {master feedback inverter, small so that MA keeps its charge at capture; latch pMOS L = 0.25, off in standby} 5260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -250 0 0 {name=MCN
 L=0.15
 W=0.42
 nf=1
@@ -519,11 +402,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 6420 -280 0 1 {name=l_MFN_D lab=SF}
-C {lab_pin.sym} 6380 -250 0 0 {name=l_MFN_G lab=SLB}
-C {lab_pin.sym} 6420 -220 0 1 {name=l_MFN_S lab=VSS}
-C {lab_pin.sym} 6420 -250 0 1 {name=l_MFN_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 6800 -400 0 0 {name=MLN
+C {lab_pin.sym} 5220 -280 0 1 {name=l_MCN_D lab=MF}
+C {lab_pin.sym} 5180 -250 0 0 {name=l_MCN_G lab=MAB}
+C {lab_pin.sym} 5220 -220 0 1 {name=l_MCN_S lab=VSS}
+C {lab_pin.sym} 5220 -250 0 1 {name=l_MCN_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 -400 0 0 {name=MHN
 L=0.15
 W=0.42
 nf=1
@@ -538,13 +421,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 6820 -430 0 1 {name=l_MLN_D lab=SL}
-C {lab_pin.sym} 6780 -400 0 0 {name=l_MLN_G lab=SAEB}
-C {lab_pin.sym} 6820 -370 0 1 {name=l_MLN_S lab=SF}
-C {lab_pin.sym} 6820 -400 0 1 {name=l_MLN_B lab=VSS}
-T {slave feedback gate, closed while SAE is low} 6860 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6800 -250 0 0 {name=MLP
-L=0.15
+C {lab_pin.sym} 5620 -430 0 1 {name=l_MHN_D lab=MA}
+C {lab_pin.sym} 5580 -400 0 0 {name=l_MHN_G lab=SAE}
+C {lab_pin.sym} 5620 -370 0 1 {name=l_MHN_S lab=MF}
+C {lab_pin.sym} 5620 -400 0 1 {name=l_MHN_B lab=VSS}
+T {master feedback gate, closed while SAE is high} 5660 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -250 0 0 {name=MHP
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -558,31 +441,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 6820 -220 0 1 {name=l_MLP_D lab=SL}
-C {lab_pin.sym} 6780 -250 0 0 {name=l_MLP_G lab=SAE}
-C {lab_pin.sym} 6820 -280 0 1 {name=l_MLP_S lab=SF}
-C {lab_pin.sym} 6820 -250 0 1 {name=l_MLP_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 7200 -400 0 0 {name=MOP
-L=0.2
-W=3.6
-nf=1
-mult=1
-ad=1.044
-pd=7.78
-as=1.044
-ps=7.78
-nrd=0
-nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 7220 -370 0 1 {name=l_MOP_D lab=Q}
-C {lab_pin.sym} 7180 -400 0 0 {name=l_MOP_G lab=SLB}
-C {lab_pin.sym} 7220 -430 0 1 {name=l_MOP_S lab=VDD}
-C {lab_pin.sym} 7220 -400 0 1 {name=l_MOP_B lab=VDD}
-T {output driver: kit flop D, kit buffer and 10 fF; L = 0.2 pMOS, off in standby, keeps the drive} 7260 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 -250 0 0 {name=MON
+C {lab_pin.sym} 5620 -220 0 1 {name=l_MHP_D lab=MA}
+C {lab_pin.sym} 5580 -250 0 0 {name=l_MHP_G lab=SAEB}
+C {lab_pin.sym} 5620 -280 0 1 {name=l_MHP_S lab=MF}
+C {lab_pin.sym} 5620 -250 0 1 {name=l_MHP_B lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 -400 0 0 {name=MSN
 L=0.15
 W=0.84
 nf=1
@@ -597,7 +460,183 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 7220 -280 0 1 {name=l_MON_D lab=Q}
-C {lab_pin.sym} 7180 -250 0 0 {name=l_MON_G lab=SLB}
-C {lab_pin.sym} 7220 -220 0 1 {name=l_MON_S lab=VSS}
-C {lab_pin.sym} 7220 -250 0 1 {name=l_MON_B lab=VSS}
+C {lab_pin.sym} 6020 -430 0 1 {name=l_MSN_D lab=SL}
+C {lab_pin.sym} 5980 -400 0 0 {name=l_MSN_G lab=SAE}
+C {lab_pin.sym} 6020 -370 0 1 {name=l_MSN_S lab=MAB}
+C {lab_pin.sym} 6020 -400 0 1 {name=l_MSN_B lab=VSS}
+T {slave transmission gate, open while SAE is high} 6060 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 -250 0 0 {name=MSP
+L=0.25
+W=1.26
+nf=1
+mult=1
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6020 -220 0 1 {name=l_MSP_D lab=SL}
+C {lab_pin.sym} 5980 -250 0 0 {name=l_MSP_G lab=SAEB}
+C {lab_pin.sym} 6020 -280 0 1 {name=l_MSP_S lab=MAB}
+C {lab_pin.sym} 6020 -250 0 1 {name=l_MSP_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 -400 0 0 {name=MTP
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6420 -370 0 1 {name=l_MTP_D lab=SLB}
+C {lab_pin.sym} 6380 -400 0 0 {name=l_MTP_G lab=SL}
+C {lab_pin.sym} 6420 -430 0 1 {name=l_MTP_S lab=VDD}
+C {lab_pin.sym} 6420 -400 0 1 {name=l_MTP_B lab=VDD}
+T {slave storage inverter} 6460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 -250 0 0 {name=MTN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6420 -280 0 1 {name=l_MTN_D lab=SLB}
+C {lab_pin.sym} 6380 -250 0 0 {name=l_MTN_G lab=SL}
+C {lab_pin.sym} 6420 -220 0 1 {name=l_MTN_S lab=VSS}
+C {lab_pin.sym} 6420 -250 0 1 {name=l_MTN_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 6800 -400 0 0 {name=MFP
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6820 -370 0 1 {name=l_MFP_D lab=SF}
+C {lab_pin.sym} 6780 -400 0 0 {name=l_MFP_G lab=SLB}
+C {lab_pin.sym} 6820 -430 0 1 {name=l_MFP_S lab=VDD}
+C {lab_pin.sym} 6820 -400 0 1 {name=l_MFP_B lab=VDD}
+T {slave feedback inverter} 6860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 -250 0 0 {name=MFN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6820 -280 0 1 {name=l_MFN_D lab=SF}
+C {lab_pin.sym} 6780 -250 0 0 {name=l_MFN_G lab=SLB}
+C {lab_pin.sym} 6820 -220 0 1 {name=l_MFN_S lab=VSS}
+C {lab_pin.sym} 6820 -250 0 1 {name=l_MFN_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 -400 0 0 {name=MLN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 7220 -430 0 1 {name=l_MLN_D lab=SL}
+C {lab_pin.sym} 7180 -400 0 0 {name=l_MLN_G lab=SAEB}
+C {lab_pin.sym} 7220 -370 0 1 {name=l_MLN_S lab=SF}
+C {lab_pin.sym} 7220 -400 0 1 {name=l_MLN_B lab=VSS}
+T {slave feedback gate, closed while SAE is low} 7260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 -250 0 0 {name=MLP
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 7220 -220 0 1 {name=l_MLP_D lab=SL}
+C {lab_pin.sym} 7180 -250 0 0 {name=l_MLP_G lab=SAE}
+C {lab_pin.sym} 7220 -280 0 1 {name=l_MLP_S lab=SF}
+C {lab_pin.sym} 7220 -250 0 1 {name=l_MLP_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 7600 -400 0 0 {name=MOP
+L=0.2
+W=3.6
+nf=1
+mult=1
+ad=1.044
+pd=7.78
+as=1.044
+ps=7.78
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 7620 -370 0 1 {name=l_MOP_D lab=Q}
+C {lab_pin.sym} 7580 -400 0 0 {name=l_MOP_G lab=SL}
+C {lab_pin.sym} 7620 -430 0 1 {name=l_MOP_S lab=VDD}
+C {lab_pin.sym} 7620 -400 0 1 {name=l_MOP_B lab=VDD}
+T {output driver: kit flop D, kit buffer and 10 fF; L = 0.2 pMOS, off in standby, keeps the drive} 7660 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7600 -250 0 0 {name=MON
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 7620 -280 0 1 {name=l_MON_D lab=Q}
+C {lab_pin.sym} 7580 -250 0 0 {name=l_MON_G lab=SL}
+C {lab_pin.sym} 7620 -220 0 1 {name=l_MON_S lab=VSS}
+C {lab_pin.sym} 7620 -250 0 1 {name=l_MON_B lab=VSS}
