@@ -170,16 +170,15 @@ cqb Qb 0 10f
 
 .control
 set num_threads=1
-save RWL15 RWL16 WWL15 SAE xrdb.SN xrdb.MAB Qa Qb vdd xtile_r3.xr3c2_q
+save RWL15 RWL16 WWL15 SAE xrdb.SN xrdb.MA Qa Qb vdd xtile_r3.xr3c2_q
 tran 20p 76n 0 1n
 let half = 0.5*v(vdd)[0]
 let rwl_trip = -1
 meas tran rwl_trip trig v(RWL15) val=$&half rise=1 td=25n targ v(xrdb.SN) val=$&half rise=1 td=25n
 let rwl_trip16 = -1
 meas tran rwl_trip16 trig v(RWL16) val=$&half rise=1 td=45n targ v(xrdb.SN) val=$&half rise=1 td=45n
-* the master's storage inverter has switched
 let setup = -1
-meas tran setup trig v(xrdb.SN) val=$&half rise=1 td=25n targ v(xrdb.MAB) val=$&half fall=1 td=25n
+meas tran setup trig v(xrdb.SN) val=$&half rise=1 td=25n targ v(xrdb.MA) val=$&half fall=1 td=25n
 let sae_qa = -1
 meas tran sae_qa trig v(SAE) val=$&half rise=1 td=25n targ v(Qa) val=$&half rise=1 td=25n
 let sae_qb = -1

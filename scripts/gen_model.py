@@ -256,7 +256,7 @@ def bitline_deck():
     lines += margin.wordline_loads() + [""]
     lines += array("DLOW", "WDB")
     lines += [".control", "set num_threads=1",
-              "save RWL15 RWL16 WWL15 SAE xrdb.SN xrdb.MAB Qa Qb vdd xtile_r3.xr3c2_q",
+              "save RWL15 RWL16 WWL15 SAE xrdb.SN xrdb.MA Qa Qb vdd xtile_r3.xr3c2_q",
               f"tran 20p {fmt(end)} 0 1n", "let half = 0.5*v(vdd)[0]"]
     word15 = fmt(edge_time(1))
     replica = fmt(edge_time(2))
@@ -267,10 +267,9 @@ def bitline_deck():
               "let rwl_trip16 = -1",
               f"meas tran rwl_trip16 trig v(RWL16) val=$&half rise=1 td={replica} "
               f"targ v(xrdb.SN) val=$&half rise=1 td={replica}",
-              "* the master's storage inverter has switched",
               "let setup = -1",
               f"meas tran setup trig v(xrdb.SN) val=$&half rise=1 td={word15} "
-              f"targ v(xrdb.MAB) val=$&half fall=1 td={word15}",
+              f"targ v(xrdb.MA) val=$&half fall=1 td={word15}",
               "let sae_qa = -1",
               f"meas tran sae_qa trig v(SAE) val=$&half rise=1 td={word15} "
               f"targ v(Qa) val=$&half rise=1 td={word15}",
