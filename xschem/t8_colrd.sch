@@ -389,13 +389,13 @@ C {lab_pin.sym} 5220 -400 0 1 {name=l_MCP_B lab=VDD}
 T {master feedback inverter, small so that MA keeps its charge at capture; latch pMOS L = 0.25, off in standby} 5260 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -250 0 0 {name=MCN
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -408,13 +408,13 @@ C {lab_pin.sym} 5220 -220 0 1 {name=l_MCN_S lab=VSS}
 C {lab_pin.sym} 5220 -250 0 1 {name=l_MCN_B lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5600 -400 0 0 {name=MHN
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -428,13 +428,13 @@ C {lab_pin.sym} 5620 -400 0 1 {name=l_MHN_B lab=VSS}
 T {master feedback gate, closed while SAE is high} 5660 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5600 -250 0 0 {name=MHP
 L=0.25
-W=0.42
+W=0.84
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
