@@ -386,7 +386,7 @@ C {lab_pin.sym} 5220 -370 0 1 {name=l_MCP_D lab=MF}
 C {lab_pin.sym} 5180 -400 0 0 {name=l_MCP_G lab=MAB}
 C {lab_pin.sym} 5220 -430 0 1 {name=l_MCP_S lab=VDD}
 C {lab_pin.sym} 5220 -400 0 1 {name=l_MCP_B lab=VDD}
-T {master feedback inverter, small so that MA keeps its charge at capture; latch pMOS L = 0.25, off in standby} 5260 -420 0 0 0.2 0.2 {}
+T {master feedback inverter; latch pMOS L = 0.25, off in standby} 5260 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -250 0 0 {name=MCN
 L=0.15
 W=0.84
@@ -425,7 +425,7 @@ C {lab_pin.sym} 5620 -430 0 1 {name=l_MHN_D lab=MA}
 C {lab_pin.sym} 5580 -400 0 0 {name=l_MHN_G lab=SAE}
 C {lab_pin.sym} 5620 -370 0 1 {name=l_MHN_S lab=MF}
 C {lab_pin.sym} 5620 -400 0 1 {name=l_MHN_B lab=VSS}
-T {master feedback gate, closed while SAE is high} 5660 -420 0 0 0.2 0.2 {}
+T {master feedback gate, closed while SAE is high; 0.84 um loads MF against the kick of MAB's edge} 5660 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5600 -250 0 0 {name=MHP
 L=0.25
 W=0.84
