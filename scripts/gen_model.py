@@ -113,16 +113,16 @@ def control_inputs(waves):
 
 
 def periphery():
-    # add t8_ctrl's SEN output to the margin decks' control path
-    lines = []
-    for line in margin.path_periphery():
-        if line.startswith("+ SELR RDEN WREN PCHN "):
-            line = line.replace("WREN PCHN ", "WREN PCHN SEN ")
-        lines.append(line)
-        if line.startswith("cpchn "):
-            lines.append(f"csen SEN 0 {SEN_LOAD}")
+    # add t8_ctrl's SEN output to the margin decks' control path, unless it is there already
+    lines = list(margin.path_periphery())
+    ports = [index for index, line in enumerate(lines) if line.startswith("+ SELR RDEN WREN PCHN ")]
+    if len(ports) != 1:
+        raise SystemExit("gen_model: no single t8_ctrl port line with PCHN in the control path")
+    if not lines[ports[0]].startswith("+ SELR RDEN WREN PCHN SEN "):
+        lines[ports[0]] = lines[ports[0]].replace("WREN PCHN ", "WREN PCHN SEN ", 1)
     if not any(line.startswith("csen ") for line in lines):
-        raise SystemExit("gen_model: no t8_ctrl instance with PCHN found in the control path")
+        load = [index for index, line in enumerate(lines) if line.startswith("cpchn ")]
+        lines.insert(load[0] + 1 if load else len(lines), f"csen SEN 0 {SEN_LOAD}")
     return lines
 
 
