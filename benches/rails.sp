@@ -63,8 +63,8 @@ cq Q 0 10f
 set num_threads=1
 
 * every inner net of the three blocks, for measure/rails.py
-save vdd Q xrd.KB xrd.MA xrd.MAB xrd.MF xrd.PCH xrd.SAEB xrd.SF xrd.SH xrd.SL xrd.SLB xrd.SN
-+ xsd.CODEB0 xsd.CODEB1 xsd.CODEB2 xsd.CODEB3 xsd.DN0 xsd.DN1 xsd.DN2 xsd.DN3 xsd.DONE
+save vdd Q xrd.KB xrd.MA xrd.MAB xrd.MF xrd.MI xrd.PCH xrd.SAEB xrd.SF xrd.SH xrd.SL xrd.SLB
++ xrd.SN xsd.CODEB0 xsd.CODEB1 xsd.CODEB2 xsd.CODEB3 xsd.DN0 xsd.DN1 xsd.DN2 xsd.DN3 xsd.DONE
 + xsd.DONE_N xsd.DR xsd.ENB xsd.F1 xsd.F10 xsd.F11 xsd.F12 xsd.F13 xsd.F14 xsd.F15 xsd.F16
 + xsd.F17 xsd.F18 xsd.F19 xsd.F2 xsd.F20 xsd.F21 xsd.F22 xsd.F23 xsd.F24 xsd.F25 xsd.F26 xsd.F27
 + xsd.F28 xsd.F29 xsd.F3 xsd.F30 xsd.F4 xsd.F5 xsd.F6 xsd.F7 xsd.F8 xsd.F9 xsd.GO xsd.HIB0
