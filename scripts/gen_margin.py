@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Margin bench writer"""
+"""Margin and drift bench writer"""
 
 import sys
 
@@ -10,10 +10,7 @@ TILE = 4              # rows and bit columns of t8_tile
 START = 5.0           # ns of precharge before the first clock edge
 CLOCK = 20.0          # ns
 EDGE = 0.2            # ns
-SETTLE = 0.3          # ns from the clock edge to a new address or code
 DECODE = 2.0          # ns from the clock edge to RDEN
-SWEEP = 32            # replica reads, two for each code
-MEASURE = 2           # word 0, then word 15, after the last code of the sweep
 
 # Column A is calibrated on its replica bit (0) and holds 0 in every data row but word 15, so
 # leakage speeds its replica read and the code comes out as early as it can. Column B reads
@@ -43,12 +40,6 @@ SAE_LOAD = "50f"
 # scripts/gen_array.py. The extraction holds capacitance only.
 BITLINE_F_PER_CELL = 0.55e-15
 BITLINE_OHM_PER_CELL = 2.4
-
-# Trip point ramp and the inputs held during it: precharge off, no access.
-TRIP_RAMP = 400.0     # ns, from 0.35 to 0.75 of the supply
-HOLD = [("a0", 0), ("a1", 0), ("a2", 0), ("a3", 0), ("selr", 0), ("rden", 0), ("wren", 0),
-        ("pchn", "$&vs"), ("clk", 0), ("wda", 0), ("wdb", 0),
-        ("c0", 0), ("c1", 0), ("c2", 0), ("c3", 0)]
 
 
 def edge_time(cycle):
@@ -87,53 +78,13 @@ class Wave:
         return lines
 
 
-def stimulus():
-    address = [Wave("0") for _ in range(4)]
-    code = [Wave("0") for _ in range(4)]
-    rden = Wave("0")
-    precharge = Wave("0")
-    clock = Wave("0")
-
-    # The stored data come from initial conditions, so the write path idles with WREN low and
-    # the replica row is selected from the start.
-    select = Wave("1")
-    wren = Wave("0")
-    data_a, data_b = Wave("0"), Wave("0")
-
-    for cycle in range(SWEEP + MEASURE):
-        edge = edge_time(cycle)
-        clock.pulse(edge, edge + CLOCK / 2)
-        precharge.set(edge, "1")
-        precharge.set(edge + CLOCK / 2 + 0.4, "0")
-        sweep_code = min(cycle // 2, 15)
-        for bit in range(4):
-            code[bit].set(edge + SETTLE, str((sweep_code >> bit) & 1))
-        rden.pulse(edge + DECODE, edge + CLOCK / 2)
-
-    waves = [("a0", "a0_in", address[0]), ("a1", "a1_in", address[1]),
-             ("a2", "a2_in", address[2]), ("a3", "a3_in", address[3]),
-             ("selr", "selr_in", select), ("rden", "rden_in", rden), ("wren", "wren_in", wren),
-             ("pchn", "pchn_in", precharge), ("clk", "clk_in", clock),
-             ("wda", "wda_in", data_a), ("wdb", "wdb_in", data_b),
-             ("c0", "c0_in", code[0]), ("c1", "c1_in", code[1]),
-             ("c2", "c2_in", code[2]), ("c3", "c3_in", code[3])]
-    lines = []
-    for name, node, wave in waves:
-        lines += wave.spice(name, node)
-    lines.append("")
-    lines.append("* buffer every input")
-    for name, node, _ in waves:
-        lines.append(f"xb{name} {node} 0 0 vdd vdd {name.upper()} sky130_fd_sc_hd__buf_2")
-    return lines
-
-
 def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def bitlines(bit):
+def bitlines(bit, bits=None):
     """Write bitline, its complement and the read bitline node of each tile row, sense end first."""
-    for tag, column in BIT.items():
+    for tag, column in (bits or BIT).items():
         if column == bit:
             reads = [f"RBL{tag}"] + [f"rbl{tag}_{group}" for group in range(1, ROWS // TILE)]
             return f"WBL{tag}", f"WBLB{tag}", reads
@@ -149,14 +100,15 @@ def stored(bit, row, data=None):
     return IDLE_DATA
 
 
-def tiles():
+def tiles(bits=None):
+    bits = bits or BIT
     lines = ["* words 0 to 15, four extracted tiles",
-             "* Bit columns " + " and ".join(f"{BIT[tag]} ({tag.upper()})" for tag in BIT)
+             "* Bit columns " + " and ".join(f"{bits[tag]} ({tag.upper()})" for tag in bits)
              + " are read, the other two stand precharged."]
     for group in range(ROWS // TILE):
         rows = range(group * TILE, group * TILE + TILE)
         nets = [f"WWL{row}" for row in rows] + [f"RWL{row}" for row in rows]
-        columns = [bitlines(bit) for bit in range(TILE)]
+        columns = [bitlines(bit, bits) for bit in range(TILE)]
         nets += [write for write, _, _ in columns]
         nets += [write_bar for _, write_bar, _ in columns]
         nets += [reads[group] for _, _, reads in columns]
@@ -164,8 +116,8 @@ def tiles():
 
     lines.append("")
     lines.append("* read bitline resistance between tiles (estimate)")
-    for tag in BIT:
-        _, _, reads = bitlines(BIT[tag])
+    for tag in bits:
+        _, _, reads = bitlines(bits[tag], bits)
         for group in range(1, len(reads)):
             lines.append(f"rrbl{tag}_{group} {reads[group - 1]} {reads[group]} "
                          f"{TILE * BITLINE_OHM_PER_CELL:.3g}")
@@ -190,9 +142,9 @@ def tile_data(data=None):
     return lines
 
 
-def wordline_loads():
+def wordline_loads(read_wire=WORDLINE_F_PER_CELL):
     left_out = COLUMNS - TILE
-    read = left_out * (RWL_GATE_F + WORDLINE_F_PER_CELL)
+    read = left_out * (RWL_GATE_F + read_wire)
     write = left_out * (WWL_GATES_F + WORDLINE_F_PER_CELL)
     lines = []
     for row in range(ROWS):
@@ -201,20 +153,21 @@ def wordline_loads():
     return lines
 
 
-def replica_row(data=None):
+def replica_row(data=None, bits=None):
     """Row 16, an extracted t8_rtile one pitch past tile row 3 on the read bitlines."""
     lines = ["* replica row 16, one extracted replica tile"]
-    columns = [bitlines(bit) for bit in range(TILE)]
+    bits = bits or BIT
+    columns = [bitlines(bit, bits) for bit in range(TILE)]
     far = {}
-    for tag in BIT:
-        _, _, reads = columns[BIT[tag]]
+    for tag in bits:
+        _, _, reads = columns[bits[tag]]
         far[tag] = f"rbl{tag}_{ROWS // TILE}"
         lines.append(f"rrbl{tag}_{ROWS // TILE} {reads[-1]} {far[tag]} {BITLINE_OHM_PER_CELL:.3g}")
     nets = [f"WWL{REPLICA}", f"RWL{REPLICA}"]
     nets += [write for write, _, _ in columns]
     nets += [write_bar for _, write_bar, _ in columns]
     for bit in range(TILE):
-        tags = [tag for tag in BIT if BIT[tag] == bit]
+        tags = [tag for tag in bits if bits[tag] == bit]
         nets.append(far[tags[0]] if tags else "vdd")
     lines.append(" ".join(["xreplica"] + nets + ["vdd", "0", "t8_rtile"]))
 
@@ -228,220 +181,12 @@ def replica_row(data=None):
     return lines
 
 
-def column(tag):
-    lines = [f"* column {tag} periphery"]
-    lines.append(f"xrd{tag} RBL{tag} PCHN SAE PCHN Q{tag} vdd 0 t8_colrd")
-    lines.append(f"xwr{tag} WBL{tag} WBLB{tag} WD{tag.upper()} WREN PCHN vdd 0 t8_colwr")
-    lines.append(f"xff{tag} CLK Q{tag} 0 0 vdd vdd qf{tag} sky130_fd_sc_hd__dfxtp_1")
-    lines.append(f"xqb{tag} Q{tag} 0 0 vdd vdd qb{tag} sky130_fd_sc_hd__buf_2")
-    lines.append(f"cq{tag} Q{tag} 0 10f")
-    lines.append("* sense trip point: forced only in the last transient")
-    lines.append(f"rforce{tag} force RBL{tag} 1e12")
-    lines.append("")
-    return lines
-
-
-def word15_address():
-    """Address sources stepping from word 0 to word 15 at tword15."""
-    return [f"alter @va{bit}[pwl] = [ 0 0 $&tword15 0 $&tword15ramp $&vs ]" for bit in range(4)]
-
-
-def calibration_rule():
-    """Held code from the pass code: one step more, 15 when no code passes."""
-    return ["let cal = pass + 1",
-            "if pass < 0",
-            "  let cal = 15",
-            "end",
-            "if cal > 15",
-            "  let cal = 15",
-            "end"]
-
-
-def sweep(saved):
-    end = edge_time(SWEEP + MEASURE)
-    return [".control", "set num_threads=1",
-             "save " + saved,
-             "",
-             "* sweep the code on the replica row",
-             "* The run halts after each code's second read. At the first code read as 0 twice it",
-             "* turns the address and code sources to word 0 and then word 15 with one code more,",
-             "* so the longer codes are never simulated.",
-             f"stop when time > {(edge_time(2) - 0.5) * 1e-9:.6g}",
-             f"tran 20p {fmt(end)} 0 1n",
-             "let vs = v(vdd)[0]",
-             "let half = vs/2",
-             "let pass = -1",
-             "let code = 0",
-             "let next = 0",
-             "while code < 16",
-             f"  let tfirst = {START}e-9 + {CLOCK}e-9*2*code + {CLOCK - 1}e-9",
-             f"  let tsecond = tfirst + {CLOCK}e-9",
-             "  meas tran qfirst find v(Qa) at=$&tfirst",
-             "  meas tran qsecond find v(Qa) at=$&tsecond",
-             "  let next = code + 1",
-             "  if qfirst < half",
-             "    if qsecond < half",
-             "      let pass = code",
-             "      break",
-             "    end",
-             "  end",
-             "  let code = code + 1",
-             "  if code < 16",
-             "    delete all",
-             f"    let tnext = tsecond + {2 * CLOCK + 0.5}e-9",
-             "    stop when time > $&tnext",
-             "    resume",
-             "  end",
-             "end",
-             "",
-             "* apply the calibration rule: first code read as 0 twice, plus one",
-         ] + calibration_rule() + ["echo \"pass_code = $&pass\"", ""]
-
-
-def measure():
-    return [
-             "* read word 0, then word 15, with the calibrated code",
-             f"let tword0 = {START}e-9 + {CLOCK}e-9*2*next + {SETTLE}e-9",
-             f"let tword15 = tword0 + {CLOCK}e-9",
-             f"let tedge = {EDGE}e-9",
-             "let tend = tword15 + 19e-9",
-             "let tword0ramp = tword0 + tedge",
-             "let tword15ramp = tword15 + tedge",
-             "let old = vs*(next - 2*floor(next/2))",
-             "let new = vs*(cal - 2*floor(cal/2))",
-             "alter @vc0[pwl] = [ 0 $&old $&tword0 $&old $&tword0ramp $&new ]",
-             "let old = vs*(floor(next/2) - 2*floor(next/4))",
-             "let new = vs*(floor(cal/2) - 2*floor(cal/4))",
-             "alter @vc1[pwl] = [ 0 $&old $&tword0 $&old $&tword0ramp $&new ]",
-             "let old = vs*(floor(next/4) - 2*floor(next/8))",
-             "let new = vs*(floor(cal/4) - 2*floor(cal/8))",
-             "alter @vc2[pwl] = [ 0 $&old $&tword0 $&old $&tword0ramp $&new ]",
-             "let old = vs*floor(next/8)",
-             "let new = vs*floor(cal/8)",
-             "alter @vc3[pwl] = [ 0 $&old $&tword0 $&old $&tword0ramp $&new ]",
-             "alter @vselr[pwl] = [ 0 $&vs $&tword0 $&vs $&tword0ramp 0 ]",
-             ] + word15_address() + [
-             "delete all",
-             "stop when time > $&tend",
-             "resume",
-             "wrdata margin_run.txt v(Qa) v(SAE) v(RDEN) v(RBLa) v(RBLb)",
-             "let coded = vector(1)",
-             "let coded[0] = cal",
-             "let supply = vector(1)",
-             "let supply[0] = vs",
-             "wrdata margin_code.txt coded supply",
-             ""]
-
-
-def trip(path, held=HOLD):
-    return [
-             "* find each column's sense trip point",
-             "* A slow ramp forced on both bitlines, with every input held, stands in for a dc",
-             "* sweep, which needs gmin stepping at every point with this many latches. The ramp",
-             f"* takes {TRIP_RAMP:g} ns, because the output lags a fast ramp and moves the crossing up.",
-             "delete all",
-         ] + [f"alter @v{name}[pwl] = [ 0 {level} 1 {level} ]" for name, level in held] + [
-             "alter rforcea = 1",
-             "alter rforceb = 1",
-             f"tran 1n {fmt(TRIP_RAMP)} 0 5n",
-             f"wrdata {path} v(force) v(xrda.SN) v(xrdb.SN)",
-             ".endc"]
-
-
-def control():
-    return sweep("RBLa RBLb SAE RDEN Qa vdd xrda.SN xrdb.SN force") + measure() + trip("margin_trip.txt")
-
-
-def drift_control():
-    """Calibrate at the run's temperature, then read word 15 at the other end of the range."""
-    return sweep("RBLa RBLb SAE RDEN Qa Qb vdd xrda.SN xrdb.SN force tsense") + [
-        "* move to the other end of the temperature range and hold the code",
-        "* The cells take their data from the initial conditions again at the new temperature.",
-        "let first = v(tsense)[0]",
-        "let other = -40",
-        "if first < 0",
-        "  let other = 125",
-        "end",
-        "echo \"first_temp = $&first\"",
-        "set sweep_plot = $curplot",
-        "option temp = $&other",
-        "let bit0 = vs*(cal - 2*floor(cal/2))",
-        "let bit1 = vs*(floor(cal/2) - 2*floor(cal/4))",
-        "let bit2 = vs*(floor(cal/4) - 2*floor(cal/8))",
-        "let bit3 = vs*floor(cal/8)",
-        "alter @vc0[pwl] = [ 0 $&bit0 1 $&bit0 ]",
-        "alter @vc1[pwl] = [ 0 $&bit1 1 $&bit1 ]",
-        "alter @vc2[pwl] = [ 0 $&bit2 1 $&bit2 ]",
-        "alter @vc3[pwl] = [ 0 $&bit3 1 $&bit3 ]",
-        "alter @vselr[pwl] = [ 0 0 1 0 ]",
-        "",
-        "* read word 0, then word 15",
-        f"let tword15 = {edge_time(1) + SETTLE}e-9",
-        f"let tword15ramp = tword15 + {EDGE}e-9",
-        ] + word15_address() + [
-        "delete all",
-        f"tran 20p {fmt(edge_time(1) + CLOCK - 1)} 0 1n",
-        "wrdata drift_run.txt v(Qa) v(Qb) v(SAE) v(RDEN) v(RBLb)",
-        "",
-        "* return to the sweep's plot, which holds the code and the supply",
-        "setplot $sweep_plot",
-        "let coded = vector(1)",
-        "let coded[0] = cal",
-        "let supply = vector(1)",
-        "let supply[0] = vs",
-        "wrdata drift_code.txt coded supply",
-        "",
-    ] + trip("drift_trip.txt")
-
-
-# Path deck: the macro's control, decoder and delay line around the same tile column. Column A
-# is data bit 1 and column B data bit 2, so the checkerboard gives the replica row 1 in A and
-# 0 in B, and B discharges in the calibration as in every word read. Every data word holds 1
-# in A and 0 in B. The idle bit columns hold 0 in the data rows and the checkerboard in the
-# replica row.
-PATH_DATA = {0: [0] * REPLICA + [0], 1: [1] * ROWS, 2: [0] * ROWS, 3: [0] * REPLICA + [1]}
+# Control path of the model bench's read-path decks: t8_ctrl's loads left out of the slice
 PATH_SETTLE = 0.4     # ns from a rising edge to a new request, about a flop's clock-to-Q
-WRITE_CYCLE = 2       # replica write, after two idle cycles
-FIRST_READ = 3        # code c reads in cycles 3 + 2c and 4 + 2c
-READ_ORDER = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
 PCHN_LOAD = "77f"
 WREN_LOAD = "110f"
 CONTROL_INPUTS = ["ready", "ce", "we", "a0", "a1", "a2", "a3", "cal_sel", "cal_we", "cal_re",
                   "cal_pat", "code_in0", "code_in1", "code_in2", "code_in3"]
-
-
-def judge_edge(code):
-    """Rising edge after the second replica read of a code."""
-    return FIRST_READ + 2 * code + 2
-
-
-def path_stimulus():
-    waves = {name: Wave("0") for name in CONTROL_INPUTS}
-
-    def change(name, cycle, value):
-        waves[name].set(edge_time(cycle) + PATH_SETTLE, value)
-
-    # write the checkerboard, then read the replica row at every code
-    change("cal_sel", WRITE_CYCLE - 1, "1")
-    change("cal_we", WRITE_CYCLE - 1, "1")
-    change("cal_pat", WRITE_CYCLE - 1, "1")
-    change("cal_we", WRITE_CYCLE, "0")
-    change("cal_pat", WRITE_CYCLE, "0")
-    change("cal_re", FIRST_READ - 1, "1")
-    for code in range(16):
-        for bit in range(4):
-            change(f"code_in{bit}", FIRST_READ - 1 + 2 * code, str((code >> bit) & 1))
-
-    lines = [f"vclock clock_in 0 pulse(0 {{vdd}} {fmt(START - 0.1)} 200p 200p "
-             f"{fmt(CLOCK / 2 - 0.2)} {fmt(CLOCK)})",
-             "xbclock clock_in 0 0 vdd vdd CLK sky130_fd_sc_hd__clkbuf_4"]
-    for name in CONTROL_INPUTS:
-        lines += waves[name].spice(name, f"{name}_in")
-    lines += ["", "* buffer every input"]
-    for name in CONTROL_INPUTS:
-        lines.append(f"xb{name} {name}_in 0 0 vdd vdd {name.upper()} sky130_fd_sc_hd__buf_2")
-    lines.append("xbdlow 0 0 0 vdd vdd DLOW sky130_fd_sc_hd__buf_2")
-    return lines
 
 
 def path_periphery():
@@ -467,116 +212,336 @@ def path_periphery():
     return lines
 
 
-def path_sweep():
-    last = judge_edge(15) + len(READ_ORDER) + 2
-    return [".control", "set num_threads=1",
-            "save RBLa RBLb SAE RDEN Qa Qb vdd xrda.SN xrdb.SN force",
-            "",
-            "* sweep the code on the replica row",
-            "* The run halts at each code's judging edge. At the first code that reads the",
-            "* checkerboard twice it holds the code one step up and hands over to the core, so",
-            "* the longer codes are never simulated.",
-            f"stop when time > {(edge_time(judge_edge(0)) + 0.1) * 1e-9:.7g}",
-            f"tran 20p {fmt(edge_time(last))} 0 1n",
-            "let vs = v(vdd)[0]",
-            "let half = vs/2",
-            "let pass = -1",
-            "let code = 0",
-            "while code < 16",
-            f"  let judge = {START}e-9 + {CLOCK}e-9*({judge_edge(0)} + 2*code)",
-            f"  let tfirst = judge - {CLOCK + 0.2}e-9",
-            "  let tsecond = judge - 0.2e-9",
-            "  let ka = -1",
-            "  let kb = -1",
-            "  let ra = -1",
-            "  let rb = -1",
-            "  meas tran ka find v(Qa) at=$&tfirst",
-            "  meas tran kb find v(Qa) at=$&tsecond",
-            "  meas tran ra find v(Qb) at=$&tfirst",
-            "  meas tran rb find v(Qb) at=$&tsecond",
-            "  echo \"code $&code read $&ka $&kb $&ra $&rb\"",
-            "  if ka > half & kb > half & ra > -0.5 & ra < half & rb > -0.5 & rb < half",
-            "    let pass = code",
-            "    break",
-            "  end",
-            "  if code = 15",
-            "    break",
-            "  end",
-            "  let code = code + 1",
-            "  delete all",
-            f"  let tnext = judge + {2 * CLOCK + 0.1}e-9",
-            "  stop when time > $&tnext",
-            "  resume",
-            "end",
-            "",
-            "* apply the calibration rule: first code read correctly twice, plus one",
-        ] + calibration_rule() + ["echo \"pass code $&pass, held code $&cal\"", ""]
+
+# Slice of the margin and drift benches. Column A sits on tile bit column 2, a discharging
+# column of the replica's checkerboard (data bits 2, 6, 10, 14), and faces bit column 1, which
+# holds 1 in the replica row and stays high. Column B sits on bit column 3, whose replica bit
+# holds 1, so B never takes part in calibration, as the odd data bits never do in the macro.
+SLICE_BITS = {"a": 2, "b": 3}
+
+# Both columns read 0 in word 15, so both discharge in the slack reads. Column A holds 0 in
+# words 1 to 14, which speeds its replica read at hot corners and so gives the earliest code,
+# and it reads 1 in word 0 against those leaking cells. Column B holds 1 in every other cell,
+# so no leakage helps its read of word 15. The idle columns hold 0 in the data rows and the
+# checkerboard in the replica row.
+SLICE_DATA = {0: [0] * REPLICA + [0],
+              1: [0] * REPLICA + [1],
+              2: [1] + [0] * (WORD - 1) + [0, 0],
+              3: [1] * WORD + [0, 1]}
+
+# Read wordline load of the 12 columns left out, from the extracted tile: 6.30 fF of wiring a
+# row of four cells and an NRA gate a cell.
+SLICE_RWL_F_PER_CELL = 6.30e-15 / TILE
+
+# Edges after the clock edge, ns, from the model bench's control and decoder run at
+# ss_1v40_m40 (address flops 0.94 to 1.16 ns after CLK, SEL_R 1.30, RDEN 2.31 to 2.43 with a
+# 0.52 ns edge, PCH_N off 1.03 after the rising edge and on 3.46 after the falling one, RDEN
+# low 0.98 after it). Each source edge leads by its kit buffer's delay, about 0.3 ns there.
+ADDRESS_AT = 0.75
+SELECT_AT = 1.0
+CODE_AT = 0.75
+RDEN_AT = 2.0
+RDEN_EDGE = 0.5
+RDEN_LOW_AT = CLOCK / 2 + 0.7
+PRECHARGE_OFF_AT = 0.75
+PRECHARGE_ON_AT = CLOCK / 2 + 3.2
+SENSE_OFF_AT = PRECHARGE_ON_AT + 3.0
+SAMPLE_BEFORE = 0.6     # ns before the next edge, where Q is read
+STOP_BEFORE = 0.5       # ns before the next edge, where the run halts
+
+CYCLES = 2 * 16 + 3 + 16    # sweep, two word reads and a step read, slack reads
+SLACK_READS = 16            # at most; the search usually stops after 7 to 10
+SLACK_PARTS = 64            # the search ends when each column's bound is this fine
+
+# Trip point: both bitlines ramp from 0.38 to 0.62 of the supply while SAE is forced to a 1 ns
+# clock, so each column's latch samples its own sense inverter every 8.4 mV at 1.4 V. Each SAE
+# edge costs about as much as a read, so the ramp is kept short.
+TRIP_TIME = 40.0
+SAE_PERIOD = 1.0
 
 
-def path_reads():
-    """Hand over to the core at the judging edge and read every word in READ_ORDER."""
-    lines = ["* hand over to the core at the judging edge",
-             "* The cycle that starts at this edge still reads the replica row with the next code.",
-             f"let tnew = judge + {PATH_SETTLE}e-9",
-             f"let tramp = tnew + {EDGE}e-9",
-             "alter @vcal_sel[pwl] = [ 0 $&vs $&tnew $&vs $&tramp 0 ]",
-             "alter @vcal_re[pwl] = [ 0 $&vs $&tnew $&vs $&tramp 0 ]",
-             "alter @vready[pwl] = [ 0 0 $&tnew 0 $&tramp $&vs ]"]
+def slice_stimulus(cycles):
+    """Sources of the slice: replica reads at codes 0, 0, 1, 1, ..., one read a cycle."""
+    waves = {name: Wave("0") for name in ("a0", "a1", "a2", "a3", "c0", "c1", "c2", "c3",
+                                          "rdend", "rdens", "pchn", "sen")}
+    waves["selr"] = Wave("1")
+    for cycle in range(cycles):
+        edge = edge_time(cycle)
+        code = min(cycle // 2, 15)
+        for bit in range(4):
+            waves[f"c{bit}"].set(edge + CODE_AT, str((code >> bit) & 1))
+        waves["pchn"].set(edge + PRECHARGE_OFF_AT, "1")
+        waves["pchn"].set(edge + PRECHARGE_ON_AT, "0")
+        waves["sen"].pulse(edge + RDEN_AT, edge + SENSE_OFF_AT)
+        for name in ("rdend", "rdens"):
+            waves[name].points += [(edge + RDEN_AT, "0"), (edge + RDEN_AT + RDEN_EDGE, "1"),
+                                   (edge + RDEN_LOW_AT, "1"), (edge + RDEN_LOW_AT + EDGE, "0")]
+    nets = {"a0": "A0", "a1": "A1", "a2": "A2", "a3": "A3", "selr": "SELR", "c0": "C0",
+            "c1": "C1", "c2": "C2", "c3": "C3", "rdend": "RDEN_DEC", "rdens": "RDEN_SD",
+            "pchn": "PCHN", "sen": "SEN"}
+    lines = []
+    for name in nets:
+        lines += waves[name].spice(name, f"{name}_in")
+    lines += ["vlow low_in 0 0",
+              f"vsaeforce sae_force 0 pulse(0 {{vdd}} {fmt(SAE_PERIOD / 2)} 50p 50p "
+              f"{fmt(SAE_PERIOD / 2 - 0.05)} {fmt(SAE_PERIOD)})",
+              "", "* buffer every input"]
+    for name, net in nets.items():
+        lines.append(f"xb{name} {name}_in 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_2")
+    lines.append("xblow low_in 0 0 vdd vdd LOW sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def slice_circuit():
+    lines = ["", "* row decoder and delay line, each with its own RDEN",
+             "xdec A0 A1 A2 A3 SELR RDEN_DEC LOW " + " ".join(f"RWL{row}" for row in range(ROWS))
+             + " " + " ".join(f"WWL{row}" for row in range(ROWS)) + " vdd 0 t8_rowdec",
+             "xsd RDEN_SD C0 C1 C2 C3 SAE vdd 0 t8_sdelay",
+             f"csae SAE 0 {SAE_LOAD}",
+             "* SAE forced from the bench only while the trip point is found",
+             "rsaeforce sae_force SAE 1e12",
+             "",
+             f"* wordline loads of the other {COLUMNS - TILE} columns (estimate)"]
+    lines += wordline_loads(SLICE_RWL_F_PER_CELL)
+    lines.append("")
+    lines += tiles(SLICE_BITS)
+    lines += tile_data(SLICE_DATA)
+    lines += replica_row(SLICE_DATA, SLICE_BITS)
+    for tag in SLICE_BITS:
+        lines += [f"* column {tag} periphery",
+                  f"xrd{tag} RBL{tag} PCHN SAE SEN Q{tag} vdd 0 t8_colrd",
+                  f"xwr{tag} WBL{tag} WBLB{tag} LOW LOW PCHN vdd 0 t8_colwr",
+                  f"xff{tag} LOW Q{tag} 0 0 vdd vdd qf{tag} sky130_fd_sc_hd__dfxtp_1",
+                  f"cq{tag} Q{tag} 0 10f",
+                  f"rforce{tag} force RBL{tag} 1e12",
+                  ""]
+    return lines
+
+
+def bits_of(name, bit):
+    """Control expression for bit of the code held in the vector name, in volts."""
+    return f"vs*(floor({name}/{2 ** bit}) - 2*floor({name}/{2 ** (bit + 1)}))"
+
+
+def halt(cycle):
+    """Run on to just before the edge that ends cycle (a control expression)."""
+    return ["delete all",
+            f"let tstop = {START}e-9 + {CLOCK}e-9*({cycle} + 1) - {STOP_BEFORE}e-9",
+            "stop when time > $&tstop",
+            "resume"]
+
+
+def read_q(cycle, names):
+    """Q of both columns at the end of cycle into the vectors names."""
+    lines = [f"let tq = {START}e-9 + {CLOCK}e-9*({cycle} + 1) - {SAMPLE_BEFORE}e-9"]
+    for tag, name in zip(SLICE_BITS, names):
+        lines.append(f"meas tran {name} find v(Q{tag}) at=$&tq")
+    return lines
+
+
+def edges(cycle):
+    """Times of the enable's rise and of SAE and RWL15 in cycle, into trden, tsae, trwl."""
+    return [f"let tc = {START}e-9 + {CLOCK}e-9*({cycle})",
+            "meas tran trden when v(RDEN_SD)=$&half rise=1 td=$&tc",
+            "meas tran tsae when v(SAE)=$&half rise=1 td=$&tc"]
+
+
+def calibration(max_step="1n"):
+    """The calibration's rule on the replica row: A reads 0 and B reads 1, twice a code."""
+    return [
+        "* sweep the code on the replica row",
+        "* The run halts after each code's second read and goes on only while no code has",
+        "* passed, so the longer codes are never simulated.",
+        f"stop when time > {(edge_time(2) - STOP_BEFORE) * 1e-9:.7g}",
+        f"tran 20p {fmt(edge_time(CYCLES))} 0 {max_step}",
+        "let vs = v(vdd)[0]",
+        "let half = vs/2",
+        "let pass = -1",
+        "let code = 0",
+        "while code < 16",
+        "  let first = 2*code",
+        "  let second = first + 1",
+        *["  " + line for line in read_q("first", ["first_a", "first_b"])],
+        *["  " + line for line in read_q("second", ["second_a", "second_b"])],
+        "  if first_a < half & second_a < half & first_b > half & second_b > half",
+        "    let pass = code",
+        "    break",
+        "  end",
+        "  if code = 15",
+        "    break",
+        "  end",
+        "  let code = code + 1",
+        *["  " + line for line in halt("2*code + 1")],
+        "end",
+        "",
+        "* hold the first code read right twice, plus one",
+        "let cal = pass + 1",
+        "if pass < 0",
+        "  let cal = 15",
+        "end",
+        "if cal > 15",
+        "  let cal = 15",
+        "end",
+        "let last = code",
+        "let start = 2*code + 2",
+        ""]
+
+
+def held_reads():
+    """Word 0, word 15, a delay-line read one code up, then the slack search on word 15.
+
+    Starts halted before cycle start, with the code last applied in last and the held code
+    in cal."""
+    step_code = "cal + 1 - 2*floor(cal/15)"
+    lines = [
+        "* read word 0, then word 15, at the held code",
+        f"let tsel = {START}e-9 + {CLOCK}e-9*start + {SELECT_AT}e-9",
+        f"let tsel2 = tsel + {EDGE}e-9",
+        "alter @vselr[pwl] = [ 0 $&vs $&tsel $&vs $&tsel2 0 ]",
+        f"let taddr = {START}e-9 + {CLOCK}e-9*(start + 1) + {ADDRESS_AT}e-9",
+        f"let taddr2 = taddr + {EDGE}e-9"]
+    lines += [f"alter @va{bit}[pwl] = [ 0 0 $&taddr 0 $&taddr2 $&vs ]" for bit in range(4)]
+    lines += [f"let tcode = {START}e-9 + {CLOCK}e-9*start + {CODE_AT}e-9",
+              f"let tcode2 = tcode + {EDGE}e-9"]
     for bit in range(4):
-        lines.append(f"let old = vs*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))")
-        lines.append(f"let new = vs*(floor(cal/{2 ** bit}) - 2*floor(cal/{2 ** (bit + 1)}))")
-        lines.append(f"alter @vcode_in{bit}[pwl] = [ 0 $&old $&tnew $&old $&tramp $&new ]")
-
-    # one request a cycle, each address unlike the one before
-    lines += ["", "* read every word with the held code"]
-    count = len(READ_ORDER)
-    for index in range(1, count + 1):
-        lines.append(f"let t{index} = tnew + {CLOCK * index:g}e-9")
-        lines.append(f"let r{index} = t{index} + {EDGE}e-9")
-    lines.append(f"alter @vce[pwl] = [ 0 0 $&tnew 0 $&tramp $&vs $&t{count} $&vs $&r{count} 0 ]")
+        lines += [f"let old = {bits_of('last', bit)}",
+                  f"let new = {bits_of('cal', bit)}",
+                  f"alter @vc{bit}[pwl] = [ 0 $&old $&tcode $&old $&tcode2 $&new ]"]
+    lines += halt("start + 1")
+    lines += read_q("start", ["word0_a", "word0_b"]) + read_q("start + 1", ["word15_a", "word15_b"])
+    lines += ["let misreads = 0"]
+    for name, wrong in (("word0_a", "<"), ("word0_b", "<"), ("word15_a", ">"), ("word15_b", ">")):
+        lines += [f"if {name} {wrong} half", "  let misreads = misreads + 1", "end"]
+    lines += edges("start + 1")
+    lines += ["meas tran trwl when v(RWL15)=$&half rise=1 td=$&tc",
+              "let sae_held = tsae - trden",
+              "let rwl_read = trwl - trden",
+              "let sae_read = tsae",
+              "let read_start = trden",
+              "",
+              "* time one code up on the delay line alone, with no wordline",
+              "* At code 15 the step is taken from code 14 instead.",
+              "alter @vrdend[pwl] = [ 0 0 1 0 ]",
+              f"let step_code = {step_code}",
+              f"let tcode = {START}e-9 + {CLOCK}e-9*(start + 2) + {CODE_AT}e-9",
+              f"let tcode2 = tcode + {EDGE}e-9"]
     for bit in range(4):
-        points = ["0", "0"]
-        last = 0
-        for index, word in enumerate(READ_ORDER):
-            value = (word >> bit) & 1
-            if value != last:
-                start, ramp = ("tnew", "tramp") if index == 0 else (f"t{index}", f"r{index}")
-                before, after = ("$&vs", "0") if last else ("0", "$&vs")
-                points += [f"$&{start}", before, f"$&{ramp}", after]
-                last = value
-        lines.append(f"alter @va{bit}[pwl] = [ " + " ".join(points) + " ]")
-    lines += ["delete all",
-              f"let tend = judge + {CLOCK * (count + 1) + 0.5}e-9",
-              "stop when time > $&tend",
-              "resume",
-              "wrdata margin_path_run.txt v(Qa) v(Qb) v(SAE) v(RDEN) v(RBLa) v(RBLb)",
-              "let held = vector(1)",
-              "let held[0] = cal",
-              "let supply = vector(1)",
-              "let supply[0] = vs",
-              "wrdata margin_path_code.txt held supply",
+        lines += [f"let old = {bits_of('cal', bit)}",
+                  f"let new = {bits_of('step_code', bit)}",
+                  f"alter @vc{bit}[pwl] = [ 0 $&old $&tcode $&old $&tcode2 $&new ]"]
+    lines += halt("start + 2") + edges("start + 2")
+    lines += ["let sae_step = tsae - trden",
+              "let step = abs(sae_step - sae_held)",
+              "",
+              "* find each column's slack on word 15",
+              "* Each read delays the decoder's RDEN by the middle of the wider of the two",
+              "* columns' bounds and narrows both, because every read judges both columns.",
+              "* No column can read right once the wordline rises after SAE.",
+              f"let tcode = {START}e-9 + {CLOCK}e-9*(start + 3) + {CODE_AT}e-9",
+              f"let tcode2 = tcode + {EDGE}e-9"]
+    for bit in range(4):
+        lines += [f"let old = {bits_of('step_code', bit)}",
+                  f"let new = {bits_of('cal', bit)}",
+                  f"alter @vc{bit}[pwl] = [ 0 $&old $&tcode $&old $&tcode2 $&new ]"]
+    lines += ["let lo_a = 0",
+              "let lo_b = 0",
+              "let hi_a = sae_held",
+              "let hi_b = sae_held",
+              "let rwl_a = rwl_read",
+              "let rwl_b = rwl_read",
+              f"let fine = sae_held/{SLACK_PARTS}",
+              "let cycle = start + 3",
+              "let reads = 0",
+              f"while reads < {SLACK_READS}",
+              "  let wide_a = hi_a - lo_a",
+              "  let wide_b = hi_b - lo_b",
+              "  if wide_a <= fine & wide_b <= fine",
+              "    break",
+              "  end",
+              "  let late = (lo_b + hi_b)/2",
+              "  if wide_a > wide_b",
+              "    let late = (lo_a + hi_a)/2",
+              "  end",
+              f"  let trise = {START}e-9 + {CLOCK}e-9*cycle + {RDEN_AT}e-9 + late",
+              f"  let trise2 = trise + {RDEN_EDGE}e-9",
+              f"  let tfall = {START}e-9 + {CLOCK}e-9*cycle + {RDEN_LOW_AT}e-9",
+              f"  let tfall2 = tfall + {EDGE}e-9",
+              "  alter @vrdend[pwl] = [ 0 0 $&trise 0 $&trise2 $&vs $&tfall $&vs $&tfall2 0 ]",
+              *["  " + line for line in halt("cycle")],
+              *["  " + line for line in read_q("cycle", ["read_a", "read_b"])],
+              *["  " + line for line in edges("cycle")],
+              "  meas tran trwl when v(RWL15)=$&half rise=1 td=$&tc",
+              "  let rwl = trwl - trden",
+              "  echo \"slack read $&reads: RDEN late $&late s, RWL15 $&rwl s, Q $&read_a $&read_b\"",
+              "  if read_a < half",
+              "    if late > lo_a",
+              "      let lo_a = late",
+              "      let rwl_a = rwl",
+              "    end",
+              "  else",
+              "    if late < hi_a",
+              "      let hi_a = late",
+              "    end",
+              "  end",
+              "  if read_b < half",
+              "    if late > lo_b",
+              "      let lo_b = late",
+              "      let rwl_b = rwl",
+              "    end",
+              "  else",
+              "    if late < hi_b",
+              "      let hi_b = late",
+              "    end",
+              "  end",
+              "  let cycle = cycle + 1",
+              "  let reads = reads + 1",
+              "end",
+              "",
+              "* print the figures of the held code",
+              "* A column that misread at the held code has no slack.",
+              "let slack_a_ps = 1e12*(rwl_a - rwl_read)",
+              "if word15_a > half",
+              "  let slack_a_ps = 0",
+              "end",
+              "let slack_b_ps = 1e12*(rwl_b - rwl_read)",
+              "if word15_b > half",
+              "  let slack_b_ps = 0",
+              "end",
+              "if slack_b_ps < slack_a_ps",
+              "  let slack_ps = slack_b_ps",
+              "else",
+              "  let slack_ps = slack_a_ps",
+              "end",
+              "let step_ps = 1e12*step",
+              "let slack_steps = slack_ps/step_ps",
+              "let sae_ps = 1e12*sae_held",
+              "let slack_reads = reads",
+              "echo \"code = $&cal\"",
+              "echo \"pass_code = $&pass\"",
+              "echo \"misreads = $&misreads\"",
+              "print slack_a_ps slack_b_ps slack_ps step_ps slack_steps sae_ps slack_reads",
               ""]
     return lines
 
 
-def path_trip():
-    return [
-        "* find each column's sense trip point",
-        "* A slow ramp forced on both bitlines, with every input low, stands in for a dc sweep,",
-        "* as in the margin deck. The clock stops high, because PCH_N is low while it is low and",
-        "* that turns off the sense inverter's header.",
-        "delete all",
-        "alter @vclock[pulse] = [ $&vs $&vs 1 1n 1n 1 2 ]",
-    ] + [f"alter @v{name}[pwl] = [ 0 0 1 0 ]" for name in CONTROL_INPUTS] + [
-        "alter rforcea = 1",
-        "alter rforceb = 1",
-        f"tran 1n {fmt(TRIP_RAMP)} 0 5n",
-        "wrdata margin_path_trip.txt v(force) v(xrda.SN) v(xrdb.SN)",
-        "shell python3 $ROOT/measure/cpu.py",
-        ".endc"]
+def trip(path):
+    return ["* find each column's sense trip point",
+            "* Both bitlines ramp slowly with every input held, the precharge off and the sense",
+            "* header on, while SAE is forced to a fast clock, so each latch reads its own sense",
+            "* inverter at every step of the ramp.",
+            "delete all"] + \
+        [f"alter @v{name}[pwl] = [ 0 0 1 0 ]" for name in
+         ("a0", "a1", "a2", "a3", "selr", "rdend", "rdens", "c0", "c1", "c2", "c3")] + \
+        ["alter @vpchn[pwl] = [ 0 $&vs 1 $&vs ]",
+         "alter @vsen[pwl] = [ 0 $&vs 1 $&vs ]",
+         "alter rforcea = 1",
+         "alter rforceb = 1",
+         "alter rsaeforce = 1",
+         f"tran 20p {fmt(TRIP_TIME)} 0 0.5n",
+         f"wrdata {path} v(force) v(SAE) v(Qa) v(Qb)"]
 
 
-def header(title):
+def slice_header(title):
     return [title,
             "* Typed out by scripts/gen_margin.py: edit the script, not this file.",
             "",
@@ -587,143 +552,120 @@ def header(title):
             "* supply",
             "vsup vsup 0 {vdd}",
             "rsup vsup vdd 0.5",
-            f"vforce force 0 pwl(0 {{0.35*vdd}} {fmt(TRIP_RAMP)} {{0.75*vdd}})",
+            f"vforce force 0 pwl(0 {{0.38*vdd}} {fmt(TRIP_TIME)} {{0.62*vdd}})",
             ""]
 
 
-def path_deck():
-    lines = header("* margin_path: read bitline margin of every word on the macro's own control path")
-    lines += ["* clock and requests, a flop's clock-to-Q after the rising edge"]
-    lines += path_stimulus()
-    lines.append("")
-    lines += path_periphery()
-    lines += tiles()
-    lines += tile_data(PATH_DATA)
-    lines += replica_row(PATH_DATA)
-    lines += column("a")
-    lines += column("b")
-    lines += path_sweep() + path_reads() + path_trip()
-    lines.append(".end")
+def saved():
+    return "save RBLa RBLb SAE RDEN_SD RWL15 Qa Qb vdd force"
+
+
+def marks(path):
+    """The held code, the supply and the word 15 read's RDEN and SAE times, for the post script."""
+    return ["let marks = vector(5)",
+            "let marks[0] = cal",
+            "let marks[1] = vs",
+            "let marks[2] = read_start",
+            "let marks[3] = sae_read",
+            "let marks[4] = misreads",
+            f"wrdata {path} marks"]
+
+
+def margin_deck():
+    lines = slice_header("* margin: sense slack and read bitline margin at the calibrated sense delay")
+    lines += ["* inputs, edges at the macro's times after the clock edge"]
+    lines += slice_stimulus(CYCLES)
+    lines += slice_circuit()
+    lines += [".control", "set num_threads=1", saved(), ""]
+    lines += calibration() + held_reads()
+    lines += ["wrdata margin_run.txt v(RBLa) v(RBLb) v(SAE) v(RDEN_SD)"]
+    lines += marks("margin_marks.txt") + [""]
+    lines += trip("margin_trip.txt")
+    lines += ["shell python3 $ROOT/measure/cpu.py", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def column_circuit():
-    """Decoder, delay line, the array's column and both columns' periphery."""
-    lines = ["", "* row decoder, delay line"]
-    rows = " ".join(f"RWL{row}" for row in range(ROWS)) + " " + " ".join(f"WWL{row}" for row in range(ROWS))
-    lines.append(f"xdec A0 A1 A2 A3 SELR RDEN WREN {rows} vdd 0 t8_rowdec")
-    lines.append("xsd RDEN C0 C1 C2 C3 SAE vdd 0 t8_sdelay")
-    lines.append(f"csae SAE 0 {SAE_LOAD}")
-    lines.append("")
-
-    # add the wordline loads of the columns left out
-    lines.append(f"* wordline loads of the other {COLUMNS - TILE} columns (estimate)")
-    lines += wordline_loads()
-    lines.append("")
-
-    # place the array, then the periphery of both columns
-    lines += tiles()
-    lines += tile_data()
-    lines += replica_row()
-    lines += column("a")
-    lines += column("b")
-    return lines
-
-
-def deck(kind="margin"):
-    title = {"margin": "* margin: read bitline margin at the calibrated sense delay",
-             "drift": "* drift: word 15 read at one end of the temperature range with the code from the other"}
-    lines = header(title[kind])
-    lines += ["* inputs, 200 ps edges"]
-    lines += stimulus()
-    lines += column_circuit()
-    if kind == "drift":
-        lines += ["* temperature of the present analysis", "btemp tsense 0 v=temper", "rtemp tsense 0 1meg", ""]
-        lines += drift_control()
-    else:
-        lines += control()
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-# Fixed deck: no sweep. The code comes from the deck parameter {code} through DC sources, and
-# the two measured reads (word 0, then word 15) are the first two cycles.
-FIXED_CYCLES = MEASURE
-
-
-def fixed_stimulus():
-    address = [Wave("0") for _ in range(4)]
-    rden = Wave("0")
-    precharge = Wave("0")
-    clock = Wave("0")
-    for cycle in range(FIXED_CYCLES):
-        edge = edge_time(cycle)
-        clock.pulse(edge, edge + CLOCK / 2)
-        precharge.set(edge, "1")
-        precharge.set(edge + CLOCK / 2 + 0.4, "0")
-        rden.pulse(edge + DECODE, edge + CLOCK / 2)
-        if cycle == FIXED_CYCLES - 1:
-            for bit in range(4):
-                address[bit].set(edge + SETTLE, str((WORD >> bit) & 1))
-
-    waves = [("a0", "a0_in", address[0]), ("a1", "a1_in", address[1]),
-             ("a2", "a2_in", address[2]), ("a3", "a3_in", address[3]),
-             ("selr", "selr_in", Wave("0")), ("rden", "rden_in", rden), ("wren", "wren_in", Wave("0")),
-             ("pchn", "pchn_in", precharge), ("clk", "clk_in", clock),
-             ("wda", "wda_in", Wave("0")), ("wdb", "wdb_in", Wave("0"))]
-    lines = []
-    for name, node, wave in waves:
-        lines += wave.spice(name, node)
-    lines += ["", "* forced code, bit by bit from {code}"]
+def drift_deck():
+    lines = slice_header("* drift: word 15 read at one end of the temperature range with the code from the other")
+    lines += ["* inputs, edges at the macro's times after the clock edge"]
+    lines += slice_stimulus(CYCLES)
+    lines += slice_circuit()
+    lines += ["* temperature of the present analysis", "btemp tsense 0 v=temper", "rtemp tsense 0 1meg", ""]
+    lines += [".control", "set num_threads=1", saved() + " tsense", ""]
+    lines += calibration()
+    lines += ["* move to the other end of the temperature range and hold the code",
+              "* The cells take their data from the initial conditions again at the new temperature.",
+              "let first_temp = v(tsense)[0]",
+              "let other = -40",
+              "if first_temp < 0",
+              "  let other = 125",
+              "end",
+              "echo \"first_temp = $&first_temp\"",
+              "let last = cal",
+              "let start = 0",
+              "delete all",
+              "option temp = $&other",
+              ]
     for bit in range(4):
-        lines.append(f"vc{bit} c{bit}_in 0 {{vdd*(floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))}}")
-    lines.append("vcode coded 0 {code}")
-    lines.append("rcode coded 0 1meg")
-    lines.append("")
-    lines.append("* buffer every input")
-    names = [(name, node) for name, node, _ in waves] + [(f"c{bit}", f"c{bit}_in") for bit in range(4)]
-    for name, node in names:
-        lines.append(f"xb{name} {node} 0 0 vdd vdd {name.upper()} sky130_fd_sc_hd__buf_2")
-    return lines
+        lines.append(f"let new = {bits_of('cal', bit)}")
+        lines.append(f"alter @vc{bit}[pwl] = [ 0 $&new 1 $&new ]")
+    lines += [f"stop when time > {(edge_time(0) - STOP_BEFORE) * 1e-9:.7g}",
+              f"tran 20p {fmt(edge_time(SLACK_READS + 3))} 0 1n"]
+    held = held_reads()
+    # the held code is already applied from the start
+    lines += held
+    lines += ["wrdata drift_run.txt v(RBLa) v(RBLb) v(SAE) v(RDEN_SD)"]
+    lines += marks("drift_marks.txt") + [""]
+    lines += trip("drift_trip.txt")
+    lines += ["shell python3 $ROOT/measure/cpu.py", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def fixed_control():
-    end = edge_time(FIXED_CYCLES) - 1
-    held = [(name, level) for name, level in HOLD if name not in ("c0", "c1", "c2", "c3")]
-    return [".control", "set num_threads=1",
-            "save RBLa RBLb SAE RDEN Qa Qb vdd coded xrda.SN xrdb.SN force",
-            "",
-            "* read word 0, then word 15, with the forced code",
-            f"tran 20p {fmt(end)} 0 1n",
-            "let vs = v(vdd)[0]",
-            "wrdata margin_fixed_run.txt v(Qa) v(Qb) v(SAE) v(RDEN) v(RBLa) v(RBLb)",
-            "let forced = vector(1)",
-            "let forced[0] = v(coded)[0]",
-            "let supply = vector(1)",
-            "let supply[0] = vs",
-            "wrdata margin_fixed_code.txt forced supply",
-            ""] + trip("margin_fixed_trip.txt", held)
+def search_deck(sense_offset_ps=0, column_a_ps=250, column_b_ps=100):
+    """Known-answer deck for the calibration and the slack search, on ideal stand-ins.
 
-
-def fixed_deck():
-    lines = header("* margin_fixed: read bitline margin of word 15 at a forced sense-delay code")
-    lines += ["* inputs, 200 ps edges"]
-    lines += fixed_stimulus()
-    lines += column_circuit()
-    lines += fixed_control()
-    lines.append(".end")
+    The wordline follows the decoder's RDEN by 100 ps and SAE follows the delay line's RDEN
+    by 200 ps plus 100 ps a code plus sense_offset_ps. A column reads its 0 when its wordline
+    rose its own time (column_a_ps, column_b_ps) before SAE."""
+    lines = ["* search: known-answer deck for the slack search",
+             ".param vdd=1.8",
+             "vsup vdd 0 {vdd}"]
+    sources = [line for line in slice_stimulus(CYCLES) if not line.startswith(("xb", "* buffer"))]
+    lines += sources
+    nets = {"a0": "A0", "a1": "A1", "a2": "A2", "a3": "A3", "selr": "SELR", "c0": "C0",
+            "c1": "C1", "c2": "C2", "c3": "C3", "rdend": "RDEN_DEC", "rdens": "RDEN_SD"}
+    lines += [f"e{name} {net} 0 {name}_in 0 1" for name, net in nets.items()]
+    lines += ["twl RDEN_DEC 0 RWL15 0 z0=50 td=100p", "rwl RWL15 0 50"]
+    for code in range(16):
+        lines += [f"ttap{code} RDEN_SD 0 tap{code} 0 z0=50 td={200 + 100 * code + sense_offset_ps}p",
+                  f"rtap{code} tap{code} 0 50"]
+    lines.append("bcode code 0 v = (v(C0) > 0.9) + 2*(v(C1) > 0.9) + 4*(v(C2) > 0.9) + 8*(v(C3) > 0.9)")
+    choice = "v(tap15)"
+    for code in range(14, -1, -1):
+        choice = f"(v(code) < {code + 0.5} ? v(tap{code}) : {choice})"
+    lines.append(f"bsae SAE 0 v = {choice}")
+    lines += ["bwa wa 0 v = (v(SELR) > 0.9 || v(A0) > 0.9) ? v(RWL15) : 0",
+              "bwb wb 0 v = (v(SELR) < 0.9 && v(A0) > 0.9) ? v(RWL15) : 0",
+              f"tcola wa 0 la 0 z0=50 td={column_a_ps}p", "rla la 0 50",
+              f"tcolb wb 0 lb 0 z0=50 td={column_b_ps}p", "rlb lb 0 50",
+              "abridge [la lb SAE] [da db clk] toadc",
+              ".model toadc adc_bridge(in_low=0.89 in_high=0.91 rise_delay=1e-12 fall_delay=1e-12)",
+              "ainva da dna inv", "ainvb db dnb inv",
+              ".model inv d_inverter(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)",
+              "affa dna clk NULL NULL qda NULL flop", "affb dnb clk NULL NULL qdb NULL flop",
+              ".model flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 "
+              "rise_delay=1e-12 fall_delay=1e-12 data_load=1e-15 clk_load=1e-15)",
+              "adac [qda qdb] [Qa Qb] toanalog",
+              ".model toanalog dac_bridge(out_low=0 out_high=1.8 t_rise=10p t_fall=10p)",
+              ".control", "set num_threads=1", "save RDEN_SD RWL15 SAE Qa Qb vdd", ""]
+    # The bridges act at the analog time points, so a fine step keeps their edges exact.
+    lines += calibration("2p") + held_reads() + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    for kind in ("margin", "drift"):
-        out = f"benches/{kind}.sp"
+    for name, text in (("margin", margin_deck()), ("drift", drift_deck())):
+        out = f"benches/{name}.sp"
         print(f"writing {out}")
         with open(out, "w") as handle:
-            handle.write(deck(kind))
-    print("writing benches/margin_path.sp")
-    with open("benches/margin_path.sp", "w") as handle:
-        handle.write(path_deck())
-    print("writing benches/margin_fixed.sp")
-    with open("benches/margin_fixed.sp", "w") as handle:
-        handle.write(fixed_deck())
+            handle.write(text)

@@ -8,184 +8,152 @@ import sys
 import numpy as np
 import pytest
 
-from waves import inverter, pulses, write_pairs
+from waves import pulses, write_pairs
 
 from measure import margin
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
-VDD = 1.8
-TRIP_KEEP = 0.99
-TRIP_READ = 0.95
-PASS = 5
-SLOPE = 4e9            # V/s, 4 mV/ps
-FALL_START = 50e-12    # s after RDEN
-KEEP_LOW = 1.70
-HALF_RISE = 10e-12     # s from a pulse's start to its 50% point
+VDD = 1.4
+TRIP_A = 0.68
+TRIP_B = 0.72
+RAMP_TIME = 40e-9
+SAE_PERIOD = 2e-9
+START = 20e-9          # RDEN of the word 15 read
+FIRE = 1.7e-9          # SAE after RDEN
+FALL_A = 0.7e-9        # each bitline starts to fall this long after RDEN
+FALL_B = 0.9e-9
+SLOPE = 2e9            # V/s, 2 mV/ps
 
 
-def delay(code):
-    return 100e-12 * 1.25 ** code
+def ramp_level(time):
+    return VDD * (0.35 + 0.4 * time / RAMP_TIME)
 
 
-
-
-
-
-
-
-def build(folder, pass_code=PASS, dips=None):
+def build(folder, trip_a=TRIP_A, trip_b=TRIP_B, fall_a=FALL_A, fall_b=FALL_B, kind="margin"):
     """Write the three files of a margin run with known answers."""
     os.makedirs(folder, exist_ok=True)
 
-    # transfer curves of both sense inverters on a slow ramp
-    vin = np.linspace(0, VDD, 721)
-    ramp = vin / VDD * 30e-9
-    write_pairs(os.path.join(folder, "margin_trip.txt"), ramp,
-                [vin, inverter(vin, TRIP_KEEP, VDD), inverter(vin, TRIP_READ, VDD)])
+    # each latch reads 1 from the first SAE rise at which the ramp is above its trip point
+    time = np.union1d(np.arange(0, RAMP_TIME, 20e-12), [RAMP_TIME])
+    rises = np.arange(SAE_PERIOD / 2, RAMP_TIME, SAE_PERIOD)
+    sae = pulses(time, rises, SAE_PERIOD / 2, VDD)
+    ramp = ramp_level(time)
+    outputs = []
+    for trip in (trip_a, trip_b):
+        q = np.zeros_like(time)
+        for rise in rises:
+            q[time > rise + 50e-12] = VDD if ramp_level(rise) > trip else 0.0
+        outputs.append(q)
+    write_pairs(os.path.join(folder, f"{kind}_trip.txt"), time, [ramp, sae] + outputs)
 
-    # replica sweep, two reads a code up to the pass code, then word 0 and word 15
-    code = min(pass_code + 1, 15) if pass_code >= 0 else 15
-    reads = 2 * (pass_code + 1) if pass_code >= 0 else 32
-    starts = 10e-9 + 20e-9 * np.arange(reads + 2)
-    fires = [start + delay(index // 2) for index, start in enumerate(starts[:reads])]
-    fires += [starts[-2] + delay(code), starts[-1] + delay(code)]
-    edges = np.concatenate([starts, starts + 8e-9, fires, np.add(fires, 200e-12)])
-    word = starts[-1]
-    time = np.union1d(np.arange(0, word + 19e-9, 250e-12),
-                      np.concatenate([edges, edges + 2 * HALF_RISE,
-                                      np.arange(word - 0.1e-9, word + 3.5e-9, 5e-12)]))
-    rden = pulses(time, starts, 8e-9, VDD)
-    sae = pulses(time, fires, 200e-12, VDD)
-    q = np.full_like(time, VDD)
-    for index, fire in enumerate(fires[:reads]):
-        level = 0.0 if 0 <= pass_code <= index // 2 else VDD
-        q[time > fire + 300e-12] = level
-    rbl_read = np.clip(VDD - SLOPE * (time - word - FALL_START), 0, VDD)
-    rbl_read[time < word] = VDD
-    rbl_keep = np.full_like(time, VDD)
-    for offset, low in dips or [(2e-9, KEEP_LOW), (5e-9, KEEP_LOW + 0.05)]:
-        rbl_keep = np.minimum(rbl_keep, low + np.abs(time - word - offset) * 1e8)
-    write_pairs(os.path.join(folder, "margin_run.txt"), time, [q, sae, rden, rbl_keep, rbl_read])
-    np.savetxt(os.path.join(folder, "margin_code.txt"), [[0, code, 0, VDD], [1e-9, code, 1e-9, VDD]],
-               fmt="%.6e")
-    return code
+    # word 15 read: both bitlines fall linearly, SAE fires FIRE after RDEN
+    time = np.union1d(np.arange(0, START + 20e-9, 100e-12), np.arange(START, START + 4e-9, 2e-12))
+    rden = pulses(time, [START], 8e-9, VDD)
+    sae = pulses(time, [START + FIRE], 1e-9, VDD)
+    bitlines = [np.clip(VDD - SLOPE * np.clip(time - START - fall, 0, None), 0, VDD)
+                for fall in (fall_a, fall_b)]
+    write_pairs(os.path.join(folder, f"{kind}_run.txt"), time, bitlines + [sae, rden])
+    fire = START + FIRE + 10e-12
+    marks = [6, VDD, START + 10e-12, fire, 0]
+    np.savetxt(os.path.join(folder, f"{kind}_marks.txt"),
+               [[index * 1e-9, value] for index, value in enumerate(marks)], fmt="%.9e")
 
 
-def bitline(after_rden):
-    return float(np.clip(VDD - SLOPE * (after_rden - FALL_START), 0, VDD))
-
-
-def expected(code):
-    at_sae = bitline(delay(code) + HALF_RISE)
-    step = delay(code) - delay(code - 1)
-    return {
-        "rbl_margin_mv": 1e3 * (TRIP_READ - at_sae),
-        "guard_mv": 1e3 * (bitline(delay(code - 1) + HALF_RISE) - at_sae),
-        "step_ps": 1e12 * step,
-        "keeper_mv": 1e3 * (KEEP_LOW - TRIP_KEEP),
-        "code": code,
-    }
+def expected(trip, fall):
+    """Margin at SAE and time from the trip crossing to SAE for one column."""
+    fire = FIRE + 10e-12
+    at_sae = max(VDD - SLOPE * (fire - fall), 0.0)
+    crossing = fall + (VDD - trip) / SLOPE
+    return 1e3 * (trip - at_sae), 1e12 * (fire - crossing)
 
 
 def test_committed_case():
-    print("known ramp and step in tests/cases/margin_good")
-    figures = margin.run(os.path.join(CASES, "margin_good"))
-    want = expected(PASS + 1)
-    assert figures["code"] == want["code"]
-    assert figures["pass_code"] == PASS
-    assert figures["rbl_margin_mv"] == pytest.approx(want["rbl_margin_mv"], abs=1.0)
-    assert figures["guard_mv"] == pytest.approx(want["guard_mv"], abs=1.0)
-    assert figures["step_ps"] == pytest.approx(want["step_ps"], abs=0.5)
-    assert figures["keeper_mv"] == pytest.approx(want["keeper_mv"], abs=1.0)
-    assert figures["trip_mv"] == pytest.approx(1e3 * TRIP_READ, abs=0.5)
+    print("known trip points and bitline falls in tests/cases/margin_good")
+    figures = margin.measure(os.path.join(CASES, "margin_good"), "margin")
+    step = 1e3 * VDD * 0.4 * SAE_PERIOD / RAMP_TIME
+    assert figures["trip_a_mv"] == pytest.approx(1e3 * TRIP_A, abs=step)
+    assert figures["trip_b_mv"] == pytest.approx(1e3 * TRIP_B, abs=step)
+    margin_a, time_a = expected(figures["trip_a_mv"] / 1e3, FALL_A)
+    margin_b, time_b = expected(figures["trip_b_mv"] / 1e3, FALL_B)
+    assert figures["margin_a_mv"] == pytest.approx(margin_a, abs=1.0)
+    assert figures["trip_to_sae_b_ps"] == pytest.approx(time_b, abs=2.0)
+    assert figures["rbl_margin_mv"] == pytest.approx(min(margin_a, margin_b), abs=1.0)
+    assert figures["trip_to_sae_ps"] == pytest.approx(min(time_a, time_b), abs=2.0)
 
 
-def test_sign_and_scale():
-    print("margin is trip minus bitline, in mV, at the rising edge of SAE")
-    figures = margin.run(os.path.join(CASES, "margin_good"))
-    # the bitline at the falling edge of SAE would be 0.8 V lower
-    at_fall = bitline(delay(PASS + 1) + 200e-12 + 3 * HALF_RISE)
-    assert abs(figures["rbl_margin_mv"] - 1e3 * (TRIP_READ - at_fall)) > 400
-    assert figures["rbl_margin_mv"] > 0
-    assert figures["guard_mv"] > 0
-    # a factor of 2 in either figure would be far outside this band
-    assert 0.9 < figures["rbl_margin_mv"] / expected(PASS + 1)["rbl_margin_mv"] < 1.1
-    assert 0.9 < figures["guard_mv"] / expected(PASS + 1)["guard_mv"] < 1.1
+@pytest.mark.parametrize("order", ["a slower", "b slower"])
+def test_worst_column(tmp_path, order):
+    print(f"the worst of both columns, {order}")
+    falls = (1.0e-9, 0.8e-9) if order == "a slower" else (0.8e-9, 1.0e-9)
+    build(str(tmp_path), trip_a=0.7, trip_b=0.7, fall_a=falls[0], fall_b=falls[1])
+    figures = margin.measure(str(tmp_path), "margin")
+    trip = figures["trip_a_mv"] / 1e3
+    slow_margin, slow_time = expected(trip, 1.0e-9)
+    assert figures["trip_to_sae_ps"] == pytest.approx(slow_time, abs=2.0)
+    # the slower column's 200 ps later fall costs 200 ps of time at SAE
+    fast_time = expected(trip, 0.8e-9)[1]
+    assert fast_time - figures["trip_to_sae_ps"] == pytest.approx(200, abs=3)
+    assert figures["rbl_margin_mv"] == pytest.approx(slow_margin, abs=1.0)
 
 
-def test_trip_uses_own_column():
-    print("each column has its own trip point")
-    vin = np.linspace(0, VDD, 1801)
-    assert margin.trip_point(vin, inverter(vin, 0.8, VDD)) == pytest.approx(0.8, abs=1e-3)
-    assert margin.trip_point(vin, inverter(vin, 1.1, VDD)) == pytest.approx(1.1, abs=1e-3)
+def test_trip_scale_and_sign():
+    print("a trip point twice as high is read twice as high")
+    time = np.linspace(0, 400e-9, 80001)
+    rises = np.arange(SAE_PERIOD / 2, 400e-9, SAE_PERIOD)
+    sae = pulses(time, rises, SAE_PERIOD / 2, VDD)
+    ramp = np.linspace(0, VDD, len(time))
+    for trip in (0.4, 0.8):
+        q = np.where(ramp > trip, VDD, 0.0)
+        assert margin.sampled_trip(time, ramp, sae, q, VDD) == pytest.approx(trip, abs=0.01)
 
 
-@pytest.mark.parametrize("order", ["deep first", "deep last"])
-def test_keeper_picks_lowest(tmp_path, order):
-    print(f"keeper figure takes the lowest dip, {order}")
-    dips = [(2e-9, KEEP_LOW), (5e-9, KEEP_LOW + 0.05)]
-    if order == "deep last":
-        dips = [(2e-9, KEEP_LOW + 0.05), (5e-9, KEEP_LOW)]
-    build(str(tmp_path), dips=dips)
-    figures = margin.run(str(tmp_path))
-    assert figures["keeper_mv"] == pytest.approx(1e3 * (KEEP_LOW - TRIP_KEEP), abs=1.0)
-
-
-def test_calibration_rule():
-    print("first code read as 0 twice, plus one guard step")
-    high, low = VDD, 0.0
-    # one read of a pair passing is not enough, in either order
-    reads = [high] * 10
-    reads[6:8] = [low, high]
-    reads[4:6] = [high, low]
-    reads[8:10] = [low, low]
-    assert margin.calibrate(reads, VDD / 2) == (4, 5)
-    assert margin.calibrate([high, high, low, low], VDD / 2) == (1, 2)
-    assert margin.calibrate([high] * 32, VDD / 2) == (-1, 15)
-    assert margin.calibrate([high] * 30 + [low, low], VDD / 2) == (15, 15)
-    with pytest.raises(margin.MeasureError):
-        margin.calibrate([low] * 31, VDD / 2)
-    with pytest.raises(margin.MeasureError):
-        margin.calibrate([high, high, low, low, low, low], VDD / 2)
-    with pytest.raises(margin.MeasureError):
-        margin.calibrate([high] * 12, VDD / 2)
-
-
-@pytest.mark.parametrize("pass_code", [3, 9, -1])
-def test_other_codes(tmp_path, pass_code):
-    print(f"pass at code {pass_code}")
-    code = build(str(tmp_path), pass_code=pass_code)
-    figures = margin.run(str(tmp_path))
-    want = expected(code)
-    assert figures["code"] == code
-    assert figures["pass_code"] == pass_code
-    assert figures["rbl_margin_mv"] == pytest.approx(want["rbl_margin_mv"], abs=1.0)
-    assert figures["step_ps"] == pytest.approx(want["step_ps"], abs=0.5)
-
-
-def test_code_disagreement(tmp_path):
-    print("a deck that read with another code must fail")
+def test_latch_turning_back(tmp_path):
+    print("a latch that reads 1 and then 0 again on the ramp must fail")
     build(str(tmp_path))
-    np.savetxt(os.path.join(tmp_path, "margin_code.txt"), [[0, PASS + 2, 0, VDD]], fmt="%.6e")
+    path = os.path.join(tmp_path, "margin_trip.txt")
+    data = np.loadtxt(path)
+    data[data[:, 0] > 30e-9, 5] = 0.0
+    np.savetxt(path, data)
     with pytest.raises(margin.MeasureError):
-        margin.run(str(tmp_path))
+        margin.measure(str(tmp_path), "margin")
 
 
-@pytest.mark.parametrize("name", ["margin_trip.txt", "margin_run.txt", "margin_code.txt"])
+def test_marks_disagree(tmp_path):
+    print("SAE in the marks that the waveform does not hold must fail")
+    build(str(tmp_path))
+    path = os.path.join(tmp_path, "margin_marks.txt")
+    data = np.loadtxt(path)
+    data[3, 1] += 100e-12
+    np.savetxt(path, data)
+    with pytest.raises(margin.MeasureError):
+        margin.measure(str(tmp_path), "margin")
+
+
+def test_drift_names(tmp_path):
+    print("the drift run prints its errors and margin under its own names")
+    build(str(tmp_path), kind="drift")
+    figures = margin.measure(str(tmp_path), "drift")
+    assert figures["drift_errors"] == 0
+    assert figures["drift_margin_mv"] == pytest.approx(
+        min(figures["margin_a_mv"], figures["margin_b_mv"]), abs=1e-9)
+    assert "rbl_margin_mv" not in figures
+
+
+@pytest.mark.parametrize("name", ["margin_trip.txt", "margin_run.txt", "margin_marks.txt"])
 def test_missing_file(tmp_path, name):
     print(f"missing {name}")
     shutil.copytree(os.path.join(CASES, "margin_good"), tmp_path, dirs_exist_ok=True)
     os.remove(os.path.join(tmp_path, name))
     with pytest.raises(margin.MeasureError):
-        margin.run(str(tmp_path))
+        margin.measure(str(tmp_path), "margin")
 
 
 def test_garbled_case():
     print("garbled file in tests/cases/margin_garbled")
     with pytest.raises(margin.MeasureError):
-        margin.run(os.path.join(CASES, "margin_garbled"))
+        margin.measure(os.path.join(CASES, "margin_garbled"), "margin")
 
 
 def test_truncated_columns(tmp_path):
@@ -193,21 +161,9 @@ def test_truncated_columns(tmp_path):
     build(str(tmp_path))
     path = os.path.join(tmp_path, "margin_run.txt")
     data = np.loadtxt(path)
-    np.savetxt(path, data[:, :8])
+    np.savetxt(path, data[:, :6])
     with pytest.raises(margin.MeasureError):
-        margin.run(str(tmp_path))
-
-
-def test_sae_never_fires(tmp_path):
-    print("no SAE in the measured read")
-    build(str(tmp_path))
-    path = os.path.join(tmp_path, "margin_run.txt")
-    data = np.loadtxt(path)
-    last = data[:, 0] > data[-1, 0] - 19e-9
-    data[last, 3] = 0.0
-    np.savetxt(path, data)
-    with pytest.raises(margin.MeasureError):
-        margin.run(str(tmp_path))
+        margin.measure(str(tmp_path), "margin")
 
 
 def test_post_exit_status():
@@ -225,100 +181,19 @@ def test_post_exit_status():
 
 if __name__ == "__main__":
     print("writing tests/cases/margin_good and tests/cases/margin_garbled")
+    for folder in ("margin_good", "margin_garbled"):
+        shutil.rmtree(os.path.join(CASES, folder), ignore_errors=True)
     build(os.path.join(CASES, "margin_good"))
     garbled = os.path.join(CASES, "margin_garbled")
-    shutil.copytree(os.path.join(CASES, "margin_good"), garbled, dirs_exist_ok=True)
+    shutil.copytree(os.path.join(CASES, "margin_good"), garbled)
     with open(os.path.join(garbled, "margin_run.txt"), "w") as handle:
-        handle.write("0.0 1.8 0.0 1.8 0.0 nan 0.0 1.8 0.0\n1e-9 x 1e-9 1.8\n")
+        handle.write("0.0 1.4 0.0 1.4 0.0 nan 0.0 1.4\n1e-9 x 1e-9 1.4\n")
 
     # mark every case file as typed out here
     for folder in ("margin_good", "margin_garbled"):
-        for name in ("margin_code.txt", "margin_run.txt", "margin_trip.txt"):
+        for name in ("margin_marks.txt", "margin_run.txt", "margin_trip.txt"):
             path = os.path.join(CASES, folder, name)
             with open(path) as handle:
                 text = handle.read()
             with open(path, "w") as handle:
                 handle.write("# Typed out by tests/test_margin.py: edit the script, not this file.\n" + text)
-
-
-def test_trip_to_sae():
-    print("time from the bitline's trip crossing to SAE")
-    figures = margin.run(os.path.join(CASES, "margin_good"))
-    assert figures["trip_to_sae_ps"] == pytest.approx(figures["sae_ps"] - figures["trip_ps"], abs=0.01)
-    assert figures["trip_to_sae_ps"] > 0
-
-
-def build_drift(folder, qa_end, qb_end, bitline_at_sae):
-    """Write the three files of a drift run: word 0, then word 15 read at SAE."""
-    os.makedirs(folder, exist_ok=True)
-    vin = np.linspace(0, VDD, 721)
-    write_pairs(os.path.join(folder, "drift_trip.txt"), vin / VDD * 30e-9,
-                [vin, inverter(vin, TRIP_KEEP, VDD), inverter(vin, TRIP_READ, VDD)])
-    time = np.linspace(0, 44e-9, 4401)
-    rden = pulses(time, [7e-9, 27e-9], 8e-9, VDD)
-    sae = pulses(time, [9e-9, 29e-9], 2e-9, VDD)
-    rbl = np.where(time > 27e-9, bitline_at_sae, VDD)
-    qa = np.where(time > 30e-9, qa_end, 0.0)
-    qb = np.where(time > 30e-9, qb_end, VDD)
-    write_pairs(os.path.join(folder, "drift_run.txt"), time, [qa, qb, sae, rden, rbl])
-    np.savetxt(os.path.join(folder, "drift_code.txt"), [[0, 6, 0, VDD], [1e-9, 6, 1e-9, VDD]],
-               fmt="%.7e")
-
-
-def test_drift_reads(tmp_path):
-    print("drift run: word 15 holds 1 in column A and 0 in column B")
-    build_drift(str(tmp_path / "good"), VDD, 0.0, 0.2)
-    figures = margin.drift(str(tmp_path / "good"))
-    assert figures["drift_errors"] == 0
-    assert figures["drift_code"] == 6
-    assert figures["drift_margin_mv"] == pytest.approx(1e3 * (TRIP_READ - 0.2), abs=1.0)
-    assert figures["drift_sae_ps"] == pytest.approx(2000, abs=25)
-    build_drift(str(tmp_path / "wrong"), 0.0, VDD, 1.2)
-    figures = margin.drift(str(tmp_path / "wrong"))
-    assert figures["drift_errors"] == 2
-    assert figures["drift_margin_mv"] < 0
-
-
-def build_fixed(folder, qa, qb, code=5):
-    """Forced-code run: word 0, then word 15, whose bitline falls at SLOPE from FALL_START."""
-    os.makedirs(folder, exist_ok=True)
-    vin = np.linspace(0, VDD, 721)
-    write_pairs(os.path.join(folder, "margin_fixed_trip.txt"), vin / VDD * 30e-9,
-                [vin, inverter(vin, TRIP_KEEP, VDD), inverter(vin, TRIP_READ, VDD)])
-    starts = np.array([7e-9, 27e-9])
-    fires = starts + delay(code)
-    time = np.union1d(np.arange(0, 44e-9, 100e-12),
-                      np.concatenate([starts, fires, fires + 2 * HALF_RISE,
-                                      np.arange(26.9e-9, 31e-9, 5e-12)]))
-    rden = pulses(time, starts, 8e-9, VDD)
-    sae = pulses(time, fires, 200e-12, VDD)
-    rbl_read = np.clip(VDD - SLOPE * (time - starts[-1] - FALL_START), 0, VDD)
-    rbl_read[time < starts[-1]] = VDD
-    rbl_keep = np.minimum(VDD, KEEP_LOW + np.abs(time - starts[-1] - 2e-9) * 1e8)
-    write_pairs(os.path.join(folder, "margin_fixed_run.txt"), time,
-                [np.full_like(time, qa), np.full_like(time, qb), sae, rden, rbl_keep, rbl_read])
-    np.savetxt(os.path.join(folder, "margin_fixed_code.txt"),
-               [[0, code, 0, VDD], [1e-9, code, 1e-9, VDD]], fmt="%.6e")
-
-
-@pytest.mark.parametrize("code", [3, 7])
-def test_fixed_code(tmp_path, code):
-    print(f"forced code {code}: margin at its own SAE, keeper, read errors")
-    build_fixed(str(tmp_path / "good"), VDD, 0.0, code)
-    figures = margin.fixed(str(tmp_path / "good"))
-    assert figures["code"] == code
-    assert figures["read_errors"] == 0
-    assert figures["rbl_margin_mv"] == pytest.approx(1e3 * (TRIP_READ - bitline(delay(code) + HALF_RISE)), abs=1.0)
-    assert figures["keeper_mv"] == pytest.approx(1e3 * (KEEP_LOW - TRIP_KEEP), abs=1.0)
-    assert figures["sae_ps"] == pytest.approx(1e12 * delay(code), abs=15)
-    build_fixed(str(tmp_path / "wrong"), 0.0, VDD, code)
-    assert margin.fixed(str(tmp_path / "wrong"))["read_errors"] == 2
-
-
-@pytest.mark.parametrize("name", ["margin_fixed_trip.txt", "margin_fixed_run.txt", "margin_fixed_code.txt"])
-def test_fixed_missing_file(tmp_path, name):
-    print(f"forced-code run without {name}")
-    build_fixed(str(tmp_path), VDD, 0.0)
-    os.remove(os.path.join(tmp_path, name))
-    with pytest.raises(margin.MeasureError):
-        margin.fixed(str(tmp_path))
