@@ -182,7 +182,9 @@ vsen sen_in 0 pwl(
 + 987.2n {vdd} 1001.2n {vdd} 1001.4n 0 1007n 0 1007.2n {vdd} 1021.2n {vdd}
 + 1021.4n 0)
 vlow low_in 0 0
-vsaeforce sae_force 0 pulse(0 {vdd} 0.5n 50p 50p 0.45n 1n)
+* SAE clock of the trip point's run, flat until then because every edge of a source
+* is a time point of the whole run
+vsaeforce sae_force 0 pwl(0 0)
 
 * buffer every input
 xba0 a0_in 0 0 vdd vdd A0 sky130_fd_sc_hd__buf_2
@@ -203,7 +205,7 @@ xblow low_in 0 0 vdd vdd LOW sky130_fd_sc_hd__buf_2
 * row decoder and delay line, each with its own RDEN
 xdec A0 A1 A2 A3 SELR RDEN_DEC LOW RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWL16 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWL16 vdd 0 t8_rowdec
 xsd RDEN_SD C0 C1 C2 C3 SAE vdd 0 t8_sdelay
-csae SAE 0 50f
+csae SAE 0 37f
 * SAE forced from the bench only while the trip point is found
 rsaeforce sae_force SAE 1e12
 
@@ -442,7 +444,6 @@ let tc = 5.0e-9 + 20.0e-9*(start + 2)
 meas tran trden when v(RDEN_SD)=$&half rise=1 td=$&tc
 meas tran tsae when v(SAE)=$&half rise=1 td=$&tc
 let sae_step = tsae - trden
-let step = abs(sae_step - sae_held)
 
 * find each column's slack on word 15
 * Each read delays the decoder's RDEN by the middle of the wider of the two
@@ -471,6 +472,7 @@ let rwl_b = rwl_read
 let fine = sae_held/64
 let cycle = start + 3
 let reads = 0
+let sae_sum = 0
 while reads < 16
   let wide_a = hi_a - lo_a
   let wide_b = hi_b - lo_b
@@ -498,6 +500,7 @@ while reads < 16
   meas tran tsae when v(SAE)=$&half rise=1 td=$&tc
   meas tran trwl when v(RWL15)=$&half rise=1 td=$&tc
   let rwl = trwl - trden
+  let sae_sum = sae_sum + tsae - trden
   echo "slack read $&reads: RDEN late $&late s, RWL15 $&rwl s, Q $&read_a $&read_b"
   if read_a < half
     if late > lo_a
@@ -538,7 +541,9 @@ if slack_b_ps < slack_a_ps
 else
   let slack_ps = slack_a_ps
 end
-let step_ps = 1e12*step
+* Take the step against the mean SAE delay of the slack reads: against the word 15
+* read alone it moved by a tenth with the sense headers' timing at ss_1v40_m40.
+let step_ps = 1e12*abs(sae_step - sae_sum/reads)
 let slack_steps = slack_ps/step_ps
 let sae_ps = 1e12*sae_held
 let slack_reads = reads
@@ -577,6 +582,7 @@ alter @vsen[pwl] = [ 0 $&vs 1 $&vs ]
 alter rforcea = 1
 alter rforceb = 1
 alter rsaeforce = 1
+alter @vsaeforce[pwl] = [ 0 0 0.5e-9 0 0.55e-9 $&vs 1e-9 $&vs 1.05e-9 0 1.5e-9 0 1.55e-9 $&vs 2e-9 $&vs 2.05e-9 0 2.5e-9 0 2.55e-9 $&vs 3e-9 $&vs 3.05e-9 0 3.5e-9 0 3.55e-9 $&vs 4e-9 $&vs 4.05e-9 0 4.5e-9 0 4.55e-9 $&vs 5e-9 $&vs 5.05e-9 0 5.5e-9 0 5.55e-9 $&vs 6e-9 $&vs 6.05e-9 0 6.5e-9 0 6.55e-9 $&vs 7e-9 $&vs 7.05e-9 0 7.5e-9 0 7.55e-9 $&vs 8e-9 $&vs 8.05e-9 0 8.5e-9 0 8.55e-9 $&vs 9e-9 $&vs 9.05e-9 0 9.5e-9 0 9.55e-9 $&vs 10e-9 $&vs 10.05e-9 0 10.5e-9 0 10.55e-9 $&vs 11e-9 $&vs 11.05e-9 0 11.5e-9 0 11.55e-9 $&vs 12e-9 $&vs 12.05e-9 0 12.5e-9 0 12.55e-9 $&vs 13e-9 $&vs 13.05e-9 0 13.5e-9 0 13.55e-9 $&vs 14e-9 $&vs 14.05e-9 0 14.5e-9 0 14.55e-9 $&vs 15e-9 $&vs 15.05e-9 0 15.5e-9 0 15.55e-9 $&vs 16e-9 $&vs 16.05e-9 0 16.5e-9 0 16.55e-9 $&vs 17e-9 $&vs 17.05e-9 0 17.5e-9 0 17.55e-9 $&vs 18e-9 $&vs 18.05e-9 0 18.5e-9 0 18.55e-9 $&vs 19e-9 $&vs 19.05e-9 0 19.5e-9 0 19.55e-9 $&vs 20e-9 $&vs 20.05e-9 0 20.5e-9 0 20.55e-9 $&vs 21e-9 $&vs 21.05e-9 0 21.5e-9 0 21.55e-9 $&vs 22e-9 $&vs 22.05e-9 0 22.5e-9 0 22.55e-9 $&vs 23e-9 $&vs 23.05e-9 0 23.5e-9 0 23.55e-9 $&vs 24e-9 $&vs 24.05e-9 0 24.5e-9 0 24.55e-9 $&vs 25e-9 $&vs 25.05e-9 0 25.5e-9 0 25.55e-9 $&vs 26e-9 $&vs 26.05e-9 0 26.5e-9 0 26.55e-9 $&vs 27e-9 $&vs 27.05e-9 0 27.5e-9 0 27.55e-9 $&vs 28e-9 $&vs 28.05e-9 0 28.5e-9 0 28.55e-9 $&vs 29e-9 $&vs 29.05e-9 0 29.5e-9 0 29.55e-9 $&vs 30e-9 $&vs 30.05e-9 0 30.5e-9 0 30.55e-9 $&vs 31e-9 $&vs 31.05e-9 0 31.5e-9 0 31.55e-9 $&vs 32e-9 $&vs 32.05e-9 0 32.5e-9 0 32.55e-9 $&vs 33e-9 $&vs 33.05e-9 0 33.5e-9 0 33.55e-9 $&vs 34e-9 $&vs 34.05e-9 0 34.5e-9 0 34.55e-9 $&vs 35e-9 $&vs 35.05e-9 0 35.5e-9 0 35.55e-9 $&vs 36e-9 $&vs 36.05e-9 0 36.5e-9 0 36.55e-9 $&vs 37e-9 $&vs 37.05e-9 0 37.5e-9 0 37.55e-9 $&vs 38e-9 $&vs 38.05e-9 0 38.5e-9 0 38.55e-9 $&vs 39e-9 $&vs 39.05e-9 0 39.5e-9 0 39.55e-9 $&vs 40e-9 $&vs 40.05e-9 0 ]
 tran 20p 40n 0 0.5n
 wrdata margin_trip.txt v(force) v(SAE) v(Qa) v(Qb)
 shell python3 $ROOT/measure/cpu.py

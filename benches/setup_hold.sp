@@ -49,9 +49,9 @@ cl_aq3 AQ3 0 12f
 cl_sel_r SEL_R 0 30f
 * 17 row gates and the delay line's input
 cl_rden RDEN 0 60f
-* as in the margin_path deck
+* as in the model bench's read-path decks
 cl_wren WREN 0 110f
-* as in the margin_path deck
+* as in the model bench's read-path decks
 cl_pch_n PCH_N 0 77f
 * one t8_colwr data input and wire
 cl_wdata0 WDATA0 0 6f

@@ -58,9 +58,10 @@ def sampled_trip(time, ramp, sae, q, vdd):
 
     The bitline ramps up while SAE clocks the latch. Q is read halfway between rises of SAE,
     and the trip point lies halfway between the ramp's levels at the last rise read as 0 and
-    the first read as 1."""
+    the first read as 1. The first rise is left out, because the latch still settles from the
+    operating point then."""
     half = vdd / 2
-    rises = crossings(time, sae, half, rising=True)
+    rises = crossings(time, sae, half, rising=True)[1:]
     if len(rises) < 3:
         raise MeasureError(f"SAE rose {len(rises)} times on the trip ramp")
     reads = np.array([value_at(time, q, when) > half for when in (rises[:-1] + rises[1:]) / 2])
@@ -79,13 +80,12 @@ def trip_points(path, vdd):
 def load_marks(path):
     """Held code, supply, RDEN and SAE times of the word 15 read, misreads.
 
-    wrdata repeats the vector along the plot's scale, so every row must agree."""
+    wrdata writes the vector beside the first points of the plot's scale and pads it to the
+    scale's length, so only the first five rows are the marks."""
     data = numbers(path)
-    if data.shape[1] != 2 or not np.all(np.isfinite(data)):
+    if data.shape[0] < 5 or data.shape[1] != 2 or not np.all(np.isfinite(data[:5])):
         raise MeasureError(f"{path} does not hold the marks vector")
-    marks = data[:, 1]
-    if len(marks) != 5:
-        raise MeasureError(f"{path} holds {len(marks)} marks, expected 5")
+    marks = data[:5, 1]
     code, vdd, start, fire, misreads = marks
     if not 0 < vdd < 5:
         raise MeasureError(f"{path} gives a supply of {vdd:g} V")

@@ -233,6 +233,11 @@ SLICE_DATA = {0: [0] * REPLICA + [0],
 # row of four cells and an NRA gate a cell.
 SLICE_RWL_F_PER_CELL = 6.30e-15 / TILE
 
+# SAE load of the 14 columns left out: one t8_colrd's SAE input takes 2.5 to 2.8 fF of charge
+# over its rise at ss_1v40_m40 (2.6 fF a column). The macro's SAE carries 16 of them and no
+# wire, so the 50 fF of the model's decks would hold SAE back and give one code less there.
+SLICE_SAE_LOAD = "37f"
+
 # Edges after the clock edge, ns, from the model bench's control and decoder run at
 # ss_1v40_m40 (address flops 0.94 to 1.16 ns after CLK, SEL_R 1.30, RDEN 2.31 to 2.43 with a
 # 0.52 ns edge, PCH_N off 1.03 after the rising edge and on 3.46 after the falling one, RDEN
@@ -283,8 +288,9 @@ def slice_stimulus(cycles):
     for name in nets:
         lines += waves[name].spice(name, f"{name}_in")
     lines += ["vlow low_in 0 0",
-              f"vsaeforce sae_force 0 pulse(0 {{vdd}} {fmt(SAE_PERIOD / 2)} 50p 50p "
-              f"{fmt(SAE_PERIOD / 2 - 0.05)} {fmt(SAE_PERIOD)})",
+              "* SAE clock of the trip point's run, flat until then because every edge of a source",
+              "* is a time point of the whole run",
+              "vsaeforce sae_force 0 pwl(0 0)",
               "", "* buffer every input"]
     for name, net in nets.items():
         lines.append(f"xb{name} {name}_in 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_2")
@@ -297,7 +303,7 @@ def slice_circuit():
              "xdec A0 A1 A2 A3 SELR RDEN_DEC LOW " + " ".join(f"RWL{row}" for row in range(ROWS))
              + " " + " ".join(f"WWL{row}" for row in range(ROWS)) + " vdd 0 t8_rowdec",
              "xsd RDEN_SD C0 C1 C2 C3 SAE vdd 0 t8_sdelay",
-             f"csae SAE 0 {SAE_LOAD}",
+             f"csae SAE 0 {SLICE_SAE_LOAD}",
              "* SAE forced from the bench only while the trip point is found",
              "rsaeforce sae_force SAE 1e12",
              "",
@@ -431,7 +437,6 @@ def held_reads():
                   f"alter @vc{bit}[pwl] = [ 0 $&old $&tcode $&old $&tcode2 $&new ]"]
     lines += halt("start + 2") + edges("start + 2")
     lines += ["let sae_step = tsae - trden",
-              "let step = abs(sae_step - sae_held)",
               "",
               "* find each column's slack on word 15",
               "* Each read delays the decoder's RDEN by the middle of the wider of the two",
@@ -452,6 +457,7 @@ def held_reads():
               f"let fine = sae_held/{SLACK_PARTS}",
               "let cycle = start + 3",
               "let reads = 0",
+              "let sae_sum = 0",
               f"while reads < {SLACK_READS}",
               "  let wide_a = hi_a - lo_a",
               "  let wide_b = hi_b - lo_b",
@@ -472,6 +478,7 @@ def held_reads():
               *["  " + line for line in edges("cycle")],
               "  meas tran trwl when v(RWL15)=$&half rise=1 td=$&tc",
               "  let rwl = trwl - trden",
+              "  let sae_sum = sae_sum + tsae - trden",
               "  echo \"slack read $&reads: RDEN late $&late s, RWL15 $&rwl s, Q $&read_a $&read_b\"",
               "  if read_a < half",
               "    if late > lo_a",
@@ -512,7 +519,9 @@ def held_reads():
               "else",
               "  let slack_ps = slack_a_ps",
               "end",
-              "let step_ps = 1e12*step",
+              "* Take the step against the mean SAE delay of the slack reads: against the word 15",
+              "* read alone it moved by a tenth with the sense headers' timing at ss_1v40_m40.",
+              "let step_ps = 1e12*abs(sae_step - sae_sum/reads)",
               "let slack_steps = slack_ps/step_ps",
               "let sae_ps = 1e12*sae_held",
               "let slack_reads = reads",
@@ -522,6 +531,17 @@ def held_reads():
               "print slack_a_ps slack_b_ps slack_ps step_ps slack_steps sae_ps slack_reads",
               ""]
     return lines
+
+
+def sae_clock():
+    """The trip point's SAE clock as a PWL source's alter line."""
+    points = ["0", "0"]
+    rises = [SAE_PERIOD / 2 + SAE_PERIOD * index for index in range(int(TRIP_TIME / SAE_PERIOD))]
+    for rise in rises:
+        for time, level in ((rise, "0"), (rise + 0.05, "$&vs"), (rise + SAE_PERIOD / 2, "$&vs"),
+                            (rise + SAE_PERIOD / 2 + 0.05, "0")):
+            points += [f"{time:.6g}e-9", level]
+    return "alter @vsaeforce[pwl] = [ " + " ".join(points) + " ]"
 
 
 def trip(path):
@@ -537,6 +557,7 @@ def trip(path):
          "alter rforcea = 1",
          "alter rforceb = 1",
          "alter rsaeforce = 1",
+         sae_clock(),
          f"tran 20p {fmt(TRIP_TIME)} 0 0.5n",
          f"wrdata {path} v(force) v(SAE) v(Qa) v(Qb)"]
 
@@ -601,8 +622,8 @@ def drift_deck():
               "  let other = 125",
               "end",
               "echo \"first_temp = $&first_temp\"",
-              "let last = cal",
-              "let start = 0",
+              "set held = \"$&cal\"",
+              "set passed = \"$&pass\"",
               "delete all",
               "option temp = $&other",
               ]
@@ -610,10 +631,17 @@ def drift_deck():
         lines.append(f"let new = {bits_of('cal', bit)}")
         lines.append(f"alter @vc{bit}[pwl] = [ 0 $&new 1 $&new ]")
     lines += [f"stop when time > {(edge_time(0) - STOP_BEFORE) * 1e-9:.7g}",
-              f"tran 20p {fmt(edge_time(SLACK_READS + 3))} 0 1n"]
-    held = held_reads()
-    # the held code is already applied from the start
-    lines += held
+              f"tran 20p {fmt(edge_time(SLACK_READS + 3))} 0 1n",
+              "",
+              "* carry the code into the new analysis's plot",
+              "let vs = v(vdd)[0]",
+              "let half = vs/2",
+              "let cal = $held",
+              "let pass = $passed",
+              "let last = cal",
+              "let start = 0",
+              ""]
+    lines += held_reads()
     lines += ["wrdata drift_run.txt v(RBLa) v(RBLb) v(SAE) v(RDEN_SD)"]
     lines += marks("drift_marks.txt") + [""]
     lines += trip("drift_trip.txt")

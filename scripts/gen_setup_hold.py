@@ -15,8 +15,8 @@ INPUTS = [("ce", "xctrl.CE_Q"), ("we", "xctrl.WE_Q"), ("a0", "AQ0"), ("d0", "WDA
 LOADS = [("AQ0 AQ1 AQ2 AQ3", "12f", "inverter and two predecode gates of t8_rowdec, and wire"),
          ("SEL_R", "30f", "replica enables of t8_rowdec"),
          ("RDEN", "60f", "17 row gates and the delay line's input"),
-         ("WREN", "110f", "as in the margin_path deck"),
-         ("PCH_N", "77f", "as in the margin_path deck"),
+         ("WREN", "110f", "as in the model bench's read-path decks"),
+         ("PCH_N", "77f", "as in the model bench's read-path decks"),
          (" ".join(f"WDATA{bit}" for bit in range(16)), "6f", "one t8_colwr data input and wire"),
          ("CODE0 CODE1 CODE2 CODE3", "25f", "tap mux selects of t8_sdelay")]
 

@@ -124,9 +124,21 @@ bench, mismatch samples in the margin bench) in the same run:
 | fs_1v40_m40 | 5 | 5 in 8, 6 in 2 |
 | sf_1v40_125 | 5 | 5 in all |
 
-The margin bench drives RDEN from a source rather than from t8_ctrl, so at ss_1v40_m40 it mostly
-reads one step earlier than the macro does. A deck on the macro's own control path exists
-(`benches/margin_path.sp`) but costs about 9 CPU-minutes a sample, and no row uses it.
+Those margin runs came from the earlier margin deck, whose SAE carried a 50 fF estimate for the
+columns left out. One t8_colrd's SAE input takes 2.5 to 2.8 fF at ss_1v40_m40, so the present
+deck carries 37 fF, and with nominal devices it then calibrates to code 6 at ss_1v40_m40, as the
+macro bench does.
+
+The margin bench reads a slice of two columns on the macro's row decoder and delay line. Column A
+sits on a discharging column of the replica's checkerboard and column B on a column that holds 1
+there, and both read 0 in word 15. The deck runs the calibration's rule on the replica row, reads
+words 0 and 15 at the held code and counts the wrong outputs of both columns (`misreads`). The
+row decoder and the delay line take RDEN from two buffered sources, so the deck can then delay the
+decoder's edge alone and bisect, read by read, for the latest read wordline with which each column
+still reads word 15 right. That delay is the column's sense slack (`slack_a_ps`, `slack_b_ps`),
+and `slack_steps` gives the worse of the two in steps of the delay line at the held code. The
+bench's edges follow the model bench's control and decoder run at ss_1v40_m40. The drift bench
+prints the same figures at the other end of the temperature range from the calibration.
 
 The whole `.ci/run` of 31ade46 took 5,600 s on 8 cores, against the 60-minute aim and within CI's
 120 minutes. A macro run took 1,810 to 2,063 CPU-seconds there, a recal run 1,764 to 2,142 and a
