@@ -8,7 +8,7 @@
 * supply
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
-vforce force 0 pwl(0 {0.38*vdd} 40n {0.62*vdd})
+vforce force 0 pwl(0 {0.62*vdd} 40n {0.38*vdd})
 
 * inputs, edges at the macro's times after the clock edge
 va0 a0_in 0 pwl(
@@ -562,7 +562,7 @@ let marks[4] = misreads
 wrdata margin_marks.txt marks
 
 * find each column's sense trip point
-* Both bitlines ramp slowly with every input held, the precharge off and the sense
+* Both bitlines ramp down with every input held, the precharge off and the sense
 * header on, while SAE is forced to a fast clock, so each latch reads its own sense
 * inverter at every step of the ramp.
 delete all

@@ -54,11 +54,11 @@ def value_at(time, signal, when):
 
 
 def sampled_trip(time, ramp, sae, q, vdd):
-    """Bitline level at which a column's latch turns from reading 0 to reading 1.
+    """Bitline level at which a column's latch turns from reading 1 to reading 0.
 
-    The bitline ramps up while SAE clocks the latch. Q is read halfway between rises of SAE,
-    and the trip point lies halfway between the ramp's levels at the last rise read as 0 and
-    the first read as 1. The first rise is left out, because the latch still settles from the
+    The bitline ramps down while SAE clocks the latch. Q is read halfway between rises of SAE,
+    and the trip point lies halfway between the ramp's levels at the last rise read as 1 and
+    the first read as 0. The first rise is left out, because the latch still settles from the
     operating point then."""
     half = vdd / 2
     rises = crossings(time, sae, half, rising=True)[1:]
@@ -66,8 +66,8 @@ def sampled_trip(time, ramp, sae, q, vdd):
         raise MeasureError(f"SAE rose {len(rises)} times on the trip ramp")
     reads = np.array([value_at(time, q, when) > half for when in (rises[:-1] + rises[1:]) / 2])
     turns = np.nonzero(reads[1:] != reads[:-1])[0]
-    if len(turns) != 1 or reads[0] or not reads[-1]:
-        raise MeasureError(f"the latch turned {len(turns)} times on the trip ramp, not once from 0 to 1")
+    if len(turns) != 1 or not reads[0] or reads[-1]:
+        raise MeasureError(f"the latch turned {len(turns)} times on the trip ramp, not once from 1 to 0")
     index = turns[0]
     return (value_at(time, ramp, rises[index]) + value_at(time, ramp, rises[index + 1])) / 2
 

@@ -258,8 +258,11 @@ CYCLES = 2 * 16 + 3 + 16    # sweep, two word reads and a step read, slack reads
 SLACK_READS = 16            # at most; the search usually stops after 7 to 10
 SLACK_PARTS = 64            # the search ends when each column's bound is this fine
 
-# Trip point: both bitlines ramp from 0.38 to 0.62 of the supply while SAE is forced to a 1 ns
-# clock, so each column's latch samples its own sense inverter every 8.4 mV at 1.4 V. Each SAE
+# Trip point: both bitlines ramp down from 0.62 to 0.38 of the supply, as in a read, while SAE
+# is forced to a 1 ns clock, so each column's latch samples its own sense inverter every 8.4 mV
+# at 1.4 V. Near the trip point both devices of the sense inverter are below threshold at
+# ss_1v40_m40 and its output settles over microseconds, so the level found lags the static trip
+# point in the direction of the read: a rising ramp finds it about 240 mV higher there. Each SAE
 # edge costs about as much as a read, so the ramp is kept short.
 TRIP_TIME = 40.0
 SAE_PERIOD = 1.0
@@ -546,7 +549,7 @@ def sae_clock():
 
 def trip(path):
     return ["* find each column's sense trip point",
-            "* Both bitlines ramp slowly with every input held, the precharge off and the sense",
+            "* Both bitlines ramp down with every input held, the precharge off and the sense",
             "* header on, while SAE is forced to a fast clock, so each latch reads its own sense",
             "* inverter at every step of the ramp.",
             "delete all"] + \
@@ -573,7 +576,7 @@ def slice_header(title):
             "* supply",
             "vsup vsup 0 {vdd}",
             "rsup vsup vdd 0.5",
-            f"vforce force 0 pwl(0 {{0.38*vdd}} {fmt(TRIP_TIME)} {{0.62*vdd}})",
+            f"vforce force 0 pwl(0 {{0.62*vdd}} {fmt(TRIP_TIME)} {{0.38*vdd}})",
             ""]
 
 

@@ -28,14 +28,14 @@ SLOPE = 2e9            # V/s, 2 mV/ps
 
 
 def ramp_level(time):
-    return VDD * (0.35 + 0.4 * time / RAMP_TIME)
+    return VDD * (0.75 - 0.4 * time / RAMP_TIME)
 
 
 def build(folder, trip_a=TRIP_A, trip_b=TRIP_B, fall_a=FALL_A, fall_b=FALL_B, kind="margin"):
     """Write the three files of a margin run with known answers."""
     os.makedirs(folder, exist_ok=True)
 
-    # each latch reads 1 from the first SAE rise at which the ramp is above its trip point
+    # each latch reads 0 from the first SAE rise at which the ramp is below its trip point
     time = np.union1d(np.arange(0, RAMP_TIME, 20e-12), [RAMP_TIME])
     rises = np.arange(SAE_PERIOD / 2, RAMP_TIME, SAE_PERIOD)
     sae = pulses(time, rises, SAE_PERIOD / 2, VDD)
@@ -103,18 +103,18 @@ def test_trip_scale_and_sign():
     time = np.linspace(0, 400e-9, 80001)
     rises = np.arange(SAE_PERIOD / 2, 400e-9, SAE_PERIOD)
     sae = pulses(time, rises, SAE_PERIOD / 2, VDD)
-    ramp = np.linspace(0, VDD, len(time))
+    ramp = np.linspace(VDD, 0, len(time))
     for trip in (0.4, 0.8):
         q = np.where(ramp > trip, VDD, 0.0)
         assert margin.sampled_trip(time, ramp, sae, q, VDD) == pytest.approx(trip, abs=0.01)
 
 
 def test_latch_turning_back(tmp_path):
-    print("a latch that reads 1 and then 0 again on the ramp must fail")
+    print("a latch that reads 0 and then 1 again on the ramp must fail")
     build(str(tmp_path))
     path = os.path.join(tmp_path, "margin_trip.txt")
     data = np.loadtxt(path)
-    data[data[:, 0] > 30e-9, 5] = 0.0
+    data[data[:, 0] > 35e-9, 5] = VDD
     np.savetxt(path, data)
     with pytest.raises(margin.MeasureError):
         margin.measure(str(tmp_path), "margin")
