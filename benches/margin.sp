@@ -8,7 +8,7 @@
 * supply
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
-vforce force 0 pwl(0 {0.62*vdd} 40n {0.38*vdd})
+vforce force 0 pwl(0 {0.65*vdd} 400n {0.2*vdd})
 
 * inputs, edges at the macro's times after the clock edge
 va0 a0_in 0 pwl(
@@ -582,8 +582,8 @@ alter @vsen[pwl] = [ 0 $&vs 1 $&vs ]
 alter rforcea = 1
 alter rforceb = 1
 alter rsaeforce = 1
-alter @vsaeforce[pwl] = [ 0 0 0.5e-9 0 0.55e-9 $&vs 1e-9 $&vs 1.05e-9 0 1.5e-9 0 1.55e-9 $&vs 2e-9 $&vs 2.05e-9 0 2.5e-9 0 2.55e-9 $&vs 3e-9 $&vs 3.05e-9 0 3.5e-9 0 3.55e-9 $&vs 4e-9 $&vs 4.05e-9 0 4.5e-9 0 4.55e-9 $&vs 5e-9 $&vs 5.05e-9 0 5.5e-9 0 5.55e-9 $&vs 6e-9 $&vs 6.05e-9 0 6.5e-9 0 6.55e-9 $&vs 7e-9 $&vs 7.05e-9 0 7.5e-9 0 7.55e-9 $&vs 8e-9 $&vs 8.05e-9 0 8.5e-9 0 8.55e-9 $&vs 9e-9 $&vs 9.05e-9 0 9.5e-9 0 9.55e-9 $&vs 10e-9 $&vs 10.05e-9 0 10.5e-9 0 10.55e-9 $&vs 11e-9 $&vs 11.05e-9 0 11.5e-9 0 11.55e-9 $&vs 12e-9 $&vs 12.05e-9 0 12.5e-9 0 12.55e-9 $&vs 13e-9 $&vs 13.05e-9 0 13.5e-9 0 13.55e-9 $&vs 14e-9 $&vs 14.05e-9 0 14.5e-9 0 14.55e-9 $&vs 15e-9 $&vs 15.05e-9 0 15.5e-9 0 15.55e-9 $&vs 16e-9 $&vs 16.05e-9 0 16.5e-9 0 16.55e-9 $&vs 17e-9 $&vs 17.05e-9 0 17.5e-9 0 17.55e-9 $&vs 18e-9 $&vs 18.05e-9 0 18.5e-9 0 18.55e-9 $&vs 19e-9 $&vs 19.05e-9 0 19.5e-9 0 19.55e-9 $&vs 20e-9 $&vs 20.05e-9 0 20.5e-9 0 20.55e-9 $&vs 21e-9 $&vs 21.05e-9 0 21.5e-9 0 21.55e-9 $&vs 22e-9 $&vs 22.05e-9 0 22.5e-9 0 22.55e-9 $&vs 23e-9 $&vs 23.05e-9 0 23.5e-9 0 23.55e-9 $&vs 24e-9 $&vs 24.05e-9 0 24.5e-9 0 24.55e-9 $&vs 25e-9 $&vs 25.05e-9 0 25.5e-9 0 25.55e-9 $&vs 26e-9 $&vs 26.05e-9 0 26.5e-9 0 26.55e-9 $&vs 27e-9 $&vs 27.05e-9 0 27.5e-9 0 27.55e-9 $&vs 28e-9 $&vs 28.05e-9 0 28.5e-9 0 28.55e-9 $&vs 29e-9 $&vs 29.05e-9 0 29.5e-9 0 29.55e-9 $&vs 30e-9 $&vs 30.05e-9 0 30.5e-9 0 30.55e-9 $&vs 31e-9 $&vs 31.05e-9 0 31.5e-9 0 31.55e-9 $&vs 32e-9 $&vs 32.05e-9 0 32.5e-9 0 32.55e-9 $&vs 33e-9 $&vs 33.05e-9 0 33.5e-9 0 33.55e-9 $&vs 34e-9 $&vs 34.05e-9 0 34.5e-9 0 34.55e-9 $&vs 35e-9 $&vs 35.05e-9 0 35.5e-9 0 35.55e-9 $&vs 36e-9 $&vs 36.05e-9 0 36.5e-9 0 36.55e-9 $&vs 37e-9 $&vs 37.05e-9 0 37.5e-9 0 37.55e-9 $&vs 38e-9 $&vs 38.05e-9 0 38.5e-9 0 38.55e-9 $&vs 39e-9 $&vs 39.05e-9 0 39.5e-9 0 39.55e-9 $&vs 40e-9 $&vs 40.05e-9 0 ]
-tran 20p 40n 0 0.5n
+alter @vsaeforce[pwl] = [ 0 0 5e-9 0 5.05e-9 $&vs 10e-9 $&vs 10.05e-9 0 15e-9 0 15.05e-9 $&vs 20e-9 $&vs 20.05e-9 0 25e-9 0 25.05e-9 $&vs 30e-9 $&vs 30.05e-9 0 35e-9 0 35.05e-9 $&vs 40e-9 $&vs 40.05e-9 0 45e-9 0 45.05e-9 $&vs 50e-9 $&vs 50.05e-9 0 55e-9 0 55.05e-9 $&vs 60e-9 $&vs 60.05e-9 0 65e-9 0 65.05e-9 $&vs 70e-9 $&vs 70.05e-9 0 75e-9 0 75.05e-9 $&vs 80e-9 $&vs 80.05e-9 0 85e-9 0 85.05e-9 $&vs 90e-9 $&vs 90.05e-9 0 95e-9 0 95.05e-9 $&vs 100e-9 $&vs 100.05e-9 0 105e-9 0 105.05e-9 $&vs 110e-9 $&vs 110.05e-9 0 115e-9 0 115.05e-9 $&vs 120e-9 $&vs 120.05e-9 0 125e-9 0 125.05e-9 $&vs 130e-9 $&vs 130.05e-9 0 135e-9 0 135.05e-9 $&vs 140e-9 $&vs 140.05e-9 0 145e-9 0 145.05e-9 $&vs 150e-9 $&vs 150.05e-9 0 155e-9 0 155.05e-9 $&vs 160e-9 $&vs 160.05e-9 0 165e-9 0 165.05e-9 $&vs 170e-9 $&vs 170.05e-9 0 175e-9 0 175.05e-9 $&vs 180e-9 $&vs 180.05e-9 0 185e-9 0 185.05e-9 $&vs 190e-9 $&vs 190.05e-9 0 195e-9 0 195.05e-9 $&vs 200e-9 $&vs 200.05e-9 0 205e-9 0 205.05e-9 $&vs 210e-9 $&vs 210.05e-9 0 215e-9 0 215.05e-9 $&vs 220e-9 $&vs 220.05e-9 0 225e-9 0 225.05e-9 $&vs 230e-9 $&vs 230.05e-9 0 235e-9 0 235.05e-9 $&vs 240e-9 $&vs 240.05e-9 0 245e-9 0 245.05e-9 $&vs 250e-9 $&vs 250.05e-9 0 255e-9 0 255.05e-9 $&vs 260e-9 $&vs 260.05e-9 0 265e-9 0 265.05e-9 $&vs 270e-9 $&vs 270.05e-9 0 275e-9 0 275.05e-9 $&vs 280e-9 $&vs 280.05e-9 0 285e-9 0 285.05e-9 $&vs 290e-9 $&vs 290.05e-9 0 295e-9 0 295.05e-9 $&vs 300e-9 $&vs 300.05e-9 0 305e-9 0 305.05e-9 $&vs 310e-9 $&vs 310.05e-9 0 315e-9 0 315.05e-9 $&vs 320e-9 $&vs 320.05e-9 0 325e-9 0 325.05e-9 $&vs 330e-9 $&vs 330.05e-9 0 335e-9 0 335.05e-9 $&vs 340e-9 $&vs 340.05e-9 0 345e-9 0 345.05e-9 $&vs 350e-9 $&vs 350.05e-9 0 355e-9 0 355.05e-9 $&vs 360e-9 $&vs 360.05e-9 0 365e-9 0 365.05e-9 $&vs 370e-9 $&vs 370.05e-9 0 375e-9 0 375.05e-9 $&vs 380e-9 $&vs 380.05e-9 0 385e-9 0 385.05e-9 $&vs 390e-9 $&vs 390.05e-9 0 395e-9 0 395.05e-9 $&vs 400e-9 $&vs 400.05e-9 0 ]
+tran 20p 400n 0 0.5n
 wrdata margin_trip.txt v(force) v(SAE) v(Qa) v(Qb)
 shell python3 $ROOT/measure/cpu.py
 .endc

@@ -258,14 +258,14 @@ CYCLES = 2 * 16 + 3 + 16    # sweep, two word reads and a step read, slack reads
 SLACK_READS = 16            # at most; the search usually stops after 7 to 10
 SLACK_PARTS = 64            # the search ends when each column's bound is this fine
 
-# Trip point: both bitlines ramp down from 0.62 to 0.38 of the supply, as in a read, while SAE
-# is forced to a 1 ns clock, so each column's latch samples its own sense inverter every 8.4 mV
-# at 1.4 V. Near the trip point both devices of the sense inverter are below threshold at
+# Trip point: both bitlines ramp down from 0.65 to 0.2 of the supply over 400 ns, as in a read,
+# while SAE is forced every 10 ns, so each column's latch samples its own sense inverter every
+# 16 mV at 1.4 V. Near the trip point both devices of the sense inverter are below threshold at
 # ss_1v40_m40 and its output settles over microseconds, so the level found lags the static trip
-# point in the direction of the read: a rising ramp finds it about 240 mV higher there. Each SAE
-# edge costs about as much as a read, so the ramp is kept short.
-TRIP_TIME = 40.0
-SAE_PERIOD = 1.0
+# point in the direction of the read: 595 mV there against 792 mV from a rising ramp of 40 ns.
+# Each SAE edge costs about as much as a read, so there are only 40 of them.
+TRIP_TIME = 400.0
+SAE_PERIOD = 10.0
 
 
 def slice_stimulus(cycles):
@@ -576,7 +576,7 @@ def slice_header(title):
             "* supply",
             "vsup vsup 0 {vdd}",
             "rsup vsup vdd 0.5",
-            f"vforce force 0 pwl(0 {{0.62*vdd}} {fmt(TRIP_TIME)} {{0.38*vdd}})",
+            f"vforce force 0 pwl(0 {{0.65*vdd}} {fmt(TRIP_TIME)} {{0.2*vdd}})",
             ""]
 
 
