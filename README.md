@@ -140,6 +140,11 @@ and `slack_steps` gives the worse of the two in steps of the delay line at the h
 bench's edges follow the model bench's control and decoder run at ss_1v40_m40. The drift bench
 prints the same figures at the other end of the temperature range from the calibration.
 
+The bitline margin takes each column's trip point from its own latch, with both bitlines ramped
+down over 400 ns and SAE forced every 10 ns. The sense inverter settles slowly near its trip
+point at 1.4 V, so the level found lies below the static trip point (595 mV at ss_1v40_m40 with
+nominal devices) and the margin reads lower than the earlier deck's.
+
 The whole `.ci/run` of 31ade46 took 5,600 s on 8 cores, against the 60-minute aim and within CI's
 120 minutes. A macro run took 1,810 to 2,063 CPU-seconds there, a recal run 1,764 to 2,142 and a
 model bench run 217 to 284. On another machine the clean-clone runs of f1c09a7 and ba27145 took
