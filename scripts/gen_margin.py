@@ -12,10 +12,11 @@ CLOCK = 20.0          # ns
 EDGE = 0.2            # ns
 DECODE = 2.0          # ns from the clock edge to RDEN
 
-# Column A is calibrated on its replica bit (0) and holds 0 in every data row but word 15, so
-# leakage speeds its replica read and the code comes out as early as it can. Column B reads
-# word 15 (0) with every other cell at 1, so no leakage helps it. Word 15 of column A holds 1,
-# so the same read shows the keeper against 16 leaking cells.
+# Column of the model bench's read-path decks, which scripts/gen_model.py types out from the
+# pieces below. Column A is calibrated on its replica bit (0) and holds 0 in every data row but
+# word 15, so leakage speeds its replica read and the code comes out as early as it can. Column B
+# reads word 15 (0) with every other cell at 1, so no leakage helps it. Word 15 of column A holds
+# 1, so the same read shows the keeper against 16 leaking cells.
 DATA_A = [1 if row == WORD else 0 for row in range(ROWS)]
 DATA_B = [0 if row == WORD else 1 for row in range(ROWS)]
 
@@ -255,7 +256,7 @@ SAMPLE_BEFORE = 0.6     # ns before the next edge, where Q is read
 STOP_BEFORE = 0.5       # ns before the next edge, where the run halts
 
 CYCLES = 2 * 16 + 3 + 16    # sweep, two word reads and a step read, slack reads
-SLACK_READS = 16            # at most; the search usually stops after 7 to 10
+SLACK_READS = 16            # at most; the search stopped after 6 in every run so far
 SLACK_PARTS = 64            # the search ends when each column's bound is this fine
 
 # Trip point: both bitlines ramp down from 0.65 to 0.2 of the supply over 400 ns, as in a read,
