@@ -562,7 +562,7 @@ def trip(path):
          "alter rforceb = 1",
          "alter rsaeforce = 1",
          sae_clock(),
-         f"tran 20p {fmt(TRIP_TIME)} 0 0.5n",
+         f"tran 20p {fmt(TRIP_TIME)} 0 5n",
          f"wrdata {path} v(force) v(SAE) v(Qa) v(Qb)"]
 
 
