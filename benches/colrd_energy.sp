@@ -612,6 +612,7 @@ let read2_pj = -e_read2*vd*1e12
 meas tran q0r find v(q0) at=15n
 meas tran q1r find v(q1) at=15n
 print read_pj write_pj read2_pj q0r q1r
+shell python3 $ROOT/measure/cpu.py
 .endc
 
 .end

@@ -103,6 +103,7 @@ meas tran t_write when v(CAL_WE)=$&half rise=1
 meas tran t_first_read when v(CAL_RE)=$&half rise=1
 let write_before_read = t_write lt t_first_read
 echo "write_before_read = $&write_before_read"
+shell python3 $ROOT/measure/cpu.py
 .endc
 
 .end

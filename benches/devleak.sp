@@ -42,5 +42,6 @@ echo "ioff_p_l015_na_per_um = $&p015"
 echo "ioff_p_l025_na_per_um = $&p025"
 echo "ioff_p_l035_na_per_um = $&p035"
 echo "ioff_p_l050_na_per_um = $&p050"
+shell python3 $ROOT/measure/cpu.py
 .endc
 .end

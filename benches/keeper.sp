@@ -167,6 +167,7 @@ let trip_to_sn_ps = t_trip*1e12
 let v55_to_sn_ps = t_trip55*1e12
 let precharge_ps = t_pre*1e12
 print trip_mv trip_ratio hold_margin_mv fall_ps fall_slowdown_pct trip_to_sn_ps v55_to_sn_ps precharge_ps qd_end qh_end
+shell python3 $ROOT/measure/cpu.py
 .endc
 
 .end

@@ -307,5 +307,6 @@ let nra_na = -nra_avg*1e9
 echo "ioff_pl_na = $&pl_na"
 echo "ioff_nd_na = $&nd_na"
 echo "ioff_nra_na = $&nra_na"
+shell python3 $ROOT/measure/cpu.py
 .endc
 .end

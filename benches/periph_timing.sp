@@ -150,6 +150,7 @@ let sae_to_q_rise_ps = t_qrise*1e12
 let wren_to_wbl_ps = t_wbl*1e12
 let wren_to_wbl_low_ps = t_wbl_low*1e12
 print a_to_select_ps a_to_deselect_ps rden_to_rwl_ps wren_to_wwl_ps sae_to_q_fall_ps sae_to_q_rise_ps wren_to_wbl_ps wren_to_wbl_low_ps
+shell python3 $ROOT/measure/cpu.py
 .endc
 
 .end

@@ -181,6 +181,7 @@ let step12 = t_tap12/t_tap11
 let step13 = t_tap13/t_tap12
 print tap1_ps tap2_ps tap3_ps tap4_ps tap5_ps tap6_ps tap7_ps tap8_ps tap9_ps tap10_ps tap11_ps tap12_ps tap13_ps
 print step2 step3 step4 step5 step6 step7 step8 step9 step10 step11 step12 step13
+shell python3 $ROOT/measure/cpu.py
 .endc
 
 .end

@@ -90,6 +90,7 @@ if sae_pulses > 2.5
   let rden_to_sae_last_ps = t_last*1e12
   print rden_to_sae_last_ps
 end
+shell python3 $ROOT/measure/cpu.py
 .endc
 
 .end

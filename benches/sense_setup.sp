@@ -97,5 +97,6 @@ meas tran t_sn when v(xd.SN)=$&half rise=1
 let sae_after_55_ps = (t_sae - t_cross)*1e12
 let sae_after_sn_ps = (t_sae - t_sn)*1e12
 print sae_after_55_ps sae_after_sn_ps
+shell python3 $ROOT/measure/cpu.py
 .endc
 .end

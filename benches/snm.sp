@@ -30,5 +30,6 @@ alter rq 1e12
 alter rqb 1
 dc vsweep 0 1 0.002
 wrdata snm_qb_sweep.txt v(xdut.qb) v(xdut.q)
+shell python3 $ROOT/measure/cpu.py
 .endc
 .end

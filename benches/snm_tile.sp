@@ -29,5 +29,6 @@ alter rq 1e12
 alter rqb 1
 dc vsweep 0 1 0.002
 wrdata snm_qb_sweep.txt v(xdut.xr1c1.qb) v(xdut.xr1c1.q)
+shell python3 $ROOT/measure/cpu.py
 .endc
 .end

@@ -217,6 +217,7 @@ meas tran q_odd find v(q1) at=199n
 let q_even_low = q_even lt half
 let q_odd_high = q_odd gt half
 print q_even_low q_odd_high
+shell python3 $ROOT/measure/cpu.py
 .endc
 
 .end
