@@ -1276,3 +1276,73 @@ intended, but every macro and recal run of the same decks took 9 to 16% more CPU
 run of f1c09a7 (macro 1,326 to 1,568 CPU-s against 1,152 to 1,385), and the faults took 400 s
 against 322. The results table was the same in both runs. The saving is real but smaller than
 the machine's own spread, so the 60-minute aim stays open.
+
+A transmission-gate latch fed straight from SN lost sense setup
+---------------------------------------------------------------
+
+The first transmission-gate master of t8_colrd took SN straight into its input gate. At capture,
+the feedback gate's nMOS (gated by SAE) joined the lagging feedback node to MA, so the setup ran
+from SN to the feedback node rather than to MA, and SAE had to come 538 ps after the read bitline
+crossed 0.55 VDD at ss_1v40_m40, against 340 ps for the clocked-inverter latch it replaced
+(sense_setup bench). An inverter ahead of the master gate fixed it. Its low trip point switches
+MA before SN reaches mid-rail, and the earliest SAE that still reads right is now 259 ps after the
+crossing at ss_1v40_m40 and 213 ps at sf, 1.4 V, -40 C (286.6 ps before).
+
+The sense header's node above the supply
+----------------------------------------
+
+Holding the header enable SEN until the read bitline had been precharged did not keep SH within
+the rails: it still went 348 mV above VDD at ff, 1.95 V, -40 C (rails bench). The charge came
+through the 4 um header's own gate overlap as it turned off, not from the bitline. A small nMOS
+(MSD) now holds SH at VSS while the header is off. A fast PCH edge then pushed SH 205 mV below
+VSS as the header turned on, which a long MNQ (L = 0.5 um) cures.
+
+SEN from Liberty delays was too short
+-------------------------------------
+
+PCH_N falls only after the decode-ready edge, up to 2.5 ns after RDEN at ss_1v40_m40. Two
+dlygate4sd3_1 cells with a light load gave 2.0 ns there rather than the 3.6 ns that the Liberty
+tables suggested, so SEN fell before the precharge began. Seven cells give 5.05 ns after RDEN at
+ss_1v40_m40 and 2.39 ns at ff_1v95_125, and SEN then falls 2.6 ns and 1.9 ns after PCH_N, well
+after the read bitline is back above 0.95 VDD (0.95 ns and 0.31 ns).
+
+The rails bench's step size
+---------------------------
+
+A 5 ps print step sets ngspice's largest time step to 5 ps, which cost 70 CPU-s and a 343 MB
+waveform file with every device node saved. Saving only the labelled nets of the schematics, with
+a 10 ps largest step, gives 30 CPU-s and 38 MB and the same excursions within about 10 mV. A 50
+ps largest step missed peaks by up to 85 mV. Note also that a driven latch output can still pass
+a rail: the edge of MAB pushed the feedback node 188 mV above VDD through the feedback inverter's
+gate overlap, and a wider feedback gate and pull-down brought it to 127 mV without costing setup.
+
+The margin slice's SAE load
+---------------------------
+
+The margin slice calibrated one code below the macro at ss_1v40_m40 (5 against 6) because its SAE
+carried 50 fF for the 14 columns that it leaves out. The charge on one t8_colrd SAE input at that
+corner is 2.5 to 2.8 fF, so the real load is about 37 fF, and the heavier estimate delayed SAE.
+The column wiring and the replica column's data were traced as well and move the code by less
+than that. With 37 fF the nominal code is 6 at ss_1v40_m40, as in the macro bench, but it also
+rose to 6 at fs_1v40_m40, where the macro bench holds 5 (``signoff sim`` with nominal devices).
+
+The sense inverter's trip point depends on its history
+------------------------------------------------------
+
+Near its trip point at 1.4 V and ss_1v40_m40 both devices of the skewed inverter are below
+threshold, and its output settles over microseconds. A forced bitline level held for 4 ns or 50 ns
+gave 0.55 V when searched from above and 0.79 V on a rising ramp. The margin bench now finds the
+trip point on a 400 ns falling ramp, as in a read, with each column's own latch sampling every
+10 ns. That gives 595 mV at ss_1v40_m40, below the static point, so the margin is read on the
+conservative side.
+
+ngspice control language in the margin deck
+-------------------------------------------
+
+Three traps met while the code sweep and the slack search moved into the margin deck's control
+loop: in ``let``, a ``<`` is taken as input redirection, so comparisons go into ``if`` blocks; a
+``meas`` result named after a node (``qa`` for ``v(Qa)``) clashes with the node's vector; and a
+bench source whose edges are not needed in an analysis still puts them into every analysis as
+time points, which doubled the deck's CPU time until the source was kept flat outside its own
+analysis. XSPICE bridges also act only at analog time points, so the known-answer deck of the
+search needs a 2 ps largest step for its edges to land to the picosecond.
