@@ -21,9 +21,22 @@ STACK_L = 0.15
 OFF_L = 0.25
 PULSE_L = 0.5
 SELECT_W = 1.68
-DONE_WP = 20.0
-DRIVE_WP = 6.0
+
+# SAE driver: header, tap pull-ups and the pull-down that ends the pulse
+DONE_WP = 8.0
+DRIVE_WP = 4.0
 DRIVE_WN = 2.0
+EN_WP = 1.0
+EN_WN = 1.68
+
+# Segments from FIRST_GO on have their own GO, which also feeds their rising stages. The three
+# single stages before it are too early for any GO: they are held by their static enable, and
+# their rising pMOS sit on VDD with a long gate.
+FIRST_GO = 4
+GO_WP = 1.5
+GO_WN = 1.0
+EARLY_WP = 2.0
+PRE_WP = 0.42
 
 PORTS = [("ipin", "IN"), ("ipin", "CODE0"), ("ipin", "CODE1"), ("ipin", "CODE2"),
          ("ipin", "CODE3"), ("opin", "SAE"), ("iopin", "VDD"), ("iopin", "VSS")]
@@ -96,29 +109,80 @@ def build():
     for index, (kind, net) in enumerate(PORTS):
         sheet.port(kind, net, -400, -500 + 40 * index)
 
-    # buffer the reset
-    sheet.inverter("I0", 0, -400, "INB", "IN", 1.68, 2.0, "reset buffer, wide nMOS for the header")
-    sheet.inverter("I1", 200, -400, "GO", "INB", 9.0, 2.0,
-                   "off in standby: long and wider to keep GO ahead of stage 4", OFF_L)
+    # decode the code into segment enables
+    # EN<s> is high when the code is s or more, so every segment after the selected tap stays
+    # stopped. The code is static through a read, so these nets never switch in one.
+    sheet.inverter("C0", 0, 800, "CODEB0", "CODE0", 0.84, 0.42, "code decoder, static during a read", OFF_L)
+    sheet.inverter("C1", 200, 800, "CODEB1", "CODE1", 0.84, 0.42, lp=OFF_L)
+    sheet.inverter("C2", 400, 800, "CODEB2", "CODE2", 0.84, 0.42, lp=OFF_L)
+    sheet.inverter("C3", 600, 800, "CODEB3", "CODE3", 0.84, 0.42, lp=OFF_L)
+    x, y = 0, -1400
+    for name, a, b, kind in (("L1", "CODE0", "CODE1", "or"), ("L3", "CODE0", "CODE1", "and"),
+                             ("H1", "CODE2", "CODE3", "or"), ("H3", "CODE2", "CODE3", "and")):
+        if kind == "or":
+            sheet.nor(name, x, y, f"{name}B", a, b, 0.84, 0.42,
+                      "segment enables, static during a read" if name == "L1" else None)
+        else:
+            sheet.gate(name, x, y, f"{name}B", a, b, 0.42, 0.42)
+        sheet.inverter(f"V{name}", x + 200, y, name, f"{name}B", 0.84, 0.42, lp=OFF_L)
+        x += 400
+    enables = {4: "H1", 8: "CODE3", 12: "H3"}
+    low = {1: ("L1", "L1B"), 2: ("CODE1", "CODEB1"), 3: ("L3", "L3B")}
+    for segment in range(1, 16):
+        if segment in enables:
+            continue
+        group, step = divmod(segment, 4)
+        term, term_b = low[step]
+        if group == 0:
+            sheet.gate(f"E{segment}", x, y, f"EN{segment}", "H1B", term_b, 0.42, 0.42)
+        elif group < 3:
+            high, higher_b = ("H1", "CODEB3") if group == 1 else ("CODE3", "H3B")
+            sheet.gate(f"X{segment}", x, y, f"X{segment}", high, term, 0.42, 0.42)
+            sheet.gate(f"E{segment}", x + 200, y, f"EN{segment}", higher_b, f"X{segment}", 0.42, 0.42)
+        else:
+            sheet.gate(f"X{segment}", x, y, f"X{segment}", "H3", term, 0.42, 0.42)
+            sheet.inverter(f"E{segment}", x + 200, y, f"EN{segment}", f"X{segment}", 0.84, 0.42, lp=OFF_L)
+        enables[segment] = f"EN{segment}"
+        x += 400
 
-    # gate the pull-ups
-    # The rising stages and the SAE driver draw from VR, which a header opens only while IN is
-    # high, so their minimum-length pMOS are stacked under an off long device in standby.
-    sheet.mos("p", "MPH", 400, -400, "VR", "INB", "VDD", 12.0, OFF_L, "header: one rising stage at a time")
-    sheet.gate("EN", 600, -400, "ENB", "IN", "DONE_N", 0.42, 0.84, "SAE enable: IN high and not DONE")
+    # start each enabled segment
+    # GO<s> resets segment s while low and is the rail of its rising stages, so a stopped
+    # segment and every segment in standby hold their nodes with no pMOS left floating.
+    x, y = 0, -400
+    for segment in range(FIRST_GO, 16):
+        go = f"GO{segment}"
+        sheet.mos("p", f"MPST{segment}", x, y, f"GOB{segment}", "IN", "VDD", 0.42, 0.15,
+                  "start: IN high and the segment enabled" if segment == FIRST_GO else None)
+        sheet.mos("p", f"MQST{segment}", x + 100, y, f"GOB{segment}", enables[segment], "VDD", 0.42, 0.15)
+        sheet.mos("n", f"MNST{segment}", x, y + 150, f"GOB{segment}", "IN", f"SG{segment}", 0.84, 0.15)
+        sheet.mos("n", f"MMST{segment}", x, y + 250, f"SG{segment}", enables[segment], "VSS", 0.84, 0.15)
+        sheet.inverter(f"GO{segment}", x + 250, y, go, f"GOB{segment}", GO_WP, GO_WN,
+                       "rail of the rising stages, off in standby: long" if segment == FIRST_GO else None,
+                       OFF_L)
+        x += 450
+
+    # enable the SAE driver
+    # ENB drives the wide header of the SAE driver, so a slow edge here lets the header fight
+    # the pull-down that ends the pulse. Both pMOS have no drain-source voltage in standby.
+    sheet.mos("p", "MPAEN", x, y, "ENB", "IN", "VDD", EN_WP, 0.15, "SAE enable: IN high and not DONE")
+    sheet.mos("p", "MPBEN", x + 100, y, "ENB", "DONE_N", "VDD", EN_WP, 0.15)
+    sheet.mos("n", "MNAEN", x, y + 150, "ENB", "IN", "SEN", EN_WN, 0.15)
+    sheet.mos("n", "MNBEN", x, y + 250, "SEN", "DONE_N", "VSS", EN_WN, 0.15)
 
     # chain of stage pairs
     # The lower stack device is on through a read, as NRD is by a stored 0. A pMOS on every
     # falling node resets the chain in parallel while GO is low, so the chain is ready long before
     # the next read. From stage 4 on, GO also drives the lower device, so that the reset pull-ups
     # do not fight pull-downs still held on by stages that have not reset yet (that fight drew
-    # about 9 pC a read). The first three are weak and keep their lower device on VDD because GO
-    # may still be rising when those stages fall.
+    # about 9 pC a read). The first three fall before any GO could rise, so their reset and lower
+    # devices take the static enable instead: they reset one after another behind IN, and are
+    # held while stopped.
     x = 0
     previous = "IN"
     stage = 0
     taps = ["IN"]
-    for pairs, side in SEGMENTS:
+    for segment, (pairs, side) in enumerate(SEGMENTS, start=1):
+        go = f"GO{segment}"
         for _ in range(pairs):
             stage += 1
             fall, rise = f"F{stage}", f"R{stage}"
@@ -126,13 +190,17 @@ def build():
             sheet.mos("p", f"MPF{stage}", x, 0, fall, previous, "VDD", 0.84, 0.15,
                       "stack copies NRA over NRD, so the chain tracks the read bitline" if first else None)
             weak = stage <= 3
-            sheet.mos("p", f"MQF{stage}", x + 100, 0, fall, "GO", "VDD", 0.42, 0.5 if weak else 0.15,
-                      "reset, weak where GO may still be rising" if first else None)
+            sheet.mos("p", f"MQF{stage}", x + 100, 0, fall, enables[segment] if weak else go, "VDD",
+                      0.42, 0.5 if weak else 0.15, "reset, or hold while stopped" if first else None)
             sheet.mos("n", f"MNF{stage}", x, 150, fall, previous, f"SF{stage}", STACK_W, STACK_L)
-            sheet.mos("n", f"MMF{stage}", x, 250, f"SF{stage}", "VDD" if weak else "GO", "VSS",
-                      STACK_W, STACK_L)
-            sheet.mos("p", f"MPR{stage}", x + 250, 0, rise, fall, "VR", 1.26, 0.15,
-                      "strong pull-up from the gated rail" if first else None)
+            sheet.mos("n", f"MMF{stage}", x, 250, f"SF{stage}", enables[segment] if weak else go,
+                      "VSS", STACK_W, STACK_L)
+            if weak:
+                sheet.mos("p", f"MPR{stage}", x + 250, 0, rise, fall, "VDD", EARLY_WP, OFF_L,
+                          "pull-up straight from VDD, off in standby: long" if first else None)
+            else:
+                sheet.mos("p", f"MPR{stage}", x + 250, 0, rise, fall, go, 1.26, 0.15,
+                          "strong pull-up from the segment's GO" if stage == 4 else None)
             sheet.mos("n", f"MNR{stage}", x + 250, 150, rise, fall, f"SR{stage}", 0.42, STACK_L,
                       "narrow stack, it only acts on reset" if first else None)
             sheet.mos("n", f"MMR{stage}", x + 250, 250, f"SR{stage}", fall, "VSS", 0.42, STACK_L)
@@ -142,11 +210,7 @@ def build():
             x += 400
         taps.append(previous)
 
-    # decode the code
-    sheet.inverter("C0", 0, 800, "CODEB0", "CODE0", 0.84, 0.42, "code decoder, static during a read", OFF_L)
-    sheet.inverter("C1", 200, 800, "CODEB1", "CODE1", 0.84, 0.42, lp=OFF_L)
-    sheet.inverter("C2", 400, 800, "CODEB2", "CODE2", 0.84, 0.42, lp=OFF_L)
-    sheet.inverter("C3", 600, 800, "CODEB3", "CODE3", 0.84, 0.42, lp=OFF_L)
+    # decode the tap
     x = 800
     for group, (low, high) in (("LO", ("CODE0", "CODE1")), ("HI", ("CODE2", "CODE3"))):
         for value in range(4):
@@ -169,8 +233,8 @@ def build():
     x, y = 0, 1500
     for group in range(4):
         node = f"DN{group}"
-        sheet.mos("p", f"MPP{group}", x, y, node, "IN", "VDD", 1.26, 0.15,
-                  "precharge from IN itself" if group == 0 else None)
+        sheet.mos("p", f"MPP{group}", x, y, node, "IN", "VDD", PRE_WP, 0.15,
+                  "precharge from IN, narrow: the tap holds it low until the chain resets" if group == 0 else None)
         sheet.mos("p", f"MKS{group}", x + 100, y, node, f"HIS{group}", "VDD", 0.42, 0.5,
                   "keeper of an unselected node" if group == 0 else None)
         x += 250
@@ -223,7 +287,7 @@ def build():
               "hold low, off while IN and SEL are low")
     sheet.mos("n", "MNKI", x + 600, y + 350, "KD", "IN", "VSS", 0.42, 0.15)
     sheet.mos("n", "MNKS", x + 700, y + 350, "KD", "SEL", "VSS", 0.42, 0.15)
-    sheet.inverter("DN", x + 800, y, "DONE", "DONE_N", 2.0, 1.0, "off in standby: long", OFF_L)
+    sheet.inverter("DN", x + 800, y, "DONE", "DONE_N", 1.0, 0.5, "off in standby: long", OFF_L)
     return sheet
 
 
