@@ -19,6 +19,9 @@ STACK_L = 0.15
 # Every pMOS that is off in standby takes L = 0.25, because at ff, 1.95 V, 125 C a pfet_01v8
 # leaks 195 nA/um at L = 0.15 and 0.05 nA/um at L = 0.25.
 OFF_L = 0.25
+# Off pMOS in the chain's own path take L = 0.2, which leaks 1.1 nA/um there and drives about
+# 40% more than L = 0.25 at 1.4 V.
+FAST_L = 0.2
 PULSE_L = 0.5
 SELECT_W = 1.68
 
@@ -31,7 +34,7 @@ EN_WN = 1.68
 
 # Segments from FIRST_GO on have their own GO, which also feeds their rising stages. The three
 # single stages before it are too early for any GO: they are held by their static enable, and
-# their rising pMOS sit on VDD with a long gate.
+# their rising pMOS sit on VDD.
 FIRST_GO = 4
 GO_WP = 1.5
 GO_WN = 1.0
@@ -157,8 +160,8 @@ def build():
         sheet.mos("n", f"MNST{segment}", x, y + 150, f"GOB{segment}", "IN", f"SG{segment}", 0.84, 0.15)
         sheet.mos("n", f"MMST{segment}", x, y + 250, f"SG{segment}", enables[segment], "VSS", 0.84, 0.15)
         sheet.inverter(f"GO{segment}", x + 250, y, go, f"GOB{segment}", GO_WP, GO_WN,
-                       "rail of the rising stages, off in standby: long" if segment == FIRST_GO else None,
-                       OFF_L)
+                       "rail of the rising stages, off in standby" if segment == FIRST_GO else None,
+                       FAST_L)
         x += 450
 
     # enable the SAE driver
@@ -196,8 +199,8 @@ def build():
             sheet.mos("n", f"MMF{stage}", x, 250, f"SF{stage}", enables[segment] if weak else go,
                       "VSS", STACK_W, STACK_L)
             if weak:
-                sheet.mos("p", f"MPR{stage}", x + 250, 0, rise, fall, "VDD", EARLY_WP, OFF_L,
-                          "pull-up straight from VDD, off in standby: long" if first else None)
+                sheet.mos("p", f"MPR{stage}", x + 250, 0, rise, fall, "VDD", EARLY_WP, FAST_L,
+                          "pull-up straight from VDD, off in standby" if first else None)
             else:
                 sheet.mos("p", f"MPR{stage}", x + 250, 0, rise, fall, go, 1.26, 0.15,
                           "strong pull-up from the segment's GO" if stage == 4 else None)
