@@ -122,9 +122,15 @@ crbl9_14 rbl9_14 0 9.4f
 xcol9_15 rbl9_15 PCH_N SAE9 PCH_N q9_15 vdd 0 t8_colrd
 crbl9_15 rbl9_15 0 9.4f
 
+* code 15 for the taps, its own RDEN buffer and the SAE load of 16 columns (estimate)
+* The chain stops after the selected tap, so only the longest code runs every tap.
+xbrden15 rden_in 0 0 vdd vdd RDEN15 sky130_fd_sc_hd__buf_4
+xdelay15 RDEN15 HIGH HIGH HIGH HIGH SAE15 vdd 0 t8_sdelay
+csae15 SAE15 0 30f
+
 .control
 set num_threads=1
-save v(RDEN3) v(RDEN6) v(RDEN9) v(SAE3) v(SAE6) v(SAE9) v(vdd) v(xdelay6.R1) v(xdelay6.R2) v(xdelay6.R3) v(xdelay6.R4) v(xdelay6.R5) v(xdelay6.R6) v(xdelay6.R7) v(xdelay6.R8) v(xdelay6.R10) v(xdelay6.R12) v(xdelay6.R14) v(xdelay6.R17) v(xdelay6.R21) v(xdelay6.R25) v(xdelay6.R30)
+save v(RDEN3) v(RDEN6) v(RDEN9) v(RDEN15) v(SAE3) v(SAE6) v(SAE9) v(vdd) v(xdelay15.R1) v(xdelay15.R2) v(xdelay15.R3) v(xdelay15.R4) v(xdelay15.R5) v(xdelay15.R6) v(xdelay15.R7) v(xdelay15.R8) v(xdelay15.R10) v(xdelay15.R12) v(xdelay15.R14) v(xdelay15.R17) v(xdelay15.R21) v(xdelay15.R25) v(xdelay15.R30)
 tran 5p 40n 0 20p
 let half = 0.5*v(vdd)[0]
 
@@ -139,31 +145,31 @@ print sae_code3_ps sae_code6_ps sae_code9_ps
 
 * RDEN to each tap, and each tap over the one before
 * Taps 14 and 15 come after RDEN falls at ss, so they are left out.
-meas tran t_tap1 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R1) val=$&half rise=2
+meas tran t_tap1 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R1) val=$&half rise=2
 let tap1_ps = t_tap1*1e12
-meas tran t_tap2 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R2) val=$&half rise=2
+meas tran t_tap2 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R2) val=$&half rise=2
 let tap2_ps = t_tap2*1e12
-meas tran t_tap3 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R3) val=$&half rise=2
+meas tran t_tap3 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R3) val=$&half rise=2
 let tap3_ps = t_tap3*1e12
-meas tran t_tap4 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R4) val=$&half rise=2
+meas tran t_tap4 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R4) val=$&half rise=2
 let tap4_ps = t_tap4*1e12
-meas tran t_tap5 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R5) val=$&half rise=2
+meas tran t_tap5 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R5) val=$&half rise=2
 let tap5_ps = t_tap5*1e12
-meas tran t_tap6 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R6) val=$&half rise=2
+meas tran t_tap6 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R6) val=$&half rise=2
 let tap6_ps = t_tap6*1e12
-meas tran t_tap7 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R7) val=$&half rise=2
+meas tran t_tap7 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R7) val=$&half rise=2
 let tap7_ps = t_tap7*1e12
-meas tran t_tap8 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R8) val=$&half rise=2
+meas tran t_tap8 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R8) val=$&half rise=2
 let tap8_ps = t_tap8*1e12
-meas tran t_tap9 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R10) val=$&half rise=2
+meas tran t_tap9 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R10) val=$&half rise=2
 let tap9_ps = t_tap9*1e12
-meas tran t_tap10 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R12) val=$&half rise=2
+meas tran t_tap10 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R12) val=$&half rise=2
 let tap10_ps = t_tap10*1e12
-meas tran t_tap11 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R14) val=$&half rise=2
+meas tran t_tap11 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R14) val=$&half rise=2
 let tap11_ps = t_tap11*1e12
-meas tran t_tap12 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R17) val=$&half rise=2
+meas tran t_tap12 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R17) val=$&half rise=2
 let tap12_ps = t_tap12*1e12
-meas tran t_tap13 trig v(RDEN6) val=$&half rise=2 targ v(xdelay6.R21) val=$&half rise=2
+meas tran t_tap13 trig v(RDEN15) val=$&half rise=2 targ v(xdelay15.R21) val=$&half rise=2
 let tap13_ps = t_tap13*1e12
 let step2 = t_tap2/t_tap1
 let step3 = t_tap3/t_tap2

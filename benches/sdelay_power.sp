@@ -1,47 +1,134 @@
-* sdelay_power: supply charge of the delay line in a read and a write cycle
+* sdelay_power: energy of the delay line in a read and a write cycle, at codes 5 and 6
 
-* supply of the delay line alone
-vdelay VDD 0 {vdd}
+* one supply for each delay line, one for the columns
+vline5 vdd5 0 {vdd}
+vline6 vdd6 0 {vdd}
+vcol vdd_col 0 {vdd}
 
-* read at 0, write at 20 ns, read at 40 ns
+* a read, a rest of 1 us, two reads, a write and a read
 * RDEN rises after the decode-ready edge and falls with CLK, as t8_ctrl drives it.
-vrden RDEN 0 pwl(0 0 0.9n 0 1.05n {vdd} 10.25n {vdd} 10.4n 0 40.9n 0 41.05n {vdd} 50.25n {vdd} 50.4n 0)
+vrden5 RDEN5 0 pwl(0 0 0.9n 0 1.05n {vdd} 10.25n {vdd} 10.4n 0
++ 1020.9n 0 1021.05n {vdd} 1030.25n {vdd} 1030.4n 0 1040.9n 0 1041.05n {vdd} 1050.25n {vdd} 1050.4n 0
++ 1080.9n 0 1081.05n {vdd} 1090.25n {vdd} 1090.4n 0)
+vrden6 RDEN6 0 pwl(0 0 0.9n 0 1.05n {vdd} 10.25n {vdd} 10.4n 0
++ 1020.9n 0 1021.05n {vdd} 1030.25n {vdd} 1030.4n 0 1040.9n 0 1041.05n {vdd} 1050.25n {vdd} 1050.4n 0
++ 1080.9n 0 1081.05n {vdd} 1090.25n {vdd} 1090.4n 0)
+vpch pch_n 0 pwl(0 0 0.9n 0 1.0n {vdd} 10.6n {vdd} 10.7n 0
++ 1020.9n 0 1021.0n {vdd} 1030.6n {vdd} 1030.7n 0 1040.9n 0 1041.0n {vdd} 1050.6n {vdd} 1050.7n 0
++ 1060.9n 0 1061.0n {vdd} 1070.6n {vdd} 1070.7n 0 1080.9n 0 1081.0n {vdd} 1090.6n {vdd} 1090.7n 0)
+vhigh HIGH 0 {vdd}
+vlow LOW 0 0
 
-* code 6, the typical calibrated code
-vcode0 CODE0 0 0
-vcode1 CODE1 0 {vdd}
-vcode2 CODE2 0 {vdd}
-vcode3 CODE3 0 0
+* code 5 and code 6
+xdelay5 RDEN5 HIGH LOW HIGH LOW SAE5 vdd5 0 t8_sdelay
+xdelay6 RDEN6 LOW HIGH HIGH LOW SAE6 vdd6 0 t8_sdelay
 
-xdelay RDEN CODE0 CODE1 CODE2 CODE3 SAE VDD 0 t8_sdelay
+* SAE load of the macro: 16 latch inputs and the wire (estimate)
+* Every bitline stays precharged, so the columns only load SAE.
+csae5 SAE5 0 8f
+xcol5_0 rbl5_0 pch_n SAE5 pch_n q5_0 vdd_col 0 t8_colrd
+xcol5_1 rbl5_1 pch_n SAE5 pch_n q5_1 vdd_col 0 t8_colrd
+xcol5_2 rbl5_2 pch_n SAE5 pch_n q5_2 vdd_col 0 t8_colrd
+xcol5_3 rbl5_3 pch_n SAE5 pch_n q5_3 vdd_col 0 t8_colrd
+xcol5_4 rbl5_4 pch_n SAE5 pch_n q5_4 vdd_col 0 t8_colrd
+xcol5_5 rbl5_5 pch_n SAE5 pch_n q5_5 vdd_col 0 t8_colrd
+xcol5_6 rbl5_6 pch_n SAE5 pch_n q5_6 vdd_col 0 t8_colrd
+xcol5_7 rbl5_7 pch_n SAE5 pch_n q5_7 vdd_col 0 t8_colrd
+xcol5_8 rbl5_8 pch_n SAE5 pch_n q5_8 vdd_col 0 t8_colrd
+xcol5_9 rbl5_9 pch_n SAE5 pch_n q5_9 vdd_col 0 t8_colrd
+xcol5_10 rbl5_10 pch_n SAE5 pch_n q5_10 vdd_col 0 t8_colrd
+xcol5_11 rbl5_11 pch_n SAE5 pch_n q5_11 vdd_col 0 t8_colrd
+xcol5_12 rbl5_12 pch_n SAE5 pch_n q5_12 vdd_col 0 t8_colrd
+xcol5_13 rbl5_13 pch_n SAE5 pch_n q5_13 vdd_col 0 t8_colrd
+xcol5_14 rbl5_14 pch_n SAE5 pch_n q5_14 vdd_col 0 t8_colrd
+xcol5_15 rbl5_15 pch_n SAE5 pch_n q5_15 vdd_col 0 t8_colrd
+csae6 SAE6 0 8f
+xcol6_0 rbl6_0 pch_n SAE6 pch_n q6_0 vdd_col 0 t8_colrd
+xcol6_1 rbl6_1 pch_n SAE6 pch_n q6_1 vdd_col 0 t8_colrd
+xcol6_2 rbl6_2 pch_n SAE6 pch_n q6_2 vdd_col 0 t8_colrd
+xcol6_3 rbl6_3 pch_n SAE6 pch_n q6_3 vdd_col 0 t8_colrd
+xcol6_4 rbl6_4 pch_n SAE6 pch_n q6_4 vdd_col 0 t8_colrd
+xcol6_5 rbl6_5 pch_n SAE6 pch_n q6_5 vdd_col 0 t8_colrd
+xcol6_6 rbl6_6 pch_n SAE6 pch_n q6_6 vdd_col 0 t8_colrd
+xcol6_7 rbl6_7 pch_n SAE6 pch_n q6_7 vdd_col 0 t8_colrd
+xcol6_8 rbl6_8 pch_n SAE6 pch_n q6_8 vdd_col 0 t8_colrd
+xcol6_9 rbl6_9 pch_n SAE6 pch_n q6_9 vdd_col 0 t8_colrd
+xcol6_10 rbl6_10 pch_n SAE6 pch_n q6_10 vdd_col 0 t8_colrd
+xcol6_11 rbl6_11 pch_n SAE6 pch_n q6_11 vdd_col 0 t8_colrd
+xcol6_12 rbl6_12 pch_n SAE6 pch_n q6_12 vdd_col 0 t8_colrd
+xcol6_13 rbl6_13 pch_n SAE6 pch_n q6_13 vdd_col 0 t8_colrd
+xcol6_14 rbl6_14 pch_n SAE6 pch_n q6_14 vdd_col 0 t8_colrd
+xcol6_15 rbl6_15 pch_n SAE6 pch_n q6_15 vdd_col 0 t8_colrd
+crbl5_0 rbl5_0 0 9.4f
+crbl5_1 rbl5_1 0 9.4f
+crbl5_2 rbl5_2 0 9.4f
+crbl5_3 rbl5_3 0 9.4f
+crbl5_4 rbl5_4 0 9.4f
+crbl5_5 rbl5_5 0 9.4f
+crbl5_6 rbl5_6 0 9.4f
+crbl5_7 rbl5_7 0 9.4f
+crbl5_8 rbl5_8 0 9.4f
+crbl5_9 rbl5_9 0 9.4f
+crbl5_10 rbl5_10 0 9.4f
+crbl5_11 rbl5_11 0 9.4f
+crbl5_12 rbl5_12 0 9.4f
+crbl5_13 rbl5_13 0 9.4f
+crbl5_14 rbl5_14 0 9.4f
+crbl5_15 rbl5_15 0 9.4f
+crbl6_0 rbl6_0 0 9.4f
+crbl6_1 rbl6_1 0 9.4f
+crbl6_2 rbl6_2 0 9.4f
+crbl6_3 rbl6_3 0 9.4f
+crbl6_4 rbl6_4 0 9.4f
+crbl6_5 rbl6_5 0 9.4f
+crbl6_6 rbl6_6 0 9.4f
+crbl6_7 rbl6_7 0 9.4f
+crbl6_8 rbl6_8 0 9.4f
+crbl6_9 rbl6_9 0 9.4f
+crbl6_10 rbl6_10 0 9.4f
+crbl6_11 rbl6_11 0 9.4f
+crbl6_12 rbl6_12 0 9.4f
+crbl6_13 rbl6_13 0 9.4f
+crbl6_14 rbl6_14 0 9.4f
+crbl6_15 rbl6_15 0 9.4f
 
-* SAE load of 16 columns
-csae SAE 0 30f
-
-* half supply, the measuring level
-vhalf HALF 0 {vdd/2}
+.options klu
 
 .control
 set num_threads=1
-tran 10p 60n 0 20p
+save v(RDEN5) v(RDEN6) v(SAE5) v(SAE6) v(vdd5) i(vline5) i(vline6) i(vrden5) i(vrden6)
+tran 10p 1100n 0 100p
+let supply = v(vdd5)[0]
+let half = 0.5*supply
 
-* charge in pC of the second read and of the write, high and low phase
-meas tran read_high integ i(vdelay) from=40n to=50n
-meas tran read_low integ i(vdelay) from=50n to=60n
-meas tran write_high integ i(vdelay) from=20n to=30n
-meas tran write_low integ i(vdelay) from=30n to=40n
-let read_high_pc = -read_high*1e12
-let read_low_pc = -read_low*1e12
-let write_pc = -(write_high+write_low)*1e12
-print read_high_pc read_low_pc write_pc
+* energy of the second of two reads and of the write, in pJ
+meas tran q_read5 integ i(vline5) from=1040n to=1060n
+meas tran q_read6 integ i(vline6) from=1040n to=1060n
+meas tran q_write5 integ i(vline5) from=1060n to=1080n
+meas tran q_write6 integ i(vline6) from=1060n to=1080n
+let read_code5_pj = -q_read5*supply*1e12
+let read_code6_pj = -q_read6*supply*1e12
+let write_code5_pj = -q_write5*supply*1e12
+let write_code6_pj = -q_write6*supply*1e12
+print read_code5_pj read_code6_pj write_code5_pj write_code6_pj
 
-* SAE delay and the reset of stage 20
-let half = v(HALF)[0]
-meas tran sae_ns trig v(RDEN) val=$&half rise=2 targ v(SAE) val=$&half rise=2
-meas tran reset_ns trig v(RDEN) val=$&half fall=2 targ v(xdelay.F20) val=$&half rise=2
-let sae_ps = sae_ns*1e12
-let reset_ps = reset_ns*1e12
-print sae_ps reset_ps
+* charge that RDEN's driver puts into IN on a rising edge, as a capacitance in fF
+meas tran q_in5 integ i(vrden5) from=1040.8n to=1045n
+meas tran q_in6 integ i(vrden6) from=1040.8n to=1045n
+let in_code5_ff = -q_in5/supply*1e15
+let in_code6_ff = -q_in6/supply*1e15
+print in_code5_ff in_code6_ff
+
+* RDEN to SAE in the first read after the rest and in the next one
+meas tran t_rest5 trig v(RDEN5) val=$&half rise=2 targ v(SAE5) val=$&half rise=2
+meas tran t_next5 trig v(RDEN5) val=$&half rise=3 targ v(SAE5) val=$&half rise=3
+meas tran t_rest6 trig v(RDEN6) val=$&half rise=2 targ v(SAE6) val=$&half rise=2
+meas tran t_next6 trig v(RDEN6) val=$&half rise=3 targ v(SAE6) val=$&half rise=3
+let sae_rest_code5_ps = t_rest5*1e12
+let sae_next_code5_ps = t_next5*1e12
+let sae_rest_code6_ps = t_rest6*1e12
+let sae_next_code6_ps = t_next6*1e12
+print sae_rest_code5_ps sae_next_code5_ps sae_rest_code6_ps sae_next_code6_ps
 .endc
 
 .end
