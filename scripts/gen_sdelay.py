@@ -204,9 +204,8 @@ def build():
             else:
                 sheet.mos("p", f"MPR{stage}", x + 250, 0, rise, fall, go, 1.26, 0.15,
                           "strong pull-up from the segment's GO" if stage == 4 else None)
-            sheet.mos("n", f"MNR{stage}", x + 250, 150, rise, fall, f"SR{stage}", 0.42, STACK_L,
-                      "narrow stack, it only acts on reset" if first else None)
-            sheet.mos("n", f"MMR{stage}", x + 250, 250, f"SR{stage}", fall, "VSS", 0.42, STACK_L)
+            sheet.mos("n", f"MNR{stage}", x + 250, 150, rise, fall, "VSS", 0.42, 2 * STACK_L,
+                      "weak, it only acts on reset: one long device, no stack node to float" if first else None)
             if side:
                 sheet.cap(f"C{stage}", x + 150, 450, fall, side)
             previous = rise
