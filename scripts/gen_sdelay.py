@@ -19,8 +19,8 @@ STACK_L = 0.15
 # Every pMOS that is off in standby takes L = 0.25, because at ff, 1.95 V, 125 C a pfet_01v8
 # leaks 195 nA/um at L = 0.15 and 0.05 nA/um at L = 0.25.
 OFF_L = 0.25
-# Off pMOS in the chain's own path take L = 0.2, which leaks 1.1 nA/um there and drives about
-# 40% more than L = 0.25 at 1.4 V.
+# Off pMOS in the chain's own path take L = 0.2, which leaks 1.1 nA/um there and keeps the
+# last tap within 20 ns of RDEN at ss, 1.4 V, -40 C.
 FAST_L = 0.2
 PULSE_L = 0.5
 SELECT_W = 1.68
