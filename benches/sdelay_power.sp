@@ -129,6 +129,7 @@ let sae_next_code5_ps = t_next5*1e12
 let sae_rest_code6_ps = t_rest6*1e12
 let sae_next_code6_ps = t_next6*1e12
 print sae_rest_code5_ps sae_next_code5_ps sae_rest_code6_ps sae_next_code6_ps
+shell python3 $ROOT/measure/cpu.py
 .endc
 
 .end
