@@ -1346,3 +1346,43 @@ bench source whose edges are not needed in an analysis still puts them into ever
 time points, which doubled the deck's CPU time until the source was kept flat outside its own
 analysis. XSPICE bridges also act only at analog time points, so the known-answer deck of the
 search needs a 2 ps largest step for its edges to land to the picosecond.
+
+Stopping the delay line moved its energy into a fight
+-----------------------------------------------------
+
+With the chain stopped after tap 6, a read at tt still took 1.8 pJ (sdelay_power bench). Splitting
+the supplies by block showed 0.97 pJ on the SAE driver. Its header gate (20/0.25 um) was driven by
+a 0.42/0.84 NAND, so it turned off about 300 ps after DONE had turned the pull-down on, and the
+two fought. The enable NAND now has 1.0/1.68 um devices and the header is 8 um wide, which brought
+the SAE driver to 0.26 pJ. The precharge of the tap nodes fought the selected tap in the same way
+after every read, because it turns on with RDEN's fall while the tap stays high until the chain has
+reset, so it is now 0.42 um wide in place of 1.26 um. A read now costs 0.813 pJ at code 5 and
+0.928 pJ at code 6 at tt, against about 5.5 pJ before.
+
+The first stages of a stopped chain
+-----------------------------------
+
+When the first three stages were fed from their segment's GO, the first tap came 70 ps late,
+because their reset pMOS stayed on until GO rose and fought the first falling edge. These stages
+now take the static segment enable for their reset and lower devices, reset one after another
+behind IN, and draw their pull-up from VDD through L = 0.2 um pMOS. From segment 4 on, GO is high
+long before the wave arrives, so it feeds the rising stages, and no gated rail is left to float.
+The first read after a 1 us rest now matches the next read within 0.25% at tt and at ff, 1.95 V,
+-40 C (771.3 against 770.2 ps at code 5 and tt).
+
+Stack nodes gated by the same net
+---------------------------------
+
+The rising stage's pull-down was two nMOS in series, both gated by the falling node. Their middle
+node floated at ground once both were off and was pulled 434 mV below VSS at ff, 1.95 V, -40 C.
+One 0.42/0.3 um device has the same gate area and strength and no middle node.
+
+Long pMOS in the delay path at 1.4 V
+------------------------------------
+
+With the GO drivers and the first rising pMOS at L = 0.25 um, tap 15 at ss_1v40_m40 came after the
+model bench's 20 ns RDEN window and the model bench failed. At L = 0.2 um these devices leak 1.1
+nA/um at ff_1v95_125 and the line's standby current is 0.035 uA, and tap 15 comes at 19.5 ns. Note
+that the stopped line is 15 to 30% slower a stage than the first cut, so the model holds code 4 at
+ss_1v40_m40 where it held 5, and the model bench's transistor access there rose from 4.93 to 5.37
+ns.

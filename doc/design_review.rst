@@ -248,6 +248,135 @@ restarts only where it was low at the edge before. Note that two pulses on conse
 therefore one held RECAL and restart the calibration once. RECAL must be low for at least one
 edge between two restarts.
 
+Review of the drawn tile, model and logic
+-----------------------------------------
+
+A third review read every netlist, bench, measurement script and document of the macro with the
+drawn tile, the model and the logic, and ran short probe decks of one column, the delay line and
+t8_ctrl. A review of the changed plan (P1 to P5) followed, with nothing simulated. Status gives the
+figures of the clean-clone run that the README's results table names, unless it names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 16 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - At sf, 1.4 V, -40 C a forced code 4 misreads word 15 while the bitline margin reads
+       569.7 mV, because the read bitline is near ground long before SAE and the figure is the
+       trip voltage whatever SAE does. Keeper gates are 7 of SN's 10 fF.
+     - serious
+     - The keeper has its own inverter from RBL, so SN carries the skewed inverter's load and
+       the latch's input inverter alone. The margin bench judges both columns' outputs and
+       measures the sense slack directly on every sample.
+     - margin bench (``misreads``, ``slack_steps``), rows read_misreads, sense_slack and
+       sense_slack_crossings; keeper and sense_setup design benches
+     - STATUS_D1
+   * - D2
+     - Every read runs all 30 stages of the delay line: 5.5 pJ a read at tt, 37% of the 374 uW.
+       The sense headers toggle in every cycle, and the logic's share lies outside the figure.
+     - serious
+     - The delay line stops after the selected tap by the code, each later segment held by its
+       own GO. The sense headers switch on SEN, which t8_ctrl raises in read cycles only. The
+       macro bench prints the energy a cycle of each block, and the logic's power from its
+       routed netlist is added to the macro's in a goal.
+     - sdelay_power design bench, macro bench (``e_*_pj``), cal_flow (``logic_power_uw``),
+       power row and power_with_logic_uw goal
+     - STATUS_D2
+   * - D3
+     - At ff, 1.95 V, -40 C the delay line's gated rail VR reaches 2.33 V, the keeper's mid-node
+       KEEP 2.85 V and SH 0.32 V above the supply. The first read after a rest is 7 to 10%
+       slower than the next.
+     - serious
+     - No gated rail in the delay line, one long keeper device with no mid-node, SH held at VSS
+       while the header is off, transmission-gate latches whose every node is driven.
+     - rails bench and row; sdelay_power (first read after a 1 us rest)
+     - STATUS_D3
+   * - D4
+     - Column B of the margin slice has its bitline measured but its output neither saved nor
+       checked.
+     - moderate
+     - Both columns' outputs are saved and judged in every read of every sample, and the slack
+       is measured on each.
+     - margin bench (``slack_a_ps``, ``slack_b_ps``, ``misreads``), read_misreads row
+     - STATUS_D4
+   * - D5
+     - The project's ci_time row was held to 60 minutes, where the specification aims at 30.
+     - moderate
+     - ci_time is judged against 30 minutes with its analysis. The job count follows the
+       machine's cores and memory, and CI prints the sum of every ngspice run's CPU time
+       against a budget of 360 CPU-minutes.
+     - ci_time and ci_cpu items of the pending list, ``scripts/cpu_sum.py``
+     - STATUS_D5
+   * - D6
+     - Cells are mirrored in x, so the storage nodes of neighbouring bits of a word sit 0.98 um
+       apart in one p-region, which gives the horizontal two-bit upsets that a single-error
+       correcting word cannot mend.
+     - moderate (for the 64-bit word)
+     - The p-n-p-n cell order of the multiple-bit-upset tolerant 8T layout, with the 64-bit
+       word.
+     - not built; the 64-bit word is not started
+     - open
+   * - D7
+     - The README and the datasheet quoted different runs, leakage rows named a view that the
+       runs did not use, RECAL was called a one-cycle pulse where a held RECAL is accepted,
+       design-review figures were older than the results table, t8_tile_load was included but
+       unused, the array's wire estimates came from an old cell pitch, and no document said what
+       to do with CLK through a supply change.
+     - minor
+     - One results table, in the README, from one named run, which the datasheet and this table
+       cite. The port table describes RECAL as it is taken. The datasheet has a section on a
+       supply change. The unused include is gone.
+     - README, datasheet
+     - STATUS_D7
+   * - P1
+     - The margin bench held code 5 at ss_1v40_m40 where the macro holds 6, and the deck on the
+       macro's own control path costs about 9 CPU-minutes a sample.
+     - serious
+     - The slice calibrates on a discharging replica column, its bench sources are timed from
+       the model bench's control and decoder run, and its SAE carries the measured load of the
+       14 columns that it leaves out (37 fF in place of 50 fF, which delayed SAE by a step).
+     - margin bench (``code``), the datasheet's per-corner table beside the macro bench's code
+     - STATUS_P1
+   * - P2
+     - Forced codes cannot resolve half a code step of slack.
+     - serious
+     - The decoder's and the delay line's RDEN come from two buffered sources, and the deck
+       bisects the decoder's delay until a column misreads, to 1/64 of the SAE delay. A
+       known-answer deck with a planted 40 ps offset checks the search.
+     - margin and drift benches, ``tests/test_search.py``
+     - STATUS_P2
+   * - P3
+     - Clocked-inverter stack nodes float (SPD at -438 mV), SH floats through the precharge, and
+       stopping the chain by DONE races it.
+     - serious
+     - Transmission-gate latches, the header off only after the bitline is precharged with SH
+       held at VSS, the chain stopped by the code (static through a read), and the rails row
+       judged at the 1.95 V corner at both temperatures.
+     - rails row
+     - STATUS_P3
+   * - P4
+     - The drift rows read the blind margin figure at 1.4 V only, and at ff, 1.95 V the pass code
+       moves from 4 cold to 5 hot.
+     - moderate
+     - The drift bench prints the sense slack of both columns, calibrated at one end of the
+       temperature range and read at the other, at 1.4 V and at ff, 1.95 V.
+     - drift bench, rows drift_slack and drift_slack_fast
+     - STATUS_P4
+   * - P5
+     - The CI bound cannot be decided, and new benches name no cuts.
+     - moderate
+     - The run is budgeted in ngspice CPU seconds, printed by CI. The energy by block comes from
+       the macro bench's own run. The margin_fixed and margin_path benches were dropped.
+     - ``scripts/cpu_sum.py`` in ``make test``
+     - STATUS_P5
+
 Planted faults
 ~~~~~~~~~~~~~~
 
