@@ -52,7 +52,6 @@ violations=$((routed > reported ? routed : reported))
 RESULTS=$results TONWELL8_SDC=$root/flow/constraint.sdc \
   SLOW_LIB_FILES=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v40.lib \
   FAST_LIB_FILES=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib \
-  TYPICAL_LIB_FILES=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
   RCX_RULES=$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules \
   openroad -exit -no_init -threads 2 "$root/flow/timing.tcl" > "$work/timing.log" 2>&1 || {
     tail -40 "$work/timing.log"; echo "timing failed; its log is $work/timing.log"; exit 1; }
@@ -60,8 +59,15 @@ grep -E '^corner |^logic_cells = |^antenna_violations = ' "$work/timing.log"
 setup=$(sed -n 's/^setup_slack_ns = //p' "$work/timing.log")
 hold=$(sed -n 's/^hold_slack_ns = //p' "$work/timing.log")
 antenna=$(sed -n 's/^antenna_violations = //p' "$work/timing.log")
+
+# report the logic's power at typical
+RESULTS=$results TONWELL8_SDC=$root/flow/constraint.sdc \
+  TYPICAL_LIB_FILES=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+  RCX_RULES=$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules \
+  openroad -exit -no_init -threads 2 "$root/flow/power.tcl" > "$work/power.log" 2>&1 || {
+    tail -40 "$work/power.log"; echo "the power report failed; its log is $work/power.log"; exit 1; }
 power=$(awk '/^power at typical/ { found = 1 } found && $1 == "Total" { printf "%.2f", $5 * 1e6; exit }' \
-  "$work/timing.log")
+  "$work/power.log")
 test -n "$setup" && test -n "$hold" && test -n "$antenna" && test -n "$power"
 
 echo "route_violations = $((violations + antenna))"

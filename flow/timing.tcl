@@ -1,10 +1,9 @@
 # Sign-off timing of the routed logic
 
-# load the routed block at both corners and at typical for power
-define_corners slow fast typical
+# load the routed block at both corners
+define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB_FILES)
 read_liberty -corner fast $::env(FAST_LIB_FILES)
-read_liberty -corner typical $::env(TYPICAL_LIB_FILES)
 read_db $::env(RESULTS)/6_final.odb
 
 # extract parasitics from the routed wires
@@ -38,11 +37,3 @@ foreach cell [get_cells *] {
   if {![regexp {__(tapvpwrvgnd|fill|decap)} [get_property $cell ref_name]]} { incr logic_cells }
 }
 puts "logic_cells = $logic_cells"
-
-# report power at typical with the macro bench's alternating reads and writes
-# The logic is idle once it holds a code, so its registers keep their values, and the macro's
-# taps hold every q input low while READY is high, so no input moves.
-set_power_activity -input_ports [get_ports {q[*] rst_n recal}] -activity 0.0
-set_power_activity -pins [all_registers -output_pins] -activity 0.0
-puts "power at typical"
-report_power -corner typical

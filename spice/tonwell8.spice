@@ -67,7 +67,11 @@ xcolwr15 WBL15 WBLB15 WDATA15 WREN PCH_N VDD_WRITE VSS t8_colwr
 * Kit cells keep the bridges off the analog nets, so no bridge loads Q or CLK. The calibration
 * reads Q only while READY is low, so the taps hold Q's copy low while READY is high and the
 * logic's inputs stand still through the core's reads.
-xtap_clk CLK VSS VSS VDD_LOGIC VDD_LOGIC CLK_TAP sky130_fd_sc_hd__buf_2
+* The logic's clock is gated while READY is high and RECAL is low, because the calibration
+* holds its code then. RECAL opens the gate in the cycle before the edge that samples it, and
+* reset drops READY, so the logic sees every edge that it acts on.
+xtap_clk_enable RECAL READY_I VSS VSS VDD_LOGIC VDD_LOGIC CLK_ENABLE sky130_fd_sc_hd__or2b_1
+xtap_clk CLK CLK_ENABLE VSS VSS VDD_LOGIC VDD_LOGIC CLK_TAP sky130_fd_sc_hd__dlclkp_1
 xtap_rst RST_N VSS VSS VDD_LOGIC VDD_LOGIC RST_TAP sky130_fd_sc_hd__buf_1
 xtap_recal RECAL VSS VSS VDD_LOGIC VDD_LOGIC RECAL_TAP sky130_fd_sc_hd__buf_1
 xtap_q0 READY_I Q0 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP0 sky130_fd_sc_hd__nor2b_1
