@@ -56,8 +56,9 @@ CLK                input      50 MHz, 50% duty. The low phase precharges the bit
                               for standby.
 RST_N              input      asynchronous reset, active low. Calibration starts after its release,
                               which is synchronised inside the macro.
-RECAL              input      one-cycle pulse, synchronous to CLK. Send it once the supply has settled
-                              at a new level.
+RECAL              input      synchronous to CLK. Send it once the supply has settled at a new level.
+                              The calibration restarts at its rising edge, so a RECAL held for
+                              several cycles restarts it once.
 CE                 input      request enable, captured at the rising edge of CLK
 WE                 input      1 writes D to word A, 0 reads word A
 A[3:0]             input      word address
@@ -404,7 +405,7 @@ these steps:
 2. Change the supply and wait until it has settled at its new level.
 3. Restart CLK and send RECAL (a pulse of one or more cycles; a RECAL held high restarts the
    calibration once, at its rising edge).
-4. Wait for READY, which falls at the edge after RECAL is sampled and rises again within 64
+4. Wait for READY, which falls after the edge that samples RECAL and rises again within 64
    cycles. Requests sent while READY is low are not taken.
 
 The recal bench simulates exactly this sequence at every corner's process and temperature. It

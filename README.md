@@ -42,7 +42,7 @@ It holds the first code that reads correctly twice plus one guard step.
 | VDD, VSS | supply | one supply, 1.4 V to 1.95 V |
 | CLK | input | 50 MHz, 50% duty; the low phase precharges, standby is CLK stopped low |
 | RST_N | input | asynchronous, active low; calibration starts after its synchronised release |
-| RECAL | input | one-cycle pulse, synchronous to CLK, sent once the supply has settled at a new level |
+| RECAL | input | synchronous to CLK, sent once the supply has settled at a new level; the calibration restarts at its rising edge, so a RECAL held for several cycles restarts it once |
 | CE, WE, A[3:0], D[15:0] | input | request captured at the rising edge of CLK; WE = 1 writes D to word A |
 | Q[15:0] | output | read data, valid at most 8 ns after the rising edge, held until the next read |
 | READY | output | 1 while calibration holds a code; requests are taken only then |
