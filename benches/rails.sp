@@ -78,17 +78,17 @@ save vdd Q xrd.KB xrd.MA xrd.MAB xrd.MF xrd.MI xrd.PCH xrd.SAEB xrd.SF xrd.SH xr
 + xsd.R11 xsd.R12 xsd.R13 xsd.R14 xsd.R15 xsd.R16 xsd.R17 xsd.R18 xsd.R19 xsd.R2 xsd.R20 xsd.R21
 + xsd.R22 xsd.R23 xsd.R24 xsd.R25 xsd.R26 xsd.R27 xsd.R28 xsd.R29 xsd.R3 xsd.R30 xsd.R4 xsd.R5
 + xsd.R6 xsd.R7 xsd.R8 xsd.R9 xsd.SAED xsd.SAEDD xsd.SE1 xsd.SE10 xsd.SE11 xsd.SE2 xsd.SE3
-+ xsd.SE5 xsd.SE6 xsd.SE7 xsd.SE9 xsd.SEL xsd.SEN xsd.SF1 xsd.SF10 xsd.SF11 xsd.SF12 xsd.SF13
-+ xsd.SF14 xsd.SF15 xsd.SF16 xsd.SF17 xsd.SF18 xsd.SF19 xsd.SF2 xsd.SF20 xsd.SF21 xsd.SF22
-+ xsd.SF23 xsd.SF24 xsd.SF25 xsd.SF26 xsd.SF27 xsd.SF28 xsd.SF29 xsd.SF3 xsd.SF30 xsd.SF4
-+ xsd.SF5 xsd.SF6 xsd.SF7 xsd.SF8 xsd.SF9 xsd.SG10 xsd.SG11 xsd.SG12 xsd.SG13 xsd.SG14 xsd.SG15
-+ xsd.SG4 xsd.SG5 xsd.SG6 xsd.SG7 xsd.SG8 xsd.SG9 xsd.SH3 xsd.SHI0 xsd.SHI1 xsd.SHI2 xsd.SHI3
-+ xsd.SK0 xsd.SK1 xsd.SK10 xsd.SK11 xsd.SK12 xsd.SK13 xsd.SK14 xsd.SK15 xsd.SK2 xsd.SK3 xsd.SK4
-+ xsd.SK5 xsd.SK6 xsd.SK7 xsd.SK8 xsd.SK9 xsd.SL3 xsd.SLO0 xsd.SLO1 xsd.SLO2 xsd.SLO3 xsd.SO1
-+ xsd.SO2 xsd.SO3 xsd.SS1 xsd.SS2 xsd.SS3 xsd.SU xsd.SX10 xsd.SX11 xsd.SX13 xsd.SX14 xsd.SX15
-+ xsd.SX5 xsd.SX6 xsd.SX7 xsd.SX9 xsd.TH1 xsd.TK0 xsd.TK1 xsd.TK10 xsd.TK11 xsd.TK12 xsd.TK13
-+ xsd.TK14 xsd.TK15 xsd.TK2 xsd.TK3 xsd.TK4 xsd.TK5 xsd.TK6 xsd.TK7 xsd.TK8 xsd.TK9 xsd.TL1
-+ xsd.X10 xsd.X11 xsd.X13 xsd.X14 xsd.X15 xsd.X5 xsd.X6 xsd.X7 xsd.X9 xwr.LOWL xwr.LOWR
++ xsd.SE5 xsd.SE6 xsd.SE7 xsd.SE9 xsd.SEL xsd.SELB xsd.SEN xsd.SF1 xsd.SF10 xsd.SF11 xsd.SF12
++ xsd.SF13 xsd.SF14 xsd.SF15 xsd.SF16 xsd.SF17 xsd.SF18 xsd.SF19 xsd.SF2 xsd.SF20 xsd.SF21
++ xsd.SF22 xsd.SF23 xsd.SF24 xsd.SF25 xsd.SF26 xsd.SF27 xsd.SF28 xsd.SF29 xsd.SF3 xsd.SF30
++ xsd.SF4 xsd.SF5 xsd.SF6 xsd.SF7 xsd.SF8 xsd.SF9 xsd.SG10 xsd.SG11 xsd.SG12 xsd.SG13 xsd.SG14
++ xsd.SG15 xsd.SG4 xsd.SG5 xsd.SG6 xsd.SG7 xsd.SG8 xsd.SG9 xsd.SH3 xsd.SHI0 xsd.SHI1 xsd.SHI2
++ xsd.SHI3 xsd.SK0 xsd.SK1 xsd.SK10 xsd.SK11 xsd.SK12 xsd.SK13 xsd.SK14 xsd.SK15 xsd.SK2 xsd.SK3
++ xsd.SK4 xsd.SK5 xsd.SK6 xsd.SK7 xsd.SK8 xsd.SK9 xsd.SL3 xsd.SLO0 xsd.SLO1 xsd.SLO2 xsd.SLO3
++ xsd.SO1 xsd.SO2 xsd.SO3 xsd.SS1 xsd.SS2 xsd.SS3 xsd.SU xsd.SX10 xsd.SX11 xsd.SX13 xsd.SX14
++ xsd.SX15 xsd.SX5 xsd.SX6 xsd.SX7 xsd.SX9 xsd.TH1 xsd.TK0 xsd.TK1 xsd.TK10 xsd.TK11 xsd.TK12
++ xsd.TK13 xsd.TK14 xsd.TK15 xsd.TK2 xsd.TK3 xsd.TK4 xsd.TK5 xsd.TK6 xsd.TK7 xsd.TK8 xsd.TK9
++ xsd.TL1 xsd.X10 xsd.X11 xsd.X13 xsd.X14 xsd.X15 xsd.X5 xsd.X6 xsd.X7 xsd.X9 xwr.LOWL xwr.LOWR
 + xwr.WDATAB
 tran 10p 80n 0 10p
 set filetype=binary

@@ -231,7 +231,9 @@ def build():
     # select the tap on four precharged nodes
     # The pick device sits above the tap device, so an unselected tap that rises shares no
     # charge with its node. The keeper holds the three unselected nodes and is off on the
-    # selected one, so the tap never fights it.
+    # selected one, so the tap never fights it. Copies of the pick's NOR pull-downs hold the
+    # stack node of every unselected tap at VSS. Floating, it was pushed 0.34 V below VSS by
+    # the tap's falling gate.
     x, y = 0, 1500
     for group in range(4):
         node = f"DN{group}"
@@ -244,6 +246,9 @@ def build():
             sheet.mos("n", f"MK{tap}", x, y, node, f"PICK{tap}", f"SK{tap}", SELECT_W, 0.15,
                       "select stack, wide for speed" if tap == 0 else None)
             sheet.mos("n", f"MT{tap}", x, y + 100, f"SK{tap}", taps[tap], "VSS", SELECT_W, 0.15)
+            sheet.mos("n", f"ML{tap}", x, y + 200, f"SK{tap}", f"LOB{tap % 4}", "VSS", 0.42, 0.15,
+                      "hold the stack node while unpicked" if tap == 0 else None)
+            sheet.mos("n", f"MH{tap}", x, y + 300, f"SK{tap}", f"HIB{tap // 4}", "VSS", 0.42, 0.15)
             x += 150
 
     # drive SAE
@@ -274,7 +279,9 @@ def build():
     # DONE rises two long-gate stages after SAE and holds until IN is low and every node has
     # recharged, so a tap still high while the chain resets cannot fire SAE again. Each hold
     # device of DONE_N is in series with one that is off while the set or clear path acts, so
-    # neither path fights the hold at any corner.
+    # neither path fights the hold at any corner. DR is held at VDD once SEL is high and both
+    # clear devices are off. Floating, it was lifted 0.35 V above VDD as SEL turned MPN2 off.
+    # SELB falls at mid-rail, before MPN2 turns off, so DR never floats.
     x = 1300
     sheet.mos("p", "MPD1", x, y, "SAED", "SAE", "VDD", 0.42, PULSE_L, "pulse width")
     sheet.mos("n", "MND1", x, y + 150, "SAED", "SAE", "VSS", 0.42, PULSE_L)
@@ -282,6 +289,9 @@ def build():
     sheet.mos("n", "MND2", x + 200, y + 150, "SAEDD", "SAED", "VSS", 0.42, PULSE_L)
     sheet.mos("p", "MPN1", x + 400, y, "DR", "IN", "VDD", 1.68, 0.15, "clear: IN low and SEL low")
     sheet.mos("p", "MPN2", x + 400, y + 100, "DONE_N", "SEL", "DR", 1.68, 0.15)
+    sheet.mos("p", "MPN3", x + 1000, y, "DR", "SELB", "VDD", 0.42, OFF_L,
+              "hold DR at VDD while SEL is high")
+    sheet.inverter("SL", x + 1200, y, "SELB", "SEL", 0.42, 0.42)
     sheet.mos("n", "MNN", x + 400, y + 250, "DONE_N", "SAEDD", "VSS", 0.84, 0.15, "set")
     sheet.mos("p", "MPKS", x + 600, y, "KU", "SAEDD", "VDD", 0.42, OFF_L, "hold high, off while set")
     sheet.mos("p", "MPK", x + 600, y + 100, "DONE_N", "DONE", "KU", 0.42, OFF_L)
