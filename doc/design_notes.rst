@@ -1297,6 +1297,30 @@ through the 4 um header's own gate overlap as it turned off, not from the bitlin
 (MSD) now holds SH at VSS while the header is off. A fast PCH edge then pushed SH 205 mV below
 VSS as the header turned on, which a long MNQ (L = 0.5 um) cures.
 
+Delay line nodes beyond the rails
+---------------------------------
+
+Three nets of t8_sdelay went more than 200 mV beyond a rail at ff, 1.95 V, -40 C (rails bench).
+DR, between the two pMOS of the DONE_N clear, floated from the moment SEL turned MPN2 off until IN
+fell, and MPN2's channel charge lifted it 311 mV above VDD. A small long pMOS (MPN3) now holds DR at
+VDD while SEL is high, gated by SELB from an inverter on SEL. SELB falls at mid-rail, before MPN2
+turns off, so DR is never left floating, and with MPN2 off the clear path is not changed. The stack
+node SKn of an unpicked tap floated in the same way and the tap's falling gate pushed it 224 mV
+below VSS. Two minimum nMOS per tap, gated by the same LOB and HIB signals as the pick's NOR
+pull-downs, now hold SKn at VSS whenever PICKn is low. They sit below the pick device, so they add
+nothing to DN0 to DN3.
+
+With those two nets fixed, SAEDD of the pulse stages was the worst net, 263 mV below VSS. Each
+pulse stage had both devices at L = 0.5, and the reset-side device dumped its channel charge onto
+the lightly loaded output as it turned off. Only the device that sets each stage's delay is now
+long (MND1 at L = 0.6, MPD2 at L = 0.35, which is still long enough for standby), the reset devices
+are at L = 0.15, and a 1.2 um MIM on SAED takes MND1's charge when SAE falls. The pulse from DN
+low to DONE high is 0.37 ns at that corner, against 0.38 ns before. A first attempt that set the
+width with MIM loads on both stages and short gates met the rails but raised the read energy at
+code 6 to 1.04 pJ at tt (sdelay_power bench), so it was dropped. The present change still raises
+that energy from 0.996 pJ to 1.009 pJ (0.875 pJ to 0.886 pJ at code 5), about half of it from the
+SELB inverter, so the delay line's read energy is above its 1 pJ limit and must be cut elsewhere.
+
 SEN from Liberty delays was too short
 -------------------------------------
 

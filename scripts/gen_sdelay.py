@@ -22,7 +22,13 @@ OFF_L = 0.25
 # Off pMOS in the chain's own path take L = 0.2, which leaks 1.1 nA/um there and keeps the
 # last tap within 20 ns of RDEN at ss, 1.4 V, -40 C.
 FAST_L = 0.2
-PULSE_L = 0.5
+# Pulse stages: only the device that sets each stage's delay is long (MND1 pulls SAED down,
+# MPD2 pulls SAEDD up). Long reset devices dumped their channel charge onto SAED and SAEDD as
+# they turned off, 0.26 V beyond a rail at ff, 1.95 V, -40 C. The MIM on SAED takes MND1's
+# charge when SAE falls. The pulse stays 0.37 ns from DN low to DONE high there.
+PULSE_FALL_L = 0.6
+PULSE_RISE_L = 0.35
+PULSE_SIDE = 1.2
 SELECT_W = 1.68
 
 # SAE driver: header, tap pull-ups and the pull-down that ends the pulse
@@ -276,17 +282,18 @@ def build():
     sheet.mos("n", "MNS3", x, y + 450, "SS3", "DN3", "VSS", 0.42, 0.15)
 
     # end the pulse
-    # DONE rises two long-gate stages after SAE and holds until IN is low and every node has
+    # DONE rises two stages after SAE and holds until IN is low and every node has
     # recharged, so a tap still high while the chain resets cannot fire SAE again. Each hold
     # device of DONE_N is in series with one that is off while the set or clear path acts, so
     # neither path fights the hold at any corner. DR is held at VDD once SEL is high and both
     # clear devices are off. Floating, it was lifted 0.35 V above VDD as SEL turned MPN2 off.
     # SELB falls at mid-rail, before MPN2 turns off, so DR never floats.
     x = 1300
-    sheet.mos("p", "MPD1", x, y, "SAED", "SAE", "VDD", 0.42, PULSE_L, "pulse width")
-    sheet.mos("n", "MND1", x, y + 150, "SAED", "SAE", "VSS", 0.42, PULSE_L)
-    sheet.mos("p", "MPD2", x + 200, y, "SAEDD", "SAED", "VDD", 0.42, PULSE_L)
-    sheet.mos("n", "MND2", x + 200, y + 150, "SAEDD", "SAED", "VSS", 0.42, PULSE_L)
+    sheet.mos("p", "MPD1", x, y, "SAED", "SAE", "VDD", 0.42, 0.15, "pulse width: long on the set edges")
+    sheet.mos("n", "MND1", x, y + 150, "SAED", "SAE", "VSS", 0.42, PULSE_FALL_L)
+    sheet.mos("p", "MPD2", x + 200, y, "SAEDD", "SAED", "VDD", 0.42, PULSE_RISE_L, "off in standby: long")
+    sheet.mos("n", "MND2", x + 200, y + 150, "SAEDD", "SAED", "VSS", 0.42, 0.15)
+    sheet.cap("CD1", x, y + 400, "SAED", PULSE_SIDE)
     sheet.mos("p", "MPN1", x + 400, y, "DR", "IN", "VDD", 1.68, 0.15, "clear: IN low and SEL low")
     sheet.mos("p", "MPN2", x + 400, y + 100, "DONE_N", "SEL", "DR", 1.68, 0.15)
     sheet.mos("p", "MPN3", x + 1000, y, "DR", "SELB", "VDD", 0.42, OFF_L,
