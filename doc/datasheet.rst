@@ -423,142 +423,14 @@ temperature change wherever those runs do not cover your case.
 What the calibration buys
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table compares the held code with fixed codes at the five corners and the five crossings of
-the specification's ranges. The held code comes from the margin bench, which applies the
-calibration rule to the replica reads and then reads word 0 and word 15 of the critical column.
-The fixed codes come from the margin_fixed bench, the same circuit with the code forced and no
-calibration. Both are datasheet runs with extracted tiles and nominal devices. Margin is the
-specification's figure (sense trip point minus the discharging bitline at SAE), and every time is
-counted from RDEN. "Misreads" means that the latch captured 1 where word 15 holds 0.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Point
-     - Held code (pass code)
-     - Bitline crosses trip (ps after RDEN)
-     - SAE, held code (ps)
-     - Margin, held code (mV)
-     - Margin, code 6 (mV)
-     - SAE, code 6 (ps)
-     - Code 4
-     - Code 3
-   * - tt, 1.8 V, 27 C
-     - 5 (4)
-     - 427
-     - 719
-     - 912.2
-     - 924.1
-     - 890
-     - reads, 787 mV
-     - misreads word 15 (342 mV)
-   * - ss, 1.4 V, -40 C
-     - 5 (4)
-     - 1159
-     - 1802
-     - 680.5
-     - 681.3
-     - 2227
-     - reads, 644 mV
-     - misreads word 15 (192 mV)
-   * - ff, 1.95 V, 125 C
-     - 5 (4)
-     - 325
-     - 584
-     - 1102.4
-     - 1124.8
-     - 708
-     - reads, 975 mV
-     - misreads word 15 (662 mV)
-   * - fs, 1.4 V, -40 C
-     - 5 (4)
-     - 856
-     - 1312
-     - 727.5
-     - 733.6
-     - 1622
-     - reads, 634 mV
-     - misreads word 15 (100 mV)
-   * - sf, 1.4 V, 125 C
-     - 5 (4)
-     - 717
-     - 1221
-     - 712.4
-     - 716.4
-     - 1474
-     - reads, 654 mV
-     - misreads word 15 (360 mV)
-   * - ss, 1.4 V, 125 C
-     - 5 (4)
-     - 911
-     - 1561
-     - 769.5
-     - 778.8
-     - 1978
-     - reads, 666 mV
-     - misreads word 15 (309 mV)
-   * - ff, 1.95 V, -40 C
-     - 5 (4)
-     - 292
-     - 483
-     - 959.6
-     - 968.7
-     - 586
-     - reads, 860 mV
-     - misreads word 15 (429 mV)
-   * - fs, 1.4 V, 125 C
-     - 5 (4)
-     - 734
-     - 1326
-     - 844.6
-     - 861.1
-     - 1638
-     - reads, 722 mV
-     - misreads word 15 (371 mV)
-   * - sf, 1.4 V, -40 C
-     - 5 (4)
-     - 1064
-     - 1560
-     - 585.8
-     - 587.2
-     - 1881
-     - misreads word 15 (570 mV)
-     - misreads word 15 (94 mV)
-   * - ff, 1.4 V, 125 C
-     - 5 (4)
-     - 605
-     - 1040
-     - 796.3
-     - 804.2
-     - 1260
-     - reads, 723 mV
-     - misreads word 15 (408 mV)
-
-Code 6 is the fixed code of the comparison, because it is the largest code that the calibration
-held in any run of 2026-12-25: the macro bench at ss_1v40_m40, one of 10 margin samples at
-ss_1v40_m40 and two of 10 at fs_1v40_m40 in the clean-clone run, and the recal bench at the tt and
-ss process after the step to 1.4 V and at the fs process at both supplies. It is therefore the
-smallest fixed code that never falls below a held code. It reads at every point, but it leaves only 1 to 22 mV more margin, because the bitline
-is already close to 0 V at SAE with code 5, and it fires SAE 103 to 425 ps later, which adds to the
-read access time at every point.
-
-With nominal devices the margin bench holds code 5 at all ten points, so a fixed code 5 would leave
-exactly the calibrated margin everywhere. Code 4, the pass code, misreads at sf, 1.4 V, -40 C
-although its bitline is 570 mV below the trip point at SAE. There SAE comes 228 ps after the
-crossing, before the skewed inverter's slow pull-up has switched. Code 3 misreads at every point. The
-held code is therefore one step above a failing code at that crossing and two steps above at the
-others.
-
-Most of the tracking comes from the delay line. At the same code 5, SAE moves from 483 ps (ff,
-1.95 V, -40 C) to 1,802 ps (ss_1v40_m40), a factor of 3.7, while the bitline's crossing of the trip
-point moves from 292 ps to 1,159 ps, a factor of 4.0. The stages' copy of the read port's two-high
-stack covers this range without any change of code. The calibration moves the code by at most one
-step, about 25% of the SAE delay: from 5 to 6 at the tt and ss process after the supply step in the
-recal bench (unchanged at ff, fs and sf), from the margin bench's 5 to the macro bench's 6 at
-ss_1v40_m40, where the macro's own control path drives RDEN, and to 6 in three of the 20 margin
-samples at ss_1v40_m40 and fs_1v40_m40. What the calibration buys is that step where mismatch, the
-control path or a new supply needs it, and the access time of one step everywhere else compared
-with a fixed code 6.
+The held code is the first code that reads the replica row right twice, plus one guard step, so
+the sense slack at the held code is at least the guard step less whatever the data columns lose
+against the replica. The margin bench measures that slack directly on every mismatch sample, by
+delaying the read wordline until a column misreads, and the README's results table gives the
+worst sample at each corner in code steps. A comparison of fixed codes against the held code was
+made on the first cut of the read column and the delay line, whose delay line ran all 30 stages
+in every read. It no longer describes the macro and was dropped with its bench. The codes that the
+macro bench, the recal bench and the margin bench hold at each corner are given in the README.
 
 Area
 ----
