@@ -9,6 +9,14 @@ reset and after every supply change the macro writes a checkerboard into a repli
 farthest from the sense inverters, and reads it back with the delay code rising from the shortest.
 It holds the first code that reads correctly twice plus one guard step.
 
+The read column's keeper has its own small inverter from the read bitline, so the skewed
+inverter's output carries only its own load and the latch's input inverter, and the latches are
+transmission-gate latches whose every node is driven. The sense headers switch on SEN, which
+t8_ctrl raises from RDEN until the bitlines are precharged again, so they stay off in writes, idle
+cycles and standby. A read runs the delay line only up to the selected tap: each later segment is
+held by its own enable, decoded from the code, which is static through a read. The calibration
+logic's clock is gated while READY is high, and its Q inputs are held still then.
+
 ## Block diagram
 
 ```
