@@ -1410,3 +1410,19 @@ nA/um at ff_1v95_125 and the line's standby current is 0.035 uA, and tap 15 come
 that the stopped line is 15 to 30% slower a stage than the first cut, so the model holds code 4 at
 ss_1v40_m40 where it held 5, and the model bench's transistor access there rose from 4.93 to 5.37
 ns.
+
+The calibration logic's share of the power
+------------------------------------------
+
+The design review put the logic's share at about 11 uW from its 17 flip-flops. The flow's power
+report on the routed netlist at the kit's typical Liberty corner gave 103 uW with OpenSTA's
+default activities, 55 uW with the logic idle (registers holding, every q input toggling once in
+two cycles) and 42 uW once the macro's taps held q low while READY is high. Of those 42 uW, 32
+uW are the flip-flops' clock pins and 10 uW the clock tree, which toggle whether or not the logic
+has anything to do. With the macro at 270 uW (macro bench at tt, stopped delay line), the sum
+came to about 312 uW, over the 300 uW target. The macro now gates the logic's clock with a kit
+clock gate (dlclkp_1) enabled by RECAL or READY low, so the logic sees every edge that it acts on
+(reset drops READY, and RECAL opens the gate in the cycle before the edge that samples it), and
+the flow reports 0.59 uW for it idle. The clock gate and the taps draw 0.036 pJ a cycle from the
+macro's logic rail (macro bench at tt), and the recal bench still passes at tt with the gate in
+place.
