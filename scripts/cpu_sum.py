@@ -12,16 +12,18 @@ FIGURE = re.compile(r"^cpu_s\s*=\s*([0-9.eE+-]+)\s*$", re.MULTILINE)
 def runs(folder):
     """Each run folder under folder: (bench, path, command line, log text)."""
     for root, _, files in os.walk(folder):
-        if "run.log.cmd" not in files:
-            continue
-        with open(os.path.join(root, "run.log.cmd")) as handle:
-            command = handle.read()
-        log = ""
-        if "run.log" in files:
-            with open(os.path.join(root, "run.log"), errors="replace") as handle:
-                log = handle.read()
-        bench = os.path.relpath(root, folder).split(os.sep)
-        yield (bench[1] if len(bench) > 1 else bench[0]), root, command, log
+        # A deck's run logs to run.log and a command bench's to command.log.
+        for name in ("run.log", "command.log"):
+            if name + ".cmd" not in files:
+                continue
+            with open(os.path.join(root, name + ".cmd")) as handle:
+                command = handle.read()
+            log = ""
+            if name in files:
+                with open(os.path.join(root, name), errors="replace") as handle:
+                    log = handle.read()
+            bench = os.path.relpath(root, folder).split(os.sep)
+            yield (bench[1] if len(bench) > 1 else bench[0]), root, command, log
 
 
 def tally(folders):

@@ -8,12 +8,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import cpu_sum  # noqa: E402
 
 
-def make_run(folder, bench, corner, command, log):
+def make_run(folder, bench, corner, command, log, name="run.log"):
     path = folder / "spec" / bench / corner
     path.mkdir(parents=True)
-    (path / "run.log.cmd").write_text(command)
+    (path / f"{name}.cmd").write_text(command)
     if log is not None:
-        (path / "run.log").write_text(log)
+        (path / name).write_text(log)
 
 
 def test_sum_by_bench(tmp_path):
@@ -28,7 +28,7 @@ def test_sum_by_bench(tmp_path):
 
 def test_last_figure_counts(tmp_path):
     print("a log that prints cpu_s twice counts its last figure")
-    make_run(tmp_path, "model", "tt", "python3 -m measure.model", "cpu_s = 10\ncpu_s = 30\n")
+    make_run(tmp_path, "model", "tt", "python3 -m measure.model", "cpu_s = 10\ncpu_s = 30\n", "command.log")
     seconds, _, _ = cpu_sum.tally([str(tmp_path)])
     assert seconds == {"model": 30.0}
 
