@@ -106,16 +106,17 @@ Read access time
 
 Read access is the time from the rising edge of CLK to Q valid, worst over every bit and edge of
 the macro bench, each Q loaded with 11.68 fF (a kit flip-flop's D input and 10 fF of wire). Figures
-from the macro bench in the clean-clone run, extracted tiles, with the calibrated code.
+from the macro bench in the clean-clone run named in the README (commit ca4b7c5), extracted tiles
+with the schematics of the other blocks, with the calibrated code.
 
 ================  ============  ==============
 Corner            Access (ns)   Held code
 ================  ============  ==============
-tt                1.902         5
-ss_1v40_m40       5.669         6
-ff_1v95_125       1.495         5
-fs_1v40_m40       3.748         5
-sf_1v40_125       3.242         5
+tt                2.324         6
+ss_1v40_m40       6.170         5
+ff_1v95_125       1.800         6
+fs_1v40_m40       4.791         6
+sf_1v40_125       4.081         6
 ================  ============  ==============
 
 The specification's limit is 8 ns at every corner.
@@ -129,7 +130,9 @@ edge that the old value must stay. Both are taken at the 50% points. The setup_h
 CLK through a kit clkbuf_2 and and2_4 and each input through a kit buf_2, as the macro bench does,
 and bisects the arrival of each input against CLK until its flop captures the right value. Each
 figure is the larger of the rising and the falling edge, to 12 ps. Figures from the setup_hold
-bench, datasheet runs, schematic of t8_ctrl with estimated loads on its outputs.
+bench, datasheet runs of 2026-12-24, schematic of t8_ctrl with estimated loads on its outputs. Since
+then t8_ctrl has gained the SEN output, and a `signoff sim` run of the bench at tt on the present
+t8_ctrl gave the same tt figures. The other corners were not run again.
 
 ================  ==================  ===========  ==================  ===========
 Corner            Setup CE, WE (ns)   Setup A      Setup D (ns)        Hold, every
@@ -155,17 +158,18 @@ Standby
 For standby, stop CLK low. The precharge then stays on and every wordline is off. The
 array figure is the current into the array through its supply and its precharged bitlines (leak
 bench). The macro figure is the supply current of the whole macro with CLK stopped low (macro
-bench). Both are from the clean-clone run with extracted tiles. The calibration logic runs as a
-d_cosim model in these benches and is not in either figure.
+bench). Both are from the clean-clone run named in the README, extracted tiles with the schematics
+of the other blocks. The calibration logic runs as a d_cosim model in these benches and is not in
+either figure. Its routed netlist leaks 0.0005 uW at typical by the flow's report.
 
 ================  ================  ================
 Corner            Array (uA)        Macro (uA)
 ================  ================  ================
-tt                0.0039            0.0455
-ss_1v40_m40       0.0021            0.0398
-ff_1v95_125       0.1024            0.3571
-fs_1v40_m40       0.0028            0.0406
-sf_1v40_125       0.0797            0.1615
+tt                0.0044            0.0124
+ss_1v40_m40       0.0023            0.0149
+ff_1v95_125       0.1030            0.3555
+fs_1v40_m40       0.0032            0.0085
+sf_1v40_125       0.0784            0.1282
 ================  ================  ================
 
 The specification limits the array to 5 uA at ff, 1.95 V, 125 C, and a project row holds the whole
@@ -176,180 +180,28 @@ Power
 
 Power is the macro's own supply current times its supply over the phase of the macro bench that
 alternates reads and writes at 50 MHz with data changing on every write and every read. Figures
-from the macro bench in the clean-clone run, extracted tiles.
+from the macro bench in the clean-clone run named in the README, extracted tiles with the
+schematics of the other blocks. The README gives the same energy split by block.
 
 ================  ===========  ============  =======================================
 Corner            Supply (V)   Power (uW)    Note
 ================  ===========  ============  =======================================
-tt                1.8          374.1         the specification's limit: 400 uW at tt
-ss_1v40_m40       1.4          182.8
-ff_1v95_125       1.95         489.8         not limited by the specification
-fs_1v40_m40       1.4          195.6
-sf_1v40_125       1.4          217.0
+tt                1.8          270.4         the specification's limit: 400 uW at tt
+ss_1v40_m40       1.4          150.2
+ff_1v95_125       1.95         372.7         not limited by the specification
+fs_1v40_m40       1.4          156.1
+sf_1v40_125       1.4          162.6
 ================  ===========  ============  =======================================
 
-At 50 MHz 374.1 uW is 7.5 pJ a cycle.
+At 50 MHz 270.4 uW is 5.4 pJ a cycle. The calibration logic adds 0.59 uW at tt, because the macro
+gates its clock while READY is high (the flow's power report on its routed netlist).
 
 Results
 -------
 
-The table gives every row of the specification and the project's own rows as the clean-clone run
-judged them, at its five corners (power at tt alone) and with fixed-seed mismatch samples where a
-row asks for them. The tile's own row, tile_hold_snm, was met in the tile's sign-off of the same
-run with 495.71 mV, the worst of 30 samples at tt and 1.4 V on the extracted tile.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 12 12 14 32 10
-
-   * - Row
-     - Bench
-     - View
-     - Limit
-     - Worst
-     - Status
-   * - function_typical
-     - macro
-     - extracted tiles
-     - at least 512 bits
-     - 512 at tt
-     - met
-   * - function
-     - macro
-     - extracted tiles
-     - at least 512 bits
-     - 512 at every corner
-     - met
-   * - read_access
-     - macro
-     - extracted tiles
-     - at most 8 ns
-     - 5.669 ns at ss_1v40_m40 (1.495 to 5.669 ns)
-     - met
-   * - bitline_margin
-     - margin
-     - extracted tiles
-     - at least 150 mV
-     - 644.8 mV at ss_1v40_m40, sample 9 (10 samples a corner)
-     - met
-   * - hold_snm
-     - snm
-     - schematic
-     - at least 180 mV
-     - 376.1 mV at sf_1v40_125, 1.4 V, sample 18 (30 samples a corner)
-     - met
-   * - calibration_cycles
-     - macro
-     - extracted tiles
-     - at most 64
-     - 21 at ss_1v40_m40 (18 to 21), no fail
-     - met
-   * - recal_cycles
-     - recal
-     - extracted tiles
-     - at most 64
-     - 19 (16 to 19)
-     - met
-   * - recal_reads
-     - recal
-     - extracted tiles
-     - at least 256 bits
-     - 256 at every corner
-     - met
-   * - standby_leakage
-     - leak
-     - extracted tiles
-     - at most 5 uA
-     - 0.1024 uA at ff_1v95_125
-     - met
-   * - power
-     - macro
-     - extracted tiles
-     - at most 400 uW
-     - 374.1 uW at tt
-     - met
-   * - macro_standby (project)
-     - macro
-     - extracted tiles
-     - at most 5 uA
-     - 0.3571 uA at ff_1v95_125
-     - met
-   * - q_hold (project)
-     - macro
-     - extracted tiles
-     - 0
-     - 0 at every corner
-     - met
-   * - recal_handover (project)
-     - recal
-     - extracted tiles
-     - 1
-     - 1 at every corner
-     - met
-   * - recal_ignores_core (project)
-     - recal
-     - extracted tiles
-     - 1
-     - 1 at every corner
-     - met
-   * - hold_snm_crossings (project)
-     - snm
-     - schematic
-     - at least 180 mV
-     - 341.45 mV at sf, 1.4 V, -40 C, sample 18
-     - met
-   * - sdelay_reads (project)
-     - sdelay_read
-     - schematic
-     - exactly 3 pulses
-     - 3 at fs and sf, -40 C and 125 C
-     - met
-   * - drift_errors (project)
-     - drift
-     - extracted tiles
-     - 0 bits
-     - 0 at ff, fs and sf process, 1.4 V
-     - met
-   * - drift_margin (project)
-     - drift
-     - extracted tiles
-     - at least 150 mV
-     - 585.9 mV, sf process, 1.4 V, calibrated at 125 C, read at -40 C
-     - met
-   * - model_access
-     - model
-     - model against extracted tiles
-     - at most 15%
-     - 6.45% at fs_1v40_m40, 0.45% to 6.45% over the corners
-     - met
-   * - model_tap_step (project)
-     - model
-     - schematic delay line
-     - at least 15%
-     - 20.8% at ff_1v95_125
-     - met
-   * - logic_bench
-     - cal_tb
-     - model with the RTL
-     - 0 failures
-     - 0 of 325 checks
-     - met
-   * - logic_reset
-     - cal_reset
-     - RTL and routed netlist
-     - 0 failures
-     - 0
-     - met
-   * - logic_routing, logic_setup_slack, logic_hold_slack
-     - cal_flow
-     - routed logic, 5% derate
-     - 0 violations, slack at least 0 ns
-     - 0 violations, setup 4.137 ns (ss_n40C_1v40), hold 0.153 ns (ff_n40C_1v95)
-     - met
-
-The model and logic rows come from the clean-clone run of commit 31ade46, and ``signoff sim`` runs
-of the merged sources on 2026-12-25 gave the same figures. The later clean-clone runs of commits
-f1c09a7 and ba27145 gave the same figures for every row.
+The results table, with every row of the specification and the project's own rows, the deck and
+measurement code of each and the run that judged it, is kept once, in the README. The tables of
+this datasheet cite the same run.
 
 Calibration
 -----------
@@ -376,18 +228,19 @@ calibration clears it, and a RECAL during calibration restarts it.
 Cycle counts
 ~~~~~~~~~~~~
 
-The cycle counts below come from the clean-clone run, extracted tiles with the logic in d_cosim.
+The cycle counts below come from the clean-clone run named in the README, extracted tiles with the
+logic in d_cosim.
 Calibration is counted from reset release (macro bench) and recalibration from the RECAL pulse
 after the supply has stepped from 1.95 V to 1.4 V (recal bench).
 
 ================  ======================  ==========================================
 Corner            After reset (cycles)    After RECAL, 1.95 V to 1.4 V (cycles)
 ================  ======================  ==========================================
-tt                19                      19 (code 5 at 1.95 V, 6 at 1.4 V)
-ss_1v40_m40       21                      19 (code 5, then 6)
-ff_1v95_125       19                      16 (code 5, then 5)
-fs_1v40_m40       18                      19 (code 6, then 6)
-sf_1v40_125       19                      16 (code 5, then 5)
+tt                22                      19 (code 6 at 1.95 V, 6 at 1.4 V)
+ss_1v40_m40       18                      16 (code 6, then 5)
+ff_1v95_125       22                      19 (code 6, then 6)
+fs_1v40_m40       21                      19 (code 6, then 6)
+sf_1v40_125       21                      19 (code 6, then 6)
 ================  ======================  ==========================================
 
 The specification's limit is 64 cycles. With every code failing the sequence takes 54 cycles
@@ -480,12 +333,13 @@ Read bitline and SAE
 .. image:: read_ss.png
    :alt: word 15 read at ss_1v40_m40
 
-Margin bench at ss_1v40_m40, datasheet run, extracted tiles, nominal devices, drawn by
-``doc/plot_read.py``. Word 15 is read with the calibrated code 5 after a read of word 0. The
+Margin bench at ss_1v40_m40, datasheet run on the first cut of the read column, the delay line and
+the margin deck, extracted tiles, nominal devices, drawn by ``doc/plot_read.py`` and not drawn again
+since. Word 15 is read with the calibrated code 5 after a read of word 0. The
 discharging bitline crosses the sense trip point (681 mV) 1.16 ns after RDEN and SAE rises 0.64 ns
 later, with the bitline 680.5 mV below the trip point. The column reading 1 stays 639 mV above its
 trip point on the keeper. The figure's row, bitline_margin, is judged on 10 mismatch samples a
-corner in the clean-clone run (worst 644.8 mV at ss_1v40_m40, limit 150 mV).
+corner, and the README gives its present figures.
 
 Hold butterfly
 ~~~~~~~~~~~~~~
@@ -504,33 +358,30 @@ Access time and code over supply and temperature
 .. image:: access_code.png
    :alt: read access time and calibrated code against supply
 
-Drawn by ``doc/plot_corners.py``. The filled points are the read access time of the macro bench
-at the five corners and the circles its held code (clean-clone run, extracted tiles). The crosses
-are the held code of the margin bench at the corners and the crossings (datasheet runs, extracted
-tiles, nominal devices). The held code stays at 5 or 6 over the whole range of supply and
-temperature, while the access time changes by a factor of 3.8.
+Drawn by ``doc/plot_corners.py`` from the runs of 2026-12-25 on the first cut of the read column
+and the delay line, before the delay line stopped at its tap, and not drawn again since. The filled
+points are the read access time of the macro bench at the five corners and the circles its held
+code. The crosses are the held code of the margin bench. The curves come from the real-number
+model (``rtl/tonwell8_model.sv``), run in Icarus with the calibration logic inside it by
+``scripts/model_sweep.py``, each from the parameter file that the model bench wrote at one corner.
 
-The curves come from the real-number model (``rtl/tonwell8_model.sv`` as merged on 2026-12-25), run
-in Icarus with the calibration logic inside it by ``scripts/model_sweep.py``. Each curve takes the
-parameter file that the model bench wrote from its block runs at one corner (``signoff sim`` of
-2026-12-25 on the merged sources, extracted tiles with the other blocks' schematics) and sweeps
-the supply from 1.4 V to 1.95 V at that corner's temperature. At each corner's own supply the
-model reads in the times below, against the macro bench's access time.
+The table gives the model bench's figures from the clean-clone run named in the README. The model
+takes its parameters from that run's block runs at each corner and reads in the times below,
+against the macro bench's access time of the same run.
 
 ================  ================  ================  ===========  ==============
 Corner            Model (ns)        Macro bench (ns)  Difference   Model's code
 ================  ================  ================  ===========  ==============
-tt                1.778             1.902             -6.5%        5
-ss_1v40_m40       4.800             5.669             -15.3%       5
-ff_1v95_125       1.435             1.495             -4.0%        5
-fs_1v40_m40       3.565             3.748             -4.9%        6
-sf_1v40_125       2.974             3.242             -8.3%        5
+tt                1.914             2.324             -17.6%       5
+ss_1v40_m40       5.062             6.170             -18.0%       4
+ff_1v95_125       1.494             1.800             -17.0%       5
+fs_1v40_m40       3.690             4.791             -23.0%       5
+sf_1v40_125       3.275             4.081             -19.8%       5
 ================  ================  ================  ===========  ==============
 
 The model bench, whose figure the model_access row judges, compares the model with a transistor
-read-path deck of its own at each corner (4.926 ns at ss_1v40_m40, 2.55% from the model), not
-with the macro bench. At ss_1v40_m40 the model holds code 5 where the macro bench holds 6. One
-step there moves SAE by 425 ps in the margin bench, which is about half of the 0.87 ns between the
-model and the macro bench. At fs_1v40_m40 the model holds 6 where the macro bench holds 5. The
-curves are drawn over supply alone, at each corner's own temperature, because the model's shape
+read-path deck of its own at each corner (5.436 ns at ss_1v40_m40, 6.88% from the model), not
+with the macro bench. The model holds one step below the macro bench at every corner, as the
+margin bench does, and one step of the delay line is about a quarter of SAE's delay, which is
+most of the difference between the model and the macro bench. The curves are drawn over supply alone, at each corner's own temperature, because the model's shape
 was fitted from seven runs at the tt process only, and it is a guide away from the corners.

@@ -1426,3 +1426,14 @@ clock gate (dlclkp_1) enabled by RECAL or READY low, so the logic sees every edg
 the flow reports 0.59 uW for it idle. The clock gate and the taps draw 0.036 pJ a cycle from the
 macro's logic rail (macro bench at tt), and the recal bench still passes at tt with the gate in
 place.
+
+The data registers still take every clock edge
+----------------------------------------------
+
+The 16 data flip-flops of t8_ctrl are clocked in every cycle, reads too. A kit clock gate enabled
+by the muxed WE and CE would save their clock pins' energy in read cycles, about 0.24 pJ a cycle
+at tt by the kit's Liberty figures, but it delays their clock by the gate's own delay, so WDATA
+would change up to that delay after WREN, which rises one clock-to-Q and one gate after the edge.
+The write driver would then pull the old word's bitline first, the hazard that the decode-ready
+edge was built to avoid. The gate was therefore not added. The macro and the logic came to 270.99
+uW at tt without it (clean-clone run of ca4b7c5), within the 300 uW target.

@@ -5,8 +5,8 @@ The architecture of tonwell8 was reviewed before any circuit was designed, and i
 after it was built. The table keeps each failing case that a review showed, how the design was
 changed, and the run that now covers it. A second reading of the architecture added case R1.
 Status says what the current runs show, not what the architecture intends. A status without a
-run of its own gives figures from the whole ``signoff run`` of 2026-12-24 on the schematics, at
-all five corners.
+run of its own gives figures from the clean-clone run that the README's results table names
+(commit ca4b7c5, 2026-12-25), at all five corners.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ all five corners.
        half the time to trip. Taps grow geometrically so that the guard is a fixed share of the
        delay at every corner.
      - margin bench (``guard_mv``, ``step_ps``), bitline_margin row
-     - met (10 samples a corner, worst 630 mV at ss_1v40_m40)
+     - met (10 samples a corner, worst 592.1 mV at ss_1v40_m40)
    * - F2
      - A replica wordline driven straight from the calibration skips the flop clock-to-Q and
        predecode that a data wordline waits for, so the calibrated SAE is about 1 ns early for
@@ -77,8 +77,8 @@ all five corners.
      - Delay stages pull down through two stacked nMOS sized like the read port.
      - drift bench (calibrate at -40 C, read at 125 C, and the reverse, at 1.4 V), project rows
        drift_errors and drift_margin
-     - met; no error and 585.9 mV worst at the ff, fs and sf process from both ends of the
-       temperature range (clean-clone run of 2026-12-25, commit fb6ffd6, extracted tiles)
+     - met; no error and 563.5 mV worst at the ff, fs and sf process from both ends of the
+       temperature range, and at least 0.64 steps of sense slack (drift_slack)
    * - F8
      - The kit's fs is slow nMOS and fast pMOS, the reverse of the first architecture, so its write corner
        was the easiest one.
@@ -94,16 +94,15 @@ all five corners.
      - Budget of 3.8 ns to the wordline, latch and tap mux built from transistors, muxes ahead of
        the flops.
      - read_access row, macro bench
-     - met; 5.68 ns at ss_1v40_m40, 1.96 ns at tt
+     - met; 6.17 ns at ss_1v40_m40, 2.32 ns at tt
    * - F10
      - Whole-macro benches of 30 to 48 CPU-minutes a corner would take CI near an hour.
      - risk to CI time
      - Delay line only on reads, the recal bench stops the clock during the supply ramp, each
        bench prints its CPU time.
      - ``cpu_s`` of the macro and recal benches
-     - open; 34 to 41 (macro) and 36 to 41 (recal) CPU-minutes a corner in ``signoff sim`` runs
-       of 2026-12-24, almost all of it transient (loading about 2%, measured 2026-12-25),
-       listed as bench_cpu_time
+     - met; 884 to 1,018 (macro) and 845 to 1,011 (recal) CPU-seconds a corner, within the 20
+       CPU-minutes of the budget, once the delay line stopped at its tap
    * - F11
      - Calibrating and measuring on one column cancels its sense inverter's offset, while an odd
        column of the macro never takes part in calibration.
@@ -118,7 +117,7 @@ all five corners.
      - Longer gates on every cell device that is off in hold, sized from each device's off
        current measured first at that corner.
      - devleak bench, leak bench, standby_leakage row
-     - met; 0.104 uA at ff_1v95_125
+     - met; 0.103 uA at ff_1v95_125
    * - R1
      - Calibration ends at edge m and READY rises after it. A mux select that samples READY again
        in a flop still selects the calibration at m+1, so the core's first access is lost, and
@@ -195,9 +194,8 @@ locked corners. Its cases are kept below with their present status. Figures name
      - The drift bench as project rows, and a design change if it fails.
      - drift bench, rows drift_errors and drift_margin at ff, fs and sf process, 1.4 V, each
        end of the temperature range
-     - met; pass code 4 at both ends at all three corners, no read error, margin 585.9 mV worst
-       (sf, calibrated at 125 C and read at -40 C, ``signoff sim``, extracted tiles,
-       2026-12-25); no design change was needed
+     - met; no read error at any of the six points, margin 563.5 mV worst (sf, calibrated at
+       125 C and read at -40 C), and the drift bench now prints the sense slack too (P4)
    * - C6
      - Hold SNM at sf, 1.4 V, -40 C is 341 mV worst of 30 samples, below the worst locked corner.
      - moderate
@@ -277,7 +275,7 @@ run.
        measures the sense slack directly on every sample.
      - margin bench (``misreads``, ``slack_steps``), rows read_misreads, sense_slack and
        sense_slack_crossings; keeper and sense_setup design benches
-     - STATUS_D1
+     - met; no misread in any of the 56 margin samples, worst sense slack 0.62 steps (fs_1v40_m40, sample 6) and 0.63 steps at sf, 1.4 V, -40 C, limit 0.5; the earliest SAE that still reads right came 259 ps after the trip crossing at ss_1v40_m40 against 340 ps before (sense_setup design bench, ``signoff sim``)
    * - D2
      - Every read runs all 30 stages of the delay line: 5.5 pJ a read at tt, 37% of the 374 uW.
        The sense headers toggle in every cycle, and the logic's share lies outside the figure.
@@ -288,7 +286,7 @@ run.
        routed netlist is added to the macro's in a goal.
      - sdelay_power design bench, macro bench (``e_*_pj``), cal_flow (``logic_power_uw``),
        power row and power_with_logic_uw goal
-     - STATUS_D2
+     - met; 0.472 pJ a cycle for the delay line at tt against 2.708 before, power 270.4 uW, logic 0.59 uW, power_with_logic_uw 270.99 uW against 300; headers switch on SEN in reads only. The 16 data flip-flops of t8_ctrl still take every clock edge, because a gated data clock would let WDATA change after WREN rises (F3); t8_ctrl draws 2.025 pJ a cycle at tt
    * - D3
      - At ff, 1.95 V, -40 C the delay line's gated rail VR reaches 2.33 V, the keeper's mid-node
        KEEP 2.85 V and SH 0.32 V above the supply. The first read after a rest is 7 to 10%
@@ -297,7 +295,7 @@ run.
      - No gated rail in the delay line, one long keeper device with no mid-node, SH held at VSS
        while the header is off, transmission-gate latches whose every node is driven.
      - rails bench and row; sdelay_power (first read after a 1 us rest)
-     - STATUS_D3
+     - met; largest excursion 145.89 mV (DR, ff_1v95_125, -40 C) and 136.36 mV at 125 C, limit 200 mV; first read after a 1 us rest 771.3 ps against 770.2 ps for the next at code 5 and tt (sdelay_power, ``signoff sim``). t8_colwr's write stack nodes, printed beside the row and not judged, reach 258.4 mV
    * - D4
      - Column B of the margin slice has its bitline measured but its output neither saved nor
        checked.
@@ -305,7 +303,7 @@ run.
      - Both columns' outputs are saved and judged in every read of every sample, and the slack
        is measured on each.
      - margin bench (``slack_a_ps``, ``slack_b_ps``, ``misreads``), read_misreads row
-     - STATUS_D4
+     - met; read_misreads 0 in every sample, both columns' slack printed
    * - D5
      - The project's ci_time row was held to 60 minutes, where the specification aims at 30.
      - moderate
@@ -313,7 +311,7 @@ run.
        machine's cores and memory, and CI prints the sum of every ngspice run's CPU time
        against a budget of 360 CPU-minutes.
      - ci_time and ci_cpu items of the pending list, ``scripts/cpu_sum.py``
-     - STATUS_D5
+     - open; 3,186 s against 30 minutes and 292.1 ngspice CPU-minutes against 360, listed as ci_time
    * - D6
      - Cells are mirrored in x, so the storage nodes of neighbouring bits of a word sit 0.98 um
        apart in one p-region, which gives the horizontal two-bit upsets that a single-error
@@ -334,7 +332,7 @@ run.
        cite. The port table describes RECAL as it is taken. The datasheet has a section on a
        supply change. The unused include is gone.
      - README, datasheet
-     - STATUS_D7
+     - mended in the README and datasheet of this run; the array's wire estimates still come from the old pitch and move with the drawing of the periphery
    * - P1
      - The margin bench held code 5 at ss_1v40_m40 where the macro holds 6, and the deck on the
        macro's own control path costs about 9 CPU-minutes a sample.
@@ -343,7 +341,7 @@ run.
        the model bench's control and decoder run, and its SAE carries the measured load of the
        14 columns that it leaves out (37 fF in place of 50 fF, which delayed SAE by a step).
      - margin bench (``code``), the datasheet's per-corner table beside the macro bench's code
-     - STATUS_P1
+     - open; with this run's circuits the margin and model benches hold one step below the macro bench at every corner (listed as review_c3), so their slack is the smaller one
    * - P2
      - Forced codes cannot resolve half a code step of slack.
      - serious
@@ -351,7 +349,7 @@ run.
        bisects the decoder's delay until a column misreads, to 1/64 of the SAE delay. A
        known-answer deck with a planted 40 ps offset checks the search.
      - margin and drift benches, ``tests/test_search.py``
-     - STATUS_P2
+     - met; ``tests/test_search.py`` finds the planted 40 ps within 8.8 ps
    * - P3
      - Clocked-inverter stack nodes float (SPD at -438 mV), SH floats through the precharge, and
        stopping the chain by DONE races it.
@@ -360,7 +358,7 @@ run.
        held at VSS, the chain stopped by the code (static through a read), and the rails row
        judged at the 1.95 V corner at both temperatures.
      - rails row
-     - STATUS_P3
+     - met; rails row as in D3
    * - P4
      - The drift rows read the blind margin figure at 1.4 V only, and at ff, 1.95 V the pass code
        moves from 4 cold to 5 hot.
@@ -368,14 +366,14 @@ run.
      - The drift bench prints the sense slack of both columns, calibrated at one end of the
        temperature range and read at the other, at 1.4 V and at ff, 1.95 V.
      - drift bench, rows drift_slack and drift_slack_fast
-     - STATUS_P4
+     - met; drift_slack worst 0.64 steps (ff process, 1.4 V, calibrated at -40 C), drift_slack_fast 1.34 steps, no misread
    * - P5
      - The CI bound cannot be decided, and new benches name no cuts.
      - moderate
      - The run is budgeted in ngspice CPU seconds, printed by CI. The energy by block comes from
        the macro bench's own run. The margin_fixed and margin_path benches were dropped.
      - ``scripts/cpu_sum.py`` in ``make test``
-     - STATUS_P5
+     - met; the sum is printed by ``make test`` and fails it above 360 CPU-minutes unless listed
 
 Planted faults
 ~~~~~~~~~~~~~~

@@ -13,6 +13,14 @@ PLOTS = {
     "hold_snm": "doc/snm_butterfly.png",
     "model_access": "doc/access_code.png",
 }
+# what each bench simulates
+VIEWS = {
+    "macro": "extracted tiles, schematic periphery", "recal": "extracted tiles, schematic periphery",
+    "margin": "extracted tiles, schematic periphery", "drift": "extracted tiles, schematic periphery",
+    "leak": "extracted tiles, schematic periphery", "snm": "schematic", "sdelay_read": "schematic",
+    "rails": "schematic", "model": "model against extracted tiles", "cal_tb": "model with the RTL",
+    "cal_reset": "RTL and routed netlist", "cal_flow": "routed logic",
+}
 TEXT = re.compile(r"^(?P<worst>.+?) \((?P<limit>[^)]*)\)(?: at (?P<at>[^;]+))?(?:; (?P<range>.*))?$")
 
 
@@ -38,6 +46,8 @@ def sources(bench):
         measure = measure.split()[2].replace(".", "/") + ".py"
     if run.startswith("python3 -m "):
         run = run.split()[2].replace(".", "/") + ".py"
+    elif run.startswith("python3 "):
+        run = run.split()[1]
     return run, measure
 
 
@@ -46,8 +56,8 @@ def table(report_path, config_path):
         report = json.load(handle)
     rows, benches = config(config_path)
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
-    lines = ["| row | deck | measurement | plot | limit | worst | at | range | status |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | deck | measurement | plot | view | limit | worst | at | range | status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
         item = items.get(name)
@@ -56,11 +66,12 @@ def table(report_path, config_path):
         match = TEXT.match(item["text"])
         if not match:
             raise ValueError(f"row {name}: unread text {item['text']!r}")
-        bench = benches[row["figure"].split(".")[0]]
+        bench_name = row["figure"].split(".")[0]
+        bench = benches[bench_name]
         run, measure = sources(bench)
         status = {"pass": "met", "fail": "missed", "open": "open (pending)"}.get(item["status"], item["status"])
         lines.append(f"| {name} | `{run}` | {f'`{measure}`' if measure else ''} | {PLOTS.get(name, '')} "
-                     f"| {match['limit']} | {match['worst']} | {match['at'] or ''} | {match['range'] or ''} "
+                     f"| {VIEWS.get(bench_name, '')} | {match['limit']} | {match['worst']} | {match['at'] or ''} | {match['range'] or ''} "
                      f"| {status} |")
     return "\n".join(lines)
 

@@ -63,79 +63,88 @@ core's request at that edge is the last one taken.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-25 (commit 31ade46, empty
-HOME), whose `signoff run signoff/tonwell8.toml` judged each row at its corners (power at tt alone)
-and ran the mismatch rows with fixed seeds. Both sign-offs ended SIGNOFF PASS. The rows that the
-earlier clean-clone run of the same day (commit fb6ffd6) also judged gave the same figures, and the two later clean-clone runs of the day (commits f1c09a7 and ba27145, with the model bench's start-up file and the leak and delay-line read benches on KLU) gave the same results table. The macro, recal, leak, margin and drift benches simulate the
-extracted data and replica tiles with the other blocks' schematics. The SNM bench simulates the
-cell's schematic.
+Every figure below comes from one clean-clone `.ci/run` of 2026-12-25 (commit ca4b7c5, empty
+HOME, 8 cores), whose `signoff run signoff/tonwell8.toml` judged each row at its corners (power at
+tt alone) and ran the mismatch rows with fixed seeds. Both sign-offs ended SIGNOFF PASS, and the
+whole run took 3,186 s. The table is typed out from the run's report by `doc/results_table.py`.
+The macro, recal, leak, margin and drift benches simulate the extracted data and replica tiles with
+the schematics of the other blocks, which are not drawn yet. The sign-off prints "met on the
+schematic" for those rows for that reason. The SNM, delay-line read and rails benches simulate
+schematics alone. The tile's own row, tile_hold_snm, was met in the tile's sign-off of the same
+run with 495.71 mV, the worst of 30 samples at tt and 1.4 V on the extracted tile.
 
-| row | bench | view | limit | worst | at | range over corners | status |
-|---|---|---|---|---|---|---|---|
-| function_typical | macro | extracted tiles | at least 512 bits | 512 | tt | | met |
-| function | macro | extracted tiles | at least 512 bits | 512 | every corner | 512 | met |
-| read_access | macro | extracted tiles | at most 8 ns | 5.669 ns | ss_1v40_m40 | 1.495 to 5.669 ns | met |
-| bitline_margin | margin | extracted tiles | at least 150 mV | 644.8 mV | ss_1v40_m40, sample 9 | 644.8 to 1122.7 mV, 10 samples a corner | met |
-| hold_snm | snm | schematic | at least 180 mV | 376.1 mV | sf_1v40_125 at 1.4 V, sample 18 | 376.1 to 643.6 mV, 30 samples a corner | met |
-| calibration_cycles | macro | extracted tiles | at most 64 | 21 | ss_1v40_m40 | 18 to 21 (code 6 at ss_1v40_m40, 5 elsewhere), no fail | met |
-| recal_cycles | recal | extracted tiles | at most 64 | 19 | tt | 16 to 19 | met |
-| recal_reads | recal | extracted tiles | at least 256 bits | 256 | every corner | 256 | met |
-| standby_leakage | leak | extracted tiles | at most 5 uA | 0.1024 uA | ff_1v95_125 | 0.0021 to 0.1024 uA | met |
-| power | macro | extracted tiles | at most 400 uW | 374.1 uW | tt | | met |
-| macro_standby (project) | macro | extracted tiles | at most 5 uA | 0.3571 uA | ff_1v95_125 | 0.0398 to 0.3571 uA | met |
-| q_hold (project) | macro | extracted tiles | 0 | 0 | every corner | 0 | met |
-| recal_handover (project) | recal | extracted tiles | 1 | 1 | every corner | 1 | met |
-| recal_ignores_core (project) | recal | extracted tiles | 1 | 1 | every corner | 1 | met |
-| hold_snm_crossings (project) | snm | schematic | at least 180 mV | 341.45 mV | sf_1v40_125 at -40 C and 1.4 V, sample 18 | 341.45 to 643.6 mV, 30 samples at each point | met |
-| sdelay_reads (project) | sdelay_read | schematic | exactly 3 pulses | 3 | fs_1v40_m40 and sf_1v40_125 at -40 C and 125 C | 3 | met |
-| drift_errors (project) | drift | extracted tiles | 0 bits | 0 | ff, fs and sf process at 1.4 V, from each end of the temperature range | 0 | met |
-| drift_margin (project) | drift | extracted tiles | at least 150 mV | 585.9 mV | sf process, 1.4 V, calibrated at 125 C, read at -40 C | 585.9 to 843.1 mV | met |
-| model_access | model | extracted tiles and the model | at most 15% | 6.45% | fs_1v40_m40 | 0.45 to 6.45% | met |
-| model_tap_step (project) | model | schematic delay line | at least 15% | 20.8% | ff_1v95_125 | 20.8 to 24.4% | met |
-| logic_bench | cal_tb | model with the RTL | 0 failures | 0 | | 325 checks in 8 tests | met |
-| logic_reset | cal_reset | RTL and routed netlist | 0 failures | 0 | | 9 cases on each view | met |
-| logic_routing | cal_flow | routed logic | 0 violations | 0 | | | met |
-| logic_setup_slack | cal_flow | routed logic, 5% derate | at least 0 ns | 4.137 ns | ss_n40C_1v40 Liberty | | met |
-| logic_hold_slack | cal_flow | routed logic, 5% derate | at least 0 ns | 0.153 ns | ff_n40C_1v95 Liberty | | met |
+| row | deck | measurement | plot | view | limit | worst | at | range | status |
+|---|---|---|---|---|---|---|---|---|---|
+| function_typical | `benches/macro.sp` | `measure/access.py` |  | extracted tiles, schematic periphery | at least 512 | 512 bits | tt |  | met |
+| function | `benches/macro.sp` | `measure/access.py` |  | extracted tiles, schematic periphery | at least 512 | 512 bits | tt | 5 values from 512 to 512 | met |
+| read_access | `benches/macro.sp` | `measure/access.py` | doc/access_code.png | extracted tiles, schematic periphery | at most 8 | 6.17 ns | ss_1v40_m40 | 5 values from 1.8 to 6.17 | met |
+| bitline_margin | `benches/margin.sp` | `measure/margin.py` | doc/read_ss.png | extracted tiles, schematic periphery | at least 150 | 592.069 mV | ss_1v40_m40 sample 1 | 50 values from 592.07 to 1137.7 | met |
+| hold_snm | `benches/snm.sp` | `measure/snm.py` | doc/snm_butterfly.png | schematic | at least 180 | 376.14 mV | sf_1v40_125 vdd=1.4 sample 18 | 150 values from 376.14 to 643.6 | met |
+| calibration_cycles | `benches/macro.sp` | `measure/access.py` |  | extracted tiles, schematic periphery | at most 64 | 22 cycles | tt | 5 values from 18 to 22 | met |
+| recal_cycles | `benches/recal.sp` | `measure/access.py` |  | extracted tiles, schematic periphery | at most 64 | 19 cycles | tt | 5 values from 16 to 19 | met |
+| recal_reads | `benches/recal.sp` | `measure/access.py` |  | extracted tiles, schematic periphery | at least 256 | 256 bits | tt | 5 values from 256 to 256 | met |
+| standby_leakage | `benches/leak.sp` |  |  | extracted tiles, schematic periphery | at most 5 | 0.10302 uA | ff_1v95_125 | 5 values from 0.0022553 to 0.10302 | met |
+| power | `benches/macro.sp` | `measure/access.py` |  | extracted tiles, schematic periphery | at most 400 | 270.4 uW | tt |  | met |
+| model_access | `measure/model.py` |  | doc/access_code.png | model against extracted tiles | at most 15 | 7.40722 % | fs_1v40_m40 | 5 values from 3.73 to 7.4072 | met |
+| logic_bench | `benches/cal_tb.py` |  |  | model with the RTL | at most 0 | 0 | tt |  | met |
+| logic_reset | `benches/cal_reset.py` |  |  | RTL and routed netlist | at most 0 | 0 | tt |  | met |
+| logic_routing | `flow/cal_flow.sh` |  |  | routed logic | at most 0 | 0 | tt |  | met |
+| logic_setup_slack | `flow/cal_flow.sh` |  |  | routed logic | at least 0 | 4.137 ns | tt |  | met |
+| logic_hold_slack | `flow/cal_flow.sh` |  |  | routed logic | at least 0 | 0.153 ns | tt |  | met |
+| q_hold | `benches/macro.sp` | `measure/access.py` |  | extracted tiles, schematic periphery | at most 0 | 0 | tt | 5 values from 0 to 0 | met |
+| recal_handover | `benches/recal.sp` | `measure/access.py` |  | extracted tiles, schematic periphery | at least 1 | 1 | tt | 5 values from 1 to 1 | met |
+| recal_ignores_core | `benches/recal.sp` | `measure/access.py` |  | extracted tiles, schematic periphery | at least 1 | 1 | tt | 5 values from 1 to 1 | met |
+| hold_snm_crossings | `benches/snm.sp` | `measure/snm.py` |  | schematic | at least 180 | 341.45 mV | sf_1v40_125 temp=-40 vdd=1.4 sample 18 | 120 values from 341.45 to 643.6 | met |
+| sdelay_reads | `benches/sdelay_read.sp` |  |  | schematic | at least 3, at most 3 | 3 | fs_1v40_m40 temp=-40 | 4 values from 3 to 3 | met |
+| drift_errors | `benches/drift.sp` | `measure/margin.py` |  | extracted tiles, schematic periphery | at most 0 | 0 bits | ff_1v95_125 temp=-40 vdd=1.4 | 6 values from 0 to 0 | met |
+| drift_margin | `benches/drift.sp` | `measure/margin.py` |  | extracted tiles, schematic periphery | at least 150 | 563.478 mV | sf_1v40_125 temp=125 vdd=1.4 | 6 values from 563.48 to 852.31 | met |
+| drift_slack | `benches/drift.sp` | `measure/margin.py` |  | extracted tiles, schematic periphery | at least 0.5 | 0.6382736 steps | ff_1v95_125 temp=-40 vdd=1.4 | 6 values from 0.63827 to 1.9493 | met |
+| drift_slack_fast | `benches/drift.sp` | `measure/margin.py` |  | extracted tiles, schematic periphery | at least 0.5 | 1.338483 steps | ff_1v95_125 temp=-40 | 2 values from 1.3385 to 1.4469 | met |
+| read_misreads | `benches/margin.sp` | `measure/margin.py` |  | extracted tiles, schematic periphery | at most 0 | 0 reads | tt sample 1 | 50 values from 0 to 0 | met |
+| sense_slack | `benches/margin.sp` | `measure/margin.py` |  | extracted tiles, schematic periphery | at least 0.5 | 0.6198542 steps | fs_1v40_m40 sample 6 | 50 values from 0.61985 to 1.8544 | met |
+| sense_slack_crossings | `benches/margin.sp` | `measure/margin.py` |  | extracted tiles, schematic periphery | at least 0.5 | 0.6268657 steps | sf_1v40_125 temp=-40 sample 3 | 6 values from 0.62687 to 1.406 | met |
+| macro_standby | `benches/macro.sp` | `measure/access.py` |  | extracted tiles, schematic periphery | at most 5 | 0.3555 uA | ff_1v95_125 | 5 values from 0.0085 to 0.3555 | met |
+| logic_power | `flow/cal_flow.sh` |  |  | routed logic | at most 300 | 0.59 uW | tt |  | met |
+| model_tap_step | `measure/model.py` |  |  | model against extracted tiles | at least 15 | 21.7582 % | ss_1v40_m40 | 5 values from 21.758 to 23.972 | met |
+| rails | `benches/rails.sp` | `measure/rails.py` |  | schematic | at most 200 | 145.89 mV | ff_1v95_125 temp=-40 | 2 values from 136.36 to 145.89 | met |
 
-The model bench's figures below are those of the same run, and `signoff sim` runs of the
-merged sources at each corner gave the same numbers. The model bench's transistor figure is a short read-path deck of the
-same circuit with the extracted tiles, reading word 15 at the code that the model calibrates:
+The power row and the logic's share are held together by the goal power_with_logic_uw, 270.99 uW
+in the same run against the 300 uW target: the macro's 270.4 uW and the logic's 0.59 uW. The logic's
+figure is the flow's vectorless power report on its routed netlist at the kit's typical Liberty
+corner, with every pin still, because the macro gates the logic's clock and holds its Q inputs low
+while READY is high.
 
-| corner | model access | transistor access | error | model's code | macro bench's code |
-|---|---|---|---|---|---|
-| tt | 1.778 ns | 1.820 ns | 2.33% | 5 | 5 |
-| ss_1v40_m40 | 4.800 ns | 4.926 ns | 2.55% | 5 | 6 |
-| ff_1v95_125 | 1.435 ns | 1.429 ns | 0.45% | 5 | 5 |
-| fs_1v40_m40 | 3.565 ns | 3.811 ns | 6.45% | 6 | 5 |
-| sf_1v40_125 | 2.974 ns | 2.996 ns | 0.74% | 5 | 5 |
+### Energy a cycle by block
 
-The model's code differs from the macro bench's by one step at ss_1v40_m40 and fs_1v40_m40, so
-the read-path deck reads 0.74 ns earlier than the macro bench at ss_1v40_m40 (4.926 against
-5.669 ns). The model's parameters come from block runs at one point, and its equations were shaped
-from seven tt runs; away from that point it is a guide, not a sign-off figure.
+The macro bench takes each block's energy from its own rail of tonwell8_core over the phase that
+alternates reads and writes at 50 MHz (same run, pJ a cycle):
 
-Four planted faults run in every sign-off, each a patch applied to a copy: two in circuits
-(sdelay_ratioed_hold, caught by sdelay_reads, and sdelay_short_segment, caught by the model
-bench's model_tap_step row), one in the layout (wwl_contact_missing, caught by the tile's LVS) and
-one in the logic (cal_code_not_reset, caught by cal_reset). The design review lists them under
-Planted faults.
+| corner | delay line | control | row decoder and wordlines | read columns and Q | write columns | array | logic taps and clock gate | power (uW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.472 | 2.025 | 0.674 | 1.481 | 0.622 | 0.097 | 0.037 | 270.4 |
+| ss_1v40_m40 | 0.237 | 1.085 | 0.384 | 0.840 | 0.382 | 0.056 | 0.020 | 150.2 |
+| ff_1v95_125 | 0.606 | 2.854 | 1.002 | 2.014 | 0.785 | 0.139 | 0.051 | 372.7 |
+| fs_1v40_m40 | 0.276 | 1.115 | 0.384 | 0.873 | 0.389 | 0.063 | 0.020 | 156.1 |
+| sf_1v40_125 | 0.287 | 1.218 | 0.423 | 0.891 | 0.356 | 0.055 | 0.021 | 162.6 |
 
-The calibrated code of the macro bench and of the margin bench (nominal devices in the macro
-bench, mismatch samples in the margin bench) in the same run:
+A read runs the delay line only to its held code, so its share at tt fell from 2.708 pJ a cycle
+in a `signoff sim` macro run of the sources before this change (374.1 uW in all) to 0.472 pJ.
 
-| corner | macro bench | margin bench, 10 samples |
-|---|---|---|
-| tt | 5 | 5 in all |
-| ss_1v40_m40 | 6 | 5 in 9, 6 in 1 |
-| ff_1v95_125 | 5 | 5 in all |
-| fs_1v40_m40 | 5 | 5 in 8, 6 in 2 |
-| sf_1v40_125 | 5 | 5 in all |
+### Calibrated codes
 
-Those margin runs came from the earlier margin deck, whose SAE carried a 50 fF estimate for the
-columns left out. One t8_colrd's SAE input takes 2.5 to 2.8 fF at ss_1v40_m40, so the present
-deck carries 37 fF, and with nominal devices it then calibrates to code 6 at ss_1v40_m40, as the
-macro bench does.
+The codes held by each bench in the same run:
+
+| corner | macro bench | recal bench, 1.95 V then 1.4 V | margin bench, 10 samples | model bench |
+|---|---|---|---|---|
+| tt | 6 | 6, 6 | 5 in 8, 4 in 2 | 5 |
+| ss_1v40_m40 | 5 | 6, 5 | 4 in all | 4 |
+| ff_1v95_125 | 6 | 6, 6 | 5 in all | 5 |
+| fs_1v40_m40 | 6 | 6, 6 | 5 in 4, 4 in 6 | 5 |
+| sf_1v40_125 | 6 | 6, 6 | 5 in 7, 4 in 3 | 5 |
+
+The margin bench and the model bench hold one step below the macro bench at every corner, so they
+read one step earlier than the macro does and their slack is the smaller one. The difference is
+listed in `signoff/pending` (review_c3).
 
 The margin bench reads a slice of two columns on the macro's row decoder and delay line. Column A
 sits on a discharging column of the replica's checkerboard and column B on a column that holds 1
@@ -146,28 +155,26 @@ decoder's edge alone and bisect, read by read, for the latest read wordline with
 still reads word 15 right. That delay is the column's sense slack (`slack_a_ps`, `slack_b_ps`),
 and `slack_steps` gives the worse of the two in steps of the delay line at the held code. The
 bench's edges follow the model bench's control and decoder run at ss_1v40_m40. The drift bench
-prints the same figures at the other end of the temperature range from the calibration.
+prints the same figures at the other end of the temperature range from the calibration, at 1.4 V
+and, at the ff process, at 1.95 V.
 
 The bitline margin takes each column's trip point from its own latch, with both bitlines ramped
 down over 400 ns and SAE forced every 10 ns. The sense inverter settles slowly near its trip
-point at 1.4 V, so the level found lies below the static trip point (595 mV at ss_1v40_m40 with
-nominal devices) and the margin reads lower than the earlier deck's.
+point at 1.4 V, so the level found lies below the static trip point, and the margin reads lower
+than the earlier deck's.
 
-The whole `.ci/run` of 31ade46 took 5,600 s on 8 cores, against the 60-minute aim and within CI's
-120 minutes. A macro run took 1,810 to 2,063 CPU-seconds there, a recal run 1,764 to 2,142 and a
-model bench run 217 to 284. On another machine the clean-clone runs of f1c09a7 and ba27145 took
-3,648 s and 4,016 s, with macro runs of 1,152 to 1,385 and 1,326 to 1,568 CPU-seconds and recal
-runs of 1,207 to 1,448 and 1,350 to 1,618 for the same decks, so the figures move with the machine
-by more than the last changes saved. The model bench took 105 to 147 CPU-seconds a corner in those
-two runs. The macro and recal runs are above the 20 CPU-minutes a corner of the simulation budget
-at most corners, and the wall time above the 60-minute aim. `signoff/pending` lists every row and
-part that is not met or not built, with its reason.
+### Run time
 
-The datasheet gives these figures per corner for a user of the macro, with the setup and hold of the
-inputs, the calibration's effect, the area estimate and the main curves.
+The sign-off's job count follows the machine: one a core less one for the tile's sign-off, and at
+most one a 3.9 GB of memory, six on this machine. CI prints the sum of every ngspice run's CPU time
+(`scripts/cpu_sum.py`): 292.1 CPU-minutes in this run, of which margin 5,457 s, macro 4,855 s,
+recal 4,610 s and drift 957 s, against a budget of 360. A macro run took 884 to 1,018 CPU-seconds
+and a recal run 845 to 1,011, within the 20 CPU-minutes a corner of the simulation budget, and a
+margin sample 72 to 124. The specification aims at 30 minutes for CI, which this run misses;
+`signoff/pending` lists that item (ci_time) with its analysis.
 
-The sign-off tool prints "met on the schematic" for these rows, because the periphery blocks
-have no layout. The tile's own sign-off passed in the same run.
+The datasheet gives these figures per corner for a user of the macro, with the setup and hold of
+the inputs, the area estimate and the main curves.
 
 ## Tile
 
