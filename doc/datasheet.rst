@@ -109,15 +109,19 @@ the macro bench, each Q loaded with 11.68 fF (a kit flip-flop's D input and 10 f
 from the macro bench in the clean-clone run named in the README (commit ca4b7c5), extracted tiles
 with the schematics of the other blocks, with the calibrated code.
 
-================  ============  ==============
-Corner            Access (ns)   Held code
-================  ============  ==============
-tt                2.324         6
-ss_1v40_m40       6.170         5
-ff_1v95_125       1.800         6
-fs_1v40_m40       4.791         6
-sf_1v40_125       4.081         6
-================  ============  ==============
+================  ============  ==============  ===============================
+Corner            Access (ns)   Held code       Margin bench code, 10 samples
+================  ============  ==============  ===============================
+tt                2.324         6               5 in 8, 4 in 2
+ss_1v40_m40       6.170         5               4 in all
+ff_1v95_125       1.800         6               5 in all
+fs_1v40_m40       4.791         6               5 in 4, 4 in 6
+sf_1v40_125       4.081         6               5 in 7, 4 in 3
+================  ============  ==============  ===============================
+
+The margin bench reads a two-column slice with its control edges from bench sources, and in this
+run it held one step below the macro bench at every corner, so its sense slack is measured one
+step earlier than the macro reads.
 
 The specification's limit is 8 ns at every corner.
 
@@ -269,9 +273,11 @@ other sizes were not simulated, and the two reads with the old code are printed 
 so do not rely on them.
 
 A change of temperature alone was simulated in the drift bench, which calibrates at one end of
-the temperature range and reads word 15 at the other. The Results section of the README gives
-the corners and supplies that it ran and the sense slack that it found. Send RECAL after a large
-temperature change wherever those runs do not cover your case.
+the temperature range and reads word 15 at the other, with nominal devices. In the run named in
+the README it ran the ff, fs and sf process at 1.4 V and the ff process at 1.95 V, each from both
+ends of the range: no read failed, and the sense slack was at least 0.64 code steps. The tt and ss
+process were not run, nor supplies between 1.4 V and 1.95 V. Send RECAL after a large temperature
+change wherever those runs do not cover your case.
 
 What the calibration buys
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -224,7 +224,7 @@ netlists the schematics and prints the hold SNM of the nominal cell at tt and 1.
 | `make` | netlists the schematics, builds the logic and the bench cores, runs the macro bench at tt (25 to 40 CPU-minutes) and prints its figures |
 | `make snm` | runs the SNM bench at tt and 1.4 V with nominal devices (a few CPU-seconds) |
 | `make generated` | types out every generated schematic, netlist, deck and the cell's Magic file again from its script (CI fails when this changes a committed file) |
-| `make test` | the same build, the pytest tests, then `signoff run` on signoff/tonwell8_tile.toml and signoff/tonwell8.toml at once (what CI runs, about 90 minutes on 8 cores) |
+| `make test` | the same build, the pytest tests, then `signoff run` on signoff/tonwell8_tile.toml and signoff/tonwell8.toml at once, and the sum of every ngspice run's CPU time (what CI runs, about 55 minutes on 8 cores) |
 | `make layout` | writes the cell from its Magic layout and arrays it into build/layout/t8_tile.gds and t8_rtile.gds |
 | `make crossings` | runs the block benches where the process, supply and temperature ranges cross (about 25 minutes, outside CI) |
 | `signoff sim signoff/tonwell8.toml BENCH --corner CORNER` | one bench at one corner while designing |
@@ -241,9 +241,9 @@ netlists the schematics and prints the hold SNM of the nominal cell at tt and 1.
 | spice/ | the array (typed out by `scripts/gen_array.py`) and the macro |
 | rtl/ | the calibration logic, its d_cosim wrapper and the real-number model |
 | benches/ | ngspice benches, the SystemVerilog bench core, and the logic's testbench and reset test |
-| measure/ | measurement code for access time, SNM and bitline margin, and the model bench with its cocotb testbench |
-| flow/ | the logic's OpenROAD flow script, its configuration and constraints |
-| scripts/ | generators of the regular schematics, the array and the benches, and the model sweep |
+| measure/ | measurement code for access time and energy by block, SNM, bitline margin and sense slack, rails, and the model bench with its cocotb testbench |
+| flow/ | the logic's OpenROAD flow script, its configuration and constraints, its timing and power reports |
+| scripts/ | generators of the regular schematics, the array and the benches, the model sweep, and the sign-off run's CPU sum |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table, design notes, and the plots with the scripts that draw them |
+| doc/ | datasheet, design review table, design notes, the plots with the scripts that draw them, and the script that types out the results table |
 | tests/ | pytest tests; tests/cases holds inputs written here |
