@@ -15,11 +15,11 @@ row correctly twice, plus one guard step.
 
 Every figure below names its bench, its run and the view that was simulated. "Extracted tiles"
 means the drawn and extracted 4 x 4 tile (t8_tile) and replica tile (t8_rtile) with the other
-blocks as schematics. The clean-clone run is the ``.ci/run`` of 2026-12-25 at commit fb6ffd6,
-whose ``signoff run`` judged every row of the specification. A second clean-clone run of the same
-day (commit 31ade46, with the model and the logic's benches) gave the same figures for those rows
-and met the model and logic rows with the figures below; both sign-offs ended SIGNOFF PASS. The datasheet runs are single
-``signoff sim`` runs of 2026-12-25 with nominal devices (``--samples 0``).
+blocks as schematics. The clean-clone run is the ``.ci/run`` of 2026-12-25 at commit ca4b7c5,
+named in the README, whose ``signoff run`` judged every row of the specification and the project's
+own rows, and whose two sign-offs ended SIGNOFF PASS. The datasheet runs are single ``signoff sim``
+runs with nominal devices (``--samples 0``), each named with its date and circuit where it is
+quoted.
 
 Block diagram
 -------------
@@ -305,21 +305,23 @@ bit, inside t8_tile          12.44 um2 (9.52 um2 at the cell pitch of 5.95 um x 
 t8_rtile, one replica row    82.89 um2
 ===========================  ==============================================================
 
-The periphery has no layout yet, so the macro's area is an estimate with this basis:
+The periphery has no layout yet, so the macro's area is an estimate with this basis, counted on the
+netlists of commit ca4b7c5. The delay line's 29 MIM capacitors (375 um2 of metal-3 plate) lie over
+its devices and are not counted apart.
 
 =====================================  ===============  ================================================
 Part                                   Area (um2)       Basis
 =====================================  ===============  ================================================
 array, 16 t8_tile                      3,185            drawn tile area
 replica row, 4 t8_rtile                332              drawn tile area
-kit cells (t8_ctrl, taps, drivers)     1,077            62 cells in t8_ctrl and 34 buffers in the macro,
+kit cells (t8_ctrl, taps, drivers)     1,216            105 kit cells in t8_ctrl and in the macro,
                                                         at the areas of the kit's Liberty
-custom periphery                       3,382            1,691 um of device width in t8_rowdec,
+custom periphery                       3,731            1,866 um of device width in t8_rowdec,
                                                         t8_sdelay, 16 t8_colrd and 16 t8_colwr, at
                                                         2.0 um2 a micrometre of width (kit cells:
                                                         dfxtp_1 1.6, mux2_1 1.9, inv_1 2.3)
-routing allowance                      1,338            30% of the periphery
-total, without the calibration logic   about 9,300      about 36 um2 a data bit
+routing allowance                      1,484            30% of the periphery
+total, without the calibration logic   about 9,900      about 39 um2 a data bit
 =====================================  ===============  ================================================
 
 The calibration logic is synthesised from tonwell8_cal and is not in the total.
