@@ -71,7 +71,9 @@ The macro, recal, leak, margin and drift benches simulate the extracted data and
 the schematics of the other blocks, which are not drawn yet. The sign-off prints "met on the
 schematic" for those rows for that reason. The SNM, delay-line read and rails benches simulate
 schematics alone. The tile's own row, tile_hold_snm, was met in the tile's sign-off of the same
-run with 495.71 mV, the worst of 30 samples at tt and 1.4 V on the extracted tile.
+run with 495.71 mV, the worst of 30 samples at tt and 1.4 V on the extracted tile. A second clean-clone run
+of the same day (commit 196d33d, which adds the model bench's command logs to the CPU sum) gave the
+same table, both sign-offs passing, in 3,081 s with 282.1 ngspice CPU-minutes counted.
 
 | row | deck | measurement | plot | view | limit | worst | at | range | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -167,8 +169,9 @@ than the earlier deck's.
 
 The sign-off's job count follows the machine: one a core less one for the tile's sign-off, and at
 most one a 3.9 GB of memory, six on this machine. CI prints the sum of every ngspice run's CPU time
-(`scripts/cpu_sum.py`): 292.1 CPU-minutes in this run, of which margin 5,457 s, macro 4,855 s,
-recal 4,610 s and drift 957 s, against a budget of 360. A macro run took 884 to 1,018 CPU-seconds
+(`scripts/cpu_sum.py`): 292.1 CPU-minutes in this run once the model bench's command logs are
+counted (277.6 as printed there, without them), of which margin 5,457 s, macro 4,855 s, recal
+4,610 s and drift 957 s, against a budget of 360. A macro run took 884 to 1,018 CPU-seconds
 and a recal run 845 to 1,011, within the 20 CPU-minutes a corner of the simulation budget, and a
 margin sample 72 to 124. The specification aims at 30 minutes for CI, which this run misses;
 `signoff/pending` lists that item (ci_time) with its analysis.
