@@ -186,6 +186,7 @@ def replica_row(data=None, bits=None):
 PATH_SETTLE = 0.4     # ns from a rising edge to a new request, about a flop's clock-to-Q
 PCHN_LOAD = "77f"
 WREN_LOAD = "110f"
+SEN_LOAD = "20f"      # sense header gates of the columns left out, and wire
 CONTROL_INPUTS = ["ready", "ce", "we", "a0", "a1", "a2", "a3", "cal_sel", "cal_we", "cal_re",
                   "cal_pat", "code_in0", "code_in1", "code_in2", "code_in3"]
 
@@ -198,7 +199,7 @@ def path_periphery():
     lines = ["* control, row decoder, delay line, as in the macro",
              f"xctrl CLK READY CE WE A0 A1 A2 A3 {data}",
              "+ CAL_SEL CAL_WE CAL_RE CAL_PAT CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 AQ0 AQ1 AQ2 AQ3",
-             f"+ SELR RDEN WREN PCHN {wdata}",
+             f"+ SELR RDEN WREN PCHN SEN {wdata}",
              "+ CODE0 CODE1 CODE2 CODE3 vdd 0 t8_ctrl",
              f"xdec AQ0 AQ1 AQ2 AQ3 SELR RDEN WREN {rows}",
              f"+ {wwls} vdd 0 t8_rowdec",
@@ -207,6 +208,7 @@ def path_periphery():
              "* loads of the columns left out (estimate)",
              f"csae SAE 0 {SAE_LOAD}",
              f"cpchn PCHN 0 {PCHN_LOAD}",
+             f"csen SEN 0 {SEN_LOAD}",
              f"cwren WREN 0 {WREN_LOAD}"]
     lines += wordline_loads()
     lines.append("")

@@ -35,7 +35,6 @@ SAE_WIDTH = 1.5       # ns
 
 # sense header enable: t8_ctrl holds SEN high for seven delay cells after RDEN falls
 SEN_AFTER_RDEN = 5.0  # ns, its seven delay cells at ss, 1.4 V, -40 C
-SEN_LOAD = "20f"      # sense header gates of the columns left out, and wire
 
 
 def supply():
@@ -112,20 +111,6 @@ def control_inputs(waves):
     return lines
 
 
-def periphery():
-    # add t8_ctrl's SEN output to the margin decks' control path, unless it is there already
-    lines = list(margin.path_periphery())
-    ports = [index for index, line in enumerate(lines) if line.startswith("+ SELR RDEN WREN PCHN ")]
-    if len(ports) != 1:
-        raise SystemExit("gen_model: no single t8_ctrl port line with PCHN in the control path")
-    if not lines[ports[0]].startswith("+ SELR RDEN WREN PCHN SEN "):
-        lines[ports[0]] = lines[ports[0]].replace("WREN PCHN ", "WREN PCHN SEN ", 1)
-    if not any(line.startswith("csen ") for line in lines):
-        load = [index for index, line in enumerate(lines) if line.startswith("cpchn ")]
-        lines.insert(load[0] + 1 if load else len(lines), f"csen SEN 0 {SEN_LOAD}")
-    return lines
-
-
 def request(waves, name, cycle, value):
     waves[name].set(edge_time(cycle) + margin.PATH_SETTLE, value)
 
@@ -159,7 +144,7 @@ def wordline_deck():
               "* Any code serves: here the delay line is only RDEN's load.",
               ".param held_code=8"]
     lines += control_inputs(waves)
-    lines += [""] + periphery()
+    lines += [""] + margin.path_periphery()
     lines += [".control", "set num_threads=1",
               "save CLK RDEN WREN RWL14 RWL15 RWL16 WWL15 vdd",
               f"tran 20p {fmt(end)} 0 1n", "let half = 0.5*v(vdd)[0]"]
@@ -306,7 +291,7 @@ def access_deck():
     lines += ["* clock and requests, a flop's clock-to-Q after the rising edge",
               "* The held code comes from the model, as .param held_code ahead of this deck."]
     lines += control_inputs(waves)
-    lines += [""] + periphery() + array("WDA", "WDB")
+    lines += [""] + margin.path_periphery() + array("WDA", "WDB")
     lines += [".control", "set num_threads=1",
               "save CLK RDEN SAE Qa Qb vdd",
               f"tran 20p {fmt(end)} 0 1n", "let half = 0.5*v(vdd)[0]"]
