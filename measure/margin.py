@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from measure.access import crossings
+
 COLUMNS = ("a", "b")
 
 
@@ -33,18 +35,6 @@ def load(path, columns):
     if np.any(np.diff(scale) < 0):
         raise MeasureError(f"{path} has a scale that runs backwards")
     return scale, [data[:, 2 * index + 1] for index in range(columns)]
-
-
-def crossings(time, signal, level, rising):
-    """Every time the signal crosses level in one direction, linearly interpolated."""
-    above = signal >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    first, second = signal[index], signal[index + 1]
-    fraction = (level - first) / (second - first)
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def value_at(time, signal, when):
