@@ -1437,3 +1437,19 @@ would change up to that delay after WREN, which rises one clock-to-Q and one gat
 The write driver would then pull the old word's bitline first, the hazard that the decode-ready
 edge was built to avoid. The gate was therefore not added. The macro and the logic came to 270.99
 uW at tt without it (clean-clone run of ca4b7c5), within the 300 uW target.
+
+Crossings after the read column and delay line changes
+------------------------------------------------------
+
+``make crossings`` (``CROSSINGS_JOBS=5``, 2026-12-25, schematics with nominal devices, sources of
+commit 8509878) ran the short benches at the five crossings again. The delay line fired SAE
+exactly once in each of three reads at all five, and the hold SNM was 457.27 mV at worst
+(sf_1v40_m40). sdelay_codes failed at ss_1v40_125, because tap 13 is reached about 10 ns after
+RDEN there (tap 12 at 8.25 ns), after RDEN has fallen in the bench, so the measure found nothing.
+In the macro RDEN is high for about 8 ns, so codes of 13 and above cannot fire SAE within a read at
+that point, as before the change. The calibration held 5 or 6 in every run, far from that end.
+The standby bench gave 1.26 uA for the kit cells of t8_ctrl at ss_1v40_125, against 0.0032 uA
+before t8_ctrl gained SEN's seven delay cells and 0.076 uA at ff_1v40_125. The figure lies within
+the macro's 5 uA, whose row is met at every locked corner (0.356 uA worst, at ff_1v95_125), but the
+cause was not traced. Two margin runs with nominal devices at the crossings ss_1v40_125 and
+ff_1v40_125 held code 5 with no misread and 1.46 and 1.36 steps of sense slack.
