@@ -88,11 +88,15 @@ build/layout/t8_cell.gds: layout/t8_cell.mag
 # klayout.db comes with the EDA tools' own Python.
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-layout: build/layout/t8_tile.gds build/layout/t8_rtile.gds
+layout: build/layout/t8_tile.gds build/layout/t8_rtile.gds build/layout/t8_sdelay.gds
 
 # The script draws the tile that the file is named after.
 build/layout/t8_tile.gds build/layout/t8_rtile.gds: layout/t8_tile.py build/layout/t8_cell.gds
 	$(PYTHON_EXE) layout/t8_tile.py $@ build/layout/t8_cell.gds
+
+# draw the delay line from its netlist
+build/layout/t8_sdelay.gds: layout/t8_sdelay.py build/netlist/t8_sdelay.spice scripts/gen_sdelay.py
+	$(PYTHON_EXE) layout/t8_sdelay.py build/netlist/t8_sdelay.spice $@
 
 build: netlists array cosim cores layout
 

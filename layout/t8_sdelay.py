@@ -1,0 +1,784 @@
+#!/opt/eda/bin/python3
+# t8_sdelay layout
+
+import os
+import sys
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44),
+    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+}
+
+PORTS = ["IN", "CODE0", "CODE1", "CODE2", "CODE3", "SAE", "VDD", "VSS"]
+
+# strip, in nm: 16 columns of the cell's 5.95 um pitch
+STRIP_WIDTH = 95200
+SPINE = 600
+SPINE_INSET = 300
+ROW_START = 1400
+ROW_END = STRIP_WIDTH - ROW_START
+
+# device columns, relative to the bottom contact of a column
+CUT = 170
+CONTACT_TO_GATE = 325
+GATE_GAP = 650
+DIFF_END = 145
+GATE_LANE = 340
+LANE_PITCH = 460
+BOTTOM_LANE = 300
+ENDCAP = 130
+COLUMN_SPACE = 280
+CONTACT_PITCH = 340
+LANE = 230
+LI_HALF = 175
+
+# rail and tap, relative to the bottom contacts of a row
+RAIL_Y = -650
+RAIL = 480
+TAP_HALF = 205
+IMPLANT_SPLIT = -295
+
+# routing
+TRACK = 320
+TRACK_PITCH = 480
+TRACK_START = 500
+TRACK_TO_RAIL = 540
+PAD = 320
+TRUNK = 340
+TRUNK_PITCH = 700
+INTERVAL_SPACE = 140
+
+# MIM capacitors
+CAP_BELOW = 450
+PLATE_MARGIN = 200
+CAP_BLOCK = 1400
+CAP_SPACE = 1000
+CAP_TOP_SPACE = 400
+CAP_VIA_INSET = 300
+CAP_VIA_PITCH = 400
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    width: int
+    length: int
+
+
+@dataclass
+class Capacitor:
+    name: str
+    top: str
+    side: int
+
+
+@dataclass
+class Column:
+    """A vertical diffusion with its gates from bottom to top, joined by shared diffusion."""
+    kind: str
+    width: int
+    gates: list
+    bottom: str
+    top: str
+    matched: bool = False
+    dummy: bool = False
+    x: int = 0
+    members: list = field(default_factory=list)
+
+    def edges(self):
+        """Bottom edge of every gate and the height of the top contact."""
+        y = CONTACT_TO_GATE
+        edges = []
+        for _, length in self.gates:
+            edges.append(y)
+            y += length + GATE_GAP
+        return edges, y - GATE_GAP + CONTACT_TO_GATE
+
+    def rail(self):
+        return "VSS" if self.kind == "n" else "VDD"
+
+    def left(self):
+        return GATE_LANE + LANE_PITCH * (len(self.gates) - 1) + 185
+
+    def right(self):
+        if self.bottom != self.rail() and not self.dummy:
+            return self.width + BOTTOM_LANE + LANE // 2
+        return self.width + ENDCAP
+
+    def pitch(self):
+        return self.left() + self.right() + COLUMN_SPACE
+
+
+@dataclass
+class Row:
+    kind: str
+    columns: list = field(default_factory=list)
+    rail_y: int = 0
+    caps: list = field(default_factory=list)
+
+    def height(self):
+        if not self.columns:
+            return 0
+        return max(column.edges()[1] for column in self.columns)
+
+
+def read_netlist(path):
+    text = open(path).read().replace("\n+", " ")
+    devices, capacitors = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        if "fet_01v8" in line:
+            kind = "n" if "nfet" in line else "p"
+            devices.append(Device(words[0][1:], kind, words[1], words[2], words[3],
+                                  round(float(values["W"]) * 1000), round(float(values["L"]) * 1000)))
+        elif "cap_mim_m3_1" in line:
+            if words[2] != "VSS" or values["W"] != values["L"]:
+                sys.exit(f"{words[0]}: only square MIMs on VSS are drawn")
+            capacitors.append(Capacitor(words[0][1:], words[1], round(float(values["W"]) * 1000)))
+    return devices, capacitors
+
+
+def build_columns(devices):
+    """Join series devices into one diffusion where their middle node goes nowhere else."""
+    diffusion, gates = {}, set()
+    for device in devices:
+        gates.add(device.gate)
+        for net in (device.drain, device.source):
+            diffusion.setdefault(net, []).append(device)
+
+    def internal(net):
+        users = diffusion[net]
+        return (net not in PORTS and net not in gates and len(users) == 2
+                and users[0].kind == users[1].kind and users[0].width == users[1].width
+                and users[0] is not users[1])
+
+    def links(device):
+        return [net for net in (device.drain, device.source) if internal(net)]
+
+    used = set()
+    columns = []
+    for device in devices:
+        if device.name in used:
+            continue
+
+        # walk to one end of the chain
+        end, came = device, None
+        seen = {device.name}
+        while True:
+            onward = [net for net in links(end) if net != came]
+            if not onward:
+                break
+            other = next(user for user in diffusion[onward[0]] if user is not end)
+            if other.name in seen:
+                sys.exit(f"{device.name}: a ring of series devices")
+            seen.add(other.name)
+            came, end = onward[0], other
+
+        # collect it from that end
+        chain = [end]
+        outer = next((net for net in (end.drain, end.source) if not internal(net)), None)
+        if outer is None:
+            sys.exit(f"{device.name}: a chain with no end")
+        net = end.source if outer == end.drain else end.drain
+        here = end
+        while internal(net):
+            here = next(user for user in diffusion[net] if user is not here)
+            chain.append(here)
+            net = here.source if here.drain == net else here.drain
+        for member in chain:
+            used.add(member.name)
+
+        column = Column(device.kind, device.width, [(member.gate, member.length) for member in chain],
+                        outer, net)
+        column.members = [member.name for member in chain]
+        if column.top == column.rail() and column.bottom != column.rail():
+            column.gates.reverse()
+            column.members.reverse()
+            column.bottom, column.top = column.top, column.bottom
+        if column.top == column.rail():
+            sys.exit(f"{device.name}: a column with a rail at both ends")
+        columns.append(column)
+    return columns
+
+
+def chain_order(columns):
+    """Split the columns into the chain's segments, in the order the edge runs, and the rest."""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+    import gen_sdelay
+
+    owner = {}
+    for column in columns:
+        for member in column.members:
+            owner[member] = column
+    groups = []
+
+    def take(name):
+        column = owner[name]
+        if column not in groups[-1]:
+            groups[-1].append(column)
+
+    stage = 0
+    for segment, (pairs, _) in enumerate(gen_sdelay.SEGMENTS, start=1):
+        groups.append([])
+        if segment >= gen_sdelay.FIRST_GO:
+            for name in ("MPST", "MQST", "MNST", "MPGO", "MNGO"):
+                take(f"{name}{segment}")
+        for _ in range(pairs):
+            stage += 1
+            for name in ("MPF", "MQF", "MPR", "MNF", "MNR"):
+                take(f"{name}{stage}")
+    chained = [column for group in groups for column in group]
+    rest = [column for column in columns if column not in chained]
+    for column in chained:
+        column.matched = (column.kind == "n" and len(column.gates) == 2 and column.width == 840
+                          and all(length == 150 for _, length in column.gates))
+    return groups, rest
+
+
+def dummy_stack():
+    return Column("n", 840, [("VSS", 150), ("VSS", 150)], "VSS", "VSS", dummy=True)
+
+
+def arrange(columns, rows):
+    """Deal one kind's columns over the rows, about evenly, in order."""
+    total = sum(column.pitch() for column in columns)
+    target = total / len(rows)
+    index, filled = 0, 0
+    for column in columns:
+        if filled > 0 and filled + column.pitch() / 2 > target * (index + 1) and index + 1 < len(rows):
+            index += 1
+        rows[index].columns.append(column)
+        filled += column.pitch()
+
+
+def matched_run(row):
+    """Put the read-port stacks side by side, with a dummy at each end of the run."""
+    run = [column for column in row.columns if column.matched]
+    if run:
+        row.columns = [dummy_stack()] + run + [dummy_stack()] + \
+            [column for column in row.columns if not column.matched]
+
+
+def row_width(row):
+    return sum(column.pitch() for column in row.columns) - COLUMN_SPACE
+
+
+def section(columns):
+    """Rows of the logic, p above n in each pair, each row filled to about the same length."""
+    capacity = ROW_END - ROW_START
+    p_columns = [column for column in columns if column.kind == "p"]
+    n_columns = [column for column in columns if column.kind == "n"]
+    pairs = 1
+    while True:
+        rows = []
+        for _ in range(pairs):
+            rows += [Row("p"), Row("n")]
+        arrange(p_columns, rows[0::2])
+        arrange(n_columns, rows[1::2])
+        if all(row_width(row) <= capacity for row in rows if row.columns):
+            return rows
+        pairs += 1
+
+
+def chain_section(groups):
+    """Rows of the chain, whole segments to a pair, so that a node with a MIM stays in it."""
+    capacity = ROW_END - ROW_START
+    weights = [sum(column.pitch() for column in group if column.kind == "p") for group in groups]
+    pairs = 1
+    while True:
+        target = sum(weights) / pairs
+        rows = [Row("p"), Row("n")]
+        done = 0
+        for group, weight in zip(groups, weights):
+            if done > 0 and done + weight / 2 > target * (len(rows) // 2) and len(rows) < 2 * pairs:
+                rows += [Row("p"), Row("n")]
+            for column in group:
+                rows[-2 if column.kind == "p" else -1].columns.append(column)
+            done += weight
+        for row in rows[1::2]:
+            matched_run(row)
+        if all(row_width(row) <= capacity for row in rows if row.columns):
+            return rows
+        pairs += 1
+
+
+def place(rows):
+    for row in rows:
+        x = ROW_START
+        for column in row.columns:
+            column.x = x + column.left()
+            x += column.pitch()
+
+
+def column_pins(column):
+    """Lanes of a column: (net, lane x, start of the lane above the bottom contact)."""
+    if column.dummy:
+        return []
+    edges, top = column.edges()
+    pins = []
+    count = len(column.gates)
+    for index, ((net, length), edge) in enumerate(zip(column.gates, edges)):
+        x = column.x - GATE_LANE - LANE_PITCH * (count - 1 - index)
+        pins.append((net, x, edge + length // 2))
+    pins.append((column.top, column.x + column.width // 2, top))
+    if column.bottom != column.rail():
+        pins.append((column.bottom, column.x + column.width + BOTTOM_LANE, 0))
+    return pins
+
+
+@dataclass
+class Trunk:
+    net: str
+    x: int
+    low: int
+    high: int
+
+
+def overlaps(a_low, a_high, b_low, b_high):
+    return a_low <= b_high and b_low <= a_high
+
+
+class Plan:
+    """Rows, their channels and the trunks between them, before any y is fixed.
+
+    Channel k lies above row k. Levels count down the strip: channel k is level 2k and row k
+    is level 2k + 1, and the SAE line on top is level -1."""
+
+    def __init__(self, rows, capacitors):
+        self.rows = rows
+        self.pins = {}
+        for index, row in enumerate(rows):
+            for column in row.columns:
+                for net, x, y in column_pins(column):
+                    self.pins.setdefault(net, []).append((index, x, y))
+        self.capacitors = capacitors
+        self.trunks = {}
+        self.blocks = []
+
+    def place_capacitors(self):
+        """Line up the MIMs in the band below the n row of their node's stack.
+
+        The bands share one bottom plate each, which must stay 1.2 um from any other metal 3,
+        so trunks only cross a band beside its plate."""
+        bands = [index for index, row in enumerate(self.rows) if row.kind == "cap"]
+        for capacitor in self.capacitors:
+            pins = self.pins[capacitor.top]
+            rows = [index for index, _, _ in pins]
+            above = [index for index in rows if index + 1 in bands]
+            if above:
+                near = max(set(above), key=above.count)
+                band = near + 1
+            else:
+                band = min(bands, key=lambda band: min(abs(band - index) for index in rows))
+                near = min(rows, key=lambda index: abs(band - index))
+            xs = [x for index, x, _ in pins if index == near]
+            self.rows[band].caps.append((sum(xs) // len(xs), capacitor))
+        for band, row in enumerate(self.rows):
+            if row.kind != "cap" or not row.caps:
+                continue
+            row.caps.sort(key=lambda entry: entry[0])
+            sides = [capacitor.side for _, capacitor in row.caps]
+
+            # left to right near the preferred places, then pushed back from the row's end
+            starts, edge = [], ROW_START + CAP_BLOCK
+            for (preferred, _), side in zip(row.caps, sides):
+                start = max(preferred - side // 2, edge)
+                starts.append(start - start % 5)
+                edge = starts[-1] + side + CAP_SPACE
+            limit = ROW_END - CAP_BLOCK - sides[-1]
+            for index in range(len(starts) - 1, -1, -1):
+                starts[index] = min(starts[index], limit)
+                starts[index] -= starts[index] % 5
+                limit = starts[index] - CAP_SPACE - (sides[index - 1] if index else 0)
+            if starts[0] < ROW_START + CAP_BLOCK:
+                sys.exit(f"band {band}: its MIMs do not fit")
+            row.sites = list(zip(starts, [capacitor for _, capacitor in row.caps]))
+            left = starts[0] - PLATE_MARGIN
+            right = starts[-1] + sides[-1] + PLATE_MARGIN
+            row.plate = (left, right)
+            self.blocks.append((left - CAP_BLOCK, right + CAP_BLOCK, 2 * band + 1, 2 * band + 1))
+            for start, capacitor in row.sites:
+                levels = [2 * index for index, _, _ in self.pins[capacitor.top]] + [2 * band]
+                if max(levels) > 2 * band:
+                    sys.exit(f"{capacitor.name}: its node reaches below its band")
+                x = start + capacitor.side // 2
+                self.trunks[capacitor.top] = Trunk(capacitor.top, x - x % 5, min(levels), max(levels))
+
+    def free(self, x, low, high, net):
+        for trunk in self.trunks.values():
+            if trunk.net != net and abs(trunk.x - x) < TRUNK_PITCH and \
+                    overlaps(low, high, trunk.low, trunk.high):
+                return False
+        for left, right, block_low, block_high in self.blocks:
+            if left < x < right and overlaps(low, high, block_low, block_high):
+                return False
+        return True
+
+    def route_trunks(self):
+        """Give every net that leaves its channel a vertical metal-3 trunk, longest first."""
+        wanted = []
+        for net, pins in self.pins.items():
+            if net in ("VDD", "VSS") or net in self.trunks:
+                continue
+            levels = sorted({2 * index for index, _, _ in pins})
+            if net == "SAE":
+                levels.insert(0, -1)
+            if len(levels) > 1:
+                xs = sorted(x for _, x, _ in pins)
+                wanted.append((levels[-1] - levels[0], net, levels[0], levels[-1], xs[len(xs) // 2]))
+        wanted.sort(key=lambda entry: (-entry[0], entry[1]))
+        grid = range(ROW_START, ROW_END, TRUNK_PITCH // 2)
+        for _, net, low, high, preferred in wanted:
+            for x in sorted(grid, key=lambda x: abs(x - preferred)):
+                if self.free(x, low, high, net):
+                    self.trunks[net] = Trunk(net, x, low, high)
+                    break
+            else:
+                sys.exit(f"{net}: no room for a trunk")
+
+    def pack_channels(self):
+        """Pack each channel's nets on metal-2 tracks by the left-edge algorithm."""
+        self.tracks = []
+        for index in range(len(self.rows)):
+            spans = []
+            for net, pins in self.pins.items():
+                if net in ("VDD", "VSS"):
+                    continue
+                xs = [x for row, x, _ in pins if row == index]
+                if not xs:
+                    continue
+                trunk = self.trunks.get(net)
+                if trunk is not None:
+                    xs.append(trunk.x)
+                elif len(xs) < 2:
+                    sys.exit(f"{net}: one pin and nowhere to go")
+                spans.append((min(xs) - PAD // 2 - 30, max(xs) + PAD // 2 + 30, net))
+            spans.sort()
+            ends, assigned = [], {}
+            for left, right, net in spans:
+                for track, end in enumerate(ends):
+                    if end + INTERVAL_SPACE <= left:
+                        ends[track] = right
+                        break
+                else:
+                    track = len(ends)
+                    ends.append(right)
+                assigned[net] = (track, left, right)
+            self.tracks.append(assigned)
+
+    def fix_heights(self):
+        """Fix every row's rail and every track's y, from the bottom of the strip up."""
+        count = len(self.rows)
+        self.track_y = [None] * count
+        rail = 980
+        for index in range(count - 1, -1, -1):
+            row = self.rows[index]
+            if row.kind == "cap" and index + 1 < count:
+                # the plate keeps 1.2 um from the trunks that end on the channel below
+                rail = max(rail, self.track_y[index + 1][-1] + 200 + CAP_BLOCK + 250)
+            row.rail_y = rail
+            if row.kind == "cap":
+                # plate, then the trunks' landing 1.4 um above it
+                side = max((capacitor.side for _, capacitor in row.caps), default=0)
+                row.landing = rail + CAP_BELOW + side + PLATE_MARGIN + CAP_BLOCK
+                self.track_y[index] = []
+                rail = row.landing + 200 + CAP_TOP_SPACE
+                continue
+            base = rail - RAIL_Y
+            first = base + row.height() + TRACK_START
+            tracks = max(1, 1 + max((track for track, _, _ in self.tracks[index].values()), default=0))
+            self.track_y[index] = [first + TRACK_PITCH * track for track in range(tracks)]
+            rail = self.track_y[index][-1] + TRACK_TO_RAIL
+            # keep the wells of the two rows apart across the channel
+            well_top = base + row.height() + DIFF_END + 180
+            rail = max(rail, well_top + TAP_HALF + 400)
+        self.sae_y = rail
+        self.top = rail + RAIL // 2
+
+    def trunk_span(self, trunk):
+        ys = []
+        for index, x, _ in self.pins[trunk.net]:
+            track = self.tracks[index][trunk.net][0]
+            ys.append(self.track_y[index][track])
+        if trunk.net == "SAE":
+            ys.append(self.sae_y)
+        return min(ys), max(ys)
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size_x, size_y=None):
+        size_y = size_x if size_y is None else size_y
+        self.box(layer, x - size_x // 2, y - size_y // 2, x + size_x // 2, y + size_y // 2)
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+    def via1(self, x, y):
+        self.square("via", x, y, 150)
+        self.square("met1", x, y, PAD)
+        self.square("met2", x, y, PAD)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 200)
+        self.square("met2", x, y, 370, PAD)
+        self.square("met3", x, y, TRUNK, 400)
+
+
+def contact_row(column):
+    """x of the diffusion contacts across a column."""
+    count = max(1, (column.width - 120 + CUT) // CONTACT_PITCH)
+    middle = column.x + column.width // 2
+    return [middle + (2 * index - count + 1) * CONTACT_PITCH // 2 for index in range(count)]
+
+
+def draw_column(d, column, base, lane_tops):
+    """One diffusion column with its contacts, gates and lanes; base is its bottom contact's y."""
+    x0 = column.x
+    edges, top = column.edges()
+    d.box("diff", x0, base - DIFF_END, x0 + column.width, base + top + DIFF_END)
+
+    # source and drain contacts
+    contacts = contact_row(column)
+    rows = [0, top] + ([(edges[0] + column.gates[0][1] + edges[1]) // 2] if column.dummy else [])
+    for y in rows:
+        for x in contacts:
+            d.square("licon", x, base + y, CUT)
+        d.box("li", contacts[0] - CUT // 2, base + y - LI_HALF, contacts[-1] + CUT // 2, base + y + LI_HALF)
+
+    # gates, each with its contact on the left, the lowest farthest out
+    count = len(column.gates)
+    lanes = []
+    for index, ((net, length), edge) in enumerate(zip(column.gates, edges)):
+        x = x0 - GATE_LANE - LANE_PITCH * (count - 1 - index)
+        y = base + edge + length // 2
+        d.box("poly", x - 165, base + edge, x0 + column.width + ENDCAP, base + edge + length)
+        d.box("poly", x - 165, y - 135, x + 165, y + 135)
+        d.square("licon", x, y, CUT)
+        d.box("li", x - CUT // 2, y - LI_HALF, x + CUT // 2, y + LI_HALF)
+        lanes.append((net, x, y))
+    first = base + edges[0] + column.gates[0][1] // 2
+    last = base + edges[-1] + column.gates[-1][1] // 2
+    d.box("npc", x0 - GATE_LANE - LANE_PITCH * (count - 1) - 185, first - 185,
+          x0 - GATE_LANE + 185, last + 185)
+
+    middle = x0 + column.width // 2
+    rail_y = base + RAIL_Y
+    if column.dummy:
+        # every terminal of a dummy to VSS in local interconnect, down to the tap
+        d.box("li", middle - CUT // 2, rail_y, middle + CUT // 2, base + top + LI_HALF)
+        for _, x, y in lanes:
+            d.box("li", x - CUT // 2, rail_y, x + CUT // 2, y + LI_HALF)
+        return
+
+    # drain or source at the top, up its own lane
+    lanes.append((column.top, middle, base + top))
+
+    # the other end down to the rail, or round the right of the diffusion to a lane
+    if column.bottom == column.rail():
+        d.square("mcon", middle, base, CUT)
+        d.box("met1", middle - LANE // 2, rail_y, middle + LANE // 2, base + 145)
+    else:
+        x = x0 + column.width + BOTTOM_LANE
+        d.box("li", contacts[0] - CUT // 2, base - CUT // 2, x + CUT // 2, base + CUT // 2)
+        d.box("li", x - CUT // 2, base - LI_HALF, x + CUT // 2, base + LI_HALF)
+        lanes.append((column.bottom, x, base))
+
+    for net, x, y in lanes:
+        d.square("mcon", x, y, CUT)
+        d.box("met1", x - LANE // 2, y - 145, x + LANE // 2, lane_tops[net] + PAD // 2)
+        d.via1(x, lane_tops[net])
+
+
+ROW_LEFT = 700
+ROW_RIGHT = STRIP_WIDTH - ROW_LEFT
+SPINES = {"VSS": SPINE_INSET + SPINE // 2, "VDD": STRIP_WIDTH - SPINE_INSET - SPINE // 2}
+
+
+def draw_row(d, row):
+    """Tap, rail, implants and well of one row."""
+    rail = row.rail_y
+    base = rail - RAIL_Y
+    top = base + row.height() + DIFF_END
+    device_implant, tap_implant = ("nsdm", "psdm") if row.kind == "n" else ("psdm", "nsdm")
+    d.box(device_implant, ROW_LEFT - 125, base + IMPLANT_SPLIT, ROW_RIGHT + 125, top + 125)
+    d.box(tap_implant, ROW_LEFT - 125, rail - TAP_HALF - 125, ROW_RIGHT + 125, base + IMPLANT_SPLIT)
+    if row.kind == "p":
+        d.box("nwell", ROW_LEFT - 180, rail - TAP_HALF - 180, ROW_RIGHT + 180, top + 180)
+
+    # tap under the rail, contacted every 0.51 um
+    d.box("tap", ROW_LEFT, rail - TAP_HALF, ROW_RIGHT, rail + TAP_HALF)
+    d.box("li", ROW_LEFT + 40, rail - 165, ROW_RIGHT - 40, rail + 165)
+    for x in range(ROW_LEFT + 165, ROW_RIGHT - 165, 510):
+        d.square("licon", x, rail, CUT)
+        d.square("mcon", x, rail, CUT)
+    d.box("met1", 0, rail - RAIL // 2, STRIP_WIDTH, rail + RAIL // 2)
+
+    # down to the spine of the row's own supply
+    x = SPINES[row.columns[0].rail()]
+    d.via1(x, rail)
+    d.via2(x, rail)
+    d.square("met2", x, rail, 370, PAD)
+
+
+def draw_band(d, row):
+    """One band of MIMs on a shared bottom plate, each top plate up to its trunk in metal 4."""
+    rail = row.rail_y
+    d.box("met1", 0, rail - RAIL // 2, STRIP_WIDTH, rail + RAIL // 2)
+    x = SPINES["VSS"]
+    d.via1(x, rail)
+    d.via2(x, rail)
+    d.square("met2", x, rail, 370, PAD)
+    if not row.caps:
+        return
+    left, right = row.plate
+    bottom = rail + CAP_BELOW
+    side = max(capacitor.side for _, capacitor in row.caps)
+    d.box("met3", left, rail - 250, right, bottom + side + PLATE_MARGIN)
+
+    # bottom plate down to the rail along its whole length
+    for x in range(left + 300, right - 200, 2000):
+        d.via1(x, rail)
+        d.via2(x, rail)
+        d.square("met2", x, rail, 370, PAD)
+
+    for start, capacitor in row.sites:
+        side = capacitor.side
+        d.box("capm", start, bottom, start + side, bottom + side)
+        count = (side - 2 * CAP_VIA_INSET - 200) // CAP_VIA_PITCH + 1
+        span = (count - 1) * CAP_VIA_PITCH + 200
+        offset = (side - span) // 2
+        offset -= offset % 5
+        for column in range(count):
+            for line in range(count):
+                x = start + offset + column * CAP_VIA_PITCH
+                y = bottom + offset + line * CAP_VIA_PITCH
+                d.box("via3", x, y, x + 200, y + 200)
+        d.box("met4", start + offset - 105, bottom + offset - 105,
+              start + offset + span + 105, bottom + offset + span + 105)
+
+        # strap up to the trunk's landing, clear of the plate
+        x = start + side // 2
+        x -= x % 5
+        d.box("met4", x - 200, bottom + offset + span // 2, x + 200, row.landing + 200)
+        d.square("via3", x, row.landing, 200)
+
+
+def build(devices, capacitors):
+    columns = build_columns(devices)
+    chain, rest = chain_order(columns)
+
+    # the logic on top, next to SAE and the slices, and the chain below it with a band of
+    # MIMs under each of its n rows
+    rows = section(rest)
+    for row in chain_section(chain):
+        rows.append(row)
+        if row.kind == "n":
+            rows.append(Row("cap"))
+    place(rows)
+    plan = Plan(rows, capacitors)
+    plan.place_capacitors()
+    plan.route_trunks()
+    plan.pack_channels()
+    plan.fix_heights()
+    return plan
+
+
+def draw(plan, layout):
+    top = layout.create_cell("t8_sdelay")
+    d = Drawing(layout, top)
+    rows = plan.rows
+
+    # rows and their devices
+    for index, row in enumerate(rows):
+        if row.kind == "cap":
+            draw_band(d, row)
+            continue
+        draw_row(d, row)
+        lane_tops = {net: plan.track_y[index][track] for net, (track, _, _) in plan.tracks[index].items()}
+        for column in row.columns:
+            draw_column(d, column, row.rail_y - RAIL_Y, lane_tops)
+
+    # tracks in metal 2
+    for index, assigned in enumerate(plan.tracks):
+        for net, (track, left, right) in assigned.items():
+            y = plan.track_y[index][track]
+            d.box("met2", left + PAD // 2 + 30 - PAD // 2, y - TRACK // 2, right - 30, y + TRACK // 2)
+
+    # trunks in metal 3, with a via wherever a track meets them
+    ends = {}
+    for trunk in plan.trunks.values():
+        low, high = plan.trunk_span(trunk) if trunk.net in plan.pins else (None, None)
+        ends[trunk.net] = [low, high]
+    for row in rows:
+        if row.kind == "cap":
+            for _, capacitor in row.caps:
+                ends[capacitor.top][0] = min(ends[capacitor.top][0], row.landing)
+    for trunk in plan.trunks.values():
+        low, high = ends[trunk.net]
+        d.box("met3", trunk.x - TRUNK // 2, low - 200, trunk.x + TRUNK // 2, high + 200)
+        for index, assigned in enumerate(plan.tracks):
+            if trunk.net in assigned:
+                d.via2(trunk.x, plan.track_y[index][assigned[trunk.net][0]])
+
+    # SAE along the top edge, joined by its trunk
+    d.box("met1", 0, plan.sae_y - RAIL // 2, STRIP_WIDTH, plan.sae_y + RAIL // 2)
+    sae = plan.trunks["SAE"]
+    d.via2(sae.x, plan.sae_y)
+    d.via1(sae.x, plan.sae_y)
+    d.square("met2", sae.x, plan.sae_y, 370, PAD)
+    d.label("met1_label", "SAE", STRIP_WIDTH // 2, plan.sae_y)
+
+    # supply spines in metal 3
+    bottom = min(row.rail_y for row in rows) - RAIL // 2
+    for net, x in SPINES.items():
+        d.box("met3", x - SPINE // 2, bottom, x + SPINE // 2, plan.top)
+        d.label("met3_label", net, x, bottom + RAIL)
+
+    # input ports on their tracks
+    for net in ("IN", "CODE0", "CODE1", "CODE2", "CODE3"):
+        index = next(index for index, assigned in enumerate(plan.tracks) if net in assigned)
+        track, left, right = plan.tracks[index][net]
+        d.label("met2_label", net, left + PAD, plan.track_y[index][track])
+    return top
+
+
+def main(netlist, path):
+    devices, capacitors = read_netlist(netlist)
+    plan = build(devices, capacitors)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw(plan, layout)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    box = cell.bbox()
+    print(f"{len(devices)} MOSFETs and {len(capacitors)} MIMs in {len(plan.rows)} rows, "
+          f"{box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/netlist/t8_sdelay.spice",
+         sys.argv[2] if len(sys.argv) > 2 else "build/layout/t8_sdelay.gds")
