@@ -46,8 +46,9 @@ TAP_HALF = 205
 IMPLANT_SPLIT = -295
 
 # routing
+PASSES = 30
 TRACK = 320
-TRACK_PITCH = 480
+TRACK_PITCH = 460
 TRACK_START = 500
 TRACK_TO_RAIL = 540
 PAD = 320
@@ -324,6 +325,60 @@ def place(rows):
             x += column.pitch()
 
 
+def legalise(row, wanted):
+    """Put each column as near its wanted x as the row allows, keeping their order."""
+    starts, edge = [], ROW_START
+    for column, x in zip(row.columns, wanted):
+        start = max(x - column.left() - column.width // 2, edge)
+        starts.append(start)
+        edge = start + column.pitch()
+    limit = ROW_END + COLUMN_SPACE
+    for index in range(len(starts) - 1, -1, -1):
+        column = row.columns[index]
+        starts[index] = min(starts[index], limit - column.pitch())
+        limit = starts[index]
+    for column, start in zip(row.columns, starts):
+        start -= start % 5
+        column.x = start + column.left()
+
+
+def improve(rows):
+    """Order and spread each row's columns towards the pins they connect to.
+
+    A read-port run moves as one piece and keeps its chain order."""
+    pins = {}
+    for row in rows:
+        for column in row.columns:
+            for net, x, _ in column_pins(column):
+                pins.setdefault(net, []).append((id(column), x))
+
+    def centre(column):
+        own = column_pins(column)
+        xs = [x for net, _, _ in own if net not in ("VDD", "VSS")
+              for owner, x in pins[net] if owner != id(column)]
+        if not xs:
+            return column.x + column.width // 2
+        return sum(xs) // len(xs)
+
+    for row in rows:
+        if not row.columns:
+            continue
+        run = [column for column in row.columns if column.matched or column.dummy]
+        items = [([column], centre(column)) for column in row.columns if column not in run]
+        if run:
+            inner = [centre(column) for column in run if column.matched]
+            items.append((run, sum(inner) // len(inner)))
+        items.sort(key=lambda item: item[1])
+        row.columns, targets = [], []
+        for members, wanted in items:
+            x = wanted - sum(column.pitch() for column in members) // 2
+            for column in members:
+                row.columns.append(column)
+                targets.append(x + column.left() + column.width // 2)
+                x += column.pitch()
+        legalise(row, targets)
+
+
 def column_pins(column):
     """Lanes of a column: (net, lane x, start of the lane above the bottom contact)."""
     if column.dummy:
@@ -375,6 +430,8 @@ class Plan:
         The bands share one bottom plate each, which must stay 1.2 um from any other metal 3,
         so trunks only cross a band beside its plate."""
         bands = [index for index, row in enumerate(self.rows) if row.kind == "cap"]
+        for band in bands:
+            self.rows[band].caps = []
         for capacitor in self.capacitors:
             pins = self.pins[capacitor.top]
             rows = [index for index, _, _ in pins]
@@ -697,7 +754,23 @@ def build(devices, capacitors):
         rows.append(row)
         if row.kind == "n":
             rows.append(Row("cap"))
+
+    # pull the columns towards their nets a few times, and keep the lowest strip
     place(rows)
+    best = None
+    for _ in range(PASSES):
+        improve(rows)
+        plan = route(rows, capacitors)
+        if best is None or plan.top < best[0]:
+            best = (plan.top, [(list(row.columns), [column.x for column in row.columns]) for row in rows])
+    for row, (columns, xs) in zip(rows, best[1]):
+        row.columns = columns
+        for column, x in zip(columns, xs):
+            column.x = x
+    return route(rows, capacitors)
+
+
+def route(rows, capacitors):
     plan = Plan(rows, capacitors)
     plan.place_capacitors()
     plan.route_trunks()
