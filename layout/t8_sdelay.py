@@ -49,7 +49,7 @@ IMPLANT_SPLIT = -295
 PASSES = 30
 TRACK = 320
 TRACK_PITCH = 460
-TRACK_START = 500
+TRACK_START = 450
 TRACK_TO_RAIL = 540
 PAD = 320
 TRUNK = 340
@@ -410,7 +410,7 @@ def overlaps(a_low, a_high, b_low, b_high):
 class Plan:
     """Rows, their channels and the trunks between them, before any y is fixed.
 
-    Channel k lies above row k. Levels count down the strip: channel k is level 2k and row k
+    Channel k runs over row k and up to the rail of the row above. Levels count down the strip: channel k is level 2k and row k
     is level 2k + 1, and the SAE line on top is level -1."""
 
     def __init__(self, rows, capacitors):
@@ -556,11 +556,11 @@ class Plan:
                 rail = row.landing + 200 + CAP_TOP_SPACE
                 continue
             base = rail - RAIL_Y
-            first = base + row.height() + TRACK_START
+            first = base + TRACK_START
             tracks = max(1, 1 + max((track for track, _, _ in self.tracks[index].values()), default=0))
             self.track_y[index] = [first + TRACK_PITCH * track for track in range(tracks)]
             rail = self.track_y[index][-1] + TRACK_TO_RAIL
-            # keep the wells of the two rows apart across the channel
+            # keep the wells of the two rows apart
             well_top = base + row.height() + DIFF_END + 180
             rail = max(rail, well_top + TAP_HALF + 400)
         self.sae_y = rail
@@ -665,7 +665,9 @@ def draw_column(d, column, base, lane_tops):
 
     for net, x, y in lanes:
         d.square("mcon", x, y, CUT)
-        d.box("met1", x - LANE // 2, y - 145, x + LANE // 2, lane_tops[net] + PAD // 2)
+        track = lane_tops[net]
+        d.box("met1", x - LANE // 2, min(y - 145, track - PAD // 2), x + LANE // 2,
+              max(y + 145, track + PAD // 2))
         d.via1(x, lane_tops[net])
 
 
