@@ -47,8 +47,8 @@ IMPLANT_SPLIT = -295
 
 # routing
 PASSES = 30
-TRACK = 320
-TRACK_PITCH = 460
+TRACK = 280
+TRACK_PITCH = 420
 TRACK_START = 450
 TRACK_TO_RAIL = 540
 PAD = 320
@@ -596,11 +596,11 @@ class Drawing:
     def via1(self, x, y):
         self.square("via", x, y, 150)
         self.square("met1", x, y, PAD)
-        self.square("met2", x, y, PAD)
+        self.square("met2", x, y, PAD, TRACK)
 
     def via2(self, x, y):
         self.square("via2", x, y, 200)
-        self.square("met2", x, y, 370, PAD)
+        self.square("met2", x, y, 370, TRACK)
         self.square("met3", x, y, TRUNK, 400)
 
 
@@ -800,7 +800,7 @@ def draw(plan, layout):
     for index, assigned in enumerate(plan.tracks):
         for net, (track, left, right) in assigned.items():
             y = plan.track_y[index][track]
-            d.box("met2", left + PAD // 2 + 30 - PAD // 2, y - TRACK // 2, right - 30, y + TRACK // 2)
+            d.box("met2", left + 30, y - TRACK // 2, right - 30, y + TRACK // 2)
 
     # trunks in metal 3, with a via wherever a track meets them
     ends = {}
