@@ -296,25 +296,29 @@ def section(columns):
 
 
 def chain_section(groups):
-    """Rows of the chain, whole segments to a pair, so that a node with a MIM stays in it."""
+    """Rows of the chain, whole segments to a group of rows, so that a node with a MIM stays in it.
+
+    Each group holds a p row, a row of read-port stacks alone and a row of the other nMOS, so
+    that every stage lines up down the three rows and its nodes stay short."""
     capacity = ROW_END - ROW_START
     weights = [sum(column.pitch() for column in group if column.kind == "p") for group in groups]
-    pairs = 1
+    count = 1
     while True:
-        target = sum(weights) / pairs
-        rows = [Row("p"), Row("n")]
+        target = sum(weights) / count
+        sets = [[Row("p"), Row("n"), Row("n")]]
         done = 0
         for group, weight in zip(groups, weights):
-            if done > 0 and done + weight / 2 > target * (len(rows) // 2) and len(rows) < 2 * pairs:
-                rows += [Row("p"), Row("n")]
+            if done > 0 and done + weight / 2 > target * len(sets) and len(sets) < count:
+                sets.append([Row("p"), Row("n"), Row("n")])
             for column in group:
-                rows[-2 if column.kind == "p" else -1].columns.append(column)
+                index = 0 if column.kind == "p" else 1 if column.matched else 2
+                sets[-1][index].columns.append(column)
             done += weight
-        for row in rows[1::2]:
-            matched_run(row)
-        if all(row_width(row) <= capacity for row in rows if row.columns):
-            return rows
-        pairs += 1
+        for rows in sets:
+            matched_run(rows[1])
+        if all(row_width(row) <= capacity for rows in sets for row in rows if row.columns):
+            return sets
+        count += 1
 
 
 def place(rows):
@@ -365,6 +369,10 @@ def improve(rows):
             continue
         run = [column for column in row.columns if column.matched or column.dummy]
         items = [([column], centre(column)) for column in row.columns if column not in run]
+        if run and not items:
+            # a row of stacks alone: one even pitch that follows its stages best
+            legalise(row, even_run(run, [centre(column) for column in run[1:-1]]))
+            continue
         if run:
             inner = [centre(column) for column in run if column.matched]
             items.append((run, sum(inner) // len(inner)))
@@ -377,6 +385,27 @@ def improve(rows):
                 targets.append(x + column.left() + column.width // 2)
                 x += column.pitch()
         legalise(row, targets)
+
+
+def even_run(run, wanted):
+    """Centres of a run at one pitch, fitted to where its stacks would go, dummies included."""
+    count = len(wanted)
+    narrowest = run[0].pitch()
+    widest = (ROW_END - ROW_START) // (count + 1)
+    if count > 1:
+        mean_index = (count - 1) / 2
+        mean_x = sum(wanted) / count
+        spread = sum((index - mean_index) ** 2 for index in range(count))
+        pitch = sum((index - mean_index) * (x - mean_x) for index, x in enumerate(wanted)) / spread
+    else:
+        pitch, mean_index, mean_x = narrowest, 0, wanted[0]
+    pitch = int(min(max(pitch, narrowest), widest))
+    pitch -= pitch % 5
+    first = int(mean_x - mean_index * pitch) - pitch
+    half = run[0].width // 2
+    first = max(first, ROW_START + run[0].left() + half)
+    first = min(first, ROW_END - (count + 1) * pitch - run[0].right() + half)
+    return [first + index * pitch for index in range(count + 2)]
 
 
 def column_pins(column):
@@ -752,10 +781,8 @@ def build(devices, capacitors):
     # the logic on top, next to SAE and the slices, and the chain below it with a band of
     # MIMs under each of its n rows
     rows = section(rest)
-    for row in chain_section(chain):
-        rows.append(row)
-        if row.kind == "n":
-            rows.append(Row("cap"))
+    for group in chain_section(chain):
+        rows += group + [Row("cap")]
 
     # pull the columns towards their nets a few times, and keep the lowest strip
     place(rows)
