@@ -353,12 +353,12 @@ def improve(rows):
     pins = {}
     for row in rows:
         for column in row.columns:
-            for net, x, _ in column_pins(column):
+            for net, x in column_pins(column):
                 pins.setdefault(net, []).append((id(column), x))
 
     def centre(column):
         own = column_pins(column)
-        xs = [x for net, _, _ in own if net not in ("VDD", "VSS")
+        xs = [x for net, _ in own if net not in ("VDD", "VSS")
               for owner, x in pins[net] if owner != id(column)]
         if not xs:
             return column.x + column.width // 2
@@ -409,18 +409,17 @@ def even_run(run, wanted):
 
 
 def column_pins(column):
-    """Lanes of a column: (net, lane x, start of the lane above the bottom contact)."""
+    """Lanes of a column, as (net, x)."""
     if column.dummy:
         return []
-    edges, top = column.edges()
     pins = []
     count = len(column.gates)
-    for index, ((net, length), edge) in enumerate(zip(column.gates, edges)):
+    for index, (net, _) in enumerate(column.gates):
         x = column.x - GATE_LANE - LANE_PITCH * (count - 1 - index)
-        pins.append((net, x, edge + length // 2))
-    pins.append((column.top, column.x + column.width // 2, top))
+        pins.append((net, x))
+    pins.append((column.top, column.x + column.width // 2))
     if column.bottom != column.rail():
-        pins.append((column.bottom, column.x + column.width + BOTTOM_LANE, 0))
+        pins.append((column.bottom, column.x + column.width + BOTTOM_LANE))
     return pins
 
 
@@ -439,16 +438,17 @@ def overlaps(a_low, a_high, b_low, b_high):
 class Plan:
     """Rows, their channels and the trunks between them, before any y is fixed.
 
-    Channel k runs over row k and up to the rail of the row above. Levels count down the strip: channel k is level 2k and row k
-    is level 2k + 1, and the SAE line on top is level -1."""
+    Channel k runs over row k, from just above its bottom contacts up to the rail of the row
+    above. Levels count down the strip: channel k is level 2k and row k is level 2k + 1, and
+    the SAE line on top is level -1."""
 
     def __init__(self, rows, capacitors):
         self.rows = rows
         self.pins = {}
         for index, row in enumerate(rows):
             for column in row.columns:
-                for net, x, y in column_pins(column):
-                    self.pins.setdefault(net, []).append((index, x, y))
+                for net, x in column_pins(column):
+                    self.pins.setdefault(net, []).append((index, x))
         self.capacitors = capacitors
         self.trunks = {}
         self.blocks = []
@@ -463,7 +463,7 @@ class Plan:
             self.rows[band].caps = []
         for capacitor in self.capacitors:
             pins = self.pins[capacitor.top]
-            rows = [index for index, _, _ in pins]
+            rows = [index for index, _ in pins]
             above = [index for index in rows if index + 1 in bands]
             if above:
                 near = max(set(above), key=above.count)
@@ -471,7 +471,7 @@ class Plan:
             else:
                 band = min(bands, key=lambda band: min(abs(band - index) for index in rows))
                 near = min(rows, key=lambda index: abs(band - index))
-            xs = [x for index, x, _ in pins if index == near]
+            xs = [x for index, x in pins if index == near]
             self.rows[band].caps.append((sum(xs) // len(xs), capacitor))
         for band, row in enumerate(self.rows):
             if row.kind != "cap" or not row.caps:
@@ -498,7 +498,7 @@ class Plan:
             row.plate = (left, right)
             self.blocks.append((left - CAP_BLOCK, right + CAP_BLOCK, 2 * band + 1, 2 * band + 1))
             for start, capacitor in row.sites:
-                levels = [2 * index for index, _, _ in self.pins[capacitor.top]] + [2 * band]
+                levels = [2 * index for index, _ in self.pins[capacitor.top]] + [2 * band]
                 if max(levels) > 2 * band:
                     sys.exit(f"{capacitor.name}: its node reaches below its band")
                 x = start + capacitor.side // 2
@@ -520,11 +520,11 @@ class Plan:
         for net, pins in self.pins.items():
             if net in ("VDD", "VSS") or net in self.trunks:
                 continue
-            levels = sorted({2 * index for index, _, _ in pins})
+            levels = sorted({2 * index for index, _ in pins})
             if net == "SAE":
                 levels.insert(0, -1)
             if len(levels) > 1:
-                xs = sorted(x for _, x, _ in pins)
+                xs = sorted(x for _, x in pins)
                 wanted.append((levels[-1] - levels[0], net, levels[0], levels[-1], xs[len(xs) // 2]))
         wanted.sort(key=lambda entry: (-entry[0], entry[1]))
         grid = range(ROW_START, ROW_END, TRUNK_PITCH // 2)
@@ -544,7 +544,7 @@ class Plan:
             for net, pins in self.pins.items():
                 if net in ("VDD", "VSS"):
                     continue
-                xs = [x for row, x, _ in pins if row == index]
+                xs = [x for row, x in pins if row == index]
                 if not xs:
                     continue
                 trunk = self.trunks.get(net)
@@ -597,7 +597,7 @@ class Plan:
 
     def trunk_span(self, trunk):
         ys = []
-        for index, x, _ in self.pins[trunk.net]:
+        for index, _ in self.pins[trunk.net]:
             track = self.tracks[index][trunk.net][0]
             ys.append(self.track_y[index][track])
         if trunk.net == "SAE":
