@@ -24,6 +24,8 @@ SPINE = 600
 SPINE_INSET = 300
 ROW_START = 1400
 ROW_END = STRIP_WIDTH - ROW_START
+ROW_LEFT = 700
+ROW_RIGHT = STRIP_WIDTH - ROW_LEFT
 
 # device columns, relative to the bottom contact of a column
 CUT = 170
@@ -124,6 +126,7 @@ class Column:
 @dataclass
 class Row:
     kind: str
+    fixed: bool = False
     columns: list = field(default_factory=list)
     rail_y: int = 0
     caps: list = field(default_factory=list)
@@ -217,7 +220,10 @@ def build_columns(devices):
 
 
 def chain_order(columns):
-    """Split the columns into the chain's segments, in the order the edge runs, and the rest."""
+    """Split the columns into the chain's units, in the order the edge runs, and the rest.
+
+    A unit is one stage or one segment's start: its pMOS, its read-port stack and one more
+    nMOS."""
     sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
     import gen_sdelay
 
@@ -225,29 +231,31 @@ def chain_order(columns):
     for column in columns:
         for member in column.members:
             owner[member] = column
-    groups = []
 
-    def take(name):
-        column = owner[name]
-        if column not in groups[-1]:
-            groups[-1].append(column)
+    def unit(names):
+        found = []
+        for name in names:
+            if owner[name] not in found:
+                found.append(owner[name])
+        p_columns = [column for column in found if column.kind == "p"]
+        stacks = [column for column in found if column.kind == "n" and len(column.gates) == 2]
+        others = [column for column in found if column.kind == "n" and len(column.gates) == 1]
+        if len(stacks) != 1 or len(others) != 1:
+            sys.exit(f"{names[0]}: not a unit of pMOS, one stack and one nMOS")
+        stacks[0].matched = True
+        return p_columns, stacks[0], others[0]
 
+    units = []
     stage = 0
     for segment, (pairs, _) in enumerate(gen_sdelay.SEGMENTS, start=1):
-        groups.append([])
         if segment >= gen_sdelay.FIRST_GO:
-            for name in ("MPST", "MQST", "MNST", "MPGO", "MNGO"):
-                take(f"{name}{segment}")
+            units.append(unit([f"{name}{segment}" for name in ("MPST", "MQST", "MPGO", "MNST", "MMST", "MNGO")]))
         for _ in range(pairs):
             stage += 1
-            for name in ("MPF", "MQF", "MPR", "MNF", "MNR"):
-                take(f"{name}{stage}")
-    chained = [column for group in groups for column in group]
-    rest = [column for column in columns if column not in chained]
-    for column in chained:
-        column.matched = (column.kind == "n" and len(column.gates) == 2 and column.width == 840
-                          and all(length == 150 for _, length in column.gates))
-    return groups, rest
+            units.append(unit([f"{name}{stage}" for name in ("MPF", "MQF", "MPR", "MNF", "MMF", "MNR")]))
+    chained = {id(column) for p_columns, stack, other in units for column in p_columns + [stack, other]}
+    rest = [column for column in columns if id(column) not in chained]
+    return units, rest
 
 
 def dummy_stack():
@@ -264,14 +272,6 @@ def arrange(columns, rows):
             index += 1
         rows[index].columns.append(column)
         filled += column.pitch()
-
-
-def matched_run(row):
-    """Put the read-port stacks side by side, with a dummy at each end of the run."""
-    run = [column for column in row.columns if column.matched]
-    if run:
-        row.columns = [dummy_stack()] + run + [dummy_stack()] + \
-            [column for column in row.columns if not column.matched]
 
 
 def row_width(row):
@@ -295,34 +295,52 @@ def section(columns):
         pairs += 1
 
 
-def chain_section(groups):
-    """Rows of the chain, whole segments to a group of rows, so that a node with a MIM stays in it.
+def chain_section(units):
+    """Rows of the chain, in groups of a p row, a row of read-port stacks alone and a row of the
+    other nMOS.
 
-    Each group holds a p row, a row of read-port stacks alone and a row of the other nMOS, so
-    that every stage lines up down the three rows and its nodes stay short."""
-    capacity = ROW_END - ROW_START
-    weights = [sum(column.pitch() for column in group if column.kind == "p") for group in groups]
-    count = 1
-    while True:
-        target = sum(weights) / count
-        sets = [[Row("p"), Row("n"), Row("n")]]
-        done = 0
-        for group, weight in zip(groups, weights):
-            if done > 0 and done + weight / 2 > target * len(sets) and len(sets) < count:
-                sets.append([Row("p"), Row("n"), Row("n")])
-            for column in group:
-                index = 0 if column.kind == "p" else 1 if column.matched else 2
-                sets[-1][index].columns.append(column)
-            done += weight
-        for rows in sets:
-            matched_run(rows[1])
-        if all(row_width(row) <= capacity for rows in sets for row in rows if row.columns):
-            return sets
-        count += 1
+    The units of a group sit at one pitch, so every stage lines up down the three rows and its
+    nodes stay short, and the stacks stand at that pitch between dummies at the run's ends."""
+    stack_pitch = units[0][1].pitch()
+    sets, index = [], 0
+    while index < len(units):
+        # as many units as fit with a dummy one pitch beyond each end
+        count = 0
+        while index + count < len(units):
+            trial = units[index:index + count + 1]
+            pitch = max(sum(column.pitch() for column in p_columns) for p_columns, _, _ in trial)
+            if (count + 2) * pitch + stack_pitch > ROW_RIGHT - ROW_LEFT - 400:
+                break
+            count += 1
+        group = units[index:index + count]
+        index += count
+        pitch = max(sum(column.pitch() for column in p_columns) for p_columns, _, _ in group)
+        pitch += pitch % 10
+        rows = [Row("p", fixed=True), Row("n", fixed=True), Row("n", fixed=True)]
+        first = (ROW_LEFT + ROW_RIGHT) // 2 - (count - 1) * pitch // 2
+        first -= first % 5
+        run = [dummy_stack()] + [stack for _, stack, _ in group] + [dummy_stack()]
+        for position, column in enumerate(run):
+            column.x = first + (position - 1) * pitch - column.width // 2
+        rows[1].columns = run
+        for position, (p_columns, _, other) in enumerate(group):
+            centre = first + position * pitch
+            x = centre - sum(column.pitch() for column in p_columns) // 2
+            x -= x % 5
+            for column in p_columns:
+                column.x = x + column.left()
+                x += column.pitch()
+                rows[0].columns.append(column)
+            other.x = centre - other.width // 2
+            rows[2].columns.append(other)
+        sets.append(rows)
+    return sets
 
 
 def place(rows):
     for row in rows:
+        if row.fixed:
+            continue
         x = ROW_START
         for column in row.columns:
             column.x = x + column.left()
@@ -365,14 +383,10 @@ def improve(rows):
         return sum(xs) // len(xs)
 
     for row in rows:
-        if not row.columns:
+        if not row.columns or row.fixed:
             continue
         run = [column for column in row.columns if column.matched or column.dummy]
         items = [([column], centre(column)) for column in row.columns if column not in run]
-        if run and not items:
-            # a row of stacks alone: one even pitch that follows its stages best
-            legalise(row, even_run(run, [centre(column) for column in run[1:-1]]))
-            continue
         if run:
             inner = [centre(column) for column in run if column.matched]
             items.append((run, sum(inner) // len(inner)))
@@ -385,27 +399,6 @@ def improve(rows):
                 targets.append(x + column.left() + column.width // 2)
                 x += column.pitch()
         legalise(row, targets)
-
-
-def even_run(run, wanted):
-    """Centres of a run at one pitch, fitted to where its stacks would go, dummies included."""
-    count = len(wanted)
-    narrowest = run[0].pitch()
-    widest = (ROW_END - ROW_START) // (count + 1)
-    if count > 1:
-        mean_index = (count - 1) / 2
-        mean_x = sum(wanted) / count
-        spread = sum((index - mean_index) ** 2 for index in range(count))
-        pitch = sum((index - mean_index) * (x - mean_x) for index, x in enumerate(wanted)) / spread
-    else:
-        pitch, mean_index, mean_x = narrowest, 0, wanted[0]
-    pitch = int(min(max(pitch, narrowest), widest))
-    pitch -= pitch % 5
-    first = int(mean_x - mean_index * pitch) - pitch
-    half = run[0].width // 2
-    first = max(first, ROW_START + run[0].left() + half)
-    first = min(first, ROW_END - (count + 1) * pitch - run[0].right() + half)
-    return [first + index * pitch for index in range(count + 2)]
 
 
 def column_pins(column):
@@ -456,8 +449,8 @@ class Plan:
     def place_capacitors(self):
         """Line up the MIMs in the band below the n row of their node's stack.
 
-        The bands share one bottom plate each, which must stay 1.2 um from any other metal 3,
-        so trunks only cross a band beside its plate."""
+        A bottom plate must stay 1.2 um from any other metal 3, so neighbouring MIMs share one
+        and trunks cross a band only between plates."""
         bands = [index for index, row in enumerate(self.rows) if row.kind == "cap"]
         for band in bands:
             self.rows[band].caps = []
@@ -493,10 +486,17 @@ class Plan:
             if starts[0] < ROW_START + CAP_BLOCK:
                 sys.exit(f"band {band}: its MIMs do not fit")
             row.sites = list(zip(starts, [capacitor for _, capacitor in row.caps]))
-            left = starts[0] - PLATE_MARGIN
-            right = starts[-1] + sides[-1] + PLATE_MARGIN
-            row.plate = (left, right)
-            self.blocks.append((left - CAP_BLOCK, right + CAP_BLOCK, 2 * band + 1, 2 * band + 1))
+
+            # one plate for each run of MIMs that leaves no room for a trunk between them
+            row.plates = []
+            for start, side in zip(starts, sides):
+                left, right = start - PLATE_MARGIN, start + side + PLATE_MARGIN
+                if row.plates and left - row.plates[-1][1] < 2 * CAP_BLOCK + TRUNK_PITCH:
+                    row.plates[-1] = (row.plates[-1][0], right)
+                else:
+                    row.plates.append((left, right))
+            for left, right in row.plates:
+                self.blocks.append((left - CAP_BLOCK, right + CAP_BLOCK, 2 * band + 1, 2 * band + 1))
             for start, capacitor in row.sites:
                 levels = [2 * index for index, _ in self.pins[capacitor.top]] + [2 * band]
                 if max(levels) > 2 * band:
@@ -700,8 +700,6 @@ def draw_column(d, column, base, lane_tops):
         d.via1(x, lane_tops[net])
 
 
-ROW_LEFT = 700
-ROW_RIGHT = STRIP_WIDTH - ROW_LEFT
 SPINES = {"VSS": SPINE_INSET + SPINE // 2, "VDD": STRIP_WIDTH - SPINE_INSET - SPINE // 2}
 
 
@@ -732,7 +730,7 @@ def draw_row(d, row):
 
 
 def draw_band(d, row):
-    """One band of MIMs on a shared bottom plate, each top plate up to its trunk in metal 4."""
+    """One band of MIMs on shared bottom plates, each top plate up to its trunk in metal 4."""
     rail = row.rail_y
     d.box("met1", 0, rail - RAIL // 2, STRIP_WIDTH, rail + RAIL // 2)
     x = SPINES["VSS"]
@@ -741,16 +739,16 @@ def draw_band(d, row):
     d.square("met2", x, rail, 370, PAD)
     if not row.caps:
         return
-    left, right = row.plate
     bottom = rail + CAP_BELOW
     side = max(capacitor.side for _, capacitor in row.caps)
-    d.box("met3", left, rail - 250, right, bottom + side + PLATE_MARGIN)
+    for left, right in row.plates:
+        d.box("met3", left, rail - 250, right, bottom + side + PLATE_MARGIN)
 
-    # bottom plate down to the rail along its whole length
-    for x in range(left + 300, right - 200, 2000):
-        d.via1(x, rail)
-        d.via2(x, rail)
-        d.square("met2", x, rail, 370, PAD)
+        # bottom plate down to the rail along its whole length
+        for x in range(left + 300, right - 200, 2000):
+            d.via1(x, rail)
+            d.via2(x, rail)
+            d.square("met2", x, rail, 370, PAD)
 
     for start, capacitor in row.sites:
         side = capacitor.side
