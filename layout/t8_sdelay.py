@@ -18,7 +18,8 @@ LAYERS = {
 
 PORTS = ["IN", "CODE0", "CODE1", "CODE2", "CODE3", "SAE", "VDD", "VSS"]
 
-# strip, in nm: 16 columns of the cell's 5.95 um pitch
+# strip, in nm: 16 columns of the cell's 5.95 um pitch, with a supply spine in metal 3 at
+# each end
 STRIP_WIDTH = 95200
 SPINE = 600
 SPINE_INSET = 300
@@ -249,15 +250,19 @@ def chain_order(columns):
     stage = 0
     for segment, (pairs, _) in enumerate(gen_sdelay.SEGMENTS, start=1):
         if segment >= gen_sdelay.FIRST_GO:
-            units.append(unit([f"{name}{segment}" for name in ("MPST", "MQST", "MPGO", "MNST", "MMST", "MNGO")]))
+            names = ("MPST", "MQST", "MPGO", "MNST", "MMST", "MNGO")
+            units.append(unit([f"{name}{segment}" for name in names]))
         for _ in range(pairs):
             stage += 1
-            units.append(unit([f"{name}{stage}" for name in ("MPF", "MQF", "MPR", "MNF", "MMF", "MNR")]))
-    chained = {id(column) for p_columns, stack, other in units for column in p_columns + [stack, other]}
+            names = ("MPF", "MQF", "MPR", "MNF", "MMF", "MNR")
+            units.append(unit([f"{name}{stage}" for name in names]))
+    chained = {id(column) for p_columns, stack, other in units
+               for column in p_columns + [stack, other]}
     rest = [column for column in columns if id(column) not in chained]
     return units, rest
 
 
+# Dummies are shorted on every terminal, so that LVS drops them.
 def dummy_stack():
     return Column("n", 840, [("VSS", 150), ("VSS", 150)], "VSS", "VSS", dummy=True)
 
@@ -586,7 +591,8 @@ class Plan:
                 continue
             base = rail - RAIL_Y
             first = base + TRACK_START
-            tracks = max(1, 1 + max((track for track, _, _ in self.tracks[index].values()), default=0))
+            used = [track for track, _, _ in self.tracks[index].values()]
+            tracks = max(used, default=0) + 1
             self.track_y[index] = [first + TRACK_PITCH * track for track in range(tracks)]
             rail = self.track_y[index][-1] + TRACK_TO_RAIL
             # keep the wells of the two rows apart
@@ -776,8 +782,10 @@ def build(devices, capacitors):
     columns = build_columns(devices)
     chain, rest = chain_order(columns)
 
-    # the logic on top, next to SAE and the slices, and the chain below it with a band of
-    # MIMs under each of its n rows
+    # The decoders, tap select, SAE driver and pulse logic go on top, under the SAE line, so
+    # that the chain's taps and enables are their only nets that reach down into the chain.
+    # Each chain group has its MIM band right below it, so that a falling node's trunk runs
+    # only through its own group.
     rows = section(rest)
     for group in chain_section(chain):
         rows += group + [Row("cap")]
@@ -817,7 +825,8 @@ def draw(plan, layout):
             draw_band(d, row)
             continue
         draw_row(d, row)
-        lane_tops = {net: plan.track_y[index][track] for net, (track, _, _) in plan.tracks[index].items()}
+        lane_tops = {net: plan.track_y[index][track]
+                     for net, (track, _, _) in plan.tracks[index].items()}
         for column in row.columns:
             draw_column(d, column, row.rail_y - RAIL_Y, lane_tops)
 
@@ -830,8 +839,7 @@ def draw(plan, layout):
     # trunks in metal 3, with a via wherever a track meets them
     ends = {}
     for trunk in plan.trunks.values():
-        low, high = plan.trunk_span(trunk) if trunk.net in plan.pins else (None, None)
-        ends[trunk.net] = [low, high]
+        ends[trunk.net] = list(plan.trunk_span(trunk))
     for row in rows:
         if row.kind == "cap":
             for _, capacitor in row.caps:
