@@ -223,8 +223,10 @@ def build_columns(devices):
 def chain_order(columns):
     """Split the columns into the chain's units, in the order the edge runs, and the rest.
 
-    A unit is one stage or one segment's start: its pMOS, its read-port stack and one more
-    nMOS."""
+    A unit is one stage or one segment's start: its pMOS, its read-port stack and the other
+    nMOS. The tap device of the select stack joins the stage that ends its segment, because
+    a long tap wire slowed every stage before the tap as well (its gate is the chain's node,
+    while its drain only has to discharge the stack node under the pick device)."""
     sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
     import gen_sdelay
 
@@ -241,10 +243,10 @@ def chain_order(columns):
         p_columns = [column for column in found if column.kind == "p"]
         stacks = [column for column in found if column.kind == "n" and len(column.gates) == 2]
         others = [column for column in found if column.kind == "n" and len(column.gates) == 1]
-        if len(stacks) != 1 or len(others) != 1:
-            sys.exit(f"{names[0]}: not a unit of pMOS, one stack and one nMOS")
+        if len(stacks) != 1 or not others:
+            sys.exit(f"{names[0]}: not a unit of pMOS, one stack and other nMOS")
         stacks[0].matched = True
-        return p_columns, stacks[0], others[0]
+        return p_columns, stacks[0], others
 
     units = []
     stage = 0
@@ -252,12 +254,14 @@ def chain_order(columns):
         if segment >= gen_sdelay.FIRST_GO:
             names = ("MPST", "MQST", "MPGO", "MNST", "MMST", "MNGO")
             units.append(unit([f"{name}{segment}" for name in names]))
-        for _ in range(pairs):
+        for pair in range(pairs):
             stage += 1
-            names = ("MPF", "MQF", "MPR", "MNF", "MMF", "MNR")
-            units.append(unit([f"{name}{stage}" for name in names]))
-    chained = {id(column) for p_columns, stack, other in units
-               for column in p_columns + [stack, other]}
+            names = [f"{name}{stage}" for name in ("MPF", "MQF", "MPR", "MNF", "MMF", "MNR")]
+            if pair == pairs - 1:
+                names.append(f"MT{segment}")
+            units.append(unit(names))
+    chained = {id(column) for p_columns, stack, others in units
+               for column in p_columns + [stack] + others}
     rest = [column for column in columns if id(column) not in chained]
     return units, rest
 
@@ -328,7 +332,7 @@ def chain_section(units):
         for position, column in enumerate(run):
             column.x = first + (position - 1) * pitch - column.width // 2
         rows[1].columns = run
-        for position, (p_columns, _, other) in enumerate(group):
+        for position, (p_columns, _, others) in enumerate(group):
             centre = first + position * pitch
             x = centre - sum(column.pitch() for column in p_columns) // 2
             x -= x % 5
@@ -336,8 +340,12 @@ def chain_section(units):
                 column.x = x + column.left()
                 x += column.pitch()
                 rows[0].columns.append(column)
-            other.x = centre - other.width // 2
-            rows[2].columns.append(other)
+            x = centre - sum(column.pitch() for column in others) // 2
+            x -= x % 5
+            for column in others:
+                column.x = x + column.left()
+                x += column.pitch()
+                rows[2].columns.append(column)
         sets.append(rows)
     return sets
 
