@@ -37,7 +37,7 @@ GATE_LANE = 340
 LANE_PITCH = 460
 BOTTOM_LANE = 300
 ENDCAP = 130
-COLUMN_SPACE = 280
+COLUMN_SPACE = 200
 CONTACT_PITCH = 340
 LANE = 230
 LI_HALF = 175
@@ -248,7 +248,7 @@ def chain_order(columns):
         stacks[0].matched = True
         return p_columns, stacks[0], others
 
-    units = []
+    units, ends = [], set()
     stage = 0
     for segment, (pairs, _) in enumerate(gen_sdelay.SEGMENTS, start=1):
         if segment >= gen_sdelay.FIRST_GO:
@@ -259,11 +259,12 @@ def chain_order(columns):
             names = [f"{name}{stage}" for name in ("MPF", "MQF", "MPR", "MNF", "MMF", "MNR")]
             if pair == pairs - 1:
                 names.append(f"MT{segment}")
+                ends.add(len(units) + 1)
             units.append(unit(names))
     chained = {id(column) for p_columns, stack, others in units
                for column in p_columns + [stack] + others}
     rest = [column for column in columns if id(column) not in chained]
-    return units, rest
+    return (units, ends), rest
 
 
 # Dummies are shorted on every terminal, so that LVS drops them.
@@ -304,27 +305,44 @@ def section(columns):
         pairs += 1
 
 
-def chain_section(units):
+def chain_section(chain):
     """Rows of the chain, in groups of a p row, a row of read-port stacks alone and a row of the
     other nMOS.
 
     The units of a group sit at one pitch, so every stage lines up down the three rows and its
-    nodes stay short, and the stacks stand at that pitch between dummies at the run's ends."""
-    stack_pitch = units[0][1].pitch()
+    nodes stay short, and the stacks stand at that pitch between dummies at the run's ends.
+    A group ends with a segment where it can, so that a segment's GO stays in one group, and
+    every other group runs right to left, so that the chain turns at one end of the strip."""
+    units, ends = chain
+    dummy = dummy_stack()
+    run_ends = dummy.left() + dummy.width + dummy.right()
+
+    def pitch_of(group):
+        pitch = max(sum(column.pitch() for column in p_columns) for p_columns, _, _ in group)
+        return pitch + pitch % 10
+
+    def split(whole):
+        """Sizes of the groups, each as many units as fit with a dummy one pitch beyond each
+        end, cut at a segment's end if whole is set."""
+        sizes, index = [], 0
+        while index < len(units):
+            fits = [count for count in range(1, len(units) - index + 1)
+                    if (count + 1) * pitch_of(units[index:index + count]) + run_ends
+                    <= ROW_RIGHT - ROW_LEFT - 400]
+            cut = [count for count in fits if index + count in ends or index + count == len(units)]
+            sizes.append(max(cut) if whole and cut else max(fits))
+            index += sizes[-1]
+        return sizes
+
+    whole, tight = split(True), split(False)
     sets, index = [], 0
-    while index < len(units):
-        # as many units as fit with a dummy one pitch beyond each end
-        count = 0
-        while index + count < len(units):
-            trial = units[index:index + count + 1]
-            pitch = max(sum(column.pitch() for column in p_columns) for p_columns, _, _ in trial)
-            if (count + 2) * pitch + stack_pitch > ROW_RIGHT - ROW_LEFT - 400:
-                break
-            count += 1
+    for count in whole if len(whole) <= len(tight) else tight:
         group = units[index:index + count]
         index += count
-        pitch = max(sum(column.pitch() for column in p_columns) for p_columns, _, _ in group)
-        pitch += pitch % 10
+        pitch = pitch_of(group)
+        if len(sets) % 2:
+            group = group[::-1]
+
         rows = [Row("p", fixed=True), Row("n", fixed=True), Row("n", fixed=True)]
         first = (ROW_LEFT + ROW_RIGHT) // 2 - (count - 1) * pitch // 2
         first -= first % 5
@@ -334,18 +352,13 @@ def chain_section(units):
         rows[1].columns = run
         for position, (p_columns, _, others) in enumerate(group):
             centre = first + position * pitch
-            x = centre - sum(column.pitch() for column in p_columns) // 2
-            x -= x % 5
-            for column in p_columns:
-                column.x = x + column.left()
-                x += column.pitch()
-                rows[0].columns.append(column)
-            x = centre - sum(column.pitch() for column in others) // 2
-            x -= x % 5
-            for column in others:
-                column.x = x + column.left()
-                x += column.pitch()
-                rows[2].columns.append(column)
+            for row, members in ((rows[0], p_columns), (rows[2], others)):
+                x = centre - sum(column.pitch() for column in members) // 2
+                x -= x % 5
+                for column in members:
+                    column.x = x + column.left()
+                    x += column.pitch()
+                    row.columns.append(column)
         sets.append(rows)
     return sets
 
