@@ -29,6 +29,9 @@ ROW_LEFT = 700
 ROW_RIGHT = STRIP_WIDTH - ROW_LEFT
 
 # device columns, relative to the bottom contact of a column
+# A two-gate stack has its contacts 1.6 um apart and its gates 0.8 um apart, as the read
+# column of t8_cell has. A poly contact keeps 0.235 um from p diffusion (Magic's licon.9 with
+# psdm.5a), so the gate lanes start 0.34 um out.
 CUT = 170
 CONTACT_TO_GATE = 325
 GATE_GAP = 650
@@ -49,6 +52,8 @@ TAP_HALF = 205
 IMPLANT_SPLIT = -295
 
 # routing
+# Via pads on metal 2 are as tall as a track, because a taller pad left a notch under 0.14 um
+# beside the next via on the same track.
 PASSES = 30
 TRACK = 280
 TRACK_PITCH = 420
@@ -60,6 +65,8 @@ TRUNK_PITCH = 700
 INTERVAL_SPACE = 140
 
 # MIM capacitors
+# A bottom plate keeps 1.2 um from any other metal 3 (capm.2b) and a MIM 1.34 um (capm.11),
+# so trunks pass at CAP_BLOCK from a plate.
 CAP_BELOW = 450
 PLATE_MARGIN = 200
 CAP_BLOCK = 1400
