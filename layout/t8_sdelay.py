@@ -71,7 +71,7 @@ CAP_BELOW = 450
 PLATE_MARGIN = 200
 CAP_BLOCK = 1400
 CAP_SPACE = 1000
-CAP_TOP_SPACE = 400
+LANDING_UNDER_RAIL = 800
 CAP_VIA_INSET = 300
 CAP_VIA_PITCH = 400
 
@@ -615,7 +615,9 @@ class Plan:
                 side = max((capacitor.side for _, capacitor in row.caps), default=0)
                 row.landing = rail + CAP_BELOW + side + PLATE_MARGIN + CAP_BLOCK
                 self.track_y[index] = []
-                rail = row.landing + 200 + CAP_TOP_SPACE
+                # The landing reaches under the next row's tap, which has no metal 3 or 4, and
+                # that row's own trunks end 0.9 um above its rail, well clear of the plate.
+                rail = row.landing - LANDING_UNDER_RAIL
                 continue
             base = rail - RAIL_Y
             first = base + TRACK_START
