@@ -231,9 +231,9 @@ def chain_order(columns):
     """Split the columns into the chain's units, in the order the edge runs, and the rest.
 
     A unit is one stage or one segment's start: its pMOS, its read-port stack and the other
-    nMOS. The tap device of the select stack joins the stage that ends its segment, because
-    a long tap wire slowed every stage before the tap as well (its gate is the chain's node,
-    while its drain only has to discharge the stack node under the pick device)."""
+    nMOS. The tap device of the select stack joins the stage that ends its segment, so that
+    the tap node, which every stage before it waits on, stays short, and only the stack node
+    under the pick device runs up to the select logic."""
     sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
     import gen_sdelay
 
@@ -318,8 +318,9 @@ def chain_section(chain):
 
     The units of a group sit at one pitch, so every stage lines up down the three rows and its
     nodes stay short, and the stacks stand at that pitch between dummies at the run's ends.
-    A group ends with a segment where it can, so that a segment's GO stays in one group, and
-    every other group runs right to left, so that the chain turns at one end of the strip."""
+    A group ends with a segment when that costs no extra group, so that the segment's GO stays
+    in one group, and every other group runs right to left, so that the chain turns at one end
+    of the strip."""
     units, ends = chain
     dummy = dummy_stack()
     run_ends = dummy.left() + dummy.width + dummy.right()
@@ -905,16 +906,17 @@ def draw(plan, layout):
 
 def main(netlist, path):
     devices, capacitors = read_netlist(netlist)
+    print(f"read {len(devices)} MOSFETs and {len(capacitors)} MIMs from {netlist}")
     plan = build(devices, capacitors)
+    tracks = sum(len(ys) for ys in plan.track_y)
+    print(f"placed {len(plan.rows)} rows, routed {len(plan.trunks)} trunks and {tracks} tracks")
     layout = db.Layout()
     layout.dbu = 0.001
     cell = draw(plan, layout)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
     box = cell.bbox()
-    print(f"{len(devices)} MOSFETs and {len(capacitors)} MIMs in {len(plan.rows)} rows, "
-          f"{box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
-    print(f"wrote {path}")
+    print(f"wrote {path}, {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
 
 
 if __name__ == "__main__":
