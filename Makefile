@@ -88,11 +88,18 @@ build/layout/t8_cell.gds: layout/t8_cell.mag
 # klayout.db comes with the EDA tools' own Python.
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-layout: build/layout/t8_tile.gds build/layout/t8_rtile.gds
+COLUMN_SLICE := build/layout/t8_colwr.gds build/layout/t8_colrd.gds build/layout/t8_colslice.gds
+
+layout: build/layout/t8_tile.gds build/layout/t8_rtile.gds $(COLUMN_SLICE)
 
 # The script draws the tile that the file is named after.
 build/layout/t8_tile.gds build/layout/t8_rtile.gds: layout/t8_tile.py build/layout/t8_cell.gds
 	$(PYTHON_EXE) layout/t8_tile.py $@ build/layout/t8_cell.gds
+
+# draw the column slice cells
+# The script draws the cell that the file is named after.
+$(COLUMN_SLICE): layout/t8_col.py
+	$(PYTHON_EXE) layout/t8_col.py $@
 
 build: netlists array cosim cores layout
 

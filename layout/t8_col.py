@@ -1,0 +1,786 @@
+#!/opt/eda/bin/python3
+# t8_colwr, t8_colrd and t8_colslice layout
+
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "met1_label": (68, 5), "met2_label": (69, 5),
+}
+
+# column pitch, in nm
+WIDTH = 5950
+
+# vertical metal-2 lines of the tile
+RBL_X = 720
+VSS_LEFT_X = 1430
+WBL_X = 2140
+VDD_LEFT_X = 3080
+VDD_RIGHT_X = 4520
+WBLB_X = 5460
+VSS_RIGHT_X = WIDTH
+LINE = 260
+
+# lines that start in the slice
+# Q and WDATA take the write bitlines' tracks below t8_colwr. PCH_N joins the two cells between
+# the supply lines, and the sense amplifier's own nets use the other free tracks.
+Q_X = WBL_X
+WDATA_X = WBLB_X
+PCH_X = 3800
+SN_X = 3500
+SAEB_X = 4100
+SAE_X = 4990
+SL_X = 2610
+
+CUT = 170
+HALF = CUT // 2
+VIA = 150
+PAD = 320
+TRACK = 290
+
+# rows: rail centre to diffusion, diffusion to the nearest gate contact level, between levels
+RAIL_TO_DIFF = 415
+DIFF_TO_CONTACT = 355
+LEVEL = 460
+
+
+class Drawing:
+    """Shapes in a row's own frame: y runs from its ground rail towards its supply rail, and
+    the row is placed with that rail at y0, turned upside down when flipped."""
+
+    def __init__(self, layout, cell, y0=0, flip=False):
+        self.layout = layout
+        self.cell = cell
+        self.y0 = y0
+        self.sign = -1 if flip else 1
+
+    def y(self, value):
+        return self.y0 + self.sign * value
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        y1, y2 = self.y(y1), self.y(y2)
+        self.cell.shapes(index).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size_x, size_y=None):
+        size_y = size_x if size_y is None else size_y
+        self.box(layer, x - size_x // 2, y - size_y // 2, x + size_x // 2, y + size_y // 2)
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*LAYERS[layer + "_label"])
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, self.y(y)))))
+
+    def poly_contact(self, x, y):
+        self.box("poly", x - 135, y - 165, x + 135, y + 165)
+        self.square("licon", x, y, CUT)
+        self.box("li", x - HALF, y - 165, x + HALF, y + 165)
+
+    def mcon(self, x, y, pad=True):
+        self.square("mcon", x, y, CUT)
+        if pad:
+            self.square("met1", x, y, TRACK)
+
+    def via(self, x, y, line=LINE):
+        self.square("via", x, y, VIA)
+        self.square("met1", x, y, PAD)
+        self.box("met2", x - line // 2, y - PAD // 2, x + line // 2, y + PAD // 2)
+
+    def up_to_met2(self, x, y, line=LINE):
+        self.mcon(x, y, pad=False)
+        self.via(x, y, line)
+
+    def line(self, x, y1, y2, width=LINE):
+        self.box("met2", x - width // 2, y1, x + width // 2, y2)
+
+    def li(self, x, y1, y2):
+        self.box("li", x - HALF, y1, x + HALF, y2)
+
+    def track(self, y, x1, x2):
+        self.box("met1", x1 - TRACK // 2, y - TRACK // 2, x2 + TRACK // 2, y + TRACK // 2)
+
+
+def place(x, items):
+    """Column centres and gates of a diffusion strip from its left edge x, packed as tightly as
+    the contact rules allow. Items are "c" for a contacted column, (length, width) for a gate
+    or "x" for a node shared with no contact. A column as tall as the taller gate beside it
+    keeps 0.115 um from a shorter gate, so that its diffusion steps 0.075 um from the gate."""
+    heights = []
+    for index, item in enumerate(items):
+        if item == "c":
+            beside = [items[i][1] for i in (index - 1, index + 1)
+                      if 0 <= i < len(items) and isinstance(items[i], tuple)]
+            heights.append(max(beside))
+    columns, gates = [], []
+    position = x
+    previous = None
+    for item in items:
+        if item == "c":
+            height = heights[len(columns)]
+            if previous is None:
+                position += 60
+            else:
+                position += 55 if previous[1] >= height else 115
+            columns.append((position + HALF, height))
+            position += CUT
+            previous = ("c", height)
+        elif item == "x":
+            position += 210
+            previous = ("x", 0)
+        else:
+            length, width = item
+            if previous is not None and previous[0] == "c":
+                position += 55 if width >= previous[1] else 115
+            elif previous is None:
+                position += 250
+            gates.append((position + length // 2, length, width))
+            position += length
+            previous = ("g", width)
+    return columns, gates
+
+
+class Strip:
+    """A drawn diffusion strip: column centres and heights, gates as (centre, length, width)."""
+
+    def __init__(self, columns, gates):
+        self.columns = columns
+        self.gates = gates
+
+    def x(self, index):
+        return self.columns[index][0]
+
+    def gate(self, index):
+        centre, length, _ = self.gates[index]
+        return centre - length // 2, centre + length // 2
+
+
+def strip(d, columns, gates, anchor, sign):
+    """Draw diffusion, contacts, local interconnect and gate poly for columns and gates that
+    alternate from the left, a column at each end. The strip grows from anchor (its rail-side
+    edge) by sign, and every device keeps its own width. Returns the Strip and the extent of
+    each column's local interconnect."""
+    extents = []
+    for index, (x, height) in enumerate(columns):
+        left = x - HALF - 60 if index == 0 else gates[index - 1][0] + gates[index - 1][1] // 2
+        if index > 0 and gates[index - 1][2] < height:
+            left += 75
+        right = x + HALF + 60 if index == len(columns) - 1 else gates[index][0] - gates[index][1] // 2
+        if index < len(gates) and gates[index][2] < height:
+            right -= 75
+        d.box("diff", left, anchor, right, anchor + sign * height)
+
+        # contacts, one every 0.34 um
+        count = 1 + (height - 120 - CUT) // 340
+        middle = anchor + sign * height // 2
+        centres = [middle + (index2 - (count - 1) / 2) * 340 for index2 in range(count)]
+        centres = [int(round(value)) for value in centres]
+        for y in centres:
+            d.square("licon", x, y, CUT)
+        low, high = min(centres) - HALF - 80, max(centres) + HALF + 80
+        d.box("li", x - HALF, low, x + HALF, high)
+        extents.append((low, high))
+
+    for index, (centre, length, width) in enumerate(gates):
+        left, right = centre - length // 2, centre + length // 2
+        grow_left = 75 if columns[index][1] > width else 0
+        grow_right = 75 if columns[index + 1][1] > width else 0
+        d.box("diff", left - grow_left, anchor, right + grow_right, anchor + sign * width)
+        d.box("poly", left, anchor - sign * 130, right, anchor + sign * (width + 130))
+
+        # check the contact-to-gate spacing
+        for (x, height), side in ((columns[index], left), (columns[index + 1], right)):
+            need = 55 if width >= height else 115
+            if abs(x - side) < HALF + need:
+                sys.exit(f"contact at {x} too near the gate at {centre}")
+    return Strip(columns, gates), extents
+
+
+class Row:
+    """A row of devices: nMOS next to its ground rail, the gate contact levels, pMOS next to its
+    supply rail. Local y is measured from the ground rail."""
+
+    def __init__(self, layout, cell, vss_y, flip, n_width, p_width, levels=3):
+        self.d = Drawing(layout, cell, vss_y, flip)
+        self.n_bottom = RAIL_TO_DIFF
+        self.n_top = self.n_bottom + n_width
+        self.levels = [self.n_top + DIFF_TO_CONTACT + index * LEVEL for index in range(levels)]
+        self.p_bottom = self.levels[-1] + DIFF_TO_CONTACT
+        self.p_top = self.p_bottom + p_width
+        self.vdd = self.p_top + RAIL_TO_DIFF
+
+        # implants, well and the contact-level implant
+        d = self.d
+        d.box("nsdm", 0, 290, WIDTH, self.n_top + 125)
+        d.box("psdm", 0, self.p_bottom - 125, WIDTH, self.vdd - 290)
+        d.box("nwell", 0, self.levels[1], WIDTH, self.vdd + 325)
+        d.box("npc", 0, self.levels[0] - 185, WIDTH, self.levels[-1] + 185)
+
+    def nmos(self, columns, gates):
+        return strip(self.d, columns, gates, self.n_bottom, 1)
+
+    def pmos(self, columns, gates):
+        return strip(self.d, columns, gates, self.p_top, -1)
+
+    def to_vss(self, x, extent):
+        self.d.li(x, 0, extent[1])
+
+    def to_vdd(self, x, extent):
+        self.d.li(x, extent[0], self.vdd)
+
+
+def rail(d, y, implant, low, high, breaks=(), tap=(145, 145)):
+    """Tap, contacts and metal-1 rail along the whole width. The tap stops short of the edges,
+    where the well of a lone cell must enclose it. Breaks are x ranges kept free of local
+    interconnect, where a net crosses the rail; tap gives the tap's reach below and above y."""
+    d.box("tap", 180, y - tap[0], WIDTH - 180, y + tap[1])
+    d.box(implant, 0, low, WIDTH, high)
+    d.box("met1", 0, y - 240, WIDTH, y + 240)
+    edges = [0] + [value for gap in breaks for value in gap] + [WIDTH]
+    for left, right in zip(edges[::2], edges[1::2]):
+        d.box("li", left, y - HALF, right, y + HALF)
+    for x in range(400, WIDTH - 300, 340):
+        if all(x + HALF + 80 <= left or x - HALF - 80 >= right for left, right in breaks):
+            d.square("licon", x, y, CUT)
+            if (x - 400) % 680 == 0:
+                d.square("mcon", x, y, CUT)
+
+
+def supply_lines(d, height, vss_rails, vdd_rails):
+    # supply lines through the cell, tied to each rail
+    for x, rails in ((VSS_LEFT_X, vss_rails), (VSS_RIGHT_X, vss_rails),
+                     (VDD_LEFT_X, vdd_rails), (VDD_RIGHT_X, vdd_rails)):
+        d.line(x, 0, height)
+        for y in rails:
+            d.via(x, y)
+
+
+def draw_colwr(layout):
+    cell = layout.create_cell("t8_colwr")
+    d = Drawing(layout, cell)
+
+    # rows from the bottom: ground rail, nMOS, three gate contact levels, pMOS, supply rail
+    vss_y = 240
+    n_bottom = vss_y + RAIL_TO_DIFF
+    n_top = n_bottom + 2000
+    level_n = n_top + DIFF_TO_CONTACT
+    level_m = level_n + LEVEL
+    level_p = level_m + LEVEL
+    p_bottom = level_p + DIFF_TO_CONTACT
+    p_top = p_bottom + 840
+    vdd_y = p_top + RAIL_TO_DIFF
+    height = vdd_y + 145 + 125 + 80
+
+    # rails, well and implants
+    # The ground tap reaches the bottom edge, where it merges with t8_colrd's.
+    rail(d, vss_y, "psdm", 0, vss_y + 290, tap=(vss_y, 145))
+    rail(d, vdd_y, "nsdm", vdd_y - 290, vdd_y + 270)
+    d.box("nsdm", 0, vss_y + 290, WIDTH, n_top + 125)
+    d.box("psdm", 0, p_bottom - 125, WIDTH, vdd_y - 290)
+    d.box("nwell", 0, level_m, WIDTH, height)
+    d.box("npc", 0, level_n - 185, WIDTH, level_p + 185)
+
+    # bitline pull-downs, each pair a series stack with its enable beside the bitline
+    def stack(x):
+        d.box("diff", x, n_bottom, x + 1080, n_top)
+        columns = (x + 145, x + 935)
+        for column in columns:
+            for index in range(6):
+                d.square("licon", column, n_bottom + 150 + index * 340, CUT)
+            d.li(column, n_bottom - 15, n_top + 15)
+        gates = ((x + 285, x + 435), (x + 645, x + 795))
+        for left, right in gates:
+            d.box("poly", left, n_bottom - 130, right, n_top + 130)
+        return columns, gates
+
+    (wbl, vss_left), (mle, mld) = stack(WBL_X - 145)
+    (vss_right, wblb), (mrd, mre) = stack(WBLB_X + 145 - 1080)
+
+    # precharge devices on the bitline columns
+    mpl_strip, mpl_li = strip(d, *place(WBL_X - 145, ["c", (150, 840), "c"]), p_top, -1)
+    mpr_strip, mpr_li = strip(d, *place(WBLB_X + 145 - 720, ["c", (150, 840), "c"]), p_top, -1)
+    vdd_left, vdd_right = mpl_strip.x(1), mpr_strip.x(0)
+    mpl, mpr = mpl_strip.gate(0), mpr_strip.gate(0)
+
+    # data inverter between the stacks
+    # The nMOS gate keeps the pMOS gate's contact spacing, so both share one straight poly line.
+    inverter_x = 3800
+    inverter_n, inverter_n_li = strip(d, [(inverter_x - 265, 420), (inverter_x + 265, 420)],
+                                      [(inverter_x, 150, 420)], n_bottom, 1)
+    inverter_p, inverter_p_li = strip(d, [(inverter_x - 265, 840), (inverter_x + 265, 840)],
+                                      [(inverter_x, 250, 840)], p_top, -1)
+    wdatab_x, vdd_inv = inverter_x - 265, inverter_x + 265
+    d.box("poly", inverter_x - 75, n_bottom, inverter_x + 75, level_m)
+    d.box("poly", inverter_x - 125, level_m - 75, inverter_x + 125, p_bottom)
+
+    # sources to the rails
+    for x in (vss_left, vss_right):
+        d.li(x, vss_y, n_top)
+    d.li(vdd_inv, vss_y, inverter_n_li[1][1])
+    for x, extent in ((vdd_left, mpl_li[1]), (vdd_right, mpr_li[0]), (vdd_inv, inverter_p_li[1])):
+        d.li(x, extent[0], vdd_y)
+
+    # WDATAB from the inverter's drains to the left stack's data gate
+    d.li(wdatab_x, inverter_n_li[0][0], inverter_p_li[0][1])
+    d.box("poly", mld[0], n_top, mld[1], level_m)
+    d.poly_contact(2740, level_m)
+    d.box("li", 2740, level_m - HALF, wdatab_x, level_m + HALF)
+
+    # WDATA on one poly line from the inverter to the right stack's data gate
+    d.box("poly", mrd[0], n_top, mrd[1], level_m)
+    d.box("poly", inverter_x, level_m - 75, 4790, level_m + 75)
+    d.poly_contact(4790, level_m)
+    d.mcon(4790, level_m)
+    d.box("met1", 4790, level_m - 160, 4950, level_m + 160)
+    d.via(4950, level_m)
+    d.line(4950, 200, level_m)
+    d.box("met2", 4950, 200, WDATA_X, 460)
+    d.line(WDATA_X, 0, 460)
+
+    # WREN strap on the enable gates
+    for gate, x in ((mle, 2295), (mre, 5305)):
+        d.box("poly", gate[0], n_top, gate[1], level_n)
+        d.poly_contact(x, level_n)
+        d.mcon(x, level_n, pad=False)
+    d.track(level_n, 0 + TRACK // 2, WIDTH - TRACK // 2)
+
+    # PCH_N strap on the precharge gates, carried down to t8_colrd
+    for gate, x in ((mpl, 2270), (mpr, 5245)):
+        d.box("poly", gate[0], level_p, gate[1], p_bottom)
+        d.poly_contact(x, level_p)
+        d.mcon(x, level_p, pad=False)
+    d.track(level_p, TRACK // 2, WIDTH - TRACK // 2)
+    d.via(PCH_X, level_p)
+    d.line(PCH_X, 0, level_p)
+
+    # bitlines down to both devices on each
+    for x in (wbl, wblb):
+        for y in (n_bottom + 1000, p_bottom + 420):
+            d.up_to_met2(x, y)
+        d.line(x, n_bottom + 1000, height)
+
+    # lines through the cell
+    d.line(RBL_X, 0, height)
+    supply_lines(d, height, [vss_y], [vdd_y])
+
+    # ports
+    ports = {"WBL": ("met2", WBL_X, height - 200), "WBLB": ("met2", WBLB_X, height - 200),
+             "WDATA": ("met2", WDATA_X, 100), "WREN": ("met1", WIDTH // 2, level_n),
+             "PCH_N": ("met1", WIDTH // 2, level_p), "VDD": ("met1", WIDTH // 2, vdd_y),
+             "VSS": ("met1", WIDTH // 2, vss_y)}
+    for name, (layer, x, y) in ports.items():
+        d.label(layer, name, x, y)
+    return cell, height, ports
+
+
+def draw_colrd(layout):
+    cell = layout.create_cell("t8_colrd")
+
+    # four rows, from the top: A next to t8_colwr, B, C, D on the bottom edge
+    # Rows share their rails: A and B the supply, B and C the ground, C and D the supply.
+    heights = {"A": (420, 1200, 3), "B": (840, 1200, 3), "C": (840, 1260, 4), "D": (840, 1260, 4)}
+    probe = {}
+    for name, (n_width, p_width, levels) in heights.items():
+        gap = 2 * DIFF_TO_CONTACT + (levels - 1) * LEVEL
+        probe[name] = 2 * RAIL_TO_DIFF + n_width + p_width + gap
+    vss_d = 240
+    vdd_cd = vss_d + probe["D"]
+    vss_bc = vdd_cd + probe["C"]
+    vdd_ab = vss_bc + probe["B"]
+    vss_a = vdd_ab + probe["A"]
+    height = vss_a + 240
+
+    a = Row(layout, cell, vss_a, True, *heights["A"])
+    b = Row(layout, cell, vss_bc, False, *heights["B"])
+    c = Row(layout, cell, vss_bc, True, *heights["C"])
+    e = Row(layout, cell, vss_d, False, *heights["D"])
+    d = Drawing(layout, cell)
+
+    # rails; MAB crosses the lower supply rail in local interconnect
+    mab_x = 3805
+    rail(d, vss_a, "psdm", vss_a - 290, height, tap=(145, 240))
+    rail(d, vdd_ab, "nsdm", vdd_ab - 290, vdd_ab + 290)
+    rail(d, vss_bc, "psdm", vss_bc - 290, vss_bc + 290)
+    rail(d, vdd_cd, "nsdm", vdd_cd - 290, vdd_cd + 290, breaks=[(mab_x - 255, mab_x + 255)])
+    rail(d, vss_d, "psdm", 0, vss_d + 290)
+
+    draw_front(a)
+    draw_keeper(b)
+    draw_master(c, mab_x)
+    draw_slave(e, mab_x)
+
+    # MAB through the supply rail between the latches
+    d.li(mab_x, e.d.y(e.p_top - 1260 + 100), c.d.y(c.p_top - 1260 + 100))
+
+    # lines through the cell and between the rows
+    top = height
+    d.line(RBL_X, b.d.y(b.levels[1]) - PAD // 2, top)
+    d.line(PCH_X, a.d.y(a.levels[2]) - PAD // 2, top)
+    d.line(SN_X, c.d.y(c.levels[1]) - PAD // 2, a.d.y(3400) + PAD // 2)
+    d.line(SL_X, a.d.y(2810) - PAD // 2, a.d.y(625) + PAD // 2)
+    d.line(SL_X, e.d.y(e.levels[2]) - PAD // 2, b.d.y(b.levels[2]) + PAD // 2)
+    d.line(Q_X, 0, b.d.y(3400) + PAD // 2)
+    d.line(SAEB_X, e.d.y(e.levels[0]) - PAD // 2, b.d.y(b.levels[1]) + PAD // 2)
+    d.line(SAE_X, e.d.y(e.levels[3]) - PAD // 2, b.d.y(b.levels[0]) + PAD // 2)
+    d.line(WDATA_X, 0, top)
+    supply_lines(d, height, [vss_d, vss_bc, vss_a], [vdd_cd, vdd_ab])
+
+    # ports
+    ports = {"RBL": ("met2", RBL_X, top - 200), "PCH_N": ("met1", WIDTH // 2, a.d.y(a.levels[2])),
+             "SAE": ("met1", WIDTH // 2, b.d.y(b.levels[0])),
+             "SEN": ("met1", WIDTH // 2, a.d.y(a.levels[0])), "Q": ("met2", Q_X, 100),
+             "VDD": ("met1", WIDTH // 2, vdd_ab), "VSS": ("met1", WIDTH // 2, vss_bc)}
+    for name, (layer, x, y) in ports.items():
+        d.label(layer, name, x, y)
+    return cell, height, ports
+
+
+def draw_front(row):
+    """Row A: RBL precharge, the sense inverter with its header, and the SEN inverter."""
+    d = row.d
+    level_n, level_m, level_p = row.levels
+
+    # precharge on the bitline's own contact column
+    # The strips keep 0.18 um from the edges, where the well of a lone cell ends.
+    mpc, mpc_li = row.pmos(*place(180, ["c", (150, 1000), "c"]))
+
+    # sense inverter input pairs round the header fingers, so SN sits at both ends and RBL's
+    # gates close the strip; the header's four fingers share one poly bar
+    sense, sense_li = row.pmos(*place(1170, ["c", (150, 1200), "c", (250, 1000), "c", (250, 1000),
+                                             "c", (250, 1000), "c", (250, 1000), "c", (150, 1200),
+                                             "c"]))
+    mpq, mpq_li = row.pmos(*place(4830, ["c", (150, 420), "c"]))
+
+    # MIN below the first input finger, on one poly line with it
+    mi, mi_li = row.nmos(*place(1170, ["c", (300, 420), "c"]))
+    msd, msd_li = row.nmos(*place(2465, ["c", (150, 420), "c"]))
+    mnq, mnq_li = row.nmos(*place(4655, ["c", (500, 420), "c"]))
+
+    # RBL: poly bar over both input fingers and MIN, tied to the bitline above the precharge
+    left, right = sense.gate(0)
+    d.box("poly", left, row.n_top, right, row.p_top - 1200)
+    left, right = sense.gate(5)
+    d.box("poly", left, level_m, right, row.p_top - 1200)
+    d.box("poly", 930, level_m - 75, right, level_m + 75)
+    d.poly_contact(930, level_m)
+    d.mcon(930, level_m)
+    d.box("met1", RBL_X - PAD // 2, level_m - PAD // 2, 930 + TRACK // 2, level_m + PAD // 2)
+    d.via(RBL_X, level_m)
+    d.mcon(mpc.x(0), 3400)
+    d.box("met1", mpc.x(0) - TRACK // 2, 3400 - PAD // 2, RBL_X, 3400 + PAD // 2)
+    d.via(RBL_X, 3400)
+
+    # PCH_N strap
+    left, right = mpc.gate(0)
+    d.box("poly", left, level_p, right, row.p_top - 1000)
+    d.poly_contact(475, level_p)
+    d.mcon(475, level_p, pad=False)
+    d.track(level_p, TRACK // 2, WIDTH - TRACK // 2)
+    d.via(PCH_X, level_p)
+
+    # SEN strap on the PCH inverter's shared gate
+    left, right = mnq.gate(0)
+    d.box("poly", left, row.n_top, right, level_n)
+    left, right = mpq.gate(0)
+    d.box("poly", left, level_n, right, row.p_top - 420)
+    d.poly_contact(5190, level_n)
+    d.mcon(5190, level_n, pad=False)
+    d.track(level_n, TRACK // 2, WIDTH - TRACK // 2)
+
+    # PCH: header bar, MSD's gate and both drains of the inverter, joined on level m
+    d.box("poly", sense.gate(1)[0], level_p - 75, sense.gate(4)[1], level_p + 75)
+    for index in range(1, 5):
+        left, right = sense.gate(index)
+        d.box("poly", left, level_p, right, row.p_top - 1000)
+    d.poly_contact(3660, level_p)
+    d.box("li", 3575, level_m - HALF, 3745, level_p)
+    left, right = msd.gate(0)
+    d.box("poly", left, row.n_top, right, level_n)
+    d.poly_contact(2825, level_n)
+    d.box("li", 2740, level_n, 2910, level_m)
+    d.box("li", 2740, level_m - HALF, mnq.x(1) + HALF, level_m + HALF)
+    d.li(mpq.x(0), level_m - HALF, mpq_li[0][1])
+    d.li(mnq.x(1), mnq_li[1][0], level_m + HALF)
+
+    # SN: MIN's drain straight up to the first input column, then across the pMOS on metal 1
+    d.li(mi.x(0), mi_li[0][0], sense_li[0][1])
+    for x in (sense.x(0), sense.x(6)):
+        d.mcon(x, 3400)
+    d.track(3400, sense.x(0), sense.x(6))
+    d.via(SN_X, 3400)
+
+    # SH: header drains on metal 1, MSD's drain brought over on metal 2
+    for index in (1, 3, 5):
+        d.mcon(sense.x(index), 2810)
+    d.track(2810, sense.x(1), sense.x(5))
+    d.via(SL_X, 2810)
+    d.up_to_met2(msd.x(0), 625)
+
+    # sources to the rails
+    for strip_, extents, index in ((mpc, mpc_li, 1), (sense, sense_li, 2), (sense, sense_li, 4),
+                                   (mpq, mpq_li, 1)):
+        row.to_vdd(strip_.x(index), extents[index])
+    for strip_, extents, index in ((mi, mi_li, 1), (msd, msd_li, 1), (mnq, mnq_li, 0)):
+        row.to_vss(strip_.x(index), extents[index])
+
+
+def draw_keeper(row):
+    """Row B: bitline keeper, SAE inverter and the output driver."""
+    d = row.d
+    level_n, level_m, level_p = row.levels
+
+    # keeper pMOS and its inverter's pMOS share the supply column
+    keeper, keeper_li = row.pmos(*place(180, ["c", (2000, 420), "c", (250, 420), "c"]))
+    driver, driver_li = row.pmos(*place(3550, ["c", (150, 420), "c", (200, 1200), "c", (200, 1200),
+                                               "c", (200, 1200), "c"]))
+    mkn, mkn_li = row.nmos(*place(2465, ["c", (150, 420), "c"]))
+    men, men_li = row.nmos(*place(3550, ["c", (150, 420), "c"]))
+    mon, mon_li = row.nmos(*place(4560, ["c", (150, 840), "c"]))
+
+    # RBL on the keeper inverter's gate and the keeper's drain
+    left, right = keeper.gate(1)
+    d.box("poly", left, level_m, right, row.p_top - 420)
+    left, right = mkn.gate(0)
+    d.box("poly", left, row.n_bottom + 420, right, level_m)
+    d.poly_contact(2960, level_m)
+    d.mcon(2960, level_m)
+    d.box("met1", RBL_X - PAD // 2, level_m - TRACK // 2, 2960 + TRACK // 2, level_m + TRACK // 2)
+    d.via(RBL_X, level_m)
+    d.mcon(keeper.x(0), 3875)
+    d.box("met1", keeper.x(0) - TRACK // 2, 3875 - PAD // 2, RBL_X, 3875 + PAD // 2)
+    d.via(RBL_X, 3875)
+
+    # KB from both inverter drains to the keeper's long gate
+    d.box("poly", 2165, level_p - 165, 2435, row.p_top - 420 - 60)
+    d.poly_contact(2300, level_p)
+    d.li(mkn.x(0), mkn_li[0][0], level_p + HALF)
+    d.li(keeper.x(2), level_p - HALF, keeper_li[2][1])
+    d.box("li", 2215, level_p - HALF, keeper.x(2) + HALF, level_p + HALF)
+    d.box("li", 2215, level_p - 165, mkn.x(0) + HALF, level_p + HALF)
+
+    # SAE strap on the SAE inverter's straight gate, SAEB out on its own line
+    left, right = driver.gate(0)
+    d.box("poly", left, row.n_bottom + 420, right, row.p_top - 420)
+    d.poly_contact(4035, level_n)
+    d.mcon(4035, level_n, pad=False)
+    d.track(level_n, TRACK // 2, WIDTH - TRACK // 2)
+    d.via(SAE_X, level_n)
+    d.li(driver.x(0), men_li[0][0], driver_li[0][1])
+    d.mcon(driver.x(0), level_m)
+    d.box("met1", driver.x(0) - TRACK // 2, level_m - TRACK // 2, SAEB_X, level_m + TRACK // 2)
+    d.via(SAEB_X, level_m)
+
+    # SL: output fingers on one poly bar with MON below the middle one
+    d.box("poly", driver.gate(1)[0], level_p - 75, driver.gate(3)[1], level_p + 75)
+    for index in (1, 2, 3):
+        left, right = driver.gate(index)
+        d.box("poly", left, level_p, right, row.p_top - 1200)
+    left, right = mon.gate(0)
+    d.box("poly", left, row.n_top, right, level_p)
+    sl_x = driver.gates[3][0]
+    d.poly_contact(sl_x, level_p)
+    d.mcon(sl_x, level_p)
+    d.box("met1", SL_X - PAD // 2, level_p - TRACK // 2, sl_x + TRACK // 2, level_p + TRACK // 2)
+    d.via(SL_X, level_p)
+
+    # Q: MON's drain up to the first output column, both output columns on metal 1
+    d.box("li", driver.x(2) - HALF, mon_li[0][0], mon.x(0) + HALF, driver_li[2][0] + 200)
+    for index in (2, 4):
+        d.mcon(driver.x(index), 3400)
+    d.box("met1", Q_X - PAD // 2, 3400 - TRACK // 2, driver.x(4) + TRACK // 2, 3400 + TRACK // 2)
+    d.via(Q_X, 3400)
+
+    # sources to the rails
+    for strip_, extents, index in ((keeper, keeper_li, 1), (driver, driver_li, 1),
+                                   (driver, driver_li, 3)):
+        row.to_vdd(strip_.x(index), extents[index])
+    for strip_, extents, index in ((mkn, mkn_li, 1), (men, men_li, 1), (mon, mon_li, 1)):
+        row.to_vss(strip_.x(index), extents[index])
+
+
+def paired(row, x_columns, gates, n_heights, p_heights):
+    """nMOS and pMOS strips on one set of column centres; gates are (centre, nMOS length,
+    nMOS width, pMOS length, pMOS width)."""
+    n = row.nmos([(x, h) for x, h in zip(x_columns, n_heights)],
+                 [(g[0], g[1], g[2]) for g in gates])
+    p = row.pmos([(x, h) for x, h in zip(x_columns, p_heights)],
+                 [(g[0], g[3], g[4]) for g in gates])
+    return n, p
+
+
+def split_gate(row, centre, n_length, p_length, n_net_level, p_net_level, offset):
+    """Separate nMOS and pMOS gates of a transmission gate. Each poly line ends in a contact on
+    its own side's level; with an offset the contacts move apart and local interconnect takes
+    each to the other side's line, where the two nets cross."""
+    d = row.d
+    low, high = row.levels[0], row.levels[-1]
+    d.box("poly", centre - n_length // 2, row.n_bottom, centre + n_length // 2, low)
+    d.box("poly", centre - p_length // 2, high, centre + p_length // 2, row.p_top)
+    d.poly_contact(centre - offset, low)
+    d.poly_contact(centre + offset, high)
+    if offset:
+        d.box("li", centre - offset - HALF, low, centre - offset + HALF, high + HALF)
+        d.box("li", centre + offset - HALF, low - HALF, centre + offset + HALF, high)
+        d.mcon(centre - offset, high, pad=False)
+        d.mcon(centre + offset, low, pad=False)
+    else:
+        d.mcon(centre, low, pad=False)
+        d.mcon(centre, high, pad=False)
+
+
+def shared_gate(row, centre, n_length, p_length, level, pad=None):
+    d = row.d
+    d.box("poly", centre - n_length // 2, row.n_bottom, centre + n_length // 2, level)
+    d.box("poly", centre - p_length // 2, level, centre + p_length // 2, row.p_top)
+    d.poly_contact(centre if pad is None else pad, level)
+
+
+def draw_master(row, mab_x):
+    """Row C: SN inverter and the first latch (transparent while SAE is low)."""
+    d = row.d
+    level_1, level_2, level_3, level_4 = row.levels
+
+    # columns: supply, MI, MA, MF, supply, MAB; MH's gates need room for crossed contacts
+    columns = [325, 835, 1515, 2535, 3200, mab_x]
+    gates = [(540, 150, 840, 150, 840), (1175, 150, 840, 150, 840), (2025, 150, 840, 250, 840),
+             (2875, 150, 840, 250, 420), (3465, 150, 840, 250, 1260)]
+    (n, n_li), (p, p_li) = paired(row, columns, gates, [840] * 6,
+                                  [840, 840, 840, 840, 1260, 1260])
+
+    # SN
+    shared_gate(row, 540, 150, 150, level_2, pad=495)
+    d.mcon(495, level_2, pad=False)
+    d.track(level_2, 495, SN_X)
+    d.via(SN_X, level_2)
+
+    # SAE and SAEB: MG's gates straight to their lines, MH's crossed over
+    split_gate(row, 1175, 150, 150, level_1, level_4, 0)
+    split_gate(row, 2025, 150, 250, level_1, level_4, 170)
+    d.track(level_1, 1175, SAEB_X)
+    d.via(SAEB_X, level_1)
+    d.track(level_4, 1175, SAE_X)
+    d.via(SAE_X, level_4)
+
+    # MAB to MC's gate on local interconnect; MA to MB's gate on metal 1
+    shared_gate(row, 2875, 150, 250, level_2)
+    d.box("li", 2875 - HALF, level_2 - HALF, mab_x + HALF, level_2 + HALF)
+    shared_gate(row, 3465, 150, 250, level_3)
+    d.mcon(3465, level_3, pad=False)
+    d.mcon(1515, level_3, pad=False)
+    d.track(level_3, 1515, 3465)
+
+    # drains through the contact levels
+    for index in (1, 2, 3, 5):
+        d.li(columns[index], n_li[index][0], p_li[index][1])
+
+    # sources to the rails
+    for index in (0, 4):
+        row.to_vdd(columns[index], p_li[index])
+        row.to_vss(columns[index], n_li[index])
+
+
+def draw_slave(row, mab_x):
+    """Row D: the second latch (transparent while SAE is high)."""
+    d = row.d
+    level_1, level_2, level_3, level_4 = row.levels
+
+    # columns: SLB, supply, SF, SL, MAB; MS's gates need room for crossed contacts
+    columns = [895, 1500, 2105, 2785, mab_x]
+    gates = [(1235, 150, 420, 250, 420), (1765, 150, 420, 250, 420), (2445, 150, 420, 150, 420),
+             (3295, 150, 840, 250, 1260)]
+    (n, n_li), (p, p_li) = paired(row, columns, gates, [420, 420, 420, 840, 840],
+                                  [420, 420, 420, 1260, 1260])
+
+    # SL to MT's gate and up to the output driver
+    shared_gate(row, 1235, 150, 250, level_3)
+    d.mcon(1235, level_3, pad=False)
+    d.mcon(columns[3], level_3, pad=False)
+    d.track(level_3, 1235, columns[3])
+    d.via(SL_X, level_3)
+
+    # SLB to MF's gate
+    shared_gate(row, 1765, 150, 250, level_2)
+    d.box("li", columns[0] - HALF, level_2 - HALF, 1765 + HALF, level_2 + HALF)
+
+    # SAE and SAEB: ML's gates straight to their lines, MS's crossed over
+    split_gate(row, 2445, 150, 150, level_1, level_4, 0)
+    split_gate(row, 3295, 150, 250, level_1, level_4, 170)
+    d.track(level_1, 2445, SAEB_X)
+    d.via(SAEB_X, level_1)
+    d.track(level_4, 2445, SAE_X)
+    d.via(SAE_X, level_4)
+
+    # drains through the contact levels
+    for index in (0, 2, 3, 4):
+        d.li(columns[index], n_li[index][0], p_li[index][1])
+
+    # sources to the rails
+    row.to_vdd(columns[1], p_li[1])
+    row.to_vss(columns[1], n_li[1])
+
+
+def draw_colslice(layout, colwr, colwr_height, colwr_ports, colrd, colrd_height, colrd_ports):
+    cell = layout.create_cell("t8_colslice")
+
+    # two columns, the second mirrored about its left edge as in the tile
+    for column in range(2):
+        flip = column % 2 == 1
+        x = (column + 1) * WIDTH if flip else 0
+        mirror = db.Trans.M90 if flip else db.Trans.R0
+        cell.insert(db.CellInstArray(colrd.cell_index(), db.Trans(mirror, db.Vector(x, 0))))
+        cell.insert(db.CellInstArray(colwr.cell_index(),
+                                     db.Trans(mirror, db.Vector(x, colrd_height))))
+
+    # ports
+    d = Drawing(layout, cell)
+    top = colrd_height + colwr_height
+    for column in range(2):
+        def place_x(value):
+            return column * WIDTH + (WIDTH - value if column % 2 else value)
+
+        d.label("met2", f"WBL{column}", place_x(WBL_X), top - 200)
+        d.label("met2", f"WBLB{column}", place_x(WBLB_X), top - 200)
+        d.label("met2", f"RBL{column}", place_x(RBL_X), top - 200)
+        d.label("met2", f"WDATA{column}", place_x(WDATA_X), 100)
+        d.label("met2", f"Q{column}", place_x(Q_X), 100)
+    for name in ("WREN", "PCH_N"):
+        layer, x, y = colwr_ports[name]
+        d.label(layer, name, x, colrd_height + y)
+    for name in ("SEN", "SAE", "VDD", "VSS"):
+        layer, x, y = colrd_ports[name]
+        d.label(layer, name, x, y)
+    return cell
+
+
+def main(path):
+    name = os.path.splitext(os.path.basename(path))[0]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    colwr, colwr_height, colwr_ports = draw_colwr(layout)
+    colrd, colrd_height, colrd_ports = draw_colrd(layout)
+    colslice = draw_colslice(layout, colwr, colwr_height, colwr_ports,
+                             colrd, colrd_height, colrd_ports)
+    cells = {"t8_colwr": colwr, "t8_colrd": colrd, "t8_colslice": colslice}
+    if name not in cells:
+        sys.exit(f"{path}: no cell named {name} (cells: {', '.join(cells)})")
+    sizes = {"t8_colwr": (WIDTH, colwr_height), "t8_colrd": (WIDTH, colrd_height),
+             "t8_colslice": (2 * WIDTH, colwr_height + colrd_height)}
+    width, height = sizes[name]
+    print(f"{name}: {width / 1000:.3f} x {height / 1000:.3f} um")
+
+    # keep only the named cell and what it holds
+    top = cells[name]
+    for other in [c for c in cells.values() if c.cell_index() != top.cell_index()]:
+        if not top.is_leaf() and other.cell_index() in list(top.each_child_cell()):
+            continue
+        layout.delete_cell(other.cell_index())
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
