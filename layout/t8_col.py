@@ -43,9 +43,14 @@ VIA = 150
 PAD = 320
 TRACK = 290
 
-# rows: rail centre to diffusion, diffusion to the nearest gate contact level, between levels
+# rows: rail centre to diffusion, nMOS and pMOS diffusion to the nearest gate contact level,
+# between levels
+# t8_colwr's drivers have contacts out to the ends of their diffusion, and need the wider
+# clearance to their gate contacts.
 RAIL_TO_DIFF = 415
-DIFF_TO_CONTACT = 355
+N_TO_CONTACT = 290
+P_TO_CONTACT = 320
+DRIVER_TO_CONTACT = 355
 LEVEL = 460
 
 
@@ -105,10 +110,10 @@ class Drawing:
 
 
 def place(x, items):
-    """Column centres and gates of a diffusion strip from its left edge x, packed as tightly as
-    the contact rules allow. Items are "c" for a contacted column, (length, width) for a gate
-    or "x" for a node shared with no contact. A column as tall as the taller gate beside it
-    keeps 0.115 um from a shorter gate, so that its diffusion steps 0.075 um from the gate."""
+    """Pack a strip from its left edge x: "c" is a contacted column, (length, width) a gate.
+
+    A column takes the height of its taller neighbour and keeps 0.115 um from a shorter gate,
+    so that its diffusion can step 0.075 um clear of that gate's poly."""
     heights = []
     for index, item in enumerate(items):
         if item == "c":
@@ -128,9 +133,6 @@ def place(x, items):
             columns.append((position + HALF, height))
             position += CUT
             previous = ("c", height)
-        elif item == "x":
-            position += 210
-            previous = ("x", 0)
         else:
             length, width = item
             if previous is not None and previous[0] == "c":
@@ -144,7 +146,7 @@ def place(x, items):
 
 
 class Strip:
-    """A drawn diffusion strip: column centres and heights, gates as (centre, length, width)."""
+    """Column centres and heights, and gates as (centre, length, width)."""
 
     def __init__(self, columns, gates):
         self.columns = columns
@@ -159,10 +161,10 @@ class Strip:
 
 
 def strip(d, columns, gates, anchor, sign):
-    """Draw diffusion, contacts, local interconnect and gate poly for columns and gates that
-    alternate from the left, a column at each end. The strip grows from anchor (its rail-side
-    edge) by sign, and every device keeps its own width. Returns the Strip and the extent of
-    each column's local interconnect."""
+    """Draw alternating columns and gates, grown from the rail-side edge anchor by sign.
+
+    Every device keeps its own width. Returns the Strip and each column's local interconnect
+    extent."""
     extents = []
     for index, (x, height) in enumerate(columns):
         left = x - HALF - 60 if index == 0 else gates[index - 1][0] + gates[index - 1][1] // 2
@@ -173,8 +175,8 @@ def strip(d, columns, gates, anchor, sign):
             right -= 75
         d.box("diff", left, anchor, right, anchor + sign * height)
 
-        # contacts, one every 0.34 um
-        count = 1 + (height - 120 - CUT) // 340
+        # contacts, one every 0.34 um, with their local interconnect inside the diffusion
+        count = 1 + (height - CUT - 160) // 340
         middle = anchor + sign * height // 2
         centres = [middle + (index2 - (count - 1) / 2) * 340 for index2 in range(count)]
         centres = [int(round(value)) for value in centres]
@@ -191,7 +193,7 @@ def strip(d, columns, gates, anchor, sign):
         d.box("diff", left - grow_left, anchor, right + grow_right, anchor + sign * width)
         d.box("poly", left, anchor - sign * 130, right, anchor + sign * (width + 130))
 
-        # check the contact-to-gate spacing
+        # check the contact spacing
         for (x, height), side in ((columns[index], left), (columns[index + 1], right)):
             need = 55 if width >= height else 115
             if abs(x - side) < HALF + need:
@@ -200,19 +202,18 @@ def strip(d, columns, gates, anchor, sign):
 
 
 class Row:
-    """A row of devices: nMOS next to its ground rail, the gate contact levels, pMOS next to its
-    supply rail. Local y is measured from the ground rail."""
+    """nMOS by the ground rail, gate contact levels, pMOS by the supply rail."""
 
     def __init__(self, layout, cell, vss_y, flip, n_width, p_width, levels=3):
         self.d = Drawing(layout, cell, vss_y, flip)
         self.n_bottom = RAIL_TO_DIFF
         self.n_top = self.n_bottom + n_width
-        self.levels = [self.n_top + DIFF_TO_CONTACT + index * LEVEL for index in range(levels)]
-        self.p_bottom = self.levels[-1] + DIFF_TO_CONTACT
+        self.levels = [self.n_top + N_TO_CONTACT + index * LEVEL for index in range(levels)]
+        self.p_bottom = self.levels[-1] + P_TO_CONTACT
         self.p_top = self.p_bottom + p_width
         self.vdd = self.p_top + RAIL_TO_DIFF
 
-        # implants, well and the contact-level implant
+        # add implants, well and poly contact implant
         d = self.d
         d.box("nsdm", 0, 290, WIDTH, self.n_top + 125)
         d.box("psdm", 0, self.p_bottom - 125, WIDTH, self.vdd - 290)
@@ -233,9 +234,10 @@ class Row:
 
 
 def rail(d, y, implant, low, high, breaks=(), tap=(145, 145)):
-    """Tap, contacts and metal-1 rail along the whole width. The tap stops short of the edges,
-    where the well of a lone cell must enclose it. Breaks are x ranges kept free of local
-    interconnect, where a net crosses the rail; tap gives the tap's reach below and above y."""
+    """Draw a tapped metal-1 rail across the cell.
+
+    The tap stops 0.18 um short of the edges, where the well of a lone cell must enclose it.
+    Breaks are x ranges left free of local interconnect for a net that crosses the rail."""
     d.box("tap", 180, y - tap[0], WIDTH - 180, y + tap[1])
     d.box(implant, 0, low, WIDTH, high)
     d.box("met1", 0, y - 240, WIDTH, y + 240)
@@ -250,7 +252,7 @@ def rail(d, y, implant, low, high, breaks=(), tap=(145, 145)):
 
 
 def supply_lines(d, height, vss_rails, vdd_rails):
-    # supply lines through the cell, tied to each rail
+    # tie the supply lines to each rail
     for x, rails in ((VSS_LEFT_X, vss_rails), (VSS_RIGHT_X, vss_rails),
                      (VDD_LEFT_X, vdd_rails), (VDD_RIGHT_X, vdd_rails)):
         d.line(x, 0, height)
@@ -262,19 +264,19 @@ def draw_colwr(layout):
     cell = layout.create_cell("t8_colwr")
     d = Drawing(layout, cell)
 
-    # rows from the bottom: ground rail, nMOS, three gate contact levels, pMOS, supply rail
+    # stack ground rail, nMOS, three contact levels, pMOS and supply rail
     vss_y = 240
     n_bottom = vss_y + RAIL_TO_DIFF
     n_top = n_bottom + 2000
-    level_n = n_top + DIFF_TO_CONTACT
+    level_n = n_top + DRIVER_TO_CONTACT
     level_m = level_n + LEVEL
     level_p = level_m + LEVEL
-    p_bottom = level_p + DIFF_TO_CONTACT
+    p_bottom = level_p + DRIVER_TO_CONTACT
     p_top = p_bottom + 840
     vdd_y = p_top + RAIL_TO_DIFF
     height = vdd_y + 145 + 125 + 80
 
-    # rails, well and implants
+    # draw rails, well and implants
     # The ground tap reaches the bottom edge, where it merges with t8_colrd's.
     rail(d, vss_y, "psdm", 0, vss_y + 290, tap=(vss_y, 145))
     rail(d, vdd_y, "nsdm", vdd_y - 290, vdd_y + 270)
@@ -283,7 +285,9 @@ def draw_colwr(layout):
     d.box("nwell", 0, level_m, WIDTH, height)
     d.box("npc", 0, level_n - 185, WIDTH, level_p + 185)
 
-    # bitline pull-downs, each pair a series stack with its enable beside the bitline
+    # place the bitline pull-downs
+    # Each is a two-device stack with the enable on the bitline's contact, so an idle bitline
+    # sees only that drain.
     def stack(x):
         d.box("diff", x, n_bottom, x + 1080, n_top)
         columns = (x + 145, x + 935)
@@ -299,14 +303,17 @@ def draw_colwr(layout):
     (wbl, vss_left), (mle, mld) = stack(WBL_X - 145)
     (vss_right, wblb), (mrd, mre) = stack(WBLB_X + 145 - 1080)
 
-    # precharge devices on the bitline columns
+    # place the precharge devices
+    # Their bitline columns sit under the bitlines' lines, above the pull-downs' ones.
     mpl_strip, mpl_li = strip(d, *place(WBL_X - 145, ["c", (150, 840), "c"]), p_top, -1)
     mpr_strip, mpr_li = strip(d, *place(WBLB_X + 145 - 720, ["c", (150, 840), "c"]), p_top, -1)
     vdd_left, vdd_right = mpl_strip.x(1), mpr_strip.x(0)
     mpl, mpr = mpl_strip.gate(0), mpr_strip.gate(0)
 
-    # data inverter between the stacks
-    # The nMOS gate keeps the pMOS gate's contact spacing, so both share one straight poly line.
+    # place the data inverter between the stacks
+    # WDATA then reaches the right stack's data gate on poly, and WDATAB the left one's on
+    # local interconnect. The nMOS gate keeps the pMOS gate's contact spacing, so that both
+    # share one straight poly line.
     inverter_x = 3800
     inverter_n, inverter_n_li = strip(d, [(inverter_x - 265, 420), (inverter_x + 265, 420)],
                                       [(inverter_x, 150, 420)], n_bottom, 1)
@@ -316,20 +323,21 @@ def draw_colwr(layout):
     d.box("poly", inverter_x - 75, n_bottom, inverter_x + 75, level_m)
     d.box("poly", inverter_x - 125, level_m - 75, inverter_x + 125, p_bottom)
 
-    # sources to the rails
+    # tie the sources to the rails
     for x in (vss_left, vss_right):
         d.li(x, vss_y, n_top)
     d.li(vdd_inv, vss_y, inverter_n_li[1][1])
     for x, extent in ((vdd_left, mpl_li[1]), (vdd_right, mpr_li[0]), (vdd_inv, inverter_p_li[1])):
         d.li(x, extent[0], vdd_y)
 
-    # WDATAB from the inverter's drains to the left stack's data gate
+    # route WDATAB to the left data gate
     d.li(wdatab_x, inverter_n_li[0][0], inverter_p_li[0][1])
     d.box("poly", mld[0], n_top, mld[1], level_m)
     d.poly_contact(2740, level_m)
     d.box("li", 2740, level_m - HALF, wdatab_x, level_m + HALF)
 
-    # WDATA on one poly line from the inverter to the right stack's data gate
+    # route WDATA from the bottom edge
+    # WDATA enters on WBLB's track and steps aside below WBLB's own line.
     d.box("poly", mrd[0], n_top, mrd[1], level_m)
     d.box("poly", inverter_x, level_m - 75, 4790, level_m + 75)
     d.poly_contact(4790, level_m)
@@ -340,14 +348,14 @@ def draw_colwr(layout):
     d.box("met2", 4950, 200, WDATA_X, 460)
     d.line(WDATA_X, 0, 460)
 
-    # WREN strap on the enable gates
+    # strap WREN across the enables
     for gate, x in ((mle, 2295), (mre, 5305)):
         d.box("poly", gate[0], n_top, gate[1], level_n)
         d.poly_contact(x, level_n)
         d.mcon(x, level_n, pad=False)
     d.track(level_n, 0 + TRACK // 2, WIDTH - TRACK // 2)
 
-    # PCH_N strap on the precharge gates, carried down to t8_colrd
+    # strap PCH_N and carry it down to t8_colrd
     for gate, x in ((mpl, 2270), (mpr, 5245)):
         d.box("poly", gate[0], level_p, gate[1], p_bottom)
         d.poly_contact(x, level_p)
@@ -356,17 +364,17 @@ def draw_colwr(layout):
     d.via(PCH_X, level_p)
     d.line(PCH_X, 0, level_p)
 
-    # bitlines down to both devices on each
+    # drop the bitlines to their devices
     for x in (wbl, wblb):
         for y in (n_bottom + 1000, p_bottom + 420):
             d.up_to_met2(x, y)
         d.line(x, n_bottom + 1000, height)
 
-    # lines through the cell
+    # pass RBL and the supplies through
     d.line(RBL_X, 0, height)
     supply_lines(d, height, [vss_y], [vdd_y])
 
-    # ports
+    # label the ports
     ports = {"WBL": ("met2", WBL_X, height - 200), "WBLB": ("met2", WBLB_X, height - 200),
              "WDATA": ("met2", WDATA_X, 100), "WREN": ("met1", WIDTH // 2, level_n),
              "PCH_N": ("met1", WIDTH // 2, level_p), "VDD": ("met1", WIDTH // 2, vdd_y),
@@ -379,27 +387,29 @@ def draw_colwr(layout):
 def draw_colrd(layout):
     cell = layout.create_cell("t8_colrd")
 
-    # four rows, from the top: A next to t8_colwr, B, C, D on the bottom edge
-    # Rows share their rails: A and B the supply, B and C the ground, C and D the supply.
-    heights = {"A": (420, 1200, 3), "B": (840, 1200, 3), "C": (840, 1260, 4), "D": (840, 1260, 4)}
-    probe = {}
-    for name, (n_width, p_width, levels) in heights.items():
-        gap = 2 * DIFF_TO_CONTACT + (levels - 1) * LEVEL
-        probe[name] = 2 * RAIL_TO_DIFF + n_width + p_width + gap
+    # stack four rows, A under t8_colwr down to D on the bottom edge
+    # Neighbouring rows share a rail: A and B the supply, B and C the ground, C and D the supply.
+    sizes = {"A": (420, 1200, 3), "B": (840, 1200, 3), "C": (840, 1260, 4), "D": (840, 1260, 4)}
+    pitch = {}
+    for name, (n_width, p_width, levels) in sizes.items():
+        gap = N_TO_CONTACT + P_TO_CONTACT + (levels - 1) * LEVEL
+        pitch[name] = 2 * RAIL_TO_DIFF + n_width + p_width + gap
     vss_d = 240
-    vdd_cd = vss_d + probe["D"]
-    vss_bc = vdd_cd + probe["C"]
-    vdd_ab = vss_bc + probe["B"]
-    vss_a = vdd_ab + probe["A"]
+    vdd_cd = vss_d + pitch["D"]
+    vss_bc = vdd_cd + pitch["C"]
+    vdd_ab = vss_bc + pitch["B"]
+    vss_a = vdd_ab + pitch["A"]
     height = vss_a + 240
 
-    a = Row(layout, cell, vss_a, True, *heights["A"])
-    b = Row(layout, cell, vss_bc, False, *heights["B"])
-    c = Row(layout, cell, vss_bc, True, *heights["C"])
-    e = Row(layout, cell, vss_d, False, *heights["D"])
+    row_a = Row(layout, cell, vss_a, True, *sizes["A"])
+    row_b = Row(layout, cell, vss_bc, False, *sizes["B"])
+    row_c = Row(layout, cell, vss_bc, True, *sizes["C"])
+    row_d = Row(layout, cell, vss_d, False, *sizes["D"])
     d = Drawing(layout, cell)
 
-    # rails; MAB crosses the lower supply rail in local interconnect
+    # draw the rails
+    # The top ground tap reaches the edge, where it merges with t8_colwr's. MAB crosses the
+    # lower supply rail in local interconnect, between the two latch rows.
     mab_x = 3805
     rail(d, vss_a, "psdm", vss_a - 290, height, tap=(145, 240))
     rail(d, vdd_ab, "nsdm", vdd_ab - 290, vdd_ab + 290)
@@ -407,29 +417,31 @@ def draw_colrd(layout):
     rail(d, vdd_cd, "nsdm", vdd_cd - 290, vdd_cd + 290, breaks=[(mab_x - 255, mab_x + 255)])
     rail(d, vss_d, "psdm", 0, vss_d + 290)
 
-    draw_front(a)
-    draw_keeper(b)
-    draw_master(c, mab_x)
-    draw_slave(e, mab_x)
+    draw_front(row_a)
+    draw_keeper(row_b)
+    draw_master(row_c, mab_x)
+    draw_slave(row_d, mab_x)
 
-    # MAB through the supply rail between the latches
-    d.li(mab_x, e.d.y(e.p_top - 1260 + 100), c.d.y(c.p_top - 1260 + 100))
+    # join MAB through the supply rail
+    d.li(mab_x, row_d.d.y(row_d.p_top - 1160), row_c.d.y(row_c.p_top - 1160))
 
-    # lines through the cell and between the rows
-    top = height
-    d.line(RBL_X, b.d.y(b.levels[1]) - PAD // 2, top)
-    d.line(PCH_X, a.d.y(a.levels[2]) - PAD // 2, top)
-    d.line(SN_X, c.d.y(c.levels[1]) - PAD // 2, a.d.y(3400) + PAD // 2)
-    d.line(SL_X, a.d.y(2810) - PAD // 2, a.d.y(625) + PAD // 2)
-    d.line(SL_X, e.d.y(e.levels[2]) - PAD // 2, b.d.y(b.levels[2]) + PAD // 2)
-    d.line(Q_X, 0, b.d.y(3400) + PAD // 2)
-    d.line(SAEB_X, e.d.y(e.levels[0]) - PAD // 2, b.d.y(b.levels[1]) + PAD // 2)
-    d.line(SAE_X, e.d.y(e.levels[3]) - PAD // 2, b.d.y(b.levels[0]) + PAD // 2)
-    d.line(WDATA_X, 0, top)
+    # run the lines through the cell and between the rows
+    # SH shares SL's track in row A, where SL does not reach.
+    a, b, c = row_a, row_b, row_c
+    d.line(RBL_X, b.d.y(b.levels[1]) - PAD // 2, height)
+    d.line(PCH_X, a.d.y(a.levels[2]) - PAD // 2, height)
+    d.line(SN_X, c.d.y(c.levels[1]) - PAD // 2, a.d.y(a.sn_y) + PAD // 2)
+    d.line(SL_X, a.d.y(a.sh_y) - PAD // 2, a.d.y(625) + PAD // 2)
+    d.line(SL_X, row_d.d.y(row_d.levels[2]) - PAD // 2, b.d.y(b.levels[2]) + PAD // 2)
+    d.line(Q_X, 0, b.d.y(b.q_y) + PAD // 2)
+    d.line(SAEB_X, row_d.d.y(row_d.levels[0]) - PAD // 2, b.d.y(b.levels[1]) + PAD // 2)
+    d.line(SAE_X, row_d.d.y(row_d.levels[3]) - PAD // 2, b.d.y(b.levels[0]) + PAD // 2)
+    d.line(WDATA_X, 0, height)
     supply_lines(d, height, [vss_d, vss_bc, vss_a], [vdd_cd, vdd_ab])
 
-    # ports
-    ports = {"RBL": ("met2", RBL_X, top - 200), "PCH_N": ("met1", WIDTH // 2, a.d.y(a.levels[2])),
+    # label the ports
+    ports = {"RBL": ("met2", RBL_X, height - 200),
+             "PCH_N": ("met1", WIDTH // 2, a.d.y(a.levels[2])),
              "SAE": ("met1", WIDTH // 2, b.d.y(b.levels[0])),
              "SEN": ("met1", WIDTH // 2, a.d.y(a.levels[0])), "Q": ("met2", Q_X, 100),
              "VDD": ("met1", WIDTH // 2, vdd_ab), "VSS": ("met1", WIDTH // 2, vss_bc)}
@@ -439,27 +451,30 @@ def draw_colrd(layout):
 
 
 def draw_front(row):
-    """Row A: RBL precharge, the sense inverter with its header, and the SEN inverter."""
+    """Row A: RBL precharge, sense inverter with its header, PCH inverter."""
     d = row.d
     level_n, level_m, level_p = row.levels
 
-    # precharge on the bitline's own contact column
-    # The strips keep 0.18 um from the edges, where the well of a lone cell ends.
+    # place the precharge next to the RBL line
+    # The pMOS strips keep 0.18 um from the edges, where the well of a lone cell ends.
     mpc, mpc_li = row.pmos(*place(180, ["c", (150, 1000), "c"]))
 
-    # sense inverter input pairs round the header fingers, so SN sits at both ends and RBL's
-    # gates close the strip; the header's four fingers share one poly bar
+    # place the sense pMOS strip
+    # The two input fingers close the strip, with SN outside them, so that the header's four
+    # fingers lie together under one PCH bar and RBL's bar runs below it.
     sense, sense_li = row.pmos(*place(1170, ["c", (150, 1200), "c", (250, 1000), "c", (250, 1000),
                                              "c", (250, 1000), "c", (250, 1000), "c", (150, 1200),
                                              "c"]))
     mpq, mpq_li = row.pmos(*place(4830, ["c", (150, 420), "c"]))
 
-    # MIN below the first input finger, on one poly line with it
+    # place the nMOS
+    # MIN sits under the first input finger, on one poly line with it, and MSD's drain under
+    # the free metal-2 track that takes SH up to the header's drains.
     mi, mi_li = row.nmos(*place(1170, ["c", (300, 420), "c"]))
     msd, msd_li = row.nmos(*place(2465, ["c", (150, 420), "c"]))
     mnq, mnq_li = row.nmos(*place(4655, ["c", (500, 420), "c"]))
 
-    # RBL: poly bar over both input fingers and MIN, tied to the bitline above the precharge
+    # join the RBL gates and tie them to the bitline
     left, right = sense.gate(0)
     d.box("poly", left, row.n_top, right, row.p_top - 1200)
     left, right = sense.gate(5)
@@ -469,11 +484,13 @@ def draw_front(row):
     d.mcon(930, level_m)
     d.box("met1", RBL_X - PAD // 2, level_m - PAD // 2, 930 + TRACK // 2, level_m + PAD // 2)
     d.via(RBL_X, level_m)
-    d.mcon(mpc.x(0), 3400)
-    d.box("met1", mpc.x(0) - TRACK // 2, 3400 - PAD // 2, RBL_X, 3400 + PAD // 2)
-    d.via(RBL_X, 3400)
+    row.sn_y = row.p_top - 265
+    row.sh_y = row.p_top - 710
+    d.mcon(mpc.x(0), row.sn_y)
+    d.box("met1", mpc.x(0) - TRACK // 2, row.sn_y - PAD // 2, RBL_X, row.sn_y + PAD // 2)
+    d.via(RBL_X, row.sn_y)
 
-    # PCH_N strap
+    # strap PCH_N
     left, right = mpc.gate(0)
     d.box("poly", left, level_p, right, row.p_top - 1000)
     d.poly_contact(475, level_p)
@@ -481,7 +498,7 @@ def draw_front(row):
     d.track(level_p, TRACK // 2, WIDTH - TRACK // 2)
     d.via(PCH_X, level_p)
 
-    # SEN strap on the PCH inverter's shared gate
+    # strap SEN
     left, right = mnq.gate(0)
     d.box("poly", left, row.n_top, right, level_n)
     left, right = mpq.gate(0)
@@ -490,7 +507,7 @@ def draw_front(row):
     d.mcon(5190, level_n, pad=False)
     d.track(level_n, TRACK // 2, WIDTH - TRACK // 2)
 
-    # PCH: header bar, MSD's gate and both drains of the inverter, joined on level m
+    # join PCH on the middle level
     d.box("poly", sense.gate(1)[0], level_p - 75, sense.gate(4)[1], level_p + 75)
     for index in range(1, 5):
         left, right = sense.gate(index)
@@ -505,21 +522,21 @@ def draw_front(row):
     d.li(mpq.x(0), level_m - HALF, mpq_li[0][1])
     d.li(mnq.x(1), mnq_li[1][0], level_m + HALF)
 
-    # SN: MIN's drain straight up to the first input column, then across the pMOS on metal 1
+    # route SN across the pMOS on metal 1
     d.li(mi.x(0), mi_li[0][0], sense_li[0][1])
     for x in (sense.x(0), sense.x(6)):
-        d.mcon(x, 3400)
-    d.track(3400, sense.x(0), sense.x(6))
-    d.via(SN_X, 3400)
+        d.mcon(x, row.sn_y)
+    d.track(row.sn_y, sense.x(0), sense.x(6))
+    d.via(SN_X, row.sn_y)
 
-    # SH: header drains on metal 1, MSD's drain brought over on metal 2
+    # route SH
     for index in (1, 3, 5):
-        d.mcon(sense.x(index), 2810)
-    d.track(2810, sense.x(1), sense.x(5))
-    d.via(SL_X, 2810)
+        d.mcon(sense.x(index), row.sh_y)
+    d.track(row.sh_y, sense.x(1), sense.x(5))
+    d.via(SL_X, row.sh_y)
     d.up_to_met2(msd.x(0), 625)
 
-    # sources to the rails
+    # tie the sources to the rails
     for strip_, extents, index in ((mpc, mpc_li, 1), (sense, sense_li, 2), (sense, sense_li, 4),
                                    (mpq, mpq_li, 1)):
         row.to_vdd(strip_.x(index), extents[index])
@@ -528,11 +545,13 @@ def draw_front(row):
 
 
 def draw_keeper(row):
-    """Row B: bitline keeper, SAE inverter and the output driver."""
+    """Row B: bitline keeper, SAE inverter, output driver."""
     d = row.d
     level_n, level_m, level_p = row.levels
 
-    # keeper pMOS and its inverter's pMOS share the supply column
+    # place the keeper, SAE inverter and output driver
+    # The keeper's 2 um gate takes the row's left part and shares its supply column with the
+    # keeper inverter's pMOS, so KB runs only across that inverter to the long gate's contact.
     keeper, keeper_li = row.pmos(*place(180, ["c", (2000, 420), "c", (250, 420), "c"]))
     driver, driver_li = row.pmos(*place(3550, ["c", (150, 420), "c", (200, 1200), "c", (200, 1200),
                                                "c", (200, 1200), "c"]))
@@ -540,7 +559,7 @@ def draw_keeper(row):
     men, men_li = row.nmos(*place(3550, ["c", (150, 420), "c"]))
     mon, mon_li = row.nmos(*place(4560, ["c", (150, 840), "c"]))
 
-    # RBL on the keeper inverter's gate and the keeper's drain
+    # tie RBL to the keeper
     left, right = keeper.gate(1)
     d.box("poly", left, level_m, right, row.p_top - 420)
     left, right = mkn.gate(0)
@@ -549,11 +568,13 @@ def draw_keeper(row):
     d.mcon(2960, level_m)
     d.box("met1", RBL_X - PAD // 2, level_m - TRACK // 2, 2960 + TRACK // 2, level_m + TRACK // 2)
     d.via(RBL_X, level_m)
-    d.mcon(keeper.x(0), 3875)
-    d.box("met1", keeper.x(0) - TRACK // 2, 3875 - PAD // 2, RBL_X, 3875 + PAD // 2)
-    d.via(RBL_X, 3875)
+    row.q_y = row.p_top - 685
+    d.mcon(keeper.x(0), row.p_top - 210)
+    d.box("met1", keeper.x(0) - TRACK // 2, row.p_top - 210 - PAD // 2, RBL_X,
+          row.p_top - 210 + PAD // 2)
+    d.via(RBL_X, row.p_top - 210)
 
-    # KB from both inverter drains to the keeper's long gate
+    # route KB
     d.box("poly", 2165, level_p - 165, 2435, row.p_top - 420 - 60)
     d.poly_contact(2300, level_p)
     d.li(mkn.x(0), mkn_li[0][0], level_p + HALF)
@@ -561,7 +582,7 @@ def draw_keeper(row):
     d.box("li", 2215, level_p - HALF, keeper.x(2) + HALF, level_p + HALF)
     d.box("li", 2215, level_p - 165, mkn.x(0) + HALF, level_p + HALF)
 
-    # SAE strap on the SAE inverter's straight gate, SAEB out on its own line
+    # strap SAE and send SAEB down
     left, right = driver.gate(0)
     d.box("poly", left, row.n_bottom + 420, right, row.p_top - 420)
     d.poly_contact(4035, level_n)
@@ -573,7 +594,8 @@ def draw_keeper(row):
     d.box("met1", driver.x(0) - TRACK // 2, level_m - TRACK // 2, SAEB_X, level_m + TRACK // 2)
     d.via(SAEB_X, level_m)
 
-    # SL: output fingers on one poly bar with MON below the middle one
+    # join the output gates
+    # MON sits under the middle finger, so one poly bar takes SL to all four gates.
     d.box("poly", driver.gate(1)[0], level_p - 75, driver.gate(3)[1], level_p + 75)
     for index in (1, 2, 3):
         left, right = driver.gate(index)
@@ -586,14 +608,15 @@ def draw_keeper(row):
     d.box("met1", SL_X - PAD // 2, level_p - TRACK // 2, sl_x + TRACK // 2, level_p + TRACK // 2)
     d.via(SL_X, level_p)
 
-    # Q: MON's drain up to the first output column, both output columns on metal 1
+    # route Q to its line
     d.box("li", driver.x(2) - HALF, mon_li[0][0], mon.x(0) + HALF, driver_li[2][0] + 200)
     for index in (2, 4):
-        d.mcon(driver.x(index), 3400)
-    d.box("met1", Q_X - PAD // 2, 3400 - TRACK // 2, driver.x(4) + TRACK // 2, 3400 + TRACK // 2)
-    d.via(Q_X, 3400)
+        d.mcon(driver.x(index), row.q_y)
+    d.box("met1", Q_X - PAD // 2, row.q_y - TRACK // 2, driver.x(4) + TRACK // 2,
+          row.q_y + TRACK // 2)
+    d.via(Q_X, row.q_y)
 
-    # sources to the rails
+    # tie the sources to the rails
     for strip_, extents, index in ((keeper, keeper_li, 1), (driver, driver_li, 1),
                                    (driver, driver_li, 3)):
         row.to_vdd(strip_.x(index), extents[index])
@@ -602,8 +625,9 @@ def draw_keeper(row):
 
 
 def paired(row, x_columns, gates, n_heights, p_heights):
-    """nMOS and pMOS strips on one set of column centres; gates are (centre, nMOS length,
-    nMOS width, pMOS length, pMOS width)."""
+    """Draw nMOS and pMOS strips on shared column centres.
+
+    Gates are (centre, nMOS length, nMOS width, pMOS length, pMOS width)."""
     n = row.nmos([(x, h) for x, h in zip(x_columns, n_heights)],
                  [(g[0], g[1], g[2]) for g in gates])
     p = row.pmos([(x, h) for x, h in zip(x_columns, p_heights)],
@@ -611,10 +635,11 @@ def paired(row, x_columns, gates, n_heights, p_heights):
     return n, p
 
 
-def split_gate(row, centre, n_length, p_length, n_net_level, p_net_level, offset):
-    """Separate nMOS and pMOS gates of a transmission gate. Each poly line ends in a contact on
-    its own side's level; with an offset the contacts move apart and local interconnect takes
-    each to the other side's line, where the two nets cross."""
+def split_gate(row, centre, n_length, p_length, offset):
+    """Contact a transmission gate's two gates on the outer levels.
+
+    With an offset the contacts move apart, and local interconnect takes each gate to the
+    line on the other side's level, so that SAE and SAEB cross."""
     d = row.d
     low, high = row.levels[0], row.levels[-1]
     d.box("poly", centre - n_length // 2, row.n_bottom, centre + n_length // 2, low)
@@ -639,32 +664,35 @@ def shared_gate(row, centre, n_length, p_length, level, pad=None):
 
 
 def draw_master(row, mab_x):
-    """Row C: SN inverter and the first latch (transparent while SAE is low)."""
+    """Row C: MI inverter and the first latch, open while SAE is low."""
     d = row.d
     level_1, level_2, level_3, level_4 = row.levels
 
-    # columns: supply, MI, MA, MF, supply, MAB; MH's gates need room for crossed contacts
+    # place the columns: supply, MI, MA, MF, supply, MAB
+    # The drains cross the contact levels in local interconnect, so every gate contact keeps
+    # 0.34 um from them, and MH's split gates 0.51 um for their crossed contacts. MAB's column
+    # lines up with row D's, where MAB continues.
     columns = [325, 835, 1515, 2535, 3200, mab_x]
     gates = [(540, 150, 840, 150, 840), (1175, 150, 840, 150, 840), (2025, 150, 840, 250, 840),
              (2875, 150, 840, 250, 420), (3465, 150, 840, 250, 1260)]
     (n, n_li), (p, p_li) = paired(row, columns, gates, [840] * 6,
                                   [840, 840, 840, 840, 1260, 1260])
 
-    # SN
+    # connect SN
     shared_gate(row, 540, 150, 150, level_2, pad=495)
     d.mcon(495, level_2, pad=False)
     d.track(level_2, 495, SN_X)
     d.via(SN_X, level_2)
 
-    # SAE and SAEB: MG's gates straight to their lines, MH's crossed over
-    split_gate(row, 1175, 150, 150, level_1, level_4, 0)
-    split_gate(row, 2025, 150, 250, level_1, level_4, 170)
+    # connect SAEB on the lowest level and SAE on the highest
+    split_gate(row, 1175, 150, 150, 0)
+    split_gate(row, 2025, 150, 250, 170)
     d.track(level_1, 1175, SAEB_X)
     d.via(SAEB_X, level_1)
     d.track(level_4, 1175, SAE_X)
     d.via(SAE_X, level_4)
 
-    # MAB to MC's gate on local interconnect; MA to MB's gate on metal 1
+    # feed back MAB and MA
     shared_gate(row, 2875, 150, 250, level_2)
     d.box("li", 2875 - HALF, level_2 - HALF, mab_x + HALF, level_2 + HALF)
     shared_gate(row, 3465, 150, 250, level_3)
@@ -672,52 +700,53 @@ def draw_master(row, mab_x):
     d.mcon(1515, level_3, pad=False)
     d.track(level_3, 1515, 3465)
 
-    # drains through the contact levels
+    # join the drains
     for index in (1, 2, 3, 5):
         d.li(columns[index], n_li[index][0], p_li[index][1])
 
-    # sources to the rails
+    # tie the sources to the rails
     for index in (0, 4):
         row.to_vdd(columns[index], p_li[index])
         row.to_vss(columns[index], n_li[index])
 
 
 def draw_slave(row, mab_x):
-    """Row D: the second latch (transparent while SAE is high)."""
+    """Row D: the second latch, open while SAE is high."""
     d = row.d
     level_1, level_2, level_3, level_4 = row.levels
 
-    # columns: SLB, supply, SF, SL, MAB; MS's gates need room for crossed contacts
+    # place the columns: SLB, supply, SF, SL, MAB
+    # The chain runs leftwards from MAB's column, with MS's split gates spaced as MH's.
     columns = [895, 1500, 2105, 2785, mab_x]
     gates = [(1235, 150, 420, 250, 420), (1765, 150, 420, 250, 420), (2445, 150, 420, 150, 420),
              (3295, 150, 840, 250, 1260)]
     (n, n_li), (p, p_li) = paired(row, columns, gates, [420, 420, 420, 840, 840],
                                   [420, 420, 420, 1260, 1260])
 
-    # SL to MT's gate and up to the output driver
+    # route SL to MT and up to the output driver
     shared_gate(row, 1235, 150, 250, level_3)
     d.mcon(1235, level_3, pad=False)
     d.mcon(columns[3], level_3, pad=False)
     d.track(level_3, 1235, columns[3])
     d.via(SL_X, level_3)
 
-    # SLB to MF's gate
+    # route SLB to MF
     shared_gate(row, 1765, 150, 250, level_2)
     d.box("li", columns[0] - HALF, level_2 - HALF, 1765 + HALF, level_2 + HALF)
 
-    # SAE and SAEB: ML's gates straight to their lines, MS's crossed over
-    split_gate(row, 2445, 150, 150, level_1, level_4, 0)
-    split_gate(row, 3295, 150, 250, level_1, level_4, 170)
+    # connect SAEB on the lowest level and SAE on the highest
+    split_gate(row, 2445, 150, 150, 0)
+    split_gate(row, 3295, 150, 250, 170)
     d.track(level_1, 2445, SAEB_X)
     d.via(SAEB_X, level_1)
     d.track(level_4, 2445, SAE_X)
     d.via(SAE_X, level_4)
 
-    # drains through the contact levels
+    # join the drains
     for index in (0, 2, 3, 4):
         d.li(columns[index], n_li[index][0], p_li[index][1])
 
-    # sources to the rails
+    # tie the sources to the rails
     row.to_vdd(columns[1], p_li[1])
     row.to_vss(columns[1], n_li[1])
 
@@ -725,7 +754,7 @@ def draw_slave(row, mab_x):
 def draw_colslice(layout, colwr, colwr_height, colwr_ports, colrd, colrd_height, colrd_ports):
     cell = layout.create_cell("t8_colslice")
 
-    # two columns, the second mirrored about its left edge as in the tile
+    # place two columns, the second mirrored about its left edge as in the tile
     for column in range(2):
         flip = column % 2 == 1
         x = (column + 1) * WIDTH if flip else 0
@@ -734,7 +763,7 @@ def draw_colslice(layout, colwr, colwr_height, colwr_ports, colrd, colrd_height,
         cell.insert(db.CellInstArray(colwr.cell_index(),
                                      db.Trans(mirror, db.Vector(x, colrd_height))))
 
-    # ports
+    # label the ports
     d = Drawing(layout, cell)
     top = colrd_height + colwr_height
     for column in range(2):
@@ -756,6 +785,7 @@ def draw_colslice(layout, colwr, colwr_height, colwr_ports, colrd, colrd_height,
 
 
 def main(path):
+    # The cell is chosen by the file's name, so each GDS holds one top cell.
     name = os.path.splitext(os.path.basename(path))[0]
     layout = db.Layout()
     layout.dbu = 0.001
@@ -773,10 +803,10 @@ def main(path):
 
     # keep only the named cell and what it holds
     top = cells[name]
-    for other in [c for c in cells.values() if c.cell_index() != top.cell_index()]:
-        if not top.is_leaf() and other.cell_index() in list(top.each_child_cell()):
-            continue
-        layout.delete_cell(other.cell_index())
+    keep = {top.cell_index(), *top.each_child_cell()}
+    for other in cells.values():
+        if other.cell_index() not in keep:
+            layout.delete_cell(other.cell_index())
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
     print(f"wrote {path}")
