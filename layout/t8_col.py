@@ -389,7 +389,7 @@ def draw_colrd(layout):
 
     # stack four rows, A under t8_colwr down to D on the bottom edge
     # Neighbouring rows share a rail: A and B the supply, B and C the ground, C and D the supply.
-    sizes = {"A": (420, 1200, 3), "B": (840, 1200, 3), "C": (840, 1260, 4), "D": (840, 1260, 4)}
+    sizes = {"A": (420, 1200, 3), "B": (840, 1200, 3), "C": (840, 1260, 4), "D": (840, 1260, 3)}
     pitch = {}
     for name, (n_width, p_width, levels) in sizes.items():
         gap = N_TO_CONTACT + P_TO_CONTACT + (levels - 1) * LEVEL
@@ -432,10 +432,10 @@ def draw_colrd(layout):
     d.line(PCH_X, a.d.y(a.levels[2]) - PAD // 2, height)
     d.line(SN_X, c.d.y(c.levels[1]) - PAD // 2, a.d.y(a.sn_y) + PAD // 2)
     d.line(SL_X, a.d.y(a.sh_y) - PAD // 2, a.d.y(625) + PAD // 2)
-    d.line(SL_X, row_d.d.y(row_d.levels[2]) - PAD // 2, b.d.y(b.levels[2]) + PAD // 2)
+    d.line(SL_X, row_d.d.y(row_d.levels[1]) - PAD // 2, b.d.y(b.levels[2]) + PAD // 2)
     d.line(Q_X, 0, b.d.y(b.q_y) + PAD // 2)
     d.line(SAEB_X, row_d.d.y(row_d.levels[0]) - PAD // 2, b.d.y(b.levels[1]) + PAD // 2)
-    d.line(SAE_X, row_d.d.y(row_d.levels[3]) - PAD // 2, b.d.y(b.levels[0]) + PAD // 2)
+    d.line(SAE_X, row_d.d.y(row_d.levels[2]) - PAD // 2, b.d.y(b.levels[0]) + PAD // 2)
     d.line(WDATA_X, 0, height)
     supply_lines(d, height, [vss_d, vss_bc, vss_a], [vdd_cd, vdd_ab])
 
@@ -713,7 +713,7 @@ def draw_master(row, mab_x):
 def draw_slave(row, mab_x):
     """Row D: the second latch, open while SAE is high."""
     d = row.d
-    level_1, level_2, level_3, level_4 = row.levels
+    level_1, level_2, level_3 = row.levels
 
     # place the columns: SLB, supply, SF, SL, MAB
     # The chain runs leftwards from MAB's column, with MS's split gates spaced as MH's.
@@ -724,23 +724,23 @@ def draw_slave(row, mab_x):
                                   [420, 420, 420, 1260, 1260])
 
     # route SL to MT and up to the output driver
-    shared_gate(row, 1235, 150, 250, level_3)
-    d.mcon(1235, level_3, pad=False)
-    d.mcon(columns[3], level_3, pad=False)
-    d.track(level_3, 1235, columns[3])
-    d.via(SL_X, level_3)
+    shared_gate(row, 1235, 150, 250, level_2)
+    d.mcon(1235, level_2, pad=False)
+    d.mcon(columns[3], level_2, pad=False)
+    d.track(level_2, 1235, columns[3])
+    d.via(SL_X, level_2)
 
-    # route SLB to MF
-    shared_gate(row, 1765, 150, 250, level_2)
-    d.box("li", columns[0] - HALF, level_2 - HALF, 1765 + HALF, level_2 + HALF)
+    # route SLB to MF under the SAEB line's far end
+    shared_gate(row, 1765, 150, 250, level_1)
+    d.box("li", columns[0] - HALF, level_1 - HALF, 1765 + HALF, level_1 + HALF)
 
     # connect SAEB on the lowest level and SAE on the highest
     split_gate(row, 2445, 150, 150, 0)
     split_gate(row, 3295, 150, 250, 170)
     d.track(level_1, 2445, SAEB_X)
     d.via(SAEB_X, level_1)
-    d.track(level_4, 2445, SAE_X)
-    d.via(SAE_X, level_4)
+    d.track(level_3, 2445, SAE_X)
+    d.via(SAE_X, level_3)
 
     # join the drains
     for index in (0, 2, 3, 4):
