@@ -45,12 +45,9 @@ TRACK = 290
 
 # rows: rail centre to diffusion, nMOS and pMOS diffusion to the nearest gate contact level,
 # between levels
-# t8_colwr's drivers have contacts out to the ends of their diffusion, and need the wider
-# clearance to their gate contacts.
 RAIL_TO_DIFF = 415
 N_TO_CONTACT = 290
 P_TO_CONTACT = 320
-DRIVER_TO_CONTACT = 355
 LEVEL = 460
 
 
@@ -267,11 +264,11 @@ def draw_colwr(layout):
     # stack ground rail, nMOS, three contact levels, pMOS and supply rail
     vss_y = 240
     n_bottom = vss_y + RAIL_TO_DIFF
-    n_top = n_bottom + 2000
-    level_n = n_top + DRIVER_TO_CONTACT
+    n_top = n_bottom + 1000
+    level_n = n_top + N_TO_CONTACT
     level_m = level_n + LEVEL
     level_p = level_m + LEVEL
-    p_bottom = level_p + DRIVER_TO_CONTACT
+    p_bottom = level_p + P_TO_CONTACT
     p_top = p_bottom + 840
     vdd_y = p_top + RAIL_TO_DIFF
     height = vdd_y + 145 + 125 + 80
@@ -286,89 +283,102 @@ def draw_colwr(layout):
     d.box("npc", 0, level_n - 185, WIDTH, level_p + 185)
 
     # place the bitline pull-downs
-    # Each is a two-device stack with the enable on the bitline's contact, so an idle bitline
-    # sees only that drain.
+    # Each side is its stack folded into two fingers round a shared ground column, with the
+    # enables on the bitline's contacts, so an idle bitline sees only their drains. The two
+    # stack nodes are contacted and joined on metal 1, so that the fingers stay one stack.
     def stack(x):
-        d.box("diff", x, n_bottom, x + 1080, n_top)
-        columns = (x + 145, x + 935)
-        for column in columns:
-            for index in range(6):
-                d.square("licon", column, n_bottom + 150 + index * 340, CUT)
-            d.li(column, n_bottom - 15, n_top + 15)
-        gates = ((x + 285, x + 435), (x + 645, x + 795))
-        for left, right in gates:
-            d.box("poly", left, n_bottom - 130, right, n_top + 130)
+        items = ["c", (150, 1000), "c", (150, 1000), "c", (150, 1000), "c", (150, 1000), "c"]
+        drawn, _ = strip(d, *place(x, items), n_bottom, 1)
+        columns = [drawn.x(index) for index in range(5)]
+        gates = [drawn.gate(index) for index in range(4)]
         return columns, gates
 
-    (wbl, vss_left), (mle, mld) = stack(WBL_X - 145)
-    (vss_right, wblb), (mrd, mre) = stack(WBLB_X + 145 - 1080)
+    (wbl_outer, low_left_1, vss_left, low_left_2, wbl_inner), left_gates = stack(180)
+    (wblb_inner, low_right_1, vss_right, low_right_2, wblb_outer), right_gates = stack(3760)
+    mle_1, mld_1, mld_2, mle_2 = left_gates
+    mre_1, mrd_1, mrd_2, mre_2 = right_gates
+    stack_y = n_bottom + 745
+    for first, second in ((low_left_1, low_left_2), (low_right_1, low_right_2)):
+        d.mcon(first, stack_y)
+        d.mcon(second, stack_y)
+        d.track(stack_y, first, second)
 
     # place the precharge devices
-    # Their bitline columns sit under the bitlines' lines, above the pull-downs' ones.
-    mpl_strip, mpl_li = strip(d, *place(WBL_X - 145, ["c", (150, 840), "c"]), p_top, -1)
+    # Their bitline columns sit under the bitlines' lines.
+    mpl_strip, mpl_li = strip(d, *place(1565, ["c", (150, 840), "c"]), p_top, -1)
     mpr_strip, mpr_li = strip(d, *place(WBLB_X + 145 - 720, ["c", (150, 840), "c"]), p_top, -1)
-    vdd_left, vdd_right = mpl_strip.x(1), mpr_strip.x(0)
+    vdd_left, vdd_right = mpl_strip.x(0), mpr_strip.x(0)
     mpl, mpr = mpl_strip.gate(0), mpr_strip.gate(0)
 
-    # place the data inverter between the stacks
-    # WDATA then reaches the right stack's data gate on poly, and WDATAB the left one's on
-    # local interconnect. The nMOS gate keeps the pMOS gate's contact spacing, so that both
-    # share one straight poly line.
-    inverter_x = 3800
-    inverter_n, inverter_n_li = strip(d, [(inverter_x - 265, 420), (inverter_x + 265, 420)],
-                                      [(inverter_x, 150, 420)], n_bottom, 1)
-    inverter_p, inverter_p_li = strip(d, [(inverter_x - 265, 840), (inverter_x + 265, 840)],
-                                      [(inverter_x, 250, 840)], p_top, -1)
+    # place the data inverter between the two sides
+    # WDATA then reaches the right side's data gates on one poly bar, and WDATAB the left
+    # side's on local interconnect. The nMOS gate keeps the pMOS gate's contact spacing, so
+    # that both share one straight poly line.
+    inverter_x = 2975
+    _, inverter_n_li = strip(d, [(inverter_x - 265, 420), (inverter_x + 265, 420)],
+                             [(inverter_x, 150, 420)], n_bottom, 1)
+    _, inverter_p_li = strip(d, [(inverter_x - 265, 840), (inverter_x + 265, 840)],
+                             [(inverter_x, 250, 840)], p_top, -1)
     wdatab_x, vdd_inv = inverter_x - 265, inverter_x + 265
     d.box("poly", inverter_x - 75, n_bottom, inverter_x + 75, level_m)
     d.box("poly", inverter_x - 125, level_m - 75, inverter_x + 125, p_bottom)
 
     # tie the sources to the rails
     for x in (vss_left, vss_right):
-        d.li(x, vss_y, n_top)
+        d.li(x, vss_y, n_bottom + 500)
     d.li(vdd_inv, vss_y, inverter_n_li[1][1])
-    for x, extent in ((vdd_left, mpl_li[1]), (vdd_right, mpr_li[0]), (vdd_inv, inverter_p_li[1])):
+    for x, extent in ((vdd_left, mpl_li[0]), (vdd_right, mpr_li[0]), (vdd_inv, inverter_p_li[1])):
         d.li(x, extent[0], vdd_y)
 
-    # route WDATAB to the left data gate
+    # route WDATAB to the left data gates
+    for gate in (mld_1, mld_2):
+        d.box("poly", gate[0], n_top, gate[1], level_m)
+    d.box("poly", mld_1[0], level_m - 75, mld_2[1], level_m + 75)
+    wdatab_pad = (mld_1[0] + mld_1[1]) // 2
+    d.poly_contact(wdatab_pad, level_m)
+    d.box("li", wdatab_pad, level_m - HALF, wdatab_x + HALF, level_m + HALF)
     d.li(wdatab_x, inverter_n_li[0][0], inverter_p_li[0][1])
-    d.box("poly", mld[0], n_top, mld[1], level_m)
-    d.poly_contact(2740, level_m)
-    d.box("li", 2740, level_m - HALF, wdatab_x, level_m + HALF)
 
     # route WDATA from the bottom edge
     # WDATA enters on WBLB's track and steps aside below WBLB's own line.
-    d.box("poly", mrd[0], n_top, mrd[1], level_m)
-    d.box("poly", inverter_x, level_m - 75, 4790, level_m + 75)
-    d.poly_contact(4790, level_m)
-    d.mcon(4790, level_m)
-    d.box("met1", 4790, level_m - 160, 4950, level_m + 160)
+    for gate in (mrd_1, mrd_2):
+        d.box("poly", gate[0], n_top, gate[1], level_m)
+    d.box("poly", inverter_x, level_m - 75, mrd_2[1], level_m + 75)
+    d.poly_contact(3600, level_m)
+    d.mcon(3600, level_m)
+    d.box("met1", 3600, level_m - 160, 4950, level_m + 160)
     d.via(4950, level_m)
     d.line(4950, 200, level_m)
     d.box("met2", 4950, 200, WDATA_X, 460)
     d.line(WDATA_X, 0, 460)
 
     # strap WREN across the enables
-    for gate, x in ((mle, 2295), (mre, 5305)):
+    # Each contact moves away from the data gate beside it.
+    for gate, x in ((mle_1, mle_1[1] - 135), (mle_2, mle_2[0] + 135), (mre_1, mre_1[1] - 135),
+                    (mre_2, mre_2[0] + 135)):
         d.box("poly", gate[0], n_top, gate[1], level_n)
         d.poly_contact(x, level_n)
         d.mcon(x, level_n, pad=False)
-    d.track(level_n, 0 + TRACK // 2, WIDTH - TRACK // 2)
+    d.track(level_n, TRACK // 2, WIDTH - TRACK // 2)
 
     # strap PCH_N and carry it down to t8_colrd
-    for gate, x in ((mpl, 2270), (mpr, 5245)):
+    for gate in (mpl, mpr):
         d.box("poly", gate[0], level_p, gate[1], p_bottom)
-        d.poly_contact(x, level_p)
-        d.mcon(x, level_p, pad=False)
+        d.poly_contact((gate[0] + gate[1]) // 2, level_p)
+        d.mcon((gate[0] + gate[1]) // 2, level_p, pad=False)
     d.track(level_p, TRACK // 2, WIDTH - TRACK // 2)
     d.via(PCH_X, level_p)
     d.line(PCH_X, 0, level_p)
 
     # drop the bitlines to their devices
-    for x in (wbl, wblb):
-        for y in (n_bottom + 1000, p_bottom + 420):
-            d.up_to_met2(x, y)
-        d.line(x, n_bottom + 1000, height)
+    bitline_y = n_bottom + 285
+    for line_x, outer, inner in ((WBL_X, wbl_outer, wbl_inner), (WBLB_X, wblb_outer, wblb_inner)):
+        for x in (outer, inner):
+            d.mcon(x, bitline_y)
+        d.track(bitline_y, min(outer, inner, line_x), max(outer, inner, line_x))
+        d.via(line_x, bitline_y)
+        d.up_to_met2(line_x, p_bottom + 420)
+        d.line(line_x, bitline_y, height)
 
     # pass RBL and the supplies through
     d.line(RBL_X, 0, height)
