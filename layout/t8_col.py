@@ -399,7 +399,7 @@ def draw_colrd(layout):
 
     # stack four rows, A under t8_colwr down to D on the bottom edge
     # Neighbouring rows share a rail: A and B the supply, B and C the ground, C and D the supply.
-    sizes = {"A": (420, 1200, 3), "B": (840, 1200, 3), "C": (840, 1260, 4), "D": (840, 1260, 3)}
+    sizes = {"A": (420, 1200, 3), "B": (420, 1200, 3), "C": (840, 1260, 4), "D": (840, 1260, 3)}
     pitch = {}
     for name, (n_width, p_width, levels) in sizes.items():
         gap = N_TO_CONTACT + P_TO_CONTACT + (levels - 1) * LEVEL
@@ -567,7 +567,7 @@ def draw_keeper(row):
                                                "c", (200, 1200), "c"]))
     mkn, mkn_li = row.nmos(*place(2465, ["c", (150, 420), "c"]))
     men, men_li = row.nmos(*place(3550, ["c", (150, 420), "c"]))
-    mon, mon_li = row.nmos(*place(4560, ["c", (150, 840), "c"]))
+    mon, mon_li = row.nmos(*place(4560, ["c", (150, 420), "c", (150, 420), "c"]))
 
     # tie RBL to the keeper
     left, right = keeper.gate(1)
@@ -605,14 +605,17 @@ def draw_keeper(row):
     d.via(SAEB_X, level_m)
 
     # join the output gates
-    # MON sits under the middle finger, so one poly bar takes SL to all four gates.
+    # MON's two fingers sit under the last two pMOS fingers, so one poly bar takes SL to all
+    # five gates; the contact block spans both nMOS gates.
     d.box("poly", driver.gate(1)[0], level_p - 75, driver.gate(3)[1], level_p + 75)
     for index in (1, 2, 3):
         left, right = driver.gate(index)
         d.box("poly", left, level_p, right, row.p_top - 1200)
-    left, right = mon.gate(0)
-    d.box("poly", left, row.n_top, right, level_p)
-    sl_x = driver.gates[3][0]
+    for index in (0, 1):
+        left, right = mon.gate(index)
+        d.box("poly", left, row.n_top, right, level_p)
+    sl_x = mon.x(1)
+    d.box("poly", mon.gate(0)[0], level_p - 165, mon.gate(1)[1], level_p + 165)
     d.poly_contact(sl_x, level_p)
     d.mcon(sl_x, level_p)
     d.box("met1", SL_X - PAD // 2, level_p - TRACK // 2, sl_x + TRACK // 2, level_p + TRACK // 2)
@@ -620,6 +623,7 @@ def draw_keeper(row):
 
     # route Q to its line
     d.box("li", driver.x(2) - HALF, mon_li[0][0], mon.x(0) + HALF, driver_li[2][0] + 200)
+    d.box("li", mon.x(2) - HALF, mon_li[2][0], driver.x(4) + HALF, driver_li[4][0] + 200)
     for index in (2, 4):
         d.mcon(driver.x(index), row.q_y)
     d.box("met1", Q_X - PAD // 2, row.q_y - TRACK // 2, driver.x(4) + TRACK // 2,
