@@ -240,7 +240,8 @@ def rail(d, y, implant, low, high, breaks=(), tap=(145, 145)):
     d.box("met1", 0, y - 240, WIDTH, y + 240)
     edges = [0] + [value for gap in breaks for value in gap] + [WIDTH]
     for left, right in zip(edges[::2], edges[1::2]):
-        d.box("li", left, y - HALF, right, y + HALF)
+        if right > left:
+            d.box("li", left, y - HALF, right, y + HALF)
     for x in range(400, WIDTH - 300, 340):
         if all(x + HALF + 80 <= left or x - HALF - 80 >= right for left, right in breaks):
             d.square("licon", x, y, CUT)
@@ -399,7 +400,7 @@ def draw_colrd(layout):
 
     # stack four rows, A under t8_colwr down to D on the bottom edge
     # Neighbouring rows share a rail: A and B the supply, B and C the ground, C and D the supply.
-    sizes = {"A": (420, 1200, 3), "B": (420, 1200, 3), "C": (840, 1260, 4), "D": (840, 1260, 3)}
+    sizes = {"A": (420, 1200, 3), "B": (420, 1200, 3), "C": (840, 1260, 3), "D": (840, 1260, 3)}
     pitch = {}
     for name, (n_width, p_width, levels) in sizes.items():
         gap = N_TO_CONTACT + P_TO_CONTACT + (levels - 1) * LEVEL
@@ -420,11 +421,11 @@ def draw_colrd(layout):
     # draw the rails
     # The top ground tap reaches the edge, where it merges with t8_colwr's. MAB crosses the
     # lower supply rail in local interconnect, between the two latch rows.
-    mab_x = 3805
+    mab_x = 325
     rail(d, vss_a, "psdm", vss_a - 290, height, tap=(145, 240))
     rail(d, vdd_ab, "nsdm", vdd_ab - 290, vdd_ab + 290)
     rail(d, vss_bc, "psdm", vss_bc - 290, vss_bc + 290)
-    rail(d, vdd_cd, "nsdm", vdd_cd - 290, vdd_cd + 290, breaks=[(mab_x - 255, mab_x + 255)])
+    rail(d, vdd_cd, "nsdm", vdd_cd - 290, vdd_cd + 290, breaks=[(0, mab_x + 255)])
     rail(d, vss_d, "psdm", 0, vss_d + 290)
 
     draw_front(row_a)
@@ -680,46 +681,46 @@ def shared_gate(row, centre, n_length, p_length, level, pad=None):
 def draw_master(row, mab_x):
     """Row C: MI inverter and the first latch, open while SAE is low."""
     d = row.d
-    level_1, level_2, level_3, level_4 = row.levels
+    level_1, level_2, level_3 = row.levels
 
-    # place the columns: supply, MI, MA, MF, supply, MAB
+    # place the columns: MAB, supply, MF, MA, MI, supply
     # The drains cross the contact levels in local interconnect, so every gate contact keeps
     # 0.34 um from them, and MH's split gates 0.51 um for their crossed contacts. MAB's column
-    # lines up with row D's, where MAB continues.
-    columns = [325, 835, 1515, 2535, 3200, mab_x]
-    gates = [(540, 150, 840, 150, 840), (1175, 150, 840, 150, 840), (2025, 150, 840, 250, 840),
-             (2875, 150, 840, 250, 420), (3465, 150, 840, 250, 1260)]
+    # lines up with row D's, and the SN inverter ends the row next to SN's line.
+    columns = [mab_x, 930, 1595, 2615, 3295, 3805]
+    gates = [(665, 150, 840, 250, 1260), (1255, 150, 840, 250, 420), (2105, 150, 840, 250, 840),
+             (2955, 150, 840, 150, 840), (3590, 150, 840, 150, 840)]
     (n, n_li), (p, p_li) = paired(row, columns, gates, [840] * 6,
-                                  [840, 840, 840, 840, 1260, 1260])
+                                  [1260, 1260, 840, 840, 840, 840])
 
     # connect SN
-    shared_gate(row, 540, 150, 150, level_2, pad=495)
-    d.mcon(495, level_2, pad=False)
-    d.track(level_2, 495, SN_X)
+    shared_gate(row, 3590, 150, 150, level_2, pad=3635)
+    d.mcon(3635, level_2, pad=False)
+    d.track(level_2, SN_X, 3635)
     d.via(SN_X, level_2)
 
     # connect SAEB on the lowest level and SAE on the highest
-    split_gate(row, 1175, 150, 150, 0)
-    split_gate(row, 2025, 150, 250, 170)
-    d.track(level_1, 1175, SAEB_X)
+    split_gate(row, 2955, 150, 150, 0)
+    split_gate(row, 2105, 150, 250, 170)
+    d.track(level_1, 2275, SAEB_X)
     d.via(SAEB_X, level_1)
-    d.track(level_4, 1175, SAE_X)
-    d.via(SAE_X, level_4)
+    d.track(level_3, 1935, SAE_X)
+    d.via(SAE_X, level_3)
 
-    # feed back MAB and MA
-    shared_gate(row, 2875, 150, 250, level_2)
-    d.box("li", 2875 - HALF, level_2 - HALF, mab_x + HALF, level_2 + HALF)
-    shared_gate(row, 3465, 150, 250, level_3)
-    d.mcon(3465, level_3, pad=False)
-    d.mcon(1515, level_3, pad=False)
-    d.track(level_3, 1515, 3465)
+    # feed back MAB on local interconnect and MA on metal 1
+    shared_gate(row, 1255, 150, 250, level_1)
+    d.box("li", mab_x - HALF, level_1 - HALF, 1255 + HALF, level_1 + HALF)
+    shared_gate(row, 665, 150, 250, level_2)
+    d.mcon(665, level_2, pad=False)
+    d.mcon(columns[3], level_2, pad=False)
+    d.track(level_2, 665, columns[3])
 
     # join the drains
-    for index in (1, 2, 3, 5):
+    for index in (0, 2, 3, 4):
         d.li(columns[index], n_li[index][0], p_li[index][1])
 
     # tie the sources to the rails
-    for index in (0, 4):
+    for index in (1, 5):
         row.to_vdd(columns[index], p_li[index])
         row.to_vss(columns[index], n_li[index])
 
@@ -729,40 +730,40 @@ def draw_slave(row, mab_x):
     d = row.d
     level_1, level_2, level_3 = row.levels
 
-    # place the columns: SLB, supply, SF, SL, MAB
-    # The chain runs leftwards from MAB's column, with MS's split gates spaced as MH's.
-    columns = [895, 1500, 2105, 2785, mab_x]
-    gates = [(1235, 150, 420, 250, 420), (1765, 150, 420, 250, 420), (2445, 150, 420, 150, 420),
-             (3295, 150, 840, 250, 1260)]
-    (n, n_li), (p, p_li) = paired(row, columns, gates, [420, 420, 420, 840, 840],
-                                  [420, 420, 420, 1260, 1260])
+    # place the columns: MAB, SL, SF, supply, SLB
+    # The chain runs from MAB's column, with MS's split gates spaced as MH's.
+    columns = [mab_x, 1345, 2025, 2630, 3235]
+    gates = [(835, 150, 840, 250, 1260), (1685, 150, 420, 150, 420), (2365, 150, 420, 250, 420),
+             (2895, 150, 420, 250, 420)]
+    (n, n_li), (p, p_li) = paired(row, columns, gates, [840, 840, 420, 420, 420],
+                                  [1260, 1260, 420, 420, 420])
 
     # route SL to MT and up to the output driver
-    shared_gate(row, 1235, 150, 250, level_2)
-    d.mcon(1235, level_2, pad=False)
-    d.mcon(columns[3], level_2, pad=False)
-    d.track(level_2, 1235, columns[3])
+    shared_gate(row, 2895, 150, 250, level_2)
+    d.mcon(2895, level_2, pad=False)
+    d.mcon(columns[1], level_2, pad=False)
+    d.track(level_2, columns[1], 2895)
     d.via(SL_X, level_2)
 
-    # route SLB to MF under the SAEB line's far end
-    shared_gate(row, 1765, 150, 250, level_1)
-    d.box("li", columns[0] - HALF, level_1 - HALF, 1765 + HALF, level_1 + HALF)
+    # route SLB to MF under the SAEB line
+    shared_gate(row, 2365, 150, 250, level_1)
+    d.box("li", 2365 - HALF, level_1 - HALF, columns[4] + HALF, level_1 + HALF)
 
     # connect SAEB on the lowest level and SAE on the highest
-    split_gate(row, 2445, 150, 150, 0)
-    split_gate(row, 3295, 150, 250, 170)
-    d.track(level_1, 2445, SAEB_X)
+    split_gate(row, 1685, 150, 150, 0)
+    split_gate(row, 835, 150, 250, 170)
+    d.track(level_1, 1005, SAEB_X)
     d.via(SAEB_X, level_1)
-    d.track(level_3, 2445, SAE_X)
+    d.track(level_3, 665, SAE_X)
     d.via(SAE_X, level_3)
 
     # join the drains
-    for index in (0, 2, 3, 4):
+    for index in (0, 1, 2, 4):
         d.li(columns[index], n_li[index][0], p_li[index][1])
 
     # tie the sources to the rails
-    row.to_vdd(columns[1], p_li[1])
-    row.to_vss(columns[1], n_li[1])
+    row.to_vdd(columns[3], p_li[3])
+    row.to_vss(columns[3], n_li[3])
 
 
 def draw_colslice(layout, colwr, colwr_height, colwr_ports, colrd, colrd_height, colrd_ports):
