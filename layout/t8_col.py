@@ -32,8 +32,8 @@ LINE = 260
 Q_X = WBL_X
 WDATA_X = WBLB_X
 PCH_X = 3800
-SN_X = 3500
-SAEB_X = 4100
+SN_X = 4100
+SAEB_X = 3500
 SAE_X = 4990
 SL_X = 2610
 
@@ -400,7 +400,7 @@ def draw_colrd(layout):
 
     # stack four rows, A under t8_colwr down to D on the bottom edge
     # Neighbouring rows share a rail: A and B the supply, B and C the ground, C and D the supply.
-    sizes = {"A": (420, 1200, 3), "B": (420, 1200, 3), "C": (840, 1260, 3), "D": (840, 1260, 3)}
+    sizes = {"A": (420, 1200, 3), "B": (420, 1200, 3), "C": (840, 1260, 3), "D": (420, 630, 3)}
     pitch = {}
     for name, (n_width, p_width, levels) in sizes.items():
         gap = N_TO_CONTACT + P_TO_CONTACT + (levels - 1) * LEVEL
@@ -421,11 +421,11 @@ def draw_colrd(layout):
     # draw the rails
     # The top ground tap reaches the edge, where it merges with t8_colwr's. MAB crosses the
     # lower supply rail in local interconnect, between the two latch rows.
-    mab_x = 325
+    mab_x = 1345
     rail(d, vss_a, "psdm", vss_a - 290, height, tap=(145, 240))
     rail(d, vdd_ab, "nsdm", vdd_ab - 290, vdd_ab + 290)
     rail(d, vss_bc, "psdm", vss_bc - 290, vss_bc + 290)
-    rail(d, vdd_cd, "nsdm", vdd_cd - 290, vdd_cd + 290, breaks=[(0, mab_x + 255)])
+    rail(d, vdd_cd, "nsdm", vdd_cd - 290, vdd_cd + 290, breaks=[(mab_x - 255, mab_x + 255)])
     rail(d, vss_d, "psdm", 0, vss_d + 290)
 
     draw_front(row_a)
@@ -434,7 +434,7 @@ def draw_colrd(layout):
     draw_slave(row_d, mab_x)
 
     # join MAB through the supply rail
-    d.li(mab_x, row_d.d.y(row_d.p_top - 1160), row_c.d.y(row_c.p_top - 1160))
+    d.li(mab_x, row_d.d.y(row_d.p_top - 530), row_c.d.y(row_c.p_top - 1160))
 
     # run the lines through the cell and between the rows
     # SH shares SL's track in row A, where SL does not reach.
@@ -687,33 +687,34 @@ def draw_master(row, mab_x):
     # The drains cross the contact levels in local interconnect, so every gate contact keeps
     # 0.34 um from them, and MH's split gates 0.51 um for their crossed contacts. MAB's column
     # lines up with row D's, and the SN inverter ends the row next to SN's line.
-    columns = [mab_x, 930, 1595, 2615, 3295, 3805]
-    gates = [(665, 150, 840, 250, 1260), (1255, 150, 840, 250, 420), (2105, 150, 840, 250, 840),
-             (2955, 150, 840, 150, 840), (3590, 150, 840, 150, 840)]
+    columns = [mab_x + offset for offset in (0, 605, 1270, 2290, 2970, 3480)]
+    mb, mc, mh, mg, mx = (mab_x + offset for offset in (340, 930, 1780, 2630, 3265))
+    gates = [(mb, 150, 840, 250, 1260), (mc, 150, 840, 250, 420), (mh, 150, 840, 250, 840),
+             (mg, 150, 840, 150, 840), (mx, 150, 840, 150, 840)]
     (n, n_li), (p, p_li) = paired(row, columns, gates, [840] * 6,
                                   [1260, 1260, 840, 840, 840, 840])
 
     # connect SN
-    shared_gate(row, 3590, 150, 150, level_2, pad=3635)
-    d.mcon(3635, level_2, pad=False)
-    d.track(level_2, SN_X, 3635)
+    shared_gate(row, mx, 150, 150, level_2, pad=mx + 45)
+    d.mcon(mx + 45, level_2, pad=False)
+    d.track(level_2, SN_X, mx + 45)
     d.via(SN_X, level_2)
 
     # connect SAEB on the lowest level and SAE on the highest
-    split_gate(row, 2955, 150, 150, 0)
-    split_gate(row, 2105, 150, 250, 170)
-    d.track(level_1, 2275, SAEB_X)
+    split_gate(row, mg, 150, 150, 0)
+    split_gate(row, mh, 150, 250, 170)
+    d.track(level_1, mh + 170, mg)
     d.via(SAEB_X, level_1)
-    d.track(level_3, 1935, SAE_X)
+    d.track(level_3, mh - 170, SAE_X)
     d.via(SAE_X, level_3)
 
     # feed back MAB on local interconnect and MA on metal 1
-    shared_gate(row, 1255, 150, 250, level_1)
-    d.box("li", mab_x - HALF, level_1 - HALF, 1255 + HALF, level_1 + HALF)
-    shared_gate(row, 665, 150, 250, level_2)
-    d.mcon(665, level_2, pad=False)
+    shared_gate(row, mc, 150, 250, level_1)
+    d.box("li", mab_x - HALF, level_1 - HALF, mc + HALF, level_1 + HALF)
+    shared_gate(row, mb, 150, 250, level_2)
+    d.mcon(mb, level_2, pad=False)
     d.mcon(columns[3], level_2, pad=False)
-    d.track(level_2, 665, columns[3])
+    d.track(level_2, mb, columns[3])
 
     # join the drains
     for index in (0, 2, 3, 4):
@@ -730,40 +731,43 @@ def draw_slave(row, mab_x):
     d = row.d
     level_1, level_2, level_3 = row.levels
 
-    # place the columns: MAB, SL, SF, supply, SLB
-    # The chain runs from MAB's column, with MS's split gates spaced as MH's.
-    columns = [mab_x, 1345, 2025, 2630, 3235]
-    gates = [(835, 150, 840, 250, 1260), (1685, 150, 420, 150, 420), (2365, 150, 420, 250, 420),
-             (2895, 150, 420, 250, 420)]
-    (n, n_li), (p, p_li) = paired(row, columns, gates, [840, 840, 420, 420, 420],
-                                  [1260, 1260, 420, 420, 420])
+    # place the columns: SL, MAB, SL, SF, supply, SLB
+    # MS is folded into two fingers round MAB's column, so that every device of the row is
+    # 0.63 um or narrower; its split gates are spaced as MH's.
+    columns = [mab_x + offset for offset in (-1020, 0, 1020, 1700, 2305, 2910)]
+    ms_1, ms_2, ml, mf, mt = (mab_x + offset for offset in (-510, 510, 1360, 2040, 2570))
+    gates = [(ms_1, 150, 420, 250, 630), (ms_2, 150, 420, 250, 630), (ml, 150, 420, 150, 420),
+             (mf, 150, 420, 250, 420), (mt, 150, 420, 250, 420)]
+    (n, n_li), (p, p_li) = paired(row, columns, gates, [420] * 6,
+                                  [630, 630, 630, 420, 420, 420])
 
     # route SL to MT and up to the output driver
-    shared_gate(row, 2895, 150, 250, level_2)
-    d.mcon(2895, level_2, pad=False)
-    d.mcon(columns[1], level_2, pad=False)
-    d.track(level_2, columns[1], 2895)
+    shared_gate(row, mt, 150, 250, level_2)
+    for x in (mt, columns[0], columns[2]):
+        d.mcon(x, level_2, pad=False)
+    d.track(level_2, columns[0], mt)
     d.via(SL_X, level_2)
 
     # route SLB to MF under the SAEB line
-    shared_gate(row, 2365, 150, 250, level_1)
-    d.box("li", 2365 - HALF, level_1 - HALF, columns[4] + HALF, level_1 + HALF)
+    shared_gate(row, mf, 150, 250, level_1)
+    d.box("li", mf - HALF, level_1 - HALF, columns[5] + HALF, level_1 + HALF)
 
     # connect SAEB on the lowest level and SAE on the highest
-    split_gate(row, 1685, 150, 150, 0)
-    split_gate(row, 835, 150, 250, 170)
-    d.track(level_1, 1005, SAEB_X)
+    split_gate(row, ml, 150, 150, 0)
+    split_gate(row, ms_1, 150, 250, 170)
+    split_gate(row, ms_2, 150, 250, 170)
+    d.track(level_1, ms_1 + 170, SAEB_X)
     d.via(SAEB_X, level_1)
-    d.track(level_3, 665, SAE_X)
+    d.track(level_3, ms_1 - 170, SAE_X)
     d.via(SAE_X, level_3)
 
     # join the drains
-    for index in (0, 1, 2, 4):
+    for index in (0, 1, 2, 3, 5):
         d.li(columns[index], n_li[index][0], p_li[index][1])
 
     # tie the sources to the rails
-    row.to_vdd(columns[3], p_li[3])
-    row.to_vss(columns[3], n_li[3])
+    row.to_vdd(columns[4], p_li[4])
+    row.to_vss(columns[4], n_li[4])
 
 
 def draw_colslice(layout, colwr, colwr_height, colwr_ports, colrd, colrd_height, colrd_ports):
