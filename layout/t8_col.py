@@ -400,7 +400,7 @@ def draw_colrd(layout):
 
     # stack four rows, A under t8_colwr down to D on the bottom edge
     # Neighbouring rows share a rail: A and B the supply, B and C the ground, C and D the supply.
-    sizes = {"A": (420, 1200, 3), "B": (420, 1200, 3), "C": (840, 1260, 3), "D": (420, 630, 3)}
+    sizes = {"A": (420, 1200, 3), "B": (420, 1200, 3), "C": (840, 840, 3), "D": (420, 630, 3)}
     pitch = {}
     for name, (n_width, p_width, levels) in sizes.items():
         gap = N_TO_CONTACT + P_TO_CONTACT + (levels - 1) * LEVEL
@@ -434,7 +434,7 @@ def draw_colrd(layout):
     draw_slave(row_d, mab_x)
 
     # join MAB through the supply rail
-    d.li(mab_x, row_d.d.y(row_d.p_top - 530), row_c.d.y(row_c.p_top - 1160))
+    d.li(mab_x, row_d.d.y(row_d.p_top - 530), row_c.d.y(row_c.p_top - 530))
 
     # run the lines through the cell and between the rows
     # SH shares SL's track in row A, where SL does not reach.
@@ -671,11 +671,12 @@ def split_gate(row, centre, n_length, p_length, offset):
         d.mcon(centre, high, pad=False)
 
 
-def shared_gate(row, centre, n_length, p_length, level, pad=None):
+def shared_gate(row, centre, n_length, p_length, level, pad=None, contact=True):
     d = row.d
     d.box("poly", centre - n_length // 2, row.n_bottom, centre + n_length // 2, level)
     d.box("poly", centre - p_length // 2, level, centre + p_length // 2, row.p_top)
-    d.poly_contact(centre if pad is None else pad, level)
+    if contact:
+        d.poly_contact(centre if pad is None else pad, level)
 
 
 def draw_master(row, mab_x):
@@ -683,16 +684,18 @@ def draw_master(row, mab_x):
     d = row.d
     level_1, level_2, level_3 = row.levels
 
-    # place the columns: MAB, supply, MF, MA, MI, supply
+    # place the columns: supply, MAB, supply, MF, MA, MI, supply
     # The drains cross the contact levels in local interconnect, so every gate contact keeps
-    # 0.34 um from them, and MH's split gates 0.51 um for their crossed contacts. MAB's column
-    # lines up with row D's, and the SN inverter ends the row next to SN's line.
-    columns = [mab_x + offset for offset in (0, 605, 1270, 2290, 2970, 3480)]
-    mb, mc, mh, mg, mx = (mab_x + offset for offset in (340, 930, 1780, 2630, 3265))
-    gates = [(mb, 150, 840, 250, 1260), (mc, 150, 840, 250, 420), (mh, 150, 840, 250, 840),
-             (mg, 150, 840, 150, 840), (mx, 150, 840, 150, 840)]
-    (n, n_li), (p, p_li) = paired(row, columns, gates, [840] * 6,
-                                  [1260, 1260, 840, 840, 840, 840])
+    # 0.34 um from them, and MH's split gates 0.51 um for their crossed contacts. MB is folded
+    # round MAB's column, which lines up with row D's, and the SN inverter ends the row next
+    # to SN's line.
+    columns = [mab_x + offset for offset in (-605, 0, 615, 1280, 2300, 2980, 3490)]
+    mb_1, mb_2, mc, mh, mg, mx = (mab_x + offset
+                                  for offset in (-340, 340, 940, 1790, 2640, 3275))
+    gates = [(mb_1, 150, 420, 250, 630), (mb_2, 150, 420, 250, 630), (mc, 150, 840, 250, 420),
+             (mh, 150, 840, 250, 840), (mg, 150, 840, 150, 840), (mx, 150, 840, 150, 840)]
+    (n, n_li), (p, p_li) = paired(row, columns, gates, [420, 420, 840, 840, 840, 840, 840],
+                                  [630, 630, 630, 840, 840, 840, 840])
 
     # connect SN
     shared_gate(row, mx, 150, 150, level_2, pad=mx + 45)
@@ -711,17 +714,19 @@ def draw_master(row, mab_x):
     # feed back MAB on local interconnect and MA on metal 1
     shared_gate(row, mc, 150, 250, level_1)
     d.box("li", mab_x - HALF, level_1 - HALF, mc + HALF, level_1 + HALF)
-    shared_gate(row, mb, 150, 250, level_2)
-    d.mcon(mb, level_2, pad=False)
-    d.mcon(columns[3], level_2, pad=False)
-    d.track(level_2, mb, columns[3])
+    shared_gate(row, mb_1, 150, 250, level_2, contact=False)
+    shared_gate(row, mb_2, 150, 250, level_2)
+    d.box("poly", mb_1, level_2 - 75, mb_2, level_2 + 75)
+    d.mcon(mb_2, level_2, pad=False)
+    d.mcon(columns[4], level_2, pad=False)
+    d.track(level_2, mb_2, columns[4])
 
     # join the drains
-    for index in (0, 2, 3, 4):
+    for index in (1, 3, 4, 5):
         d.li(columns[index], n_li[index][0], p_li[index][1])
 
     # tie the sources to the rails
-    for index in (1, 5):
+    for index in (0, 2, 6):
         row.to_vdd(columns[index], p_li[index])
         row.to_vss(columns[index], n_li[index])
 
