@@ -201,11 +201,11 @@ def strip(d, columns, gates, anchor, sign):
 class Row:
     """nMOS by the ground rail, gate contact levels, pMOS by the supply rail."""
 
-    def __init__(self, layout, cell, vss_y, flip, n_width, p_width, levels=3):
+    def __init__(self, layout, cell, vss_y, flip, n_width, p_width):
         self.d = Drawing(layout, cell, vss_y, flip)
         self.n_bottom = RAIL_TO_DIFF
         self.n_top = self.n_bottom + n_width
-        self.levels = [self.n_top + N_TO_CONTACT + index * LEVEL for index in range(levels)]
+        self.levels = [self.n_top + N_TO_CONTACT + index * LEVEL for index in range(3)]
         self.p_bottom = self.levels[-1] + P_TO_CONTACT
         self.p_top = self.p_bottom + p_width
         self.vdd = self.p_top + RAIL_TO_DIFF
@@ -400,10 +400,11 @@ def draw_colrd(layout):
 
     # stack four rows, A under t8_colwr down to D on the bottom edge
     # Neighbouring rows share a rail: A and B the supply, B and C the ground, C and D the supply.
-    sizes = {"A": (420, 1200, 3), "B": (420, 1200, 3), "C": (840, 840, 3), "D": (420, 630, 3)}
+    # Each row is sized by its widest nMOS and pMOS.
+    sizes = {"A": (420, 1200), "B": (420, 1200), "C": (840, 840), "D": (420, 630)}
     pitch = {}
-    for name, (n_width, p_width, levels) in sizes.items():
-        gap = N_TO_CONTACT + P_TO_CONTACT + (levels - 1) * LEVEL
+    for name, (n_width, p_width) in sizes.items():
+        gap = N_TO_CONTACT + P_TO_CONTACT + 2 * LEVEL
         pitch[name] = 2 * RAIL_TO_DIFF + n_width + p_width + gap
     vss_d = 240
     vdd_cd = vss_d + pitch["D"]
@@ -548,11 +549,11 @@ def draw_front(row):
     d.up_to_met2(msd.x(0), 625)
 
     # tie the sources to the rails
-    for strip_, extents, index in ((mpc, mpc_li, 1), (sense, sense_li, 2), (sense, sense_li, 4),
+    for devices, extents, index in ((mpc, mpc_li, 1), (sense, sense_li, 2), (sense, sense_li, 4),
                                    (mpq, mpq_li, 1)):
-        row.to_vdd(strip_.x(index), extents[index])
-    for strip_, extents, index in ((mi, mi_li, 1), (msd, msd_li, 1), (mnq, mnq_li, 0)):
-        row.to_vss(strip_.x(index), extents[index])
+        row.to_vdd(devices.x(index), extents[index])
+    for devices, extents, index in ((mi, mi_li, 1), (msd, msd_li, 1), (mnq, mnq_li, 0)):
+        row.to_vss(devices.x(index), extents[index])
 
 
 def draw_keeper(row):
@@ -632,11 +633,11 @@ def draw_keeper(row):
     d.via(Q_X, row.q_y)
 
     # tie the sources to the rails
-    for strip_, extents, index in ((keeper, keeper_li, 1), (driver, driver_li, 1),
+    for devices, extents, index in ((keeper, keeper_li, 1), (driver, driver_li, 1),
                                    (driver, driver_li, 3)):
-        row.to_vdd(strip_.x(index), extents[index])
-    for strip_, extents, index in ((mkn, mkn_li, 1), (men, men_li, 1), (mon, mon_li, 1)):
-        row.to_vss(strip_.x(index), extents[index])
+        row.to_vdd(devices.x(index), extents[index])
+    for devices, extents, index in ((mkn, mkn_li, 1), (men, men_li, 1), (mon, mon_li, 1)):
+        row.to_vss(devices.x(index), extents[index])
 
 
 def paired(row, x_columns, gates, n_heights, p_heights):
