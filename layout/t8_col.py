@@ -695,7 +695,7 @@ def draw_master(row, mab_x):
                                   for offset in (-340, 340, 940, 1790, 2640, 3275))
     gates = [(mb_1, 150, 420, 250, 630), (mb_2, 150, 420, 250, 630), (mc, 150, 840, 250, 420),
              (mh, 150, 840, 250, 840), (mg, 150, 840, 150, 840), (mx, 150, 840, 150, 840)]
-    (n, n_li), (p, p_li) = paired(row, columns, gates, [420, 420, 840, 840, 840, 840, 840],
+    (_, n_li), (_, p_li) = paired(row, columns, gates, [420, 420, 840, 840, 840, 840, 840],
                                   [630, 630, 630, 840, 840, 840, 840])
 
     # connect SN
@@ -744,7 +744,7 @@ def draw_slave(row, mab_x):
     ms_1, ms_2, ml, mf, mt = (mab_x + offset for offset in (-510, 510, 1360, 2040, 2570))
     gates = [(ms_1, 150, 420, 250, 630), (ms_2, 150, 420, 250, 630), (ml, 150, 420, 150, 420),
              (mf, 150, 420, 250, 420), (mt, 150, 420, 250, 420)]
-    (n, n_li), (p, p_li) = paired(row, columns, gates, [420] * 6,
+    (_, n_li), (_, p_li) = paired(row, columns, gates, [420] * 6,
                                   [630, 630, 630, 420, 420, 420])
 
     # route SL to MT and up to the output driver
