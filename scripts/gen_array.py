@@ -8,20 +8,33 @@ BITS = 16
 TILE = 4
 REPLICA = WORDS
 
-# Wire estimates, from an assumed cell pitch of 3.7 um along the wordlines (metal-1)
-# and 2.7 um along the bitlines (metal-2), minimum-width lines at 0.2 fF/um with the
-# coupling to neighbours counted as to ground, and 0.125 ohm/sq on both metals.
-WORDLINE_F_PER_CELL = 0.75e-15
-BITLINE_F_PER_CELL = 0.55e-15
-WORDLINE_OHM_PER_CELL = 3.3
-BITLINE_OHM_PER_CELL = 2.4
+# Wire resistance between tiles, from the drawn pitches. The tiles' extraction holds the
+# capacitance of every wire inside them and no resistance.
+# Metal 1 and metal 2 sheet resistance: 125 mohm/sq, sky130A Magic tech file
+# (libs.tech/magic/sky130A.tech, extract style ngspice, "resist (allm1)/metal1" and
+# "resist (allm2)/metal2"; the kit's ngspice r+c models give rm1 = rm2 = 0.125 at typical).
+SHEET_OHM = 0.125
 
-# The tiles are drawn, and their extraction carries the capacitance of every wire inside them, so
-# no t8_tile_load or replica row capacitor goes beside them. The extraction holds no resistance,
-# so the series resistance between tiles stays an estimate. Set False to simulate the tiles'
-# schematics with the estimates of t8_tile_load (spice/t8_tile_load.spice) beside each data tile
-# and wire capacitors on the replica row.
-TILE_DRAWN = True
+# cell pitch 5.95 um x 1.60 um, a 1.50 um tap row under every four rows
+CELL_WIDTH_UM = 5.95
+CELL_HEIGHT_UM = 1.60
+TAP_ROW_UM = 1.50
+
+# wordline tracks: metal 1, 0.23 um wide (the bit cell's track is a contact plus 60 nm)
+WORDLINE_WIDTH_UM = 0.23
+# bitlines: metal 2, 0.26 um wide (the tile's line width)
+BITLINE_WIDTH_UM = 0.26
+
+# one tile step along a wordline: four cell pitches, 12.9 ohm
+WORDLINE_OHM_PER_TILE = SHEET_OHM * TILE * CELL_WIDTH_UM / WORDLINE_WIDTH_UM
+
+# one tile step along a read bitline: four rows and a tap row (7.90 um), 3.80 ohm
+BITLINE_OHM_PER_TILE = SHEET_OHM * (TILE * CELL_HEIGHT_UM + TAP_ROW_UM) / BITLINE_WIDTH_UM
+
+# from the last data tile's middle to the replica row: two rows, the replica tile's tap row and
+# half its row (5.50 um), 2.64 ohm
+REPLICA_STEP_UM = TILE / 2 * CELL_HEIGHT_UM + TAP_ROW_UM + CELL_HEIGHT_UM / 2
+BITLINE_OHM_TO_REPLICA = SHEET_OHM * REPLICA_STEP_UM / BITLINE_WIDTH_UM
 
 
 def wordline(kind, row, group):
@@ -59,16 +72,11 @@ def netlist():
     out = ["* t8_array",
            "* Typed out by scripts/gen_array.py: edit the script, not this file.",
            "* Row 16 is the replica row, placed past row 15 at the far end of the read bitlines.",
-           "* Wire estimates: cell pitch 3.7 um along the wordlines (metal-1) and 2.7 um along",
-           "* the bitlines (metal-2), 0.2 fF/um and 0.125 ohm/sq."]
-    if TILE_DRAWN:
-        out += ["* The tiles are drawn: the extraction of t8_tile and of the replica row's t8_rtile carries",
-                "* the capacitance inside each tile, and only the resistance between tiles is added here."]
-    else:
-        out += ["* The wiring inside each data tile is a t8_tile_load beside it (spice/t8_tile_load.spice),",
-                "* because the tile's schematic holds devices only. The replica row's t8_rtile gets",
-                "* estimated wire capacitors."]
-    out.append("")
+           "* The extraction of t8_tile and of the replica row's t8_rtile carries the capacitance inside",
+           "* each tile. Only the wire resistance between tiles is added here, from the drawn pitches",
+           "* (cell 5.95 um x 1.60 um, a 1.50 um tap row every four rows), metal-1 wordlines 0.23 um",
+           "* and metal-2 bitlines 0.26 um wide, at 0.125 ohm/sq.",
+           ""]
     out += wrap([".subckt", "t8_array"] + ports())
 
     # place the data tiles
@@ -83,8 +91,6 @@ def netlist():
             nets += [f"WBLB{bit}" for bit in bits]
             nets += [read_bitline(bit, tile_row) for bit in bits]
             out += wrap([f"xtile_r{tile_row}c{tile_column}"] + nets + ["VDD", "VSS", "t8_tile"])
-            if not TILE_DRAWN:
-                out += wrap([f"xwires_r{tile_row}c{tile_column}"] + nets + ["VDD", "VSS", "t8_tile_load"])
 
     # place the replica row, one 1 x 4 tile a group of four columns
     out += ["", "* replica row 16"]
@@ -96,31 +102,19 @@ def netlist():
         nets += [read_bitline(bit, groups) for bit in bits]
         out += wrap([f"xreplica_c{group}"] + nets + ["VDD", "VSS", "t8_rtile"])
 
-    # add the replica row's wire capacitance, which the drawn tile's extraction holds
-    if not TILE_DRAWN:
-        out += ["", "* replica row wire capacitance (estimate)"]
-        for group in range(BITS // TILE):
-            for kind in ("WWL", "RWL"):
-                node = wordline(kind, REPLICA, group)
-                out.append(f"c{kind.lower()}{REPLICA}_{group} {node} VSS {TILE * WORDLINE_F_PER_CELL:.3g}")
-        for bit in range(BITS):
-            for node in (f"WBL{bit}", f"WBLB{bit}", read_bitline(bit, groups)):
-                name = node.lower().split("_")[0]
-                out.append(f"c{name}_{REPLICA} {node} VSS {BITLINE_F_PER_CELL:.3g}")
-
     # add the wordline resistance between groups of four columns
-    out += ["", "* wordline resistance, four cell pitches a step (estimate)"]
+    out += ["", "* wordline resistance, one tile a step"]
     for row in range(WORDS + 1):
         for kind in ("WWL", "RWL"):
             for group in range(1, BITS // TILE):
                 out.append(f"r{kind.lower()}{row}_{group} {wordline(kind, row, group - 1)} "
-                           f"{wordline(kind, row, group)} {TILE * WORDLINE_OHM_PER_CELL:.3g}")
+                           f"{wordline(kind, row, group)} {WORDLINE_OHM_PER_TILE:.3g}")
 
     # add the read bitline resistance between groups of four rows
-    out += ["", "* read bitline resistance, four cell pitches a step, one to the replica row (estimate)"]
+    out += ["", "* read bitline resistance, one tile a step, then on to the replica row"]
     for bit in range(BITS):
         for group in range(1, groups + 1):
-            ohms = (TILE if group < groups else 1) * BITLINE_OHM_PER_CELL
+            ohms = BITLINE_OHM_PER_TILE if group < groups else BITLINE_OHM_TO_REPLICA
             out.append(f"rrbl{bit}_{group} {read_bitline(bit, group - 1)} {read_bitline(bit, group)} {ohms:.3g}")
 
     out += ["", ".ends t8_array", ""]
