@@ -105,13 +105,13 @@ xtile_r1 WWL4 WWL5 WWL6 WWL7 RWL4 RWL5 RWL6 RWL7 vdd WBLa WBLb vdd vdd WBLBa WBL
 xtile_r2 WWL8 WWL9 WWL10 WWL11 RWL8 RWL9 RWL10 RWL11 vdd WBLa WBLb vdd vdd WBLBa WBLBb vdd vdd rbla_2 rblb_2 vdd vdd 0 t8_tile
 xtile_r3 WWL12 WWL13 WWL14 WWL15 RWL12 RWL13 RWL14 RWL15 vdd WBLa WBLb vdd vdd WBLBa WBLBb vdd vdd rbla_3 rblb_3 vdd vdd 0 t8_tile
 
-* read bitline resistance between tiles (estimate)
-rrbla_1 RBLa rbla_1 9.6
-rrbla_2 rbla_1 rbla_2 9.6
-rrbla_3 rbla_2 rbla_3 9.6
-rrblb_1 RBLb rblb_1 9.6
-rrblb_2 rblb_1 rblb_2 9.6
-rrblb_3 rblb_2 rblb_3 9.6
+* read bitline resistance between tiles, as in the array
+rrbla_1 RBLa rbla_1 3.8
+rrbla_2 rbla_1 rbla_2 3.8
+rrbla_3 rbla_2 rbla_3 3.8
+rrblb_1 RBLb rblb_1 3.8
+rrblb_2 rblb_1 rblb_2 3.8
+rrblb_3 rblb_2 rblb_3 3.8
 
 * stored data, words 0 to 15
 .ic v(xtile_r0.xr0c0_q)=0 v(xtile_r0.xr0c0_qb)={vdd} v(xtile_r0.xr0c1_q)=0 v(xtile_r0.xr0c1_qb)={vdd}
@@ -148,8 +148,8 @@ rrblb_3 rblb_2 rblb_3 9.6
 .ic v(xtile_r3.xr3c2_q)=0 v(xtile_r3.xr3c2_qb)={vdd} v(xtile_r3.xr3c3_q)=0 v(xtile_r3.xr3c3_qb)={vdd}
 
 * replica row 16, one extracted replica tile
-rrbla_4 rbla_3 rbla_4 2.4
-rrblb_4 rblb_3 rblb_4 2.4
+rrbla_4 rbla_3 rbla_4 2.64
+rrblb_4 rblb_3 rblb_4 2.64
 xreplica WWL16 RWL16 vdd WBLa WBLb vdd vdd WBLBa WBLBb vdd vdd rbla_4 rblb_4 vdd vdd 0 t8_rtile
 .ic v(xreplica.xr0c0_q)=0 v(xreplica.xr0c0_qb)={vdd} v(xreplica.xr0c1_q)={vdd} v(xreplica.xr0c1_qb)=0
 .ic v(xreplica.xr0c2_q)=0 v(xreplica.xr0c2_qb)={vdd} v(xreplica.xr0c3_q)={vdd} v(xreplica.xr0c3_qb)=0

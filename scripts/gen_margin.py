@@ -3,6 +3,8 @@
 
 import sys
 
+from gen_array import BITLINE_OHM_PER_TILE, BITLINE_OHM_TO_REPLICA
+
 ROWS = 17
 REPLICA = 16
 WORD = 15
@@ -36,11 +38,6 @@ RWL_GATE_F = 1.5e-15
 WWL_GATES_F = 2.0e-15
 WORDLINE_F_PER_CELL = 0.75e-15
 SAE_LOAD = "50f"
-
-# Read bitline resistance between tiles and one pitch on to the replica row, as in
-# scripts/gen_array.py. The extraction holds capacitance only.
-BITLINE_F_PER_CELL = 0.55e-15
-BITLINE_OHM_PER_CELL = 2.4
 
 
 def edge_time(cycle):
@@ -116,12 +113,12 @@ def tiles(bits=None):
         lines.append(" ".join([f"xtile_r{group}"] + nets + ["vdd", "0", "t8_tile"]))
 
     lines.append("")
-    lines.append("* read bitline resistance between tiles (estimate)")
+    lines.append("* read bitline resistance between tiles, as in the array")
     for tag in bits:
         _, _, reads = bitlines(bits[tag], bits)
         for group in range(1, len(reads)):
             lines.append(f"rrbl{tag}_{group} {reads[group - 1]} {reads[group]} "
-                         f"{TILE * BITLINE_OHM_PER_CELL:.3g}")
+                         f"{BITLINE_OHM_PER_TILE:.3g}")
     lines.append("")
     return lines
 
@@ -163,7 +160,7 @@ def replica_row(data=None, bits=None):
     for tag in bits:
         _, _, reads = columns[bits[tag]]
         far[tag] = f"rbl{tag}_{ROWS // TILE}"
-        lines.append(f"rrbl{tag}_{ROWS // TILE} {reads[-1]} {far[tag]} {BITLINE_OHM_PER_CELL:.3g}")
+        lines.append(f"rrbl{tag}_{ROWS // TILE} {reads[-1]} {far[tag]} {BITLINE_OHM_TO_REPLICA:.3g}")
     nets = [f"WWL{REPLICA}", f"RWL{REPLICA}"]
     nets += [write for write, _, _ in columns]
     nets += [write_bar for _, write_bar, _ in columns]
