@@ -1,14 +1,18 @@
-* colwr_write: write column writing 1 then 0 into a column of 17 cells
+* colwr_write: write column writing 0, 1 and 0 into word 0 of a column of drawn tiles
 
 vsupply vdd 0 {vdd}
 
-* two 50 MHz write cycles, WDATA from its flop ahead of the decode-ready edge
-vwdata wdata_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 20.3n {vdd} 20.4n 0)
-vpch pch_in 0 pwl(0 0 0.9n 0 1.0n {vdd} 10.6n {vdd} 10.7n 0 20.9n 0 21.0n {vdd} 30.6n {vdd} 30.7n 0)
-vwren wren_in 0 pwl(0 0 0.9n 0 1.0n {vdd} 10.2n {vdd} 10.3n 0 20.9n 0 21.0n {vdd} 30.2n {vdd} 30.3n 0)
+* three 50 MHz write cycles, WDATA from its flop ahead of the decode-ready edge
+* The first write sets the cell, so the second and third each flip it.
+vwdata wdata_in 0 pwl(0 0 20.3n 0 20.4n {vdd} 40.3n {vdd} 40.4n 0)
+vpch pch_in 0 pwl(0 0 0.9n 0 1.0n {vdd} 10.6n {vdd} 10.7n 0 20.9n 0 21.0n {vdd} 30.6n {vdd} 30.7n 0
++ 40.9n 0 41.0n {vdd} 50.6n {vdd} 50.7n 0)
+vwren wren_in 0 pwl(0 0 0.9n 0 1.0n {vdd} 10.2n {vdd} 10.3n 0 20.9n 0 21.0n {vdd} 30.2n {vdd} 30.3n 0
++ 40.9n 0 41.0n {vdd} 50.2n {vdd} 50.3n 0)
 * The write wordline rises with WREN, not a decoder delay later, so the cell fights the
 * falling bitline from the start of the write.
-vwwl wwl_in 0 pwl(0 0 0.9n 0 1.0n {vdd} 10.2n {vdd} 10.3n 0 20.9n 0 21.0n {vdd} 30.2n {vdd} 30.3n 0)
+vwwl wwl_in 0 pwl(0 0 0.9n 0 1.0n {vdd} 10.2n {vdd} 10.3n 0 20.9n 0 21.0n {vdd} 30.2n {vdd} 30.3n 0
++ 40.9n 0 41.0n {vdd} 50.2n {vdd} 50.3n 0)
 
 * drive every input through a kit buffer
 xbwdata wdata_in 0 0 vdd vdd WDATA sky130_fd_sc_hd__buf_1
@@ -20,6 +24,7 @@ xbwwl wwl_in 0 0 vdd vdd WWL sky130_fd_sc_hd__buf_4
 xdut WBL WBLB WDATA WREN PCH_N vdd 0 t8_colwr
 
 * the other 15 write columns on WREN and PCH_N, their data held low
+* Columns 1 to 3 share the tiles with the column under test.
 xload1 wbl1 wblb1 0 WREN PCH_N vdd 0 t8_colwr
 xload2 wbl2 wblb2 0 WREN PCH_N vdd 0 t8_colwr
 xload3 wbl3 wblb3 0 WREN PCH_N vdd 0 t8_colwr
@@ -41,82 +46,41 @@ xload15 wbl15 wblb15 0 WREN PCH_N vdd 0 t8_colwr
 cwren WREN 0 25f
 cpch PCH_N 0 35f
 
-* column of 16 words and the replica cell, the written cell last
-* write bitline wire of four drawn tiles and the replica tile (extracted: WBL 4 x 1.80 fF +
-* 0.75 fF, WBLB 4 x 2.08 fF + 0.84 fF)
-cwbl WBL 0 8.0f
-cwblb WBLB 0 9.2f
-xc0 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc1 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc2 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc3 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc4 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc5 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc6 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc7 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc8 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc9 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc10 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc11 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc12 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc13 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc14 0 0 WBL WBLB vdd vdd 0 t8_cell
-xc15 0 0 WBL WBLB vdd vdd 0 t8_cell
-xw WWL 0 WBL WBLB vdd vdd 0 t8_cell
-* rest of the written row (estimate): 28 fF of metal-1 from four tiles' extraction and the
-* access gates of 15 more cells, 2 fF each
-cwwl WWL 0 58f
-
-* stored data: a checkerboard down the column, the written cell at 0
-.ic v(xc0.Q)=0 v(xc0.QB)={vdd}
-.ic v(xc1.Q)={vdd} v(xc1.QB)=0
-.ic v(xc2.Q)=0 v(xc2.QB)={vdd}
-.ic v(xc3.Q)={vdd} v(xc3.QB)=0
-.ic v(xc4.Q)=0 v(xc4.QB)={vdd}
-.ic v(xc5.Q)={vdd} v(xc5.QB)=0
-.ic v(xc6.Q)=0 v(xc6.QB)={vdd}
-.ic v(xc7.Q)={vdd} v(xc7.QB)=0
-.ic v(xc8.Q)=0 v(xc8.QB)={vdd}
-.ic v(xc9.Q)={vdd} v(xc9.QB)=0
-.ic v(xc10.Q)=0 v(xc10.QB)={vdd}
-.ic v(xc11.Q)={vdd} v(xc11.QB)=0
-.ic v(xc12.Q)=0 v(xc12.QB)={vdd}
-.ic v(xc13.Q)={vdd} v(xc13.QB)=0
-.ic v(xc14.Q)=0 v(xc14.QB)={vdd}
-.ic v(xc15.Q)={vdd} v(xc15.QB)=0
-.ic v(xw.Q)=0 v(xw.QB)={vdd}
+* four drawn tiles and the replica tile, word 0 written, read ports idle
+xtile_r0 WWL 0 0 0 0 0 0 0 WBL wbl1 wbl2 wbl3 WBLB wblb1 wblb2 wblb3 vdd vdd vdd vdd vdd 0 t8_tile
+xtile_r1 0 0 0 0 0 0 0 0 WBL wbl1 wbl2 wbl3 WBLB wblb1 wblb2 wblb3 vdd vdd vdd vdd vdd 0 t8_tile
+xtile_r2 0 0 0 0 0 0 0 0 WBL wbl1 wbl2 wbl3 WBLB wblb1 wblb2 wblb3 vdd vdd vdd vdd vdd 0 t8_tile
+xtile_r3 0 0 0 0 0 0 0 0 WBL wbl1 wbl2 wbl3 WBLB wblb1 wblb2 wblb3 vdd vdd vdd vdd vdd 0 t8_tile
+xreplica 0 0 WBL wbl1 wbl2 wbl3 WBLB wblb1 wblb2 wblb3 vdd vdd vdd vdd vdd 0 t8_rtile
+* rest of the written row (estimate): three more tiles' metal 1, 21 fF from the tile's
+* extraction, and the access gates of their 12 cells, 2 fF each
+cwwl WWL 0 45f
 
 .control
 set num_threads=1
-save v(vdd) v(WREN) v(WWL) v(WBL) v(WBLB) v(xw.Q)
-tran 5p 32n 0 20p
+save v(vdd) v(WREN) v(WBL) v(WBLB)
+tran 10p 52n
 let half = 0.5*v(vdd)[0]
 let tenth = 0.1*v(vdd)[0]
 
-* write windows, WREN's midpoint up to its midpoint down
-meas tran wren_on1 when v(WREN)=$&half rise=1
-meas tran wren_off1 when v(WREN)=$&half fall=1
-meas tran wren_on2 when v(WREN)=$&half rise=2
-meas tran wren_off2 when v(WREN)=$&half fall=2
+* write windows of the measured writes, WREN's midpoint up to its midpoint down
+meas tran wren_on1 when v(WREN)=$&half rise=2
+meas tran wren_off1 when v(WREN)=$&half fall=2
+meas tran wren_on0 when v(WREN)=$&half rise=3
+meas tran wren_off0 when v(WREN)=$&half fall=3
 
 * write 1: WBLB low; write 0: WBL low
-meas tran t_write1 trig v(WREN) val=$&half rise=1 targ v(WBLB) val=$&tenth fall=1
-meas tran t_write0 trig v(WREN) val=$&half rise=2 targ v(WBL) val=$&tenth fall=1 td=20n
+meas tran t_write1 trig v(WREN) val=$&half rise=2 targ v(WBLB) val=$&tenth fall=1 td=20n
+meas tran t_write0 trig v(WREN) val=$&half rise=3 targ v(WBL) val=$&tenth fall=1 td=40n
 meas tran wblb_low min v(WBLB) from=$&wren_on1 to=$&wren_off1
-meas tran wbl_low min v(WBL) from=$&wren_on2 to=$&wren_off2
-
-* the cell's flip, from its write wordline's midpoint
-meas tran t_flip1 trig v(WWL) val=$&half rise=1 targ v(xw.Q) val=$&half rise=1
-meas tran t_flip0 trig v(WWL) val=$&half rise=2 targ v(xw.Q) val=$&half fall=1 td=20n
+meas tran wbl_low min v(WBL) from=$&wren_on0 to=$&wren_off0
 
 let write1_ns = t_write1*1e9
 let write0_ns = t_write0*1e9
 let write_ns = max(write1_ns, write0_ns)
 let wblb_low_mv = wblb_low*1000
 let wbl_low_mv = wbl_low*1000
-let flip1_ns = t_flip1*1e9
-let flip0_ns = t_flip0*1e9
-print write1_ns write0_ns write_ns wblb_low_mv wbl_low_mv flip1_ns flip0_ns
+print write1_ns write0_ns write_ns wblb_low_mv wbl_low_mv
 shell python3 $ROOT/measure/cpu.py
 .endc
 
