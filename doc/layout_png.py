@@ -13,6 +13,7 @@ LAYER_PROPERTIES = f"{PDK_ROOT}/sky130A/libs.tech/klayout/tech/sky130A.lyp"
 COLUMN_UM = 5.95
 TAP_ROW_UM = 1.50
 WIDTH_PX = 800
+HEIGHT_PX = 600
 MARGIN_PX = 20
 # a gap between the tile and the delay line, so that the two read as separate blocks
 GAP_UM = 3.0
@@ -81,10 +82,11 @@ def draw(picture, path):
 
     # size the picture to the layout's aspect
     box = picture.top_cell().dbbox()
-    inner = WIDTH_PX - 2 * MARGIN_PX
-    height = int(inner * box.height() / box.width()) + 2 * MARGIN_PX
-    view.save_image(path, WIDTH_PX, height)
-    print(f"wrote {path} ({WIDTH_PX} x {height} px, {os.path.getsize(path) / 1000:.0f} kB)")
+    scale = min((WIDTH_PX - 2 * MARGIN_PX) / box.width(), (HEIGHT_PX - 2 * MARGIN_PX) / box.height())
+    width = int(scale * box.width()) + 2 * MARGIN_PX
+    height = int(scale * box.height()) + 2 * MARGIN_PX
+    view.save_image(path, width, height)
+    print(f"wrote {path} ({width} x {height} px, {os.path.getsize(path) / 1000:.0f} kB)")
 
 
 PICTURES = {
