@@ -28,13 +28,14 @@ LINE = 260
 
 # lines that start in the slice
 # Q and WDATA take the write bitlines' tracks below t8_colwr. PCH_N joins the two cells between
-# the supply lines, and the sense amplifier's own nets use the other free tracks.
+# the supply lines, and the sense amplifier's own nets use the other free tracks. SAE takes SN's
+# track below the first latch row, where SN does not reach.
 Q_X = WBL_X
 WDATA_X = WBLB_X
 PCH_X = 3800
 SN_X = 4100
 SAEB_X = 3500
-SAE_X = 4990
+SAE_X = SN_X
 SL_X = 2610
 
 CUT = 170
@@ -446,15 +447,15 @@ def draw_colrd(layout):
     d.line(SL_X, a.d.y(a.sh_y) - PAD // 2, a.d.y(625) + PAD // 2)
     d.line(SL_X, row_d.d.y(row_d.levels[1]) - PAD // 2, b.d.y(b.levels[2]) + PAD // 2)
     d.line(Q_X, 0, b.d.y(b.q_y) + PAD // 2)
-    d.line(SAEB_X, row_d.d.y(row_d.levels[0]) - PAD // 2, b.d.y(b.levels[1]) + PAD // 2)
-    d.line(SAE_X, row_d.d.y(row_d.levels[2]) - PAD // 2, b.d.y(b.levels[0]) + PAD // 2)
+    d.line(SAEB_X, row_d.d.y(row_d.levels[0]) - PAD // 2, c.d.y(c.levels[0]) + PAD // 2)
+    d.line(SAE_X, row_d.d.y(row_d.levels[2]) - PAD // 2, c.d.y(c.levels[2]) + PAD // 2)
     d.line(WDATA_X, 0, height)
     supply_lines(d, height, [vss_d, vss_bc, vss_a], [vdd_cd, vdd_ab])
 
     # label the ports
     ports = {"RBL": ("met2", RBL_X, height - 200),
              "PCH_N": ("met1", WIDTH // 2, a.d.y(a.levels[2])),
-             "SAE": ("met1", WIDTH // 2, b.d.y(b.levels[0])),
+             "SAE": ("met1", WIDTH // 2, row_d.d.y(row_d.levels[2])),
              "SEN": ("met1", WIDTH // 2, a.d.y(a.levels[0])), "Q": ("met2", Q_X, 100),
              "VDD": ("met1", WIDTH // 2, vdd_ab), "VSS": ("met1", WIDTH // 2, vss_bc)}
     for name, (layer, x, y) in ports.items():
@@ -557,18 +558,17 @@ def draw_front(row):
 
 
 def draw_keeper(row):
-    """Row B: bitline keeper, SAE inverter, output driver."""
+    """Row B: bitline keeper, output driver."""
     d = row.d
     level_n, level_m, level_p = row.levels
 
-    # place the keeper, SAE inverter and output driver
+    # place the keeper and output driver
     # The keeper's 2 um gate takes the row's left part and shares its supply column with the
     # keeper inverter's pMOS, so KB runs only across that inverter to the long gate's contact.
     keeper, keeper_li = row.pmos(*place(180, ["c", (2000, 420), "c", (250, 420), "c"]))
-    driver, driver_li = row.pmos(*place(3550, ["c", (150, 420), "c", (200, 1200), "c", (200, 1200),
-                                               "c", (200, 1200), "c"]))
+    driver, driver_li = row.pmos(*place(3980, ["c", (200, 1200), "c", (200, 1200), "c",
+                                               (200, 1200), "c"]))
     mkn, mkn_li = row.nmos(*place(2465, ["c", (150, 420), "c"]))
-    men, men_li = row.nmos(*place(3550, ["c", (150, 420), "c"]))
     mon, mon_li = row.nmos(*place(4560, ["c", (150, 420), "c", (150, 420), "c"]))
 
     # tie RBL to the keeper
@@ -594,23 +594,11 @@ def draw_keeper(row):
     d.box("li", 2215, level_p - HALF, keeper.x(2) + HALF, level_p + HALF)
     d.box("li", 2215, level_p - 165, mkn.x(0) + HALF, level_p + HALF)
 
-    # strap SAE and send SAEB down
-    left, right = driver.gate(0)
-    d.box("poly", left, row.n_bottom + 420, right, row.p_top - 420)
-    d.poly_contact(4035, level_n)
-    d.mcon(4035, level_n, pad=False)
-    d.track(level_n, TRACK // 2, WIDTH - TRACK // 2)
-    d.via(SAE_X, level_n)
-    d.li(driver.x(0), men_li[0][0], driver_li[0][1])
-    d.mcon(driver.x(0), level_m)
-    d.box("met1", driver.x(0) - TRACK // 2, level_m - TRACK // 2, SAEB_X, level_m + TRACK // 2)
-    d.via(SAEB_X, level_m)
-
     # join the output gates
     # MON's two fingers sit under the last two pMOS fingers, so one poly bar takes SL to all
     # five gates; the contact block spans both nMOS gates.
-    d.box("poly", driver.gate(1)[0], level_p - 75, driver.gate(3)[1], level_p + 75)
-    for index in (1, 2, 3):
+    d.box("poly", driver.gate(0)[0], level_p - 75, driver.gate(2)[1], level_p + 75)
+    for index in (0, 1, 2):
         left, right = driver.gate(index)
         d.box("poly", left, level_p, right, row.p_top - 1200)
     for index in (0, 1):
@@ -624,19 +612,19 @@ def draw_keeper(row):
     d.via(SL_X, level_p)
 
     # route Q to its line
-    d.box("li", driver.x(2) - HALF, mon_li[0][0], mon.x(0) + HALF, driver_li[2][0] + 200)
-    d.box("li", mon.x(2) - HALF, mon_li[2][0], driver.x(4) + HALF, driver_li[4][0] + 200)
-    for index in (2, 4):
+    d.box("li", driver.x(1) - HALF, mon_li[0][0], mon.x(0) + HALF, driver_li[1][0] + 200)
+    d.box("li", mon.x(2) - HALF, mon_li[2][0], driver.x(3) + HALF, driver_li[3][0] + 200)
+    for index in (1, 3):
         d.mcon(driver.x(index), row.q_y)
-    d.box("met1", Q_X - PAD // 2, row.q_y - TRACK // 2, driver.x(4) + TRACK // 2,
+    d.box("met1", Q_X - PAD // 2, row.q_y - TRACK // 2, driver.x(3) + TRACK // 2,
           row.q_y + TRACK // 2)
     d.via(Q_X, row.q_y)
 
     # tie the sources to the rails
-    for devices, extents, index in ((keeper, keeper_li, 1), (driver, driver_li, 1),
-                                   (driver, driver_li, 3)):
+    for devices, extents, index in ((keeper, keeper_li, 1), (driver, driver_li, 0),
+                                   (driver, driver_li, 2)):
         row.to_vdd(devices.x(index), extents[index])
-    for devices, extents, index in ((mkn, mkn_li, 1), (men, men_li, 1), (mon, mon_li, 1)):
+    for devices, extents, index in ((mkn, mkn_li, 1), (mon, mon_li, 1)):
         row.to_vss(devices.x(index), extents[index])
 
 
@@ -733,7 +721,7 @@ def draw_master(row, mab_x):
 
 
 def draw_slave(row, mab_x):
-    """Row D: the second latch, open while SAE is high."""
+    """Row D: the second latch, open while SAE is high, and the SAE inverter."""
     d = row.d
     level_1, level_2, level_3 = row.levels
 
@@ -758,22 +746,38 @@ def draw_slave(row, mab_x):
     shared_gate(row, mf, 150, 250, level_1)
     d.box("li", mf - HALF, level_1 - HALF, columns[5] + HALF, level_1 + HALF)
 
-    # connect SAEB on the lowest level and SAE on the highest
+    # place the SAE inverter at the end of the row
+    # Its gate contact moves onto the source column, whose local interconnect runs only from the
+    # diffusions out to the rails, so that it keeps clear of the drain crossing the levels.
+    inverter_n, inverter_n_li = row.nmos(*place(4670, ["c", (150, 420), "c"]))
+    inverter_p, inverter_p_li = row.pmos(*place(4670, ["c", (150, 420), "c"]))
+    saeb_x = inverter_n.x(0)
+    sae_contact = saeb_x + 340
+    left, right = inverter_n.gate(0)
+    d.box("poly", left, row.n_top, right, row.p_top - 420)
+    d.poly_contact(sae_contact, level_3)
+    d.mcon(sae_contact, level_3, pad=False)
+
+    # connect SAEB on the lowest level and SAE on the highest, which is the SAE strap
     split_gate(row, ml, 150, 150, 0)
     split_gate(row, ms_1, 150, 250, 170)
     split_gate(row, ms_2, 150, 250, 170)
-    d.track(level_1, ms_1 + 170, SAEB_X)
+    d.mcon(saeb_x, level_1)
+    d.track(level_1, ms_1 + 170, saeb_x)
     d.via(SAEB_X, level_1)
-    d.track(level_3, ms_1 - 170, SAE_X)
+    d.track(level_3, TRACK // 2, WIDTH - TRACK // 2)
     d.via(SAE_X, level_3)
 
     # join the drains
     for index in (0, 1, 2, 3, 5):
         d.li(columns[index], n_li[index][0], p_li[index][1])
+    d.li(saeb_x, inverter_n_li[0][0], inverter_p_li[0][1])
 
     # tie the sources to the rails
     row.to_vdd(columns[4], p_li[4])
     row.to_vss(columns[4], n_li[4])
+    row.to_vdd(inverter_p.x(1), inverter_p_li[1])
+    row.to_vss(inverter_n.x(1), inverter_n_li[1])
 
 
 def draw_colslice(layout, colwr, colwr_height, colwr_ports, colrd, colrd_height, colrd_ports):
