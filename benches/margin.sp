@@ -205,45 +205,45 @@ xblow low_in 0 0 vdd vdd LOW sky130_fd_sc_hd__buf_2
 * row decoder and delay line, each with its own RDEN
 xdec A0 A1 A2 A3 SELR RDEN_DEC LOW RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWL16 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWL16 vdd 0 t8_rowdec
 xsd RDEN_SD C0 C1 C2 C3 SAE vdd 0 t8_sdelay
-csae SAE 0 37f
+csae SAE 0 101f
 * SAE forced from the bench only while the trip point is found
 rsaeforce sae_force SAE 1e12
 
 * wordline loads of the other 12 columns (estimate)
 crwl0 RWL0 0 36.9f
-cwwl0 WWL0 0 33f
+cwwl0 WWL0 0 45.1f
 crwl1 RWL1 0 36.9f
-cwwl1 WWL1 0 33f
+cwwl1 WWL1 0 45.1f
 crwl2 RWL2 0 36.9f
-cwwl2 WWL2 0 33f
+cwwl2 WWL2 0 45.1f
 crwl3 RWL3 0 36.9f
-cwwl3 WWL3 0 33f
+cwwl3 WWL3 0 45.1f
 crwl4 RWL4 0 36.9f
-cwwl4 WWL4 0 33f
+cwwl4 WWL4 0 45.1f
 crwl5 RWL5 0 36.9f
-cwwl5 WWL5 0 33f
+cwwl5 WWL5 0 45.1f
 crwl6 RWL6 0 36.9f
-cwwl6 WWL6 0 33f
+cwwl6 WWL6 0 45.1f
 crwl7 RWL7 0 36.9f
-cwwl7 WWL7 0 33f
+cwwl7 WWL7 0 45.1f
 crwl8 RWL8 0 36.9f
-cwwl8 WWL8 0 33f
+cwwl8 WWL8 0 45.1f
 crwl9 RWL9 0 36.9f
-cwwl9 WWL9 0 33f
+cwwl9 WWL9 0 45.1f
 crwl10 RWL10 0 36.9f
-cwwl10 WWL10 0 33f
+cwwl10 WWL10 0 45.1f
 crwl11 RWL11 0 36.9f
-cwwl11 WWL11 0 33f
+cwwl11 WWL11 0 45.1f
 crwl12 RWL12 0 36.9f
-cwwl12 WWL12 0 33f
+cwwl12 WWL12 0 45.1f
 crwl13 RWL13 0 36.9f
-cwwl13 WWL13 0 33f
+cwwl13 WWL13 0 45.1f
 crwl14 RWL14 0 36.9f
-cwwl14 WWL14 0 33f
+cwwl14 WWL14 0 45.1f
 crwl15 RWL15 0 36.9f
-cwwl15 WWL15 0 33f
+cwwl15 WWL15 0 45.1f
 crwl16 RWL16 0 36.9f
-cwwl16 WWL16 0 33f
+cwwl16 WWL16 0 45.1f
 
 * words 0 to 15, four extracted tiles
 * Bit columns 2 (A) and 3 (B) are read, the other two stand precharged.

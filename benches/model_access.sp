@@ -66,44 +66,44 @@ xdec AQ0 AQ1 AQ2 AQ3 SELR RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8
 xsd RDEN CODE0 CODE1 CODE2 CODE3 SAE vdd 0 t8_sdelay
 
 * loads of the columns left out (estimate)
-csae SAE 0 50f
-cpchn PCHN 0 77f
-csen SEN 0 20f
-cwren WREN 0 110f
-crwl0 RWL0 0 27f
-cwwl0 WWL0 0 33f
-crwl1 RWL1 0 27f
-cwwl1 WWL1 0 33f
-crwl2 RWL2 0 27f
-cwwl2 WWL2 0 33f
-crwl3 RWL3 0 27f
-cwwl3 WWL3 0 33f
-crwl4 RWL4 0 27f
-cwwl4 WWL4 0 33f
-crwl5 RWL5 0 27f
-cwwl5 WWL5 0 33f
-crwl6 RWL6 0 27f
-cwwl6 WWL6 0 33f
-crwl7 RWL7 0 27f
-cwwl7 WWL7 0 33f
-crwl8 RWL8 0 27f
-cwwl8 WWL8 0 33f
-crwl9 RWL9 0 27f
-cwwl9 WWL9 0 33f
-crwl10 RWL10 0 27f
-cwwl10 WWL10 0 33f
-crwl11 RWL11 0 27f
-cwwl11 WWL11 0 33f
-crwl12 RWL12 0 27f
-cwwl12 WWL12 0 33f
-crwl13 RWL13 0 27f
-cwwl13 WWL13 0 33f
-crwl14 RWL14 0 27f
-cwwl14 WWL14 0 33f
-crwl15 RWL15 0 27f
-cwwl15 WWL15 0 33f
-crwl16 RWL16 0 27f
-cwwl16 WWL16 0 33f
+csae SAE 0 101f
+cpchn PCHN 0 136f
+csen SEN 0 47f
+cwren WREN 0 140f
+crwl0 RWL0 0 36.9f
+cwwl0 WWL0 0 45.1f
+crwl1 RWL1 0 36.9f
+cwwl1 WWL1 0 45.1f
+crwl2 RWL2 0 36.9f
+cwwl2 WWL2 0 45.1f
+crwl3 RWL3 0 36.9f
+cwwl3 WWL3 0 45.1f
+crwl4 RWL4 0 36.9f
+cwwl4 WWL4 0 45.1f
+crwl5 RWL5 0 36.9f
+cwwl5 WWL5 0 45.1f
+crwl6 RWL6 0 36.9f
+cwwl6 WWL6 0 45.1f
+crwl7 RWL7 0 36.9f
+cwwl7 WWL7 0 45.1f
+crwl8 RWL8 0 36.9f
+cwwl8 WWL8 0 45.1f
+crwl9 RWL9 0 36.9f
+cwwl9 WWL9 0 45.1f
+crwl10 RWL10 0 36.9f
+cwwl10 WWL10 0 45.1f
+crwl11 RWL11 0 36.9f
+cwwl11 WWL11 0 45.1f
+crwl12 RWL12 0 36.9f
+cwwl12 WWL12 0 45.1f
+crwl13 RWL13 0 36.9f
+cwwl13 WWL13 0 45.1f
+crwl14 RWL14 0 36.9f
+cwwl14 WWL14 0 45.1f
+crwl15 RWL15 0 36.9f
+cwwl15 WWL15 0 45.1f
+crwl16 RWL16 0 36.9f
+cwwl16 WWL16 0 45.1f
 
 * words 0 to 15, four extracted tiles
 * Bit columns 1 (A) and 2 (B) are read, the other two stand precharged.

@@ -40,8 +40,9 @@ xblow low_in 0 0 vdd vdd LOW sky130_fd_sc_hd__buf_2
 
 * delay line at code 8, late enough at every corner for the bench's wordline
 xsd RDEN LOW LOW LOW HIGH SAE vdd 0 t8_sdelay
-* SAE load of the 15 other columns (estimate)
-csae SAE 0 30f
+* SAE load of the 15 other drawn columns: 2.6 fF of latch gates and 4.63 fF of
+* extracted wiring each
+csae SAE 0 108f
 
 * read and write column on four cells, Q into a kit flip-flop and 10 fF
 * Word 0 discharges the read bitline until it is written, word 1 the other way round.

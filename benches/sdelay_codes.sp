@@ -16,7 +16,6 @@ xblow low_in 0 0 vdd vdd LOW sky130_fd_sc_hd__buf_2
 * code 3, its own RDEN buffer and 16 columns
 xbrden3 rden_in 0 0 vdd vdd RDEN3 sky130_fd_sc_hd__buf_4
 xdelay3 RDEN3 HIGH HIGH LOW LOW SAE3 vdd 0 t8_sdelay
-csae3 SAE3 0 8f
 xcol3_0 rbl3_0 PCH_N SAE3 SEN q3_0 vdd 0 t8_colrd
 crbl3_0 rbl3_0 0 9.4f
 xcol3_1 rbl3_1 PCH_N SAE3 SEN q3_1 vdd 0 t8_colrd
@@ -53,7 +52,6 @@ crbl3_15 rbl3_15 0 9.4f
 * code 6, its own RDEN buffer and 16 columns
 xbrden6 rden_in 0 0 vdd vdd RDEN6 sky130_fd_sc_hd__buf_4
 xdelay6 RDEN6 LOW HIGH HIGH LOW SAE6 vdd 0 t8_sdelay
-csae6 SAE6 0 8f
 xcol6_0 rbl6_0 PCH_N SAE6 SEN q6_0 vdd 0 t8_colrd
 crbl6_0 rbl6_0 0 9.4f
 xcol6_1 rbl6_1 PCH_N SAE6 SEN q6_1 vdd 0 t8_colrd
@@ -90,7 +88,6 @@ crbl6_15 rbl6_15 0 9.4f
 * code 9, its own RDEN buffer and 16 columns
 xbrden9 rden_in 0 0 vdd vdd RDEN9 sky130_fd_sc_hd__buf_4
 xdelay9 RDEN9 HIGH LOW LOW HIGH SAE9 vdd 0 t8_sdelay
-csae9 SAE9 0 8f
 xcol9_0 rbl9_0 PCH_N SAE9 SEN q9_0 vdd 0 t8_colrd
 crbl9_0 rbl9_0 0 9.4f
 xcol9_1 rbl9_1 PCH_N SAE9 SEN q9_1 vdd 0 t8_colrd
@@ -128,7 +125,8 @@ crbl9_15 rbl9_15 0 9.4f
 * The chain stops after the selected tap, so only the longest code runs every tap.
 xbrden15 rden_in 0 0 vdd vdd RDEN15 sky130_fd_sc_hd__buf_4
 xdelay15 RDEN15 HIGH HIGH HIGH HIGH SAE15 vdd 0 t8_sdelay
-csae15 SAE15 0 30f
+* SAE load of 16 drawn columns: 2.6 fF of latch gates and 4.63 fF of extracted wiring each
+csae15 SAE15 0 116f
 
 .control
 set num_threads=1

@@ -23,9 +23,8 @@ vlow LOW 0 0
 xdelay5 RDEN5 HIGH LOW HIGH LOW SAE5 vdd5 0 t8_sdelay
 xdelay6 RDEN6 LOW HIGH HIGH LOW SAE6 vdd6 0 t8_sdelay
 
-* SAE load of the macro: 16 latch inputs and the wire (estimate)
+* SAE load of the macro: 16 drawn columns, whose extraction holds the strap
 * Every bitline stays precharged, so the columns only load SAE.
-csae5 SAE5 0 8f
 xcol5_0 rbl5_0 pch_n SAE5 pch_n q5_0 vdd_col 0 t8_colrd
 xcol5_1 rbl5_1 pch_n SAE5 pch_n q5_1 vdd_col 0 t8_colrd
 xcol5_2 rbl5_2 pch_n SAE5 pch_n q5_2 vdd_col 0 t8_colrd
@@ -42,7 +41,6 @@ xcol5_12 rbl5_12 pch_n SAE5 pch_n q5_12 vdd_col 0 t8_colrd
 xcol5_13 rbl5_13 pch_n SAE5 pch_n q5_13 vdd_col 0 t8_colrd
 xcol5_14 rbl5_14 pch_n SAE5 pch_n q5_14 vdd_col 0 t8_colrd
 xcol5_15 rbl5_15 pch_n SAE5 pch_n q5_15 vdd_col 0 t8_colrd
-csae6 SAE6 0 8f
 xcol6_0 rbl6_0 pch_n SAE6 pch_n q6_0 vdd_col 0 t8_colrd
 xcol6_1 rbl6_1 pch_n SAE6 pch_n q6_1 vdd_col 0 t8_colrd
 xcol6_2 rbl6_2 pch_n SAE6 pch_n q6_2 vdd_col 0 t8_colrd

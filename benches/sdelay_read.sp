@@ -62,8 +62,6 @@ crbl13 rbl13 0 9.4f
 crbl14 rbl14 0 9.4f
 crbl15 rbl15 0 9.4f
 
-* SAE wire across 16 columns (estimate)
-csae SAE 0 8f
 
 * KLU gives the same SAE times to the picosecond as the default solver, in less time.
 .options klu

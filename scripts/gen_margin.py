@@ -29,15 +29,20 @@ BIT = {"a": 1, "b": 2}
 DATA = {"a": DATA_A, "b": DATA_B}
 IDLE_DATA = 0
 
-# Estimated loads of the 12 columns of the other three tiles: per column an NRA gate (1.5 fF)
-# and 3.7 um of metal-1 (0.75 fF) on a read wordline, and two access gates (2 fF) and the same
-# wire on a write wordline, the replica row's as the others'. SAE still carries about 3.5 fF of
-# latch clock gates for each of the 14 columns that have no t8_colrd here.
+# Loads of the 12 columns of the other three tiles: per column an NRA gate (1.5 fF) on a read
+# wordline and two access gates (2 fF) on a write wordline, the replica row's as the others',
+# with the wiring of the extracted tile, 6.30 fF a read wordline and 7.05 fF a write wordline
+# across its four cells.
 COLUMNS = 16
 RWL_GATE_F = 1.5e-15
 WWL_GATES_F = 2.0e-15
-WORDLINE_F_PER_CELL = 0.75e-15
-SAE_LOAD = "50f"
+READ_WORDLINE_F_PER_CELL = 6.30e-15 / 4
+WRITE_WORDLINE_F_PER_CELL = 7.05e-15 / 4
+
+# SAE load of the 14 columns left out: one t8_colrd's SAE input takes 2.5 to 2.8 fF of charge
+# over its rise at ss_1v40_m40 (2.6 fF a column), and its extraction adds 4.63 fF of strap and
+# wiring.
+SAE_LOAD = "101f"
 
 
 def edge_time(cycle):
@@ -140,10 +145,10 @@ def tile_data(data=None):
     return lines
 
 
-def wordline_loads(read_wire=WORDLINE_F_PER_CELL):
+def wordline_loads(read_wire=READ_WORDLINE_F_PER_CELL):
     left_out = COLUMNS - TILE
     read = left_out * (RWL_GATE_F + read_wire)
-    write = left_out * (WWL_GATES_F + WORDLINE_F_PER_CELL)
+    write = left_out * (WWL_GATES_F + WRITE_WORDLINE_F_PER_CELL)
     lines = []
     for row in range(ROWS):
         lines.append(f"crwl{row} RWL{row} 0 {read * 1e15:.3g}f")
@@ -181,9 +186,12 @@ def replica_row(data=None, bits=None):
 
 # Control path of the model bench's read-path decks: t8_ctrl's loads left out of the slice
 PATH_SETTLE = 0.4     # ns from a rising edge to a new request, about a flop's clock-to-Q
-PCHN_LOAD = "77f"
-WREN_LOAD = "110f"
-SEN_LOAD = "20f"      # sense header gates of the columns left out, and wire
+# Strap loads of the 14 columns left out: the gate loads of the schematic estimate, 77 fF on
+# PCH_N, 110 fF on WREN and 20 fF on SEN, plus the wiring of the drawn slices, a column 4.20 fF
+# on PCH_N (t8_colrd 1.98, t8_colwr 2.22), 2.14 fF on WREN and 1.91 fF on SEN.
+PCHN_LOAD = "136f"
+WREN_LOAD = "140f"
+SEN_LOAD = "47f"
 CONTROL_INPUTS = ["ready", "ce", "we", "a0", "a1", "a2", "a3", "cal_sel", "cal_we", "cal_re",
                   "cal_pat", "code_in0", "code_in1", "code_in2", "code_in3"]
 
@@ -229,14 +237,7 @@ SLICE_DATA = {0: [0] * REPLICA + [0],
               2: [1] + [0] * (WORD - 1) + [0, 0],
               3: [1] * WORD + [0, 1]}
 
-# Read wordline load of the 12 columns left out, from the extracted tile: 6.30 fF of wiring a
-# row of four cells and an NRA gate a cell.
-SLICE_RWL_F_PER_CELL = 6.30e-15 / TILE
 
-# SAE load of the 14 columns left out: one t8_colrd's SAE input takes 2.5 to 2.8 fF of charge
-# over its rise at ss_1v40_m40 (2.6 fF a column). The macro's SAE carries 16 of them and no
-# wire, so the 50 fF of the model's decks would hold SAE back and give one code less there.
-SLICE_SAE_LOAD = "37f"
 
 # Edges after the clock edge, ns, from the model bench's control and decoder run at
 # ss_1v40_m40 (address flops 0.94 to 1.16 ns after CLK, SEL_R 1.30, RDEN 2.31 to 2.43 with a
@@ -306,12 +307,12 @@ def slice_circuit():
              "xdec A0 A1 A2 A3 SELR RDEN_DEC LOW " + " ".join(f"RWL{row}" for row in range(ROWS))
              + " " + " ".join(f"WWL{row}" for row in range(ROWS)) + " vdd 0 t8_rowdec",
              "xsd RDEN_SD C0 C1 C2 C3 SAE vdd 0 t8_sdelay",
-             f"csae SAE 0 {SLICE_SAE_LOAD}",
+             f"csae SAE 0 {SAE_LOAD}",
              "* SAE forced from the bench only while the trip point is found",
              "rsaeforce sae_force SAE 1e12",
              "",
              f"* wordline loads of the other {COLUMNS - TILE} columns (estimate)"]
-    lines += wordline_loads(SLICE_RWL_F_PER_CELL)
+    lines += wordline_loads()
     lines.append("")
     lines += tiles(SLICE_BITS)
     lines += tile_data(SLICE_DATA)
