@@ -8,8 +8,8 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 # Each macro-level ngspice run holds about 3.9 GB, because the kit's models are copied for every
 # device, a margin sample 1.0 GB and a leak run 2.4 GB. Sign-off queues its runs in the
 # specification's row order, so the five macro runs start first and the recal runs only once
-# every margin and SNM sample has started. The job count is one a core, less one for the tile's
-# sign-off beside it, and at most one a 3.9 GB of memory, so a smaller machine queues its runs
+# every margin and SNM sample has started. The job count is one a core, less one for the drawn
+# blocks' sign-offs beside it, and at most one a 3.9 GB of memory, so a smaller machine queues its runs
 # rather than running out of memory (six on 8 cores and 24 GB, one on 2 cores).
 CORES := $(shell nproc)
 MEMORY_MB := $(shell awk '/^MemTotal:/ { print int($$2 / 1024) }' /proc/meminfo)
@@ -138,17 +138,22 @@ generated:
 crossings: netlists
 	scripts/crossings.sh
 
-# run both sign-offs at once
-# The tile's run writes to a log that is printed after the macro's run, and either failing fails the target.
+# run every sign-off
+# The drawn blocks' runs go one after another beside the macro's and write to logs that are
+# printed after it. Any run failing fails the target.
+BLOCK_CONFIGS := tonwell8_tile t8_colrd t8_colwr t8_sdelay
+
 test: build
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
-	signoff run -j 1 signoff/tonwell8_tile.toml > build/signoff_tile.log 2>&1 & tile=$$!; \
+	{ status=0; for name in $(BLOCK_CONFIGS); do \
+	    signoff run -j 1 signoff/$$name.toml > build/signoff_$$name.log 2>&1 || status=1; \
+	  done; exit $$status; } & blocks=$$!; \
 	signoff run -j $(SIGNOFF_JOBS) signoff/tonwell8.toml; macro=$$?; \
-	wait $$tile; tile_status=$$?; \
-	echo "signoff run signoff/tonwell8_tile.toml"; cat build/signoff_tile.log; \
+	wait $$blocks; blocks_status=$$?; \
+	for name in $(BLOCK_CONFIGS); do echo "signoff run signoff/$$name.toml"; cat build/signoff_$$name.log; done; \
 	$(PYTHON) scripts/cpu_sum.py; cpu=$$?; \
-	test $$macro -eq 0 && test $$tile_status -eq 0 && test $$cpu -eq 0
+	test $$macro -eq 0 && test $$blocks_status -eq 0 && test $$cpu -eq 0
 
 clean:
 	rm -rf build

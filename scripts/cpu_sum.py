@@ -50,7 +50,8 @@ def open_item(pending, key):
 
 
 def main(argv):
-    folders = argv or ["build/signoff/tonwell8", "build/signoff/tonwell8_tile"]
+    folders = argv or [f"build/signoff/{name}" for name in
+                       ("tonwell8", "tonwell8_tile", "t8_colrd", "t8_colwr", "t8_sdelay")]
     try:
         seconds, unread, counted = tally(folders)
     except (OSError, ValueError) as error:
