@@ -44,6 +44,13 @@ EN_WN = 1.68
 FIRST_GO = 4
 GO_WP = 1.5
 GO_WN = 1.0
+# IN reaches the GO starters from segment FIRST_LATE on through a buffer of its own (START), so
+# that their gates and the wire along the chain stay off IN, which also drives the first stage
+# and the tap select. The edge reaches the segments before FIRST_LATE within a few stages, so
+# their starters take IN itself.
+FIRST_LATE = 8
+START_WP = 4.0
+START_WN = 1.0
 EARLY_WP = 2.0
 PRE_WP = 0.42
 
@@ -157,13 +164,16 @@ def build():
     # start each enabled segment
     # GO<s> resets segment s while low and is the rail of its rising stages, so a stopped
     # segment and every segment in standby hold their nodes with no pMOS left floating.
+    sheet.inverter("SB", 0, -1000, "STARTB", "IN", 1.0, 1.0, "IN buffered for the late GO starters")
+    sheet.inverter("SR", 200, -1000, "START", "STARTB", START_WP, START_WN, "off in standby", FAST_L)
     x, y = 0, -400
     for segment in range(FIRST_GO, 16):
         go = f"GO{segment}"
-        sheet.mos("p", f"MPST{segment}", x, y, f"GOB{segment}", "IN", "VDD", 0.42, 0.15,
+        start = "IN" if segment < FIRST_LATE else "START"
+        sheet.mos("p", f"MPST{segment}", x, y, f"GOB{segment}", start, "VDD", 0.42, 0.15,
                   "start: IN high and the segment enabled" if segment == FIRST_GO else None)
         sheet.mos("p", f"MQST{segment}", x + 100, y, f"GOB{segment}", enables[segment], "VDD", 0.42, 0.15)
-        sheet.mos("n", f"MNST{segment}", x, y + 150, f"GOB{segment}", "IN", f"SG{segment}", 0.84, 0.15)
+        sheet.mos("n", f"MNST{segment}", x, y + 150, f"GOB{segment}", start, f"SG{segment}", 0.84, 0.15)
         sheet.mos("n", f"MMST{segment}", x, y + 250, f"SG{segment}", enables[segment], "VSS", 0.84, 0.15)
         sheet.inverter(f"GO{segment}", x + 250, y, go, f"GOB{segment}", GO_WP, GO_WN,
                        "rail of the rising stages, off in standby" if segment == FIRST_GO else None,
