@@ -47,10 +47,11 @@ GO_WN = 1.0
 # IN reaches the GO starters from segment FIRST_LATE on through a buffer of its own (START), so
 # that their gates and the wire along the chain stay off IN, which also drives the first stage
 # and the tap select. The edge reaches the segments before FIRST_LATE within a few stages, so
-# their starters take IN itself.
+# their starters take IN itself. START's nMOS is as wide as its pMOS, so that the late
+# segments still reset about as early as they did straight from IN.
 FIRST_LATE = 8
 START_WP = 4.0
-START_WN = 1.0
+START_WN = 4.0
 EARLY_WP = 2.0
 PRE_WP = 0.42
 
@@ -164,7 +165,7 @@ def build():
     # start each enabled segment
     # GO<s> resets segment s while low and is the rail of its rising stages, so a stopped
     # segment and every segment in standby hold their nodes with no pMOS left floating.
-    sheet.inverter("SB", 0, -1000, "STARTB", "IN", 1.0, 1.0, "IN buffered for the late GO starters")
+    sheet.inverter("SB", 0, -1000, "STARTB", "IN", 2.0, 1.0, "IN buffered for the late GO starters")
     sheet.inverter("SR", 200, -1000, "START", "STARTB", START_WP, START_WN, "off in standby", FAST_L)
     x, y = 0, -400
     for segment in range(FIRST_GO, 16):
