@@ -145,6 +145,10 @@ class Row:
         return max(column.edges()[1] for column in self.columns)
 
 
+# Wide devices are drawn as equal parallel fingers, so that the SAE driver's columns fit a row.
+MAX_FINGER = 6000
+
+
 def read_netlist(path):
     text = open(path).read().replace("\n+", " ")
     devices, capacitors = [], []
@@ -155,8 +159,13 @@ def read_netlist(path):
         values = dict(word.split("=", 1) for word in words if "=" in word)
         if "fet_01v8" in line:
             kind = "n" if "nfet" in line else "p"
-            devices.append(Device(words[0][1:], kind, words[1], words[2], words[3],
-                                  round(float(values["W"]) * 1000), round(float(values["L"]) * 1000)))
+            width = round(float(values["W"]) * 1000)
+            length = round(float(values["L"]) * 1000)
+            fingers = -(-width // MAX_FINGER)
+            for finger in range(fingers):
+                name = words[0][1:] if fingers == 1 else f"{words[0][1:]}_{finger}"
+                devices.append(Device(name, kind, words[1], words[2], words[3],
+                                      width // fingers, length))
         elif "cap_mim_m3_1" in line:
             if words[2] != "VSS" or values["W"] != values["L"]:
                 sys.exit(f"{words[0]}: only square MIMs on VSS are drawn")
