@@ -1453,3 +1453,42 @@ before t8_ctrl gained SEN's seven delay cells and 0.076 uA at ff_1v40_125. The f
 the macro's 5 uA, whose row is met at every locked corner (0.356 uA worst, at ff_1v95_125), but the
 cause was not traced. Two margin runs with nominal devices at the crossings ss_1v40_125 and
 ff_1v40_125 held code 5 with no misread and 1.46 and 1.36 steps of sense slack.
+
+The drawn read columns left SAE a runt
+--------------------------------------
+
+With the first drawing of t8_colrd and t8_colwr in the macro bench (schematic delay line,
+``signoff sim`` at ss_1v40_m40), every bit still read right, but the access time rose from 6.17 ns
+to 8.77 ns and the calibration held code 1 where it had held 5. SAE rose over about 3 ns and
+peaked at 1.25 V of 1.4 V before the delay line ended its pulse, so the latches switched slowly and
+Q settled 4 ns after SAE. Each extracted t8_colrd carried 6.9 fF of wiring on SAE beside its 2.6 fF
+of gates, about 150 fF over 16 columns, against about 42 fF on the schematic, because the SAE inverter
+sat two latch rows away from the strap. The inverter now sits beside the strap in the second latch
+row, which takes SAE's wiring to 4.63 fF a column, and the delay line's SAE driver is three times
+as wide (header 24 um, tap pull-ups 12 um, pull-down 6 um). In the delay line's read bench at
+ss_1v40_m40, -40 C, with the 16 drawn columns, SAE then reached 1.41 V with a 1.06 ns rise (10% to
+90%) where it had peaked at 1.25 V. The benches whose other columns are left out now load SAE,
+PCH_N, SEN and WREN with the extracted wiring of a drawn column beside the gate loads.
+
+The drawn delay line is about twice as slow as its schematic
+------------------------------------------------------------
+
+Drawn as a row-and-channel strip (95.2 um x 90.3 um), t8_sdelay's extraction took about 2.1 to 2.3
+times the schematic's time from RDEN to SAE (fs_1v40_m40, -40 C, code 5: 3.50 ns against 1.54 ns).
+The wiring is the cause: with every wire capacitor removed the extraction came within 12% of the
+schematic. IN carried 146 fF of wire, most of it running along the chain to the twelve GO
+starters. Segments 8 to 15 now start from a buffered copy of IN (START), which took IN's wire to
+49 fF and cut 5% to 18% of the delay, most at the low codes, and START's pull-down is as wide as its
+pull-up, so the late segments reset about 0.1 ns later than from IN while the read-to-read clear
+ends earlier than before. Each stage pair still carries about 190 ps more than on the schematic at
+tt. The calibration takes up the slower ladder by holding a lower code, so the macro's codes are
+lower than the schematic's. Placing the chain and the tap select more compactly was not done.
+
+A finger width that the placer could not space
+----------------------------------------------
+
+The wider SAE driver is drawn as equal parallel fingers. At 4 um fingers the delay line's placer
+put two columns 0.38 um short of nsdm.1 apart in one row (KLayout, at 47.6 um, 47.975 um), while 3,
+5 and 6 um fingers gave a clean strip. The strip uses 6 um fingers. The placer does not check
+implant spacing between columns itself, so the DRC run after each change of the delay line stays
+the check.
