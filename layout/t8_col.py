@@ -28,14 +28,14 @@ LINE = 260
 
 # lines that start in the slice
 # Q and WDATA take the write bitlines' tracks below t8_colwr. PCH_N joins the two cells between
-# the supply lines, and the sense amplifier's own nets use the other free tracks. SAE takes SN's
+# the supply lines, and the sense amplifier's own nets use the other free tracks. SAEL takes SN's
 # track below the first latch row, where SN does not reach.
 Q_X = WBL_X
 WDATA_X = WBLB_X
 PCH_X = 3800
 SN_X = 4100
 SAEB_X = 3500
-SAE_X = SN_X
+SAEL_X = SN_X
 SL_X = 2610
 
 CUT = 170
@@ -433,7 +433,7 @@ def draw_colrd(layout):
     draw_front(row_a)
     draw_keeper(row_b)
     draw_master(row_c, mab_x)
-    draw_slave(row_d, mab_x)
+    strap_y = draw_slave(row_d, mab_x)
 
     # join MAB through the supply rail
     d.li(mab_x, row_d.d.y(row_d.p_top - 530), row_c.d.y(row_c.p_top - 530))
@@ -448,14 +448,14 @@ def draw_colrd(layout):
     d.line(SL_X, row_d.d.y(row_d.levels[1]) - PAD // 2, b.d.y(b.levels[2]) + PAD // 2)
     d.line(Q_X, 0, b.d.y(b.q_y) + PAD // 2)
     d.line(SAEB_X, row_d.d.y(row_d.levels[0]) - PAD // 2, c.d.y(c.levels[0]) + PAD // 2)
-    d.line(SAE_X, row_d.d.y(row_d.levels[2]) - PAD // 2, c.d.y(c.levels[2]) + PAD // 2)
+    d.line(SAEL_X, row_d.d.y(row_d.levels[2]) - PAD // 2, c.d.y(c.levels[2]) + PAD // 2)
     d.line(WDATA_X, 0, height)
     supply_lines(d, height, [vss_d, vss_bc, vss_a], [vdd_cd, vdd_ab])
 
     # label the ports
     ports = {"RBL": ("met2", RBL_X, height - 200),
              "PCH_N": ("met1", WIDTH // 2, a.d.y(a.levels[2])),
-             "SAE": ("met1", WIDTH // 2, row_d.d.y(row_d.levels[2])),
+             "SAE": ("met1", WIDTH // 2, row_d.d.y(strap_y)),
              "SEN": ("met1", WIDTH // 2, a.d.y(a.levels[0])), "Q": ("met2", Q_X, 100),
              "VDD": ("met1", WIDTH // 2, vdd_ab), "VSS": ("met1", WIDTH // 2, vss_bc)}
     for name, (layer, x, y) in ports.items():
@@ -673,18 +673,20 @@ def draw_master(row, mab_x):
     d = row.d
     level_1, level_2, level_3 = row.levels
 
-    # place the columns: supply, MAB, supply, MF, MA, MI, supply
+    # place the columns: supply, MAB, supply, MF, MA, MI, supply, SAEL
     # The drains cross the contact levels in local interconnect, so every gate contact keeps
     # 0.34 um from them, and MH's split gates 0.51 um for their crossed contacts. MB is folded
     # round MAB's column, which lines up with row D's, and the SN inverter ends the row next
-    # to SN's line.
-    columns = [mab_x + offset for offset in (-605, 0, 615, 1280, 2300, 2980, 3490)]
-    mb_1, mb_2, mc, mh, mg, mx = (mab_x + offset
-                                  for offset in (-340, 340, 940, 1790, 2640, 3275))
+    # to SN's line. The local SAE buffer shares the last supply column, and its drain stands
+    # off from its gate so that the gate contact keeps clear of the drain crossing the levels.
+    columns = [mab_x + offset for offset in (-605, 0, 615, 1280, 2300, 2980, 3490, 4115)]
+    mb_1, mb_2, mc, mh, mg, mx, mls = (mab_x + offset
+                                       for offset in (-340, 340, 940, 1790, 2640, 3275, 3765))
     gates = [(mb_1, 150, 420, 250, 630), (mb_2, 150, 420, 250, 630), (mc, 150, 840, 250, 420),
-             (mh, 150, 840, 250, 840), (mg, 150, 840, 150, 840), (mx, 150, 840, 150, 840)]
-    (_, n_li), (_, p_li) = paired(row, columns, gates, [420, 420, 840, 840, 840, 840, 840],
-                                  [630, 630, 630, 840, 840, 840, 840])
+             (mh, 150, 840, 250, 840), (mg, 150, 840, 150, 840), (mx, 150, 840, 150, 840),
+             (mls, 150, 420, 150, 840)]
+    (_, n_li), (_, p_li) = paired(row, columns, gates, [420, 420, 840, 840, 840, 840, 840, 420],
+                                  [630, 630, 630, 840, 840, 840, 840, 840])
 
     # connect SN
     shared_gate(row, mx, 150, 150, level_2, pad=mx + 45)
@@ -692,13 +694,16 @@ def draw_master(row, mab_x):
     d.track(level_2, SN_X, mx + 45)
     d.via(SN_X, level_2)
 
-    # connect SAEB on the lowest level and SAE on the highest
+    # connect SAEB on the lowest level and SAEL on the highest
     split_gate(row, mg, 150, 150, 0)
     split_gate(row, mh, 150, 250, 170)
-    d.track(level_1, mh + 170, mg)
+    shared_gate(row, mls, 150, 150, level_1)
+    d.mcon(mls, level_1, pad=False)
+    d.track(level_1, mh + 170, mls)
     d.via(SAEB_X, level_1)
-    d.track(level_3, mh - 170, SAE_X)
-    d.via(SAE_X, level_3)
+    d.mcon(columns[7], level_3, pad=False)
+    d.track(level_3, mh - 170, columns[7])
+    d.via(SAEL_X, level_3)
 
     # feed back MAB on local interconnect and MA on metal 1
     shared_gate(row, mc, 150, 250, level_1)
@@ -711,7 +716,7 @@ def draw_master(row, mab_x):
     d.track(level_2, mb_2, columns[4])
 
     # join the drains
-    for index in (1, 3, 4, 5):
+    for index in (1, 3, 4, 5, 7):
         d.li(columns[index], n_li[index][0], p_li[index][1])
 
     # tie the sources to the rails
@@ -721,7 +726,10 @@ def draw_master(row, mab_x):
 
 
 def draw_slave(row, mab_x):
-    """Row D: the second latch, open while SAE is high, and the SAE inverter."""
+    """Row D: the second latch, open while SAE is high, and the SAE inverter.
+
+    Returns the height of the SAE strap, which runs over the nMOS between the ground rail and
+    the lowest contact level."""
     d = row.d
     level_1, level_2, level_3 = row.levels
 
@@ -752,21 +760,27 @@ def draw_slave(row, mab_x):
     inverter_n, inverter_n_li = row.nmos(*place(4670, ["c", (150, 420), "c"]))
     inverter_p, inverter_p_li = row.pmos(*place(4670, ["c", (150, 420), "c"]))
     saeb_x = inverter_n.x(0)
-    sae_contact = saeb_x + 340
+    sae_contact = saeb_x + 420
     left, right = inverter_n.gate(0)
     d.box("poly", left, row.n_top, right, row.p_top - 420)
-    d.poly_contact(sae_contact, level_3)
-    d.mcon(sae_contact, level_3, pad=False)
+    d.poly_contact(sae_contact, level_1)
+    d.mcon(sae_contact, level_1, pad=False)
 
-    # connect SAEB on the lowest level and SAE on the highest, which is the SAE strap
+    # connect SAEB on the lowest level and SAEL on the highest
     split_gate(row, ml, 150, 150, 0)
     split_gate(row, ms_1, 150, 250, 170)
     split_gate(row, ms_2, 150, 250, 170)
     d.mcon(saeb_x, level_1)
     d.track(level_1, ms_1 + 170, saeb_x)
     d.via(SAEB_X, level_1)
-    d.track(level_3, TRACK // 2, WIDTH - TRACK // 2)
-    d.via(SAE_X, level_3)
+    d.track(level_3, ms_1 - 170, SAEL_X)
+    d.via(SAEL_X, level_3)
+
+    # run the SAE strap across the cell and up to the inverter's gate only
+    # The drop to the gate contact is narrowed to keep clear of the SAEB track's end.
+    strap_y = (240 + level_1 - TRACK // 2) // 2
+    d.track(strap_y, TRACK // 2, WIDTH - TRACK // 2)
+    d.box("met1", sae_contact - 115, strap_y, sae_contact + 115, level_1 + 145)
 
     # join the drains
     for index in (0, 1, 2, 3, 5):
@@ -778,6 +792,7 @@ def draw_slave(row, mab_x):
     row.to_vss(columns[4], n_li[4])
     row.to_vdd(inverter_p.x(1), inverter_p_li[1])
     row.to_vss(inverter_n.x(1), inverter_n_li[1])
+    return strap_y
 
 
 def draw_colslice(layout, colwr, colwr_height, colwr_ports, colrd, colrd_height, colrd_ports):

@@ -230,7 +230,7 @@ C {lab_pin.sym} 3620 -370 0 1 {name=l_MEP_D lab=SAEB}
 C {lab_pin.sym} 3580 -400 0 0 {name=l_MEP_G lab=SAE}
 C {lab_pin.sym} 3620 -430 0 1 {name=l_MEP_S lab=VDD}
 C {lab_pin.sym} 3620 -400 0 1 {name=l_MEP_B lab=VDD}
-T {small SAE loads: 16 columns share SAE} 3660 -420 0 0 0.2 0.2 {}
+T {small SAE load: 16 columns share SAE, only this gate sits on it} 3660 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -250 0 0 {name=MEN
 L=0.15
 W=0.42
@@ -325,7 +325,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 4420 -220 0 1 {name=l_MGP_D lab=MA}
-C {lab_pin.sym} 4380 -250 0 0 {name=l_MGP_G lab=SAE}
+C {lab_pin.sym} 4380 -250 0 0 {name=l_MGP_G lab=SAEL}
 C {lab_pin.sym} 4420 -280 0 1 {name=l_MGP_S lab=MI}
 C {lab_pin.sym} 4420 -250 0 1 {name=l_MGP_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 -400 0 0 {name=MBP
@@ -422,7 +422,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 5620 -430 0 1 {name=l_MHN_D lab=MA}
-C {lab_pin.sym} 5580 -400 0 0 {name=l_MHN_G lab=SAE}
+C {lab_pin.sym} 5580 -400 0 0 {name=l_MHN_G lab=SAEL}
 C {lab_pin.sym} 5620 -370 0 1 {name=l_MHN_S lab=MF}
 C {lab_pin.sym} 5620 -400 0 1 {name=l_MHN_B lab=VSS}
 T {master feedback gate, closed while SAE is high; 0.84 um loads MF against the kick of MAB's edge} 5660 -420 0 0 0.2 0.2 {}
@@ -461,7 +461,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 6020 -430 0 1 {name=l_MSN_D lab=SL}
-C {lab_pin.sym} 5980 -400 0 0 {name=l_MSN_G lab=SAE}
+C {lab_pin.sym} 5980 -400 0 0 {name=l_MSN_G lab=SAEL}
 C {lab_pin.sym} 6020 -370 0 1 {name=l_MSN_S lab=MAB}
 C {lab_pin.sym} 6020 -400 0 1 {name=l_MSN_B lab=VSS}
 T {slave transmission gate, open while SAE is high} 6060 -420 0 0 0.2 0.2 {}
@@ -598,7 +598,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 7220 -220 0 1 {name=l_MLP_D lab=SL}
-C {lab_pin.sym} 7180 -250 0 0 {name=l_MLP_G lab=SAE}
+C {lab_pin.sym} 7180 -250 0 0 {name=l_MLP_G lab=SAEL}
 C {lab_pin.sym} 7220 -280 0 1 {name=l_MLP_S lab=SF}
 C {lab_pin.sym} 7220 -250 0 1 {name=l_MLP_B lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 7600 -400 0 0 {name=MOP
@@ -640,3 +640,42 @@ C {lab_pin.sym} 7620 -280 0 1 {name=l_MON_D lab=Q}
 C {lab_pin.sym} 7580 -250 0 0 {name=l_MON_G lab=SL}
 C {lab_pin.sym} 7620 -220 0 1 {name=l_MON_S lab=VSS}
 C {lab_pin.sym} 7620 -250 0 1 {name=l_MON_B lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 -400 0 0 {name=MLSP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 8020 -370 0 1 {name=l_MLSP_D lab=SAEL}
+C {lab_pin.sym} 7980 -400 0 0 {name=l_MLSP_G lab=SAEB}
+C {lab_pin.sym} 8020 -430 0 1 {name=l_MLSP_S lab=VDD}
+C {lab_pin.sym} 8020 -400 0 1 {name=l_MLSP_B lab=VDD}
+T {local SAE buffer: drives the column's four SAE gates with a sharp edge off the strap} 8060 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 -250 0 0 {name=MLSN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0
+nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 8020 -280 0 1 {name=l_MLSN_D lab=SAEL}
+C {lab_pin.sym} 7980 -250 0 0 {name=l_MLSN_G lab=SAEB}
+C {lab_pin.sym} 8020 -220 0 1 {name=l_MLSN_S lab=VSS}
+C {lab_pin.sym} 8020 -250 0 1 {name=l_MLSN_B lab=VSS}
