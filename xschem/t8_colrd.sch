@@ -659,7 +659,7 @@ C {lab_pin.sym} 8020 -370 0 1 {name=l_MLSP_D lab=SAEL}
 C {lab_pin.sym} 7980 -400 0 0 {name=l_MLSP_G lab=SAEB}
 C {lab_pin.sym} 8020 -430 0 1 {name=l_MLSP_S lab=VDD}
 C {lab_pin.sym} 8020 -400 0 1 {name=l_MLSP_B lab=VDD}
-T {local SAE buffer: drives the column's four SAE gates with a sharp edge off the strap} 8060 -420 0 0 0.2 0.2 {}
+T {local SAE buffer: the 0.84 um pMOS drives the capture edge into four gates, so the strap sees one small gate} 8060 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8000 -250 0 0 {name=MLSN
 L=0.15
 W=0.42
