@@ -205,7 +205,7 @@ xblow low_in 0 0 vdd vdd LOW sky130_fd_sc_hd__buf_2
 * row decoder and delay line, each with its own RDEN
 xdec A0 A1 A2 A3 SELR RDEN_DEC LOW RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWL16 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWL16 vdd 0 t8_rowdec
 xsd RDEN_SD C0 C1 C2 C3 SAE vdd 0 t8_sdelay
-csae SAE 0 101f
+csae SAE 0 44f
 * SAE forced from the bench only while the trip point is found
 rsaeforce sae_force SAE 1e12
 

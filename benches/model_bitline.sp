@@ -61,7 +61,7 @@ xbdlow 0 0 0 vdd vdd DLOW sky130_fd_sc_hd__buf_2
 
 * row decoder
 xdec A0 A1 A2 A3 SELR RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWL16 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWL16 vdd 0 t8_rowdec
-csae SAE 0 101f
+csae SAE 0 44f
 * wordline loads of the other 12 columns (estimate)
 crwl0 RWL0 0 36.9f
 cwwl0 WWL0 0 45.1f

@@ -62,7 +62,7 @@ xbc3 c3_in 0 0 vdd vdd C3 sky130_fd_sc_hd__buf_2
 
 * delay line into two columns and the SAE load of the other 14 (estimate)
 xsd RDEN C0 C1 C2 C3 SAE vdd 0 t8_sdelay
-csae SAE 0 101f
+csae SAE 0 44f
 xrda rbla PCHN SAE SEN qa vdd 0 t8_colrd
 crbla rbla 0 9.4f
 cqa qa 0 10f

@@ -68,7 +68,7 @@ xdec AQ0 AQ1 AQ2 AQ3 SELR RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8
 xsd RDEN CODE0 CODE1 CODE2 CODE3 SAE vdd 0 t8_sdelay
 
 * loads of the columns left out (estimate)
-csae SAE 0 101f
+csae SAE 0 44f
 cpchn PCHN 0 136f
 csen SEN 0 47f
 cwren WREN 0 140f

@@ -125,8 +125,9 @@ crbl9_15 rbl9_15 0 9.4f
 * The chain stops after the selected tap, so only the longest code runs every tap.
 xbrden15 rden_in 0 0 vdd vdd RDEN15 sky130_fd_sc_hd__buf_4
 xdelay15 RDEN15 HIGH HIGH HIGH HIGH SAE15 vdd 0 t8_sdelay
-* SAE load of 16 drawn columns: 2.6 fF of latch gates and 4.63 fF of extracted wiring each
-csae15 SAE15 0 116f
+* SAE load of 16 drawn columns: the local buffer's input, about 1.0 fF, and 2.13 fF of
+* extracted strap each
+csae15 SAE15 0 50f
 
 .control
 set num_threads=1

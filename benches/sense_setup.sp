@@ -13,8 +13,9 @@ xbpch pch_in 0 0 vdd vdd PCH_N sky130_fd_sc_hd__buf_8
 xbsen sen_in 0 0 vdd vdd SEN sky130_fd_sc_hd__buf_4
 xbrwl rwl_in 0 0 vdd vdd RWL sky130_fd_sc_hd__buf_4
 xbsae sae_in 0 0 vdd vdd SAE sky130_fd_sc_hd__buf_8
-* SAE load of the 15 other columns (estimate)
-csae SAE 0 30f
+* SAE load of the 15 other drawn columns: the local buffer's input, about 1.0 fF, and 2.13 fF of
+* extracted strap each
+csae SAE 0 47f
 
 * read column on 16 cells, Q into a kit flip-flop and 10 fF
 xd RBLD PCH_N SAE SEN QD vdd 0 t8_colrd

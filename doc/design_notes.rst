@@ -1462,13 +1462,21 @@ With the first drawing of t8_colrd and t8_colwr in the macro bench (schematic de
 to 8.77 ns and the calibration held code 1 where it had held 5. SAE rose over about 3 ns and
 peaked at 1.25 V of 1.4 V before the delay line ended its pulse, so the latches switched slowly and
 Q settled 4 ns after SAE. Each extracted t8_colrd carried 6.9 fF of wiring on SAE beside its 2.6 fF
-of gates, about 150 fF over 16 columns, against about 42 fF on the schematic, because the SAE inverter
-sat two latch rows away from the strap. The inverter now sits beside the strap in the second latch
-row, which takes SAE's wiring to 4.63 fF a column, and the delay line's SAE driver is three times
-as wide (header 24 um, tap pull-ups 12 um, pull-down 6 um). In the delay line's read bench at
-ss_1v40_m40, -40 C, with the 16 drawn columns, SAE then reached 1.41 V with a 1.06 ns rise (10% to
-90%) where it had peaked at 1.25 V. The benches whose other columns are left out now load SAE,
-PCH_N, SEN and WREN with the extracted wiring of a drawn column beside the gate loads.
+of latch gates, about 150 fF over 16 columns, against about 42 fF on the schematic, because the SAE
+inverter sat two latch rows away from the strap.
+
+Moving the SAE inverter beside the strap took SAE's wiring to 4.63 fF a column, and a delay line
+with a driver three times as wide brought SAE to the full supply, but the edge still took about
+1.1 ns at ss_1v40_m40 and the access time stayed at 8.83 ns. Each column now has a local SAE
+buffer: the strap drives only the SAE inverter (MEP, MEN), and a second small inverter (MLSP, MLSN)
+drives the column's own SAEL to the latches' transmission gates, so the strap carries 2.13 fF of
+wiring and about 1.0 fF of gate a column, close to the load that the delay line's driver was sized
+for, and the driver went back to its first widths. SAEB now leads SAEL by one inverter where it
+lagged SAE before, so both latches see the same short overlap of their two gates as before, in the
+other order. The sense_setup bench at ss_1v40_m40 still captured both data values, and the
+delay line's read bench fired SAE once in each of three reads at both skewed corners and
+temperatures. The benches whose other columns are left out now load SAE, PCH_N, SEN and WREN with
+the extracted wiring of a drawn column beside the gate loads.
 
 The drawn delay line is about twice as slow as its schematic
 ------------------------------------------------------------
@@ -1487,8 +1495,8 @@ lower than the schematic's. Placing the chain and the tap select more compactly 
 A finger width that the placer could not space
 ----------------------------------------------
 
-The wider SAE driver is drawn as equal parallel fingers. At 4 um fingers the delay line's placer
-put two columns 0.38 um short of nsdm.1 apart in one row (KLayout, at 47.6 um, 47.975 um), while 3,
-5 and 6 um fingers gave a clean strip. The strip uses 6 um fingers. The placer does not check
+Devices wider than 6 um are drawn as equal parallel fingers. With the wider SAE driver and 4 um
+fingers the delay line's placer put two columns closer than nsdm.1 allows (0.38 um) in one row
+(KLayout, at 47.6 um, 47.975 um), while 3, 5 and 6 um fingers gave a clean strip. The placer does not check
 implant spacing between columns itself, so the DRC run after each change of the delay line stays
 the check.

@@ -39,10 +39,9 @@ WWL_GATES_F = 2.0e-15
 READ_WORDLINE_F_PER_CELL = 6.30e-15 / 4
 WRITE_WORDLINE_F_PER_CELL = 7.05e-15 / 4
 
-# SAE load of the 14 columns left out: one t8_colrd's SAE input takes 2.5 to 2.8 fF of charge
-# over its rise at ss_1v40_m40 (2.6 fF a column), and its extraction adds 4.63 fF of strap and
-# wiring.
-SAE_LOAD = "101f"
+# SAE load of the 14 columns left out: each column's strap drives only its local SAE buffer's
+# input inverter (0.42 um nMOS and pMOS, about 1.0 fF), and its extraction adds 2.13 fF of strap.
+SAE_LOAD = "44f"
 
 
 def edge_time(cycle):

@@ -32,9 +32,9 @@ PULSE_SIDE = 1.2
 SELECT_W = 1.68
 
 # SAE driver: header, tap pull-ups and the pull-down that ends the pulse
-DONE_WP = 24.0
-DRIVE_WP = 12.0
-DRIVE_WN = 6.0
+DONE_WP = 8.0
+DRIVE_WP = 4.0
+DRIVE_WN = 2.0
 EN_WP = 1.0
 EN_WN = 1.68
 
