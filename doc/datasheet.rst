@@ -294,8 +294,10 @@ macro bench, the recal bench and the margin bench hold at each corner are given 
 Area
 ----
 
-The bitcell and both tiles are drawn. Their areas come from the tile's sign-off of 2026-12-25
-(bounding boxes, with each tile's tap row).
+The bitcell, both tiles, the read and write columns and the delay line are drawn. Their areas are
+the sign-off's bounding boxes (``CELL.area_um2``), each tile with its tap row; the columns' boxes
+are 6.11 um wide because the shared VSS line at the column edge and its via pads reach 0.16 um past
+the 5.95 um pitch.
 
 ===========================  ==============================================================
 Item                         Area
@@ -303,28 +305,42 @@ Item                         Area
 t8_tile, 4 x 4 cells         199.04 um2 (24.20 um x 8.225 um)
 bit, inside t8_tile          12.44 um2 (9.52 um2 at the cell pitch of 5.95 um x 1.60 um)
 t8_rtile, one replica row    82.89 um2
+t8_colrd, one read column    97.09 um2 (5.95 um pitch x 15.89 um)
+t8_colwr, one write column   29.27 um2 (5.95 um pitch x 4.79 um)
+t8_sdelay, delay-line strip  8,437.6 um2 (95.20 um x 88.63 um)
 ===========================  ==============================================================
 
-The periphery has no layout yet, so the macro's area is an estimate with this basis, counted on the
-netlists of commit ca4b7c5. The delay line's 29 MIM capacitors (375 um2 of metal-3 plate) lie over
-its devices and are not counted apart.
+The row decoder, the control and the calibration logic are not drawn yet, so the macro's area is
+an estimate (``scripts/area.py`` on the drawn GDS files), before routing between the blocks.
 
 =====================================  ===============  ================================================
 Part                                   Area (um2)       Basis
 =====================================  ===============  ================================================
-array, 16 t8_tile                      3,185            drawn tile area
-replica row, 4 t8_rtile                332              drawn tile area
-kit cells (t8_ctrl, taps, drivers)     1,216            105 kit cells in t8_ctrl and in the macro,
-                                                        at the areas of the kit's Liberty
-custom periphery                       3,731            1,866 um of device width in t8_rowdec,
-                                                        t8_sdelay, 16 t8_colrd and 16 t8_colwr, at
-                                                        2.0 um2 a micrometre of width (kit cells:
-                                                        dfxtp_1 1.6, mux2_1 1.9, inv_1 2.3)
-routing allowance                      1,484            30% of the periphery
-total, without the calibration logic   about 9,900      about 39 um2 a data bit
+array, 16 t8_tile                      3,008            31.60 um at the tile pitch x 95.20 um
+replica row, 4 t8_rtile                295              3.10 um x 95.20 um
+column slices, 16 columns              1,969            drawn t8_colwr over t8_colrd, 20.68 um x 95.20 um
+delay-line strip                       8,438            drawn t8_sdelay
+row decoder (estimate)                 1,407            703.3 um of device width in t8_rowdec at 2.0 um2
+                                                        a micrometre of width
+control and kit cells (estimate)       4,054            105 kit cells, 1,216 um2 at the kit's Liberty
+                                                        areas, placed at the flow's 30% utilisation
+calibration logic                      2,876            the routed block of the stock flow
+total                                  about 22,000     about 86 um2 a data bit
 =====================================  ===============  ================================================
 
-The calibration logic is synthesised from tonwell8_cal and is not in the total.
+The delay line is drawn as a wire-bound strip of rows and routing channels, and it alone is larger
+than the 7,000 um2 that the floorplan aims at for the whole macro.
+
+.. image:: layout_slice.png
+   :alt: t8_tile over two column slices
+
+The drawn t8_tile over two column slices, t8_colwr over t8_colrd, the second one mirrored
+(``doc/layout_png.py`` on the GDS files that ``make layout`` writes).
+
+.. image:: layout_sdelay.png
+   :alt: t8_sdelay beside t8_tile
+
+The delay-line strip beside the tile, at the same scale.
 
 .. image:: t8_tile.png
    :alt: t8_tile layout, 4 x 4 cells with the tap row

@@ -42,6 +42,12 @@ EN_WN = 1.68
 # single stages before it are too early for any GO: they are held by their static enable, and
 # their rising pMOS sit on VDD.
 FIRST_GO = 4
+
+# The segment enables run beside START and the GO lines in the drawn strip, and START's fall at
+# the end of a read coupled EN15 267 mV below VSS at ff, 1.95 V, 125 C through a 0.42 um pull-down,
+# so every enable is driven by twice that.
+EN_HOLD_WP = 0.84
+EN_HOLD_WN = 0.84
 GO_WP = 1.5
 GO_WN = 1.0
 # IN reaches the GO starters from segment FIRST_LATE on through a buffer of its own (START), so
@@ -151,14 +157,16 @@ def build():
         group, step = divmod(segment, 4)
         term, term_b = low[step]
         if group == 0:
-            sheet.gate(f"E{segment}", x, y, f"EN{segment}", "H1B", term_b, 0.42, 0.42)
+            sheet.gate(f"E{segment}", x, y, f"EN{segment}", "H1B", term_b, EN_HOLD_WP, EN_HOLD_WN)
         elif group < 3:
             high, higher_b = ("H1", "CODEB3") if group == 1 else ("CODE3", "H3B")
             sheet.gate(f"X{segment}", x, y, f"X{segment}", high, term, 0.42, 0.42)
-            sheet.gate(f"E{segment}", x + 200, y, f"EN{segment}", higher_b, f"X{segment}", 0.42, 0.42)
+            sheet.gate(f"E{segment}", x + 200, y, f"EN{segment}", higher_b, f"X{segment}",
+                       EN_HOLD_WP, EN_HOLD_WN)
         else:
             sheet.gate(f"X{segment}", x, y, f"X{segment}", "H3", term, 0.42, 0.42)
-            sheet.inverter(f"E{segment}", x + 200, y, f"EN{segment}", f"X{segment}", 0.84, 0.42, lp=OFF_L)
+            sheet.inverter(f"E{segment}", x + 200, y, f"EN{segment}", f"X{segment}", 2 * EN_HOLD_WP,
+                           EN_HOLD_WN, lp=OFF_L)
         enables[segment] = f"EN{segment}"
         x += 400
 

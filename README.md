@@ -206,6 +206,58 @@ simulates the cell's schematic.
 
 ![t8_tile](doc/t8_tile.png)
 
+## Drawn periphery
+
+The read column t8_colrd and the write column t8_colwr are drawn by `layout/t8_col.py`
+(klayout.db) at the cell's 5.95 um column pitch, t8_colwr directly under the tile's tap row and
+t8_colrd under t8_colwr, so that the tile's metal-2 bitlines and supply lines run on into them.
+WBL and WBLB end in t8_colwr, RBL passes through it into t8_colrd. WREN, PCH_N, SEN and SAE
+are metal-1 straps from edge to edge, so that the 16 slices join by abutment, every odd slice
+mirrored as the tile's odd columns are. Q leaves each slice at its bottom edge on metal 2, and
+WDATA enters there on a line of its own that passes down through t8_colrd, so that the data of a
+column enter and leave at the same edge. Each column buffers SAE locally: the strap drives one
+small inverter, and a second one drives the column's latches.
+
+t8_sdelay is drawn by `layout/t8_sdelay.py` from its netlist as a strip as wide as the 16 columns,
+to sit under them with SAE along its top edge. The read-port stacks of the chain are drawn as the
+cell's read port (0.84 um wide, two 0.15 um gates on one vertical diffusion), each between two like
+stacks, with a shorted dummy at each end of a row. The logic sits in rows above the chain, and a
+row-and-channel router of the script's own joins them. The strip is wire-bound: its extraction is
+about twice as slow as the schematic from RDEN to SAE at every code, which the calibration takes up
+by holding a lower code (design notes).
+
+Each block has a configuration of kind analog with one row on the block alone, and its layout key
+in `signoff/tonwell8.toml`, so every macro-level bench simulates the extraction of the drawn
+tiles, columns and delay line. The row decoder, the control and the calibration logic are still
+schematics or netlists.
+
+| configuration | cells | row on the block alone |
+|---|---|---|
+| `signoff/t8_colrd.toml` | t8_colrd, t8_colslice (two columns side by side, for the abutment) | colrd_keeper_hold: a precharged read bitline that a read leaves high stays above the sense inverter's trip point against 16 leaking cells, at ff_1v95_125 and sf_1v40_125 |
+| `signoff/t8_colwr.toml` | t8_colwr | colwr_write_low: the low write bitline reaches 0.1 VDD within 3 ns of WREN at fs_1v40_m40 |
+| `signoff/t8_sdelay.toml` | t8_sdelay, with 16 drawn t8_colrd on SAE | sdelay_reads_drawn: SAE fires once in each of three reads at code 5, at both skewed corners and both ends of the temperature range |
+
+`tests/faults/colrd_sae_strap_short.patch` stops t8_colrd's SAE strap short of the slice's right
+edge, a slip that leaves a lone t8_colrd whole. LVS of t8_colslice catches it, because the mirrored
+column's SAE is cut off from the port.
+
+| block | width x height (um) | area (um2) |
+|---|---|---|
+| t8_colrd | 5.95 (pitch) x 15.89 | 97.09 (bounding box 6.11 um wide) |
+| t8_colwr | 5.95 (pitch) x 4.79 | 29.27 (bounding box 6.11 um wide) |
+| t8_colslice, two columns | 11.90 x 20.68 | 246.09 |
+| t8_sdelay | 95.20 x 88.63 | 8,437.6 |
+
+The macro's area estimate from the drawn blocks, typed out by `scripts/area.py`, is about
+22,000 um2 before routing between the blocks: array 3,008, replica row 295, 16 column slices 1,969,
+the delay-line strip 8,438, and estimates for the row decoder (1,407), the control and the macro's
+kit cells (4,054) and the calibration logic's routed block (2,876). The delay line alone misses the
+architecture's aim of 7,000 um2 for the whole macro.
+
+![t8_tile over two column slices](doc/layout_slice.png)
+
+![t8_sdelay beside t8_tile](doc/layout_sdelay.png)
+
 ## Using it
 
 You need the `signoff` command, the project's sign-off tool, on the PATH. It judges every row of the
@@ -227,8 +279,8 @@ netlists the schematics and prints the hold SNM of the nominal cell at tt and 1.
 | `make` | netlists the schematics, builds the logic and the bench cores, runs the macro bench at tt (25 to 40 CPU-minutes) and prints its figures |
 | `make snm` | runs the SNM bench at tt and 1.4 V with nominal devices (a few CPU-seconds) |
 | `make generated` | types out every generated schematic, netlist, deck and the cell's Magic file again from its script (CI fails when this changes a committed file) |
-| `make test` | the same build, the pytest tests, then `signoff run` on signoff/tonwell8_tile.toml and signoff/tonwell8.toml at once, and the sum of every ngspice run's CPU time (what CI runs, about 55 minutes on 8 cores) |
-| `make layout` | writes the cell from its Magic layout and arrays it into build/layout/t8_tile.gds and t8_rtile.gds |
+| `make test` | the same build, the pytest tests, then `signoff run` on signoff/tonwell8.toml with the drawn blocks' configurations (tonwell8_tile, t8_colrd, t8_colwr, t8_sdelay) one after another beside it, and the sum of every ngspice run's CPU time (what CI runs) |
+| `make layout` | writes the cell from its Magic layout, arrays it into build/layout/t8_tile.gds and t8_rtile.gds, and draws t8_colrd, t8_colwr, t8_colslice and t8_sdelay |
 | `make crossings` | runs the block benches where the process, supply and temperature ranges cross (about 25 minutes, outside CI) |
 | `signoff sim signoff/tonwell8.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
@@ -240,13 +292,13 @@ netlists the schematics and prints the hold SNM of the nominal cell at tt and 1.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics with their symbols |
-| layout/ | the bit cell in Magic and the script that arrays it into t8_tile and t8_rtile |
-| spice/ | the array (typed out by `scripts/gen_array.py`) and the macro |
+| layout/ | the bit cell in Magic, the script that arrays it into t8_tile and t8_rtile, and the scripts that draw the column slice and the delay line |
+| spice/ | the array (typed out by `scripts/gen_array.py`), the macro and the two-column slice |
 | rtl/ | the calibration logic, its d_cosim wrapper and the real-number model |
 | benches/ | ngspice benches, the SystemVerilog bench core, and the logic's testbench and reset test |
 | measure/ | measurement code for access time and energy by block, SNM, bitline margin and sense slack, rails, and the model bench with its cocotb testbench |
 | flow/ | the logic's OpenROAD flow script, its configuration and constraints, its timing and power reports |
 | scripts/ | generators of the regular schematics, the array and the benches, the model sweep, and the sign-off run's CPU sum |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits, the drawn periphery's corners and the pending list |
 | doc/ | datasheet, design review table, design notes, the plots with the scripts that draw them, and the script that types out the results table |
 | tests/ | pytest tests; tests/cases holds inputs written here |
