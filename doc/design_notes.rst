@@ -1500,3 +1500,14 @@ fingers the delay line's placer put two columns closer than nsdm.1 allows (0.38 
 (KLayout, at 47.6 um, 47.975 um), while 3, 5 and 6 um fingers gave a clean strip. The placer does not check
 implant spacing between columns itself, so the DRC run after each change of the delay line stays
 the check.
+
+A static enable coupled below ground in the drawn delay line
+------------------------------------------------------------
+
+The rails bench on the drawn delay line (``signoff sim`` at ff_1v95_125) found EN15, the enable of
+the last segment, 241.7 mV below VSS at -40 C and 266.9 mV at 125 C, against the 200 mV of the
+rails row, when START fell at the end of a read. The router had run EN15 beside START, which
+couples 9.5 fF into EN15's 25 fF, and EN15 was held low by one 0.42 um nMOS. Every segment
+enable is now driven by gates twice as wide (0.84 um in the NAND stacks and the inverters'
+nMOS, 1.68 um in the inverters' pMOS), which took the delay line's worst net to 168.9 mV above VDD
+(DN1, at 125 C) in the same bench. The strip grew from 88.63 um to 93.20 um tall.
