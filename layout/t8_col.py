@@ -679,12 +679,12 @@ def draw_master(row, mab_x):
     # round MAB's column, which lines up with row D's, and the SN inverter ends the row next
     # to SN's line. The local SAE buffer shares the last supply column, and its drain stands
     # off from its gate so that the gate contact keeps clear of the drain crossing the levels.
-    columns = [mab_x + offset for offset in (-605, 0, 615, 1280, 2300, 2980, 3490, 4115)]
+    columns = [mab_x + offset for offset in (-605, 0, 615, 1280, 2300, 2980, 3490, 4120)]
     mb_1, mb_2, mc, mh, mg, mx, mls = (mab_x + offset
                                        for offset in (-340, 340, 940, 1790, 2640, 3275, 3765))
     gates = [(mb_1, 150, 420, 250, 630), (mb_2, 150, 420, 250, 630), (mc, 150, 840, 250, 420),
              (mh, 150, 840, 250, 840), (mg, 150, 840, 150, 840), (mx, 150, 840, 150, 840),
-             (mls, 150, 420, 150, 840)]
+             (mls, 150, 420, 200, 840)]
     (_, n_li), (_, p_li) = paired(row, columns, gates, [420, 420, 840, 840, 840, 840, 840, 420],
                                   [630, 630, 630, 840, 840, 840, 840, 840])
 
@@ -697,7 +697,7 @@ def draw_master(row, mab_x):
     # connect SAEB on the lowest level and SAEL on the highest
     split_gate(row, mg, 150, 150, 0)
     split_gate(row, mh, 150, 250, 170)
-    shared_gate(row, mls, 150, 150, level_1)
+    shared_gate(row, mls, 150, 200, level_1)
     d.mcon(mls, level_1, pad=False)
     d.track(level_1, mh + 170, mls)
     d.via(SAEB_X, level_1)

@@ -641,7 +641,7 @@ C {lab_pin.sym} 7580 -250 0 0 {name=l_MON_G lab=SL}
 C {lab_pin.sym} 7620 -220 0 1 {name=l_MON_S lab=VSS}
 C {lab_pin.sym} 7620 -250 0 1 {name=l_MON_B lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 8000 -400 0 0 {name=MLSP
-L=0.15
+L=0.2
 W=0.84
 nf=1
 mult=1
@@ -659,7 +659,7 @@ C {lab_pin.sym} 8020 -370 0 1 {name=l_MLSP_D lab=SAEL}
 C {lab_pin.sym} 7980 -400 0 0 {name=l_MLSP_G lab=SAEB}
 C {lab_pin.sym} 8020 -430 0 1 {name=l_MLSP_S lab=VDD}
 C {lab_pin.sym} 8020 -400 0 1 {name=l_MLSP_B lab=VDD}
-T {local SAE buffer: the 0.84 um pMOS drives the capture edge into four gates, so the strap sees one small gate} 8060 -420 0 0 0.2 0.2 {}
+T {local SAE buffer: the 0.84 um pMOS drives the capture edge into four gates, so the strap sees one small gate; L = 0.2, off in standby (1.1 nA/um at ff, 1.95 V, 125 C)} 8060 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8000 -250 0 0 {name=MLSN
 L=0.15
 W=0.42
