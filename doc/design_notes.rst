@@ -1470,13 +1470,17 @@ with a driver three times as wide brought SAE to the full supply, but the edge s
 1.1 ns at ss_1v40_m40 and the access time stayed at 8.83 ns. Each column now has a local SAE
 buffer: the strap drives only the SAE inverter (MEP, MEN), and a second small inverter (MLSP, MLSN)
 drives the column's own SAEL to the latches' transmission gates, so the strap carries 2.13 fF of
-wiring and about 1.0 fF of gate a column, close to the load that the delay line's driver was sized
-for, and the driver went back to its first widths. SAEB now leads SAEL by one inverter where it
-lagged SAE before, so both latches see the same short overlap of their two gates as before, in the
-other order. The sense_setup bench at ss_1v40_m40 still captured both data values, and the
-delay line's read bench fired SAE once in each of three reads at both skewed corners and
-temperatures. The benches whose other columns are left out now load SAE, PCH_N, SEN and WREN with
-the extracted wiring of a drawn column beside the gate loads.
+wiring and about 1.0 fF of gate a column. SAEB now leads SAEL by one inverter where it lagged SAE
+before, so both latches see the same short overlap of their two gates as before, in the other
+order. The buffer's pMOS first had L = 0.15 um, which raised the macro's standby current at
+ff_1v95_125 from 0.40 uA to 2.59 uA, and now has L = 0.2 um.
+
+With the buffers, the driver's width set the code that the calibration held at ss_1v40_m40
+(macro bench, ``signoff sim``): with the first widths it held code 1, and word 4 then read 0xFFFF
+for 0x5555, 8 bit errors; three times as wide it held code 4 and read in 9.20 ns; twice as wide it
+held code 3 and read in 8.33 ns, every bit right. The delay line keeps twice its first widths. The
+read access row is not met at ss_1v40_m40 (design review and pending list). At tt the access time
+is about 3.0 ns.
 
 The drawn delay line is about twice as slow as its schematic
 ------------------------------------------------------------
@@ -1495,9 +1499,10 @@ lower than the schematic's. Placing the chain and the tap select more compactly 
 A finger width that the placer could not space
 ----------------------------------------------
 
-Devices wider than 6 um are drawn as equal parallel fingers. With the wider SAE driver and 4 um
-fingers the delay line's placer put two columns closer than nsdm.1 allows (0.38 um) in one row
-(KLayout, at 47.6 um, 47.975 um), while 3, 5 and 6 um fingers gave a clean strip. The placer does not check
+Devices wider than 8 um are drawn as equal parallel fingers. With the SAE driver three times as
+wide and 4 um fingers the delay line's placer put two columns closer than nsdm.1 allows (0.38 um)
+in one row (KLayout, at 47.6 um, 47.975 um), while 3, 5 and 6 um fingers gave a clean strip. With
+the driver twice as wide, 5.33 um fingers failed DRC and 8 um fingers passed. The placer does not check
 implant spacing between columns itself, so the DRC run after each change of the delay line stays
 the check.
 

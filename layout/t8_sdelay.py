@@ -146,7 +146,7 @@ class Row:
 
 
 # Wide devices are drawn as equal parallel fingers, so that the SAE driver's columns fit a row.
-MAX_FINGER = 6000
+MAX_FINGER = 8000
 
 
 def read_netlist(path):

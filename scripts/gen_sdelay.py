@@ -32,9 +32,13 @@ PULSE_SIDE = 1.2
 SELECT_W = 1.68
 
 # SAE driver: header, tap pull-ups and the pull-down that ends the pulse
-DONE_WP = 8.0
-DRIVE_WP = 4.0
-DRIVE_WN = 2.0
+# Twice the widths that the schematic's 50 fF of SAE needed: the drawn strip carries SAE along
+# its length. Three times as wide held the macro's code at 4 at ss, 1.4 V, -40 C and read 0.87 ns
+# later than this, and the first widths let the calibration settle on code 1, one step above the
+# shortest tap, which then misread a word.
+DONE_WP = 16.0
+DRIVE_WP = 8.0
+DRIVE_WN = 4.0
 EN_WP = 1.0
 EN_WN = 1.68
 
