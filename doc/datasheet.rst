@@ -307,7 +307,7 @@ bit, inside t8_tile          12.44 um2 (9.52 um2 at the cell pitch of 5.95 um x 
 t8_rtile, one replica row    82.89 um2
 t8_colrd, one read column    97.09 um2 (5.95 um pitch x 15.89 um)
 t8_colwr, one write column   29.27 um2 (5.95 um pitch x 4.79 um)
-t8_sdelay, delay-line strip  8,437.6 um2 (95.20 um x 88.63 um)
+t8_sdelay, delay-line strip  8,712.7 um2 (95.20 um x 91.52 um)
 ===========================  ==============================================================
 
 The row decoder, the control and the calibration logic are not drawn yet, so the macro's area is
@@ -319,13 +319,13 @@ Part                                   Area (um2)       Basis
 array, 16 t8_tile                      3,008            31.60 um at the tile pitch x 95.20 um
 replica row, 4 t8_rtile                295              3.10 um x 95.20 um
 column slices, 16 columns              1,969            drawn t8_colwr over t8_colrd, 20.68 um x 95.20 um
-delay-line strip                       8,438            drawn t8_sdelay
+delay-line strip                       8,713            drawn t8_sdelay
 row decoder (estimate)                 1,407            703.3 um of device width in t8_rowdec at 2.0 um2
                                                         a micrometre of width
 control and kit cells (estimate)       4,054            105 kit cells, 1,216 um2 at the kit's Liberty
                                                         areas, placed at the flow's 30% utilisation
 calibration logic                      2,876            the routed block of the stock flow
-total                                  about 22,000     about 86 um2 a data bit
+total                                  about 22,300     about 87 um2 a data bit
 =====================================  ===============  ================================================
 
 The delay line is drawn as a wire-bound strip of rows and routing channels, and it alone is larger

@@ -1516,3 +1516,20 @@ couples 9.5 fF into EN15's 25 fF, and EN15 was held low by one 0.42 um nMOS. Eve
 enable is now driven by gates twice as wide (0.84 um in the NAND stacks and the inverters'
 nMOS, 1.68 um in the inverters' pMOS), which took the delay line's worst net to 168.9 mV above VDD
 (DN1, at 125 C) in the same bench. The strip grew from 88.63 um to 93.20 um tall.
+
+What the drawn blocks broke in the first whole run
+--------------------------------------------------
+
+The clean-clone run of 930929d (2026-12-26) was the first whole run with the drawn read and
+write columns and delay line extracted in every macro-level bench. Every macro, recal and drift
+run read every bit right, and the drawn blocks' own configurations passed, but four rows and two
+planted faults of the macro's sign-off failed. The read access time at ss_1v40_m40 was 8.841 ns,
+the power with the logic 374.7 uW at tt, and six of the 50 margin samples held less than half a
+step of sense slack (0.344 steps worst, fs_1v40_m40). The model bench's tap deck measures each
+code's SAE in a 25 ns window, and at ss_1v40_m40, fs_1v40_m40 and sf_1v40_125 the drawn line's SAE
+for some code fell outside it, so the bench stopped with an error and model_access and
+model_tap_step gave no value there. The short-segment fault is judged by model_tap_step, so it
+could catch nothing. The ratioed-hold fault is judged by sdelay_reads, and its build regenerated
+the schematic but not the drawn strip, which every bench now simulates, so the patched circuit was
+never simulated. Its build now draws the strip again. The cause of the other failures is the
+drawn delay line's speed and wiring (see the notes above). They are open.

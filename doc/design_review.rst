@@ -94,7 +94,9 @@ run of its own gives figures from the clean-clone run that the README's results 
      - Budget of 3.8 ns to the wordline, latch and tap mux built from transistors, muxes ahead of
        the flops.
      - read_access row, macro bench
-     - met; 6.17 ns at ss_1v40_m40, 2.32 ns at tt
+     - met on the schematic periphery (6.17 ns at ss_1v40_m40, 2.32 ns at tt); not met with the
+       drawn columns and delay line extracted, 8.841 ns at ss_1v40_m40 and 2.972 ns at tt in the
+       clean-clone run of 930929d (2026-12-26), pending
    * - F10
      - Whole-macro benches of 30 to 48 CPU-minutes a corner would take CI near an hour.
      - risk to CI time
@@ -102,7 +104,8 @@ run of its own gives figures from the clean-clone run that the README's results 
        bench prints its CPU time.
      - ``cpu_s`` of the macro and recal benches
      - met; 884 to 1,018 (macro) and 845 to 1,011 (recal) CPU-seconds a corner, within the 20
-       CPU-minutes of the budget, once the delay line stopped at its tap
+       CPU-minutes of the budget, once the delay line stopped at its tap; with the drawn blocks
+       extracted a macro run takes 1,000 to 1,200 CPU-seconds (run of 930929d)
    * - F11
      - Calibrating and measuring on one column cancels its sense inverter's offset, while an odd
        column of the macro never takes part in calibration.
@@ -117,7 +120,9 @@ run of its own gives figures from the clean-clone run that the README's results 
      - Longer gates on every cell device that is off in hold, sized from each device's off
        current measured first at that corner.
      - devleak bench, leak bench, standby_leakage row
-     - met; 0.103 uA at ff_1v95_125
+     - met; 0.103 uA at ff_1v95_125 (0.102 uA in the run of 930929d). The drawn read column's
+       local SAE buffer first had a 0.15 um pMOS that is off in standby and raised the macro's
+       standby current to 2.59 uA; it now has L = 0.2 um (macro_standby 0.403 uA)
    * - R1
      - Calibration ends at edge m and READY rises after it. A mux select that samples READY again
        in a flop still selects the calibration at m+1, so the core's first access is lost, and

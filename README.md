@@ -63,6 +63,20 @@ core's request at that edge is the last one taken.
 
 ## Results
 
+The latest clean-clone `.ci/run` (2026-12-26, commit 930929d, empty HOME, 8 cores) simulated the
+drawn t8_colrd, t8_colwr and t8_sdelay from their extraction in every macro-level bench for the
+first time. It took 3,674 s and summed 349.6 ngspice CPU-minutes. The four drawn blocks'
+configurations (tonwell8_tile, t8_colrd, t8_colwr, t8_sdelay) ended SIGNOFF PASS, and
+`signoff run signoff/tonwell8.toml` ended SIGNOFF FAIL. Every macro, recal and drift run read
+every bit right, but with the drawn delay line about twice as slow as its schematic these items
+missed: read_access at ss_1v40_m40 (8.841 ns against 8 ns), sense_slack (0.344 steps against 0.5
+at fs_1v40_m40, 6 of 50 samples below), the power target (374.7 uW with the logic against 300 uW),
+model_access and model_tap_step (no value at three corners, where the model bench's tap deck waits
+too briefly for the drawn line's SAE), and the two delay-line faults that those rows carry. All of
+them are listed in `signoff/pending`, with the attempts made so far. The results-table script
+refuses a report with unmeasured rows, so the table below is still the one of the earlier run on
+the schematic periphery.
+
 Every figure below comes from one clean-clone `.ci/run` of 2026-12-25 (commit ca4b7c5, empty
 HOME, 8 cores), whose `signoff run signoff/tonwell8.toml` judged each row at its corners (power at
 tt alone) and ran the mismatch rows with fixed seeds. Both sign-offs ended SIGNOFF PASS, and the
@@ -246,11 +260,11 @@ column's SAE is cut off from the port.
 | t8_colrd | 5.95 (pitch) x 15.89 | 97.09 (bounding box 6.11 um wide) |
 | t8_colwr | 5.95 (pitch) x 4.79 | 29.27 (bounding box 6.11 um wide) |
 | t8_colslice, two columns | 11.90 x 20.68 | 246.09 |
-| t8_sdelay | 95.20 x 88.63 | 8,437.6 |
+| t8_sdelay | 95.20 x 91.52 | 8,712.7 |
 
 The macro's area estimate from the drawn blocks, typed out by `scripts/area.py`, is about
-22,000 um2 before routing between the blocks: array 3,008, replica row 295, 16 column slices 1,969,
-the delay-line strip 8,438, and estimates for the row decoder (1,407), the control and the macro's
+22,300 um2 before routing between the blocks: array 3,008, replica row 295, 16 column slices 1,969,
+the delay-line strip 8,713, and estimates for the row decoder (1,407), the control and the macro's
 kit cells (4,054) and the calibration logic's routed block (2,876). The delay line alone misses the
 architecture's aim of 7,000 um2 for the whole macro.
 
