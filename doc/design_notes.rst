@@ -1531,5 +1531,6 @@ for some code fell outside it, so the bench stopped with an error and model_acce
 model_tap_step gave no value there. The short-segment fault is judged by model_tap_step, so it
 could catch nothing. The ratioed-hold fault is judged by sdelay_reads, and its build regenerated
 the schematic but not the drawn strip, which every bench now simulates, so the patched circuit was
-never simulated. Its build now draws the strip again. The cause of the other failures is the
-drawn delay line's speed and wiring (see the notes above). They are open.
+never simulated. Its build now draws the strip again, but the drawing script refuses the patched
+netlist (a column with a rail at both ends), so the fault cannot be planted yet. The cause of the
+other failures is the drawn delay line's speed and wiring (see the notes above). They are open.

@@ -72,7 +72,7 @@ every bit right, but with the drawn delay line about twice as slow as its schema
 missed: read_access at ss_1v40_m40 (8.841 ns against 8 ns), sense_slack (0.344 steps against 0.5
 at fs_1v40_m40, 6 of 50 samples below), the power target (374.7 uW with the logic against 300 uW),
 model_access and model_tap_step (no value at three corners, where the model bench's tap deck waits
-too briefly for the drawn line's SAE), and the two delay-line faults that those rows carry. All of
+too briefly for the drawn line's SAE), and the two planted delay-line faults. All of
 them are listed in `signoff/pending`, with the attempts made so far. The results-table script
 refuses a report with unmeasured rows, so the table below is still the one of the earlier run on
 the schematic periphery.
