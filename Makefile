@@ -152,7 +152,7 @@ test: build
 	signoff run -j $(SIGNOFF_JOBS) signoff/tonwell8.toml; macro=$$?; \
 	wait $$blocks; blocks_status=$$?; \
 	for name in $(BLOCK_CONFIGS); do echo "signoff run signoff/$$name.toml"; cat build/signoff_$$name.log; done; \
-	$(PYTHON) scripts/cpu_sum.py; cpu=$$?; \
+	$(PYTHON) scripts/cpu_sum.py build/signoff/tonwell8 $(addprefix build/signoff/,$(BLOCK_CONFIGS)); cpu=$$?; \
 	test $$macro -eq 0 && test $$blocks_status -eq 0 && test $$cpu -eq 0
 
 clean:

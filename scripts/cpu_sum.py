@@ -50,8 +50,7 @@ def open_item(pending, key):
 
 
 def main(argv):
-    folders = argv or [f"build/signoff/{name}" for name in
-                       ("tonwell8", "tonwell8_tile", "t8_colrd", "t8_colwr", "t8_sdelay")]
+    folders = argv or ["build/signoff/tonwell8", "build/signoff/tonwell8_tile"]
     try:
         seconds, unread, counted = tally(folders)
     except (OSError, ValueError) as error:
