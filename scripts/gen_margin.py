@@ -236,8 +236,6 @@ SLICE_DATA = {0: [0] * REPLICA + [0],
               2: [1] + [0] * (WORD - 1) + [0, 0],
               3: [1] * WORD + [0, 1]}
 
-
-
 # Edges after the clock edge, ns, from the model bench's control and decoder run at
 # ss_1v40_m40 (address flops 0.94 to 1.16 ns after CLK, SEL_R 1.30, RDEN 2.31 to 2.43 with a
 # 0.52 ns edge, PCH_N off 1.03 after the rising edge and on 3.46 after the falling one, RDEN

@@ -33,9 +33,9 @@ SELECT_W = 1.68
 
 # SAE driver: header, tap pull-ups and the pull-down that ends the pulse
 # Twice the widths that the schematic's 50 fF of SAE needed: the drawn strip carries SAE along
-# its length. Three times as wide held the macro's code at 4 at ss, 1.4 V, -40 C and read 0.87 ns
-# later than this, and the first widths let the calibration settle on code 1, one step above the
-# shortest tap, which then misread a word.
+# its length. At ss, 1.4 V, -40 C the macro read in 9.20 ns with three times the widths and in
+# 8.84 ns with these, and the first widths let the calibration settle on code 1, one step above
+# the shortest tap, which then misread a word.
 DONE_WP = 16.0
 DRIVE_WP = 8.0
 DRIVE_WN = 4.0
