@@ -255,6 +255,9 @@ schematics or netlists.
 edge, a slip that leaves a lone t8_colrd whole. LVS of t8_colslice catches it, because the mirrored
 column's SAE is cut off from the port.
 
+The areas are the bounding boxes (`CELL.area_um2`) that the blocks' own sign-offs printed in the
+clean-clone run of 930929d.
+
 | block | width x height (um) | area (um2) |
 |---|---|---|
 | t8_colrd | 5.95 (pitch) x 15.89 | 97.09 (bounding box 6.11 um wide) |
