@@ -314,6 +314,54 @@ async def held_recal_restarts_once(dut):
     finish(bench, "held_recal_restarts_once")
 
 
+async def recal_round(bench, start, hold, limit):
+    # RECAL high for the edges start to start + hold - 1; gives the edges, counted from start, at
+    # which READY is first seen low and then high again
+    while bench.edge < start - 1:
+        await bench.step()
+    bench.dut.RECAL.value = 1
+    fell = rose = None
+    while bench.edge < start + limit:
+        await bench.step()
+        if bench.edge == start + hold - 1:
+            bench.dut.RECAL.value = 0
+        ready = bench.value(bench.dut.READY)
+        if fell is None and ready == 0:
+            fell = bench.edge - start
+        elif fell is not None and rose is None and ready == 1:
+            rose = bench.edge - start
+        if rose is not None and bench.edge >= start + hold:
+            break
+    bench.dut.RECAL.value = 0
+    return fell, rose
+
+
+@cocotb.test()
+async def recal_after_held_recal(dut):
+    # A core that holds RECAL until READY returns, a request and its acknowledge, and sends more
+    # RECALs later: each must restart the calibration once, through the macro's clock gate.
+    bench = Bench(dut)
+    await bench.start()
+    for first_pass in (0, 5, NEVER):
+        bench.force_replica(passing_from(first_pass))
+        await bench.reset()
+        await bench.until_ready()
+        took = ready_after(RECAL_EDGES, first_pass)
+        writes = 1
+        start = bench.edge + 3
+        for turn, hold in enumerate((took + 8, took + 8, 1, 1), start=1):
+            name = f"first pass {first_pass}, RECAL {turn} held {hold} edges"
+            dut._log.info(name)
+            fell, rose = await recal_round(bench, start, hold, took + hold + 8)
+            writes += 1
+            bench.check(fell == 0, f"{name}: READY fell {fell} edges after RECAL rose, not 0")
+            bench.check(rose == took, f"{name}: READY rose {rose} edges after RECAL, not {took}")
+            bench.check(bench.replica_writes == writes,
+                        f"{name}: {bench.replica_writes} replica writes, not {writes}")
+            start = bench.edge + 3
+    finish(bench, "recal_after_held_recal")
+
+
 @cocotb.test()
 async def reset_during_calibration(dut):
     bench = Bench(dut)
@@ -424,9 +472,16 @@ def main():
     failures += [line.removeprefix("FAILED ") for line in lines if line.startswith("FAILED ")]
     checks = sum(int(line.split("checks=")[1].split()[0]) for line in lines if line.startswith("test "))
 
+    # the held RECAL case has a row of its own as well
+    held = "recal_after_held_recal"
+    if held not in tests:
+        failures.append(f"{held}: did not run")
+    held_failures = [failure for failure in failures if failure.startswith(f"{held}:")]
+
     print(f"{len(tests)} tests, {checks} checks")
     for failure in failures:
         print("FAILED", failure)
+    print(f"recal_after_held_failures = {len(held_failures)}")
     print(f"failures = {len(failures)}")
     return 0 if tests else 1
 

@@ -73,8 +73,18 @@ module tonwell8_model (
   logic       cal_sel, cal_we, cal_re, cal_pat, ready, fail;
   logic [3:0] code;
 
+  // clock gate of tonwell8_core (dlclkp_1): the enable passes while CLK is low and is held
+  // while it is high, and the logic is clocked only while the enable is high
+  logic clk_enable = 1'b1;
+  logic clk_logic;
+
+  always @(CLK, RECAL, ready)
+    if (!CLK) clk_enable = RECAL | !ready;
+
+  assign clk_logic = CLK & clk_enable;
+
   tonwell8_cal cal (
-    .clk     (CLK),
+    .clk     (clk_logic),
     .rst_n   (RST_N),
     .recal   (RECAL),
     .q       (Q),
