@@ -12,9 +12,9 @@ module cal_reset;
   logic        rst_n = 1'b0;
   logic        recal = 1'b0;
   logic [15:0] q = 16'hxxxx;
-  logic        cal_sel, cal_we, cal_re, cal_pat, ready, fail;
+  logic        cal_sel, cal_we, cal_re, cal_pat, ready, fail, recal_seen;
   logic [3:0]  code;
-  wire  [9:0]  outputs = {fail, ready, code, cal_pat, cal_re, cal_we, cal_sel};
+  wire  [10:0] outputs = {recal_seen, fail, ready, code, cal_pat, cal_re, cal_we, cal_sel};
 
   int pass_from = 5;
   int recal_mode = 0;
@@ -83,7 +83,7 @@ module cal_reset;
 
   // check the values that the reset gives
   task check_reset(string when);
-    if (outputs !== 10'b0) begin
+    if (outputs !== 11'b0) begin
       wrong++;
       $display("outputs %b %s, not all 0", outputs, when);
     end

@@ -54,12 +54,13 @@ abridge_in [CLK_BUF RST_N_BUF RECAL_BUF Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q1
 + q_d13 q_d14 q_d15] to_logic
 
 acal [q_d15 q_d14 q_d13 q_d12 q_d11 q_d10 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0
-+ recal_d rst_n_d clk_d] [fail_d ready_d code_d3 code_d2 code_d1 code_d0 cal_pat_d cal_re_d
-+ cal_we_d cal_sel_d] cal_logic
++ recal_d rst_n_d clk_d] [recal_seen_d fail_d ready_d code_d3 code_d2 code_d1 code_d0 cal_pat_d
++ cal_re_d cal_we_d cal_sel_d] cal_logic
 
 * logic outputs
-abridge_out [cal_sel_d cal_we_d cal_re_d cal_pat_d code_d0 code_d1 code_d2 code_d3 ready_d fail_d]
-+ [CAL_SEL_L CAL_WE_L CAL_RE_L CAL_PAT_L CODE_L0 CODE_L1 CODE_L2 CODE_L3 READY_L FAIL_L] from_logic
+abridge_out [cal_sel_d cal_we_d cal_re_d cal_pat_d code_d0 code_d1 code_d2 code_d3 ready_d fail_d
++ recal_seen_d] [CAL_SEL_L CAL_WE_L CAL_RE_L CAL_PAT_L CODE_L0 CODE_L1 CODE_L2 CODE_L3 READY_L
++ FAIL_L RECAL_SEEN_L] from_logic
 xsel CAL_SEL_L 0 0 VDD VDD CAL_SEL sky130_fd_sc_hd__buf_2
 xwe CAL_WE_L 0 0 VDD VDD CAL_WE sky130_fd_sc_hd__buf_2
 xre CAL_RE_L 0 0 VDD VDD CAL_RE sky130_fd_sc_hd__buf_2

@@ -1534,3 +1534,20 @@ the schematic but not the drawn strip, which every bench now simulates, so the p
 never simulated. Its build now draws the strip again, but the drawing script refuses the patched
 netlist (a column with a rail at both ends), so the fault cannot be planted yet. The cause of the
 other failures is the drawn delay line's speed and wiring (see the notes above). They are open.
+
+A RECAL held past READY's return left every later RECAL ignored
+--------------------------------------------------------------
+
+The macro clocks the calibration logic through a kit clock gate (dlclkp_1) enabled by RECAL or
+READY low. A core that holds RECAL until READY returns, a request and its acknowledge, drops
+RECAL while READY is high, and the gate closed on the edge after, before the logic had sampled
+RECAL low. Its register of RECAL (recal_seen) stayed high, so the logic took no later RECAL as a
+rise and never recalibrated until RST_N. The logic's own bench clocked it without the gate and
+the recal bench sends a one-cycle RECAL, so neither saw it. The model now gates the logic's clock
+as the macro does, and cal_tb's test recal_after_held_recal (row recal_after_held_recal) holds
+RECAL eight edges past READY's return twice and then pulses it twice: on the old logic the first
+held RECAL restarted the calibration and the three after it did nothing (27 failed checks). The
+logic now gives recal_seen as a port and the gate's enable is RECAL, recal_seen or READY low
+(or3b_1 in place of or2b_1), so the gate stays open for the edge that sees RECAL fall: cal_tb
+gives 0 failed checks and cal_reset still matches the routed netlist to the RTL.
+

@@ -380,6 +380,25 @@ run.
      - ``scripts/cpu_sum.py`` in ``make test``
      - met; the sum is printed by ``make test`` and fails it above 360 CPU-minutes unless listed
 
+Faults found in the macro with its drawn periphery
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 18 12
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - RECAL held past READY's return: the clock gate closed before the logic saw RECAL fall, so
+       later RECALs were ignored.
+     - The logic's recal_seen also opens the gate.
+     - cal_tb, row recal_after_held_recal
+     - mended (cal_tb, 2026-12-26)
+
 Planted faults
 ~~~~~~~~~~~~~~
 

@@ -11,7 +11,8 @@ module tonwell8_cal (
   output logic        cal_pat,
   output logic [3:0]  code,
   output logic        ready,
-  output logic        fail
+  output logic        fail,
+  output logic        recal_seen
 );
 
   localparam logic [15:0] CHECKERBOARD = 16'hAAAA;
@@ -29,7 +30,6 @@ module tonwell8_cal (
   logic [1:0] reset_sync;
   logic       first_ok;
   logic       match;
-  logic       recal_seen;
   logic       recal_rise;
 
   // synchronise reset release
@@ -41,7 +41,9 @@ module tonwell8_cal (
   assign match = (q == CHECKERBOARD);
 
   // detect the rise of recal
-  // A recal held high restarts the calibration once, at its first edge.
+  // A recal held high restarts the calibration once, at its first edge. recal_seen is a port,
+  // because the macro gates this logic's clock while ready is high: the gate stays open until
+  // the logic has seen recal fall, so the next rise is seen as one.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) recal_seen <= 1'b0;
     else        recal_seen <= recal;

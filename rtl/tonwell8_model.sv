@@ -70,7 +70,7 @@ module tonwell8_model (
   logic [15:0] latch;
 
   // calibration logic
-  logic       cal_sel, cal_we, cal_re, cal_pat, ready, fail;
+  logic       cal_sel, cal_we, cal_re, cal_pat, ready, fail, recal_seen;
   logic [3:0] code;
 
   // clock gate of tonwell8_core (dlclkp_1): the enable passes while CLK is low and is held
@@ -78,23 +78,24 @@ module tonwell8_model (
   logic clk_enable = 1'b1;
   logic clk_logic;
 
-  always @(CLK, RECAL, ready)
-    if (!CLK) clk_enable = RECAL | !ready;
+  always @(CLK, RECAL, recal_seen, ready)
+    if (!CLK) clk_enable = RECAL | recal_seen | !ready;
 
   assign clk_logic = CLK & clk_enable;
 
   tonwell8_cal cal (
-    .clk     (clk_logic),
-    .rst_n   (RST_N),
-    .recal   (RECAL),
-    .q       (Q),
-    .cal_sel (cal_sel),
-    .cal_we  (cal_we),
-    .cal_re  (cal_re),
-    .cal_pat (cal_pat),
-    .code    (code),
-    .ready   (ready),
-    .fail    (fail)
+    .clk        (clk_logic),
+    .rst_n      (RST_N),
+    .recal      (RECAL),
+    .q          (Q),
+    .cal_sel    (cal_sel),
+    .cal_we     (cal_we),
+    .cal_re     (cal_re),
+    .cal_pat    (cal_pat),
+    .code       (code),
+    .ready      (ready),
+    .fail       (fail),
+    .recal_seen (recal_seen)
   );
 
   assign READY = ready;

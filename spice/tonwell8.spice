@@ -69,8 +69,11 @@ xcolwr15 WBL15 WBLB15 WDATA15 WREN PCH_N VDD_WRITE VSS t8_colwr
 * logic's inputs stand still through the core's reads.
 * The logic's clock is gated while READY is high and RECAL is low, because the calibration
 * holds its code then. RECAL opens the gate in the cycle before the edge that samples it, and
-* reset drops READY, so the logic sees every edge that it acts on.
-xtap_clk_enable RECAL READY_I VSS VSS VDD_LOGIC VDD_LOGIC CLK_ENABLE sky130_fd_sc_hd__or2b_1
+* reset drops READY, so the logic sees every edge that it acts on. RECAL_SEEN, the logic's
+* register of RECAL, keeps the gate open until the logic has seen RECAL fall, so a RECAL held
+* past READY's return leaves the next one a rise.
+xtap_clk_enable RECAL RECAL_SEEN READY_I VSS VSS VDD_LOGIC VDD_LOGIC CLK_ENABLE
++ sky130_fd_sc_hd__or3b_1
 xtap_clk CLK CLK_ENABLE VSS VSS VDD_LOGIC VDD_LOGIC CLK_TAP sky130_fd_sc_hd__dlclkp_1
 xtap_rst RST_N VSS VSS VDD_LOGIC VDD_LOGIC RST_TAP sky130_fd_sc_hd__buf_1
 xtap_recal RECAL VSS VSS VDD_LOGIC VDD_LOGIC RECAL_TAP sky130_fd_sc_hd__buf_1
@@ -94,8 +97,8 @@ xtap_q15 READY_I Q15 VSS VSS VDD_LOGIC VDD_LOGIC Q_TAP15 sky130_fd_sc_hd__nor2b_
 * calibration logic
 * d_cosim puts the first node of a list on the top bit of the vector.
 abridge_in [Q_TAP15 Q_TAP14 Q_TAP13 Q_TAP12 Q_TAP11 Q_TAP10 Q_TAP9 Q_TAP8 Q_TAP7 Q_TAP6 Q_TAP5 Q_TAP4 Q_TAP3 Q_TAP2 Q_TAP1 Q_TAP0 RECAL_TAP RST_TAP CLK_TAP] [q_d15 q_d14 q_d13 q_d12 q_d11 q_d10 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 recal_d rst_n_d clk_d] t8_to_logic
-acal [q_d15 q_d14 q_d13 q_d12 q_d11 q_d10 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 recal_d rst_n_d clk_d] [fail_d ready_d code_d3 code_d2 code_d1 code_d0 cal_pat_d cal_re_d cal_we_d cal_sel_d] tonwell8_cal_model
-abridge_out [fail_d ready_d code_d3 code_d2 code_d1 code_d0 cal_pat_d cal_re_d cal_we_d cal_sel_d] [FAIL_L READY_L CODE_L3 CODE_L2 CODE_L1 CODE_L0 CAL_PAT_L CAL_RE_L CAL_WE_L CAL_SEL_L] t8_from_logic
+acal [q_d15 q_d14 q_d13 q_d12 q_d11 q_d10 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 recal_d rst_n_d clk_d] [recal_seen_d fail_d ready_d code_d3 code_d2 code_d1 code_d0 cal_pat_d cal_re_d cal_we_d cal_sel_d] tonwell8_cal_model
+abridge_out [recal_seen_d fail_d ready_d code_d3 code_d2 code_d1 code_d0 cal_pat_d cal_re_d cal_we_d cal_sel_d] [RECAL_SEEN FAIL_L READY_L CODE_L3 CODE_L2 CODE_L1 CODE_L0 CAL_PAT_L CAL_RE_L CAL_WE_L CAL_SEL_L] t8_from_logic
 
 * buffers from the logic into the blocks
 xlogic_cal_sel CAL_SEL_L VSS VSS VDD_LOGIC VDD_LOGIC CAL_SEL sky130_fd_sc_hd__buf_2

@@ -8,7 +8,7 @@ module cal_tb;
   logic        rst_n = 1'b1;
   logic        recal = 1'b0;
   logic [15:0] q;
-  logic        cal_sel, cal_we, cal_re, cal_pat, ready, fail;
+  logic        cal_sel, cal_we, cal_re, cal_pat, ready, fail, recal_seen;
   logic [3:0]  code;
 
   int pass_from = 16;
@@ -23,7 +23,7 @@ module cal_tb;
   int ready_fell = -1;
   int start = 0;
 
-  logic [9:0]  wrapped;
+  logic [10:0] wrapped;
   int          wrapper_mismatches = 0;
 
   tonwell8_cal dut (.*);
@@ -38,16 +38,18 @@ module cal_tb;
   always #10 clk = ~clk;
 
   // flag any unknown output once reset has been asserted
-  always @(cal_sel, cal_we, cal_re, cal_pat, code, ready, fail, posedge clk) begin
-    if ($time > 0 && (^{cal_sel, cal_we, cal_re, cal_pat, code, ready, fail}) === 1'bx) begin
+  always @(cal_sel, cal_we, cal_re, cal_pat, code, ready, fail, recal_seen, posedge clk) begin
+    if ($time > 0 && (^{cal_sel, cal_we, cal_re, cal_pat, code, ready, fail, recal_seen}) === 1'bx) begin
       unknown++;
-      $display("unknown output at %0t: %b %b %b %b %b %b %b", $time, cal_sel, cal_we, cal_re, cal_pat, code, ready, fail);
+      $display("unknown output at %0t: %b %b %b %b %b %b %b %b", $time, cal_sel, cal_we, cal_re,
+               cal_pat, code, ready, fail, recal_seen);
     end
   end
 
   // compare the d_cosim wrapper bit by bit
   always @(negedge clk) begin
-    if (wrapped !== {fail, ready, code, cal_pat, cal_re, cal_we, cal_sel}) wrapper_mismatches++;
+    if (wrapped !== {recal_seen, fail, ready, code, cal_pat, cal_re, cal_we, cal_sel})
+      wrapper_mismatches++;
   end
 
   initial begin

@@ -15,7 +15,8 @@ transmission-gate latches whose every node is driven. The sense headers switch o
 t8_ctrl raises from RDEN until the bitlines are precharged again, so they stay off in writes, idle
 cycles and standby. A read runs the delay line only up to the selected tap: each later segment is
 held by its own enable, decoded from the code, which is static through a read. The calibration
-logic's clock is gated while READY is high, and its Q inputs are held still then.
+logic's clock is gated while READY is high and RECAL is low, until the logic has seen RECAL low,
+and its Q inputs are held still while READY is high.
 
 ## Block diagram
 
