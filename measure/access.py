@@ -202,6 +202,64 @@ def status(bench, instant):
     return code, int(bench.level("v(cal_fail)", instant))
 
 
+def calibration_reads(bench):
+    """RDEN to SAE of each read while READY is low, with the code that the logic gave it.
+
+    The logic's code is read at its CAL_CODE pins just before the edge that takes the read, so
+    a read that fires SAE at another tap shows against the code it was meant for."""
+    rden = bench.waves["v(xdut.rden)"]
+    sae = bench.waves["v(xdut.sae)"]
+    starts = crossings(bench.time, rden, bench.half)
+    ends = crossings(bench.time, rden, bench.half, rising=False)
+    fires = crossings(bench.time, sae, bench.half)
+    releases = crossings(bench.time, bench.waves["v(rst_n)"], bench.half)
+    reads = []
+    for start in starts:
+        if len(releases) == 0 or start < releases[0] or bench.level("v(ready)", start):
+            continue
+        taken = bench.edges[bench.edges < start]
+        code, _ = status(bench, taken[-1] - SAMPLE_BEFORE_EDGE)
+        later = ends[ends > start]
+        stop = later[0] if len(later) else bench.time[-1]
+        fired = fires[(fires > start) & (fires < stop)]
+        reads.append({"start": start, "code": code,
+                      "delay": fired[0] - start if len(fired) else None})
+    return reads
+
+
+def cal_tap_error_steps(reads):
+    """Worst difference between the two reads of one code of one calibration, in steps of the
+    delay line at that code (second read of the code less the second read of the code below).
+    None when no code has two reads and a code below it."""
+    worst = None
+    runs = []
+    for read in reads:
+        if runs and read["code"] >= runs[-1][-1]["code"] and read["start"] - runs[-1][-1]["start"] < 200e-9:
+            runs[-1].append(read)
+        else:
+            runs.append([read])
+    for run in runs:
+        second = {}
+        first = {}
+        for read in run:
+            if read["code"] in first:
+                second.setdefault(read["code"], read["delay"])
+            else:
+                first[read["code"]] = read["delay"]
+        for code in sorted(second):
+            if code - 1 not in second:
+                continue
+            values = (first[code], second[code], second[code - 1])
+            if None in values:
+                raise WaveError(f"a calibration read at code {code} or {code - 1} fired no SAE")
+            step = second[code] - second[code - 1]
+            if step <= 0:
+                raise WaveError(f"code {code} fires SAE no later than code {code - 1}")
+            error = abs(first[code] - second[code]) / step
+            worst = error if worst is None else max(worst, error)
+    return worst
+
+
 def macro_figures(waves):
     bench = Bench(waves)
     releases = crossings(bench.time, waves["v(rst_n)"], bench.half)
@@ -227,6 +285,10 @@ def macro_figures(waves):
         figures["power_uw"] = power_uw(bench, start, stop)
         figures.update(block_energy_pj(bench, start, stop, cycles_between(bench.edges, start - 1e-12, stop)))
     figures["standby_ua"] = standby_ua(bench)
+    if "v(xdut.rden)" in waves and "v(xdut.sae)" in waves:
+        error = cal_tap_error_steps(calibration_reads(bench))
+        if error is not None:
+            figures["cal_tap_error_steps"] = error
     return figures
 
 

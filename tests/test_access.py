@@ -279,3 +279,46 @@ def test_energy_by_block_absent_without_probes():
     print("a bench with no rail probes prints no block energy")
     figures = access.macro_figures(alternating(Stimulus(12)).waves)
     assert not [name for name in figures if name.startswith("e_")]
+
+
+def calibration(taps, first_at_previous):
+    """Reset, then two reads at each code with SAE at the code's tap, or the first read of each
+    code after the first at the tap of the code below."""
+    codes = len(taps)
+    stimulus = Stimulus(3 * codes + 4)
+    stimulus.set_level("rst_n", 5e-9, 1)
+    for name in ("xdut.rden", "xdut.sae"):
+        stimulus.waves[f"v({name})"] = np.zeros_like(stimulus.time)
+    for code in range(codes):
+        for bit in range(4):
+            stimulus.set_level(f"cal_code{bit}", stimulus.edge(3 * code + 1) + 1e-9, (code >> bit) & 1)
+        for read in range(2):
+            edge = stimulus.edge(3 * code + 2 + read)
+            start, stop = edge + 2e-9, edge + 12e-9
+            tap = taps[code - 1] if read == 0 and code and first_at_previous else taps[code]
+            window = (stimulus.time >= start) & (stimulus.time < stop)
+            stimulus.waves["v(xdut.rden)"][window] = VDD
+            stimulus.waves["v(xdut.sae)"][window & (stimulus.time >= start + tap)] = VDD
+    stimulus.set_level("ready", stimulus.edge(3 * codes + 2) + 0.5e-9, 1)
+    return stimulus
+
+
+def test_calibration_reads_at_their_own_taps():
+    bench = access.Bench(calibration([1.0e-9, 1.5e-9, 2.2e-9], False).waves)
+    reads = access.calibration_reads(bench)
+    assert [read["code"] for read in reads] == [0, 0, 1, 1, 2, 2]
+    assert [read["delay"] for read in reads] == pytest.approx([1e-9, 1e-9, 1.5e-9, 1.5e-9, 2.2e-9, 2.2e-9],
+                                                               abs=20e-12)
+    assert access.cal_tap_error_steps(reads) == pytest.approx(0.0, abs=0.05)
+
+
+def test_first_read_at_the_previous_tap_is_one_step_off():
+    bench = access.Bench(calibration([1.0e-9, 1.5e-9, 2.2e-9], True).waves)
+    assert access.cal_tap_error_steps(access.calibration_reads(bench)) == pytest.approx(1.0, abs=0.05)
+
+
+def test_a_read_with_no_sae_is_an_error():
+    stimulus = calibration([1.0e-9, 1.5e-9], False)
+    stimulus.waves["v(xdut.sae)"][:] = 0.0
+    with pytest.raises(access.WaveError):
+        access.cal_tap_error_steps(access.calibration_reads(access.Bench(stimulus.waves)))
