@@ -20,7 +20,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 RTL := rtl/tonwell8_cal.sv rtl/tonwell8_cal_cosim.sv
 
-.PHONY: all netlists cosim cores array layout build test macro snm generated crossings clean
+.PHONY: all netlists ctrl_view cosim cores array layout build test macro snm generated crossings clean
 
 all: macro
 
@@ -105,7 +105,13 @@ $(COLUMN_SLICE): layout/t8_col.py
 build/layout/t8_sdelay.gds: layout/t8_sdelay.py build/netlist/t8_sdelay.spice scripts/gen_sdelay.py
 	$(PYTHON_EXE) layout/t8_sdelay.py build/netlist/t8_sdelay.spice $@
 
-build: netlists array cosim cores layout
+# t8_ctrl as the benches simulate it, with its kit cells extracted from the kit's layouts
+ctrl_view: build/netlist/t8_ctrl_x.spice
+
+build/netlist/t8_ctrl_x.spice: build/netlist/t8_ctrl.spice scripts/gen_ctrl_view.py signoff/tonwell8.toml
+	$(PYTHON) scripts/gen_ctrl_view.py
+
+build: netlists array cosim cores layout ctrl_view
 
 # run the macro bench at typical
 macro: build

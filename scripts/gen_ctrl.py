@@ -17,6 +17,13 @@ OUTPUTS = ([f"AQ{i}" for i in range(4)] + ["SEL_R", "RDEN", "WREN", "PCH_N", "SE
            + [f"WDATA{i}" for i in range(16)] + [f"CODE{i}" for i in range(4)])
 SUPPLIES = ["VDD", "VSS"]
 
+# Wire estimate: 1 fF for each cell input that a net drives, and one more for an output's run to
+# the block's edge. The routed calibration logic, a block of kit cells of about this size from the
+# project's own flow (flow/cal_flow.sh), holds 0.9 fF of wire on a net of fanout 1, 2.0 to 2.8 fF
+# at fanouts 2 to 4 and 11 to 17 fF at fanouts 8 to 16 in its extracted SPEF.
+WIRE_FF_PER_SINK = 1.0
+CELL_OUTPUTS = {"X", "Y", "Q", "Q_N", "GCLK"}
+
 
 def pins(cell):
     """Pin name to (x, y) of a kit symbol."""
@@ -32,6 +39,7 @@ class Sheet:
     def __init__(self):
         self.lines = []
         self.labels = 0
+        self.sinks = {}
 
     def text(self, words, x, y):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 0.25 0.25 {{}}")
@@ -47,12 +55,29 @@ class Sheet:
         for pin, net in nets.items():
             px, py = where[pin]
             self.label(net, x + px, y + py)
+            if pin not in CELL_OUTPUTS:
+                self.sinks[net] = self.sinks.get(net, 0) + 1
         if note:
             self.text(note, x - 60, y + 70)
 
     def port(self, kind, net, x, y):
         self.labels += 1
         self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{self.labels} lab={net}}}")
+
+    def wires(self, x, y):
+        """A capacitor to VSS on every signal net, from the wire estimate."""
+        loads = dict(self.sinks)
+        for net in OUTPUTS:
+            loads[net] = loads.get(net, 0) + 1
+        for index, net in enumerate(sorted(n for n in loads if n not in SUPPLIES)):
+            value = WIRE_FF_PER_SINK * loads[net]
+            cx, cy = x + (index % 10) * 120, y + (index // 10) * 120
+            self.lines.append(f"C {{devices/capa.sym}} {cx} {cy} 0 0 "
+                              f"{{name=cw_{net.lower()} m=1 value={value:g}f}}")
+            self.label(net, cx, cy - 30)
+            self.label("VSS", cx, cy + 30)
+        self.text(f"wire estimate: {WIRE_FF_PER_SINK:g} fF a driven cell input, "
+                  "and one more for an output's run to the edge", x, y - 80)
 
 
 def build():
@@ -132,6 +157,8 @@ def build():
                    "dlygate4sd3_1: about 0.6 ns each at ss" if stage == 0 else None)
     sheet.cell("or2_4", "xsen", 2600, 1600, {"A": "RDEN", "B": chain[-1], "X": "SEN"},
                "or2_4: 16 sense header gates")
+
+    sheet.wires(0, 5600)
 
     header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     return "\n".join(header + sheet.lines) + "\n"

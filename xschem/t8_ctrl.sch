@@ -375,3 +375,310 @@ C {lab_pin.sym} 2540 1580 0 0 {name=l288 lab=RDEN}
 C {lab_pin.sym} 2540 1620 0 0 {name=l289 lab=RDEN_D6}
 C {lab_pin.sym} 2660 1600 0 0 {name=l290 lab=SEN}
 T {or2_4: 16 sense header gates} 2540 1670 0 0 0.25 0.25 {}
+C {devices/capa.sym} 0 5600 0 0 {name=cw_a0 m=1 value=1f}
+C {lab_pin.sym} 0 5570 0 0 {name=l291 lab=A0}
+C {lab_pin.sym} 0 5630 0 0 {name=l292 lab=VSS}
+C {devices/capa.sym} 120 5600 0 0 {name=cw_a1 m=1 value=1f}
+C {lab_pin.sym} 120 5570 0 0 {name=l293 lab=A1}
+C {lab_pin.sym} 120 5630 0 0 {name=l294 lab=VSS}
+C {devices/capa.sym} 240 5600 0 0 {name=cw_a2 m=1 value=1f}
+C {lab_pin.sym} 240 5570 0 0 {name=l295 lab=A2}
+C {lab_pin.sym} 240 5630 0 0 {name=l296 lab=VSS}
+C {devices/capa.sym} 360 5600 0 0 {name=cw_a3 m=1 value=1f}
+C {lab_pin.sym} 360 5570 0 0 {name=l297 lab=A3}
+C {lab_pin.sym} 360 5630 0 0 {name=l298 lab=VSS}
+C {devices/capa.sym} 480 5600 0 0 {name=cw_aq0 m=1 value=1f}
+C {lab_pin.sym} 480 5570 0 0 {name=l299 lab=AQ0}
+C {lab_pin.sym} 480 5630 0 0 {name=l300 lab=VSS}
+C {devices/capa.sym} 600 5600 0 0 {name=cw_aq1 m=1 value=1f}
+C {lab_pin.sym} 600 5570 0 0 {name=l301 lab=AQ1}
+C {lab_pin.sym} 600 5630 0 0 {name=l302 lab=VSS}
+C {devices/capa.sym} 720 5600 0 0 {name=cw_aq2 m=1 value=1f}
+C {lab_pin.sym} 720 5570 0 0 {name=l303 lab=AQ2}
+C {lab_pin.sym} 720 5630 0 0 {name=l304 lab=VSS}
+C {devices/capa.sym} 840 5600 0 0 {name=cw_aq3 m=1 value=1f}
+C {lab_pin.sym} 840 5570 0 0 {name=l305 lab=AQ3}
+C {lab_pin.sym} 840 5630 0 0 {name=l306 lab=VSS}
+C {devices/capa.sym} 960 5600 0 0 {name=cw_a_m0 m=1 value=1f}
+C {lab_pin.sym} 960 5570 0 0 {name=l307 lab=A_M0}
+C {lab_pin.sym} 960 5630 0 0 {name=l308 lab=VSS}
+C {devices/capa.sym} 1080 5600 0 0 {name=cw_a_m1 m=1 value=1f}
+C {lab_pin.sym} 1080 5570 0 0 {name=l309 lab=A_M1}
+C {lab_pin.sym} 1080 5630 0 0 {name=l310 lab=VSS}
+C {devices/capa.sym} 0 5720 0 0 {name=cw_a_m2 m=1 value=1f}
+C {lab_pin.sym} 0 5690 0 0 {name=l311 lab=A_M2}
+C {lab_pin.sym} 0 5750 0 0 {name=l312 lab=VSS}
+C {devices/capa.sym} 120 5720 0 0 {name=cw_a_m3 m=1 value=1f}
+C {lab_pin.sym} 120 5690 0 0 {name=l313 lab=A_M3}
+C {lab_pin.sym} 120 5750 0 0 {name=l314 lab=VSS}
+C {devices/capa.sym} 240 5720 0 0 {name=cw_cal_ce m=1 value=1f}
+C {lab_pin.sym} 240 5690 0 0 {name=l315 lab=CAL_CE}
+C {lab_pin.sym} 240 5750 0 0 {name=l316 lab=VSS}
+C {devices/capa.sym} 360 5720 0 0 {name=cw_cal_pat m=1 value=9f}
+C {lab_pin.sym} 360 5690 0 0 {name=l317 lab=CAL_PAT}
+C {lab_pin.sym} 360 5750 0 0 {name=l318 lab=VSS}
+C {devices/capa.sym} 480 5720 0 0 {name=cw_cal_pat_n m=1 value=8f}
+C {lab_pin.sym} 480 5690 0 0 {name=l319 lab=CAL_PAT_N}
+C {lab_pin.sym} 480 5750 0 0 {name=l320 lab=VSS}
+C {devices/capa.sym} 600 5720 0 0 {name=cw_cal_re m=1 value=1f}
+C {lab_pin.sym} 600 5690 0 0 {name=l321 lab=CAL_RE}
+C {lab_pin.sym} 600 5750 0 0 {name=l322 lab=VSS}
+C {devices/capa.sym} 720 5720 0 0 {name=cw_cal_sel m=1 value=1f}
+C {lab_pin.sym} 720 5690 0 0 {name=l323 lab=CAL_SEL}
+C {lab_pin.sym} 720 5750 0 0 {name=l324 lab=VSS}
+C {devices/capa.sym} 840 5720 0 0 {name=cw_cal_we m=1 value=2f}
+C {lab_pin.sym} 840 5690 0 0 {name=l325 lab=CAL_WE}
+C {lab_pin.sym} 840 5750 0 0 {name=l326 lab=VSS}
+C {devices/capa.sym} 960 5720 0 0 {name=cw_ce m=1 value=1f}
+C {lab_pin.sym} 960 5690 0 0 {name=l327 lab=CE}
+C {lab_pin.sym} 960 5750 0 0 {name=l328 lab=VSS}
+C {devices/capa.sym} 1080 5720 0 0 {name=cw_ce_m m=1 value=1f}
+C {lab_pin.sym} 1080 5690 0 0 {name=l329 lab=CE_M}
+C {lab_pin.sym} 1080 5750 0 0 {name=l330 lab=VSS}
+C {devices/capa.sym} 0 5840 0 0 {name=cw_ce_q m=1 value=2f}
+C {lab_pin.sym} 0 5810 0 0 {name=l331 lab=CE_Q}
+C {lab_pin.sym} 0 5870 0 0 {name=l332 lab=VSS}
+C {devices/capa.sym} 120 5840 0 0 {name=cw_clk m=1 value=1f}
+C {lab_pin.sym} 120 5810 0 0 {name=l333 lab=CLK}
+C {lab_pin.sym} 120 5870 0 0 {name=l334 lab=VSS}
+C {devices/capa.sym} 240 5840 0 0 {name=cw_clkb m=1 value=32f}
+C {lab_pin.sym} 240 5810 0 0 {name=l335 lab=CLKB}
+C {lab_pin.sym} 240 5870 0 0 {name=l336 lab=VSS}
+C {devices/capa.sym} 360 5840 0 0 {name=cw_code0 m=1 value=1f}
+C {lab_pin.sym} 360 5810 0 0 {name=l337 lab=CODE0}
+C {lab_pin.sym} 360 5870 0 0 {name=l338 lab=VSS}
+C {devices/capa.sym} 480 5840 0 0 {name=cw_code1 m=1 value=1f}
+C {lab_pin.sym} 480 5810 0 0 {name=l339 lab=CODE1}
+C {lab_pin.sym} 480 5870 0 0 {name=l340 lab=VSS}
+C {devices/capa.sym} 600 5840 0 0 {name=cw_code2 m=1 value=1f}
+C {lab_pin.sym} 600 5810 0 0 {name=l341 lab=CODE2}
+C {lab_pin.sym} 600 5870 0 0 {name=l342 lab=VSS}
+C {devices/capa.sym} 720 5840 0 0 {name=cw_code3 m=1 value=1f}
+C {lab_pin.sym} 720 5810 0 0 {name=l343 lab=CODE3}
+C {lab_pin.sym} 720 5870 0 0 {name=l344 lab=VSS}
+C {devices/capa.sym} 840 5840 0 0 {name=cw_code_in0 m=1 value=1f}
+C {lab_pin.sym} 840 5810 0 0 {name=l345 lab=CODE_IN0}
+C {lab_pin.sym} 840 5870 0 0 {name=l346 lab=VSS}
+C {devices/capa.sym} 960 5840 0 0 {name=cw_code_in1 m=1 value=1f}
+C {lab_pin.sym} 960 5810 0 0 {name=l347 lab=CODE_IN1}
+C {lab_pin.sym} 960 5870 0 0 {name=l348 lab=VSS}
+C {devices/capa.sym} 1080 5840 0 0 {name=cw_code_in2 m=1 value=1f}
+C {lab_pin.sym} 1080 5810 0 0 {name=l349 lab=CODE_IN2}
+C {lab_pin.sym} 1080 5870 0 0 {name=l350 lab=VSS}
+C {devices/capa.sym} 0 5960 0 0 {name=cw_code_in3 m=1 value=1f}
+C {lab_pin.sym} 0 5930 0 0 {name=l351 lab=CODE_IN3}
+C {lab_pin.sym} 0 5990 0 0 {name=l352 lab=VSS}
+C {devices/capa.sym} 120 5960 0 0 {name=cw_d0 m=1 value=1f}
+C {lab_pin.sym} 120 5930 0 0 {name=l353 lab=D0}
+C {lab_pin.sym} 120 5990 0 0 {name=l354 lab=VSS}
+C {devices/capa.sym} 240 5960 0 0 {name=cw_d1 m=1 value=1f}
+C {lab_pin.sym} 240 5930 0 0 {name=l355 lab=D1}
+C {lab_pin.sym} 240 5990 0 0 {name=l356 lab=VSS}
+C {devices/capa.sym} 360 5960 0 0 {name=cw_d10 m=1 value=1f}
+C {lab_pin.sym} 360 5930 0 0 {name=l357 lab=D10}
+C {lab_pin.sym} 360 5990 0 0 {name=l358 lab=VSS}
+C {devices/capa.sym} 480 5960 0 0 {name=cw_d11 m=1 value=1f}
+C {lab_pin.sym} 480 5930 0 0 {name=l359 lab=D11}
+C {lab_pin.sym} 480 5990 0 0 {name=l360 lab=VSS}
+C {devices/capa.sym} 600 5960 0 0 {name=cw_d12 m=1 value=1f}
+C {lab_pin.sym} 600 5930 0 0 {name=l361 lab=D12}
+C {lab_pin.sym} 600 5990 0 0 {name=l362 lab=VSS}
+C {devices/capa.sym} 720 5960 0 0 {name=cw_d13 m=1 value=1f}
+C {lab_pin.sym} 720 5930 0 0 {name=l363 lab=D13}
+C {lab_pin.sym} 720 5990 0 0 {name=l364 lab=VSS}
+C {devices/capa.sym} 840 5960 0 0 {name=cw_d14 m=1 value=1f}
+C {lab_pin.sym} 840 5930 0 0 {name=l365 lab=D14}
+C {lab_pin.sym} 840 5990 0 0 {name=l366 lab=VSS}
+C {devices/capa.sym} 960 5960 0 0 {name=cw_d15 m=1 value=1f}
+C {lab_pin.sym} 960 5930 0 0 {name=l367 lab=D15}
+C {lab_pin.sym} 960 5990 0 0 {name=l368 lab=VSS}
+C {devices/capa.sym} 1080 5960 0 0 {name=cw_d2 m=1 value=1f}
+C {lab_pin.sym} 1080 5930 0 0 {name=l369 lab=D2}
+C {lab_pin.sym} 1080 5990 0 0 {name=l370 lab=VSS}
+C {devices/capa.sym} 0 6080 0 0 {name=cw_d3 m=1 value=1f}
+C {lab_pin.sym} 0 6050 0 0 {name=l371 lab=D3}
+C {lab_pin.sym} 0 6110 0 0 {name=l372 lab=VSS}
+C {devices/capa.sym} 120 6080 0 0 {name=cw_d4 m=1 value=1f}
+C {lab_pin.sym} 120 6050 0 0 {name=l373 lab=D4}
+C {lab_pin.sym} 120 6110 0 0 {name=l374 lab=VSS}
+C {devices/capa.sym} 240 6080 0 0 {name=cw_d5 m=1 value=1f}
+C {lab_pin.sym} 240 6050 0 0 {name=l375 lab=D5}
+C {lab_pin.sym} 240 6110 0 0 {name=l376 lab=VSS}
+C {devices/capa.sym} 360 6080 0 0 {name=cw_d6 m=1 value=1f}
+C {lab_pin.sym} 360 6050 0 0 {name=l377 lab=D6}
+C {lab_pin.sym} 360 6110 0 0 {name=l378 lab=VSS}
+C {devices/capa.sym} 480 6080 0 0 {name=cw_d7 m=1 value=1f}
+C {lab_pin.sym} 480 6050 0 0 {name=l379 lab=D7}
+C {lab_pin.sym} 480 6110 0 0 {name=l380 lab=VSS}
+C {devices/capa.sym} 600 6080 0 0 {name=cw_d8 m=1 value=1f}
+C {lab_pin.sym} 600 6050 0 0 {name=l381 lab=D8}
+C {lab_pin.sym} 600 6110 0 0 {name=l382 lab=VSS}
+C {devices/capa.sym} 720 6080 0 0 {name=cw_d9 m=1 value=1f}
+C {lab_pin.sym} 720 6050 0 0 {name=l383 lab=D9}
+C {lab_pin.sym} 720 6110 0 0 {name=l384 lab=VSS}
+C {devices/capa.sym} 840 6080 0 0 {name=cw_decoded m=1 value=3f}
+C {lab_pin.sym} 840 6050 0 0 {name=l385 lab=DECODED}
+C {lab_pin.sym} 840 6110 0 0 {name=l386 lab=VSS}
+C {devices/capa.sym} 960 6080 0 0 {name=cw_d_m0 m=1 value=1f}
+C {lab_pin.sym} 960 6050 0 0 {name=l387 lab=D_M0}
+C {lab_pin.sym} 960 6110 0 0 {name=l388 lab=VSS}
+C {devices/capa.sym} 1080 6080 0 0 {name=cw_d_m1 m=1 value=1f}
+C {lab_pin.sym} 1080 6050 0 0 {name=l389 lab=D_M1}
+C {lab_pin.sym} 1080 6110 0 0 {name=l390 lab=VSS}
+C {devices/capa.sym} 0 6200 0 0 {name=cw_d_m10 m=1 value=1f}
+C {lab_pin.sym} 0 6170 0 0 {name=l391 lab=D_M10}
+C {lab_pin.sym} 0 6230 0 0 {name=l392 lab=VSS}
+C {devices/capa.sym} 120 6200 0 0 {name=cw_d_m11 m=1 value=1f}
+C {lab_pin.sym} 120 6170 0 0 {name=l393 lab=D_M11}
+C {lab_pin.sym} 120 6230 0 0 {name=l394 lab=VSS}
+C {devices/capa.sym} 240 6200 0 0 {name=cw_d_m12 m=1 value=1f}
+C {lab_pin.sym} 240 6170 0 0 {name=l395 lab=D_M12}
+C {lab_pin.sym} 240 6230 0 0 {name=l396 lab=VSS}
+C {devices/capa.sym} 360 6200 0 0 {name=cw_d_m13 m=1 value=1f}
+C {lab_pin.sym} 360 6170 0 0 {name=l397 lab=D_M13}
+C {lab_pin.sym} 360 6230 0 0 {name=l398 lab=VSS}
+C {devices/capa.sym} 480 6200 0 0 {name=cw_d_m14 m=1 value=1f}
+C {lab_pin.sym} 480 6170 0 0 {name=l399 lab=D_M14}
+C {lab_pin.sym} 480 6230 0 0 {name=l400 lab=VSS}
+C {devices/capa.sym} 600 6200 0 0 {name=cw_d_m15 m=1 value=1f}
+C {lab_pin.sym} 600 6170 0 0 {name=l401 lab=D_M15}
+C {lab_pin.sym} 600 6230 0 0 {name=l402 lab=VSS}
+C {devices/capa.sym} 720 6200 0 0 {name=cw_d_m2 m=1 value=1f}
+C {lab_pin.sym} 720 6170 0 0 {name=l403 lab=D_M2}
+C {lab_pin.sym} 720 6230 0 0 {name=l404 lab=VSS}
+C {devices/capa.sym} 840 6200 0 0 {name=cw_d_m3 m=1 value=1f}
+C {lab_pin.sym} 840 6170 0 0 {name=l405 lab=D_M3}
+C {lab_pin.sym} 840 6230 0 0 {name=l406 lab=VSS}
+C {devices/capa.sym} 960 6200 0 0 {name=cw_d_m4 m=1 value=1f}
+C {lab_pin.sym} 960 6170 0 0 {name=l407 lab=D_M4}
+C {lab_pin.sym} 960 6230 0 0 {name=l408 lab=VSS}
+C {devices/capa.sym} 1080 6200 0 0 {name=cw_d_m5 m=1 value=1f}
+C {lab_pin.sym} 1080 6170 0 0 {name=l409 lab=D_M5}
+C {lab_pin.sym} 1080 6230 0 0 {name=l410 lab=VSS}
+C {devices/capa.sym} 0 6320 0 0 {name=cw_d_m6 m=1 value=1f}
+C {lab_pin.sym} 0 6290 0 0 {name=l411 lab=D_M6}
+C {lab_pin.sym} 0 6350 0 0 {name=l412 lab=VSS}
+C {devices/capa.sym} 120 6320 0 0 {name=cw_d_m7 m=1 value=1f}
+C {lab_pin.sym} 120 6290 0 0 {name=l413 lab=D_M7}
+C {lab_pin.sym} 120 6350 0 0 {name=l414 lab=VSS}
+C {devices/capa.sym} 240 6320 0 0 {name=cw_d_m8 m=1 value=1f}
+C {lab_pin.sym} 240 6290 0 0 {name=l415 lab=D_M8}
+C {lab_pin.sym} 240 6350 0 0 {name=l416 lab=VSS}
+C {devices/capa.sym} 360 6320 0 0 {name=cw_d_m9 m=1 value=1f}
+C {lab_pin.sym} 360 6290 0 0 {name=l417 lab=D_M9}
+C {lab_pin.sym} 360 6350 0 0 {name=l418 lab=VSS}
+C {devices/capa.sym} 480 6320 0 0 {name=cw_pch_n m=1 value=1f}
+C {lab_pin.sym} 480 6290 0 0 {name=l419 lab=PCH_N}
+C {lab_pin.sym} 480 6350 0 0 {name=l420 lab=VSS}
+C {devices/capa.sym} 600 6320 0 0 {name=cw_pch_pre m=1 value=1f}
+C {lab_pin.sym} 600 6290 0 0 {name=l421 lab=PCH_PRE}
+C {lab_pin.sym} 600 6350 0 0 {name=l422 lab=VSS}
+C {devices/capa.sym} 720 6320 0 0 {name=cw_rden m=1 value=4f}
+C {lab_pin.sym} 720 6290 0 0 {name=l423 lab=RDEN}
+C {lab_pin.sym} 720 6350 0 0 {name=l424 lab=VSS}
+C {devices/capa.sym} 840 6320 0 0 {name=cw_rden_d0 m=1 value=1f}
+C {lab_pin.sym} 840 6290 0 0 {name=l425 lab=RDEN_D0}
+C {lab_pin.sym} 840 6350 0 0 {name=l426 lab=VSS}
+C {devices/capa.sym} 960 6320 0 0 {name=cw_rden_d1 m=1 value=1f}
+C {lab_pin.sym} 960 6290 0 0 {name=l427 lab=RDEN_D1}
+C {lab_pin.sym} 960 6350 0 0 {name=l428 lab=VSS}
+C {devices/capa.sym} 1080 6320 0 0 {name=cw_rden_d2 m=1 value=1f}
+C {lab_pin.sym} 1080 6290 0 0 {name=l429 lab=RDEN_D2}
+C {lab_pin.sym} 1080 6350 0 0 {name=l430 lab=VSS}
+C {devices/capa.sym} 0 6440 0 0 {name=cw_rden_d3 m=1 value=1f}
+C {lab_pin.sym} 0 6410 0 0 {name=l431 lab=RDEN_D3}
+C {lab_pin.sym} 0 6470 0 0 {name=l432 lab=VSS}
+C {devices/capa.sym} 120 6440 0 0 {name=cw_rden_d4 m=1 value=1f}
+C {lab_pin.sym} 120 6410 0 0 {name=l433 lab=RDEN_D4}
+C {lab_pin.sym} 120 6470 0 0 {name=l434 lab=VSS}
+C {devices/capa.sym} 240 6440 0 0 {name=cw_rden_d5 m=1 value=1f}
+C {lab_pin.sym} 240 6410 0 0 {name=l435 lab=RDEN_D5}
+C {lab_pin.sym} 240 6470 0 0 {name=l436 lab=VSS}
+C {devices/capa.sym} 360 6440 0 0 {name=cw_rden_d6 m=1 value=1f}
+C {lab_pin.sym} 360 6410 0 0 {name=l437 lab=RDEN_D6}
+C {lab_pin.sym} 360 6470 0 0 {name=l438 lab=VSS}
+C {devices/capa.sym} 480 6440 0 0 {name=cw_ready m=1 value=1f}
+C {lab_pin.sym} 480 6410 0 0 {name=l439 lab=READY}
+C {lab_pin.sym} 480 6470 0 0 {name=l440 lab=VSS}
+C {devices/capa.sym} 600 6440 0 0 {name=cw_sel_core m=1 value=23f}
+C {lab_pin.sym} 600 6410 0 0 {name=l441 lab=SEL_CORE}
+C {lab_pin.sym} 600 6470 0 0 {name=l442 lab=VSS}
+C {devices/capa.sym} 720 6440 0 0 {name=cw_sel_m m=1 value=1f}
+C {lab_pin.sym} 720 6410 0 0 {name=l443 lab=SEL_M}
+C {lab_pin.sym} 720 6470 0 0 {name=l444 lab=VSS}
+C {devices/capa.sym} 840 6440 0 0 {name=cw_sel_r m=1 value=1f}
+C {lab_pin.sym} 840 6410 0 0 {name=l445 lab=SEL_R}
+C {lab_pin.sym} 840 6470 0 0 {name=l446 lab=VSS}
+C {devices/capa.sym} 960 6440 0 0 {name=cw_sen m=1 value=1f}
+C {lab_pin.sym} 960 6410 0 0 {name=l447 lab=SEN}
+C {lab_pin.sym} 960 6470 0 0 {name=l448 lab=VSS}
+C {devices/capa.sym} 1080 6440 0 0 {name=cw_toggle m=1 value=3f}
+C {lab_pin.sym} 1080 6410 0 0 {name=l449 lab=TOGGLE}
+C {lab_pin.sym} 1080 6470 0 0 {name=l450 lab=VSS}
+C {devices/capa.sym} 0 6560 0 0 {name=cw_toggle_n m=1 value=1f}
+C {lab_pin.sym} 0 6530 0 0 {name=l451 lab=TOGGLE_N}
+C {lab_pin.sym} 0 6590 0 0 {name=l452 lab=VSS}
+C {devices/capa.sym} 120 6560 0 0 {name=cw_toggle_old m=1 value=1f}
+C {lab_pin.sym} 120 6530 0 0 {name=l453 lab=TOGGLE_OLD}
+C {lab_pin.sym} 120 6590 0 0 {name=l454 lab=VSS}
+C {devices/capa.sym} 240 6560 0 0 {name=cw_wdata0 m=1 value=1f}
+C {lab_pin.sym} 240 6530 0 0 {name=l455 lab=WDATA0}
+C {lab_pin.sym} 240 6590 0 0 {name=l456 lab=VSS}
+C {devices/capa.sym} 360 6560 0 0 {name=cw_wdata1 m=1 value=1f}
+C {lab_pin.sym} 360 6530 0 0 {name=l457 lab=WDATA1}
+C {lab_pin.sym} 360 6590 0 0 {name=l458 lab=VSS}
+C {devices/capa.sym} 480 6560 0 0 {name=cw_wdata10 m=1 value=1f}
+C {lab_pin.sym} 480 6530 0 0 {name=l459 lab=WDATA10}
+C {lab_pin.sym} 480 6590 0 0 {name=l460 lab=VSS}
+C {devices/capa.sym} 600 6560 0 0 {name=cw_wdata11 m=1 value=1f}
+C {lab_pin.sym} 600 6530 0 0 {name=l461 lab=WDATA11}
+C {lab_pin.sym} 600 6590 0 0 {name=l462 lab=VSS}
+C {devices/capa.sym} 720 6560 0 0 {name=cw_wdata12 m=1 value=1f}
+C {lab_pin.sym} 720 6530 0 0 {name=l463 lab=WDATA12}
+C {lab_pin.sym} 720 6590 0 0 {name=l464 lab=VSS}
+C {devices/capa.sym} 840 6560 0 0 {name=cw_wdata13 m=1 value=1f}
+C {lab_pin.sym} 840 6530 0 0 {name=l465 lab=WDATA13}
+C {lab_pin.sym} 840 6590 0 0 {name=l466 lab=VSS}
+C {devices/capa.sym} 960 6560 0 0 {name=cw_wdata14 m=1 value=1f}
+C {lab_pin.sym} 960 6530 0 0 {name=l467 lab=WDATA14}
+C {lab_pin.sym} 960 6590 0 0 {name=l468 lab=VSS}
+C {devices/capa.sym} 1080 6560 0 0 {name=cw_wdata15 m=1 value=1f}
+C {lab_pin.sym} 1080 6530 0 0 {name=l469 lab=WDATA15}
+C {lab_pin.sym} 1080 6590 0 0 {name=l470 lab=VSS}
+C {devices/capa.sym} 0 6680 0 0 {name=cw_wdata2 m=1 value=1f}
+C {lab_pin.sym} 0 6650 0 0 {name=l471 lab=WDATA2}
+C {lab_pin.sym} 0 6710 0 0 {name=l472 lab=VSS}
+C {devices/capa.sym} 120 6680 0 0 {name=cw_wdata3 m=1 value=1f}
+C {lab_pin.sym} 120 6650 0 0 {name=l473 lab=WDATA3}
+C {lab_pin.sym} 120 6710 0 0 {name=l474 lab=VSS}
+C {devices/capa.sym} 240 6680 0 0 {name=cw_wdata4 m=1 value=1f}
+C {lab_pin.sym} 240 6650 0 0 {name=l475 lab=WDATA4}
+C {lab_pin.sym} 240 6710 0 0 {name=l476 lab=VSS}
+C {devices/capa.sym} 360 6680 0 0 {name=cw_wdata5 m=1 value=1f}
+C {lab_pin.sym} 360 6650 0 0 {name=l477 lab=WDATA5}
+C {lab_pin.sym} 360 6710 0 0 {name=l478 lab=VSS}
+C {devices/capa.sym} 480 6680 0 0 {name=cw_wdata6 m=1 value=1f}
+C {lab_pin.sym} 480 6650 0 0 {name=l479 lab=WDATA6}
+C {lab_pin.sym} 480 6710 0 0 {name=l480 lab=VSS}
+C {devices/capa.sym} 600 6680 0 0 {name=cw_wdata7 m=1 value=1f}
+C {lab_pin.sym} 600 6650 0 0 {name=l481 lab=WDATA7}
+C {lab_pin.sym} 600 6710 0 0 {name=l482 lab=VSS}
+C {devices/capa.sym} 720 6680 0 0 {name=cw_wdata8 m=1 value=1f}
+C {lab_pin.sym} 720 6650 0 0 {name=l483 lab=WDATA8}
+C {lab_pin.sym} 720 6710 0 0 {name=l484 lab=VSS}
+C {devices/capa.sym} 840 6680 0 0 {name=cw_wdata9 m=1 value=1f}
+C {lab_pin.sym} 840 6650 0 0 {name=l485 lab=WDATA9}
+C {lab_pin.sym} 840 6710 0 0 {name=l486 lab=VSS}
+C {devices/capa.sym} 960 6680 0 0 {name=cw_we m=1 value=1f}
+C {lab_pin.sym} 960 6650 0 0 {name=l487 lab=WE}
+C {lab_pin.sym} 960 6710 0 0 {name=l488 lab=VSS}
+C {devices/capa.sym} 1080 6680 0 0 {name=cw_we_m m=1 value=1f}
+C {lab_pin.sym} 1080 6650 0 0 {name=l489 lab=WE_M}
+C {lab_pin.sym} 1080 6710 0 0 {name=l490 lab=VSS}
+C {devices/capa.sym} 0 6800 0 0 {name=cw_we_q m=1 value=2f}
+C {lab_pin.sym} 0 6770 0 0 {name=l491 lab=WE_Q}
+C {lab_pin.sym} 0 6830 0 0 {name=l492 lab=VSS}
+C {devices/capa.sym} 120 6800 0 0 {name=cw_wren m=1 value=2f}
+C {lab_pin.sym} 120 6770 0 0 {name=l493 lab=WREN}
+C {lab_pin.sym} 120 6830 0 0 {name=l494 lab=VSS}
+T {wire estimate: 1 fF a driven cell input, and one more for an output's run to the edge} 0 5520 0 0 0.25 0.25 {}
