@@ -79,12 +79,19 @@ class Bench:
 
     async def watch_requests(self):
         # count the calibration's requests on the falling edge before the edge that takes them
+        # A read's code must stand a cycle before the edge that takes the read, because the
+        # macro's delay line decodes the code that its flops took at the edge before.
+        last_code = None
         while True:
             await FallingEdge(self.dut.CLK)
             ready = self.value(self.cal.ready)
+            code = self.value(self.cal.code)
+            previous, last_code = last_code, code
             if ready != 0 or self.value(self.cal.cal_sel) != 1:
                 continue
-            code = self.value(self.cal.code)
+            if self.value(self.cal.cal_re) == 1:
+                self.check(code == previous, f"a read at code {code} is requested in the cycle "
+                                             f"that the code changed from {previous}")
             if self.value(self.cal.cal_we) == 1 and self.value(self.cal.cal_pat) == 1:
                 self.replica_writes += 1
                 self.reads = [0] * 16

@@ -219,10 +219,14 @@ take its requests in place of the core's, through the same input flops, decoder 
 1. RST_N is released and synchronised (two cycles), or a RECAL pulse is sampled at a rising edge.
 2. The checkerboard (bit i = i mod 2) is written to the replica row (one cycle).
 3. Starting at code 0, the replica row is read twice at each code. The second read's data are
-   judged one cycle later, so each code takes three cycles.
+   judged one cycle later, so each code takes three cycles. The code steps on the edge that hands
+   the second read to t8_ctrl, which takes the new code at the edge after, where no read is
+   taken, so the delay line has decoded a code a whole cycle before its first read, and both
+   reads of each code fire SAE at that code's tap.
 4. The first code that reads the checkerboard twice, plus one guard step, is held and READY rises.
-   If no code passes, code 15 is held and CAL_FAIL rises with READY. If only code 15 passes, code
-   15 is held with no guard step and CAL_FAIL rises too.
+   The guard step is the code that was stepped to after the second read. If no code passes, code
+   15 is held and CAL_FAIL rises with READY. If only code 15 passes, code 15 is held with no guard
+   step and CAL_FAIL rises too.
 
 The calibration never writes a data word. A request that was captured while READY was high
 completes, and the muxes hand over to the calibration from the next edge. Send requests only while

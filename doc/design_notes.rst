@@ -1551,3 +1551,27 @@ logic now gives recal_seen as a port and the gate's enable is RECAL, recal_seen 
 (or3b_1 in place of or2b_1), so the gate stays open for the edge that sees RECAL fall: cal_tb
 gives 0 failed checks and cal_reset still matches the routed netlist to the RTL.
 
+The calibration's first read at each new code fired SAE at the previous code's tap
+----------------------------------------------------------------------------------
+
+The logic raised the code and its read request on the same edge, so t8_ctrl's code flops and its
+read flops changed together, and the delay line decoded its segment enables and tap select from
+the new code while RDEN was already running the chain. The first read of each new code therefore
+fired SAE at the previous code's tap, and only the second at its own. The macro bench checked the
+held code and the data, not the tap of each calibration read, so nothing failed: the calibration
+only erred towards a longer code. The macro bench now prints cal_tap_error_steps, the largest
+difference between a code's first and second read in steps of the delay line (row cal_read_tap,
+at most a quarter step). On the old logic it gave 1.159 steps at tt and 1.07 at ss_1v40_m40
+(``signoff sim``, 2026-12-26): at ss_1v40_m40 code 2's first read fired 1.605 ns after RDEN, at code
+1's tap (1.634 ns), and read 0xFFFF, its second fired at 2.049 ns, so code 2 was rejected and the
+macro held 4 where the rule gives 3. The logic now steps the code as it leaves READ_SECOND, on the
+edge that hands the second read to t8_ctrl, which still takes the old code. The new code reaches
+the code flops at the edge after, which takes no read, so the delay line has decoded it a whole
+cycle before the next read, and the stepped code is the guard step that a pass holds. Each code
+still takes three cycles. cal_tb now fails any calibration read requested in the cycle in which
+its code changed (1,790 such checks failed on the old logic). With the kit cells' plain netlists
+(``signoff sim`` macro, 2026-12-26) the macro now holds code 3 at ss_1v40_m40, where it read in
+8.221 ns in place of 8.841 ns, and code 3 at tt, and cal_tap_error_steps is 0.231 and 0.156. What
+is left is not the code: at ss_1v40_m40 a read right after another read fires SAE about 50 to 60
+ps from one after a write or an idle cycle (1.339 against 1.292 ns at code 0, 1.590 against 1.648
+ns at code 1), which at code 1, whose step there is 251 ps, is 0.23 of a step.

@@ -398,6 +398,12 @@ Faults found in the macro with its drawn periphery
      - The logic's recal_seen also opens the gate.
      - cal_tb, row recal_after_held_recal
      - mended (cal_tb, 2026-12-26)
+   * - E3
+     - The calibration stepped the code with its read request, so each code's first read fired
+       SAE at the previous code's tap.
+     - The code steps as the second read is taken.
+     - row cal_read_tap; cal_tb
+     - mended at tt and ss_1v40_m40 (``signoff sim``, 2026-12-26)
 
 Planted faults
 ~~~~~~~~~~~~~~

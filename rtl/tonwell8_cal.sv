@@ -29,6 +29,7 @@ module tonwell8_cal (
   state_t     state;
   logic [1:0] reset_sync;
   logic       first_ok;
+  logic       last_code;
   logic       match;
   logic       recal_rise;
 
@@ -54,6 +55,11 @@ module tonwell8_cal (
   // Each code takes three cycles. A read driven after edge k is sampled two
   // edges later, so the first read's data arrive on leaving READ_SECOND and
   // the second read's on leaving SETTLE, where the code is judged.
+  // The code steps on leaving READ_SECOND, once the macro has taken the
+  // second read, so it reaches the macro's code flops at the edge after,
+  // which takes no read, and the delay line has decoded it a whole cycle
+  // before the next read. The stepped code is also the guard step that a
+  // pass holds. last_code marks a trial at code 15, which has no step.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= IDLE;
@@ -62,20 +68,22 @@ module tonwell8_cal (
       cal_re   <= 1'b0;
       cal_pat  <= 1'b0;
       code     <= 4'd0;
-      ready    <= 1'b0;
-      fail     <= 1'b0;
-      first_ok <= 1'b0;
+      ready     <= 1'b0;
+      fail      <= 1'b0;
+      first_ok  <= 1'b0;
+      last_code <= 1'b0;
     end else if ((state == IDLE && reset_sync[1]) || (recal_rise && state != IDLE)) begin
       // start or restart with the replica write
-      state    <= WRITE;
-      cal_sel  <= 1'b1;
-      cal_we   <= 1'b1;
-      cal_re   <= 1'b0;
-      cal_pat  <= 1'b1;
-      code     <= 4'd0;
-      ready    <= 1'b0;
-      fail     <= 1'b0;
-      first_ok <= 1'b0;
+      state     <= WRITE;
+      cal_sel   <= 1'b1;
+      cal_we    <= 1'b1;
+      cal_re    <= 1'b0;
+      cal_pat   <= 1'b1;
+      code      <= 4'd0;
+      ready     <= 1'b0;
+      fail      <= 1'b0;
+      first_ok  <= 1'b0;
+      last_code <= 1'b0;
     end else begin
       case (state)
         WRITE: begin
@@ -93,24 +101,24 @@ module tonwell8_cal (
           state    <= SETTLE;
           cal_re   <= 1'b0;
           first_ok <= match;
+          if (code == 4'd15) last_code <= 1'b1;
+          else               code      <= code + 4'd1;
         end
 
         SETTLE: begin
-          if (first_ok && match && code != 4'd15) begin
-            // hold one guard step past the first pass
-            state   <= DONE;
-            cal_sel <= 1'b0;
-            code    <= code + 4'd1;
-            ready   <= 1'b1;
-          end else if (code == 4'd15) begin
-            // pass at the last code leaves no guard step
+          if (last_code) begin
+            // a pass at the last code leaves no guard step
             state   <= DONE;
             cal_sel <= 1'b0;
             ready   <= 1'b1;
             fail    <= 1'b1;
+          end else if (first_ok && match) begin
+            // hold the stepped code, one guard step past the first pass
+            state   <= DONE;
+            cal_sel <= 1'b0;
+            ready   <= 1'b1;
           end else begin
             state  <= READ_FIRST;
-            code   <= code + 4'd1;
             cal_re <= 1'b1;
           end
         end
