@@ -62,12 +62,12 @@ module tonwell8_cal (
   // pass holds. last_code marks a trial at code 15, which has no step.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state    <= IDLE;
-      cal_sel  <= 1'b0;
-      cal_we   <= 1'b0;
-      cal_re   <= 1'b0;
-      cal_pat  <= 1'b0;
-      code     <= 4'd0;
+      state     <= IDLE;
+      cal_sel   <= 1'b0;
+      cal_we    <= 1'b0;
+      cal_re    <= 1'b0;
+      cal_pat   <= 1'b0;
+      code      <= 4'd0;
       ready     <= 1'b0;
       fail      <= 1'b0;
       first_ok  <= 1'b0;
