@@ -134,8 +134,8 @@ save v(CLK) v(RST_N) v(READY) v(CAL_FAIL) v(CAL_CODE0) v(CAL_CODE1) v(CAL_CODE2)
 + v(CE) v(WE) v(RECAL) v(A0) v(A1) v(A2) v(A3) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5) v(D6) v(D7)
 + v(D8) v(D9) v(D10) v(D11) v(D12) v(D13) v(D14) v(D15) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5)
 + v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(VDD) v(xdut.SAE)
-+ v(xdut.RDEN) i(vmacro) i(vrail_ctrl) i(vrail_dec) i(vrail_array) i(vrail_delay) i(vrail_read)
-+ i(vrail_write) i(vrail_logic)
++ v(xdut.RDEN) i(vmacro) v(xdut.PCH_N) v(xdut.SEN) v(xdut.RBL0) i(vrail_ctrl) i(vrail_dec)
++ i(vrail_array) i(vrail_delay) i(vrail_read) i(vrail_write) i(vrail_logic)
 * DONE_L is saved as well, because the stop condition can only read a saved vector.
 save v(DONE_L)
 * A maximum step well above the print step lets quiet stretches pass quickly. The
@@ -151,8 +151,8 @@ wrdata waves.txt v(CLK) v(RST_N) v(READY) v(CAL_FAIL) v(CAL_CODE0) v(CAL_CODE1) 
 + v(CAL_CODE3) v(CE) v(WE) v(RECAL) v(A0) v(A1) v(A2) v(A3) v(D0) v(D1) v(D2) v(D3) v(D4) v(D5)
 + v(D6) v(D7) v(D8) v(D9) v(D10) v(D11) v(D12) v(D13) v(D14) v(D15) v(Q0) v(Q1) v(Q2) v(Q3)
 + v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(VDD)
-+ v(xdut.SAE) v(xdut.RDEN) i(vmacro) i(vrail_ctrl) i(vrail_dec) i(vrail_array) i(vrail_delay)
-+ i(vrail_read) i(vrail_write) i(vrail_logic)
++ v(xdut.SAE) v(xdut.RDEN) i(vmacro) v(xdut.PCH_N) v(xdut.SEN) v(xdut.RBL0) i(vrail_ctrl)
++ i(vrail_dec) i(vrail_array) i(vrail_delay) i(vrail_read) i(vrail_write) i(vrail_logic)
 .endc
 
 .end

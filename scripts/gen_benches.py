@@ -125,6 +125,9 @@ def deck(bench, supply, stop, logic_high):
              + seq("v(A", 4, ")") + " " + seq("v(D", BITS, ")") + " " + seq("v(Q", BITS, ")")
              + f" v(VDD) v({core}.SAE) v({core}.RDEN) i(vmacro)")
     if bench == "macro":
+        # the read column's precharge and sense header enables and one read bitline, to read
+        # that the headers stay on until the bitline is precharged again
+        waves += f" v({core}.PCH_N) v({core}.SEN) v({core}.RBL0)"
         waves += " " + " ".join(f"i(vrail_{rail})" for rail in RAILS)
     lines += ["",
               ".control",
