@@ -26,7 +26,7 @@ va2 a2_in 0 pwl(
 va3 a3_in 0 pwl(
 + 0n {vdd})
 vcal_sel cal_sel_in 0 pwl(
-+ 0n 0)
++ 0n {vdd} 5.4n {vdd} 5.6n 0)
 vcal_we cal_we_in 0 pwl(
 + 0n 0)
 vcal_re cal_re_in 0 pwl(
@@ -59,7 +59,7 @@ xbdlow 0 0 0 vdd vdd DLOW sky130_fd_sc_hd__buf_2
 * control, row decoder, delay line, as in the macro
 xctrl CLK READY CE WE A0 A1 A2 A3 DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW
 + CAL_SEL CAL_WE CAL_RE CAL_PAT CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 AQ0 AQ1 AQ2 AQ3
-+ SELR RDEN WREN PCHN SEN wdata0 WDA WDB wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15
++ SELR RDEN WREN PCHN PCHWN SEN wdata0 WDA WDB wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15
 + CODE0 CODE1 CODE2 CODE3 vdd 0 t8_ctrl
 xdec AQ0 AQ1 AQ2 AQ3 SELR RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWL16
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWL16 vdd 0 t8_rowdec
@@ -67,7 +67,8 @@ xsd RDEN CODE0 CODE1 CODE2 CODE3 SAE vdd 0 t8_sdelay
 
 * loads of the columns left out (estimate)
 csae SAE 0 44f
-cpchn PCHN 0 136f
+cpchn PCHN 0 56f
+cpchwn PCHWN 0 79f
 csen SEN 0 47f
 cwren WREN 0 140f
 crwl0 RWL0 0 36.9f
@@ -163,14 +164,14 @@ xreplica WWL16 RWL16 vdd WBLa WBLb vdd vdd WBLBa WBLBb vdd vdd rbla_4 rblb_4 vdd
 
 * column a periphery, Q into a kit flip-flop and 10 fF
 xrda RBLa PCHN SAE SEN Qa vdd 0 t8_colrd
-xwra WBLa WBLBa WDA WREN PCHN vdd 0 t8_colwr
+xwra WBLa WBLBa WDA WREN PCHWN vdd 0 t8_colwr
 xffa CLK Qa 0 0 vdd vdd qfa sky130_fd_sc_hd__dfxtp_1
 xqba Qa 0 0 vdd vdd qba sky130_fd_sc_hd__buf_2
 cqa Qa 0 10f
 
 * column b periphery, Q into a kit flip-flop and 10 fF
 xrdb RBLb PCHN SAE SEN Qb vdd 0 t8_colrd
-xwrb WBLb WBLBb WDB WREN PCHN vdd 0 t8_colwr
+xwrb WBLb WBLBb WDB WREN PCHWN vdd 0 t8_colwr
 xffb CLK Qb 0 0 vdd vdd qfb sky130_fd_sc_hd__dfxtp_1
 xqbb Qb 0 0 vdd vdd qbb sky130_fd_sc_hd__buf_2
 cqb Qb 0 10f

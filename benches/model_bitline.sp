@@ -28,7 +28,9 @@ vwren wren_in 0 pwl(
 vpchn pchn_in 0 pwl(
 + 0n 0 5n 0 5.2n {vdd} 15.4n {vdd} 15.6n 0 25n 0
 + 25.2n {vdd} 35.4n {vdd} 35.6n 0 45n 0 45.2n {vdd} 55.4n {vdd}
-+ 55.6n 0 65n 0 65.2n {vdd} 75.4n {vdd} 75.6n 0)
++ 55.6n 0)
+vpchwn pchwn_in 0 pwl(
++ 0n 0 65n 0 65.2n {vdd} 75.4n {vdd} 75.6n 0)
 vsen sen_in 0 pwl(
 + 0n 0 7n 0 7.2n {vdd} 20n {vdd} 20.2n 0 27n 0
 + 27.2n {vdd} 40n {vdd} 40.2n 0 47n 0 47.2n {vdd} 60n {vdd}
@@ -52,7 +54,8 @@ xba3 a3_in 0 0 vdd vdd A3 sky130_fd_sc_hd__buf_2
 xbselr selr_in 0 0 vdd vdd SELR sky130_fd_sc_hd__buf_2
 xbrden rden_in 0 0 vdd vdd RDEN sky130_fd_sc_hd__buf_2
 xbwren wren_in 0 0 vdd vdd WREN sky130_fd_sc_hd__buf_2
-xbpchn pchn_in 0 0 vdd vdd PCHN sky130_fd_sc_hd__buf_8
+xbpchn pchn_in 0 0 vdd vdd PCHN sky130_fd_sc_hd__buf_4
+xbpchwn pchwn_in 0 0 vdd vdd PCHWN sky130_fd_sc_hd__buf_4
 xbsen sen_in 0 0 vdd vdd SEN sky130_fd_sc_hd__buf_4
 xbsae sae_in 0 0 vdd vdd SAE sky130_fd_sc_hd__buf_8
 xbclk clk_in 0 0 vdd vdd CLK sky130_fd_sc_hd__buf_2
@@ -156,14 +159,14 @@ xreplica WWL16 RWL16 vdd WBLa WBLb vdd vdd WBLBa WBLBb vdd vdd rbla_4 rblb_4 vdd
 
 * column a periphery, Q into a kit flip-flop and 10 fF
 xrda RBLa PCHN SAE SEN Qa vdd 0 t8_colrd
-xwra WBLa WBLBa DLOW WREN PCHN vdd 0 t8_colwr
+xwra WBLa WBLBa DLOW WREN PCHWN vdd 0 t8_colwr
 xffa CLK Qa 0 0 vdd vdd qfa sky130_fd_sc_hd__dfxtp_1
 xqba Qa 0 0 vdd vdd qba sky130_fd_sc_hd__buf_2
 cqa Qa 0 10f
 
 * column b periphery, Q into a kit flip-flop and 10 fF
 xrdb RBLb PCHN SAE SEN Qb vdd 0 t8_colrd
-xwrb WBLb WBLBb WDB WREN PCHN vdd 0 t8_colwr
+xwrb WBLb WBLBb WDB WREN PCHWN vdd 0 t8_colwr
 xffb CLK Qb 0 0 vdd vdd qfb sky130_fd_sc_hd__dfxtp_1
 xqbb Qb 0 0 vdd vdd qbb sky130_fd_sc_hd__buf_2
 cqb Qb 0 10f

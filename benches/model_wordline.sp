@@ -61,7 +61,7 @@ xbdlow 0 0 0 vdd vdd DLOW sky130_fd_sc_hd__buf_2
 * control, row decoder, delay line, as in the macro
 xctrl CLK READY CE WE A0 A1 A2 A3 DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW
 + CAL_SEL CAL_WE CAL_RE CAL_PAT CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 AQ0 AQ1 AQ2 AQ3
-+ SELR RDEN WREN PCHN SEN wdata0 WDA WDB wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15
++ SELR RDEN WREN PCHN PCHWN SEN wdata0 WDA WDB wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15
 + CODE0 CODE1 CODE2 CODE3 vdd 0 t8_ctrl
 xdec AQ0 AQ1 AQ2 AQ3 SELR RDEN WREN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWL16
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWL16 vdd 0 t8_rowdec
@@ -69,7 +69,8 @@ xsd RDEN CODE0 CODE1 CODE2 CODE3 SAE vdd 0 t8_sdelay
 
 * loads of the columns left out (estimate)
 csae SAE 0 44f
-cpchn PCHN 0 136f
+cpchn PCHN 0 56f
+cpchwn PCHWN 0 79f
 csen SEN 0 47f
 cwren WREN 0 140f
 crwl0 RWL0 0 36.9f

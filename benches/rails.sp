@@ -6,13 +6,15 @@
 vsupply vdd 0 {vdd}
 
 * read word 0, read word 1, then write both the other way, at 50 MHz
-* The enables come as t8_ctrl makes them, with the precharge off through the high
-* phase and SEN held 5 ns after RDEN falls.
+* The enables come as t8_ctrl makes them, with the read column's precharge off through
+* the high phase of a read, the write column's through that of a write, and SEN held
+* 5 ns after RDEN falls.
 vrden rden_in 0 pwl(0 0 1.9n 0 2n {vdd} 10.2n {vdd} 10.3n 0 21.9n 0
 + 22n {vdd} 30.2n {vdd} 30.3n 0)
 vpch pch_in 0 pwl(0 0 0.9n 0 1n {vdd} 10.6n {vdd} 10.7n 0 20.9n 0
-+ 21n {vdd} 30.6n {vdd} 30.7n 0 40.9n 0 41n {vdd} 50.6n {vdd}
-+ 50.7n 0 60.9n 0 61n {vdd} 70.6n {vdd} 70.7n 0)
++ 21n {vdd} 30.6n {vdd} 30.7n 0)
+vpchw pchw_in 0 pwl(0 0 40.9n 0 41n {vdd} 50.6n {vdd} 50.7n 0 60.9n 0
++ 61n {vdd} 70.6n {vdd} 70.7n 0)
 vsen sen_in 0 pwl(0 0 1.9n 0 2n {vdd} 15.2n {vdd} 15.3n 0 21.9n 0
 + 22n {vdd} 35.2n {vdd} 35.3n 0)
 vwren wren_in 0 pwl(0 0 41.9n 0 42n {vdd} 50.2n {vdd} 50.3n 0 61.9n 0
@@ -27,7 +29,8 @@ vlow low_in 0 0
 
 * drive every input through a kit buffer
 xbrden rden_in 0 0 vdd vdd RDEN sky130_fd_sc_hd__buf_4
-xbpch pch_in 0 0 vdd vdd PCH_N sky130_fd_sc_hd__buf_8
+xbpch pch_in 0 0 vdd vdd PCH_N sky130_fd_sc_hd__buf_4
+xbpchw pchw_in 0 0 vdd vdd PCH_WN sky130_fd_sc_hd__buf_4
 xbsen sen_in 0 0 vdd vdd SEN sky130_fd_sc_hd__buf_4
 xbwren wren_in 0 0 vdd vdd WREN sky130_fd_sc_hd__buf_4
 xbrwl0 rwl0_in 0 0 vdd vdd RWL0 sky130_fd_sc_hd__buf_4
@@ -47,7 +50,7 @@ csae SAE 0 47f
 * read and write column on four cells, Q into a kit flip-flop and 10 fF
 * Word 0 discharges the read bitline until it is written, word 1 the other way round.
 xrd RBL PCH_N SAE SEN Q vdd 0 t8_colrd
-xwr WBL WBLB WDATA WREN PCH_N vdd 0 t8_colwr
+xwr WBL WBLB WDATA WREN PCH_WN vdd 0 t8_colwr
 xcell0 WWL0 RWL0 WBL WBLB RBL vdd 0 t8_cell
 xcell1 WWL1 RWL1 WBL WBLB RBL vdd 0 t8_cell
 xcell2 LOW LOW WBL WBLB RBL vdd 0 t8_cell

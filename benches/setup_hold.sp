@@ -36,7 +36,7 @@ xdrive_low 0 0 0 vdrive vdrive DLOW sky130_fd_sc_hd__buf_2
 
 * control block
 xctrl CLK READY CE WE A0 DLOW DLOW DLOW D0 DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW DLOW
-+ AQ0 AQ1 AQ2 AQ3 SEL_R RDEN WREN PCH_N SEN WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15
++ AQ0 AQ1 AQ2 AQ3 SEL_R RDEN WREN PCH_N PCH_WN SEN WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15
 + CODE0 CODE1 CODE2 CODE3 vdd 0 t8_ctrl
 
 * loads of the next stages (estimate)
@@ -51,8 +51,10 @@ cl_sel_r SEL_R 0 30f
 cl_rden RDEN 0 60f
 * as in the model bench's read-path decks
 cl_wren WREN 0 110f
-* as in the model bench's read-path decks
-cl_pch_n PCH_N 0 77f
+* 16 read precharge gates of t8_colrd
+cl_pch_n PCH_N 0 29f
+* 32 write precharge gates of t8_colwr
+cl_pch_wn PCH_WN 0 48f
 * 16 sense header gates of t8_colrd, and wire
 cl_sen SEN 0 25f
 * one t8_colwr data input and wire

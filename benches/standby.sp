@@ -186,7 +186,7 @@ cwblb15 wblb15 0 9.4f
 
 * control, idle with code 6, kit cells only
 xctrl CLK HIGH LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW HIGH HIGH LOW
-+ caq0 caq1 caq2 caq3 csel crden cwren cpch csen
++ caq0 caq1 caq2 caq3 csel crden cwren cpch cpchw csen
 + cwd0 cwd1 cwd2 cwd3 cwd4 cwd5 cwd6 cwd7 cwd8 cwd9 cwd10 cwd11 cwd12 cwd13 cwd14 cwd15
 + ccode0 ccode1 ccode2 ccode3 vdd_ctrl 0 t8_ctrl
 

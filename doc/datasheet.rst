@@ -30,7 +30,7 @@ Block diagram
            |                                       |
       +----v-------------+   requests   +----------v-----------------------------+
       | tonwell8_cal     |------------->| t8_ctrl: request muxes, input flops,   |
-      | calibration FSM  |   READY      | decode-ready edge, RDEN, WREN, PCH_N   |
+      | calibration FSM  |   READY      | decode-ready edge, RDEN, WREN, PCH_N/WN|
       +----^-------------+              +---+-----------+------------+-----------+
            | Q[15:0]                        | CODE      | A, RDEN,   | WDATA, WREN
            |                                v           v WREN       v

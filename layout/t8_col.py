@@ -27,12 +27,12 @@ VSS_RIGHT_X = WIDTH
 LINE = 260
 
 # lines that start in the slice
-# Q and WDATA take the write bitlines' tracks below t8_colwr. PCH_N joins the two cells between
-# the supply lines, and the sense amplifier's own nets use the other free tracks. SAEL takes SN's
+# Q and WDATA take the write bitlines' tracks below t8_colwr. Each cell straps its own PCH_N,
+# because the macro precharges the read and the write columns apart, and the sense amplifier's
+# own nets use the other free tracks. SAEL takes SN's
 # track below the first latch row, where SN does not reach.
 Q_X = WBL_X
 WDATA_X = WBLB_X
-PCH_X = 3800
 SN_X = 4100
 SAEB_X = 3500
 SAEL_X = SN_X
@@ -363,14 +363,12 @@ def draw_colwr(layout):
         d.mcon(x, level_n, pad=False)
     d.track(level_n, TRACK // 2, WIDTH - TRACK // 2)
 
-    # strap PCH_N and carry it down to t8_colrd
+    # strap PCH_N, the write columns' precharge, kept apart from t8_colrd's
     for gate in (mpl, mpr):
         d.box("poly", gate[0], level_p, gate[1], p_bottom)
         d.poly_contact((gate[0] + gate[1]) // 2, level_p)
         d.mcon((gate[0] + gate[1]) // 2, level_p, pad=False)
     d.track(level_p, TRACK // 2, WIDTH - TRACK // 2)
-    d.via(PCH_X, level_p)
-    d.line(PCH_X, 0, level_p)
 
     # drop the bitlines to their devices
     bitline_y = n_bottom + 285
@@ -442,7 +440,6 @@ def draw_colrd(layout):
     # SH shares SL's track in row A, where SL does not reach.
     a, b, c = row_a, row_b, row_c
     d.line(RBL_X, b.d.y(b.levels[1]) - PAD // 2, height)
-    d.line(PCH_X, a.d.y(a.levels[2]) - PAD // 2, height)
     d.line(SN_X, c.d.y(c.levels[1]) - PAD // 2, a.d.y(a.sn_y) + PAD // 2)
     d.line(SL_X, a.d.y(a.sh_y) - PAD // 2, a.d.y(625) + PAD // 2)
     d.line(SL_X, row_d.d.y(row_d.levels[1]) - PAD // 2, b.d.y(b.levels[2]) + PAD // 2)
@@ -509,7 +506,6 @@ def draw_front(row):
     d.poly_contact(475, level_p)
     d.mcon(475, level_p, pad=False)
     d.track(level_p, TRACK // 2, WIDTH - TRACK // 2)
-    d.via(PCH_X, level_p)
 
     # strap SEN
     left, right = mnq.gate(0)
@@ -819,10 +815,10 @@ def draw_colslice(layout, colwr, colwr_height, colwr_ports, colrd, colrd_height,
         d.label("met2", f"RBL{column}", place_x(RBL_X), top - 200)
         d.label("met2", f"WDATA{column}", place_x(WDATA_X), 100)
         d.label("met2", f"Q{column}", place_x(Q_X), 100)
-    for name in ("WREN", "PCH_N"):
+    for name, label in (("WREN", "WREN"), ("PCH_N", "PCH_WN")):
         layer, x, y = colwr_ports[name]
-        d.label(layer, name, x, colrd_height + y)
-    for name in ("SEN", "SAE", "VDD", "VSS"):
+        d.label(layer, label, x, colrd_height + y)
+    for name in ("PCH_N", "SEN", "SAE", "VDD", "VSS"):
         layer, x, y = colrd_ports[name]
         d.label(layer, name, x, y)
     return cell

@@ -13,7 +13,7 @@ INPUTS = (["CLK", "READY", "CE", "WE"] + [f"A{i}" for i in range(4)]
           + [f"D{i}" for i in range(16)]
           + ["CAL_SEL", "CAL_WE", "CAL_RE", "CAL_PAT"]
           + [f"CODE_IN{i}" for i in range(4)])
-OUTPUTS = ([f"AQ{i}" for i in range(4)] + ["SEL_R", "RDEN", "WREN", "PCH_N", "SEN"]
+OUTPUTS = ([f"AQ{i}" for i in range(4)] + ["SEL_R", "RDEN", "WREN", "PCH_N", "PCH_WN", "SEN"]
            + [f"WDATA{i}" for i in range(16)] + [f"CODE{i}" for i in range(4)])
 SUPPLIES = ["VDD", "VSS"]
 
@@ -93,8 +93,17 @@ def build():
         sheet.port("iopin", net, -600, -200 - index * 40)
 
     # clock and select buffers
-    sheet.cell("clkbuf_8", "xclk", 0, -400, {"A": "CLK", "X": "CLKB"},
-               "clkbuf_8: 29 flop clock pins, latch and phase gates")
+    # The data and code flops take the clock only when their value may change, because each
+    # kit flip-flop draws about 45 fJ a cycle from its clock alone (extracted, tt). Both gates
+    # take CLK itself, like the clock buffer, so their flops are clocked at about the same time
+    # as the others and WDATA still settles before WREN rises.
+    sheet.cell("clkbuf_4", "xclk", 0, -400, {"A": "CLK", "X": "CLKB"},
+               "clkbuf_4: 9 flop clock pins, latch and phase gates")
+    sheet.cell("and2_1", "xwrite_m", 300, -600, {"A": "WE_M", "B": "CE_M", "X": "WRITE_M"})
+    sheet.cell("dlclkp_2", "xclk_data", 0, -800, {"CLK": "CLK", "GATE": "WRITE_M", "GCLK": "CLKD"},
+               "dlclkp_2: the 16 data flops, in write cycles only")
+    sheet.cell("dlclkp_1", "xclk_code", 0, -1000, {"CLK": "CLK", "GATE": "CAL_SEL", "GCLK": "CLKC"},
+               "dlclkp_1: the 4 code flops, while the calibration runs")
     sheet.cell("buf_4", "xready", 0, -200, {"A": "READY", "X": "SEL_CORE"},
                "buf_4: 23 mux selects")
     sheet.cell("or2_1", "xcalce", 300, -200, {"A": "CAL_WE", "B": "CAL_RE", "X": "CAL_CE"})
@@ -112,13 +121,14 @@ def build():
         sheet.cell("mux2_1", f"xmux_{muxed.lower()}", 600, y,
                    {"A0": cal, "A1": core, "S": "SEL_CORE", "X": muxed})
         sheet.cell("dfxtp_1", f"xff_{captured.lower()}", 1000, y,
-                   {"CLK": "CLKB", "D": muxed, "Q": captured})
+                   {"CLK": "CLKD" if captured.startswith("WDATA") else "CLKB", "D": muxed,
+                    "Q": captured})
 
     # delay code flops
     base = len(requests) * 200
     for bit in range(4):
         sheet.cell("dfxtp_1", f"xff_code{bit}", 1000, base + bit * 200,
-                   {"CLK": "CLKB", "D": f"CODE_IN{bit}", "Q": f"CODE{bit}"})
+                   {"CLK": "CLKC", "D": f"CODE_IN{bit}", "Q": f"CODE{bit}"})
 
     # decode-ready edge
     # The toggle flop changes its output at every edge, like an address bit that changes, and
@@ -140,18 +150,31 @@ def build():
                {"A": "WE_Q", "B": "CE_Q", "C": "DECODED", "D": "CLKB", "X": "WREN"},
                "and4_4: 17 row gates")
 
-    # precharge after both enables and the decode-ready edge have fallen
-    sheet.cell("or4_4", "xpch", 2600, 400,
-               {"A": "CLKB", "B": "RDEN", "C": "WREN", "D": "DECODED", "X": "PCH_PRE"})
-    sheet.cell("buf_8", "xpch_drive", 2600, 800, {"A": "PCH_PRE", "X": "PCH_N"},
-               "buf_8: 48 precharge gates across the macro")
+    # precharge, the read columns' (PCH_N) and the write columns' (PCH_WN) apart
+    # Each goes off from the rising edge of a cycle of its own kind until its enable and the
+    # decode-ready edge have fallen, so the other kind's precharge gates and strap stay still.
+    # The read clock gate takes CLK like the others; the write columns' precharge takes the
+    # data flops' gated clock.
+    sheet.cell("and2b_1", "xread_m", 300, -1200, {"A_N": "WE_M", "B": "CE_M", "X": "READ_M"})
+    sheet.cell("dlclkp_1", "xclk_read", 0, -1400, {"CLK": "CLK", "GATE": "READ_M", "GCLK": "CLKR"},
+               "dlclkp_1: the read columns' precharge, in read cycles only")
+    sheet.cell("and3b_1", "xrdec", 2600, 400, {"A_N": "WE_Q", "B": "CE_Q", "C": "DECODED", "X": "RDEC"})
+    sheet.cell("and3_1", "xwdec", 2600, 600, {"A": "WE_Q", "B": "CE_Q", "C": "DECODED", "X": "WDEC"})
+    sheet.cell("or2_1", "xpch_r", 3000, 400, {"A": "CLKR", "B": "RDEC", "X": "PCH_RPRE"})
+    sheet.cell("or2_1", "xpch_w", 3000, 600, {"A": "CLKD", "B": "WDEC", "X": "PCH_WPRE"})
+    sheet.cell("buf_4", "xpch_r_drive", 3400, 400, {"A": "PCH_RPRE", "X": "PCH_N"},
+               "buf_4: 16 read precharge gates and their strap")
+    sheet.cell("buf_4", "xpch_w_drive", 3400, 600, {"A": "PCH_WPRE", "X": "PCH_WN"},
+               "buf_4: 32 write precharge gates and their strap")
 
     # sense header enable, reads only
-    # SEN rises with RDEN and falls seven delay cells after it. PCH_N falls only once DECODED has
-    # fallen, up to 2.5 ns after RDEN at ss, 1.4 V, -40 C, and the bitline then takes about
-    # 1 ns to precharge, so the headers stay on until RBL is back at VDD.
-    chain = ["RDEN"] + [f"RDEN_D{stage}" for stage in range(7)]
-    for stage in range(7):
+    # SEN is RDEN or the read columns' precharge enable delayed by three delay cells, so it
+    # rises before RDEN and falls three cells after PCH_N has turned the precharge on again:
+    # PCH_N falls only once DECODED has fallen, and the bitline then takes about 1 ns to
+    # precharge at ss, 1.4 V, -40 C, so the headers stay on until RBL is back at VDD. The
+    # enable pulses in reads only, so the delay cells switch in reads alone.
+    chain = ["PCH_RPRE"] + [f"PCH_RD{stage}" for stage in range(3)]
+    for stage in range(3):
         sheet.cell("dlygate4sd3_1", f"xsen_delay{stage}", 2600 + 400 * stage, 1200,
                    {"A": chain[stage], "X": chain[stage + 1]},
                    "dlygate4sd3_1: about 0.6 ns each at ss" if stage == 0 else None)

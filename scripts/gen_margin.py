@@ -185,10 +185,13 @@ def replica_row(data=None, bits=None):
 
 # Control path of the model bench's read-path decks: t8_ctrl's loads left out of the slice
 PATH_SETTLE = 0.4     # ns from a rising edge to a new request, about a flop's clock-to-Q
-# Strap loads of the 14 columns left out: the gate loads of the schematic estimate, 77 fF on
-# PCH_N, 110 fF on WREN and 20 fF on SEN, plus the wiring of the drawn slices, a column 4.20 fF
-# on PCH_N (t8_colrd 1.98, t8_colwr 2.22), 2.14 fF on WREN and 1.91 fF on SEN.
-PCHN_LOAD = "136f"
+# Strap loads of the 14 columns left out: the gate loads of the schematic estimate, 77 fF on the
+# precharge (28.7 fF on the read columns' PCH_N and 48.3 fF on the write columns' PCH_WN, as
+# their gate widths, 1 um and 1.68 um a column), 110 fF on WREN and 20 fF on SEN, plus the
+# wiring of the drawn slices, a column 1.98 fF on PCH_N, 2.22 fF on PCH_WN, 2.14 fF on WREN and
+# 1.91 fF on SEN.
+PCHN_LOAD = "56f"
+PCHWN_LOAD = "79f"
 WREN_LOAD = "140f"
 SEN_LOAD = "47f"
 CONTROL_INPUTS = ["ready", "ce", "we", "a0", "a1", "a2", "a3", "cal_sel", "cal_we", "cal_re",
@@ -203,7 +206,7 @@ def path_periphery():
     lines = ["* control, row decoder, delay line, as in the macro",
              f"xctrl CLK READY CE WE A0 A1 A2 A3 {data}",
              "+ CAL_SEL CAL_WE CAL_RE CAL_PAT CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 AQ0 AQ1 AQ2 AQ3",
-             f"+ SELR RDEN WREN PCHN SEN {wdata}",
+             f"+ SELR RDEN WREN PCHN PCHWN SEN {wdata}",
              "+ CODE0 CODE1 CODE2 CODE3 vdd 0 t8_ctrl",
              f"xdec AQ0 AQ1 AQ2 AQ3 SELR RDEN WREN {rows}",
              f"+ {wwls} vdd 0 t8_rowdec",
@@ -212,6 +215,7 @@ def path_periphery():
              "* loads of the columns left out (estimate)",
              f"csae SAE 0 {SAE_LOAD}",
              f"cpchn PCHN 0 {PCHN_LOAD}",
+             f"cpchwn PCHWN 0 {PCHWN_LOAD}",
              f"csen SEN 0 {SEN_LOAD}",
              f"cwren WREN 0 {WREN_LOAD}"]
     lines += wordline_loads()

@@ -33,8 +33,9 @@ CODE_LEAD = 2.5       # ns from a new code to the next RDEN
 SAE_AFTER_RDEN = 6.0  # ns
 SAE_WIDTH = 1.5       # ns
 
-# sense header enable: t8_ctrl holds SEN high for seven delay cells after RDEN falls
-SEN_AFTER_RDEN = 5.0  # ns, its seven delay cells at ss, 1.4 V, -40 C
+# sense header enable: t8_ctrl holds SEN high until three delay cells after the read precharge
+# is back on; the bench holds it 5.0 ns after RDEN falls, an estimate at ss, 1.4 V, -40 C
+SEN_AFTER_RDEN = 5.0  # ns
 
 
 def supply():
@@ -185,7 +186,7 @@ def wordline_deck():
 def column(tag, data):
     return [f"* column {tag} periphery, Q into a kit flip-flop and 10 fF",
             f"xrd{tag} RBL{tag} PCHN SAE SEN Q{tag} vdd 0 t8_colrd",
-            f"xwr{tag} WBL{tag} WBLB{tag} {data} WREN PCHN vdd 0 t8_colwr",
+            f"xwr{tag} WBL{tag} WBLB{tag} {data} WREN PCHWN vdd 0 t8_colwr",
             f"xff{tag} CLK Q{tag} 0 0 vdd vdd qf{tag} sky130_fd_sc_hd__dfxtp_1",
             f"xqb{tag} Q{tag} 0 0 vdd vdd qb{tag} sky130_fd_sc_hd__buf_2",
             f"cq{tag} Q{tag} 0 10f", ""]
@@ -198,15 +199,17 @@ def array(data_a, data_b):
 
 def bitline_deck():
     # word 14, word 15, the replica row, then a write of 1 into word 15 of column B
-    names = ["a0", "a1", "a2", "a3", "selr", "rden", "wren", "pchn", "sen", "sae", "clk", "wdb"]
+    names = ["a0", "a1", "a2", "a3", "selr", "rden", "wren", "pchn", "pchwn", "sen", "sae", "clk", "wdb"]
     waves = {name: margin.Wave("0") for name in names}
     for bit in range(4):
         waves[f"a{bit}"] = margin.Wave(str((WARM_WORD >> bit) & 1))
     for cycle in range(4):
         edge = edge_time(cycle)
         waves["clk"].pulse(edge, edge + CLOCK / 2)
-        waves["pchn"].set(edge, "1")
-        waves["pchn"].set(edge + CLOCK / 2 + 0.4, "0")
+        # the read columns' precharge goes off in reads, the write columns' in the write
+        precharge = "pchwn" if cycle == 3 else "pchn"
+        waves[precharge].set(edge, "1")
+        waves[precharge].set(edge + CLOCK / 2 + 0.4, "0")
         enable = "wren" if cycle == 3 else "rden"
         waves[enable].pulse(edge + margin.DECODE, edge + CLOCK / 2)
         if cycle < 3:
@@ -229,7 +232,8 @@ def bitline_deck():
         lines += waves[name].spice(name, f"{name}_in")
     lines += ["", "* buffer every input"]
     for name in names:
-        cell = {"sae": "sky130_fd_sc_hd__buf_8", "pchn": "sky130_fd_sc_hd__buf_8",
+        cell = {"sae": "sky130_fd_sc_hd__buf_8", "pchn": "sky130_fd_sc_hd__buf_4",
+                "pchwn": "sky130_fd_sc_hd__buf_4",
                 "sen": "sky130_fd_sc_hd__buf_4"}.get(name, "sky130_fd_sc_hd__buf_2")
         lines.append(f"xb{name} {name}_in 0 0 vdd vdd {name.upper()} {cell}")
     lines.append("xbdlow 0 0 0 vdd vdd DLOW sky130_fd_sc_hd__buf_2")
@@ -278,9 +282,13 @@ def bitline_deck():
 
 def access_deck():
     # read word 14 at the first two edges, then word 15 at the third
+    # CAL_SEL is high up to the first edge, as in a calibration, so that t8_ctrl's gated code
+    # flops take the held code there, two edges before the read of word 15.
     waves = {name: margin.Wave("0") for name in margin.CONTROL_INPUTS}
     waves["ready"] = margin.Wave("1")
     waves["ce"] = margin.Wave("1")
+    waves["cal_sel"] = margin.Wave("1")
+    request(waves, "cal_sel", 0, "0")
     for bit in range(4):
         waves[f"a{bit}"] = margin.Wave(str((WARM_WORD >> bit) & 1))
     address(waves, 1, WORD)

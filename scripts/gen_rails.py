@@ -6,7 +6,7 @@ import re
 CLOCK = 20.0          # ns
 DECODE = 2.0          # ns from the clock edge to RDEN and WREN
 WORDLINE = 0.5        # ns from an enable to its wordline
-SEN_AFTER_RDEN = 5.0  # ns, t8_ctrl's seven delay cells at ss, 1.4 V, -40 C
+SEN_AFTER_RDEN = 5.0  # ns, an estimate of t8_ctrl's SEN at ss, 1.4 V, -40 C
 CYCLES = ["read 0", "read 1", "write 0", "write 1"]
 
 # instance, schematic
@@ -46,18 +46,19 @@ def wrap(words, first):
 
 
 def deck():
-    waves = {name: [] for name in ("rden", "pch", "sen", "wren", "rwl0", "rwl1", "wwl0", "wwl1")}
+    waves = {name: [] for name in ("rden", "pch", "pchw", "sen", "wren", "rwl0", "rwl1", "wwl0", "wwl1")}
     for cycle, access in enumerate(CYCLES):
         edge = cycle * CLOCK
         kind, word = access.split()
         enable = edge + DECODE
         fall = edge + CLOCK / 2 + 0.3
-        waves["pch"].append((edge + 1.0, edge + CLOCK / 2 + 0.7))
         if kind == "read":
+            waves["pch"].append((edge + 1.0, edge + CLOCK / 2 + 0.7))
             waves["rden"].append((enable, fall))
             waves["sen"].append((enable, fall + SEN_AFTER_RDEN))
             waves[f"rwl{word}"].append((enable + WORDLINE, fall + 0.2))
         else:
+            waves["pchw"].append((edge + 1.0, edge + CLOCK / 2 + 0.7))
             waves["wren"].append((enable, fall))
             waves[f"wwl{word}"].append((enable + WORDLINE, fall + 0.2))
     end = len(CYCLES) * CLOCK
@@ -67,15 +68,17 @@ def deck():
              ".options klu", "",
              "vsupply vdd 0 {vdd}", "",
              "* read word 0, read word 1, then write both the other way, at 50 MHz",
-             "* The enables come as t8_ctrl makes them, with the precharge off through the high",
-             f"* phase and SEN held {SEN_AFTER_RDEN:g} ns after RDEN falls."]
+             "* The enables come as t8_ctrl makes them, with the read column's precharge off through",
+             "* the high phase of a read, the write column's through that of a write, and SEN held",
+             f"* {SEN_AFTER_RDEN:g} ns after RDEN falls."]
     for name, pulses in waves.items():
         lines.append(f"v{name} {name}_in 0 {pwl(pulses)}")
     lines += [f"vwdata wdata_in 0 {pwl([(2 * CLOCK, 3 * CLOCK)])}",
               "vhigh high_in 0 {vdd}", "vlow low_in 0 0", "",
               "* drive every input through a kit buffer",
               "xbrden rden_in 0 0 vdd vdd RDEN sky130_fd_sc_hd__buf_4",
-              "xbpch pch_in 0 0 vdd vdd PCH_N sky130_fd_sc_hd__buf_8",
+              "xbpch pch_in 0 0 vdd vdd PCH_N sky130_fd_sc_hd__buf_4",
+              "xbpchw pchw_in 0 0 vdd vdd PCH_WN sky130_fd_sc_hd__buf_4",
               "xbsen sen_in 0 0 vdd vdd SEN sky130_fd_sc_hd__buf_4",
               "xbwren wren_in 0 0 vdd vdd WREN sky130_fd_sc_hd__buf_4"]
     for name in ("rwl0", "rwl1", "wwl0", "wwl1"):
@@ -91,7 +94,7 @@ def deck():
               "* read and write column on four cells, Q into a kit flip-flop and 10 fF",
               "* Word 0 discharges the read bitline until it is written, word 1 the other way round.",
               "xrd RBL PCH_N SAE SEN Q vdd 0 t8_colrd",
-              "xwr WBL WBLB WDATA WREN PCH_N vdd 0 t8_colwr",
+              "xwr WBL WBLB WDATA WREN PCH_WN vdd 0 t8_colwr",
               "xcell0 WWL0 RWL0 WBL WBLB RBL vdd 0 t8_cell",
               "xcell1 WWL1 RWL1 WBL WBLB RBL vdd 0 t8_cell",
               "xcell2 LOW LOW WBL WBLB RBL vdd 0 t8_cell",

@@ -16,7 +16,8 @@ LOADS = [("AQ0 AQ1 AQ2 AQ3", "12f", "inverter and two predecode gates of t8_rowd
          ("SEL_R", "30f", "replica enables of t8_rowdec"),
          ("RDEN", "60f", "17 row gates and the delay line's input"),
          ("WREN", "110f", "as in the model bench's read-path decks"),
-         ("PCH_N", "77f", "as in the model bench's read-path decks"),
+         ("PCH_N", "29f", "16 read precharge gates of t8_colrd"),
+         ("PCH_WN", "48f", "32 write precharge gates of t8_colwr"),
          ("SEN", "25f", "16 sense header gates of t8_colrd, and wire"),
          (" ".join(f"WDATA{bit}" for bit in range(16)), "6f", "one t8_colwr data input and wire"),
          ("CODE0 CODE1 CODE2 CODE3", "25f", "tap mux selects of t8_sdelay")]
@@ -65,7 +66,7 @@ def netlist():
     inputs = ["CLK", "READY", "CE", "WE", "A0"] + ["DLOW"] * 3 + ["D0"] + ["DLOW"] * 15
     inputs += ["DLOW"] * 8
     lines.append("xctrl " + " ".join(inputs))
-    lines.append(f"+ AQ0 AQ1 AQ2 AQ3 SEL_R RDEN WREN PCH_N SEN {wdata}")
+    lines.append(f"+ AQ0 AQ1 AQ2 AQ3 SEL_R RDEN WREN PCH_N PCH_WN SEN {wdata}")
     lines.append("+ CODE0 CODE1 CODE2 CODE3 vdd 0 t8_ctrl")
     lines += ["", "* loads of the next stages (estimate)"]
     for nets, value, reason in LOADS:

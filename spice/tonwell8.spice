@@ -5,10 +5,11 @@
 + D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY CAL_FAIL
 + CAL_CODE0 CAL_CODE1 CAL_CODE2 CAL_CODE3
 
-* control: request muxes, input flops, decode-ready edge, phase gates
+* control: request muxes, input flops, decode-ready edge, phase gates, the read columns'
+* precharge (PCH_N) and the write columns' (PCH_WN)
 xctrl CLK READY_I CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + CAL_SEL CAL_WE CAL_RE CAL_PAT CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 AQ0 AQ1 AQ2 AQ3 SEL_R RDEN
-+ WREN PCH_N SEN WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10
++ WREN PCH_N PCH_WN SEN WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10
 + WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 CODE0 CODE1 CODE2 CODE3 VDD_CTRL VSS t8_ctrl
 
 * row decoder and wordline drivers
@@ -46,22 +47,22 @@ xcolrd14 RBL14 PCH_N SAE SEN Q14 VDD_READ VSS t8_colrd
 xcolrd15 RBL15 PCH_N SAE SEN Q15 VDD_READ VSS t8_colrd
 
 * write columns
-xcolwr0 WBL0 WBLB0 WDATA0 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr1 WBL1 WBLB1 WDATA1 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr2 WBL2 WBLB2 WDATA2 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr3 WBL3 WBLB3 WDATA3 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr4 WBL4 WBLB4 WDATA4 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr5 WBL5 WBLB5 WDATA5 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr6 WBL6 WBLB6 WDATA6 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr7 WBL7 WBLB7 WDATA7 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr8 WBL8 WBLB8 WDATA8 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr9 WBL9 WBLB9 WDATA9 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr10 WBL10 WBLB10 WDATA10 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr11 WBL11 WBLB11 WDATA11 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr12 WBL12 WBLB12 WDATA12 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr13 WBL13 WBLB13 WDATA13 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr14 WBL14 WBLB14 WDATA14 WREN PCH_N VDD_WRITE VSS t8_colwr
-xcolwr15 WBL15 WBLB15 WDATA15 WREN PCH_N VDD_WRITE VSS t8_colwr
+xcolwr0 WBL0 WBLB0 WDATA0 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr1 WBL1 WBLB1 WDATA1 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr2 WBL2 WBLB2 WDATA2 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr3 WBL3 WBLB3 WDATA3 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr4 WBL4 WBLB4 WDATA4 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr5 WBL5 WBLB5 WDATA5 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr6 WBL6 WBLB6 WDATA6 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr7 WBL7 WBLB7 WDATA7 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr8 WBL8 WBLB8 WDATA8 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr9 WBL9 WBLB9 WDATA9 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr10 WBL10 WBLB10 WDATA10 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr11 WBL11 WBLB11 WDATA11 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr12 WBL12 WBLB12 WDATA12 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr13 WBL13 WBLB13 WDATA13 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr14 WBL14 WBLB14 WDATA14 WREN PCH_WN VDD_WRITE VSS t8_colwr
+xcolwr15 WBL15 WBLB15 WDATA15 WREN PCH_WN VDD_WRITE VSS t8_colwr
 
 * taps into the logic
 * Kit cells keep the bridges off the analog nets, so no bridge loads Q or CLK. The calibration

@@ -129,74 +129,77 @@ T {WREN} 95 115 0 1 0.15 0.15 {}
 B 5 117.5 137.5 122.5 142.5 {name=PCH_N dir=out}
 L 4 100 140 120 140 {}
 T {PCH_N} 95 135 0 1 0.15 0.15 {}
-B 5 117.5 157.5 122.5 162.5 {name=SEN dir=out}
+B 5 117.5 157.5 122.5 162.5 {name=PCH_WN dir=out}
 L 4 100 160 120 160 {}
-T {SEN} 95 155 0 1 0.15 0.15 {}
-B 5 117.5 177.5 122.5 182.5 {name=WDATA0 dir=out}
+T {PCH_WN} 95 155 0 1 0.15 0.15 {}
+B 5 117.5 177.5 122.5 182.5 {name=SEN dir=out}
 L 4 100 180 120 180 {}
-T {WDATA0} 95 175 0 1 0.15 0.15 {}
-B 5 117.5 197.5 122.5 202.5 {name=WDATA1 dir=out}
+T {SEN} 95 175 0 1 0.15 0.15 {}
+B 5 117.5 197.5 122.5 202.5 {name=WDATA0 dir=out}
 L 4 100 200 120 200 {}
-T {WDATA1} 95 195 0 1 0.15 0.15 {}
-B 5 117.5 217.5 122.5 222.5 {name=WDATA2 dir=out}
+T {WDATA0} 95 195 0 1 0.15 0.15 {}
+B 5 117.5 217.5 122.5 222.5 {name=WDATA1 dir=out}
 L 4 100 220 120 220 {}
-T {WDATA2} 95 215 0 1 0.15 0.15 {}
-B 5 117.5 237.5 122.5 242.5 {name=WDATA3 dir=out}
+T {WDATA1} 95 215 0 1 0.15 0.15 {}
+B 5 117.5 237.5 122.5 242.5 {name=WDATA2 dir=out}
 L 4 100 240 120 240 {}
-T {WDATA3} 95 235 0 1 0.15 0.15 {}
-B 5 117.5 257.5 122.5 262.5 {name=WDATA4 dir=out}
+T {WDATA2} 95 235 0 1 0.15 0.15 {}
+B 5 117.5 257.5 122.5 262.5 {name=WDATA3 dir=out}
 L 4 100 260 120 260 {}
-T {WDATA4} 95 255 0 1 0.15 0.15 {}
-B 5 117.5 277.5 122.5 282.5 {name=WDATA5 dir=out}
+T {WDATA3} 95 255 0 1 0.15 0.15 {}
+B 5 117.5 277.5 122.5 282.5 {name=WDATA4 dir=out}
 L 4 100 280 120 280 {}
-T {WDATA5} 95 275 0 1 0.15 0.15 {}
-B 5 117.5 297.5 122.5 302.5 {name=WDATA6 dir=out}
+T {WDATA4} 95 275 0 1 0.15 0.15 {}
+B 5 117.5 297.5 122.5 302.5 {name=WDATA5 dir=out}
 L 4 100 300 120 300 {}
-T {WDATA6} 95 295 0 1 0.15 0.15 {}
-B 5 117.5 317.5 122.5 322.5 {name=WDATA7 dir=out}
+T {WDATA5} 95 295 0 1 0.15 0.15 {}
+B 5 117.5 317.5 122.5 322.5 {name=WDATA6 dir=out}
 L 4 100 320 120 320 {}
-T {WDATA7} 95 315 0 1 0.15 0.15 {}
-B 5 117.5 337.5 122.5 342.5 {name=WDATA8 dir=out}
+T {WDATA6} 95 315 0 1 0.15 0.15 {}
+B 5 117.5 337.5 122.5 342.5 {name=WDATA7 dir=out}
 L 4 100 340 120 340 {}
-T {WDATA8} 95 335 0 1 0.15 0.15 {}
-B 5 117.5 357.5 122.5 362.5 {name=WDATA9 dir=out}
+T {WDATA7} 95 335 0 1 0.15 0.15 {}
+B 5 117.5 357.5 122.5 362.5 {name=WDATA8 dir=out}
 L 4 100 360 120 360 {}
-T {WDATA9} 95 355 0 1 0.15 0.15 {}
-B 5 117.5 377.5 122.5 382.5 {name=WDATA10 dir=out}
+T {WDATA8} 95 355 0 1 0.15 0.15 {}
+B 5 117.5 377.5 122.5 382.5 {name=WDATA9 dir=out}
 L 4 100 380 120 380 {}
-T {WDATA10} 95 375 0 1 0.15 0.15 {}
-B 5 117.5 397.5 122.5 402.5 {name=WDATA11 dir=out}
+T {WDATA9} 95 375 0 1 0.15 0.15 {}
+B 5 117.5 397.5 122.5 402.5 {name=WDATA10 dir=out}
 L 4 100 400 120 400 {}
-T {WDATA11} 95 395 0 1 0.15 0.15 {}
-B 5 117.5 417.5 122.5 422.5 {name=WDATA12 dir=out}
+T {WDATA10} 95 395 0 1 0.15 0.15 {}
+B 5 117.5 417.5 122.5 422.5 {name=WDATA11 dir=out}
 L 4 100 420 120 420 {}
-T {WDATA12} 95 415 0 1 0.15 0.15 {}
-B 5 117.5 437.5 122.5 442.5 {name=WDATA13 dir=out}
+T {WDATA11} 95 415 0 1 0.15 0.15 {}
+B 5 117.5 437.5 122.5 442.5 {name=WDATA12 dir=out}
 L 4 100 440 120 440 {}
-T {WDATA13} 95 435 0 1 0.15 0.15 {}
-B 5 117.5 457.5 122.5 462.5 {name=WDATA14 dir=out}
+T {WDATA12} 95 435 0 1 0.15 0.15 {}
+B 5 117.5 457.5 122.5 462.5 {name=WDATA13 dir=out}
 L 4 100 460 120 460 {}
-T {WDATA14} 95 455 0 1 0.15 0.15 {}
-B 5 117.5 477.5 122.5 482.5 {name=WDATA15 dir=out}
+T {WDATA13} 95 455 0 1 0.15 0.15 {}
+B 5 117.5 477.5 122.5 482.5 {name=WDATA14 dir=out}
 L 4 100 480 120 480 {}
-T {WDATA15} 95 475 0 1 0.15 0.15 {}
-B 5 117.5 497.5 122.5 502.5 {name=CODE0 dir=out}
+T {WDATA14} 95 475 0 1 0.15 0.15 {}
+B 5 117.5 497.5 122.5 502.5 {name=WDATA15 dir=out}
 L 4 100 500 120 500 {}
-T {CODE0} 95 495 0 1 0.15 0.15 {}
-B 5 117.5 517.5 122.5 522.5 {name=CODE1 dir=out}
+T {WDATA15} 95 495 0 1 0.15 0.15 {}
+B 5 117.5 517.5 122.5 522.5 {name=CODE0 dir=out}
 L 4 100 520 120 520 {}
-T {CODE1} 95 515 0 1 0.15 0.15 {}
-B 5 117.5 537.5 122.5 542.5 {name=CODE2 dir=out}
+T {CODE0} 95 515 0 1 0.15 0.15 {}
+B 5 117.5 537.5 122.5 542.5 {name=CODE1 dir=out}
 L 4 100 540 120 540 {}
-T {CODE2} 95 535 0 1 0.15 0.15 {}
-B 5 117.5 557.5 122.5 562.5 {name=CODE3 dir=out}
+T {CODE1} 95 535 0 1 0.15 0.15 {}
+B 5 117.5 557.5 122.5 562.5 {name=CODE2 dir=out}
 L 4 100 560 120 560 {}
-T {CODE3} 95 555 0 1 0.15 0.15 {}
-B 5 117.5 577.5 122.5 582.5 {name=VDD dir=inout}
+T {CODE2} 95 555 0 1 0.15 0.15 {}
+B 5 117.5 577.5 122.5 582.5 {name=CODE3 dir=out}
 L 4 100 580 120 580 {}
-T {VDD} 95 575 0 1 0.15 0.15 {}
-B 5 117.5 597.5 122.5 602.5 {name=VSS dir=inout}
+T {CODE3} 95 575 0 1 0.15 0.15 {}
+B 5 117.5 597.5 122.5 602.5 {name=VDD dir=inout}
 L 4 100 600 120 600 {}
-T {VSS} 95 595 0 1 0.15 0.15 {}
+T {VDD} 95 595 0 1 0.15 0.15 {}
+B 5 117.5 617.5 122.5 622.5 {name=VSS dir=inout}
+L 4 100 620 120 620 {}
+T {VSS} 95 615 0 1 0.15 0.15 {}
 T {@name} -100 -40 0 0 0.2 0.2 {}
 T {t8_ctrl} 0 -40 0 0 0.2 0.2 {}

@@ -12,8 +12,10 @@ It holds the first code that reads correctly twice plus one guard step.
 The read column's keeper has its own small inverter from the read bitline, so the skewed
 inverter's output carries only its own load and the latch's input inverter, and the latches are
 transmission-gate latches whose every node is driven. The sense headers switch on SEN, which
-t8_ctrl raises from RDEN until the bitlines are precharged again, so they stay off in writes, idle
-cycles and standby. A read runs the delay line only up to the selected tap: each later segment is
+t8_ctrl raises in a read until three delay cells after the read precharge is back on, so they stay
+off in writes, idle cycles and standby. t8_ctrl clocks its 16 data flops in write cycles only and
+its 4 code flops only while the calibration runs, and it precharges the read columns (PCH_N) and
+the write columns (PCH_WN) apart, each in a cycle of its own kind only. A read runs the delay line only up to the selected tap: each later segment is
 held by its own enable, decoded from the code, which is static through a read. The calibration
 logic's clock is gated while READY is high and RECAL is low, until the logic has seen RECAL low,
 and its Q inputs are held still while READY is high.
@@ -25,9 +27,9 @@ and its Q inputs are held still while READY is high.
         |                                         |
    +----v---------------+  cal_*   +--------------v------------------------------+
    | tonwell8_cal (SV)  |--------->| t8_ctrl: muxes (select READY) -> input flops |
-   | FSM, code, flags   |  READY   | -> decode-ready edge, RDEN, WREN, PCH_N      |
+   | FSM, code, flags   |  READY   | -> decode-ready edge, RDEN, WREN, PCH_N, _WN |
    +--^-----------------+          +---+-----------+-------------+---------------+
-      | Q[15:0]                        | CODE, RDEN | A, SEL_R,   | WDATA, WREN, PCH_N
+      | Q[15:0]                        | CODE, RDEN | A, SEL_R,   | WDATA, WREN, PCH_WN
       |                                v            v RDEN, WREN  v
       |                         +------------+ +-----------+ +-------------------------------+
       |                         | t8_sdelay  | | t8_rowdec | | t8_colwr x16: WBL/WBLB        |
@@ -226,8 +228,9 @@ simulates the cell's schematic.
 The read column t8_colrd and the write column t8_colwr are drawn by `layout/t8_col.py`
 (klayout.db) at the cell's 5.95 um column pitch, t8_colwr directly under the tile's tap row and
 t8_colrd under t8_colwr, so that the tile's metal-2 bitlines and supply lines run on into them.
-WBL and WBLB end in t8_colwr, RBL passes through it into t8_colrd. WREN, PCH_N, SEN and SAE
-are metal-1 straps from edge to edge, so that the 16 slices join by abutment, every odd slice
+WBL and WBLB end in t8_colwr, RBL passes through it into t8_colrd. WREN, SEN, SAE and each
+cell's own precharge enable (PCH_WN in t8_colwr, PCH_N in t8_colrd) are metal-1 straps from edge
+to edge, so that the 16 slices join by abutment, every odd slice
 mirrored as the tile's odd columns are. Q leaves each slice at its bottom edge on metal 2, and
 WDATA enters there on a line of its own that passes down through t8_colrd, so that the data of a
 column enter and leave at the same edge. Each column buffers SAE locally: the strap drives one
