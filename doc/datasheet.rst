@@ -19,7 +19,11 @@ blocks as schematics. The clean-clone run is the ``.ci/run`` of 2026-12-25 at co
 named in the README, whose ``signoff run`` judged every row of the specification and the project's
 own rows, and whose two sign-offs ended SIGNOFF PASS. The datasheet runs are single ``signoff sim``
 runs with nominal devices (``--samples 0``), each named with its date and circuit where it is
-quoted.
+quoted. The read and write columns and the delay line are drawn as well, and every kit cell is now
+simulated from its extracted layout. With their extraction (``signoff sim`` runs of the macro bench
+at commit 96ecccb, 2026-12-26) the macro holds code 2 at ss_1v40_m40 and code 3 at tt, fs_1v40_m40
+and sf_1v40_125, reads in 9.279 ns at ss_1v40_m40, which fails the specification's 8 ns, and draws
+392.4 uW at tt. The tables below have not been remade with them.
 
 Block diagram
 -------------
@@ -123,7 +127,9 @@ The margin bench reads a two-column slice with its control edges from bench sour
 run it held one step below the macro bench at every corner, so its sense slack is measured one
 step earlier than the macro reads.
 
-The specification's limit is 8 ns at every corner.
+The specification's limit is 8 ns at every corner. The macro as drawn fails it at ss_1v40_m40
+(9.279 ns, macro bench, ``signoff sim`` at commit 96ecccb, 2026-12-26, every drawn block and kit
+cell extracted).
 
 Setup and hold
 ~~~~~~~~~~~~~~
@@ -198,7 +204,10 @@ sf_1v40_125       1.4          162.6
 ================  ===========  ============  =======================================
 
 At 50 MHz 270.4 uW is 5.4 pJ a cycle. The calibration logic adds 0.59 uW at tt, because the macro
-gates its clock while READY is high (the flow's power report on its routed netlist).
+gates its clock while READY is high (the flow's power report on its routed netlist). With the
+drawn columns and delay line and every kit cell extracted, the macro draws 392.4 uW at tt (7.85 pJ
+a cycle; macro bench, ``signoff sim`` at commit 96ecccb, 2026-12-26), of which t8_ctrl takes
+2.889 pJ a cycle.
 
 Results
 -------

@@ -1574,4 +1574,49 @@ its code changed (1,790 such checks failed on the old logic). With the kit cells
 8.221 ns in place of 8.841 ns, and code 3 at tt, and cal_tap_error_steps is 0.231 and 0.156. What
 is left is not the code: at ss_1v40_m40 a read right after another read fires SAE about 50 to 60
 ps from one after a write or an idle cycle (1.339 against 1.292 ns at code 0, 1.590 against 1.648
-ns at code 1), which at code 1, whose step there is 251 ps, is 0.23 of a step.
+ns at code 1), which at code 1, whose step there is 251 ps, is 0.23 of a step. With every kit cell
+extracted and t8_ctrl's clock gated (see the next note) the difference grew to 79 to 124 ps at
+ss_1v40_m40, where RDEN rises over about 1.4 ns, and cal_tap_error_steps there is 0.335, over the
+row's quarter step, while tt, fs_1v40_m40 and sf_1v40_125 give 0.048, 0.111 and 0.139; the macro
+then holds code 2 at ss_1v40_m40, code 1 having read right twice.
+
+Power with the kit cells simulated from their layouts
+-----------------------------------------------------
+
+The kit's plain netlists give each device w and l only, and its device subcircuits default ad, as,
+pd and ps to 0, so every kit cell of the macro (t8_ctrl's flip-flops, clock buffer, phase gates and
+SEN delay cells, the logic's taps and clock gate, the macro's buffers) was simulated with no junction
+and no wiring, and t8_ctrl had no wire estimate either. The configuration now gives every kit cell
+that a bench or block uses its layout from the kit, and t8_ctrl reaches the benches as
+scripts/gen_ctrl_view.py's netlist: its kit cells from ``signoff extract``, with a wire estimate of 1
+fF for each driven cell input (the routed calibration logic's SPEF holds 0.9 fF at fanout 1 and 11 to
+17 fF at fanouts 8 to 16). The macro bench at tt then gave 439.3 uW against the 400 uW limit (373.8 uW
+with the plain netlists), t8_ctrl 3.861 pJ a cycle in place of 2.461 (``signoff sim``, 2026-12-26).
+
+A scratch deck of t8_ctrl alone at tt, with the macro's loads as capacitors and each group of cells
+on a supply of its own, put 4.17 pJ a cycle on it with reads and writes alternating and 3.30 pJ with
+no request at all: the clock alone cost most of it. Each extracted dfxtp_1 draws about 45 fJ a
+cycle from its clock (the 16 data flops 1.18 pJ with their WDATA loads, the 11 other flops 0.57 pJ),
+the clock buffer 0.42 pJ, the precharge enable, which went off and on in every cycle, 0.75 pJ, and the
+seven SEN delay cells about 0.5 pJ a read. The changes, each measured in that deck:
+
+* The 16 data flops take a clock gated by the muxed write request (dlclkp_2 on CLK), and the 4 code
+  flops one gated by CAL_SEL (dlclkp_1), so they are clocked only when their value may change; the
+  clock buffer drives the 9 flops left and is a clkbuf_4. Both gates take CLK itself, like the clock
+  buffer, so WDATA still settles before WREN. 4.17 to 3.61 pJ.
+* The precharge enable's OR is an or4_1 in place of an or4_4. 3.54 pJ.
+* The read columns (PCH_N) and the write columns (PCH_WN) are precharged apart, each from the rising
+  edge of a cycle of its own kind (a read clock gate, and the data flops' gated clock) until its
+  enable and the decode-ready edge have fallen, each through a buf_4. The drawn t8_colwr and t8_colrd
+  no longer join their precharge straps. 3.26 pJ with the split loads (3.45 pJ for the same loads
+  on one enable).
+* SEN is RDEN or the read precharge enable delayed by three delay cells, in place of RDEN or RDEN
+  delayed by seven, so it still falls three cells after PCH_N has turned the precharge on again and
+  its cells switch in reads alone. 3.14 pJ.
+
+With all four, the macro bench at tt gave 392.4 uW, t8_ctrl 2.889 pJ a cycle, and every bit read
+right at tt, ss_1v40_m40, fs_1v40_m40 and sf_1v40_125 (``signoff sim``, 2026-12-26). The first two
+changes alone gave 407.5 uW at tt. In the same view CLK to RDEN takes 4.69 to 4.82 ns at
+ss_1v40_m40 over the run's 36 reads, and RDEN rises over 1.35 to 1.44 ns (10 to 90%) from the
+and4b_4 into the row decoder and the delay line, so the read access time there is 9.279 ns at code 2 (10.15 ns at code 3 with
+the first two changes alone).

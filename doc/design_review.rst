@@ -398,6 +398,12 @@ Faults found in the macro with its drawn periphery
      - The logic's recal_seen also opens the gate.
      - cal_tb, row recal_after_held_recal
      - mended (cal_tb, 2026-12-26)
+   * - E2
+     - Kit cells extracted: 439.3 uW at tt, over 400 uW.
+     - t8_ctrl gates its data and code flops' clock and precharges read and write columns
+       apart.
+     - power row
+     - mended; 392.4 uW (``signoff sim``, 2026-12-26)
    * - E3
      - The calibration stepped the code with its read request, so each code's first read fired
        SAE at the previous code's tap.
