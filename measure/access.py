@@ -62,7 +62,13 @@ class Bench:
         self.waves = waves
         self.time = waves["time"]
         self.half = waves["v(vdd)"] / 2
-        self.edges = crossings(self.time, waves["v(clk)"], self.half)
+        # While the supply first ramps up every node follows it, and a clock that stands a few
+        # microvolts above half the supply there is no edge, so edges count from the time the
+        # supply first reaches 90% of its highest level.
+        supply = waves["v(vdd)"]
+        powered = self.time[np.argmax(supply >= 0.9 * supply.max())]
+        edges = crossings(self.time, waves["v(clk)"], self.half)
+        self.edges = edges[edges >= powered]
         if len(self.edges) < 3:
             raise WaveError("fewer than three clock edges")
 

@@ -322,3 +322,17 @@ def test_a_read_with_no_sae_is_an_error():
     stimulus.waves["v(xdut.sae)"][:] = 0.0
     with pytest.raises(access.WaveError):
         access.cal_tap_error_steps(access.calibration_reads(access.Bench(stimulus.waves)))
+
+
+def test_no_clock_edge_while_the_supply_ramps_up():
+    # Every node follows the supply as it ramps up, and the clock stands just above half of it
+    # for the first 2 ns: that is no edge. The first edge is the one at 30 ns.
+    stimulus = Stimulus(6)
+    time = stimulus.time
+    ramp = np.minimum(time / 20e-9, 1.0) * VDD
+    stimulus.waves["v(vdd)"] = ramp
+    clock = np.where(time < 30e-9, 0.0, stimulus.waves["v(clk)"])
+    clock[(time > 0) & (time < 2e-9)] = ramp[(time > 0) & (time < 2e-9)] * 0.6
+    stimulus.waves["v(clk)"] = clock
+    bench = access.Bench(stimulus.waves)
+    assert bench.edges[0] == pytest.approx(30e-9, abs=0.2e-9)
