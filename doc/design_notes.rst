@@ -1619,4 +1619,7 @@ right at tt, ss_1v40_m40, fs_1v40_m40 and sf_1v40_125 (``signoff sim``, 2026-12-
 changes alone gave 407.5 uW at tt. In the same view CLK to RDEN takes 4.69 to 4.82 ns at
 ss_1v40_m40 over the run's 36 reads, and RDEN rises over 1.35 to 1.44 ns (10 to 90%) from the
 and4b_4 into the row decoder and the delay line, so the read access time there is 9.279 ns at code 2 (10.15 ns at code 3 with
-the first two changes alone).
+the first two changes alone). The macro bench now writes PCH_N, SEN and RBL0 with its waveforms:
+at ss_1v40_m40 PCH_N falls 2.92 ns after RDEN, RBL0 is back at 95% of VDD 1.75 ns later, and SEN
+falls 7.24 ns after RDEN with RBL0 at 99.7% of VDD (worst of the run's reads), so the headers stay
+on until the bitline is precharged.

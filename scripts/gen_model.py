@@ -34,7 +34,8 @@ SAE_AFTER_RDEN = 6.0  # ns
 SAE_WIDTH = 1.5       # ns
 
 # sense header enable: t8_ctrl holds SEN high until three delay cells after the read precharge
-# is back on; the bench holds it 5.0 ns after RDEN falls, an estimate at ss, 1.4 V, -40 C
+# is back on, 7.24 ns after RDEN falls at ss, 1.4 V, -40 C (macro bench, kit cells extracted,
+# signoff sim 2026-12-26); this bench holds it 5.0 ns, so its headers turn off earlier
 SEN_AFTER_RDEN = 5.0  # ns
 
 

@@ -6,7 +6,9 @@ import re
 CLOCK = 20.0          # ns
 DECODE = 2.0          # ns from the clock edge to RDEN and WREN
 WORDLINE = 0.5        # ns from an enable to its wordline
-SEN_AFTER_RDEN = 5.0  # ns, an estimate of t8_ctrl's SEN at ss, 1.4 V, -40 C
+# t8_ctrl's SEN falls 7.24 ns after RDEN at ss, 1.4 V, -40 C (macro bench, kit cells extracted,
+# signoff sim 2026-12-26); this bench holds it 5.0 ns, so its headers turn off earlier
+SEN_AFTER_RDEN = 5.0  # ns
 CYCLES = ["read 0", "read 1", "write 0", "write 1"]
 
 # instance, schematic
