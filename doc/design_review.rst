@@ -409,7 +409,7 @@ Faults found in the macro with its drawn periphery
        SAE at the previous code's tap.
      - The code steps as the second read is taken.
      - row cal_read_tap; cal_tb
-     - mended at tt and ss_1v40_m40 (``signoff sim``, 2026-12-26)
+     - mended (cal_tb); row met but at ss_1v40_m40, 0.335 steps from the read before, pending
 
 Planted faults
 ~~~~~~~~~~~~~~
