@@ -5,16 +5,18 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-# Each macro-level ngspice run holds about 3.9 GB, because the kit's models are copied for every
-# device, a margin sample 1.0 GB and a leak run 2.4 GB. Sign-off queues its runs in the
-# specification's row order, so the five macro runs start first and the recal runs only once
-# every margin and SNM sample has started. The job count is one a core, less one for the drawn
-# blocks' sign-offs beside it, and at most one a 3.9 GB of memory, so a smaller machine queues its runs
-# rather than running out of memory (six on 8 cores and 24 GB, one on 2 cores).
+# Each macro-level ngspice run holds about 4.35 GB with every kit cell extracted (the kernel's
+# count when it ended two of six at once on 24 GB, clean-clone run of 288a3c1, 2026-12-26),
+# because the kit's models are copied for every device, a margin sample 1.0 GB and a leak run
+# 2.4 GB. Sign-off queues its runs in the specification's row order, so the five macro runs start
+# first and the recal runs only once every margin and SNM sample has started. The job count is
+# one a core, less one for the drawn blocks' sign-offs beside it, and at most one a 4.5 GB of
+# memory, so a smaller machine queues its runs rather than running out of memory (five on 8 cores
+# and 24 GB, one on 2 cores).
 CORES := $(shell nproc)
 MEMORY_MB := $(shell awk '/^MemTotal:/ { print int($$2 / 1024) }' /proc/meminfo)
 SIGNOFF_JOBS ?= $(shell echo $(CORES) $(MEMORY_MB) | \
-  awk '{ jobs = $$1 - 1; memory = int($$2 / 3900); if (memory < jobs) jobs = memory; if (jobs < 1) jobs = 1; print jobs }')
+  awk '{ jobs = $$1 - 1; memory = int($$2 / 4500); if (memory < jobs) jobs = memory; if (jobs < 1) jobs = 1; print jobs }')
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
