@@ -1602,8 +1602,9 @@ seven SEN delay cells about 0.5 pJ a read. The changes, each measured in that de
 
 * The 16 data flops take a clock gated by the muxed write request (dlclkp_2 on CLK), and the 4 code
   flops one gated by CAL_SEL (dlclkp_1), so they are clocked only when their value may change; the
-  clock buffer drives the 9 flops left and is a clkbuf_4. Both gates take CLK itself, like the clock
-  buffer, so WDATA still settles before WREN. 4.17 to 3.61 pJ.
+  clock buffer drives the 8 flops left and is a clkbuf_4. Both gates take CLK itself, like the clock
+  buffer, so those flops are clocked at about the same time as the others; WDATA's settling against
+  WREN was not measured apart. 4.17 to 3.61 pJ.
 * The precharge enable's OR is an or4_1 in place of an or4_4. 3.54 pJ.
 * The read columns (PCH_N) and the write columns (PCH_WN) are precharged apart, each from the rising
   edge of a cycle of its own kind (a read clock gate, and the data flops' gated clock) until its

@@ -224,6 +224,8 @@ def calibration_reads(bench):
         if len(releases) == 0 or start < releases[0] or bench.level("v(ready)", start):
             continue
         taken = bench.edges[bench.edges < start]
+        if len(taken) == 0:
+            raise WaveError(f"RDEN rose at {start * 1e9:.3f} ns before any clock edge")
         code, _ = status(bench, taken[-1] - SAMPLE_BEFORE_EDGE)
         later = ends[ends > start]
         stop = later[0] if len(later) else bench.time[-1]

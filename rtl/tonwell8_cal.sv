@@ -107,7 +107,7 @@ module tonwell8_cal (
 
         SETTLE: begin
           if (last_code) begin
-            // a pass at the last code leaves no guard step
+            // code 15 has been tried: a pass there leaves no guard step, a miss no code
             state   <= DONE;
             cal_sel <= 1'b0;
             ready   <= 1'b1;

@@ -96,9 +96,10 @@ def build():
     # The data and code flops take the clock only when their value may change, because each
     # kit flip-flop draws about 45 fJ a cycle from its clock alone (extracted, tt). Both gates
     # take CLK itself, like the clock buffer, so their flops are clocked at about the same time
-    # as the others and WDATA still settles before WREN rises.
+    # as the others. WDATA's settling against WREN's rise was not measured apart; the macro
+    # bench's writes all land at its five corners.
     sheet.cell("clkbuf_4", "xclk", 0, -400, {"A": "CLK", "X": "CLKB"},
-               "clkbuf_4: 9 flop clock pins, latch and phase gates")
+               "clkbuf_4: 8 flop clock pins, latch and phase gates")
     sheet.cell("and2_1", "xwrite_m", 300, -600, {"A": "WE_M", "B": "CE_M", "X": "WRITE_M"})
     sheet.cell("dlclkp_2", "xclk_data", 0, -800, {"CLK": "CLK", "GATE": "WRITE_M", "GCLK": "CLKD"},
                "dlclkp_2: the 16 data flops, in write cycles only")

@@ -72,7 +72,7 @@ C {iopin.sym} -600 -240 0 0 {name=p64 lab=VSS}
 C {sky130_stdcells/clkbuf_4.sym} 0 -400 0 0 {name=xclk VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 -400 0 0 {name=l65 lab=CLK}
 C {lab_pin.sym} 40 -400 0 0 {name=l66 lab=CLKB}
-T {clkbuf_4: 9 flop clock pins, latch and phase gates} -60 -330 0 0 0.25 0.25 {}
+T {clkbuf_4: 8 flop clock pins, latch and phase gates} -60 -330 0 0 0.25 0.25 {}
 C {sky130_stdcells/and2_1.sym} 300 -600 0 0 {name=xwrite_m VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 240 -620 0 0 {name=l67 lab=WE_M}
 C {lab_pin.sym} 240 -580 0 0 {name=l68 lab=CE_M}
