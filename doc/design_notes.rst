@@ -1624,3 +1624,22 @@ the first two changes alone). The macro bench now writes PCH_N, SEN and RBL0 wit
 at ss_1v40_m40 PCH_N falls 2.92 ns after RDEN, RBL0 is back at 95% of VDD 1.75 ns later, and SEN
 falls 7.24 ns after RDEN with RBL0 at 99.7% of VDD (worst of the run's reads), so the headers stay
 on until the bitline is precharged.
+
+The recal bench took an instant of the supply's ramp for its RECAL
+------------------------------------------------------------------
+
+With every kit cell extracted, the recal bench at ss_1v40_m40 printed code_before 15 and counted
+recal_cycles and bits_ok from 0.11 ns into the run (``signoff sim``, 2026-12-26). While the supply
+first ramps up every node follows it, and the clock, READY and RECAL stood a few microvolts above
+half the supply there, so the measurement took that instant for a clock edge carrying a RECAL
+request. Edges now count from the time the supply first reaches 90% of its highest level, with a
+known-answer test; the same run then gives code_before 2, recal_cycles 7 and 256 bits right.
+
+Six macro-level runs at once outgrew the machine's memory
+---------------------------------------------------------
+
+In the clean-clone run of 288a3c1 (2026-12-26), the first with every kit cell extracted, the
+kernel ended the tt macro run and the ss_1v40_m40 recal run, each holding 4.34 GB, because the
+job count allowed six runs of 3.9 GB on 24 GB. Their rows gave no value. The job count now allows
+4.5 GB a run, five on this machine; no whole run has been made with it yet.
+
