@@ -138,10 +138,10 @@ save v(CLK) v(RST_N) v(READY) v(CAL_FAIL) v(CAL_CODE0) v(CAL_CODE1) v(CAL_CODE2)
 + i(vrail_array) i(vrail_delay) i(vrail_read) i(vrail_write) i(vrail_logic)
 * DONE_L is saved as well, because the stop condition can only read a saved vector.
 save v(DONE_L)
-* A maximum step well above the print step lets quiet stretches pass quickly. The
-* core raises DONE at the end of its standby window, which ends the run.
+* The core raises DONE at the end of its standby window, which ends the run.
 stop when v(DONE_L) > 0.7
-tran 50p 3.2u 0 1n uic
+* The maximum step resolves RDEN to SAE within about 25 ps at ss_1v40_m40.
+tran 20p 3.2u 0 0.2n uic
 shell python3 $ROOT/measure/cpu.py
 * The raw time points are written, because linearize would pad a stopped run with
 * zeros up to the nominal end.

@@ -126,9 +126,9 @@ save v(CLK) v(RST_N) v(READY) v(CAL_FAIL) v(CAL_CODE0) v(CAL_CODE1) v(CAL_CODE2)
 + v(xdut.xcore.RDEN) i(vmacro)
 * DONE_L is saved as well, because the stop condition can only read a saved vector.
 save v(DONE_L)
-* A maximum step well above the print step lets quiet stretches pass quickly. The
-* core raises DONE at the end of its standby window, which ends the run.
+* The core raises DONE at the end of its standby window, which ends the run.
 stop when v(DONE_L) > 0.7
+* A maximum step well above the print step lets quiet stretches pass quickly.
 tran 50p 3.3u 0 1n uic
 shell python3 $ROOT/measure/cpu.py
 * The raw time points are written, because linearize would pad a stopped run with

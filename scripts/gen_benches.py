@@ -23,6 +23,18 @@ def wrap(words):
     return "\n".join(lines)
 
 
+# time steps
+# The macro bench times reads, so its step is held to 0.2 ns. With 1 ns ngspice stepped 0.2 to
+# 0.6 ns through RDEN's edge and the delay line at ss_1v40_m40, and a read's RDEN to SAE came out
+# up to 0.1 ns off a run with 40 ps steps. The recal bench counts cycles and bits only.
+STEPS = {"macro": "20p", "recal": "50p"}
+MAX_STEPS = {"macro": "0.2n", "recal": "1n"}
+STEP_NOTES = {
+    "macro": ["* The maximum step resolves RDEN to SAE within about 25 ps at ss_1v40_m40."],
+    "recal": ["* A maximum step well above the print step lets quiet stretches pass quickly."],
+}
+
+
 def deck(bench, supply, stop, logic_high):
     name = bench
     lines = [f"* tonwell8 {name} bench",
@@ -135,10 +147,9 @@ def deck(bench, supply, stop, logic_high):
               wrap("save " + waves),
               "* DONE_L is saved as well, because the stop condition can only read a saved vector.",
               "save v(DONE_L)",
-              "* A maximum step well above the print step lets quiet stretches pass quickly. The",
-              "* core raises DONE at the end of its standby window, which ends the run.",
-              "stop when v(DONE_L) > 0.7",
-              f"tran 50p {stop} 0 1n uic",
+              "* The core raises DONE at the end of its standby window, which ends the run.",
+              "stop when v(DONE_L) > 0.7"] + STEP_NOTES[bench] + [
+              f"tran {STEPS[bench]} {stop} 0 {MAX_STEPS[bench]} uic",
               "shell python3 $ROOT/measure/cpu.py",
               "* The raw time points are written, because linearize would pad a stopped run with",
               "* zeros up to the nominal end.",
