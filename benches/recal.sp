@@ -28,9 +28,9 @@
 * The supplies ramp up from zero and the run skips the operating point, which takes
 * minutes on this many devices and leaves the latches metastable. The macro has its own
 * source, so power counts the macro alone.
-vmacro SUPPLY 0 pwl(0 0 20n {1.95+0} 1.0u {1.95+0} 1.5u {1.4+0})
+vmacro SUPPLY 0 pwl(0 0 20n {1.95+0} 0.84u {1.95+0} 1.04u {1.4+0})
 rmacro SUPPLY VDD 0.5
-vbench VBENCH 0 pwl(0 0 20n {1.95+0} 1.0u {1.95+0} 1.5u {1.4+0})
+vbench VBENCH 0 pwl(0 0 20n {1.95+0} 0.84u {1.95+0} 1.04u {1.4+0})
 rbench VBENCH VDRIVE 0.5
 
 * clock source, gated by the bench core

@@ -12,10 +12,11 @@ module t8_core #(parameter int MODE = 0) (
     localparam int NO_OPS = 80;
 
     // recal bench timeline, in falling edges of the clock source (edge n falls at 20 + 20 n ns):
-    // the fill must end before the supply starts to fall at 1.0 us, and the clock restarts at
-    // 1.56 us, after the step to 1.4 V that ends at 1.5 us
-    localparam int LAST_STOP_EDGE = 48;
-    localparam int RESTART_EDGE = 77;
+    // the fill must end before the supply starts to fall at 0.84 us (it ended by edge 34 in
+    // every run so far), and the clock restarts at 1.1 us, after the step to 1.4 V that ends at
+    // 1.04 us
+    localparam int LAST_STOP_EDGE = 40;
+    localparam int RESTART_EDGE = 54;
 
     // standby after the last request: the macro bench averages the supply current over the
     // second half of this window, and the run ends when done rises

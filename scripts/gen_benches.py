@@ -166,8 +166,8 @@ if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "benches"
     benches = {
         "macro": deck("macro", "pwl(0 0 20n {vdd})", "3.2u", "vdd"),
-        # the supply steps from 1.95 V to 1.4 V in 0.5 us while the clock is stopped
-        "recal": deck("recal", "pwl(0 0 20n {1.95+0} 1.0u {1.95+0} 1.5u {1.4+0})", "3.3u", "1.95+0"),
+        # the supply steps from 1.95 V to 1.4 V in 0.2 us while the clock is stopped
+        "recal": deck("recal", "pwl(0 0 20n {1.95+0} 0.84u {1.95+0} 1.04u {1.4+0})", "3.3u", "1.95+0"),
     }
     for name, text in benches.items():
         print(f"writing {folder}/{name}.sp")
