@@ -21,9 +21,9 @@ own rows, and whose two sign-offs ended SIGNOFF PASS. The datasheet runs are sin
 runs with nominal devices (``--samples 0``), each named with its date and circuit where it is
 quoted. The read and write columns and the delay line are drawn as well, and every kit cell is now
 simulated from its extracted layout. With their extraction (``signoff sim`` runs of the macro bench
-at commit 96ecccb, 2026-12-26) the macro holds code 2 at ss_1v40_m40 and code 3 at tt, fs_1v40_m40
-and sf_1v40_125, reads in 9.279 ns at ss_1v40_m40, which fails the specification's 8 ns, and draws
-392.4 uW at tt. The tables below have not been remade with them.
+at commit fe57602, 2026-12-26, time steps of at most 0.2 ns) the macro holds code 2 at ss_1v40_m40
+and code 3 at the other corners, reads in 9.136 ns at ss_1v40_m40, which fails the specification's
+8 ns, and draws 392.4 uW at tt. The tables below have not been remade with them.
 
 Block diagram
 -------------
@@ -128,8 +128,9 @@ run it held one step below the macro bench at every corner, so its sense slack i
 step earlier than the macro reads.
 
 The specification's limit is 8 ns at every corner. The macro as drawn fails it at ss_1v40_m40
-(9.279 ns, macro bench, ``signoff sim`` at commit 96ecccb, 2026-12-26, every drawn block and kit
-cell extracted).
+(9.136 ns, macro bench, ``signoff sim`` at commit fe57602, 2026-12-26, every drawn block and kit
+cell extracted). The same runs read in 3.116 ns at tt, 6.489 ns at fs_1v40_m40, 5.196 ns at
+sf_1v40_125 and 2.372 ns at ff_1v95_125.
 
 Setup and hold
 ~~~~~~~~~~~~~~
@@ -206,8 +207,8 @@ sf_1v40_125       1.4          162.6
 At 50 MHz 270.4 uW is 5.4 pJ a cycle. The calibration logic adds 0.59 uW at tt, because the macro
 gates its clock while READY is high (the flow's power report on its routed netlist). With the
 drawn columns and delay line and every kit cell extracted, the macro draws 392.4 uW at tt (7.85 pJ
-a cycle; macro bench, ``signoff sim`` at commit 96ecccb, 2026-12-26), of which t8_ctrl takes
-2.889 pJ a cycle.
+a cycle; macro bench, ``signoff sim`` at commit fe57602, 2026-12-26), of which t8_ctrl takes
+2.892 pJ a cycle.
 
 Results
 -------
@@ -279,7 +280,7 @@ these steps:
    cycles. Requests sent while READY is low are not taken.
 
 The recal bench simulates exactly this sequence at every corner's process and temperature. It
-stops CLK, lowers the supply from 1.95 V to 1.4 V in 0.5 us through the bench's source
+stops CLK, lowers the supply from 1.95 V to 1.4 V in 0.2 us through the bench's source
 resistance, restarts CLK, reads two words with the code held at 1.95 V, sends RECAL together with
 a write and then reads every word. Running CLK through the change, a rising supply and steps of
 other sizes were not simulated, and the two reads with the old code are printed but not judged,

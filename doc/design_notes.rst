@@ -1643,3 +1643,60 @@ kernel ended the tt macro run and the ss_1v40_m40 recal run, each holding 4.34 G
 job count allowed six runs of 3.9 GB on 24 GB. Their rows gave no value. The job count now allows
 4.5 GB a run, five on this machine; no whole run has been made with it yet.
 
+
+Calibration reads timed with 1 ns steps
+---------------------------------------
+
+With every kit cell extracted the macro bench gave cal_tap_error_steps 0.335 at ss_1v40_m40: the
+calibration's reads fired SAE 1.294 and 1.418 ns after RDEN at code 0 and 1.734 and 1.655 ns at
+code 1 (``signoff sim`` at commit 96ecccb). The delay line alone, with 16 t8_colrd on SAE and
+driven by those four RDEN waveforms copied from the run, fired at 1.351, 1.437, 1.632 and 1.616 ns
+with 20 ps steps, and neither the columns' SEN and PCH_N edges nor their data moved that (scratch
+decks at ss_1v40_m40). The waveforms gave the cause: the bench's maximum step was 1 ns, and ngspice
+took steps of 0.2 to 0.6 ns through RDEN's rise and SAE's. Each event of the logic and the bench
+core is a breakpoint after which the integration restarts at first order, so the error of a read's
+timing depended on what else happened around it. The same deck, stopped at 250 ns:
+
+==============================  =======================================  =========  ======
+Steps                           RDEN to SAE, code 0 twice, code 1 twice  error      CPU-s
+                                (ns)                                     (steps)
+==============================  =======================================  =========  ======
+at most 1 ns                    1.294  1.418  1.734  1.655               0.335      314
+at most 1 ns, no bypass         1.294  1.462  1.741  1.581               1.355      415
+at most 1 ns, trtol = 1         1.382  1.431  1.598  1.598               0.002      611
+at most 0.3 ns                  1.382  1.434  1.594  1.585               0.055      276
+at most 0.2 ns                  1.384  1.436  1.607  1.621               0.078      371
+at most 0.1 ns                  1.383  1.434  1.605  1.602               0.015      531
+at most 40 ps                   1.380  1.431  1.598  1.596               0.008      1090
+==============================  =======================================  =========  ======
+
+CLK to RDEN moved as well: 4.66, 4.54, 4.47 and 4.68 ns with 40 ps steps, up to 0.25 ns later with
+1 ns, up to 0.21 ns with 0.3 ns and up to 75 ps with 0.2 ns. The CPU figures come from runs beside
+other runs and compare only roughly. The macro bench now takes at most 0.2 ns, and with it gives
+cal_tap_error_steps 0.093 at tt, 0.078 at ss_1v40_m40, 0.126 at fs_1v40_m40 and 0.162 at
+sf_1v40_125, and reads in 9.136 ns at ss_1v40_m40 (``signoff sim`` at commit fe57602). A whole run
+of the bench takes 1.3 to 1.5 times the CPU it took with 1 ns.
+
+The recal bench keeps 1 ns, because its figures count cycles and bits, and so do the margin and
+drift decks, for the run time of CI. One margin run at ss_1v40_m40 with nominal devices gave 1,261
+ps of sense slack with 0.2 ns steps against 967 ps with 1 ns, SAE 1.811 against 1.946 ns after
+RDEN and 610.7 against 620.7 mV of bitline margin, its read phase at 1.24 times the CPU (scratch
+copies of the run's deck, 2026-12-26). Their figures carry that error.
+
+Run time given back
+-------------------
+
+The macro bench's finer step would have taken the whole CI run past its 120 minutes (the run of
+7e0e2ca took 7,075 s), so three benches spend less simulated time where no figure reads it:
+
+* The margin and drift decks force SAE for the trip point from a smooth B-source clock in place of
+  a PWL source. Every corner of a PWL source is a breakpoint, after which ngspice restarts with a
+  short step, so the ramp took 1,600 time points and this clock 409, and the trip phase fell from
+  about 100 to 43 CPU-s at ss_1v40_m40 for a trip point 0.25 mV away (scratch copies of the margin deck).
+* Their trip ramp ends at 0.30 of the supply after 310 ns in place of 0.2 after 400 ns, with the
+  same slope. Every trip point of the clean-clone run of 288a3c1 lay between 0.38 and 0.63 of the
+  supply, and a latch that does not turn on the ramp fails the run.
+* The recal bench steps the supply from 1.95 V to 1.4 V in 0.2 us from 0.84 us, and restarts the
+  clock at 1.1 us, in place of 0.5 us from 1.0 us and a restart at 1.56 us. The clock stopped at
+  falling edges 27 to 34 in every recal run read so far, and the bench fails a fill that has not ended by edge 40.
+  A run takes 84 cycles in place of 110.

@@ -409,7 +409,8 @@ Faults found in the macro with its drawn periphery
        SAE at the previous code's tap.
      - The code steps as the second read is taken.
      - row cal_read_tap; cal_tb
-     - mended (cal_tb); row met but at ss_1v40_m40, 0.335 steps from the read before, pending
+     - mended; at most 0.162 steps once the macro bench's step is at most 0.2 ns
+       (``signoff sim``, 2026-12-26)
 
 Planted faults
 ~~~~~~~~~~~~~~

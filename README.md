@@ -55,7 +55,7 @@ and its Q inputs are held still while READY is high.
 | RST_N | input | asynchronous, active low; calibration starts after its synchronised release |
 | RECAL | input | synchronous to CLK, sent once the supply has settled at a new level; the calibration restarts at its rising edge, so a RECAL held for several cycles restarts it once |
 | CE, WE, A[3:0], D[15:0] | input | request captured at the rising edge of CLK; WE = 1 writes D to word A |
-| Q[15:0] | output | read data, valid within the datasheet's access time after the rising edge (9.279 ns at ss_1v40_m40, which fails the specification's 8 ns), held until the next read |
+| Q[15:0] | output | read data, valid within the datasheet's access time after the rising edge (9.136 ns at ss_1v40_m40, which fails the specification's 8 ns), held until the next read |
 | READY | output | 1 while calibration holds a code; requests are taken only then |
 | CAL_FAIL | output | 1 when no code read the replica row correctly, or only the last one did |
 | CAL_CODE[3:0] | output | the held sense-delay code |
@@ -84,12 +84,14 @@ Since that run every kit cell of the macro is simulated from the kit's layout of
 extracted with its capacitance (t8_ctrl through `scripts/gen_ctrl_view.py`, with a wire estimate),
 the calibration steps its code a cycle ahead of the code's first read, t8_ctrl clocks its data
 and code flops only when they may change and precharges the read and write columns apart, and a
-RECAL held past READY's return no longer leaves later ones ignored. `signoff sim` runs of the
-macro bench at commit 96ecccb (2026-12-26, extracted tiles, columns, delay line and kit cells;
-schematic t8_ctrl and t8_rowdec) read every bit right at tt, ss_1v40_m40, fs_1v40_m40 and
-sf_1v40_125, held code 3 at tt, fs_1v40_m40 and sf_1v40_125 and code 2 at ss_1v40_m40, read in
-3.116 ns at tt and 9.279 ns at ss_1v40_m40 (against 8 ns), and drew 392.4 uW at tt (400 uW
-limit). No whole run has judged these sources yet.
+RECAL held past READY's return no longer leaves later ones ignored. The macro bench now takes
+time steps of at most 0.2 ns, which resolve a read's timing at ss_1v40_m40. `signoff sim` runs of
+the macro bench at commit fe57602 (2026-12-26, extracted tiles, columns, delay line and kit cells;
+schematic t8_ctrl and t8_rowdec) read every bit right at all five corners, held code 2 at
+ss_1v40_m40 and code 3 at the others, read in 3.116 ns at tt, 9.136 ns at ss_1v40_m40 (against
+8 ns), 6.489 ns at fs_1v40_m40, 5.196 ns at sf_1v40_125 and 2.372 ns at ff_1v95_125, and drew
+392.4 uW at tt (400 uW limit). Each calibration read fired SAE within 0.162 of a delay step of
+the other read at its code. No whole run has judged these sources yet.
 
 Every figure below comes from one clean-clone `.ci/run` of 2026-12-25 (commit ca4b7c5, empty
 HOME, 8 cores), whose `signoff run signoff/tonwell8.toml` judged each row at its corners (power at
@@ -189,7 +191,7 @@ prints the same figures at the other end of the temperature range from the calib
 and, at the ff process, at 1.95 V.
 
 The bitline margin takes each column's trip point from its own latch, with both bitlines ramped
-down over 400 ns and SAE forced every 10 ns. The sense inverter settles slowly near its trip
+down from 0.65 to 0.30 of the supply over 310 ns and SAE forced every 10 ns. The sense inverter settles slowly near its trip
 point at 1.4 V, so the level found lies below the static trip point, and the margin reads lower
 than the earlier deck's.
 
