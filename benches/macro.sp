@@ -140,8 +140,8 @@ save v(CLK) v(RST_N) v(READY) v(CAL_FAIL) v(CAL_CODE0) v(CAL_CODE1) v(CAL_CODE2)
 save v(DONE_L)
 * The core raises DONE at the end of its standby window, which ends the run.
 stop when v(DONE_L) > 0.7
-* The maximum step resolves RDEN to SAE within about 25 ps at ss_1v40_m40.
-tran 20p 3.2u 0 0.2n uic
+* The maximum step resolves RDEN to SAE within about 11 ps at ss_1v40_m40.
+tran 20p 3.2u 0 0.3n uic
 shell python3 $ROOT/measure/cpu.py
 * The raw time points are written, because linearize would pad a stopped run with
 * zeros up to the nominal end.

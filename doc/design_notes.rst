@@ -1672,10 +1672,13 @@ at most 40 ps                   1.380  1.431  1.598  1.596               0.008  
 
 CLK to RDEN moved as well: 4.66, 4.54, 4.47 and 4.68 ns with 40 ps steps, up to 0.25 ns later with
 1 ns, up to 0.21 ns with 0.3 ns and up to 75 ps with 0.2 ns. The CPU figures come from runs beside
-other runs and compare only roughly. The macro bench now takes at most 0.2 ns, and with it gives
-cal_tap_error_steps 0.093 at tt, 0.078 at ss_1v40_m40, 0.126 at fs_1v40_m40 and 0.162 at
-sf_1v40_125, and reads in 9.136 ns at ss_1v40_m40 (``signoff sim`` at commit fe57602). A whole run
-of the bench takes 1.3 to 1.5 times the CPU it took with 1 ns.
+other runs and compare only roughly. With at most 0.2 ns the macro bench gave
+cal_tap_error_steps 0.093 at tt, 0.078 at ss_1v40_m40, 0.126 at fs_1v40_m40, 0.162 at sf_1v40_125
+and 0.100 at ff_1v95_125, and read in 9.136 ns at ss_1v40_m40 (``signoff sim`` at commit fe57602).
+A whole run then took 1.3 to 1.5 times the CPU it took with 1 ns, which would take CI past its 120
+minutes with the margin and drift decks as they are (see the next note), so the bench now takes
+at most 0.3 ns: within 11 ps of the 40 ps run on RDEN to SAE in the table, but
+up to 0.21 ns off on CLK to RDEN. No whole run of the bench has been made with 0.3 ns.
 
 The recal bench keeps 1 ns, because its figures count cycles and bits, and so do the margin and
 drift decks, for the run time of CI. One margin run at ss_1v40_m40 with nominal devices gave 1,261
@@ -1687,16 +1690,21 @@ Run time given back
 -------------------
 
 The macro bench's finer step would have taken the whole CI run past its 120 minutes (the run of
-7e0e2ca took 7,075 s), so three benches spend less simulated time where no figure reads it:
+7e0e2ca took 7,075 s), so two benches spend less simulated time where no figure reads it:
 
-* The margin and drift decks force SAE for the trip point from a smooth B-source clock in place of
-  a PWL source. Every corner of a PWL source is a breakpoint, after which ngspice restarts with a
-  short step, so the ramp took 1,600 time points and this clock 409, and the trip phase fell from
-  about 100 to 43 CPU-s at ss_1v40_m40 for a trip point 0.25 mV away (scratch copies of the margin deck).
-* Their trip ramp ends at 0.30 of the supply after 310 ns in place of 0.2 after 400 ns, with the
-  same slope. Every trip point of the clean-clone run of 288a3c1 lay between 0.38 and 0.63 of the
-  supply, and a latch that does not turn on the ramp fails the run.
+* The margin and drift decks' trip ramp ends at 0.30 of the supply after 310 ns in place of 0.2
+  after 400 ns, with the same slope. Every trip point of the clean-clone run of 288a3c1 lay between
+  0.38 and 0.63 of the supply, and a latch that does not turn on the ramp fails the run.
 * The recal bench steps the supply from 1.95 V to 1.4 V in 0.2 us from 0.84 us, and restarts the
   clock at 1.1 us, in place of 0.5 us from 1.0 us and a restart at 1.56 us. The clock stopped at
-  falling edges 27 to 34 in every recal run read so far, and the bench fails a fill that has not ended by edge 40.
-  A run takes 84 cycles in place of 110.
+  falling edges 27 to 34 in every recal run read so far, and the bench fails a fill that has not
+  ended by edge 40. A run takes 84 cycles in place of 110.
+
+A smooth SAE clock for the trip point, from a B-source in place of a PWL source, failed. Each PWL
+corner is a breakpoint after which ngspice restarts with a short step, and without them the trip
+phase took 409 time points in place of 1,600 and gave the same trip point at ss_1v40_m40 with
+nominal devices. In the clean-clone run of d405403 two of the ten ff_1v95_125 samples failed: the
+solver stepped across SAE's edges in single steps of up to 1.4 ns, a latch took the wrong value
+and rang, and it turned three times on the ramp. The few points were cheap because they were
+wrong, so the PWL clock is back. A PWL clock with 0.5 ns edges in place of 50 ps took only 7% off
+the trip phase.

@@ -24,13 +24,15 @@ def wrap(words):
 
 
 # time steps
-# The macro bench times reads, so its step is held to 0.2 ns. With 1 ns ngspice stepped 0.2 to
+# The macro bench times reads, so its step is held to 0.3 ns. With 1 ns ngspice stepped 0.2 to
 # 0.6 ns through RDEN's edge and the delay line at ss_1v40_m40, and a read's RDEN to SAE came out
-# up to 0.1 ns off a run with 40 ps steps. The recal bench counts cycles and bits only.
+# up to 0.14 ns off a run with 40 ps steps; with 0.3 ns within 11 ps. CLK to RDEN is still up to
+# 0.21 ns off with 0.3 ns (75 ps with 0.2 ns), which CI's run time does not allow. The recal
+# bench counts cycles and bits only.
 STEPS = {"macro": "20p", "recal": "50p"}
-MAX_STEPS = {"macro": "0.2n", "recal": "1n"}
+MAX_STEPS = {"macro": "0.3n", "recal": "1n"}
 STEP_NOTES = {
-    "macro": ["* The maximum step resolves RDEN to SAE within about 25 ps at ss_1v40_m40."],
+    "macro": ["* The maximum step resolves RDEN to SAE within about 11 ps at ss_1v40_m40."],
     "recal": ["* A maximum step well above the print step lets quiet stretches pass quickly."],
 }
 

@@ -85,9 +85,9 @@ extracted with its capacitance (t8_ctrl through `scripts/gen_ctrl_view.py`, with
 the calibration steps its code a cycle ahead of the code's first read, t8_ctrl clocks its data
 and code flops only when they may change and precharges the read and write columns apart, and a
 RECAL held past READY's return no longer leaves later ones ignored. The macro bench now takes
-time steps of at most 0.2 ns, which resolve a read's timing at ss_1v40_m40. `signoff sim` runs of
-the macro bench at commit fe57602 (2026-12-26, extracted tiles, columns, delay line and kit cells;
-schematic t8_ctrl and t8_rowdec) read every bit right at all five corners, held code 2 at
+time steps of at most 0.3 ns, which resolve a read's RDEN to SAE at ss_1v40_m40. `signoff sim` runs
+of the macro bench at commit fe57602 (2026-12-26, steps of at most 0.2 ns, extracted tiles, columns,
+delay line and kit cells; schematic t8_ctrl and t8_rowdec) read every bit right at all five corners, held code 2 at
 ss_1v40_m40 and code 3 at the others, read in 3.116 ns at tt, 9.136 ns at ss_1v40_m40 (against
 8 ns), 6.489 ns at fs_1v40_m40, 5.196 ns at sf_1v40_125 and 2.372 ns at ff_1v95_125, and drew
 392.4 uW at tt (400 uW limit). Each calibration read fired SAE within 0.162 of a delay step of
