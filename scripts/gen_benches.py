@@ -29,11 +29,10 @@ def wrap(words):
 # up to 0.14 ns off a run with 40 ps steps; with 0.3 ns within 11 ps. CLK to RDEN is still up to
 # 0.21 ns off with 0.3 ns (75 ps with 0.2 ns), which CI's run time does not allow. The recal
 # bench counts cycles and bits only.
-STEPS = {"macro": "20p", "recal": "50p"}
-MAX_STEPS = {"macro": "0.3n", "recal": "1n"}
-STEP_NOTES = {
-    "macro": ["* The maximum step resolves RDEN to SAE within about 11 ps at ss_1v40_m40."],
-    "recal": ["* A maximum step well above the print step lets quiet stretches pass quickly."],
+# bench: (print step, maximum step, the deck's comment)
+STEPS = {
+    "macro": ("20p", "0.3n", "* The maximum step resolves RDEN to SAE within about 11 ps at ss_1v40_m40."),
+    "recal": ("50p", "1n", "* A maximum step well above the print step lets quiet stretches pass quickly."),
 }
 
 
@@ -150,8 +149,9 @@ def deck(bench, supply, stop, logic_high):
               "* DONE_L is saved as well, because the stop condition can only read a saved vector.",
               "save v(DONE_L)",
               "* The core raises DONE at the end of its standby window, which ends the run.",
-              "stop when v(DONE_L) > 0.7"] + STEP_NOTES[bench] + [
-              f"tran {STEPS[bench]} {stop} 0 {MAX_STEPS[bench]} uic",
+              "stop when v(DONE_L) > 0.7",
+              STEPS[bench][2],
+              f"tran {STEPS[bench][0]} {stop} 0 {STEPS[bench][1]} uic",
               "shell python3 $ROOT/measure/cpu.py",
               "* The raw time points are written, because linearize would pad a stopped run with",
               "* zeros up to the nominal end.",

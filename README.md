@@ -86,11 +86,11 @@ the calibration steps its code a cycle ahead of the code's first read, t8_ctrl c
 and code flops only when they may change and precharges the read and write columns apart, and a
 RECAL held past READY's return no longer leaves later ones ignored. The macro bench now takes
 time steps of at most 0.3 ns, which resolve a read's RDEN to SAE at ss_1v40_m40. `signoff sim` runs
-of the macro bench at commit fe57602 (2026-12-26, steps of at most 0.2 ns, extracted tiles, columns,
-delay line and kit cells; schematic t8_ctrl and t8_rowdec) read every bit right at all five corners, held code 2 at
-ss_1v40_m40 and code 3 at the others, read in 3.116 ns at tt, 9.136 ns at ss_1v40_m40 (against
-8 ns), 6.489 ns at fs_1v40_m40, 5.196 ns at sf_1v40_125 and 2.372 ns at ff_1v95_125, and drew
-392.4 uW at tt (400 uW limit). Each calibration read fired SAE within 0.162 of a delay step of
+of the macro bench at commit fe57602 (2026-12-26, steps of at most 0.2 ns, extracted tiles,
+columns, delay line and kit cells; schematic t8_ctrl and t8_rowdec) read every bit right at all
+five corners, held code 2 at ss_1v40_m40 and code 3 at the others, read in 3.116 ns at tt,
+9.136 ns at ss_1v40_m40 (against 8 ns), 6.489 ns at fs_1v40_m40, 5.196 ns at sf_1v40_125 and
+2.372 ns at ff_1v95_125, and drew 392.4 uW at tt (400 uW limit). Each calibration read fired SAE within 0.162 of a delay step of
 the other read at its code. No whole run has judged these sources yet.
 
 Every figure below comes from one clean-clone `.ci/run` of 2026-12-25 (commit ca4b7c5, empty
@@ -191,8 +191,8 @@ prints the same figures at the other end of the temperature range from the calib
 and, at the ff process, at 1.95 V.
 
 The bitline margin takes each column's trip point from its own latch, with both bitlines ramped
-down from 0.65 to 0.30 of the supply over 310 ns and SAE forced every 10 ns. The sense inverter settles slowly near its trip
-point at 1.4 V, so the level found lies below the static trip point, and the margin reads lower
+down from 0.65 to 0.30 of the supply over 310 ns and SAE forced every 10 ns. The sense inverter
+settles slowly near its trip point at 1.4 V, so the level found lies below the static trip point, and the margin reads lower
 than the earlier deck's.
 
 ### Run time
