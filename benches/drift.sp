@@ -618,7 +618,15 @@ alter rforcea = 1
 alter rforceb = 1
 alter rsaeforce = 1
 alter @vsaeforce[pwl] = [ 0 0 5e-9 0 5.05e-9 $&vs 10e-9 $&vs 10.05e-9 0 15e-9 0 15.05e-9 $&vs 20e-9 $&vs 20.05e-9 0 25e-9 0 25.05e-9 $&vs 30e-9 $&vs 30.05e-9 0 35e-9 0 35.05e-9 $&vs 40e-9 $&vs 40.05e-9 0 45e-9 0 45.05e-9 $&vs 50e-9 $&vs 50.05e-9 0 55e-9 0 55.05e-9 $&vs 60e-9 $&vs 60.05e-9 0 65e-9 0 65.05e-9 $&vs 70e-9 $&vs 70.05e-9 0 75e-9 0 75.05e-9 $&vs 80e-9 $&vs 80.05e-9 0 85e-9 0 85.05e-9 $&vs 90e-9 $&vs 90.05e-9 0 95e-9 0 95.05e-9 $&vs 100e-9 $&vs 100.05e-9 0 105e-9 0 105.05e-9 $&vs 110e-9 $&vs 110.05e-9 0 115e-9 0 115.05e-9 $&vs 120e-9 $&vs 120.05e-9 0 125e-9 0 125.05e-9 $&vs 130e-9 $&vs 130.05e-9 0 135e-9 0 135.05e-9 $&vs 140e-9 $&vs 140.05e-9 0 145e-9 0 145.05e-9 $&vs 150e-9 $&vs 150.05e-9 0 155e-9 0 155.05e-9 $&vs 160e-9 $&vs 160.05e-9 0 165e-9 0 165.05e-9 $&vs 170e-9 $&vs 170.05e-9 0 175e-9 0 175.05e-9 $&vs 180e-9 $&vs 180.05e-9 0 185e-9 0 185.05e-9 $&vs 190e-9 $&vs 190.05e-9 0 195e-9 0 195.05e-9 $&vs 200e-9 $&vs 200.05e-9 0 205e-9 0 205.05e-9 $&vs 210e-9 $&vs 210.05e-9 0 215e-9 0 215.05e-9 $&vs 220e-9 $&vs 220.05e-9 0 225e-9 0 225.05e-9 $&vs 230e-9 $&vs 230.05e-9 0 235e-9 0 235.05e-9 $&vs 240e-9 $&vs 240.05e-9 0 245e-9 0 245.05e-9 $&vs 250e-9 $&vs 250.05e-9 0 255e-9 0 255.05e-9 $&vs 260e-9 $&vs 260.05e-9 0 265e-9 0 265.05e-9 $&vs 270e-9 $&vs 270.05e-9 0 275e-9 0 275.05e-9 $&vs 280e-9 $&vs 280.05e-9 0 285e-9 0 285.05e-9 $&vs 290e-9 $&vs 290.05e-9 0 295e-9 0 295.05e-9 $&vs 300e-9 $&vs 300.05e-9 0 305e-9 0 305.05e-9 $&vs 310e-9 $&vs 310.05e-9 0 ]
+stop when time > 25n when v(Qa) < $&half when v(Qb) < $&half
 tran 20p 310n 0 5n
+let turned = time[length(time) - 1]
+if turned < 309e-9
+  delete all
+  let tend = turned + 35e-9
+  stop when time > $&tend
+  resume
+end
 wrdata drift_trip.txt v(force) v(SAE) v(Qa) v(Qb)
 shell python3 $ROOT/measure/cpu.py
 .endc

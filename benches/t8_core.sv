@@ -20,7 +20,7 @@ module t8_core #(parameter int MODE = 0) (
 
     // standby after the last request: the macro bench averages the supply current over the
     // second half of this window, and the run ends when done rises
-    localparam int STANDBY_CYCLES = MODE == MACRO ? 10 : 1;
+    localparam int STANDBY_CYCLES = MODE == MACRO ? 5 : 1;
 
     logic ready;
     logic clk;

@@ -165,7 +165,7 @@ locked corners. Its cases are kept below with their present status. Figures name
        because its pMOS are pfet_01v8 at L = 0.15 um.
      - serious
      - Devices that are off in standby take a longer gate or a stack.
-     - macro_standby row (macro bench, last 100 ns with CLK stopped low), standby bench
+     - macro_standby row (macro bench, last 50 ns with CLK stopped low), standby bench
      - mended; the periphery's own devices draw 0.119 uA at ff_1v95_125 (standby bench), and the
        whole macro 0.3574 uA there (macro bench, ``signoff sim``, 2026-12-24, schematic tile)
    * - C3

@@ -7,8 +7,8 @@ import numpy as np
 
 BITS = 16
 SAMPLE_BEFORE_EDGE = 1e-9
-STANDBY_WINDOW = 100e-9
-STANDBY_SETTLE = 80e-9
+STANDBY_WINDOW = 50e-9
+STANDBY_SETTLE = 40e-9
 
 
 class WaveError(Exception):

@@ -268,11 +268,15 @@ SLACK_PARTS = 64            # the search ends when each column's bound is this f
 # The ramp ends at 0.30 of the supply after 310 ns, because every trip point of the margin and
 # drift runs lay between 0.38 and 0.63 of it (clean-clone run of 288a3c1). Each SAE edge is a
 # breakpoint and costs about as much as a read, so there are only 31 of them.
+# The ramp halts once both latches read 0 and runs on for three more rises of SAE, so that the
+# trip point's reading still sees each latch hold 0 after it turned. At the trip points of the
+# clean-clone run of 288a3c1 that would have simulated 53% of the ramp on average.
 RAMP_TOP = 0.65
 RAMP_SLOPE = 0.45 / 400.0
 TRIP_TIME = 310.0
 RAMP_BOTTOM = RAMP_TOP - RAMP_SLOPE * TRIP_TIME
 SAE_PERIOD = 10.0
+TRIP_CONFIRM = 3.5 * SAE_PERIOD
 
 
 def slice_stimulus(cycles):
@@ -568,7 +572,15 @@ def trip(path):
          "alter rforceb = 1",
          "alter rsaeforce = 1",
          sae_clock(),
+         f"stop when time > {fmt(2.5 * SAE_PERIOD)} when v(Qa) < $&half when v(Qb) < $&half",
          f"tran 20p {fmt(TRIP_TIME)} 0 5n",
+         "let turned = time[length(time) - 1]",
+         f"if turned < {TRIP_TIME - 1:g}e-9",
+         "  delete all",
+         f"  let tend = turned + {TRIP_CONFIRM:g}e-9",
+         "  stop when time > $&tend",
+         "  resume",
+         "end",
          f"wrdata {path} v(force) v(SAE) v(Qa) v(Qb)"]
 
 
