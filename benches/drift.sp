@@ -182,9 +182,6 @@ vsen sen_in 0 pwl(
 + 987.2n {vdd} 1001.2n {vdd} 1001.4n 0 1007n 0 1007.2n {vdd} 1021.2n {vdd}
 + 1021.4n 0)
 vlow low_in 0 0
-* SAE clock of the trip point's run, flat until then because every edge of a source
-* is a time point of the whole run
-vsaeforce sae_force 0 pwl(0 0)
 
 * buffer every input
 xba0 a0_in 0 0 vdd vdd A0 sky130_fd_sc_hd__buf_2
@@ -208,6 +205,10 @@ xsd RDEN_SD C0 C1 C2 C3 SAE vdd 0 t8_sdelay
 csae SAE 0 44f
 * SAE forced from the bench only while the trip point is found
 rsaeforce sae_force SAE 1e12
+* The trip point's SAE clock rises at 5 ns and every 10 ns after, with edges of
+* 0.44 ns from 10 to 90%. It is smooth, because every corner of a PWL source is a
+* breakpoint after which ngspice restarts with a short step.
+bsaeforce sae_force 0 v = v(vsup) * 0.5 * (1 + tanh(8 * sin(2 * 3.14159265 * (time - 5e-9) / 10e-9)))
 
 * wordline loads of the other 12 columns (estimate)
 crwl0 RWL0 0 36.9f
@@ -617,9 +618,8 @@ alter @vsen[pwl] = [ 0 $&vs 1 $&vs ]
 alter rforcea = 1
 alter rforceb = 1
 alter rsaeforce = 1
-alter @vsaeforce[pwl] = [ 0 0 5e-9 0 5.05e-9 $&vs 10e-9 $&vs 10.05e-9 0 15e-9 0 15.05e-9 $&vs 20e-9 $&vs 20.05e-9 0 25e-9 0 25.05e-9 $&vs 30e-9 $&vs 30.05e-9 0 35e-9 0 35.05e-9 $&vs 40e-9 $&vs 40.05e-9 0 45e-9 0 45.05e-9 $&vs 50e-9 $&vs 50.05e-9 0 55e-9 0 55.05e-9 $&vs 60e-9 $&vs 60.05e-9 0 65e-9 0 65.05e-9 $&vs 70e-9 $&vs 70.05e-9 0 75e-9 0 75.05e-9 $&vs 80e-9 $&vs 80.05e-9 0 85e-9 0 85.05e-9 $&vs 90e-9 $&vs 90.05e-9 0 95e-9 0 95.05e-9 $&vs 100e-9 $&vs 100.05e-9 0 105e-9 0 105.05e-9 $&vs 110e-9 $&vs 110.05e-9 0 115e-9 0 115.05e-9 $&vs 120e-9 $&vs 120.05e-9 0 125e-9 0 125.05e-9 $&vs 130e-9 $&vs 130.05e-9 0 135e-9 0 135.05e-9 $&vs 140e-9 $&vs 140.05e-9 0 145e-9 0 145.05e-9 $&vs 150e-9 $&vs 150.05e-9 0 155e-9 0 155.05e-9 $&vs 160e-9 $&vs 160.05e-9 0 165e-9 0 165.05e-9 $&vs 170e-9 $&vs 170.05e-9 0 175e-9 0 175.05e-9 $&vs 180e-9 $&vs 180.05e-9 0 185e-9 0 185.05e-9 $&vs 190e-9 $&vs 190.05e-9 0 195e-9 0 195.05e-9 $&vs 200e-9 $&vs 200.05e-9 0 205e-9 0 205.05e-9 $&vs 210e-9 $&vs 210.05e-9 0 215e-9 0 215.05e-9 $&vs 220e-9 $&vs 220.05e-9 0 225e-9 0 225.05e-9 $&vs 230e-9 $&vs 230.05e-9 0 235e-9 0 235.05e-9 $&vs 240e-9 $&vs 240.05e-9 0 245e-9 0 245.05e-9 $&vs 250e-9 $&vs 250.05e-9 0 255e-9 0 255.05e-9 $&vs 260e-9 $&vs 260.05e-9 0 265e-9 0 265.05e-9 $&vs 270e-9 $&vs 270.05e-9 0 275e-9 0 275.05e-9 $&vs 280e-9 $&vs 280.05e-9 0 285e-9 0 285.05e-9 $&vs 290e-9 $&vs 290.05e-9 0 295e-9 0 295.05e-9 $&vs 300e-9 $&vs 300.05e-9 0 305e-9 0 305.05e-9 $&vs 310e-9 $&vs 310.05e-9 0 ]
 stop when time > 25n when v(Qa) < $&half when v(Qb) < $&half
-tran 20p 310n 0 5n
+tran 20p 310n 0 0.4n
 let turned = time[length(time) - 1]
 if turned < 309e-9
   delete all

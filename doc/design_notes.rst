@@ -1708,3 +1708,40 @@ solver stepped across SAE's edges in single steps of up to 1.4 ns, a latch took 
 and rang, and it turned three times on the ramp. The few points were cheap because they were
 wrong, so the PWL clock is back. A PWL clock with 0.5 ns edges in place of 50 ps took only 7% off
 the trip phase.
+
+CI past its 120 minutes with the 0.3 ns macro step
+---------------------------------------------------
+
+CI's run of 51ff480 was ended at its 120 minutes inside the macro's sign-off. Its ngspice work was
+never summed, but the parts add up: macro runs with steps of at most 0.3 ns (about 1.2 times the
+CPU of 1 ns in the first 400 ns of the tt deck), margin and drift decks with the PWL SAE clock on
+the whole 310 ns ramp (a tt sample's trip phase took about 1,600 time points), and the recal
+runs: an estimate of about 490 CPU-minutes against 471.5 in the clean-clone run of d405403, which
+took 6,390 s here. Four
+changes spend simulated time only where a figure reads it:
+
+* The trip ramp halts once both latches read 0 and runs on for 35 ns, three more rises of SAE,
+  which the trip point's reading needs to see each latch hold 0. On a tt sample the trip points
+  stayed 926.9 and 906.7 mV, with 894 time points in place of about 1,600.
+* SAE's clock on the ramp is the smooth B-source again, with steps of at most 0.4 ns, shorter than
+  its 0.44 ns edge; the failure of the smooth clock came from steps of up to 1.4 ns across its
+  edges. ff_1v95_125 samples 5 and 10, the two that failed then, read the PWL clock's trip points
+  within 0.2 mV with 0.5 ns steps. On the tt sample the halted ramp took 499 time points and
+  41.7 CPU-s against 63.3 with the PWL clock; its column b read one sample (20 mV) higher, as it
+  did on the smooth clock before.
+* The macro bench's standby window is five cycles, with the current averaged over the last 50 ns;
+  it had settled within 20 ns of the clock's last edge at every corner of the fe57602 runs.
+* The macro bench's step is 0.3 ns at 1.4 V only. At 1.8 V and 1.95 V the calibration's reads
+  erred by 0.048 steps at tt and 0.086 at ff_1v95_125 with 1 ns (``signoff sim`` at 96ecccb),
+  and read access moved by at most 3 ps.
+
+Tried on scratch copies and not adopted, 2026-12-27:
+
+* reltol = 2e-3 took 23 to 32% off a margin sample but moved its sense slack from 175 to 247 ps
+  at tt, and a recal run at tt stopped its clock for the supply step at edge 34 in place of 30.
+* minbreak = 0.25 ns left every figure of a tt and an ss_1v40_m40 margin sample as it was to the
+  last digit, so it merged none of the deck's breakpoints.
+* a sine on a capacitor, gated by CLK, to hold the steps short while CLK is high and 1 ns
+  otherwise: with a 2 ns period it took 1,544 time points where 0.3 ns steps took 1,279 on the
+  first 250 ns at ss_1v40_m40, and with 4 ns the calibration's reads erred by 0.465 steps.
+* a maximum step of 0.5 ns and 0.7 ns on that window gave cal_tap_error_steps 0.248 and 0.477.

@@ -266,17 +266,21 @@ SLACK_PARTS = 64            # the search ends when each column's bound is this f
 # at ss_1v40_m40 and its output settles over microseconds, so the level found lags the static trip
 # point in the direction of the read: 595 mV there against 792 mV from a rising ramp of 40 ns.
 # The ramp ends at 0.30 of the supply after 310 ns, because every trip point of the margin and
-# drift runs lay between 0.38 and 0.63 of it (clean-clone run of 288a3c1). Each SAE edge is a
-# breakpoint and costs about as much as a read, so there are only 31 of them.
+# drift runs lay between 0.38 and 0.63 of it (clean-clone run of 288a3c1).
 # The ramp halts once both latches read 0 and runs on for three more rises of SAE, so that the
 # trip point's reading still sees each latch hold 0 after it turned. At the trip points of the
 # clean-clone run of 288a3c1 that would have simulated 53% of the ramp on average.
+# SAE's clock is smooth, with edges of 0.44 ns from 10 to 90%, because ngspice restarts with a
+# short step after every corner of a PWL source: on a tt sample the PWL clock's halted ramp took
+# 894 time points and this one 499. The ramp's steps are at most TRIP_STEP, shorter than an edge,
+# since with steps of up to 5 ns the solver stepped across edges and a latch took a wrong value.
 RAMP_TOP = 0.65
 RAMP_SLOPE = 0.45 / 400.0
 TRIP_TIME = 310.0
 RAMP_BOTTOM = RAMP_TOP - RAMP_SLOPE * TRIP_TIME
 SAE_PERIOD = 10.0
 TRIP_CONFIRM = 3.5 * SAE_PERIOD
+TRIP_STEP = 0.4
 
 
 def slice_stimulus(cycles):
@@ -302,9 +306,6 @@ def slice_stimulus(cycles):
     for name in nets:
         lines += waves[name].spice(name, f"{name}_in")
     lines += ["vlow low_in 0 0",
-              "* SAE clock of the trip point's run, flat until then because every edge of a source",
-              "* is a time point of the whole run",
-              "vsaeforce sae_force 0 pwl(0 0)",
               "", "* buffer every input"]
     for name, net in nets.items():
         lines.append(f"xb{name} {name}_in 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_2")
@@ -320,6 +321,11 @@ def slice_circuit():
              f"csae SAE 0 {SAE_LOAD}",
              "* SAE forced from the bench only while the trip point is found",
              "rsaeforce sae_force SAE 1e12",
+             "* The trip point's SAE clock rises at 5 ns and every 10 ns after, with edges of",
+             "* 0.44 ns from 10 to 90%. It is smooth, because every corner of a PWL source is a",
+             "* breakpoint after which ngspice restarts with a short step.",
+             f"bsaeforce sae_force 0 v = v(vsup) * 0.5 * (1 + tanh(8 * sin(2 * 3.14159265 * (time - "
+             f"{SAE_PERIOD / 2:g}e-9) / {SAE_PERIOD:g}e-9)))",
              "",
              f"* wordline loads of the other {COLUMNS - TILE} columns (estimate)"]
     lines += wordline_loads()
@@ -547,17 +553,6 @@ def held_reads():
     return lines
 
 
-def sae_clock():
-    """The trip point's SAE clock as a PWL source's alter line."""
-    points = ["0", "0"]
-    rises = [SAE_PERIOD / 2 + SAE_PERIOD * index for index in range(int(TRIP_TIME / SAE_PERIOD))]
-    for rise in rises:
-        for time, level in ((rise, "0"), (rise + 0.05, "$&vs"), (rise + SAE_PERIOD / 2, "$&vs"),
-                            (rise + SAE_PERIOD / 2 + 0.05, "0")):
-            points += [f"{time:.6g}e-9", level]
-    return "alter @vsaeforce[pwl] = [ " + " ".join(points) + " ]"
-
-
 def trip(path):
     return ["* find each column's sense trip point",
             "* Both bitlines ramp down with every input held, the precharge off and the sense",
@@ -571,9 +566,8 @@ def trip(path):
          "alter rforcea = 1",
          "alter rforceb = 1",
          "alter rsaeforce = 1",
-         sae_clock(),
          f"stop when time > {fmt(2.5 * SAE_PERIOD)} when v(Qa) < $&half when v(Qb) < $&half",
-         f"tran 20p {fmt(TRIP_TIME)} 0 5n",
+         f"tran 20p {fmt(TRIP_TIME)} 0 {fmt(TRIP_STEP)}",
          "let turned = time[length(time) - 1]",
          f"if turned < {TRIP_TIME - 1:g}e-9",
          "  delete all",
