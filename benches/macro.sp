@@ -128,8 +128,8 @@ cload13 Q13 0 11.68f
 cload14 Q14 0 11.68f
 cload15 Q15 0 11.68f
 
-* maximum time step, 0.3 ns at 1.4 V and 1 ns at 1.8 V and 1.95 V
-.csparam macro_step = {vdd < 1.5 ? 0.3e-9 : 1e-9}
+* maximum time step, 0.2 ns at 1.4 V and 1 ns at 1.8 V and 1.95 V
+.csparam macro_step = {vdd < 1.5 ? 0.2e-9 : 1e-9}
 
 .control
 set num_threads=1
@@ -143,8 +143,8 @@ save v(CLK) v(RST_N) v(READY) v(CAL_FAIL) v(CAL_CODE0) v(CAL_CODE1) v(CAL_CODE2)
 save v(DONE_L)
 * The core raises DONE at the end of its standby window, which ends the run.
 stop when v(DONE_L) > 0.7
-* The maximum step resolves RDEN to SAE within about 11 ps at ss_1v40_m40, and is
-* longer where the supply is 1.8 V or more and the edges are fast.
+* The maximum step keeps each calibration read's RDEN to SAE within a sixth of a
+* delay step at 1.4 V, and is longer at 1.8 V and 1.95 V, where the edges are fast.
 tran 20p 3.2u 0 $&macro_step uic
 shell python3 $ROOT/measure/cpu.py
 * The raw time points are written, because linearize would pad a stopped run with

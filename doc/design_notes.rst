@@ -1726,14 +1726,20 @@ changes spend simulated time only where a figure reads it:
 * SAE's clock on the ramp is the smooth B-source again, with steps of at most 0.4 ns, shorter than
   its 0.44 ns edge; the failure of the smooth clock came from steps of up to 1.4 ns across its
   edges. ff_1v95_125 samples 5 and 10, the two that failed then, read the PWL clock's trip points
-  within 0.2 mV with 0.5 ns steps. On the tt sample the halted ramp took 499 time points and
-  41.7 CPU-s against 63.3 with the PWL clock; its column b read one sample (20 mV) higher, as it
-  did on the smooth clock before.
+  within 0.2 mV with 0.5 ns steps (scratch copies). With 0.4 ns (``signoff sim`` of the margin and
+  drift benches, 2026-12-27) 17 of the 20 column trip points of the ten ff_1v95_125 samples lay
+  within 0.2 mV of the PWL clock's and three one sample (22 mV) lower. That run met
+  bitline_margin (worst 583.5 mV), read_misreads, drift_margin, drift_slack_fast and
+  sense_slack_crossings; the eight samples short of sense slack were those of the clean-clone run
+  of d405403, and drift_errors and drift_slack missed at sf_1v40_125 calibrated at 125 C, as
+  listed. On the tt sample the halted ramp took 499 time points and 41.7 CPU-s
+  against 894 and 63.3 with the PWL clock; its column b read one sample (20 mV) higher, as it did
+  on the smooth clock before.
 * The macro bench's standby window is five cycles, with the current averaged over the last 50 ns;
   it had settled within 20 ns of the clock's last edge at every corner of the fe57602 runs.
-* The macro bench's step is 0.3 ns at 1.4 V only. At 1.8 V and 1.95 V the calibration's reads
-  erred by 0.048 steps at tt and 0.086 at ff_1v95_125 with 1 ns (``signoff sim`` at 96ecccb),
-  and read access moved by at most 3 ps.
+* The macro bench's step is 1 ns at 1.8 V and 1.95 V, where the calibration's reads erred by
+  0.048 steps at tt and 0.086 at ff_1v95_125 with 1 ns (``signoff sim`` at 96ecccb) and read
+  access moved by at most 3 ps against 0.2 ns. At 1.4 V it is 0.2 ns again (next note).
 
 Tried on scratch copies and not adopted, 2026-12-27:
 
@@ -1745,3 +1751,26 @@ Tried on scratch copies and not adopted, 2026-12-27:
   otherwise: with a 2 ns period it took 1,544 time points where 0.3 ns steps took 1,279 on the
   first 250 ns at ss_1v40_m40, and with 4 ns the calibration's reads erred by 0.465 steps.
 * a maximum step of 0.5 ns and 0.7 ns on that window gave cal_tap_error_steps 0.248 and 0.477.
+
+The macro bench's 0.3 ns step failed the calibration's reads at fs_1v40_m40
+--------------------------------------------------------------------------------
+
+The clean-clone run of eb125be (2026-12-27), the first whole run with the macro bench's step at
+0.3 ns at 1.4 V and 1 ns at 1.8 V and 1.95 V, gave cal_tap_error_steps 0.459 at fs_1v40_m40: code
+1's two reads fired SAE 1.176 and 1.121 ns after RDEN, and that corner's first delay step is only
+120 ps (code 0 read at 1.000 ns). The other corners gave 0.047 (tt, 1 ns), 0.055 (ss_1v40_m40),
+0.035 (sf_1v40_125) and 0.092 (ff_1v95_125, 1 ns), with 512 bits right everywhere. The 0.3 ns
+step had been tried only on the first 250 ns at ss_1v40_m40, whose first step is about 160 ps. With
+0.2 ns the same corner gave 0.126 in the ``signoff sim`` runs at fe57602 and again in the
+clean-clone run of d405403, so the step at 1.4 V is 0.2 ns again and 1 ns stays at 1.8 V and
+1.95 V. The error moves with the step, and not steadily (0.111 with 1 ns, 0.459 with 0.3 ns and
+0.126 with 0.2 ns at fs_1v40_m40), so it comes from the solver; no run with finer steps was made
+at that corner. No whole run has been made with the mended step.
+
+That run's macro runs took 2,583 CPU-s (ff_1v95_125, 1 ns, 7,247 time points) to 3,082
+(fs_1v40_m40), and tt with 1 ns 2,812 for 7,518 time points, against 2,351 for 12,560 points
+with 0.2 ns in the run of d405403. Its tt margin samples took 160 to 199 CPU-s against 108 to
+142 in that run, whose read phase was the same and whose trip phase took fewer points, and the
+first 250 ns of the ss_1v40_m40 macro deck took 317 CPU-s alone on 2026-12-27 against 276 beside
+other runs on 2026-12-26: this machine ran slower that day, so the run's times say little about
+CI's.

@@ -24,20 +24,22 @@ def wrap(words):
 
 
 # time steps
-# The macro bench times reads, so at 1.4 V its step is held to 0.3 ns. There RDEN rises over about
+# The macro bench times reads, so at 1.4 V its step is held to 0.2 ns. There RDEN rises over about
 # 1.3 ns, and with 1 ns ngspice stepped 0.2 to 0.6 ns through RDEN's edge and the delay line at
 # ss_1v40_m40: a read's RDEN to SAE came out up to 0.14 ns off a run with 40 ps steps, and the
-# calibration's reads 0.335 steps apart; with 0.3 ns within 11 ps and 0.055 steps. CLK to RDEN is
-# still up to 0.21 ns off with 0.3 ns (75 ps with 0.2 ns), which CI's run time does not allow. At
-# 1.8 V and 1.95 V the edges are fast, and 1 ns kept the calibration's reads within 0.048 steps at
-# tt and 0.086 at ff_1v95_125 (signoff sim at commit 96ecccb), so the step is 1 ns there. The recal
-# bench counts cycles and bits only.
-MACRO_STEP = "{vdd < 1.5 ? 0.3e-9 : 1e-9}"
+# calibration's reads 0.335 steps apart. With 0.2 ns the calibration's reads kept within 0.078
+# steps at ss_1v40_m40, 0.126 at fs_1v40_m40 and 0.162 at sf_1v40_125 (signoff sim at commit
+# fe57602), and CLK to RDEN within 75 ps at ss_1v40_m40. 0.3 ns gave 0.055 steps on the first
+# 250 ns at ss_1v40_m40 but 0.459 at fs_1v40_m40, whose first delay step is 120 ps (clean-clone run
+# of eb125be). At 1.8 V and 1.95 V the edges are fast, and 1 ns kept the calibration's reads
+# within 0.047 steps at tt and 0.092 at ff_1v95_125 (the same run), so the step is 1 ns there.
+# The recal bench counts cycles and bits only.
+MACRO_STEP = "{vdd < 1.5 ? 0.2e-9 : 1e-9}"
 # bench: (print step, maximum step, the deck's comment)
 STEPS = {
     "macro": ("20p", "$&macro_step",
-              "* The maximum step resolves RDEN to SAE within about 11 ps at ss_1v40_m40, and is\n"
-              "* longer where the supply is 1.8 V or more and the edges are fast."),
+              "* The maximum step keeps each calibration read's RDEN to SAE within a sixth of a\n"
+              "* delay step at 1.4 V, and is longer at 1.8 V and 1.95 V, where the edges are fast."),
     "recal": ("50p", "1n", "* A maximum step well above the print step lets quiet stretches pass quickly."),
 }
 
@@ -149,7 +151,7 @@ def deck(bench, supply, stop, logic_high):
         waves += f" v({core}.PCH_N) v({core}.SEN) v({core}.RBL0)"
         waves += " " + " ".join(f"i(vrail_{rail})" for rail in RAILS)
     if bench == "macro":
-        lines += ["", "* maximum time step, 0.3 ns at 1.4 V and 1 ns at 1.8 V and 1.95 V",
+        lines += ["", "* maximum time step, 0.2 ns at 1.4 V and 1 ns at 1.8 V and 1.95 V",
                   f".csparam macro_step = {MACRO_STEP}"]
     lines += ["",
               ".control",

@@ -85,8 +85,8 @@ extracted with its capacitance (t8_ctrl through `scripts/gen_ctrl_view.py`, with
 the calibration steps its code a cycle ahead of the code's first read, t8_ctrl clocks its data
 and code flops only when they may change and precharges the read and write columns apart, and a
 RECAL held past READY's return no longer leaves later ones ignored. The macro bench now takes
-time steps of at most 0.3 ns at 1.4 V, which resolve a read's RDEN to SAE at ss_1v40_m40, and of
-at most 1 ns at 1.8 V and 1.95 V, where the edges are fast. `signoff sim` runs
+time steps of at most 0.2 ns at 1.4 V, which resolve the calibration's reads, and of at most 1 ns
+at 1.8 V and 1.95 V, where the edges are fast. `signoff sim` runs
 of the macro bench at commit fe57602 (2026-12-26, steps of at most 0.2 ns, extracted tiles,
 columns, delay line and kit cells; schematic t8_ctrl and t8_rowdec) read every bit right at all
 five corners, held code 2 at ss_1v40_m40 and code 3 at the others, read in 3.116 ns at tt,
