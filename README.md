@@ -200,13 +200,17 @@ than the earlier deck's.
 ### Run time
 
 The sign-off's job count follows the machine: one a core less one for the tile's sign-off, and at
-most one a 3.9 GB of memory, six on this machine. CI prints the sum of every ngspice run's CPU time
-(`scripts/cpu_sum.py`): 292.1 CPU-minutes in this run once the model bench's command logs are
-counted (277.6 as printed there, without them), of which margin 5,457 s, macro 4,855 s, recal
-4,610 s and drift 957 s, against a budget of 360. A macro run took 884 to 1,018 CPU-seconds
-and a recal run 845 to 1,011, within the 20 CPU-minutes a corner of the simulation budget, and a
-margin sample 72 to 124. The specification aims at 30 minutes for CI, which this run misses;
-`signoff/pending` lists that item (ci_time) with its analysis.
+most one a 4.5 GB of memory, five on this machine (8 cores, 24 GB). CI prints the sum of every
+ngspice run's CPU time (`scripts/cpu_sum.py`). In the run of ca4b7c5, when a job was allowed
+3.9 GB, that sum was 292.1 CPU-minutes once the model bench's command logs are counted (277.6 as
+printed there, without them), of which margin 5,457 s, macro 4,855 s, recal 4,610 s and drift
+957 s, against a budget of 360. A macro run took 884 to 1,018 CPU-seconds and a recal run 845 to
+1,011, within the 20 CPU-minutes a corner of the simulation budget, and a margin sample 72 to 124.
+Every kit cell extracted and the finer steps of the macro bench have since made the runs longer:
+the clean-clone run of d405403 (2026-12-26) took 6,390 s and summed 471.5 CPU-minutes, and the
+present sources come to an estimated 100 to 105 minutes on this machine, close to CI's 120. The
+specification aims at 30 minutes for CI; `signoff/pending` lists that item (ci_time) and the CPU
+budget (ci_cpu) with their figures.
 
 The datasheet gives these figures per corner for a user of the macro, with the setup and hold of
 the inputs, the area estimate and the main curves.
