@@ -1717,8 +1717,7 @@ never summed, but the parts add up: macro runs with steps of at most 0.3 ns (abo
 CPU of 1 ns in the first 400 ns of the tt deck), margin and drift decks with the PWL SAE clock on
 the whole 310 ns ramp (a tt sample's trip phase took about 1,600 time points), and the recal
 runs: an estimate of about 490 CPU-minutes against 471.5 in the clean-clone run of d405403, which
-took 6,390 s here. Four
-changes spend simulated time only where a figure reads it:
+took 6,390 s here. Four changes spend simulated time only where a figure reads it:
 
 * The trip ramp halts once both latches read 0 and runs on for 35 ns, three more rises of SAE,
   which the trip point's reading needs to see each latch hold 0. On a tt sample the trip points
@@ -1732,9 +1731,9 @@ changes spend simulated time only where a figure reads it:
   bitline_margin (worst 583.5 mV), read_misreads, drift_margin, drift_slack_fast and
   sense_slack_crossings; the eight samples short of sense slack were those of the clean-clone run
   of d405403, and drift_errors and drift_slack missed at sf_1v40_125 calibrated at 125 C, as
-  listed. On the tt sample the halted ramp took 499 time points and 41.7 CPU-s
-  against 894 and 63.3 with the PWL clock; its column b read one sample (20 mV) higher, as it did
-  on the smooth clock before.
+  listed. On the tt sample the halted ramp took 499 time points and 41.7 CPU-s against 894 and
+  63.3 with the PWL clock; its column b read one sample (20 mV) higher, as it did on the smooth
+  clock before.
 * The macro bench's standby window is five cycles, with the current averaged over the last 50 ns;
   it had settled within 20 ns of the clock's last edge at every corner of the fe57602 runs.
 * The macro bench's step is 1 ns at 1.8 V and 1.95 V, where the calibration's reads erred by
@@ -1760,8 +1759,8 @@ The clean-clone run of eb125be (2026-12-27), the first whole run with the macro 
 1's two reads fired SAE 1.176 and 1.121 ns after RDEN, and that corner's first delay step is only
 120 ps (code 0 read at 1.000 ns). The other corners gave 0.047 (tt, 1 ns), 0.055 (ss_1v40_m40),
 0.035 (sf_1v40_125) and 0.092 (ff_1v95_125, 1 ns), with 512 bits right everywhere. The 0.3 ns
-step had been tried only on the first 250 ns at ss_1v40_m40, whose first step is about 160 ps. With
-0.2 ns the same corner gave 0.126 in the ``signoff sim`` runs at fe57602 and again in the
+step had been tried only on the first 250 ns at ss_1v40_m40, whose first step is about 160 ps.
+With 0.2 ns the same corner gave 0.126 in the ``signoff sim`` runs at fe57602 and again in the
 clean-clone run of d405403, so the step at 1.4 V is 0.2 ns again and 1 ns stays at 1.8 V and
 1.95 V. The error moves with the step, and not steadily (0.111 with 1 ns, 0.459 with 0.3 ns and
 0.126 with 0.2 ns at fs_1v40_m40), so it comes from the solver; no run with finer steps was made
