@@ -1759,8 +1759,8 @@ bench's step at 0.3 ns at 1.4 V and 1 ns at 1.8 V and 1.95 V, gave cal_tap_error
 fs_1v40_m40: code 1's two reads fired SAE 1.176 and 1.121 ns after RDEN, and that corner's first
 delay step is only 120 ps (code 0 read at 1.000 ns). The other corners gave 0.047 (tt, 1 ns),
 0.055 (ss_1v40_m40), 0.035 (sf_1v40_125) and 0.092 (ff_1v95_125, 1 ns), with 512 bits right
-everywhere. The 0.3 ns step had been tried only on the first 250 ns at ss_1v40_m40, whose first step is about 160 ps.
-With 0.2 ns the same corner gave 0.126 in the ``signoff sim`` runs at fe57602 and again in the
+everywhere. The 0.3 ns step had been tried only on the first 250 ns at ss_1v40_m40, whose first
+step is about 160 ps. With 0.2 ns the same corner gave 0.126 in the ``signoff sim`` runs at fe57602 and again in the
 clean-clone run of d405403, so the step at 1.4 V is 0.2 ns again and 1 ns stays at 1.8 V and
 1.95 V. The error moves with the step, and not steadily (0.111 with 1 ns, 0.459 with 0.3 ns and
 0.126 with 0.2 ns at fs_1v40_m40), so it comes from the solver; no run with finer steps was made
