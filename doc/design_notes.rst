@@ -1757,19 +1757,19 @@ The macro bench's 0.3 ns step failed the calibration's reads at fs_1v40_m40
 The clean-clone run of eb125be (2026-12-27, the same extracted view), the first run with the macro
 bench's step at 0.3 ns at 1.4 V and 1 ns at 1.8 V and 1.95 V, gave cal_tap_error_steps 0.459 at
 fs_1v40_m40: code 1's two reads fired SAE 1.176 and 1.121 ns after RDEN, and that corner's first
-delay step is only 120 ps (code 0 read at 1.000 ns). The other corners gave 0.047 (tt, 1 ns),
-0.055 (ss_1v40_m40), 0.035 (sf_1v40_125) and 0.092 (ff_1v95_125, 1 ns), with 512 bits right
-everywhere. The 0.3 ns step had been tried only on the first 250 ns at ss_1v40_m40, whose first
-step is about 160 ps. With 0.2 ns the same corner gave 0.126 in the ``signoff sim`` runs at fe57602 and again in the
-clean-clone run of d405403, so the step at 1.4 V is 0.2 ns again and 1 ns stays at 1.8 V and
+delay step is only 120 ps (code 0 read at 1.000 ns). The other corners gave 0.047 (tt, 1 ns), 0.055
+(ss_1v40_m40), 0.035 (sf_1v40_125) and 0.092 (ff_1v95_125, 1 ns), with 512 bits right everywhere.
+The 0.3 ns step had been tried only on the first 250 ns at ss_1v40_m40, whose first step is about
+160 ps. With 0.2 ns the same corner gave 0.126 in the ``signoff sim`` runs at fe57602 and again in
+the clean-clone run of d405403, so the step at 1.4 V is 0.2 ns again and 1 ns stays at 1.8 V and
 1.95 V. The error moves with the step, and not steadily (0.111 with 1 ns, 0.459 with 0.3 ns and
-0.126 with 0.2 ns at fs_1v40_m40), so it comes from the solver; no run with finer steps was made
-at that corner. ``signoff sim`` of the macro bench at the three 1.4 V corners with the mended step
+0.126 with 0.2 ns at fs_1v40_m40), so it comes from the solver; no run with finer steps was made at
+that corner. ``signoff sim`` of the macro bench at the three 1.4 V corners with the mended step
 (commit ffa29cf, 2026-12-27; extracted tiles, columns, delay line and kit cells, schematic t8_ctrl
-and t8_rowdec) gave the fe57602 figures again: cal_tap_error_steps 0.078 at
-ss_1v40_m40, 0.126 at fs_1v40_m40 and 0.162 at sf_1v40_125, 512 bits right, read access 9.136,
-6.489 and 5.196 ns, and standby 0.016 to 0.160 uA over the five-cycle window, in 2,570 to 2,707
-CPU-s a run. No whole run has been made with the mended step.
+and t8_rowdec) gave the fe57602 figures again: cal_tap_error_steps 0.078 at ss_1v40_m40, 0.126 at
+fs_1v40_m40 and 0.162 at sf_1v40_125, 512 bits right, read access 9.136, 6.489 and 5.196 ns, and
+standby 0.016 to 0.160 uA over the five-cycle window, in 2,570 to 2,707 CPU-s a run. No whole run
+has been made with the mended step.
 
 That run's macro runs took 2,583 CPU-s (ff_1v95_125, 1 ns, 7,247 time points) to 3,082
 (fs_1v40_m40), and tt with 1 ns 2,812 for 7,518 time points, against 2,351 for 12,560 points
