@@ -128,8 +128,13 @@ cload13 Q13 0 11.68f
 cload14 Q14 0 11.68f
 cload15 Q15 0 11.68f
 
-* maximum time step, 0.2 ns at 1.4 V and 1 ns at 1.8 V and 1.95 V
-.csparam macro_step = {vdd < 1.5 ? 0.2e-9 : 1e-9}
+* step bound while calibrating at 1.4 V
+* A sine on a capacitor of its own holds ngspice's step to about 0.18 ns through
+* its truncation error while READY is low, so that the calibration's reads are
+* timed finely, and lets it grow once READY rises. It is off at 1.8 V and 1.95 V.
+.param steplim_on = {vdd < 1.5 ? 1 : 0}
+bsteplim STEPLIM 0 v = steplim_on * (v(READY) < 0.7 ? sin(2 * 3.14159265 * 600e6 * time) : 0)
+csteplim STEPLIM 0 1p
 
 .control
 set num_threads=1
@@ -143,9 +148,8 @@ save v(CLK) v(RST_N) v(READY) v(CAL_FAIL) v(CAL_CODE0) v(CAL_CODE1) v(CAL_CODE2)
 save v(DONE_L)
 * The core raises DONE at the end of its standby window, which ends the run.
 stop when v(DONE_L) > 0.7
-* The maximum step keeps each calibration read's RDEN to SAE within a sixth of a
-* delay step at 1.4 V, and is longer at 1.8 V and 1.95 V, where the edges are fast.
-tran 20p 3.2u 0 $&macro_step uic
+* The step may grow to 1 ns once calibration is done (STEPLIM above).
+tran 20p 3.2u 0 1n uic
 shell python3 $ROOT/measure/cpu.py
 * The raw time points are written, because linearize would pad a stopped run with
 * zeros up to the nominal end.

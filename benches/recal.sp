@@ -28,9 +28,9 @@
 * The supplies ramp up from zero and the run skips the operating point, which takes
 * minutes on this many devices and leaves the latches metastable. The macro has its own
 * source, so power counts the macro alone.
-vmacro SUPPLY 0 pwl(0 0 20n {1.95+0} 0.84u {1.95+0} 1.04u {1.4+0})
+vmacro SUPPLY 0 pwl(0 0 20n {1.95+0} 0.44u {1.95+0} 0.64u {1.4+0})
 rmacro SUPPLY VDD 0.5
-vbench VBENCH 0 pwl(0 0 20n {1.95+0} 0.84u {1.95+0} 1.04u {1.4+0})
+vbench VBENCH 0 pwl(0 0 20n {1.95+0} 0.44u {1.95+0} 0.64u {1.4+0})
 rbench VBENCH VDRIVE 0.5
 
 * clock source, gated by the bench core
@@ -96,6 +96,267 @@ xdut VDD 0 CLK RST_N RECAL CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D
 + D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY CAL_FAIL CAL_CODE0 CAL_CODE1
 + CAL_CODE2 CAL_CODE3 tonwell8
 
+* stored data
+* Every word holds fill_value (measure/access.py) from the start, so no writes
+* come before the supply step. The node that stores 1 starts at 0.4 V, below a
+* junction's turn-on, and rises with the supply, which ramps from zero.
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c0.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c1.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c1.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c2.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c2.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r0c3.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c3.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c0.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c0.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c1.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c1.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c2.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c2.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r1c3.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r1c3.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c0.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c0.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c1.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c1.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c2.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c2.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r2c3.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r2c3.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr0c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr0c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr0c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr0c3_q)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr0c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr1c0_q)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr1c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr1c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr1c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr1c2_q)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr1c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr1c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr1c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr2c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr2c0_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr2c1_q)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr2c1_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr2c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr2c2_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr2c3_q)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr2c3_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c0.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c0.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c1.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c1.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c2.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c2.xr3c3_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr3c0_q)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr3c0_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr3c1_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr3c1_q)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr3c2_q)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr3c2_qb)=0
+.ic v(xdut.xcore.xarray.xtile_r3c3.xr3c3_qb)=0.4 v(xdut.xcore.xarray.xtile_r3c3.xr3c3_q)=0
+
 * output loads: a kit flip-flop's D input (1.68 fF in the kit's Liberty for
 * sky130_fd_sc_hd__dfxtp_1 at tt, 1.8 V, 25 C) and 10 fF of wire. The flip-flop itself
 * is left out: its 24 devices a bit would add 384 to the deck, and the cost of loading
@@ -129,7 +390,7 @@ save v(DONE_L)
 * The core raises DONE at the end of its standby window, which ends the run.
 stop when v(DONE_L) > 0.7
 * A maximum step well above the print step lets quiet stretches pass quickly.
-tran 50p 3.3u 0 1n uic
+tran 50p 2.3u 0 1n uic
 shell python3 $ROOT/measure/cpu.py
 * The raw time points are written, because linearize would pad a stopped run with
 * zeros up to the nominal end.

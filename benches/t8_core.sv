@@ -12,11 +12,12 @@ module t8_core #(parameter int MODE = 0) (
     localparam int NO_OPS = 80;
 
     // recal bench timeline, in falling edges of the clock source (edge n falls at 20 + 20 n ns):
-    // the fill must end before the supply starts to fall at 0.84 us (it ended by edge 34 in
-    // every run so far), and the clock restarts at 1.1 us, after the step to 1.4 V that ends at
-    // 1.04 us
-    localparam int LAST_STOP_EDGE = 40;
-    localparam int RESTART_EDGE = 54;
+    // the calibration after reset must end, and the clock stop, before the supply starts to fall
+    // at 0.44 us (the calibration at 1.95 V ended by edge 16 in every run so far), and the clock
+    // restarts at 0.70 us, after the step to 1.4 V that ends at 0.64 us. The recal bench's words
+    // hold their data from the deck's initial conditions, so no fill comes before the step.
+    localparam int LAST_STOP_EDGE = 20;
+    localparam int RESTART_EDGE = 34;
 
     // standby after the last request: the macro bench averages the supply current over the
     // second half of this window, and the run ends when done rises
@@ -62,9 +63,9 @@ module t8_core #(parameter int MODE = 0) (
 
     // build the sequence
     initial begin
-        for (int word = 0; word < 16; word++)
-            add(2, word, fill_value(word));
         if (MODE == MACRO) begin
+            for (int word = 0; word < 16; word++)
+                add(2, word, fill_value(word));
             // read each word, then write its inverse, in pairs 1 0 3 2 ... so that every read
             // returns the inverse of the read before, the calibration's checkerboard included
             for (int pair = 0; pair < 16; pair += 2) begin
@@ -76,6 +77,7 @@ module t8_core #(parameter int MODE = 0) (
             for (int word = 0; word < 16; word++)
                 add(1, word, 16'h0);
         end else begin
+            // The words already hold fill_value, set by the deck's initial conditions.
             add(4, 0, 16'h0);
             add(1, 0, 16'h0);
             add(1, 1, 16'h0);
@@ -144,7 +146,7 @@ module t8_core #(parameter int MODE = 0) (
                 && fall >= LAST_STOP_EDGE) begin
             finished <= 1'b1;
             edge_follows = 1'b0;
-            $display("t8_core: the fill had not ended before the supply step");
+            $display("t8_core: the calibration had not ended before the supply step");
         end
         clock_on <= edge_follows;
 
@@ -158,9 +160,12 @@ module t8_core #(parameter int MODE = 0) (
             end else begin
                 pick = -1;
                 if (next < count && kind[next] == 4) begin
-                    stop_after_edge <= 1'b1;
-                    pick = next + 1 < count ? next + 1 : -1;
-                    next <= next + 2;
+                    // the clock stops only once the macro is calibrated and ready
+                    if (ready && rst_n) begin
+                        stop_after_edge <= 1'b1;
+                        pick = next + 1 < count ? next + 1 : -1;
+                        next <= next + 2;
+                    end
                 end else if (next < count) begin
                     pick = next;
                     next <= next + 1;

@@ -21,9 +21,11 @@ own rows, and whose two sign-offs ended SIGNOFF PASS. The datasheet runs are sin
 runs with nominal devices (``--samples 0``), each named with its date and circuit where it is
 quoted. The read and write columns and the delay line are drawn as well, and every kit cell is now
 simulated from its extracted layout. With their extraction (``signoff sim`` runs of the macro bench
-at commit fe57602, 2026-12-26, time steps of at most 0.2 ns) the macro holds code 2 at ss_1v40_m40
-and code 3 at the other corners, reads in 9.136 ns at ss_1v40_m40, which fails the specification's
-8 ns, and draws 392.4 uW at tt. The tables below have not been remade with them.
+of 2026-12-27 at the 1.4 V corners, with time steps held to about 0.18 ns while calibrating and
+of at most 1 ns after, and the clean-clone run of eb125be at tt and ff_1v95_125, 1 ns steps) the
+macro holds code 2 at ss_1v40_m40 and code 3 at the other corners, reads in 9.279 ns at
+ss_1v40_m40, which fails the specification's 8 ns, and draws 392.4 uW at tt. The tables below have
+not been remade with them.
 
 Block diagram
 -------------
@@ -279,10 +281,12 @@ these steps:
 4. Wait for READY, which falls after the edge that samples RECAL and rises again within 64
    cycles. Requests sent while READY is low are not taken.
 
-The recal bench simulates exactly this sequence at every corner's process and temperature. It
-stops CLK, lowers the supply from 1.95 V to 1.4 V in 0.2 us through the bench's source
-resistance, restarts CLK, reads two words with the code held at 1.95 V, sends RECAL together with
-a write and then reads every word. Running CLK through the change, a rising supply and steps of
+The recal bench simulates exactly this sequence at every corner's process and temperature. Its
+words hold a checkerboard from the start (initial conditions of the deck; the macro bench writes
+and reads both patterns at every corner). Once the calibration after reset is done it stops CLK,
+lowers the supply from 1.95 V to 1.4 V in 0.2 us through the bench's source resistance, restarts
+CLK, reads two words with the code held at 1.95 V, sends RECAL together with a write and then
+reads every word. Running CLK through the change, a rising supply and steps of
 other sizes were not simulated, and the two reads with the old code are printed but not judged,
 so do not rely on them.
 

@@ -1778,3 +1778,57 @@ with 0.2 ns in the run of d405403. Its tt margin samples took 160 to 199 CPU-s a
 first 250 ns of the ss_1v40_m40 macro deck took 317 CPU-s alone on 2026-12-27 against 276 beside
 other runs on 2026-12-26: this machine ran slower that day, so the run's times say little about
 CI's.
+
+CI past its 120 minutes again with the 0.2 ns macro step
+--------------------------------------------------------------------------------
+
+CI's run of 780c2d2 was ended at its 120 minutes inside the macro's sign-off, as the run of
+51ff480 had been. Its parts had been estimated at 100 to 105 minutes from the CPU of the runs of
+2026-12-26, but the same run takes different CPU from hour to hour (the first 400 ns of the tt
+macro deck took 557 CPU-s at 01:47 on 2026-12-27, 408 beside three other macro-level runs at
+07:50 and 509 beside four at 08:50), and macro-level runs slow each other: the tt macro
+run of the clean-clone run of eb125be took 2,812 CPU-s beside four others, against 1,587 for the
+same deck in a ``signoff sim`` run of 2026-12-26.
+A macro-level deck holds 4.35 GB, of which about 0.2 GB was touched in 30 s of its transient
+(``/proc`` clear_refs and smaps on the tt deck), so most of it is set-up data; eight such decks on
+a 24 GB swap file still spent minutes swapping in their set-up and were stopped, so five jobs
+stay the most that the machine holds. The work itself must shrink. Each change spends simulated
+time only where a figure reads it:
+
+* The macro bench's step at 1.4 V is bounded only while READY is low. A 600 MHz sine on a capacitor
+  of its own, gated off by READY, holds ngspice's step to about 0.18 ns through its truncation
+  error while the calibration reads, and after that the step may grow to 1 ns, which the macro
+  bench used at every corner before the calibration's reads were timed. On the first 450 ns of
+  the ss_1v40_m40 deck (scratch copies, 2026-12-27) 400 MHz gave 0.170 steps between a code's two
+  reads, 600 MHz 0.113 and 900 MHz 0.015, against 0.078 with the 0.2 ns bound, in 212, 270 and 365
+  time points a 50 ns against 300. ``signoff sim`` of the macro bench with it (2026-12-27) gave
+  cal_tap_error_steps 0.113 at ss_1v40_m40, 0.138 at fs_1v40_m40 and 0.042 at sf_1v40_125, 512
+  bits right, read access 9.279, 6.600 and 5.266 ns (9.279, 6.559 and 5.266 ns with 1 ns steps
+  throughout at commit 96ecccb), in 6,856 time points at ss_1v40_m40 against 10,273 and 2,102 to
+  2,344 CPU-s a run against 2,570 to 2,707.
+* The recal bench's words hold their checkerboard from the deck's initial conditions, so its 16
+  fill writes at 1.95 V are gone; the write at 1.95 V is the macro bench's at ff_1v95_125. The
+  bench core stops the clock once READY first rises, and the supply steps from 0.44 to 0.64 us in
+  place of 0.84 to 1.04 us, with the clock back at 0.70 us. The calibration at 1.95 V stopped the
+  clock by edge 15 at ss_1v40_m40 and ff_1v95_125; a calibration that is not done by edge 20 ends
+  the run with its figures missing. ``signoff sim`` of the recal bench (2026-12-27) gave the
+  earlier figures at ss_1v40_m40 and ff_1v95_125: codes 2 and 3 before and after, 7 and 10 cycles,
+  256 bits, handover and ignore met, in 4,377 and 4,778 time points against 5,836 and 6,147.
+* The model bench runs its four block decks side by side, each ngspice on one thread in the
+  corner's folder, which took its tt run from about 4.5 to 3.5 minutes with the same figures
+  (``signoff sim``, 2026-12-27). The sign-off's planted delay-line fault runs this bench at five
+  corners after everything else.
+* The margin and drift decks' operating point goes to gmin stepping at once (noopiter); on a
+  nominal ss_1v40_m40 sample it took 126 iterations in place of 227 and every printed figure
+  stayed.
+
+Tried on scratch copies and not adopted, 2026-12-27:
+
+* a smooth clock source (tanh of a sine) in place of the PWL clock: half the time points on the
+  first 400 ns of the tt macro deck, but with steps of up to 1 ns its edges were stepped across
+  and the calibration's reads came out of order.
+* abstol = 1e-10 and vntol = 1e-5, alone and together, on the same deck: within 1% of the
+  iterations, so the iterations a time point (about 5.6) are the circuit's own.
+* a faster trip ramp with a faster SAE clock: not run, because the level that the ramp finds
+  lags the static trip point by an amount that depends on the ramp's speed, so it would move the
+  bitline margin.

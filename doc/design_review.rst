@@ -409,8 +409,9 @@ Faults found in the macro with its drawn periphery
        SAE at the previous code's tap.
      - The code steps as the second read is taken.
      - row cal_read_tap; cal_tb
-     - mended; at most 0.162 steps with the macro bench's step of at most 0.2 ns at 1.4 V
-       (``signoff sim``, 2026-12-26 and 2026-12-27) and 0.092 with 1 ns at 1.8 V and 1.95 V
+     - mended; at most 0.138 steps with the macro bench's step held to about 0.18 ns while
+       calibrating at 1.4 V (``signoff sim``, 2026-12-27), 0.162 with 0.2 ns throughout
+       (``signoff sim``, 2026-12-26 and 2026-12-27), and 0.092 with 1 ns at 1.8 V and 1.95 V
        (clean-clone run of eb125be, 2026-12-27)
 
 Planted faults

@@ -11,6 +11,12 @@ STANDBY_WINDOW = 50e-9
 STANDBY_SETTLE = 40e-9
 
 
+def fill_value(word):
+    """The word that the recal bench's deck stores by initial conditions before its supply step,
+    the bench core's fill_value: a checkerboard that alternates from word to word."""
+    return 0xAAAA if word % 2 == 0 else 0x5555
+
+
 class WaveError(Exception):
     pass
 
@@ -119,9 +125,10 @@ def ready_rises(bench):
     return crossings(bench.time, bench.waves["v(ready)"], bench.half)
 
 
-def replay(bench):
-    """Replay every accepted request on a memory model; one record a read."""
-    memory = {}
+def replay(bench, stored=None):
+    """Replay every accepted request on a memory model that starts with stored; one record a
+    read."""
+    memory = dict(stored or {})
     reads = []
     holds = []
     handover = None
@@ -315,7 +322,7 @@ def recal_figures(waves):
         figures["bits_ok"] = 0
         return figures
     figures["recal_cycles"] = cycles_between(bench.edges, recal_edge, rises[0])
-    reads, _, handover, ignored = replay(bench)
+    reads, _, handover, ignored = replay(bench, {word: fill_value(word) for word in range(16)})
     after = [read for read in reads if read["request"]["edge"] > rises[0]]
     before = [read for read in reads if read["request"]["edge"] < recal_edge
               and read["request"]["edge"] > recal_edge - 10 * (bench.edges[1] - bench.edges[0])]

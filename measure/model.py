@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,7 @@ CODES = 16
 # so the delay line's geometric step holds from code 3 on.
 FIRST_STEP = 3
 DECK_MINUTES = 10
+BLOCK_DECKS = 4
 
 # ngspice start-up file of the decks, as the sign-off writes for its own deck runs. Without the
 # HSPICE-compatible mode the kit's models load about three times slower.
@@ -177,6 +179,7 @@ class Runner:
         self.netlist = environ["SIGNOFF_NETLIST"]
         self.corner = {"name": environ["SIGNOFF_CORNER"], "vdd": float(environ["SIGNOFF_VDD"]),
                        "temp": float(environ["SIGNOFF_TEMP"])}
+        (self.directory / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
     def deck(self, name, lines=()):
         """Run benches/model_NAME.sp behind the corner's header and netlist; its output."""
@@ -185,7 +188,6 @@ class Runner:
                           *lines, body])
         deck = self.directory / f"model_{name}.sp"
         deck.write_text(text)
-        (self.directory / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
         log = self.directory / f"model_{name}.log"
         print(f"model: running {deck.name}", flush=True)
         with open(log, "w") as handle:
@@ -277,10 +279,12 @@ def main():
     print(f"model: corner {corner['name']}, {corner['vdd']:g} V, {corner['temp']:g} C", flush=True)
 
     # block runs for the parameters
-    taps = runner.taps()
-    wordline = runner.wordline()
-    bitline = runner.bitline()
-    leak = runner.leak()
+    # The four block decks share nothing but the start-up file, so they run side by side, each
+    # ngspice on one thread in this corner's folder.
+    with ThreadPoolExecutor(BLOCK_DECKS) as pool:
+        running = [pool.submit(block) for block in (runner.taps, runner.wordline, runner.bitline,
+                                                    runner.leak)]
+    taps, wordline, bitline, leak = [one.result() for one in running]
     values = parameters(corner, taps, wordline, bitline, leak)
     path = runner.directory / "model_params.txt"
     write_parameters(path, values)

@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 """Macro and recal bench writer"""
 
+import os
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from measure.access import fill_value  # noqa: E402
 
 BITS = 16
 # block rails of tonwell8_core, in its port order
@@ -24,22 +28,25 @@ def wrap(words):
 
 
 # time steps
-# The macro bench times reads, so at 1.4 V its step is held to 0.2 ns. There RDEN rises over about
-# 1.3 ns, and with 1 ns ngspice stepped 0.2 to 0.6 ns through RDEN's edge and the delay line at
-# ss_1v40_m40: a read's RDEN to SAE came out up to 0.14 ns off a run with 40 ps steps, and the
-# calibration's reads 0.335 steps apart. With 0.2 ns the calibration's reads kept within 0.078
-# steps at ss_1v40_m40, 0.126 at fs_1v40_m40 and 0.162 at sf_1v40_125 (signoff sim at commit
-# fe57602), and CLK to RDEN within 75 ps at ss_1v40_m40. 0.3 ns gave 0.055 steps on the first
-# 250 ns at ss_1v40_m40 but 0.459 at fs_1v40_m40, whose first delay step is 120 ps (clean-clone run
-# of eb125be). At 1.8 V and 1.95 V the edges are fast, and 1 ns kept the calibration's reads
-# within 0.047 steps at tt and 0.092 at ff_1v95_125 (the same run), so the step is 1 ns there.
+# The macro bench times the calibration's reads, and at 1.4 V ngspice's own step control is too
+# coarse for them: RDEN rises over about 1.3 ns, and with steps of up to 1 ns ngspice stepped 0.2
+# to 0.6 ns through RDEN's edge and the delay line at ss_1v40_m40, so the calibration's two reads
+# of one code came out 0.335 delay steps apart (signoff sim at commit 96ecccb); with steps of at
+# most 0.2 ns over the whole run they kept within 0.078 steps at ss_1v40_m40, 0.126 at fs_1v40_m40
+# and 0.162 at sf_1v40_125 (signoff sim at commit fe57602). Only the calibration reads that figure,
+# so the deck keeps the step short while READY is low and no longer: a 600 MHz sine on a capacitor
+# of its own, gated off by READY, bounds the step through ngspice's truncation error to about
+# 0.18 ns, and after calibration the step may grow to 1 ns. On the first 450 ns of the
+# ss_1v40_m40 deck (scratch copies, 2026-12-27) the sine gave 0.113 steps in 270 time points a
+# 50 ns against 300 with the 0.2 ns bound; 400 MHz gave 0.170 steps in 212, 900 MHz 0.015 steps in
+# 365. At 1.8 V and 1.95 V the edges are fast, and 1 ns kept the calibration's reads within 0.047
+# steps at tt and 0.092 at ff_1v95_125 (clean-clone run of eb125be), so the sine is off there.
 # The recal bench counts cycles and bits only.
-MACRO_STEP = "{vdd < 1.5 ? 0.2e-9 : 1e-9}"
+STEP_BOUND = ("{vdd < 1.5 ? 1 : 0}", "600e6")
 # bench: (print step, maximum step, the deck's comment)
 STEPS = {
-    "macro": ("20p", "$&macro_step",
-              "* The maximum step keeps each calibration read's RDEN to SAE within a sixth of a\n"
-              "* delay step at 1.4 V, and is longer at 1.8 V and 1.95 V, where the edges are fast."),
+    "macro": ("20p", "1n",
+              "* The step may grow to 1 ns once calibration is done (STEPLIM above)."),
     "recal": ("50p", "1n", "* A maximum step well above the print step lets quiet stretches pass quickly."),
 }
 
@@ -134,6 +141,18 @@ def deck(bench, supply, stop, logic_high):
     else:
         lines += ["", "* macro", wrap("xdut VDD 0 " + signals + " tonwell8")]
         core = "xdut.xcore"
+    if bench == "recal":
+        lines += ["",
+                  "* stored data",
+                  "* Every word holds fill_value (measure/access.py) from the start, so no writes",
+                  "* come before the supply step. The node that stores 1 starts at 0.4 V, below a",
+                  "* junction's turn-on, and rises with the supply, which ramps from zero."]
+        for word in range(16):
+            for bit in range(BITS):
+                cell = (f"{core}.xarray.xtile_r{word // 4}c{bit // 4}"
+                        f".xr{word % 4}c{bit % 4}")
+                high, low = ("q", "qb") if (fill_value(word) >> bit) & 1 else ("qb", "q")
+                lines.append(f".ic v({cell}_{high})=0.4 v({cell}_{low})=0")
     lines += [
               "",
               "* output loads: a kit flip-flop's D input (1.68 fF in the kit's Liberty for",
@@ -151,8 +170,15 @@ def deck(bench, supply, stop, logic_high):
         waves += f" v({core}.PCH_N) v({core}.SEN) v({core}.RBL0)"
         waves += " " + " ".join(f"i(vrail_{rail})" for rail in RAILS)
     if bench == "macro":
-        lines += ["", "* maximum time step, 0.2 ns at 1.4 V and 1 ns at 1.8 V and 1.95 V",
-                  f".csparam macro_step = {MACRO_STEP}"]
+        gain, frequency = STEP_BOUND
+        lines += ["",
+                  "* step bound while calibrating at 1.4 V",
+                  "* A sine on a capacitor of its own holds ngspice's step to about 0.18 ns through",
+                  "* its truncation error while READY is low, so that the calibration's reads are",
+                  "* timed finely, and lets it grow once READY rises. It is off at 1.8 V and 1.95 V.",
+                  ".param steplim_on = " + gain,
+                  f"bsteplim STEPLIM 0 v = steplim_on * (v(READY) < 0.7 ? sin(2 * 3.14159265 * {frequency} * time) : 0)",
+                  "csteplim STEPLIM 0 1p"]
     lines += ["",
               ".control",
               "set num_threads=1",
@@ -180,7 +206,7 @@ if __name__ == "__main__":
     benches = {
         "macro": deck("macro", "pwl(0 0 20n {vdd})", "3.2u", "vdd"),
         # the supply steps from 1.95 V to 1.4 V in 0.2 us while the clock is stopped
-        "recal": deck("recal", "pwl(0 0 20n {1.95+0} 0.84u {1.95+0} 1.04u {1.4+0})", "3.3u", "1.95+0"),
+        "recal": deck("recal", "pwl(0 0 20n {1.95+0} 0.44u {1.95+0} 0.64u {1.4+0})", "2.3u", "1.95+0"),
     }
     for name, text in benches.items():
         print(f"writing {folder}/{name}.sp")

@@ -1,6 +1,7 @@
 """Tests of the macro read-back and access-time measurement"""
 
 import os
+import re
 
 import numpy as np
 import pytest
@@ -336,3 +337,34 @@ def test_no_clock_edge_while_the_supply_ramps_up():
     stimulus.waves["v(clk)"] = clock
     bench = access.Bench(stimulus.waves)
     assert bench.edges[0] == pytest.approx(30e-9, abs=0.2e-9)
+
+
+def test_recal_reads_of_unwritten_words_are_judged_against_the_stored_data():
+    print("word 7 is never written in the run and holds its fill value from the start")
+    stimulus = recal_run()
+    stimulus.request(13, False, 7)
+    stimulus.q(13, access.fill_value(7), 3e-9)
+    figures = access.recal_figures(stimulus.waves)
+    assert figures["bits_ok"] == 48
+    wrong = recal_run()
+    wrong.request(13, False, 7)
+    wrong.q(13, access.fill_value(6), 3e-9)
+    figures = access.recal_figures(wrong.waves)
+    assert figures["bits_ok"] == 32
+
+
+def test_recal_deck_stores_the_fill_value():
+    print("the recal deck's initial conditions hold fill_value in every cell")
+    pattern = re.compile(r"v\(xdut\.xcore\.xarray\.xtile_r(\d)c(\d)\.xr(\d)c(\d)_(qb?)\)=([0-9.]+)")
+    stored = {}
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", "recal.sp")) as handle:
+        for line in handle:
+            if line.startswith(".ic"):
+                for tile_row, tile_col, row, col, node, value in pattern.findall(line):
+                    word, bit = 4 * int(tile_row) + int(row), 4 * int(tile_col) + int(col)
+                    stored[(word, bit, node)] = float(value)
+    assert len(stored) == 2 * 16 * 16
+    for word in range(16):
+        for bit in range(16):
+            one = (access.fill_value(word) >> bit) & 1
+            assert (stored[(word, bit, "q")] > stored[(word, bit, "qb")]) == bool(one)

@@ -84,15 +84,17 @@ Since that run every kit cell of the macro is simulated from the kit's layout of
 extracted with its capacitance (t8_ctrl through `scripts/gen_ctrl_view.py`, with a wire estimate),
 the calibration steps its code a cycle ahead of the code's first read, t8_ctrl clocks its data
 and code flops only when they may change and precharges the read and write columns apart, and a
-RECAL held past READY's return no longer leaves later ones ignored. The macro bench now takes
-time steps of at most 0.2 ns at 1.4 V, which resolve the calibration's reads, and of at most 1 ns
-at 1.8 V and 1.95 V, where the edges are fast. `signoff sim` runs
-of the macro bench at commit fe57602 (2026-12-26, steps of at most 0.2 ns, extracted tiles,
-columns, delay line and kit cells; schematic t8_ctrl and t8_rowdec) read every bit right at all
-five corners, held code 2 at ss_1v40_m40 and code 3 at the others, read in 3.116 ns at tt,
-9.136 ns at ss_1v40_m40 (against 8 ns), 6.489 ns at fs_1v40_m40, 5.196 ns at sf_1v40_125 and
-2.372 ns at ff_1v95_125, and drew 392.4 uW at tt (400 uW limit). Each calibration read fired SAE within 0.162 of a delay step of
-the other read at its code. No whole run has judged these sources yet.
+RECAL held past READY's return no longer leaves later ones ignored. The macro bench takes time
+steps of at most 1 ns, and at 1.4 V holds them to about 0.18 ns while READY is low, which resolves
+the calibration's reads (design notes). `signoff sim` runs of the macro bench (2026-12-27,
+extracted tiles, columns, delay line and kit cells; schematic t8_ctrl and t8_rowdec) read every
+bit right at the three 1.4 V corners, held code 2 at ss_1v40_m40 and code 3 at fs_1v40_m40 and
+sf_1v40_125, read in 9.279 ns at ss_1v40_m40 (against 8 ns), 6.600 ns at fs_1v40_m40 and
+5.266 ns at sf_1v40_125, and fired each calibration read's SAE within 0.138 of a delay step of
+the other read at its code. tt and ff_1v95_125 run as in the clean-clone run of eb125be
+(2026-12-27, 1 ns steps), which read every bit right there, in 3.116 ns at tt and 2.374 ns at
+ff_1v95_125, with 392.4 uW at tt (400 uW limit) and 0.047 and 0.092 of a step between a code's
+reads. No whole run has judged these sources yet.
 
 Every figure below comes from one clean-clone `.ci/run` of 2026-12-25 (commit ca4b7c5, empty
 HOME, 8 cores), whose `signoff run signoff/tonwell8.toml` judged each row at its corners (power at
@@ -207,8 +209,13 @@ printed there, without them), of which margin 5,457 s, macro 4,855 s, recal 4,61
 957 s, against a budget of 360. A macro run took 884 to 1,018 CPU-seconds and a recal run 845 to
 1,011, within the 20 CPU-minutes a corner of the simulation budget, and a margin sample 72 to 124.
 Every kit cell extracted and the finer steps of the macro bench have since made the runs longer:
-the clean-clone run of d405403 (2026-12-26) took 6,390 s and summed 471.5 CPU-minutes, and the
-present sources come to an estimated 100 to 105 minutes on this machine, close to CI's 120. The
+the clean-clone run of d405403 (2026-12-26) took 6,390 s and summed 471.5 CPU-minutes, and CI's
+runs of 51ff480 and 780c2d2 were ended at CI's 120 minutes. A macro-level run holds 4.35 GB,
+most of it set-up data, and five of them at once slow each other, so the present sources spend
+simulated time only where a figure reads it (design notes): the macro bench's step is held short
+at 1.4 V only while the calibration reads, the recal bench's words hold their data from the start
+in place of 16 writes before the supply step, the model bench runs its four block decks side by
+side, and the margin and drift decks' operating point starts with gmin stepping. The
 specification aims at 30 minutes for CI; `signoff/pending` lists that item (ci_time) and the CPU
 budget (ci_cpu) with their figures.
 
