@@ -13,9 +13,10 @@ module t8_core #(parameter int MODE = 0) (
 
     // recal bench timeline, in falling edges of the clock source (edge n falls at 20 + 20 n ns):
     // the calibration after reset must end, and the clock stop, before the supply starts to fall
-    // at 0.44 us (the calibration at 1.95 V ended by edge 16 in every run so far), and the clock
-    // restarts at 0.70 us, after the step to 1.4 V that ends at 0.64 us. The recal bench's words
-    // hold their data from the deck's initial conditions, so no fill comes before the step.
+    // at 0.44 us (the clock stopped by edge 16 after the calibration at 1.95 V in every run so
+    // far), and the clock restarts at 0.70 us, after the step to 1.4 V that ends at 0.64 us. The
+    // recal bench's words hold their data from the deck's initial conditions, so no fill comes
+    // before the step.
     localparam int LAST_STOP_EDGE = 20;
     localparam int RESTART_EDGE = 34;
 

@@ -1809,9 +1809,9 @@ time only where a figure reads it:
 * The recal bench's words hold their checkerboard from the deck's initial conditions, so its 16
   fill writes at 1.95 V are gone; the write at 1.95 V is the macro bench's at ff_1v95_125. The
   bench core stops the clock once READY first rises, and the supply steps from 0.44 to 0.64 us in
-  place of 0.84 to 1.04 us, with the clock back at 0.70 us. The calibration at 1.95 V stopped the
-  clock by edge 15 at ss_1v40_m40 and ff_1v95_125; a calibration that is not done by edge 20 ends
-  the run with its figures missing. ``signoff sim`` of the recal bench (2026-12-27) gave the
+  place of 0.84 to 1.04 us, with the clock back at 0.70 us. After the calibration at 1.95 V the
+  clock stopped at edge 12 to 16 at the five corners (``signoff sim``, 2026-12-27); a calibration
+  that is not done by edge 20 ends the run with its figures missing. ``signoff sim`` of the recal bench (2026-12-27) gave the
   earlier figures at ss_1v40_m40 and ff_1v95_125: codes 2 and 3 before and after, 7 and 10 cycles,
   256 bits, handover and ignore met, in 4,377 and 4,778 time points against 5,836 and 6,147.
 * The model bench runs its four block decks side by side, each ngspice on one thread in the
