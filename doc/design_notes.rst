@@ -1811,9 +1811,11 @@ time only where a figure reads it:
   bench core stops the clock once READY first rises, and the supply steps from 0.44 to 0.64 us in
   place of 0.84 to 1.04 us, with the clock back at 0.70 us. After the calibration at 1.95 V the
   clock stopped at edge 12 to 16 at the five corners (``signoff sim``, 2026-12-27); a calibration
-  that is not done by edge 20 ends the run with its figures missing. ``signoff sim`` of the recal bench (2026-12-27) gave the
-  earlier figures at ss_1v40_m40 and ff_1v95_125: codes 2 and 3 before and after, 7 and 10 cycles,
-  256 bits, handover and ignore met, in 4,377 and 4,778 time points against 5,836 and 6,147.
+  that is not done by edge 20 ends the run with its figures missing. ``signoff sim`` of the recal
+  bench at the five corners (2026-12-27) gave the figures of the runs of 2026-12-26: codes 3 then
+  3 at tt, sf_1v40_125 and ff_1v95_125, 2 then 2 at ss_1v40_m40 and 3 then 2 at fs_1v40_m40, 10,
+  7 and 7 recal cycles, 256 bits, handover and ignore met everywhere, in 4,377 (ss_1v40_m40) to
+  4,833 (tt) time points against 5,836 to 6,233, and 1,242 to 1,527 CPU-s a run.
 * The model bench runs its four block decks side by side, each ngspice on one thread in the
   corner's folder, which took its tt run from about 4.5 to 3.5 minutes with the same figures
   (``signoff sim``, 2026-12-27). The sign-off's planted delay-line fault runs this bench at five
@@ -1821,6 +1823,15 @@ time only where a figure reads it:
 * The margin and drift decks' operating point goes to gmin stepping at once (noopiter); on a
   nominal ss_1v40_m40 sample it took 126 iterations in place of 227 and every printed figure
   stayed.
+
+The clean-clone ``.ci/run`` of 25ae2f7 (2026-12-27, 8 cores, five jobs, empty HOME) took
+6,399 s: the macro round about 39 minutes (2,111 to 2,302 CPU-s a run), the 50 margin samples about
+26, the recal round about 21 (1,137 to 1,262 CPU-s a run), the other rows 12 and the planted
+faults 8, with 491.3 ngspice CPU-minutes in all. Every figure of the ``signoff sim`` runs above came
+again; cal_read_tap was at most 0.138 steps (fs_1v40_m40), and the margin samples gave the worst
+bitline margin (583.5 mV), sense slack (0.279 steps) and crossings slack (0.592 steps) of the run
+of 2026-12-27 before these changes. The run ends about 13 minutes inside CI's 120, which the
+machine's changes of speed from hour to hour can take up.
 
 Tried on scratch copies and not adopted, 2026-12-27:
 

@@ -94,7 +94,12 @@ sf_1v40_125, read in 9.279 ns at ss_1v40_m40 (against 8 ns), 6.600 ns at fs_1v40
 the other read at its code. tt and ff_1v95_125 run as in the clean-clone run of eb125be
 (2026-12-27, 1 ns steps), which read every bit right there, in 3.116 ns at tt and 2.374 ns at
 ff_1v95_125, with 392.4 uW at tt (400 uW limit) and 0.047 and 0.092 of a step between a code's
-reads. No whole run has judged these sources yet.
+reads. The clean-clone `.ci/run` of 25ae2f7 (2026-12-27, 8 cores, five jobs, empty HOME) gave the
+same macro figures at all five corners (cal_read_tap at most 0.138 steps, at fs_1v40_m40), the
+recal figures of the earlier runs (7 to 10 cycles, 256 bits, handover and ignore met), and
+`signoff run signoff/tonwell8.toml` ended SIGNOFF OPEN with every miss on a pending row:
+read_access, sense_slack, drift_errors, drift_slack, model_access, model_tap_step, the power
+target and the two delay-line faults. The four drawn blocks' sign-offs ended SIGNOFF PASS.
 
 Every figure below comes from one clean-clone `.ci/run` of 2026-12-25 (commit ca4b7c5, empty
 HOME, 8 cores), whose `signoff run signoff/tonwell8.toml` judged each row at its corners (power at
@@ -215,9 +220,13 @@ most of it set-up data, and five of them at once slow each other, so the present
 simulated time only where a figure reads it (design notes): the macro bench's step is held short
 at 1.4 V only while the calibration reads, the recal bench's words hold their data from the start
 in place of 16 writes before the supply step, the model bench runs its four block decks side by
-side, and the margin and drift decks' operating point starts with gmin stepping. The
-specification aims at 30 minutes for CI; `signoff/pending` lists that item (ci_time) and the CPU
-budget (ci_cpu) with their figures.
+side, and the margin and drift decks' operating point starts with gmin stepping. The clean-clone
+run of 25ae2f7 (2026-12-27) took 6,399 s, of which the macro's rows took 5,826 s and its planted
+faults 459 s, and summed 491.3 ngspice CPU-minutes: macro 11,120 s (2,111 to 2,302 a run), margin
+8,184 s (56 samples), recal 5,939 s (1,137 to 1,262 a run) and drift 1,112 s. That leaves about
+13 minutes of CI's 120, and the same run has taken up to 1.37 times the CPU at other hours of this
+machine. The specification aims at 30 minutes for CI; `signoff/pending` lists that item (ci_time)
+and the CPU budget (ci_cpu) with their figures.
 
 The datasheet gives these figures per corner for a user of the macro, with the setup and hold of
 the inputs, the area estimate and the main curves.
