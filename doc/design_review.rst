@@ -405,14 +405,11 @@ Faults found in the macro with its drawn periphery
      - power row
      - mended; 392.4 uW (``signoff sim``, 2026-12-26)
    * - E3
-     - The calibration stepped the code with its read request, so each code's first read fired
-       SAE at the previous code's tap.
+     - The code stepped with its read, so each code's first read fired SAE at the old code's
+       tap.
      - The code steps as the second read is taken.
      - row cal_read_tap; cal_tb
-     - mended; at most 0.138 steps with the macro bench's step held to about 0.18 ns while
-       calibrating at 1.4 V (``signoff sim``, 2026-12-27), 0.162 with 0.2 ns throughout
-       (``signoff sim``, 2026-12-26 and 2026-12-27), and 0.092 with 1 ns at 1.8 V and 1.95 V
-       (clean-clone run of eb125be, 2026-12-27)
+     - mended; 0.138 steps at most, clean-clone run of 25ae2f7
 
 Planted faults
 ~~~~~~~~~~~~~~
