@@ -100,6 +100,8 @@ xdut VDD 0 CLK RST_N RECAL CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D
 * Every word holds fill_value (measure/access.py) from the start, so no writes
 * come before the supply step. The node that stores 1 starts at 0.4 V, below a
 * junction's turn-on, and rises with the supply, which ramps from zero.
+* The names are the extracted tile's (xr0c1_q); the schematic tile names the node
+* xr0c1.q, so this deck cannot run with --schematic, as the margin deck cannot.
 .ic v(xdut.xcore.xarray.xtile_r0c0.xr0c0_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr0c0_q)=0
 .ic v(xdut.xcore.xarray.xtile_r0c0.xr0c1_q)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr0c1_qb)=0
 .ic v(xdut.xcore.xarray.xtile_r0c0.xr0c2_qb)=0.4 v(xdut.xcore.xarray.xtile_r0c0.xr0c2_q)=0

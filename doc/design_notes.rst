@@ -1801,8 +1801,8 @@ time only where a figure reads it:
   bench used at every corner before the calibration's reads were timed. On the first 450 ns of
   the ss_1v40_m40 deck (scratch copies, 2026-12-27) 400 MHz gave 0.170 steps between a code's two
   reads, 600 MHz 0.113 and 900 MHz 0.015, against 0.078 with the 0.2 ns bound, in 212, 270 and 365
-  time points a 50 ns against 300. ``signoff sim`` of the macro bench with it (2026-12-27) gave
-  cal_tap_error_steps 0.113 at ss_1v40_m40, 0.138 at fs_1v40_m40 and 0.042 at sf_1v40_125, 512
+  time points a 50 ns against 300. ``signoff sim`` of the macro bench with it (2026-12-27; extracted tiles, columns, delay line
+  and kit cells, schematic t8_ctrl and t8_rowdec) gave cal_tap_error_steps 0.113 at ss_1v40_m40, 0.138 at fs_1v40_m40 and 0.042 at sf_1v40_125, 512
   bits right, read access 9.279, 6.600 and 5.266 ns (9.279, 6.559 and 5.266 ns with 1 ns steps
   throughout at commit 96ecccb), in 6,856 time points at ss_1v40_m40 against 10,273 and 2,102 to
   2,344 CPU-s a run against 2,570 to 2,707.
@@ -1812,7 +1812,7 @@ time only where a figure reads it:
   place of 0.84 to 1.04 us, with the clock back at 0.70 us. After the calibration at 1.95 V the
   clock stopped at edge 12 to 16 at the five corners (``signoff sim``, 2026-12-27); a calibration
   that is not done by edge 20 ends the run with its figures missing. ``signoff sim`` of the recal
-  bench at the five corners (2026-12-27) gave the figures of the runs of 2026-12-26: codes 3 then
+  bench at the five corners (2026-12-27, the same view) gave the figures of the runs of 2026-12-26: codes 3 then
   3 at tt, sf_1v40_125 and ff_1v95_125, 2 then 2 at ss_1v40_m40 and 3 then 2 at fs_1v40_m40, 10,
   7 and 7 recal cycles, 256 bits, handover and ignore met everywhere, in 4,377 (ss_1v40_m40) to
   4,833 (tt) time points against 5,836 to 6,233, and 1,242 to 1,527 CPU-s a run.

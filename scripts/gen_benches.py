@@ -146,7 +146,9 @@ def deck(bench, supply, stop, logic_high):
                   "* stored data",
                   "* Every word holds fill_value (measure/access.py) from the start, so no writes",
                   "* come before the supply step. The node that stores 1 starts at 0.4 V, below a",
-                  "* junction's turn-on, and rises with the supply, which ramps from zero."]
+                  "* junction's turn-on, and rises with the supply, which ramps from zero.",
+                  "* The names are the extracted tile's (xr0c1_q); the schematic tile names the node",
+                  "* xr0c1.q, so this deck cannot run with --schematic, as the margin deck cannot."]
         for word in range(16):
             for bit in range(BITS):
                 cell = (f"{core}.xarray.xtile_r{word // 4}c{bit // 4}"
