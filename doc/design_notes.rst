@@ -1795,17 +1795,18 @@ a 24 GB swap file still spent minutes swapping in their set-up and were stopped,
 stay the most that the machine holds. The work itself must shrink. Each change spends simulated
 time only where a figure reads it:
 
-* The macro bench's step at 1.4 V is bounded only while READY is low. A 600 MHz sine on a capacitor
-  of its own, gated off by READY, holds ngspice's step to about 0.18 ns through its truncation
-  error while the calibration reads, and after that the step may grow to 1 ns, which the macro
-  bench used at every corner before the calibration's reads were timed. On the first 450 ns of
-  the ss_1v40_m40 deck (scratch copies, 2026-12-27) 400 MHz gave 0.170 steps between a code's two
-  reads, 600 MHz 0.113 and 900 MHz 0.015, against 0.078 with the 0.2 ns bound, in 212, 270 and 365
-  time points a 50 ns against 300. ``signoff sim`` of the macro bench with it (2026-12-27; extracted tiles, columns, delay line
-  and kit cells, schematic t8_ctrl and t8_rowdec) gave cal_tap_error_steps 0.113 at ss_1v40_m40, 0.138 at fs_1v40_m40 and 0.042 at sf_1v40_125, 512
-  bits right, read access 9.279, 6.600 and 5.266 ns (9.279, 6.559 and 5.266 ns with 1 ns steps
-  throughout at commit 96ecccb), in 6,856 time points at ss_1v40_m40 against 10,273 and 2,102 to
-  2,344 CPU-s a run against 2,570 to 2,707.
+* The macro bench's step at 1.4 V is bounded only while READY is low. A 600 MHz sine on a
+  capacitor of its own, gated off by READY, holds ngspice's step to about 0.18 ns through its
+  truncation error while the calibration reads, and after that the step may grow to 1 ns, which
+  the macro bench used at every corner before the calibration's reads were timed. On the first 450
+  ns of the ss_1v40_m40 deck (scratch copies, 2026-12-27) 400 MHz gave 0.170 steps between a
+  code's two reads, 600 MHz 0.113 and 900 MHz 0.015, against 0.078 with the 0.2 ns bound, in 212,
+  270 and 365 time points a 50 ns against 300. ``signoff sim`` of the macro bench with it
+  (2026-12-27; extracted tiles, columns, delay line and kit cells, schematic t8_ctrl and
+  t8_rowdec) gave cal_tap_error_steps 0.113 at ss_1v40_m40, 0.138 at fs_1v40_m40 and 0.042 at
+  sf_1v40_125, 512 bits right, read access 9.279, 6.600 and 5.266 ns (9.279, 6.559 and 5.266 ns
+  with 1 ns steps throughout at commit 96ecccb), in 6,856 time points at ss_1v40_m40 against
+  10,273 and 2,102 to 2,344 CPU-s a run against 2,570 to 2,707.
 * The recal bench's words hold their checkerboard from the deck's initial conditions, so its 16
   fill writes at 1.95 V are gone; the write at 1.95 V is the macro bench's at ff_1v95_125. The
   bench core stops the clock once READY first rises, and the supply steps from 0.44 to 0.64 us in
