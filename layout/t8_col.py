@@ -51,6 +51,11 @@ N_TO_CONTACT = 290
 P_TO_CONTACT = 320
 LEVEL = 460
 
+# A ground tap on the cell's top or bottom edge stops this far short of it: psdm, which ends on
+# the edge, encloses the tap by 0.125 um (psd.5a), and the taps of two cells that abut there stay
+# the 0.27 um tap spacing apart (difftap.3).
+EDGE_TAP = 135
+
 
 class Drawing:
     """Shapes in a row's own frame: y runs from its ground rail towards its supply rail, and
@@ -276,8 +281,8 @@ def draw_colwr(layout):
     height = vdd_y + 145 + 125 + 80
 
     # draw rails, well and implants
-    # The ground tap reaches the bottom edge, where it merges with t8_colrd's.
-    rail(d, vss_y, "psdm", 0, vss_y + 290, tap=(vss_y, 145))
+    # The ground tap stops EDGE_TAP short of the bottom edge, where t8_colrd's top tap meets it.
+    rail(d, vss_y, "psdm", 0, vss_y + 290, tap=(vss_y - EDGE_TAP, 145))
     rail(d, vdd_y, "nsdm", vdd_y - 290, vdd_y + 270)
     d.box("nsdm", 0, vss_y + 290, WIDTH, n_top + 125)
     d.box("psdm", 0, p_bottom - 125, WIDTH, vdd_y - 290)
@@ -419,14 +424,14 @@ def draw_colrd(layout):
     d = Drawing(layout, cell)
 
     # draw the rails
-    # The top ground tap reaches the edge, where it merges with t8_colwr's. MAB crosses the
+    # The top and bottom ground taps stop EDGE_TAP short of the edges. MAB crosses the
     # lower supply rail in local interconnect, between the two latch rows.
     mab_x = 1345
-    rail(d, vss_a, "psdm", vss_a - 290, height, tap=(145, 240))
+    rail(d, vss_a, "psdm", vss_a - 290, height, tap=(145, height - vss_a - EDGE_TAP))
     rail(d, vdd_ab, "nsdm", vdd_ab - 290, vdd_ab + 290)
     rail(d, vss_bc, "psdm", vss_bc - 290, vss_bc + 290)
     rail(d, vdd_cd, "nsdm", vdd_cd - 290, vdd_cd + 290, breaks=[(mab_x - 255, mab_x + 255)])
-    rail(d, vss_d, "psdm", 0, vss_d + 290)
+    rail(d, vss_d, "psdm", 0, vss_d + 290, tap=(vss_d - EDGE_TAP, 145))
 
     draw_front(row_a)
     draw_keeper(row_b)
