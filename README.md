@@ -225,7 +225,10 @@ run of 25ae2f7 (2026-12-27) took 6,399 s, of which the macro's rows took 5,826 s
 faults 459 s, and summed 491.3 ngspice CPU-minutes: macro 11,120 s (2,111 to 2,302 a run), margin
 8,184 s (56 samples), recal 5,939 s (1,137 to 1,262 a run) and drift 1,112 s. That leaves about
 13 minutes of CI's 120, and the same run has taken up to 1.37 times the CPU at other hours of this
-machine. The specification aims at 30 minutes for CI; `signoff/pending` lists that item (ci_time)
+machine. The clean-clone run of 6aff468 (2026-12-27), whose layout change left the extracted
+t8_colrd and t8_colwr netlists byte for byte as they were, took 6,695 s and summed 513.4
+CPU-minutes (macro 10,924 s, margin 8,415 s, recal 6,668 s, drift 1,386 s), about 8 minutes inside
+CI's 120, with the same misses as the run of 25ae2f7. The specification aims at 30 minutes for CI; `signoff/pending` lists that item (ci_time)
 and the CPU budget (ci_cpu) with their figures.
 
 The datasheet gives these figures per corner for a user of the macro, with the setup and hold of
