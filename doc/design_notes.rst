@@ -1848,10 +1848,10 @@ Tried on scratch copies and not adopted, 2026-12-27:
 Ground taps on the column cells' edges
 --------------------------------------
 
-psdm ends on the top and bottom edges of t8_colrd and t8_colwr, so a ground tap on such an edge must
-stop at least 0.125 um short of it (psd.5a), and t8_colrd's top tap and t8_colwr's bottom tap, which
-meet across the abutment, must stay 0.27 um apart (difftap.3). Each of the three taps stops 0.135 um
-short of its edge. The kit's KLayout deck, which the sign-off's DRC runs, has no rule on how far an
-implant encloses diffusion or tap. ``scripts/implant_check.py`` checks psd.5a and nsd.5a
-on every drawn layout in the pytest tests; it finds no place under 0.125 um in build/layout at the
-current sources.
+psdm ends on t8_colrd's top and bottom edges and on t8_colwr's bottom edge, so a ground tap on such
+an edge must stop at least 0.125 um short of it (psd.5a), and t8_colrd's top tap and t8_colwr's
+bottom tap, which meet across the abutment, must stay 0.27 um apart (difftap.3). Each of the three
+taps stops 0.135 um short of its edge. The kit's KLayout deck, which the sign-off's DRC runs, has no
+rule on how far an implant encloses diffusion or tap. ``scripts/implant_check.py`` checks psd.5a and
+nsd.5a on every drawn layout in the pytest tests; it finds no place under 0.125 um in build/layout
+at the current sources.

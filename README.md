@@ -293,12 +293,12 @@ schematics or netlists.
 | `signoff/t8_colwr.toml` | t8_colwr | colwr_write_low: the low write bitline reaches 0.1 VDD within 3 ns of WREN at fs_1v40_m40 |
 | `signoff/t8_sdelay.toml` | t8_sdelay, with 16 drawn t8_colrd on SAE | sdelay_reads_drawn: SAE fires once in each of three reads at code 5, at both skewed corners and both ends of the temperature range |
 
-psdm ends on the top and bottom edges of t8_colrd and t8_colwr, so the ground taps on those edges
-stop 0.135 um short of them: psdm encloses them by the 0.125 um of psd.5a, and the taps of the two
-cells, which abut, stay the 0.27 um of difftap.3 apart. The kit's KLayout deck, which the
+psdm ends on t8_colrd's top and bottom edges and on t8_colwr's bottom edge, so the ground taps on
+those edges stop 0.135 um short of them: psdm encloses them by the 0.125 um of psd.5a, and the taps
+of the two cells, which abut, stay the 0.27 um of difftap.3 apart. The kit's KLayout deck, which the
 sign-off's DRC runs, has no rule on how far an implant encloses diffusion or tap (psd.5a, nsd.5a).
-`scripts/implant_check.py` (klayout.db) checks both rules on every drawn layout in the pytest
-tests, and a pending row with a `tool:` reason stays listed for the gap.
+`scripts/implant_check.py` (klayout.db) checks both rules on every drawn layout in the pytest tests,
+and a pending row with a `tool:` reason stays listed for the gap.
 
 `tests/faults/colrd_sae_strap_short.patch` stops t8_colrd's SAE strap short of the slice's right
 edge, a slip that leaves a lone t8_colrd whole. LVS of t8_colslice catches it, because the mirrored
